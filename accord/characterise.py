@@ -1,0 +1,149 @@
+import json
+import os
+import resource
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
+from pathlib import Path
+
+
+from . import benches, kits, measure
+from .deck import CellDeck, included_source, kit_source
+from .simulator import NgSpice
+
+FIRST_PERIOD_CAPACITANCE = 4e-15
+
+
+def run_folder(build, corner, library, cell):
+    return Path(build) / corner / library / cell
+
+
+def _clock(costs, name, start):
+    costs[name] = round(time.perf_counter() - start, 3)
+    return time.perf_counter()
+
+
+def logic_levels(held):
+    """V_H and V_L of the measured stages, from the array held at either rail."""
+    highs, lows = [], []
+    for rail, state in held.items():
+        for stage, volts in state["outputs"].items():
+            # stage outputs alternate along the inverting chain
+            high = (int(stage) % 2 == 0) == (rail == "low")
+            (highs if high else lows).append(volts)
+    if not highs or not lows:
+        raise benches.BenchError("the held array shows no high and low stage outputs")
+    return sum(highs) / len(highs), sum(lows) / len(lows)
+
+
+def quiescent_current(held):
+    return sum(sum(state["currents"].values()) / len(state["currents"]) for state in held.values()) / len(held)
+
+
+def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True):
+    """Every bench of one cell on one loaded deck."""
+    header = kits.read_header(cell.library, corner.name)
+    thresholds = measure.Thresholds.from_header(header)
+    costs = {}
+    clock = time.perf_counter()
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output, corner.vdd)
+    clock = _clock(costs, "load", clock)
+    raw = {
+        "library": cell.library.name,
+        "cell": cell.full_name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "source": source.label,
+        "arcs": [
+            {"key": benches.arc_key(arc), "pin": arc.pin, "when": arc.when_string, "sense": arc.sense}
+            for arc in cell.arcs
+        ],
+        "thresholds": thresholds.__dict__,
+    }
+
+    raw["elr"] = benches.elr(deck, cell.arcs)
+    clock = _clock(costs, "elr", clock)
+
+    raw["array"] = {}
+    levels = {}
+    for arc in cell.arcs:
+        held = benches.array(deck, arc)
+        v_high, v_low = logic_levels(held)
+        raw["array"][benches.arc_key(arc)] = {"held": held, "v_high": v_high, "v_low": v_low,
+                                              "iddq": quiescent_current(held)}
+        levels[benches.arc_key(arc)] = (v_low, v_high)
+    clock = _clock(costs, "array", clock)
+
+    if step:
+        expected = {}
+        for arc in cell.arcs:
+            key = benches.arc_key(arc)
+            sweeps = raw["elr"][key]
+            expected[key] = {
+                edge: benches.STEP_LOAD * measure.resistance_integral(
+                    sweeps[edge]["v"], sweeps[edge]["i"],
+                    *measure.elr_window("50-100", "down" if edge == "fall" else "up", *levels[key]))
+                for edge in benches.EDGES
+            }
+        raw["step"] = {"measured": benches.step_discharge(deck, cell.arcs, levels, expected), "expected": expected}
+        clock = _clock(costs, "step", clock)
+
+    raw["rings"] = {}
+    for arc in cell.arcs:
+        key = benches.arc_key(arc)
+        sweeps = raw["elr"][key]
+        resistance = sum(
+            measure.elr(sweeps[edge]["v"], sweeps[edge]["i"], *levels[key], "50-100",
+                        "down" if edge == "fall" else "up")
+            for edge in benches.EDGES) / 2
+        period = 10 * 0.69 * resistance * FIRST_PERIOD_CAPACITANCE
+        rings = {}
+        for fanout in fanouts:
+            rings[fanout] = benches.ring(deck, arc, fanout, period, thresholds)
+            period = rings[fanout]["period"] * (fanout + 2) / (fanout + 1)
+        raw["rings"][key] = {str(fanout): result for fanout, result in rings.items()}
+        clock = _clock(costs, f"ring {key}", clock)
+
+    raw["stage"] = {}
+    for arc in cell.arcs:
+        key = benches.arc_key(arc)
+        settle = max(result["period"] for result in raw["rings"][key].values())
+        raw["stage"][key] = benches.stage_chain(deck, arc, settle, thresholds)
+    clock = _clock(costs, "stage", clock)
+
+    raw["model_loads"] = spice.model_loads
+    raw["costs"] = costs
+    raw["worker_memory_mb"] = round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1)
+    return raw
+
+
+def _worker(build, library_name, corner_name, cell_name):
+    folder = run_folder(build, corner_name, kits.library(library_name).name, cell_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    try:
+        corner = kits.corner(corner_name)
+        from . import catalogue
+
+        cell = catalogue.load(library_name, corner_name, cell_name)
+        spice = NgSpice(label=cell.full_name)
+        source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+        started = time.perf_counter()
+        raw = measure_cell(spice, cell, corner, source)
+        raw["costs"]["total"] = round(time.perf_counter() - started, 3)
+        (folder / "raw.json").write_text(json.dumps(raw))
+        return {"cell": cell_name, "library": library_name, "status": "ok", "folder": str(folder)}
+    except Exception as error:
+        (folder / "error.txt").write_text(traceback.format_exc())
+        return {"cell": cell_name, "library": library_name, "status": "failed", "error": f"{error}"}
+
+
+def characterise(build, corner_name, libraries, cells, jobs):
+    """One worker process per cell, each with its own libngspice and run folder."""
+    build = Path(build).resolve()
+    tasks = [(library, cell) for library in libraries for cell in cells]
+    context = get_context("spawn")
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = [pool.submit(_worker, str(build), library, corner_name, cell) for library, cell in tasks]
+        return [future.result() for future in futures]

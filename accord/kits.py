@@ -1,0 +1,319 @@
+import functools
+import gzip
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+
+class KitError(Exception):
+    pass
+
+
+def pdk_root() -> Path:
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(value)
+    if not root.is_dir():
+        raise KitError(f"PDK_ROOT={value} is not a directory")
+    return root
+
+
+def _existing(path: Path) -> Path:
+    if not path.is_file():
+        raise KitError(f"kit file {path} does not exist")
+    return path
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0),
+    "ss_n40C_1v44": Corner("ss_n40C_1v44", "ss", 1.44, -40.0),
+    "ff_100C_1v95": Corner("ff_100C_1v95", "ff", 1.95, 100.0),
+}
+
+
+def corner(name: str) -> Corner:
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}") from None
+
+
+# libraries
+
+@dataclass(frozen=True)
+class Library:
+    name: str
+    short: str
+    netlist: str
+    liberty: str
+    cdl: bool = False
+
+    def netlist_path(self) -> Path:
+        return _existing(pdk_root() / self.netlist)
+
+    def liberty_path(self, corner_name: str) -> Path:
+        corner(corner_name)
+        return _existing(pdk_root() / self.liberty.format(corner=corner_name))
+
+    def cell_name(self, cell: str) -> str:
+        if cell.startswith(self.name + "__"):
+            return cell
+        return f"{self.name}__{cell}"
+
+
+LIBRARIES = {
+    "sky130_fd_sc_hd": Library(
+        name="sky130_fd_sc_hd",
+        short="hd",
+        netlist="sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        liberty="sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
+    ),
+    "sky130_fd_sc_hdll": Library(
+        name="sky130_fd_sc_hdll",
+        short="hdll",
+        netlist="sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl",
+        liberty="sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz",
+        cdl=True,
+    ),
+}
+
+
+def library(name: "str | Library") -> Library:
+    return _library(name)
+
+
+def _library(name: "str | Library") -> Library:
+    if isinstance(name, Library):
+        return name
+    for entry in LIBRARIES.values():
+        if name in (entry.name, entry.short):
+            return entry
+    known = ", ".join(f"{entry.name} ({entry.short})" for entry in LIBRARIES.values())
+    raise KitError(f"unknown library {name!r}, expected one of {known}")
+
+
+def models_path() -> Path:
+    return _existing(pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+# liberty text
+
+_CELL_START = re.compile(r'cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
+
+
+def _cell_groups(text: str):
+    # a leading word boundary in the pattern makes the scan many times slower,
+    # so groups such as test_cell are filtered out here instead
+    for match in _CELL_START.finditer(text):
+        start = match.start()
+        if start == 0 or not (text[start - 1].isalnum() or text[start - 1] == "_"):
+            yield match
+
+
+@functools.lru_cache(maxsize=8)
+def _liberty_text(path: Path) -> str:
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as stream:
+            return stream.read()
+    return path.read_text()
+
+
+@functools.lru_cache(maxsize=8)
+def _cell_offsets(path: Path) -> dict[str, int]:
+    return {match.group(1): match.start() for match in _cell_groups(_liberty_text(path))}
+
+
+def _group_end(text: str, start: int, path: Path) -> int:
+    depth = 0
+    position = text.index("{", start)
+    while position < len(text):
+        character = text[position]
+        if character == '"':
+            position = text.find('"', position + 1)
+            if position < 0:
+                break
+        elif character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return position + 1
+        position += 1
+    raise KitError(f"unbalanced braces in group at offset {start} of {path}")
+
+
+# library header
+
+@dataclass(frozen=True)
+class Header:
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    time_unit: str
+    capacitive_load_unit: tuple[float, str]
+    voltage: float
+    temperature: float
+    text: str = field(repr=False)
+
+
+_NUMERIC_ATTRIBUTES = [
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+
+
+def _simple_attribute(text: str, name: str, path: Path) -> str:
+    match = re.search(rf"(?<![\w]){re.escape(name)}\s*:\s*([^;]*?)\s*;", text)
+    if match is None:
+        raise KitError(f"attribute {name} is missing from {path}")
+    return match.group(1).strip('"')
+
+
+def _number(text: str, name: str, path: Path) -> float:
+    value = _simple_attribute(text, name, path)
+    try:
+        return float(value)
+    except ValueError:
+        raise KitError(f"attribute {name} in {path} is not a number: {value!r}") from None
+
+
+def read_header(library: "str | Library", corner_name: str) -> Header:
+    path = _library(library).liberty_path(corner_name)
+    text = _liberty_text(path)
+
+    first_cell = next(_cell_groups(text), None)
+    end = text.rfind("\n", 0, first_cell.start()) + 1 if first_cell else len(text)
+    header = text[:end]
+
+    # nested groups are cut out so that group attributes such as the
+    # operating_conditions voltage are not taken for library attributes
+    top_level = header[header.find("{") + 1:]
+    while True:
+        stripped = re.sub(r"\{[^{}]*\}", ";", top_level)
+        if stripped == top_level:
+            break
+        top_level = stripped
+
+    numbers = {name: _number(top_level, name, path) for name in _NUMERIC_ATTRIBUTES}
+    time_unit = _simple_attribute(top_level, "time_unit", path)
+
+    load = re.search(r'capacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*"?(\w+)"?\s*\)', top_level)
+    if load is None:
+        raise KitError(f"attribute capacitive_load_unit is missing from {path}")
+    try:
+        load_unit = (float(load.group(1)), load.group(2))
+    except ValueError:
+        raise KitError(f"attribute capacitive_load_unit in {path} is not a number: {load.group(1)!r}") from None
+
+    conditions_name = _simple_attribute(top_level, "default_operating_conditions", path)
+    conditions = re.search(
+        rf'operating_conditions\s*\(\s*"?{re.escape(conditions_name)}"?\s*\)\s*\{{([^{{}}]*)\}}', header
+    )
+    if conditions is None:
+        raise KitError(f"attribute operating_conditions ({conditions_name}) is missing from {path}")
+    voltage = _number(conditions.group(1), "voltage", path)
+    temperature = _number(conditions.group(1), "temperature", path)
+
+    return Header(
+        **numbers,
+        time_unit=time_unit,
+        capacitive_load_unit=load_unit,
+        voltage=voltage,
+        temperature=temperature,
+        text=header,
+    )
+
+
+# cells
+
+@dataclass(frozen=True)
+class LibertyCell:
+    name: str
+    area: float
+    inputs: list[str]
+    outputs: list[str]
+    functions: dict[str, str]
+    capacitance: dict[str, tuple[float, float]]
+
+
+def _pin_name(group) -> str:
+    return str(group.args[0]).strip('"')
+
+
+def _text_value(value) -> str:
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def read_cell(library: "str | Library", corner_name: str, cell: str) -> LibertyCell:
+    kit = _library(library)
+    path = kit.liberty_path(corner_name)
+    name = kit.cell_name(cell)
+
+    text = _liberty_text(path)
+    start = _cell_offsets(path).get(name)
+    if start is None:
+        raise KitError(f"cell {name} is not in {path}")
+
+    # the whole file takes seconds to parse, so only this cell group is handed over
+    group_text = text[start:_group_end(text, start, path)]
+    try:
+        parsed = parse_liberty("library (x) {\n" + group_text + "\n}\n")
+    except Exception as error:
+        raise KitError(f"cell {name} in {path} cannot be parsed: {error}") from None
+    group = parsed.get_groups("cell")[0]
+
+    inputs, outputs, functions, capacitance = [], [], {}, {}
+    for pin in group.get_groups("pin"):
+        pin_name = _pin_name(pin)
+        direction = _text_value(pin.get("direction", ""))
+        if direction == "input":
+            inputs.append(pin_name)
+            rise = pin.get("rise_capacitance", pin.get("capacitance"))
+            fall = pin.get("fall_capacitance", pin.get("capacitance"))
+            if rise is not None and fall is not None:
+                capacitance[pin_name] = (float(rise), float(fall))
+        elif direction == "output":
+            outputs.append(pin_name)
+            function = pin.get("function")
+            if function is not None:
+                functions[pin_name] = _text_value(function)
+
+    area = group.get("area")
+    if area is None:
+        raise KitError(f"attribute area is missing from cell {name} in {path}")
+
+    return LibertyCell(
+        name=name,
+        area=float(area),
+        inputs=inputs,
+        outputs=outputs,
+        functions=functions,
+        capacitance=capacitance,
+    )

@@ -1,0 +1,39 @@
+import csv
+from pathlib import Path
+
+from .fitting import fanout3_bound
+
+
+class ProofError(Exception):
+    pass
+
+
+def read_reference(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"no reference data at {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ProofError(f"{path} holds no arcs")
+    return rows
+
+
+def fanout3_misses(rows):
+    """Arcs and edges whose T0 + 3 * T1 misses the stage bench by more than the bound."""
+    misses = []
+    for row in rows:
+        try:
+            predicted = float(row["fo3_predicted_ps"]) * 1e-12
+            measured = float(row["fo3_stage_ps"]) * 1e-12
+        except (KeyError, TypeError, ValueError) as error:
+            raise ProofError(f"{row.get('cell', '?')} {row.get('pin', '?')} {row.get('edge', '?')}: "
+                             f"unreadable fanout-3 figures ({error})") from error
+        if not measured > 0 or not predicted > 0:
+            raise ProofError(f"{row['cell']} {row['pin']} {row['edge']}: fanout-3 delays must be positive")
+        ratio = abs(predicted - measured) / fanout3_bound(measured)
+        if ratio > 1:
+            misses.append({"cell": row["cell"], "pin": row["pin"], "when": row["when"], "edge": row["edge"],
+                           "predicted_ps": predicted * 1e12, "stage_ps": measured * 1e12,
+                           "error_pct": 100 * (predicted - measured) / measured, "ratio": ratio})
+    return misses

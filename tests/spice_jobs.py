@@ -1,0 +1,50 @@
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
+
+from accord.simulator import NgSpice, SimulationError
+
+RC_DECK = [
+    "* rc step",
+    "vin in 0 pwl(0 0 1n 0 1.001n 1)",
+    "r1 in out 1k",
+    "c1 out 0 1p",
+    ".end",
+]
+
+
+def isolated(function, *arguments):
+    """Run a job in its own process, because libngspice holds one circuit per process."""
+    with ProcessPoolExecutor(max_workers=1, mp_context=get_context("spawn")) as pool:
+        return pool.submit(function, *arguments).result()
+
+
+def failure_text(deck, commands):
+    spice = NgSpice(label="probe")
+    try:
+        spice.load(deck)
+        for command in commands:
+            spice.command(command)
+    except SimulationError as error:
+        return str(error)
+    return None
+
+
+def rc_measure(specification):
+    spice = NgSpice(label="rc")
+    spice.load(RC_DECK)
+    spice.command("tran 10p 6n")
+    try:
+        return ("value", spice.measure("delay", specification))
+    except SimulationError as error:
+        return ("error", str(error))
+
+
+def load_count(times):
+    spice = NgSpice(label="count")
+    for _ in range(times):
+        spice.load(RC_DECK)
+    try:
+        NgSpice(label="second")
+    except SimulationError as error:
+        return spice.model_loads, str(error)
+    return spice.model_loads, None
