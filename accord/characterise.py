@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import resource
@@ -7,9 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
 from pathlib import Path
 
-
-from . import benches, kits, measure
-from .deck import CellDeck, included_source, kit_source
+from . import benches, catalogue, kits, measure, netlists
+from .deck import CellDeck, kit_source
 from .simulator import NgSpice
 
 FIRST_PERIOD_CAPACITANCE = 4e-15
@@ -35,6 +35,14 @@ def logic_levels(held):
     if not highs or not lows:
         raise benches.BenchError("the held array shows no high and low stage outputs")
     return sum(highs) / len(highs), sum(lows) / len(lows)
+
+
+def settle_time(rings):
+    """The slowest ring period of an arc, which a chain stage needs to settle."""
+    periods = [ring["period"] for ring in rings.values()]
+    if not periods:
+        raise benches.BenchError("no ring period to size the stage bench")
+    return max(periods)
 
 
 def quiescent_current(held):
@@ -108,8 +116,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     raw["stage"] = {}
     for arc in cell.arcs:
         key = benches.arc_key(arc)
-        settle = max(result["period"] for result in raw["rings"][key].values())
-        raw["stage"][key] = benches.stage_chain(deck, arc, settle, thresholds)
+        raw["stage"][key] = benches.stage_chain(deck, arc, settle_time(raw["rings"][key]), thresholds)
     clock = _clock(costs, "stage", clock)
 
     raw["model_loads"] = spice.model_loads
@@ -118,14 +125,40 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     return raw
 
 
+def elr_figures(library, corner_name, cell_name, netlist_path, folder):
+    """ELR in both windows for every arc and edge of one netlist of a cell."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    if netlist_path is not None:
+        subckt = netlists.parse_subckt(Path(netlist_path).read_text(), netlist_path)
+        cell = dataclasses.replace(cell, subckt=subckt)
+    spice = NgSpice(label=f"{cell.full_name} {netlist_path or 'kit'}")
+    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
+                    corner.vdd)
+    sweeps = benches.elr(deck, cell.arcs)
+    figures = {}
+    for arc in cell.arcs:
+        key = benches.arc_key(arc)
+        v_high, v_low = logic_levels(benches.array(deck, arc))
+        for edge in benches.EDGES:
+            direction = "down" if edge == "fall" else "up"
+            for window in measure.ELR_WINDOWS:
+                sweep = sweeps[key][edge]
+                figures[f"{key} {edge} {window}"] = measure.elr(sweep["v"], sweep["i"], v_low, v_high, window,
+                                                                direction)
+    return figures
+
+
 def _worker(build, library_name, corner_name, cell_name):
     folder = run_folder(build, corner_name, kits.library(library_name).name, cell_name)
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
     try:
         corner = kits.corner(corner_name)
-        from . import catalogue
-
         cell = catalogue.load(library_name, corner_name, cell_name)
         spice = NgSpice(label=cell.full_name)
         source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)

@@ -109,6 +109,16 @@ def command_check_fixture(arguments):
     return check_fixture(arguments.fixture, arguments.library, arguments.cell, arguments.corner, arguments.build)
 
 
+def command_elr(arguments):
+    from .characterise import elr_figures
+
+    folder = Path(arguments.build) / arguments.corner / kits.library(arguments.library).name / arguments.cell / "elr"
+    figures = elr_figures(arguments.library, arguments.corner, arguments.cell, None, folder)
+    for name, value in figures.items():
+        print(f"{name}: {value / 1e3:.4f} kOhm")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="accord", description="Characterise sky130 hd and hdll cells by the ELR method.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -141,6 +151,13 @@ def parser():
     bench = commands.add_parser("bench", help="fanout-3 proof for signoff, from its header and netlist")
     bench.add_argument("cell")
     bench.set_defaults(handler=command_bench)
+
+    elr = commands.add_parser("elr", help="ELR of every arc and edge of one cell, without rings")
+    elr.add_argument("cell")
+    elr.add_argument("--library", default="sky130_fd_sc_hd")
+    elr.add_argument("--corner", default=DEFAULT_CORNER)
+    elr.add_argument("--build", default="build")
+    elr.set_defaults(handler=command_elr)
 
     fixture = commands.add_parser("check-fixture", help="ELR of a fixture netlist against the kit netlist")
     fixture.add_argument("fixture")

@@ -1,44 +1,12 @@
-import dataclasses
 import json
-import os
 from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
 from pathlib import Path
 
-from . import benches, catalogue, kits, measure, netlists
-from .characterise import logic_levels
-from .deck import CellDeck, kit_source
-from .simulator import NgSpice
+from . import kits
+from .characterise import elr_figures
 
 ELR_TOLERANCE = 0.02
-
-
-def _elr_figures(library, corner_name, cell_name, netlist_path, folder):
-    """ELR in both windows for every arc and edge of one netlist of a cell."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    os.chdir(folder)
-    corner = kits.corner(corner_name)
-    cell = catalogue.load(library, corner_name, cell_name)
-    if netlist_path is not None:
-        subckt = netlists.parse_subckt(Path(netlist_path).read_text(), netlist_path)
-        cell = dataclasses.replace(cell, subckt=subckt)
-    spice = NgSpice(label=f"{cell.full_name} {netlist_path or 'kit'}")
-    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
-                    corner.vdd)
-    sweeps = benches.elr(deck, cell.arcs)
-    figures = {}
-    for arc in cell.arcs:
-        key = benches.arc_key(arc)
-        v_high, v_low = logic_levels(benches.array(deck, arc))
-        for edge in benches.EDGES:
-            direction = "down" if edge == "fall" else "up"
-            for window in measure.ELR_WINDOWS:
-                sweep = sweeps[key][edge]
-                figures[f"{key} {edge} {window}"] = measure.elr(sweep["v"], sweep["i"], v_low, v_high, window,
-                                                                direction)
-    return figures
 
 
 def elr_differences(kit, fixture, tolerance=ELR_TOLERANCE):
@@ -56,8 +24,8 @@ def check_fixture(fixture, library, cell_name, corner_name, build):
     root = Path(build).resolve() / "fixture-check" / corner_name
     context = get_context("spawn")
     with ProcessPoolExecutor(max_workers=2, mp_context=context, max_tasks_per_child=1) as pool:
-        kit_job = pool.submit(_elr_figures, library, corner_name, cell_name, None, root / "kit")
-        fixture_job = pool.submit(_elr_figures, library, corner_name, cell_name, str(fixture), root / "fixture")
+        kit_job = pool.submit(elr_figures, library, corner_name, cell_name, None, root / "kit")
+        fixture_job = pool.submit(elr_figures, library, corner_name, cell_name, str(fixture), root / "fixture")
         kit, theirs = kit_job.result(), fixture_job.result()
     differences, misses = elr_differences(kit, theirs)
     for name in sorted(differences):

@@ -21,6 +21,13 @@ def _array(values, name):
     return array
 
 
+def _time(values):
+    time = _array(values, "time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase from sample to sample")
+    return time
+
+
 def elr_window(window, direction, v_low, v_high):
     """Output-voltage bounds of an ELR window for a pull-down or a pull-up."""
     if window not in ELR_WINDOWS:
@@ -66,7 +73,7 @@ def elr(voltage, current, v_low, v_high, window, direction):
 
 def crossings(time, signal, level, edge):
     """Interpolated times at which a signal crosses a level on its rising or falling edge."""
-    time = _array(time, "time")
+    time = _time(time)
     signal = _array(signal, "signal")
     if time.size != signal.size:
         raise MeasurementError("time and signal differ in length")
@@ -125,8 +132,14 @@ class Thresholds:
         )
 
 
+def _edge(edge):
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"unknown edge {edge}")
+    return edge
+
+
 def opposite(edge):
-    return {"rise": "fall", "fall": "rise"}[edge]
+    return {"rise": "fall", "fall": "rise"}[_edge(edge)]
 
 
 def input_edge(output_edge, sense):
@@ -185,7 +198,7 @@ def edge_slews(time, signal, vdd, thresholds, edge, start=None, stop=None):
 
 def mean_over(time, signal, start, stop):
     """Time average of a signal between two instants, by trapezoids."""
-    time = _array(time, "time")
+    time = _time(time)
     signal = _array(signal, "signal")
     if not stop > start:
         raise MeasurementError("an averaging interval must have positive length")
@@ -199,6 +212,7 @@ def mean_over(time, signal, start, stop):
 
 def ramp_duration(slew, thresholds, edge):
     """Full rail-to-rail ramp time for a table slew."""
+    _edge(edge)
     lower = thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_lower_fall
     upper = thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_upper_fall
     return slew * thresholds.derate / (upper - lower)

@@ -1,4 +1,5 @@
 import csv
+import math
 from pathlib import Path
 
 from .fitting import fanout3_bound
@@ -29,8 +30,8 @@ def fanout3_misses(rows):
         except (KeyError, TypeError, ValueError) as error:
             raise ProofError(f"{row.get('cell', '?')} {row.get('pin', '?')} {row.get('edge', '?')}: "
                              f"unreadable fanout-3 figures ({error})") from error
-        if not measured > 0 or not predicted > 0:
-            raise ProofError(f"{row['cell']} {row['pin']} {row['edge']}: fanout-3 delays must be positive")
+        if not (math.isfinite(measured) and math.isfinite(predicted) and measured > 0 and predicted > 0):
+            raise ProofError(f"{row['cell']} {row['pin']} {row['edge']}: fanout-3 delays must be positive and finite")
         ratio = abs(predicted - measured) / fanout3_bound(measured)
         if ratio > 1:
             misses.append({"cell": row["cell"], "pin": row["pin"], "when": row["when"], "edge": row["edge"],

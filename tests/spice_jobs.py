@@ -48,3 +48,9 @@ def load_count(times):
     except SimulationError as error:
         return spice.model_loads, str(error)
     return spice.model_loads, None
+
+
+def characterise_cell(build, library, corner, cell):
+    from accord.characterise import _worker
+
+    return _worker(build, library, corner, cell)

@@ -369,12 +369,7 @@ def test_edge_delays_unknown_sense():
                             "non_unate")
 
 
-@pytest.mark.parametrize("sense", [
-    "positive_unate",
-    pytest.param("negative_unate", marks=pytest.mark.xfail(
-        strict=True, reason="measure.input_edge calls opposite(), which raises KeyError instead of "
-                            "MeasurementError for an unknown edge name")),
-])
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
 def test_edge_delays_unknown_edge(sense):
     with pytest.raises(MeasurementError):
         measure.edge_delays(TIME, input_pulses(), inverted(20 * PS, 35 * PS), VDD, thresholds(), "rising", sense)
@@ -437,8 +432,6 @@ def test_ramp_duration_inverts_edge_slews(edge):
     assert measure.ramp_duration(slew, limits, edge) == pytest.approx(RAMP, rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="measure.ramp_duration treats any edge name other than 'rise' as 'fall' "
-                                       "and returns a duration instead of raising")
 def test_ramp_duration_unknown_edge():
     with pytest.raises(MeasurementError):
         measure.ramp_duration(32 * PS, thresholds(), "rising")
@@ -478,3 +471,11 @@ def test_mean_over_not_a_number():
     signal[2] = np.nan
     with pytest.raises(MeasurementError):
         measure.mean_over(MEAN_TIME, signal, 0.5, 3.5)
+
+
+@pytest.mark.parametrize("time", [[0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 1.0, 3.0]])
+def test_time_out_of_order_fails(time):
+    with pytest.raises(MeasurementError):
+        measure.crossings(time, [0.0, 1.0, 0.0, 1.0], 0.5, "rise")
+    with pytest.raises(MeasurementError):
+        measure.mean_over(time, [0.0, 1.0, 0.0, 1.0], 0.5, 2.5)

@@ -94,8 +94,6 @@ def test_fanout3_misses_not_positive(predicted, stage):
         proofs.fanout3_misses([row("inv_1", predicted, stage)])
 
 
-@pytest.mark.xfail(strict=True, reason="proofs.fanout3_misses accepts an infinite fo3_stage_ps: the bound and the "
-                                       "error are both infinite, the ratio is NaN and the row is not reported")
 def test_fanout3_misses_infinite_stage():
     with pytest.raises(ProofError):
         proofs.fanout3_misses([row("inv_1", "39", "inf")])

@@ -1,0 +1,117 @@
+Method
+======
+
+accord-twin measures each arc of a cell on the kit's own transistor netlist with ngspice and reduces the measurements to the quantities of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Sections 3.2.1, 4.2.1 to 4.2.3) and of the gate-array paper "Comparison of 1/4-Micron-Gate Fully-Depleted CMOS/SIMOX and Bulk Gate Arrays for Low-Voltage, Low-Power Applications" (Section 4). The sky130_fd_sc_hd cells are read from the kit's SPICE netlist. The sky130_fd_sc_hdll kit ships only a CDL netlist, which is converted by prefixing device instances with ``X`` and models with ``sky130_fd_pr__``, dropping ``topography``, ``area`` and ``perim`` and keeping ``m``, ``mult``, ``sa``, ``sb`` and ``sd``. Device models come from ``libs.tech/combined/sky130.lib.spice`` with the corner's section.
+
+Arcs
+----
+
+Arcs are derived from the ``function`` string of the shipped Liberty. Every side-input state in which the output depends on an input is one arc, with its sense taken from the Boolean difference and its ``when`` string written as a product term. The side inputs are therefore always non-controlling. Edges are named by the output.
+
+The cell deck
+-------------
+
+A worker process loads one deck per cell, written from ``accord/decks/cell.sp``. The deck holds 20 instances of the cell, placed as a ring of 5 stages with 4 slots each. Slot 0 of a stage is the ring stage and slots 1 to 3 are fanout loads on the previous stage's output. Every input pin of every instance reaches four nets through resistor switches (1 mOhm on, 1 TOhm off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - connects the pin to
+   * - ``rr``
+     - the output of the previous stage's slot 0 (the ring net)
+   * - ``rh``, ``rl``
+     - the side levels at VDD and ground
+   * - ``rs``
+     - the instance's own PWL source
+
+Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. Fanout loads are always separate instances, because a multiplier on a kit cell scales its current but not its gate charge.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - configuration
+     - measured
+   * - ELR
+     - one instance per arc and edge, side inputs at the ``when`` state, input held at the rail that turns the pull-down or pull-up on, every output on the sweep source; ``dc`` in 1 mV steps
+     - output current against output voltage
+   * - step
+     - the same instances, input stepped in 1 ps, each output loaded with 1 pF
+     - time from the held level to the middle of the swing
+   * - array
+     - ring opened before stage 1, whose input is held at either rail; ``op``
+     - V_H, V_L and Iddq of stages 2 to 4
+   * - ring
+     - 5 stages at fanout n = 1 to 4 (n - 1 fanout slots on the ring net); ``tran``
+     - period, per-stage delay and slew per edge, per-stage supply current
+   * - stage
+     - ring opened, fanout 3 everywhere, stage 1 driven by a 50 ps ramp up and down; ``tran`` and ``meas``
+     - both output edges of stage 3
+
+A ring period is accepted once three consecutive periods agree within 0.1 %. A ring that has not done so within 40 cycles fails its arc. The first run of a ring covers 16 estimated periods; a second run of 40 periods follows only when the first is not accepted or leaves fewer than 6 settled periods. A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+
+Thresholds and the slew derate are read from the shipped Liberty header of the same library and corner. hd has ``slew_derate_from_library : 1.0`` and hdll has 0.75, both with 20 % and 80 % slew thresholds and 50 % delay thresholds. A reported slew is the time between the slew thresholds divided by the derate.
+
+Extraction
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - ELR
+     - k times the trapezoidal integral of dv / abs(i) over the window; k = 5/8 for 10 to 90 % of the swing, 5/4 for 50 to 100 %
+   * - 50 to 100 % window
+     - pull-down from (V_L + V_H)/2 to V_H, pull-up from V_L to (V_L + V_H)/2
+   * - t_pd
+     - mean over stages 2 to 4 of the delay per edge in the accepted periods
+   * - Idda
+     - mean supply current of stages 2 to 4 over the accepted periods
+   * - Iddq
+     - the same stages' current in the array held at either rail, averaged over both rails
+   * - Ceff (ring)
+     - (Idda - Iddq) * P / VDD per stage, at each fanout
+   * - T0, T1
+     - least-squares line t_pd = T0 + n * T1 through fanouts 1, 2 and 4
+
+An integration that meets a zero current inside its window fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
+
+Accuracy gates
+--------------
+
+A gate fails CI when it is missed and is never placed on the pending list. A cell, arc or corner that misses is left out of the written library and listed by name with its measured error. No gate has a wider bound for any class of arc, whatever the reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - compared
+     - bound
+   * - fanout-3
+     - T0 + 3 * T1 against the stage bench, per arc and edge
+     - 5 % or 2 ps, the larger
+   * - unseen points
+     - the written Liberty against direct grid runs at 16 points per arc and edge
+     - 5 % or 2 ps, the larger
+   * - timed paths
+     - OpenSTA path delay against ngspice on chains of 5 to 8 cells
+     - 10 %
+   * - kit tables
+     - Liberty against the kit's tables (``signoff`` reference)
+     - median 25 % on plain netlists
+
+The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run``. The other gates come with the Liberty writer and the timed paths.
+
+Written library
+---------------
+
+These rules govern the Liberty writer, which is not built yet.
+
+* When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is listed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning.
+* Every cell written to a library is listed in that library's ``signoff`` configuration, nand2_1 and buf_1 included, so no written table escapes ``signoff``.
+* The stage delays and unseen-point results of every committed arc are committed beside its model file, so that CI recomputes the fanout-3 and unseen-point gates for cells it does not characterise afresh.

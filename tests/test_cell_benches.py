@@ -1,0 +1,101 @@
+import json
+
+import pytest
+
+from accord import catalogue, kits
+from accord.deck import INSTANCES, SLOTS, STAGES, cell_deck, kit_source
+from accord.fitting import reference_rows
+from tests.spice_jobs import characterise_cell, isolated
+
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def hd_inverter(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    result = isolated(characterise_cell, str(build), "sky130_fd_sc_hd", CORNER, "inv_1")
+    assert result["status"] == "ok", result
+    raw = json.loads((build / CORNER / "sky130_fd_sc_hd" / "inv_1" / "raw.json").read_text())
+    return raw, {row["edge"]: row for row in reference_rows(raw)}
+
+
+def test_deck_holds_twenty_instances_and_one_model_library():
+    cell = catalogue.load("hd", CORNER, "nand3_1")
+    corner = kits.corner(CORNER)
+    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+    lines = cell_deck(cell.full_name, CORNER, source, cell.subckt.ports, cell.inputs, cell.output, corner.vdd)
+    assert lines[0].startswith("* ")
+    assert sum(1 for line in lines if line.lower().startswith(".lib ")) == 1
+    instances = [line for line in lines if line.startswith("x")]
+    assert len(instances) == INSTANCES == STAGES * SLOTS
+    for pin in cell.inputs:
+        for prefix in ("rr", "rh", "rl", "rs"):
+            assert sum(1 for line in lines if line.startswith(f"{prefix}") and f"_{pin.lower()} " in line) == INSTANCES
+
+
+@pytest.mark.spice
+def test_one_model_load_per_cell(hd_inverter):
+    raw, _ = hd_inverter
+    assert raw["model_loads"] == 1
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fanout_two_is_slower_by_about_t1(hd_inverter, edge):
+    # a fanout built with a multiplier adds drive current but no gate charge and shows almost no step
+    _, rows = hd_inverter
+    row = rows[edge]
+    step = row["tpd_fo2_ps"] - row["tpd_fo1_ps"]
+    assert step == pytest.approx(row["t1_ps"], rel=0.15)
+    assert row["t1_ps"] > 5
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_step_discharge_matches_elr_integral(hd_inverter, edge):
+    _, rows = hd_inverter
+    assert abs(rows[edge]["step_error_pct"]) < 2
+
+
+@pytest.mark.spice
+def test_edges_differ_and_pull_up_is_the_weaker(hd_inverter):
+    # hd inv_1 has a 1.0 um pfet against a 0.65 um nfet, so the rise must be the slower edge
+    _, rows = hd_inverter
+    assert rows["rise"]["elr_50_100_kohm"] > 1.5 * rows["fall"]["elr_50_100_kohm"]
+    assert rows["rise"]["t1_ps"] > rows["fall"]["t1_ps"]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fanout3_gate_on_inverter(hd_inverter, edge):
+    _, rows = hd_inverter
+    assert rows[edge]["fo3_ratio"] <= 1
+
+
+@pytest.mark.spice
+def test_ring_levels_and_currents_are_physical(hd_inverter):
+    raw, rows = hd_inverter
+    array = raw["array"]["A:-"]
+    assert 1.79 < array["v_high"] <= 1.8 + 1e-9
+    assert 0 <= array["v_low"] < 0.01
+    assert 0 < array["iddq"] < 1e-9
+    for fanout in range(1, 4):
+        assert rows["rise"][f"ceff_fo{fanout + 1}_ff"] > rows["rise"][f"ceff_fo{fanout}_ff"]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fanout", [1, 2, 3, 4])
+def test_ring_period_is_five_stage_delays_of_each_edge(hd_inverter, fanout):
+    _, rows = hd_inverter
+    stages = 5 * (rows["rise"][f"tpd_fo{fanout}_ps"] + rows["fall"][f"tpd_fo{fanout}_ps"])
+    assert rows["rise"][f"period_fo{fanout}_ps"] == pytest.approx(stages, rel=0.005)
+
+
+@pytest.mark.spice
+def test_ceff_step_per_fanout_is_about_one_input_capacitance(hd_inverter):
+    # the kit's own pin capacitance serves as a second opinion only and is never reported
+    _, rows = hd_inverter
+    rise, fall = kits.read_cell("hd", CORNER, "inv_1").capacitance["A"]
+    steps = [rows["rise"][f"ceff_fo{fanout + 1}_ff"] - rows["rise"][f"ceff_fo{fanout}_ff"] for fanout in (1, 2, 3)]
+    for step in steps:
+        assert step == pytest.approx(1e3 * (rise + fall) / 2, rel=0.25)

@@ -1,0 +1,122 @@
+import pytest
+
+from accord import benches, catalogue, kits, netlists
+from accord.characterise import logic_levels, quiescent_current, settle_time
+from accord.deck import CellDeck, instance_lines, render
+from accord.signoff_bench import fanout3_bench, figure_name, same_devices
+
+
+def held(low_outputs, high_outputs, low_currents=(1e-12, 2e-12, 3e-12), high_currents=(4e-12, 5e-12, 6e-12)):
+    return {
+        "low": {"outputs": dict(zip("123", low_outputs)), "currents": dict(zip("123", low_currents))},
+        "high": {"outputs": dict(zip("123", high_outputs)), "currents": dict(zip("123", high_currents))},
+    }
+
+
+def test_logic_levels_follow_the_inverting_chain():
+    # stage index 1 is the second stage: low with stage 1's input low, high with it high
+    levels = held(low_outputs=(0.01, 1.79, 0.03), high_outputs=(1.77, 0.02, 1.78))
+    v_high, v_low = logic_levels(levels)
+    assert v_high == pytest.approx((1.79 + 1.77 + 1.78) / 3)
+    assert v_low == pytest.approx((0.01 + 0.03 + 0.02) / 3)
+
+
+def test_logic_levels_without_a_high_stage_fail():
+    with pytest.raises(benches.BenchError):
+        logic_levels({"low": {"outputs": {}, "currents": {}}})
+
+
+def test_quiescent_current_averages_stages_then_rails():
+    assert quiescent_current(held((0, 0, 0), (0, 0, 0))) == pytest.approx((2e-12 + 5e-12) / 2)
+
+
+@pytest.mark.parametrize("periods", [(100e-12, 400e-12), (400e-12, 100e-12)])
+def test_settle_time_takes_the_slowest_ring(periods):
+    rings = {str(fanout): {"period": period} for fanout, period in zip((1, 4), periods)}
+    assert settle_time(rings) == 400e-12
+
+
+def test_settle_time_without_rings_fails():
+    with pytest.raises(benches.BenchError):
+        settle_time({})
+
+
+def test_figure_names():
+    assert figure_name({"pin": "A", "when": "", "edge": "rise"}) == "A_rise"
+    assert figure_name({"pin": "B1", "when": "!A1&A2", "edge": "fall"}) == "B1_nA1_A2_fall"
+
+
+def test_same_devices_ignores_names_but_not_sizes():
+    kit = netlists.read_cell("hdll", "nand3_1")
+    renamed = netlists.parse_subckt(kit.text.replace("XMMN0", "XM9"), "renamed.spice", cdl=False)
+    longer = netlists.parse_subckt(kit.text.replace("l=0.15", "l=0.30", 1), "longer.spice", cdl=False)
+    assert same_devices(kit, renamed)
+    assert not same_devices(kit, longer)
+    assert not same_devices(longer, kit)
+
+
+def test_signoff_bench_outside_signoff_fails():
+    with pytest.raises(kits.KitError):
+        fanout3_bench("sky130_fd_sc_hd__inv_1", {})
+
+
+def test_signoff_bench_refuses_a_foreign_cell():
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt_025C_1v80",
+                   "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": "."}
+    with pytest.raises(kits.KitError):
+        fanout3_bench("nokit__inv_1", environment)
+
+
+def test_signoff_bench_refuses_a_wrong_supply():
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt_025C_1v80",
+                   "SIGNOFF_VDD": "1.6", "SIGNOFF_DIR": "."}
+    with pytest.raises(kits.KitError):
+        fanout3_bench("sky130_fd_sc_hd__inv_1", environment)
+
+
+def test_render_fills_known_fields_only():
+    assert render("v1 a 0 {vdd} r={ngspice}", {"vdd": "1.8"}) == "v1 a 0 1.8 r={ngspice}"
+
+
+def test_instance_with_an_unknown_port_fails():
+    with pytest.raises(ValueError):
+        instance_lines(0, ["A", "Y", "KAPWR"], ["A"], "Y", 1.8)
+
+
+def test_instance_wiring():
+    lines = instance_lines(5, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], "Y", 1.8)
+    assert "x5 a5_a 0 0 p5 p5 y5 {cell}" in lines
+    # instance 5 is slot 1 of stage 1, a load on stage 0's output
+    assert "rr5_a a5_a y0 1e+12" in lines
+    assert "rl5_a a5_a low 0.001" in lines
+
+
+class _Recorder:
+    def __init__(self):
+        self.commands = []
+        self.model_loads = 0
+
+    def load(self, lines):
+        self.model_loads += 1
+
+    def alter(self, device, value):
+        self.commands.append((device, value))
+
+
+def test_rewiring_alters_only_the_two_switches_that_change():
+    cell = catalogue.load("hd", "tt_025C_1v80", "inv_1")
+    spice = _Recorder()
+    deck = CellDeck(spice, cell.full_name, "tt_025C_1v80", benches_source(cell), cell.subckt.ports, cell.inputs,
+                    cell.output, 1.8)
+    deck.connect(3, "A", "ring")
+    deck.connect(3, "A", "ring")
+    assert spice.commands == [("rl3_a", "1e+12"), ("rr3_a", "0.001")]
+    with pytest.raises(ValueError):
+        deck.connect(3, "A", "nowhere")
+    assert spice.model_loads == 1
+
+
+def benches_source(cell):
+    from accord.deck import kit_source
+
+    return kit_source("models.spice", "tt", 25, cell.subckt.text)

@@ -1,0 +1,32 @@
+# accord-twin
+
+accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance, and the delay split T0 and T1, proved against a separate fanout-3 chain.
+
+One worker process handles one cell. It loads a single cell deck with 20 instances of the cell, the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The latest figures for the first cells are in [runs/first-cells.md](runs/first-cells.md).
+
+## Commands
+
+On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (inv_1 and nand3_1 of both libraries at tt_025C_1v80):
+
+    make install && .venv/bin/accord run
+
+The tests, which CI runs through `.ci/run`, are started with:
+
+    make test
+
+`make test` runs pytest, characterises the four cells, applies the fanout-3 gate to the reference data, runs `signoff` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints `signoff/pending`.
+
+| command | does |
+|---|---|
+| `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N]` | characterise, extract and prove; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
+| `accord extract` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
+| `accord prove` | fanout-3 gate on the reference data; exits 1 when an arc misses |
+| `accord report` | write `runs/first-cells.md` from the reference data |
+| `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
+| `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine. It judges what the project builds and is never edited or wrapped here. Only a last line of `SIGNOFF PASS` is signed off. Until the Liberty writer exists, both configurations set `models.no_liberty`, and their `[[spec]]` rows hold the fanout-3 error of every arc and edge to at most its bound, with the rings and chain run afresh on `signoff`'s own header and netlist. The locked limit files in `signoff/` are copies made with the command that `signoff help project` gives, and `signoff run` compares them itself.
+
+Every figure not yet met and every cell, corner, bench, release and fault of the specification not yet built is listed with its reason in `signoff/pending`. An accuracy gate (fanout-3, unseen points, timed paths, kit median) is never placed there, and a test fails if one is.
