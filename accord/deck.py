@@ -6,7 +6,9 @@ STAGES = 5
 SLOTS = 4
 INSTANCES = STAGES * SLOTS
 ON = 1e-3
-OFF = 1e12
+# an open switch at 1 TOhm would pass 1.8 pA at VDD, as much as the cell's own leakage
+OFF = 1e15
+GMIN = 1e-15
 START_OFFSET = 0.01
 SUPPLY_PORTS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
 SOURCES = ("ring", "high", "low", "source")
@@ -109,6 +111,7 @@ def cell_deck(cell_name, corner_name, source, ports, inputs, output, vdd, reltol
             "models": source.models,
             "netlist": source.netlist,
             "reltol": f"{reltol:g}",
+            "gmin": f"{GMIN:g}",
             "on": f"{ON:g}",
             "off": f"{OFF:g}",
             "vdd": f"{vdd:g}",

@@ -11,7 +11,7 @@ Arcs are derived from the ``function`` string of the shipped Liberty. Every side
 The cell deck
 -------------
 
-A worker process loads one deck per cell, written from ``accord/decks/cell.sp``. The deck holds 20 instances of the cell, placed as a ring of 5 stages with 4 slots each. Slot 0 of a stage is the ring stage and slots 1 to 3 are fanout loads on the previous stage's output. Every input pin of every instance reaches four nets through resistor switches (1 mOhm on, 1 TOhm off).
+A worker process loads one deck per cell, written from ``accord/decks/cell.sp``. The deck holds 20 instances of the cell, placed as a ring of 5 stages with 4 slots each. Slot 0 of a stage is the ring stage and slots 1 to 3 are fanout loads on the previous stage's output. Every input pin of every instance reaches four nets through resistor switches (1 mOhm on, 1 POhm off). An open switch of 1 TOhm would pass 1.8 pA at VDD, which is as much as the leakage of inv_1, so the open value and ``gmin`` (1e-15 S) are set a thousand times lower than usual to keep Iddq the cell's own.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from accord import catalogue, kits
-from accord.deck import INSTANCES, SLOTS, STAGES, cell_deck, kit_source
+from accord.deck import INSTANCES, OFF, SLOTS, STAGES, cell_deck, kit_source
 from accord.fitting import reference_rows
 from tests.spice_jobs import characterise_cell, isolated
 
@@ -99,3 +99,12 @@ def test_ceff_step_per_fanout_is_about_one_input_capacitance(hd_inverter):
     steps = [rows["rise"][f"ceff_fo{fanout + 1}_ff"] - rows["rise"][f"ceff_fo{fanout}_ff"] for fanout in (1, 2, 3)]
     for step in steps:
         assert step == pytest.approx(1e3 * (rise + fall) / 2, rel=0.25)
+
+
+@pytest.mark.spice
+def test_open_switches_leak_far_less_than_the_cell(hd_inverter):
+    # a ring net meets at most seven open switches: the sweep, the start switch, three idle fanout pins,
+    # and the rail and source switches of the next stage's pin
+    raw, _ = hd_inverter
+    fixture_leakage = 7 * raw["vdd"] / OFF
+    assert fixture_leakage < 0.02 * raw["array"]["A:-"]["iddq"]

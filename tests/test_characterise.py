@@ -87,7 +87,7 @@ def test_instance_wiring():
     lines = instance_lines(5, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], "Y", 1.8)
     assert "x5 a5_a 0 0 p5 p5 y5 {cell}" in lines
     # instance 5 is slot 1 of stage 1, a load on stage 0's output
-    assert "rr5_a a5_a y0 1e+12" in lines
+    assert "rr5_a a5_a y0 1e+15" in lines
     assert "rl5_a a5_a low 0.001" in lines
 
 
@@ -110,7 +110,7 @@ def test_rewiring_alters_only_the_two_switches_that_change():
                     cell.output, 1.8)
     deck.connect(3, "A", "ring")
     deck.connect(3, "A", "ring")
-    assert spice.commands == [("rl3_a", "1e+12"), ("rr3_a", "0.001")]
+    assert spice.commands == [("rl3_a", "1e+15"), ("rr3_a", "0.001")]
     with pytest.raises(ValueError):
         deck.connect(3, "A", "nowhere")
     assert spice.model_loads == 1

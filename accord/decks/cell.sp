@@ -1,6 +1,6 @@
 * accord-twin cell deck: {cell} at {corner}
 {models}
-.options method=gear reltol={reltol}
+.options method=gear reltol={reltol} gmin={gmin}
 {netlist}
 
 * switch for the half-vdd start of the rings
