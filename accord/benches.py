@@ -160,7 +160,7 @@ def ring(deck, arc, fanout, period_guess, thresholds):
             continue
         if edges.size - 1 - first >= RING_SETTLED_PERIODS or cycles >= measure.CYCLE_LIMIT:
             break
-        cycles = min(measure.CYCLE_LIMIT, first + RING_SETTLED_PERIODS + 2)
+        cycles = min(measure.CYCLE_LIMIT, max(cycles + 1, first + RING_SETTLED_PERIODS + 2))
     start, stop = edges[first], edges[-1]
     periods = np.diff(edges[first:])
     result = {"fanout": fanout, "attempts": attempts, "period": float(periods.mean()),
