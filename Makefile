@@ -2,7 +2,7 @@ PYTHON ?= $(if $(ACCORD_PYTHON),$(ACCORD_PYTHON),$(if $(wildcard .venv/bin/pytho
 CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 
-.PHONY: test install unit run prove report bench signoff pending check-fixture
+.PHONY: test install unit run extract prove report bench signoff pending check-fixture
 
 test: unit run prove signoff pending
 
@@ -16,6 +16,9 @@ unit:
 
 run:
 	$(PYTHON) -m accord run --corner $(CORNER) --jobs $(JOBS)
+
+extract:
+	$(PYTHON) -m accord extract --corner $(CORNER)
 
 prove:
 	$(PYTHON) -m accord prove --corner $(CORNER)

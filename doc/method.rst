@@ -52,6 +52,8 @@ Benches
      - ring opened, fanout 3 everywhere, stage 1 driven by a 50 ps ramp up and down; ``tran`` and ``meas``
      - both output edges of stage 3
 
+The stage bench holds its chain at DC before the first edge, so the inner nodes of a series stack start fully charged, whereas in the ring they have only half a period to charge. The stack arcs therefore show a slower stage than T0 + 3 * T1 predicts. In ``runs/first-cells.md`` T0 + 3 * T1 of the nand3_1 C fall (the input next to ground) falls 4.2 % short of the stage in both libraries, against at most 0.7 % for inv_1 and the A arcs.
+
 A ring period is accepted once three consecutive periods agree within 0.1 %. A ring that has not done so within 40 cycles fails its arc. The first run of a ring covers 16 estimated periods; a second run of 40 periods follows only when the first is not accepted or leaves fewer than 6 settled periods. A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
 
 Thresholds and the slew derate are read from the shipped Liberty header of the same library and corner. hd has ``slew_derate_from_library : 1.0`` and hdll has 0.75, both with 20 % and 80 % slew thresholds and 50 % delay thresholds. A reported slew is the time between the slew thresholds divided by the derate.
