@@ -10,6 +10,7 @@ SWEEP_STEP = 1e-3
 RING_RELEASE = 50e-12
 RING_FIRST_CYCLES = 16
 RING_SETTLED_PERIODS = 6
+RING_ATTEMPTS = 4
 STEP_LOAD = 1e-12
 STEP_EDGE = 1e-12
 STEP_START = 20e-12
@@ -127,6 +128,28 @@ def array(deck, arc):
     return held
 
 
+def ring_plan(edges, cycles, period, attempts):
+    """After a ring run: ("done", first accepted edge) or ("again", cycles, period) for the next run."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size >= 2:
+        period = float(np.median(np.diff(edges)))
+    try:
+        first = measure.period_acceptance(edges)
+    except measure.MeasurementError:
+        if cycles >= measure.CYCLE_LIMIT or attempts >= RING_ATTEMPTS:
+            raise
+        # a guess far too short leaves few edges, so the first length is run again at the measured period
+        if edges.size < RING_FIRST_CYCLES // 2:
+            return "again", cycles, period if edges.size >= 2 else 4 * period
+        return "again", measure.CYCLE_LIMIT, period
+    if edges.size - 1 - first >= RING_SETTLED_PERIODS or cycles >= measure.CYCLE_LIMIT:
+        return "done", first
+    if attempts >= RING_ATTEMPTS:
+        raise measure.MeasurementError(f"the ring left fewer than {RING_SETTLED_PERIODS} settled periods "
+                                       f"in {attempts} runs")
+    return "again", min(measure.CYCLE_LIMIT, max(cycles + 1, first + RING_SETTLED_PERIODS + 2)), period
+
+
 def ring(deck, arc, fanout, period_guess, thresholds):
     """Five-stage ring of one arc at one fanout, run until three periods agree."""
     _inverting(arc, "ring")
@@ -149,18 +172,11 @@ def ring(deck, arc, fanout, period_guess, thresholds):
         edges = measure.crossings(waves["time"], waves[ring_net(STAGE_MEASURED)], deck.vdd / 2, "rise")
         edges = edges[edges > RING_RELEASE]
         attempts.append({"cycles": cycles, "edges": int(edges.size)})
-        if edges.size >= 2:
-            period = float(np.median(np.diff(edges)))
-        try:
-            first = measure.period_acceptance(edges)
-        except measure.MeasurementError:
-            if cycles >= measure.CYCLE_LIMIT:
-                raise
-            cycles = measure.CYCLE_LIMIT
-            continue
-        if edges.size - 1 - first >= RING_SETTLED_PERIODS or cycles >= measure.CYCLE_LIMIT:
+        plan = ring_plan(edges, cycles, period, len(attempts))
+        if plan[0] == "done":
+            first = plan[1]
             break
-        cycles = min(measure.CYCLE_LIMIT, max(cycles + 1, first + RING_SETTLED_PERIODS + 2))
+        _, cycles, period = plan
     start, stop = edges[first], edges[-1]
     periods = np.diff(edges[first:])
     result = {"fanout": fanout, "attempts": attempts, "period": float(periods.mean()),

@@ -117,3 +117,23 @@ These rules govern the Liberty writer, which is not built yet.
 * When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is listed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning.
 * Every cell written to a library is listed in that library's ``signoff`` configuration, nand2_1 and buf_1 included, so no written table escapes ``signoff``.
 * The stage delays and unseen-point results of every committed arc are committed beside its model file, so that CI recomputes the fanout-3 and unseen-point gates for cells it does not characterise afresh.
+
+Faults
+------
+
+Each fault of the specification is a ``[[fault]]`` entry that ``signoff`` plants in a copy of the project. The patch begins by saying that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - doubled length
+     - ``tests/faults/doubled_length.patch`` doubles L of the A pull-down nfet in the fixture copy of the hdll nand3_1 subcircuit
+     - ``make check-fixture``: the fixture's fall ELR differs from the kit netlist's by more than 2 % (``signoff/hdll.toml``)
+   * - T0 and T1 exchanged
+     - ``tests/faults/t0_t1_exchanged.patch`` swaps the two values where the fit returns them
+     - ``make extract prove`` on the raw data already built: the fanout-3 gate misses (``signoff/hd.toml``)
+
+The fixture ``tests/fixtures/sky130_fd_sc_hdll__nand3_1.cdl`` is written by ``tests/fixtures/make_fixtures.sh`` from the kit's CDL. The leak-term and wrong-sense faults wait for the parts they test.

@@ -22,6 +22,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 | `accord extract` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
 | `accord prove` | fanout-3 gate on the reference data; exits 1 when an arc misses |
 | `accord report` | write `runs/first-cells.md` from the reference data |
+| `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
 
