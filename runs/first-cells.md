@@ -1,6 +1,6 @@
 # First cells at tt_025C_1v80
 
-Every figure below comes from `make run` at commit 1b955c096f30, run on the kits' netlists with ngspice through libngspice. The report is written by `accord report` from the reference data in `build/tt_025C_1v80/LIBRARY/reference.csv` and the bench costs that each worker recorded.
+Every figure below comes from `make run` at commit 64f665d27230, run on the kits' netlists with ngspice through libngspice. The report is written by `accord report` from the reference data in `build/tt_025C_1v80/LIBRARY/reference.csv` and the bench costs that each worker recorded.
 
 ## sky130_fd_sc_hd
 
@@ -56,7 +56,7 @@ Seconds per bench for each cell's worker, one ngspice thread each, and the worke
 
 | cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 12.6 | 0.7 | 0.0 | 0.8 | 16.4 | 2.1 | 32.6 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 12.1 | 2.3 | 0.1 | 2.1 | - | 25.6 | 218.8 | 63.6 | 56.6 | 56.3 | 217 |
-| sky130_fd_sc_hdll__inv_1 | 12.6 | 0.5 | 0.0 | 0.7 | 16.5 | 1.8 | 32.1 | - | - | - | 164 |
-| sky130_fd_sc_hdll__nand3_1 | 12.0 | 2.5 | 0.1 | 2.5 | - | 21.0 | 231.8 | 57.1 | 60.2 | 76.3 | 221 |
+| sky130_fd_sc_hd__inv_1 | 9.9 | 0.6 | 0.0 | 0.5 | 16.2 | 1.5 | 28.7 | - | - | - | 160 |
+| sky130_fd_sc_hd__nand3_1 | 10.7 | 1.6 | 0.1 | 1.8 | - | 18.1 | 170.3 | 47.1 | 46.9 | 44.1 | 217 |
+| sky130_fd_sc_hdll__inv_1 | 9.8 | 0.5 | 0.0 | 0.5 | 13.8 | 2.3 | 26.9 | - | - | - | 164 |
+| sky130_fd_sc_hdll__nand3_1 | 13.2 | 2.7 | 0.2 | 2.7 | - | 18.5 | 187.4 | 45.9 | 43.3 | 60.9 | 222 |
