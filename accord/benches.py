@@ -11,6 +11,7 @@ RING_RELEASE = 50e-12
 RING_FIRST_CYCLES = 16
 RING_SETTLED_PERIODS = 6
 RING_ATTEMPTS = 4
+RING_STEP_MARGIN = 0.75
 STEP_LOAD = 1e-12
 STEP_EDGE = 1e-12
 STEP_START = 20e-12
@@ -131,8 +132,14 @@ def array(deck, arc):
 def ring_plan(edges, cycles, period, attempts):
     """After a ring run: ("done", first accepted edge) or ("again", cycles, period) for the next run."""
     edges = np.asarray(edges, dtype=float)
+    used = period
     if edges.size >= 2:
         period = float(np.median(np.diff(edges)))
+    # the time step follows the guessed period, so a guess far too long gives coarse delays
+    if period < RING_STEP_MARGIN * used:
+        if attempts >= RING_ATTEMPTS:
+            raise measure.MeasurementError(f"the ring period {period:.4g} s kept falling short of the guess {used:.4g} s")
+        return "again", cycles, period
     try:
         first = measure.period_acceptance(edges)
     except measure.MeasurementError:

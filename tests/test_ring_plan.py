@@ -58,3 +58,23 @@ def test_runs_are_limited_by_count():
 
 def test_cycle_limit_accepts_what_it_has():
     assert ring_plan(steady(5), CYCLE_LIMIT, PERIOD, 2) == ("done", 0)
+
+
+def test_guess_far_too_long_reruns_with_a_finer_step():
+    outcome, cycles, period = ring_plan(steady(60), RING_FIRST_CYCLES, 4 * PERIOD, 1)
+    assert (outcome, cycles) == ("again", RING_FIRST_CYCLES)
+    assert period == pytest.approx(PERIOD)
+
+
+def test_guess_just_long_is_kept():
+    assert ring_plan(steady(14), RING_FIRST_CYCLES, 1.3 * PERIOD, 1) == ("done", 0)
+
+
+def test_guess_long_on_the_last_run_fails():
+    with pytest.raises(MeasurementError):
+        ring_plan(steady(60), RING_FIRST_CYCLES, 4 * PERIOD, RING_ATTEMPTS)
+
+
+@pytest.mark.parametrize("share, outcome", [(0.749, "again"), (0.751, "done")])
+def test_step_margin_edges(share, outcome):
+    assert ring_plan(steady(20), RING_FIRST_CYCLES, PERIOD / share, 1)[0] == outcome
