@@ -88,4 +88,4 @@ The project answers each finding of the design review of the architecture (R1 to
      - Any arc that misses a gate leaves its whole cell out, and the arc is listed with its error.
      - not built yet, row ``accord:release:whole-cell-rule``; ``accord elr a21oi_2`` shows the spread (below)
 
-S4 was checked with ``accord elr a21oi_2 --library hd`` and ``--library sky130_fd_sc_hdll`` at tt_025C_1v80, on the commit that added this table. The B1 pull-up ELR (50 to 100 %) is 6.908 kOhm in hd and 6.725 kOhm in hdll with ``!A1&!A2``, against 9.452 kOhm and 9.216 kOhm with either ``!A1&A2`` or ``A1&!A2``. The fast state is 27 % below the slow ones in both libraries, so a path timed with it alone would be optimistic by about that much.
+S4 was checked with ``accord elr a21oi_2 --library hd`` and ``--library sky130_fd_sc_hdll`` at tt_025C_1v80 and commit f6af954. The B1 pull-up ELR (50 to 100 %) is 6.908 kOhm in hd and 6.725 kOhm in hdll with ``!A1&!A2``, against 9.452 kOhm and 9.216 kOhm with either ``!A1&A2`` or ``A1&!A2``. The fast state is 27 % below the slow ones in both libraries, so a path timed with it alone would be optimistic by about that much.
