@@ -120,22 +120,19 @@ def test_corner_is_frozen():
 
 # libraries
 
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hd", "hd"])
-def test_library_hd(name):
+@pytest.mark.parametrize("name, full, short, cdl, netlist, liberty", [
+    (name, "sky130_fd_sc_hd", "hd", False, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+     f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{TT}.lib") for name in ("sky130_fd_sc_hd", "hd")
+] + [
+    (name, "sky130_fd_sc_hdll", "hdll", True, "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl",
+     f"sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{TT}.lib.gz") for name in ("sky130_fd_sc_hdll", "hdll")
+])
+def test_library_paths(name, full, short, cdl, netlist, liberty):
     library = kits.library(name)
-    assert (library.name, library.short, library.cdl) == ("sky130_fd_sc_hd", "hd", False)
+    assert (library.name, library.short, library.cdl) == (full, short, cdl)
     root = kits.pdk_root()
-    assert library.netlist_path() == root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    assert library.liberty_path(TT) == root / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{TT}.lib"
-
-
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hdll", "hdll"])
-def test_library_hdll(name):
-    library = kits.library(name)
-    assert (library.name, library.short, library.cdl) == ("sky130_fd_sc_hdll", "hdll", True)
-    root = kits.pdk_root()
-    assert library.netlist_path() == root / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"
-    assert library.liberty_path(TT) == root / f"sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{TT}.lib.gz"
+    assert library.netlist_path() == root / netlist
+    assert library.liberty_path(TT) == root / liberty
 
 
 @pytest.mark.parametrize("library_name", ["hd", "hdll"])

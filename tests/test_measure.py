@@ -52,18 +52,11 @@ def test_elr_window_unknown(window, direction):
 
 @pytest.mark.parametrize("direction", ["down", "up"])
 @pytest.mark.parametrize("resistance", [3e3, 6e3])
-def test_elr_resistor_50_100(direction, resistance):
-    expected = 5 / 4 * resistance * np.log(2)
+@pytest.mark.parametrize("window, expected_over_r", [("50-100", 5 / 4 * np.log(2)), ("10-90", 5 / 8 * np.log(9))])
+def test_elr_resistor(direction, resistance, window, expected_over_r):
     current = resistor(resistance, direction)
-    assert measure.elr(SWEEP, current, 0.0, VDD, "50-100", direction) == pytest.approx(expected, rel=1e-4)
-
-
-@pytest.mark.parametrize("direction", ["down", "up"])
-@pytest.mark.parametrize("resistance", [3e3, 6e3])
-def test_elr_resistor_10_90(direction, resistance):
-    expected = 5 / 8 * resistance * np.log(9)
-    current = resistor(resistance, direction)
-    assert measure.elr(SWEEP, current, 0.0, VDD, "10-90", direction) == pytest.approx(expected, rel=1e-4)
+    assert measure.elr(SWEEP, current, 0.0, VDD, window, direction) == pytest.approx(expected_over_r * resistance,
+                                                                                    rel=1e-4)
 
 
 @pytest.mark.parametrize("direction", ["down", "up"])
