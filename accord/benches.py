@@ -147,7 +147,9 @@ def ring_plan(edges, cycles, period, attempts):
             raise
         # a guess far too short leaves few edges, so the first length is run again at the measured period
         if edges.size < RING_FIRST_CYCLES // 2:
-            return "again", cycles, period if edges.size >= 2 else 4 * period
+            if edges.size < 2:
+                period *= 4
+            return "again", cycles, period
         return "again", measure.CYCLE_LIMIT, period
     if edges.size - 1 - first >= RING_SETTLED_PERIODS or cycles >= measure.CYCLE_LIMIT:
         return "done", first

@@ -91,7 +91,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
             expected[key] = {
                 edge: benches.STEP_LOAD * measure.resistance_integral(
                     sweeps[edge]["v"], sweeps[edge]["i"],
-                    *measure.elr_window("50-100", "down" if edge == "fall" else "up", *levels[key]))
+                    *measure.elr_window("50-100", measure.pull(edge), *levels[key]))
                 for edge in benches.EDGES
             }
         raw["step"] = {"measured": benches.step_discharge(deck, cell.arcs, levels, expected), "expected": expected}
@@ -101,10 +101,8 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     for arc in cell.arcs:
         key = benches.arc_key(arc)
         sweeps = raw["elr"][key]
-        resistance = sum(
-            measure.elr(sweeps[edge]["v"], sweeps[edge]["i"], *levels[key], "50-100",
-                        "down" if edge == "fall" else "up")
-            for edge in benches.EDGES) / 2
+        resistance = sum(measure.elr_windows(sweeps[edge]["v"], sweeps[edge]["i"], *levels[key], edge)["50-100"]
+                         for edge in benches.EDGES) / 2
         period = 10 * 0.69 * resistance * FIRST_PERIOD_CAPACITANCE
         rings = {}
         for fanout in fanouts:
@@ -145,11 +143,9 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
         key = benches.arc_key(arc)
         v_high, v_low = logic_levels(benches.array(deck, arc))
         for edge in benches.EDGES:
-            direction = "down" if edge == "fall" else "up"
-            for window in measure.ELR_WINDOWS:
-                sweep = sweeps[key][edge]
-                figures[f"{key} {edge} {window}"] = measure.elr(sweep["v"], sweep["i"], v_low, v_high, window,
-                                                                direction)
+            sweep = sweeps[key][edge]
+            for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():
+                figures[f"{key} {edge} {window}"] = value
     return figures
 
 

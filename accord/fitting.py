@@ -55,10 +55,6 @@ def ceff_ring(idda, iddq, period, vdd):
     return (idda - iddq) * period / vdd
 
 
-def _edge_direction(edge):
-    return "down" if edge == "fall" else "up"
-
-
 def reference_rows(raw):
     """Reference data per arc and edge from one cell's raw measurements."""
     rows = []
@@ -82,9 +78,8 @@ def reference_rows(raw):
                 "v_low_v": v_low,
                 "iddq_na": array["iddq"] * 1e9,
             }
-            for window, label in (("10-90", "10_90"), ("50-100", "50_100")):
-                row[f"elr_{label}_kohm"] = measure.elr(
-                    sweep["v"], sweep["i"], v_low, v_high, window, _edge_direction(edge)) / 1e3
+            for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():
+                row[f"elr_{window.replace('-', '_')}_kohm"] = value / 1e3
             if "step" in raw:
                 measured = raw["step"]["measured"][key][edge]
                 expected = raw["step"]["expected"][key][edge]

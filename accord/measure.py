@@ -71,6 +71,16 @@ def elr(voltage, current, v_low, v_high, window, direction):
     return ELR_WINDOWS[window] * resistance_integral(voltage, current, lower, upper)
 
 
+def pull(edge):
+    """The network that drives an output edge: the pull-down falls, the pull-up rises."""
+    return {"fall": "down", "rise": "up"}[_edge(edge)]
+
+
+def elr_windows(voltage, current, v_low, v_high, edge):
+    """ELR of one output edge in every window."""
+    return {window: elr(voltage, current, v_low, v_high, window, pull(edge)) for window in ELR_WINDOWS}
+
+
 def crossings(time, signal, level, edge):
     """Interpolated times at which a signal crosses a level on its rising or falling edge."""
     time = _time(time)

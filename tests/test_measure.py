@@ -472,3 +472,22 @@ def test_time_out_of_order_fails(time):
         measure.crossings(time, [0.0, 1.0, 0.0, 1.0], 0.5, "rise")
     with pytest.raises(MeasurementError):
         measure.mean_over(time, [0.0, 1.0, 0.0, 1.0], 0.5, 2.5)
+
+
+# edge to network
+
+def test_pull_names_the_network_of_each_edge():
+    assert (measure.pull("fall"), measure.pull("rise")) == ("down", "up")
+    with pytest.raises(MeasurementError):
+        measure.pull("rising")
+
+
+def test_elr_windows_take_the_edge_network():
+    # a square-law current tells the two 50-100 windows apart; V_L stays clear of its zero at 0 V
+    current = SWEEP ** 2 / 3e3
+    falling = measure.elr_windows(SWEEP, current, 0.05, VDD, "fall")
+    rising = measure.elr_windows(SWEEP, current, 0.05, VDD, "rise")
+    assert falling["50-100"] == pytest.approx(measure.elr(SWEEP, current, 0.05, VDD, "50-100", "down"))
+    assert rising["50-100"] == pytest.approx(measure.elr(SWEEP, current, 0.05, VDD, "50-100", "up"))
+    assert rising["50-100"] > 2 * falling["50-100"]
+    assert falling["10-90"] == rising["10-90"]
