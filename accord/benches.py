@@ -2,6 +2,7 @@ import numpy as np
 
 from . import measure
 from .deck import INSTANCES, SLOTS, STAGES, instance, ring_net, stage_input_net
+from .errors import AccordError
 
 EDGES = ("rise", "fall")
 RING_FANOUTS = (1, 2, 3, 4)
@@ -19,7 +20,7 @@ STAGE_RAMP = 50e-12
 STAGE_MEASURED = 2
 
 
-class BenchError(Exception):
+class BenchError(AccordError):
     pass
 
 

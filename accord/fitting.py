@@ -3,13 +3,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure
+from .errors import AccordError
 
 FIT_FANOUTS = (1, 2, 4)
 FANOUT3_PCT = 5.0
 FANOUT3_PS = 2.0
 
 
-class FitError(Exception):
+class FitError(AccordError):
     pass
 
 

@@ -6,9 +6,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+from .errors import AccordError
 
 
-class KitError(Exception):
+class KitError(AccordError):
     pass
 
 

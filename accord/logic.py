@@ -2,9 +2,10 @@ import itertools
 import re
 from dataclasses import dataclass
 from typing import Mapping
+from .errors import AccordError
 
 
-class LogicError(Exception):
+class LogicError(AccordError):
     pass
 
 

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from .errors import AccordError
 
 ELR_WINDOWS = {"10-90": 5 / 8, "50-100": 5 / 4}
 PERIOD_AGREEMENT = 1e-3
@@ -8,7 +9,7 @@ AGREEING_PERIODS = 3
 CYCLE_LIMIT = 40
 
 
-class MeasurementError(Exception):
+class MeasurementError(AccordError):
     pass
 
 

@@ -5,9 +5,10 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from accord import kits
+from accord.errors import AccordError
 
 
-class NetlistError(Exception):
+class NetlistError(AccordError):
     pass
 
 

@@ -3,9 +3,10 @@ import math
 from pathlib import Path
 
 from .fitting import fanout3_bound
+from .errors import AccordError
 
 
-class ProofError(Exception):
+class ProofError(AccordError):
     pass
 
 

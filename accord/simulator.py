@@ -5,9 +5,10 @@ import re
 from pathlib import Path
 
 import numpy as np
+from .errors import AccordError
 
 
-class SimulationError(Exception):
+class SimulationError(AccordError):
     pass
 
 
