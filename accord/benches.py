@@ -9,10 +9,14 @@ RING_FANOUTS = (1, 2, 3, 4)
 MEASURED_STAGES = (1, 2, 3)
 SWEEP_STEP = 1e-3
 RING_RELEASE = 50e-12
+RING_START_PERIODS = 4
+RING_START_LIMIT = 128
 RING_FIRST_CYCLES = 16
 RING_SETTLED_PERIODS = 6
-RING_ATTEMPTS = 4
+RING_RUNS = 8
 RING_STEP_MARGIN = 0.75
+RING_LENGTH_MARGIN = 1.05
+RING_STEPS_PER_PERIOD = 400
 STEP_LOAD = 1e-12
 STEP_EDGE = 1e-12
 STEP_START = 20e-12
@@ -130,34 +134,69 @@ def array(deck, arc):
     return held
 
 
-def ring_plan(edges, cycles, period, attempts):
-    """After a ring run: ("done", first accepted edge) or ("again", cycles, period) for the next run."""
+def first_stop(period):
+    """End of a ring's first run: the start-up allowance and the first cycles after the release."""
+    return RING_RELEASE + (RING_START_PERIODS + RING_FIRST_CYCLES) * period * RING_LENGTH_MARGIN
+
+
+def ring_plan(edges, stop, period, runs):
+    """After a ring run: ("done", first accepted edge) or ("again", stop, period) for the next run.
+
+    Cycles count from the first edge. The start-up before it is counted apart, because a slow ring
+    that grows from the half-VDD start can take 14 periods to reach VDD/2.
+    """
     edges = np.asarray(edges, dtype=float)
-    used = period
-    if edges.size >= 2:
-        period = float(np.median(np.diff(edges)))
-    # the time step follows the guessed period, so a guess far too long gives coarse delays
-    if period < RING_STEP_MARGIN * used:
-        if attempts >= RING_ATTEMPTS:
-            raise measure.MeasurementError(f"the ring period {period:.4g} s kept falling short of the guess {used:.4g} s")
-        return "again", cycles, period
+
+    def again(next_stop, next_period):
+        if runs >= RING_RUNS:
+            raise measure.MeasurementError(f"the ring was not accepted in {RING_RUNS} runs "
+                                           f"({edges.size} edges in the last)")
+        return "again", float(next_stop), float(next_period)
+
+    # no edge yet: run longer at the same step, never rescale
+    if edges.size == 0:
+        span = stop - RING_RELEASE
+        if span >= RING_START_LIMIT * period * (1 - 1e-9):
+            raise measure.MeasurementError(f"no edge within {RING_START_LIMIT} periods of {period:.4g} s "
+                                           "after the release")
+        return again(RING_RELEASE + min(2 * span, RING_START_LIMIT * period), period)
+    if edges.size == 1:
+        return again(edges[0] + RING_FIRST_CYCLES * period * RING_LENGTH_MARGIN, period)
+
+    # a guess far too long gives a coarse step, so the run is repeated at the measured period
+    measured = float(np.median(np.diff(edges)))
+    if measured < RING_STEP_MARGIN * period:
+        return again(edges[0] + RING_FIRST_CYCLES * measured * RING_LENGTH_MARGIN, measured)
+
+    cycles = edges.size - 1
     try:
         first = measure.period_acceptance(edges)
     except measure.MeasurementError:
-        if cycles >= measure.CYCLE_LIMIT or attempts >= RING_ATTEMPTS:
+        if cycles >= measure.CYCLE_LIMIT:
             raise
-        # a guess far too short leaves few edges, so the first length is run again at the measured period
-        if edges.size < RING_FIRST_CYCLES // 2:
-            if edges.size < 2:
-                period *= 4
-            return "again", cycles, period
-        return "again", measure.CYCLE_LIMIT, period
-    if edges.size - 1 - first >= RING_SETTLED_PERIODS or cycles >= measure.CYCLE_LIMIT:
+        longer = min(measure.CYCLE_LIMIT + 1, 2 * cycles + RING_SETTLED_PERIODS)
+        return again(edges[0] + longer * measured * RING_LENGTH_MARGIN, measured)
+    if cycles - first >= RING_SETTLED_PERIODS or cycles >= measure.CYCLE_LIMIT:
         return "done", first
-    if attempts >= RING_ATTEMPTS:
-        raise measure.MeasurementError(f"the ring left fewer than {RING_SETTLED_PERIODS} settled periods "
-                                       f"in {attempts} runs")
-    return "again", min(measure.CYCLE_LIMIT, max(cycles + 1, first + RING_SETTLED_PERIODS + 2)), period
+    longer = min(measure.CYCLE_LIMIT + 1, first + RING_SETTLED_PERIODS + 2)
+    return again(edges[0] + longer * measured * RING_LENGTH_MARGIN, measured)
+
+
+def settle_ring(simulate, guess):
+    """Run simulate(stop, period) until three consecutive periods agree.
+
+    simulate returns the rising edges after the release and the run's waveforms. The result is the
+    last run's waveforms and edges, the first accepted edge and a record of every run.
+    """
+    stop, period = first_stop(guess), guess
+    attempts = []
+    while True:
+        edges, waves = simulate(stop, period)
+        attempts.append({"stop": stop, "period": period, "edges": int(len(edges))})
+        plan = ring_plan(edges, stop, period, len(attempts))
+        if plan[0] == "done":
+            return waves, np.asarray(edges, dtype=float), plan[1], attempts
+        _, stop, period = plan
 
 
 def ring(deck, arc, fanout, period_guess, thresholds):
@@ -169,28 +208,22 @@ def ring(deck, arc, fanout, period_guess, thresholds):
     deck.start(RING_RELEASE)
     vectors = [ring_net(stage) for stage in range(STAGES)]
     vectors += [f"vp{instance(stage, 0)}#branch" for stage in MEASURED_STAGES]
-    cycles = RING_FIRST_CYCLES
-    period = period_guess
-    attempts = []
-    while True:
-        stop = RING_RELEASE + cycles * period * 1.05
-        step = period / 400
+
+    def simulate(stop, period):
+        step = period / RING_STEPS_PER_PERIOD
         _save(deck, vectors)
         deck.spice.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         waves = {name: deck.spice.vector(name) for name in ["time"] + vectors}
         deck.spice.clear()
         edges = measure.crossings(waves["time"], waves[ring_net(STAGE_MEASURED)], deck.vdd / 2, "rise")
-        edges = edges[edges > RING_RELEASE]
-        attempts.append({"cycles": cycles, "edges": int(edges.size)})
-        plan = ring_plan(edges, cycles, period, len(attempts))
-        if plan[0] == "done":
-            first = plan[1]
-            break
-        _, cycles, period = plan
+        return edges[edges > RING_RELEASE], waves
+
+    waves, edges, first, attempts = settle_ring(simulate, period_guess)
     start, stop = edges[first], edges[-1]
     periods = np.diff(edges[first:])
     result = {"fanout": fanout, "attempts": attempts, "period": float(periods.mean()),
-              "accepted_from": float(start), "accepted_to": float(stop), "cycles": int(periods.size)}
+              "first_edge": float(edges[0]), "accepted_from": float(start), "accepted_to": float(stop),
+              "cycles": int(periods.size)}
     time = waves["time"]
     for edge in EDGES:
         delays, slews = [], []

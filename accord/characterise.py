@@ -1,14 +1,10 @@
 import dataclasses
-import json
 import os
 import resource
 import time
-import traceback
-from concurrent.futures import ProcessPoolExecutor
-from multiprocessing import get_context
 from pathlib import Path
 
-from . import benches, catalogue, kits, measure, netlists
+from . import benches, catalogue, kits, measure, netlists, reference, workers
 from .deck import CellDeck, kit_source
 from .simulator import NgSpice
 
@@ -16,11 +12,13 @@ FIRST_PERIOD_CAPACITANCE = 4e-15
 
 
 def run_folder(build, corner, library, cell):
-    return Path(build) / corner / library / cell
+    return reference.cell_folder(build, corner, library, cell)
 
 
-def _clock(costs, name, start):
+def _clock(costs, name, start, progress=None):
     costs[name] = round(time.perf_counter() - start, 3)
+    if progress is not None:
+        progress(name, costs[name])
     return time.perf_counter()
 
 
@@ -49,14 +47,14 @@ def quiescent_current(held):
     return sum(sum(state["currents"].values()) / len(state["currents"]) for state in held.values()) / len(held)
 
 
-def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True):
+def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True, progress=None):
     """Every bench of one cell on one loaded deck."""
     header = kits.read_header(cell.library, corner.name)
     thresholds = measure.Thresholds.from_header(header)
     costs = {}
     clock = time.perf_counter()
     deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output, corner.vdd)
-    clock = _clock(costs, "load", clock)
+    clock = _clock(costs, "load", clock, progress)
     raw = {
         "library": cell.library.name,
         "cell": cell.full_name,
@@ -71,7 +69,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     }
 
     raw["elr"] = benches.elr(deck, cell.arcs)
-    clock = _clock(costs, "elr", clock)
+    clock = _clock(costs, "elr", clock, progress)
 
     raw["array"] = {}
     levels = {}
@@ -81,7 +79,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
         raw["array"][benches.arc_key(arc)] = {"held": held, "v_high": v_high, "v_low": v_low,
                                               "iddq": quiescent_current(held)}
         levels[benches.arc_key(arc)] = (v_low, v_high)
-    clock = _clock(costs, "array", clock)
+    clock = _clock(costs, "array", clock, progress)
 
     if step:
         expected = {}
@@ -95,7 +93,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
                 for edge in benches.EDGES
             }
         raw["step"] = {"measured": benches.step_discharge(deck, cell.arcs, levels, expected), "expected": expected}
-        clock = _clock(costs, "step", clock)
+        clock = _clock(costs, "step", clock, progress)
 
     raw["rings"] = {}
     for arc in cell.arcs:
@@ -109,13 +107,13 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
             rings[fanout] = benches.ring(deck, arc, fanout, period, thresholds)
             period = rings[fanout]["period"] * (fanout + 2) / (fanout + 1)
         raw["rings"][key] = {str(fanout): result for fanout, result in rings.items()}
-        clock = _clock(costs, f"ring {key}", clock)
+        clock = _clock(costs, f"ring {key}", clock, progress)
 
     raw["stage"] = {}
     for arc in cell.arcs:
         key = benches.arc_key(arc)
         raw["stage"][key] = benches.stage_chain(deck, arc, settle_time(raw["rings"][key]), thresholds)
-    clock = _clock(costs, "stage", clock)
+    clock = _clock(costs, "stage", clock, progress)
 
     raw["model_loads"] = spice.model_loads
     raw["costs"] = costs
@@ -149,30 +147,46 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
     return figures
 
 
-def _worker(build, library_name, corner_name, cell_name):
-    folder = run_folder(build, corner_name, kits.library(library_name).name, cell_name)
-    folder.mkdir(parents=True, exist_ok=True)
-    os.chdir(folder)
-    try:
+def _worker(build, library_name, corner_name, cell_name, progress=None):
+    """Characterise one cell in its own run folder; raw.json appears only when every bench has ended."""
+    library = kits.library(library_name)
+    folder = run_folder(build, corner_name, library.name, cell_name)
+
+    def measure_and_write():
         corner = kits.corner(corner_name)
-        cell = catalogue.load(library_name, corner_name, cell_name)
+        cell = catalogue.load(library, corner_name, cell_name)
         spice = NgSpice(label=cell.full_name)
         source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
         started = time.perf_counter()
-        raw = measure_cell(spice, cell, corner, source)
+        raw = measure_cell(spice, cell, corner, source, progress=progress)
         raw["costs"]["total"] = round(time.perf_counter() - started, 3)
-        (folder / "raw.json").write_text(json.dumps(raw))
-        return {"cell": cell_name, "library": library_name, "status": "ok", "folder": str(folder)}
-    except Exception as error:
-        (folder / "error.txt").write_text(traceback.format_exc())
-        return {"cell": cell_name, "library": library_name, "status": "failed", "error": f"{error}"}
+        reference.write_raw(folder / reference.RAW, raw)
+
+    error = workers.work(folder, (reference.RAW,), measure_and_write)
+    result = {"cell": cell_name, "library": library.name, "folder": str(folder)}
+    if error is None:
+        return {**result, "status": "ok"}
+    return {**result, "status": "failed", "error": error}
 
 
-def characterise(build, corner_name, libraries, cells, jobs):
-    """One worker process per cell, each with its own libngspice and run folder."""
+def characterise(build, corner_name, libraries, cells, jobs, since=None):
+    """One worker process per cell, at most jobs at once, each with its own libngspice and run folder.
+
+    Names must have been checked by the caller, and cells are the names of their run folders.
+    """
     build = Path(build).resolve()
-    tasks = [(library, cell) for library in libraries for cell in cells]
-    context = get_context("spawn")
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = [pool.submit(_worker, str(build), library, corner_name, cell) for library, cell in tasks]
-        return [future.result() for future in futures]
+    since = time.time() if since is None else since
+    pairs = [(library, cell) for library in libraries for cell in cells]
+    tasks = []
+    for library, cell in pairs:
+        command = workers.accord_command("worker", "--build", str(build), "--corner", corner_name,
+                                         "--library", library, "--cell", cell, "--since", repr(since))
+        tasks.append(workers.Job(name=f"{library} {cell} {corner_name}", command=command,
+                                 folder=run_folder(build, corner_name, library, cell), outputs=(reference.RAW,)))
+    workers.run(tasks, jobs, since)
+
+    results = []
+    for (library, cell), job in zip(pairs, tasks):
+        result = {"cell": cell, "library": library, "folder": str(job.folder)}
+        results.append({**result, "status": "ok"} if job.ok else {**result, "status": "failed", "error": job.message})
+    return results

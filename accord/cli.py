@@ -1,58 +1,38 @@
 import argparse
-import csv
-import json
 import os
+import shlex
 import sys
+import time
+import traceback
 from pathlib import Path
 
-from . import kits
+from . import catalogue, kits, reference, workers
+from .errors import AccordError
 
 DEFAULT_CELLS = ("inv_1", "nand3_1")
 DEFAULT_LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
-def _cell_folders(build, corner, library):
-    folder = Path(build) / corner / library
-    return sorted(path.parent for path in folder.glob("*/raw.json"))
-
-
 def extract(build, corner, libraries):
-    from .fitting import reference_rows
-
-    written = []
+    # every library is computed before any table is written, so a broken raw.json leaves all tables as they were
+    tables = {}
     for library in libraries:
         name = kits.library(library).name
-        rows = []
-        for folder in _cell_folders(build, corner, name):
-            rows += reference_rows(json.loads((folder / "raw.json").read_text()))
-        if not rows:
-            raise SystemExit(f"accord: no raw measurements under {Path(build) / corner / name}")
-        path = Path(build) / corner / name / "reference.csv"
-        columns = list(dict.fromkeys(column for row in rows for column in row))
-        with path.open("w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=columns)
-            writer.writeheader()
-            for row in rows:
-                writer.writerow({column: _format(value) for column, value in row.items()})
-        written.append(path)
-    return written
-
-
-def _format(value):
-    if isinstance(value, float):
-        return f"{value:.6g}"
-    return value
+        tables[name] = reference.recompute(build, corner, name)
+    return [reference.write_reference(build, corner, name, rows) for name, rows in tables.items()]
 
 
 def prove(build, corner, libraries):
-    from .proofs import fanout3_misses, read_reference
+    from .proofs import fanout3_misses
 
-    failed = False
+    checked = {}
     for library in libraries:
         name = kits.library(library).name
-        path = Path(build) / corner / name / "reference.csv"
-        rows = read_reference(path)
+        checked[name] = reference.checked_rows(build, corner, name)
+
+    failed = False
+    for name, rows in checked.items():
         misses = fanout3_misses(rows)
         print(f"fanout-3 {name} {corner}: {len(rows) - len(misses)} of {len(rows)} arcs and edges within bound")
         for miss in misses:
@@ -66,16 +46,28 @@ def prove(build, corner, libraries):
 def command_run(arguments):
     from .characterise import characterise
 
-    results = characterise(arguments.build, arguments.corner, arguments.library, arguments.cells, arguments.jobs)
-    failed = [result for result in results if result["status"] != "ok"]
-    for result in results:
-        detail = result.get("error", result.get("folder"))
-        print(f"{result['library']} {result['cell']}: {result['status']} {detail}")
-    if failed:
-        return 1
-    for path in extract(arguments.build, arguments.corner, arguments.library):
-        print(f"wrote {path}")
-    return prove(arguments.build, arguments.corner, arguments.library)
+    # names are checked before any folder is made or worker started
+    since = time.time()
+    corner = kits.corner(arguments.corner).name
+    libraries = list(dict.fromkeys(kits.library(name).name for name in arguments.library))
+    cells = list(dict.fromkeys(catalogue.load(library, corner, name).name
+                               for library in libraries for name in arguments.cells))
+
+    build = arguments.build
+    with reference.locked([reference.library_folder(build, corner, library) for library in libraries]):
+        commit = reference.commit()
+        for library in libraries:
+            reference.add_to_manifest(build, corner, library, cells, arguments.invocation, commit)
+
+        results = characterise(build, corner, libraries, cells, arguments.jobs, since)
+        failed = [f"{result['library']} {result['cell']}" for result in results if result["status"] != "ok"]
+        if failed:
+            raise AccordError(f"{len(failed)} of {len(results)} cells could not be characterised "
+                              f"({', '.join(failed)}), each with its traceback in {reference.ERROR} of its run folder")
+
+        for path in extract(build, corner, libraries):
+            print(f"wrote {path}")
+        return prove(build, corner, libraries)
 
 
 def command_extract(arguments):
@@ -91,9 +83,11 @@ def command_prove(arguments):
 def command_report(arguments):
     from .reports import first_cells
 
-    text = first_cells(arguments.build, arguments.corner, arguments.library, arguments.command)
-    Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}")
+    text = first_cells(arguments.build, arguments.corner, arguments.library)
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    reference.write_atomic(output, text)
+    print(f"wrote {output}")
     return 0
 
 
@@ -110,18 +104,51 @@ def command_check_fixture(arguments):
 
 
 def command_elr(arguments):
-    from .characterise import elr_figures
+    from .fixture_check import elr_job, run_elr
 
-    folder = Path(arguments.build) / arguments.corner / kits.library(arguments.library).name / arguments.cell / "elr"
-    figures = elr_figures(arguments.library, arguments.corner, arguments.cell, None, folder)
+    since = time.time()
+    corner = kits.corner(arguments.corner).name
+    cell = catalogue.load(arguments.library, corner, arguments.cell)
+    folder = reference.cell_folder(Path(arguments.build).resolve(), corner, cell.library.name, cell.name) / "elr"
+    with reference.locked([folder]):
+        [figures] = run_elr([elr_job(folder, cell.library.name, corner, cell.name)], 1, since)
     for name, value in figures.items():
         print(f"{name}: {value / 1e3:.4f} kOhm")
     return 0
 
 
+def command_worker(arguments):
+    workers.become_worker()
+    from .characterise import _worker
+
+    subject = f"{arguments.library} {arguments.cell} {arguments.corner}"
+    result = _worker(arguments.build, arguments.library, arguments.corner, arguments.cell,
+                     workers.bench_progress(arguments.since, subject))
+    return 0 if result["status"] == "ok" else 1
+
+
+def command_elr_worker(arguments):
+    workers.become_worker()
+    from .fixture_check import elr_worker
+
+    error = elr_worker(arguments.folder, arguments.library, arguments.corner, arguments.cell, arguments.netlist)
+    return 0 if error is None else 1
+
+
 def parser():
     top = argparse.ArgumentParser(prog="accord", description="Characterise sky130 hd and hdll cells by the ELR method.")
-    commands = top.add_subparsers(dest="command", required=True)
+    # the metavar lists the public commands only, which hides the worker commands from help
+    commands = top.add_subparsers(dest="command", required=True,
+                                  metavar="{run,extract,prove,report,bench,elr,check-fixture}")
+
+    def count(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < 1:
+            raise argparse.ArgumentTypeError(f"{value} is not a positive count")
+        return value
 
     def scope(sub):
         sub.add_argument("--build", default="build")
@@ -131,7 +158,7 @@ def parser():
     run = commands.add_parser("run", help="characterise cells, extract reference data and prove fanout-3")
     scope(run)
     run.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    run.add_argument("--jobs", type=int, default=os.cpu_count())
+    run.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
     run.set_defaults(handler=command_run)
 
     extract_parser = commands.add_parser("extract", help="reference data from raw measurements")
@@ -143,9 +170,10 @@ def parser():
     prove_parser.set_defaults(handler=command_prove)
 
     report = commands.add_parser("report", help="write the first-cells report")
-    scope(report)
+    report.add_argument("--build", default="build")
+    report.add_argument("--corner", nargs="+", default=[DEFAULT_CORNER])
+    report.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
     report.add_argument("--output", default="runs/first-cells.md")
-    report.add_argument("--command", default="accord run")
     report.set_defaults(handler=command_report)
 
     bench = commands.add_parser("bench", help="fanout-3 proof for signoff, from its header and netlist")
@@ -166,16 +194,41 @@ def parser():
     fixture.add_argument("--corner", default=DEFAULT_CORNER)
     fixture.add_argument("--build", default="build")
     fixture.set_defaults(handler=command_check_fixture)
+
+    # worker commands, started by run, elr and check-fixture
+    worker = commands.add_parser("worker")
+    worker.add_argument("--build", required=True)
+    worker.add_argument("--corner", required=True)
+    worker.add_argument("--library", required=True)
+    worker.add_argument("--cell", required=True)
+    worker.add_argument("--since", type=float, default=time.time())
+    worker.set_defaults(handler=command_worker)
+
+    elr_worker = commands.add_parser("elr-worker")
+    elr_worker.add_argument("--folder", required=True)
+    elr_worker.add_argument("--corner", required=True)
+    elr_worker.add_argument("--library", required=True)
+    elr_worker.add_argument("--cell", required=True)
+    elr_worker.add_argument("--netlist")
+    elr_worker.set_defaults(handler=command_elr_worker)
     return top
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser().parse_args(argv)
+    arguments.invocation = shlex.join(["accord", *argv])
     try:
-        return arguments.handler(arguments)
-    except kits.KitError as error:
+        with workers.stop_on_signals():
+            return arguments.handler(arguments)
+    except AccordError as error:
         print(f"accord: {error}", file=sys.stderr)
-        return 2
+    except KeyboardInterrupt:
+        print("accord: stopped by SIGINT", file=sys.stderr)
+    except Exception as error:
+        traceback.print_exc()
+        print(f"accord: crashed on {type(error).__name__}, see the traceback above", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

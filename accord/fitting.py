@@ -2,7 +2,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure
 from .errors import AccordError
 
 FIT_FANOUTS = (1, 2, 4)
@@ -54,55 +53,3 @@ def ceff_ring(idda, iddq, period, vdd):
     if not idda > iddq:
         raise FitError(f"ring current {idda:.4g} A does not exceed the quiescent {iddq:.4g} A")
     return (idda - iddq) * period / vdd
-
-
-def reference_rows(raw):
-    """Reference data per arc and edge from one cell's raw measurements."""
-    rows = []
-    for arc in raw["arcs"]:
-        key = arc["key"]
-        array = raw["array"][key]
-        rings = raw["rings"][key]
-        stage = raw["stage"][key]
-        v_high, v_low = array["v_high"], array["v_low"]
-        for edge in ("rise", "fall"):
-            sweep = raw["elr"][key][edge]
-            row = {
-                "library": raw["library"],
-                "cell": raw["cell"],
-                "corner": raw["corner"],
-                "pin": arc["pin"],
-                "when": arc["when"],
-                "sense": arc["sense"],
-                "edge": edge,
-                "v_high_v": v_high,
-                "v_low_v": v_low,
-                "iddq_na": array["iddq"] * 1e9,
-            }
-            for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():
-                row[f"elr_{window.replace('-', '_')}_kohm"] = value / 1e3
-            if "step" in raw:
-                measured = raw["step"]["measured"][key][edge]
-                expected = raw["step"]["expected"][key][edge]
-                row["step_ps"] = measured * 1e12
-                row["step_from_elr_ps"] = expected * 1e12
-                row["step_error_pct"] = 100 * (measured - expected) / expected
-            delays = {}
-            for fanout_text, ring in sorted(rings.items(), key=lambda item: int(item[0])):
-                fanout = int(fanout_text)
-                delays[fanout] = ring[f"delay_{edge}"]
-                row[f"tpd_fo{fanout}_ps"] = ring[f"delay_{edge}"] * 1e12
-                row[f"slew_fo{fanout}_ps"] = ring[f"slew_{edge}"] * 1e12
-                row[f"period_fo{fanout}_ps"] = ring["period"] * 1e12
-                row[f"idda_fo{fanout}_ua"] = ring["idda"] * 1e6
-                row[f"ceff_fo{fanout}_ff"] = ceff_ring(ring["idda"], array["iddq"], ring["period"], raw["vdd"]) * 1e15
-            split = delay_split(delays)
-            measured = stage[f"delay_{edge}"]
-            row["t0_ps"] = split.t0 * 1e12
-            row["t1_ps"] = split.t1 * 1e12
-            row["fo3_predicted_ps"] = split.predict(3) * 1e12
-            row["fo3_stage_ps"] = measured * 1e12
-            row["fo3_error_pct"] = 100 * (split.predict(3) - measured) / measured
-            row["fo3_ratio"] = fanout3_ratio(split, measured)
-            rows.append(row)
-    return rows

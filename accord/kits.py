@@ -5,7 +5,6 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from .errors import AccordError
 
 
@@ -284,6 +283,9 @@ def read_cell(library: "str | Library", corner_name: str, cell: str) -> LibertyC
 
     # the whole file takes seconds to parse, so only this cell group is handed over
     group_text = text[start:_group_end(text, start, path)]
+    # the parser pulls in sympy, so it is imported only when a cell is read
+    from liberty.parser import parse_liberty
+
     try:
         parsed = parse_liberty("library (x) {\n" + group_text + "\n}\n")
     except Exception as error:

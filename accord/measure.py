@@ -54,7 +54,11 @@ def resistance_integral(voltage, current, lower, upper):
         raise MeasurementError("output voltage and current differ in length")
     if np.any(np.diff(voltage) <= 0):
         raise MeasurementError("output voltage must rise monotonically through the sweep")
-    if lower < voltage[0] - 1e-12 or upper > voltage[-1] + 1e-12:
+    # a window may end within half a sweep step past the sweep, because the logic levels come from an
+    # operating point a few nanovolts beyond the rail; the current there is the end point's
+    first_slack = (voltage[1] - voltage[0]) / 2
+    last_slack = (voltage[-1] - voltage[-2]) / 2
+    if lower < voltage[0] - first_slack or upper > voltage[-1] + last_slack:
         raise MeasurementError(
             f"window {lower:.4g} V to {upper:.4g} V lies outside the sweep {voltage[0]:.4g} V to {voltage[-1]:.4g} V"
         )

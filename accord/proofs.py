@@ -1,24 +1,11 @@
-import csv
 import math
-from pathlib import Path
 
-from .fitting import fanout3_bound
 from .errors import AccordError
+from .fitting import fanout3_bound
 
 
 class ProofError(AccordError):
     pass
-
-
-def read_reference(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ProofError(f"no reference data at {path}")
-    with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise ProofError(f"{path} holds no arcs")
-    return rows
 
 
 def fanout3_misses(rows):

@@ -1,17 +1,29 @@
+import csv
 import fcntl
+import io
 import json
+import math
 import os
+import re
 import subprocess
 from contextlib import contextmanager
 from pathlib import Path
 
+from . import measure
 from .errors import AccordError
+from .fitting import ceff_ring, delay_split, fanout3_ratio
 
 RAW = "raw.json"
 ERROR = "error.txt"
 REFERENCE = "reference.csv"
 MANIFEST = "cells.json"
 LOCK = ".lock"
+OUTSIDE_GIT = "outside a git checkout"
+
+ROW_KEY = ("cell", "pin", "when", "edge")
+DIGITS = 6
+LISTED_DIFFERENCES = 10
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class ReferenceError(AccordError):
@@ -62,7 +74,7 @@ def read_raw(path):
     except (OSError, UnicodeDecodeError) as error:
         raise ReferenceError(f"{path}: cannot be read ({error})") from None
     except json.JSONDecodeError as error:
-        raise ReferenceError(f"{path}:{error.lineno}: not valid JSON ({error.msg})") from None
+        raise ReferenceError(f"{path}:{error.lineno}: not valid JSON ({error.msg} at column {error.colno})") from None
 
 
 # locks
@@ -120,12 +132,223 @@ def add_to_manifest(build, corner, library, cells, command, commit):
 
 
 def commit():
-    """The checkout's commit, marked when tracked files differ from it."""
+    """The commit of the checkout that holds this package, marked when tracked files differ from it."""
+    checkout = Path(__file__).resolve().parent.parent
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=checkout, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=checkout,
+                               capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        return "outside a git checkout"
+        return OUTSIDE_GIT
     return f"{head} with uncommitted changes" if dirty else head
+
+
+# reference rows
+
+def reference_rows(raw):
+    """Reference data per arc and edge from one cell's raw measurements."""
+    rows = []
+    for arc in raw["arcs"]:
+        key = arc["key"]
+        array = raw["array"][key]
+        rings = raw["rings"][key]
+        stage = raw["stage"][key]
+        v_high, v_low = array["v_high"], array["v_low"]
+        for edge in ("rise", "fall"):
+            sweep = raw["elr"][key][edge]
+            row = {
+                "library": raw["library"],
+                "cell": raw["cell"],
+                "corner": raw["corner"],
+                "pin": arc["pin"],
+                "when": arc["when"],
+                "sense": arc["sense"],
+                "edge": edge,
+                "v_high_v": v_high,
+                "v_low_v": v_low,
+                "iddq_na": array["iddq"] * 1e9,
+            }
+            for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():
+                row[f"elr_{window.replace('-', '_')}_kohm"] = value / 1e3
+            if "step" in raw:
+                measured = raw["step"]["measured"][key][edge]
+                expected = raw["step"]["expected"][key][edge]
+                row["step_ps"] = measured * 1e12
+                row["step_from_elr_ps"] = expected * 1e12
+                row["step_error_pct"] = 100 * (measured - expected) / expected
+            delays = {}
+            for fanout_text, ring in sorted(rings.items(), key=lambda item: int(item[0])):
+                fanout = int(fanout_text)
+                delays[fanout] = ring[f"delay_{edge}"]
+                row[f"tpd_fo{fanout}_ps"] = ring[f"delay_{edge}"] * 1e12
+                row[f"slew_fo{fanout}_ps"] = ring[f"slew_{edge}"] * 1e12
+                row[f"period_fo{fanout}_ps"] = ring["period"] * 1e12
+                row[f"idda_fo{fanout}_ua"] = ring["idda"] * 1e6
+                row[f"ceff_fo{fanout}_ff"] = ceff_ring(ring["idda"], array["iddq"], ring["period"], raw["vdd"]) * 1e15
+            split = delay_split(delays)
+            measured = stage[f"delay_{edge}"]
+            row["t0_ps"] = split.t0 * 1e12
+            row["t1_ps"] = split.t1 * 1e12
+            row["fo3_predicted_ps"] = split.predict(3) * 1e12
+            row["fo3_stage_ps"] = measured * 1e12
+            # the ratio refuses a stage delay that is not positive, so it comes before the division below
+            ratio = fanout3_ratio(split, measured)
+            row["fo3_error_pct"] = 100 * (split.predict(3) - measured) / measured
+            row["fo3_ratio"] = ratio
+            rows.append(row)
+    return rows
+
+
+def describe(row):
+    return f"{row.get('cell', '?')} {row.get('pin', '?')} when {row.get('when') or '-'} {row.get('edge', '?')}"
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def cell_rows(path):
+    """Reference rows of one cell, computed from its raw.json alone."""
+    raw = read_raw(path)
+    try:
+        rows = reference_rows(raw)
+    except KeyError as error:
+        raise ReferenceError(f"{path}: the raw measurements lack {error.args[0]!r}") from None
+    except (TypeError, ValueError, IndexError, AttributeError, ArithmeticError) as error:
+        raise ReferenceError(f"{path}: the raw measurements do not reduce to reference data ({error})") from None
+    except AccordError as error:
+        raise ReferenceError(f"{path}: {error}") from None
+    if not rows:
+        raise ReferenceError(f"{path}: the raw measurements hold no arcs")
+    for row in rows:
+        for column, value in row.items():
+            if is_number(value) and not math.isfinite(value):
+                raise ReferenceError(f"{path}: {column} of {describe(row)} comes out as {value}")
+    return rows
+
+
+def recompute(build, corner, library):
+    """Reference rows of every cell in the manifest, from the raw data alone."""
+    rows = []
+    for cell in read_manifest(build, corner, library):
+        path = raw_path(build, corner, library, cell)
+        found = cell_rows(path)
+        for row in found:
+            if (row["library"], row["corner"]) != (library, corner):
+                raise ReferenceError(f"{path}: holds {row['library']} at {row['corner']}, "
+                                     f"but lies in the folder of {library} at {corner}")
+        rows += found
+    return rows
+
+
+# reference tables
+
+def format_value(value):
+    return f"{value:.{DIGITS}g}" if is_number(value) else value
+
+
+def columns(rows):
+    return list(dict.fromkeys(column for row in rows for column in row))
+
+
+def reference_text(rows):
+    handle = io.StringIO()
+    writer = csv.DictWriter(handle, fieldnames=columns(rows))
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({column: format_value(value) for column, value in row.items()})
+    return handle.getvalue()
+
+
+def write_reference(build, corner, library, rows):
+    path = reference_path(build, corner, library)
+    write_atomic(path, reference_text(rows))
+    return path
+
+
+def read_reference(path):
+    """Header and rows of a reference.csv, each row with its line in the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReferenceError(f"{path}: no reference data (accord extract writes it)")
+    line = 1
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.reader(handle, strict=True)
+            header = next(reader, None)
+            if not header:
+                raise ReferenceError(f"{path}:1: no header")
+            rows = []
+            for fields in reader:
+                line = reader.line_num
+                if len(fields) != len(header):
+                    raise ReferenceError(f"{path}:{line}: {len(fields)} fields under a header of {len(header)}")
+                rows.append((line, dict(zip(header, fields))))
+    except csv.Error as error:
+        raise ReferenceError(f"{path}:{line}: not CSV ({error})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReferenceError(f"{path}: cannot be read ({error})") from None
+    repeated = sorted({column for column in header if header.count(column) > 1})
+    if repeated:
+        raise ReferenceError(f"{path}:1: column {', '.join(repeated)} appears more than once")
+    if not rows:
+        raise ReferenceError(f"{path}: holds no arcs")
+    return header, rows
+
+
+# checks against the raw data
+
+def differences(path, header, stored, rows):
+    """Every place where a reference.csv disagrees with rows computed from the raw data."""
+    found = []
+    expected = columns(rows)
+    found += [f"{path}:1: no column {column}" for column in expected if column not in header]
+    found += [f"{path}:1: column {column} is not computed from the raw data" for column in header
+              if column not in expected]
+
+    by_key = {}
+    for line, row in stored:
+        key = tuple(row.get(name) for name in ROW_KEY)
+        if key in by_key:
+            found.append(f"{path}:{line}: {describe(row)} again, first on line {by_key[key][0]}")
+        else:
+            by_key[key] = (line, row)
+
+    for computed in rows:
+        key = tuple(format_value(computed[name]) for name in ROW_KEY)
+        if key not in by_key:
+            found.append(f"{path}: no row for {describe(computed)}")
+            continue
+        line, row = by_key.pop(key)
+        for column in header:
+            if column not in expected:
+                continue
+            text = row[column]
+            value = computed.get(column, "")
+            if is_number(value):
+                if not NUMBER.fullmatch(text):
+                    found.append(f"{path}:{line}: {column} of {describe(computed)} is {text!r}, not a number")
+                    continue
+                text = format_value(float(text))
+            if text != format_value(value):
+                found.append(f"{path}:{line}: {column} of {describe(computed)} reads {row[column]!r}, "
+                             f"the raw data give {format_value(value)!r}")
+
+    found += [f"{path}:{line}: {describe(row)} is not in the raw data" for line, row in by_key.values()]
+    return found
+
+
+def checked_rows(build, corner, library):
+    """Rows computed from the raw data, once the reference.csv beside them agrees to its written digits."""
+    rows = recompute(build, corner, library)
+    path = reference_path(build, corner, library)
+    header, stored = read_reference(path)
+    found = differences(path, header, stored, rows)
+    if found:
+        listed = found[:LISTED_DIFFERENCES]
+        if len(found) > LISTED_DIFFERENCES:
+            listed.append(f"and {len(found) - LISTED_DIFFERENCES} more")
+        raise ReferenceError(f"{path} disagrees with the raw measurements (accord extract rewrites it):\n  "
+                             + "\n  ".join(listed))
+    return rows

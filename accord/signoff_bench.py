@@ -6,7 +6,8 @@ from pathlib import Path
 from . import catalogue, kits, netlists
 from .characterise import measure_cell
 from .deck import included_source
-from .fitting import FIT_FANOUTS, reference_rows
+from .fitting import FIT_FANOUTS
+from .reference import reference_rows
 from .simulator import NgSpice
 
 

@@ -54,3 +54,20 @@ def characterise_cell(build, library, corner, cell):
     from accord.characterise import _worker
 
     return _worker(build, library, corner, cell)
+
+
+def rings_from_guesses(library, corner_name, cell_name, fanout, factors):
+    """One arc's ring from a first run, then again from guesses that many times its period."""
+    from accord import benches, catalogue, kits, measure
+    from accord.deck import CellDeck, kit_source
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    spice = NgSpice(label=cell.full_name)
+    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
+                    corner.vdd)
+    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    arc = cell.arcs[0]
+    first = benches.ring(deck, arc, fanout, 500e-12, thresholds)
+    return first, {factor: benches.ring(deck, arc, fanout, factor * first["period"], thresholds) for factor in factors}

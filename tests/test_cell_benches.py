@@ -4,8 +4,8 @@ import pytest
 
 from accord import catalogue, kits
 from accord.deck import INSTANCES, OFF, SLOTS, STAGES, cell_deck, kit_source
-from accord.fitting import reference_rows
-from tests.spice_jobs import characterise_cell, isolated
+from accord.reference import reference_rows
+from tests.spice_jobs import characterise_cell, isolated, rings_from_guesses
 
 CORNER = "tt_025C_1v80"
 
@@ -108,3 +108,31 @@ def test_open_switches_leak_far_less_than_the_cell(hd_inverter):
     raw, _ = hd_inverter
     fixture_leakage = 7 * raw["vdd"] / OFF
     assert fixture_leakage < 0.02 * raw["array"]["A:-"]["iddq"]
+
+
+@pytest.fixture(scope="module")
+def slow_hdll_rings():
+    return isolated(rings_from_guesses, "sky130_fd_sc_hdll", "ss_n40C_1v44", "inv_1", 1, (4.0, 0.25))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("factor", [4.0, 0.25])
+def test_slow_ring_is_accepted_from_a_guess_four_times_off(slow_hdll_rings, factor):
+    first, rings = slow_hdll_rings
+    ring = rings[factor]
+    assert ring["period"] == pytest.approx(first["period"], rel=1e-3)
+    for edge in ("rise", "fall"):
+        assert ring[f"delay_{edge}"] == pytest.approx(first[f"delay_{edge}"], rel=1e-3)
+    assert ring["cycles"] >= 6
+
+
+@pytest.mark.spice
+def test_slow_ring_starts_late_and_is_counted_from_its_first_edge(slow_hdll_rings):
+    # the hdll inv_1 ring at ss grows from the half-VDD start for about 14 periods
+    first, rings = slow_hdll_rings
+    startup = (first["first_edge"] - 50e-12) / first["period"]
+    assert startup > 8
+    assert first["accepted_from"] >= first["first_edge"]
+    # a guess four times too long is run again at the measured period
+    assert len(rings[4.0]["attempts"]) >= 2
+    assert rings[4.0]["attempts"][-1]["period"] < 0.75 * rings[4.0]["attempts"][0]["period"]

@@ -138,6 +138,38 @@ def test_elr_window_outside_sweep(v_low, v_high, direction):
         measure.elr(SWEEP, resistor(3e3, direction), v_low, v_high, "50-100", direction)
 
 
+# window ends at the sweep's ends, as dc 0 1.44 0.001 gives at ss_n40C_1v44
+
+SLOW_VDD = 1.44
+SLOW_SWEEP = np.arange(1441) * 0.001
+SLOW_SWEEP[-1] = 1.4399999999999522
+
+
+@pytest.mark.parametrize("beyond", [0.0, 4.8e-10, 0.49e-3])
+def test_elr_window_end_within_half_a_step_of_the_last_point(beyond):
+    # the pull-down's 50-100 % window ends at V_H, which the held array puts a little past the sweep
+    v_high = SLOW_SWEEP[-1] + beyond
+    current = SLOW_SWEEP / 3e3
+    expected = 5 / 4 * 3e3 * np.log(v_high / (v_high / 2))
+    assert measure.elr(SLOW_SWEEP, current, 0.0, v_high, "50-100", "down") == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("beyond", [0.51e-3, 1e-3])
+def test_elr_window_end_past_half_a_step_fails(beyond):
+    with pytest.raises(MeasurementError):
+        measure.elr(SLOW_SWEEP, SLOW_SWEEP / 3e3, 0.0, SLOW_SWEEP[-1] + beyond, "50-100", "down")
+
+
+@pytest.mark.parametrize("below, accepted", [(0.49e-3, True), (0.51e-3, False), (1e-3, False)])
+def test_elr_window_start_before_the_first_point(below, accepted):
+    current = (SLOW_VDD - SLOW_SWEEP) / 3e3
+    if accepted:
+        assert measure.elr(SLOW_SWEEP, current, -below, SLOW_VDD, "50-100", "up") > 0
+    else:
+        with pytest.raises(MeasurementError):
+            measure.elr(SLOW_SWEEP, current, -below, SLOW_VDD, "50-100", "up")
+
+
 def test_elr_unequal_lengths():
     with pytest.raises(MeasurementError):
         measure.elr(SWEEP, resistor(3e3, "down")[:-1], 0.0, VDD, "50-100", "down")

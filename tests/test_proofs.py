@@ -1,40 +1,15 @@
-import csv
+import json
 
 import pytest
 
-from accord import proofs
+from accord import cli, proofs, reference
 from accord.proofs import ProofError
+from tests.test_reference import CORNER, LIBRARY, hand_build, set_field
 
 
 def row(name, predicted, stage, edge="rise"):
     return {"cell": name, "pin": "A", "when": "", "edge": edge,
             "fo3_predicted_ps": predicted, "fo3_stage_ps": stage}
-
-
-# reference file
-
-def test_read_reference_missing_file(tmp_path):
-    with pytest.raises(ProofError):
-        proofs.read_reference(tmp_path / "reference.csv")
-
-
-@pytest.mark.parametrize("text", ["", "cell,pin,when,edge,fo3_predicted_ps,fo3_stage_ps\n"])
-def test_read_reference_empty(tmp_path, text):
-    path = tmp_path / "reference.csv"
-    path.write_text(text)
-    with pytest.raises(ProofError):
-        proofs.read_reference(path)
-
-
-def test_read_reference_rows(tmp_path):
-    path = tmp_path / "reference.csv"
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(row("inv_1", "", "")))
-        writer.writeheader()
-        writer.writerow(row("inv_1", "39.0", "40.0"))
-        writer.writerow(row("inv_1", "41.0", "42.0", edge="fall"))
-    rows = proofs.read_reference(path)
-    assert [(item["edge"], item["fo3_stage_ps"]) for item in rows] == [("rise", "40.0"), ("fall", "42.0")]
 
 
 # fanout-3 misses
@@ -97,3 +72,158 @@ def test_fanout3_misses_not_positive(predicted, stage):
 def test_fanout3_misses_infinite_stage():
     with pytest.raises(ProofError):
         proofs.fanout3_misses([row("inv_1", "39", "inf")])
+
+
+# the gate on a build folder
+
+def run(capsys, *arguments, build=None):
+    argv = list(arguments)
+    if build is not None:
+        argv += ["--build", str(build), "--corner", CORNER, "--library", LIBRARY]
+    status = cli.main(argv)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def with_stage(edge, stage_ps):
+    def edit(raw):
+        raw["stage"]["A:-"][f"delay_{edge}"] = stage_ps * 1e-12
+
+    return edit
+
+
+def test_prove_passes(tmp_path, capsys):
+    status, out, err = run(capsys, "prove", build=hand_build(tmp_path))
+    assert (status, err) == (0, "")
+    assert out == f"fanout-3 {LIBRARY} {CORNER}: 2 of 2 arcs and edges within bound\n"
+
+
+def test_prove_miss_lists_arc_and_edge(tmp_path, capsys):
+    # T0 + 3 * T1 is 70 ps on the rise; a stage of 80 ps puts it 10 ps off against a 4 ps bound
+    build = hand_build(tmp_path, edit=with_stage("rise", 80.0))
+    status, out, err = run(capsys, "prove", build=build)
+    assert status == 1
+    assert f"{LIBRARY} {CORNER}: 1 of 2 arcs and edges within bound" in out
+    assert ("  miss sky130_fd_sc_hd__hand_1 A when - rise: T0 + 3 * T1 = 70.00 ps, stage 80.00 ps "
+            "(-12.50 %, 2.50 of the bound)") in out
+    assert "fall:" not in out
+
+
+# rise T0 + 3 * T1 is 70 ps and is held to 5 % of the stage; fall is 30 ps and is held to the 2 ps floor
+@pytest.mark.parametrize("edge, stage_ps, passes", [
+    ("rise", 66.7, True),
+    ("rise", 66.6, False),
+    ("rise", 73.65, True),
+    ("rise", 73.75, False),
+    ("fall", 28.05, True),
+    ("fall", 27.95, False),
+    ("fall", 31.95, True),
+    ("fall", 32.05, False),
+])
+def test_prove_bound_from_raw_data(tmp_path, capsys, edge, stage_ps, passes):
+    status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_stage(edge, stage_ps)))
+    assert status == (0 if passes else 1)
+    assert (f"miss sky130_fd_sc_hd__hand_1 A when - {edge}" in out) is not passes
+
+
+def test_prove_changed_prediction(tmp_path, capsys):
+    # a stored T1 of 99 ps would predict 307 ps; the gate must refuse the table, not judge it
+    build = hand_build(tmp_path)
+    path = set_field(build, 2, "t1_ps", "99")
+    status, out, err = run(capsys, "prove", build=build)
+    assert status == 2
+    assert out == ""
+    assert f"{path}:2: t1_ps of sky130_fd_sc_hd__hand_1 A when - rise reads '99', the raw data give '20'" in err
+
+
+def test_prove_judges_raw_data_not_stored_prediction(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")
+    raw = json.loads(path.read_text())
+    raw["rings"]["A:-"]["4"]["delay_rise"] = 130e-12
+    reference.write_raw(path, raw)
+    status, _, err = run(capsys, "prove", build=build)
+    assert status == 2
+    assert "t1_ps of sky130_fd_sc_hd__hand_1 A when - rise reads '20'" in err
+
+    # refit through 30, 50 and 130 ps: T1 = 34.286 ps and T0 = -10 ps, so T0 + 3 * T1 = 92.86 ps
+    assert run(capsys, "extract", build=build)[0] == 0
+    status, out, _ = run(capsys, "prove", build=build)
+    assert status == 1
+    assert "rise: T0 + 3 * T1 = 92.86 ps, stage 72.00 ps" in out
+
+
+@pytest.mark.parametrize("column", ["elr_50_100_kohm", "t0_ps", "fo3_ratio"])
+def test_prove_text_in_number_column(tmp_path, capsys, column):
+    build = hand_build(tmp_path)
+    path = set_field(build, 3, column, "abc")
+    status, _, err = run(capsys, "prove", build=build)
+    assert status == 2
+    assert f"{path}:3: {column} of sky130_fd_sc_hd__hand_1 A when - fall is 'abc', not a number" in err
+
+
+def test_prove_truncated_raw(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    status, _, err = run(capsys, "prove", build=build)
+    assert status == 2
+    assert f"{path}:1: not valid JSON" in err
+    assert "Traceback" not in err
+
+
+def test_prove_deleted_raw(tmp_path, capsys):
+    build = hand_build(tmp_path, cells=("hand_1", "hand_2"))
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_2")
+    path.unlink()
+    status, out, err = run(capsys, "prove", build=build)
+    assert status == 2
+    assert out == ""
+    assert f"{path}: no raw measurements" in err
+
+
+def test_prove_cell_added_to_manifest(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    reference.add_to_manifest(build, CORNER, LIBRARY, ["hand_2"], "accord run --cells hand_2", "0123456789ab")
+    status, _, err = run(capsys, "prove", build=build)
+    assert status == 2
+    assert str(reference.raw_path(build, CORNER, LIBRARY, "hand_2")) in err
+
+
+@pytest.mark.parametrize("command", ["prove", "extract"])
+def test_no_build_folder(tmp_path, capsys, command):
+    status, out, err = run(capsys, command, build=tmp_path / "build")
+    assert (status, out) == (2, "")
+    assert "no run has written this build folder" in err
+    assert not (tmp_path / "build").exists()
+
+
+# extract
+
+def test_extract_rewrites_table(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    path = set_field(build, 2, "t1_ps", "99")
+    status, out, _ = run(capsys, "extract", build=build)
+    assert (status, out) == (0, f"wrote {path}\n")
+    assert run(capsys, "prove", build=build)[0] == 0
+
+
+@pytest.mark.parametrize("damage", ["truncate", "delete", "drop key"])
+def test_extract_refuses_broken_raw(tmp_path, capsys, damage):
+    build = hand_build(tmp_path)
+    table = reference.reference_path(build, CORNER, LIBRARY)
+    before = table.read_bytes()
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")
+    if damage == "truncate":
+        path.write_text(path.read_text()[:-10])
+    elif damage == "delete":
+        path.unlink()
+    else:
+        raw = json.loads(path.read_text())
+        del raw["stage"]
+        reference.write_raw(path, raw)
+    status, out, err = run(capsys, "extract", build=build)
+    assert (status, out) == (2, "")
+    assert str(path) in err
+    assert table.read_bytes() == before

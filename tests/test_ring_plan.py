@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from accord.benches import RING_ATTEMPTS, RING_FIRST_CYCLES, RING_SETTLED_PERIODS, ring_plan
+from accord.benches import (RING_FIRST_CYCLES, RING_RELEASE, RING_RUNS, RING_SETTLED_PERIODS, RING_START_LIMIT,
+                            RING_START_PERIODS, first_stop, ring_plan, settle_ring)
 from accord.measure import CYCLE_LIMIT, MeasurementError
 
 PERIOD = 300e-12
@@ -17,64 +18,161 @@ def growing(count):
     return 1e-10 + np.concatenate(([0.0], np.cumsum(periods)))
 
 
+class SyntheticRing:
+    """Rising edges of a ring that starts late and settles, for any run length."""
+
+    def __init__(self, period=PERIOD, startup=13.9, settling=4.0, oscillates=True):
+        self.period = period
+        self.startup = startup
+        self.settling = settling
+        self.oscillates = oscillates
+        self.runs = []
+
+    def edges(self, stop):
+        if not self.oscillates:
+            return np.array([])
+        times, time, cycle = [], RING_RELEASE + self.startup * self.period, 0
+        while time <= stop:
+            times.append(time)
+            # early periods run 2 % long and settle exponentially
+            time += self.period * (1 + 0.02 * np.exp(-cycle / self.settling))
+            cycle += 1
+        return np.array(times)
+
+    def __call__(self, stop, period):
+        self.runs.append((stop, period))
+        edges = self.edges(stop)
+        return edges, {"edges": edges}
+
+
+# planning one run
+
 def test_settled_ring_is_done():
-    assert ring_plan(steady(12), RING_FIRST_CYCLES, PERIOD, 1) == ("done", 0)
+    assert ring_plan(steady(12), steady(12)[-1], PERIOD, 1) == ("done", 0)
 
 
 def test_too_few_settled_periods_run_longer():
     edges = steady(RING_SETTLED_PERIODS)
-    outcome, cycles, period = ring_plan(edges, RING_FIRST_CYCLES, 1e-12, 1)
+    outcome, stop, period = ring_plan(edges, edges[-1], PERIOD, 1)
     assert outcome == "again"
-    assert cycles == RING_FIRST_CYCLES + 1
     assert period == pytest.approx(PERIOD)
+    assert stop > edges[0] + (RING_SETTLED_PERIODS + 1) * PERIOD
 
 
-def test_short_guess_repeats_the_first_length_at_the_measured_period():
-    outcome, cycles, period = ring_plan(steady(2), RING_FIRST_CYCLES, 20e-12, 1)
-    assert (outcome, cycles) == ("again", RING_FIRST_CYCLES)
+def test_no_edge_extends_the_run_at_the_same_period():
+    stop = first_stop(PERIOD)
+    outcome, longer, period = ring_plan([], stop, PERIOD, 1)
+    assert outcome == "again"
+    assert period == PERIOD
+    assert longer - RING_RELEASE == pytest.approx(2 * (stop - RING_RELEASE))
+
+
+def test_no_edge_extension_stops_at_the_start_limit():
+    stop = RING_RELEASE + 0.75 * RING_START_LIMIT * PERIOD
+    _, longer, _ = ring_plan([], stop, PERIOD, 1)
+    assert longer == pytest.approx(RING_RELEASE + RING_START_LIMIT * PERIOD)
+
+
+@pytest.mark.parametrize("share, outcome", [(0.999, "again"), (1.0, "fail")])
+def test_no_edge_at_the_start_limit_fails(share, outcome):
+    stop = RING_RELEASE + share * RING_START_LIMIT * PERIOD
+    if outcome == "fail":
+        with pytest.raises(MeasurementError, match="no edge"):
+            ring_plan([], stop, PERIOD, 1)
+    else:
+        assert ring_plan([], stop, PERIOD, 1)[0] == "again"
+
+
+def test_one_edge_runs_on_from_it():
+    outcome, stop, period = ring_plan([2e-9], 2.1e-9, PERIOD, 1)
+    assert (outcome, period) == ("again", PERIOD)
+    assert stop >= 2e-9 + RING_FIRST_CYCLES * PERIOD
+
+
+def test_guess_far_too_long_reruns_at_the_measured_period():
+    edges = steady(8)
+    outcome, stop, period = ring_plan(edges, edges[-1], 4 * PERIOD, 1)
+    assert outcome == "again"
     assert period == pytest.approx(PERIOD)
-
-
-def test_no_edge_at_all_stretches_the_guess():
-    assert ring_plan([], RING_FIRST_CYCLES, 20e-12, 1) == ("again", RING_FIRST_CYCLES, 80e-12)
-
-
-def test_unsettled_ring_goes_to_the_cycle_limit():
-    outcome, cycles, _ = ring_plan(growing(RING_FIRST_CYCLES), RING_FIRST_CYCLES, PERIOD, 1)
-    assert (outcome, cycles) == ("again", CYCLE_LIMIT)
-
-
-def test_unsettled_ring_at_the_cycle_limit_fails():
-    with pytest.raises(MeasurementError):
-        ring_plan(growing(CYCLE_LIMIT + 1), CYCLE_LIMIT, PERIOD, 2)
-
-
-def test_runs_are_limited_by_count():
-    with pytest.raises(MeasurementError):
-        ring_plan(steady(2), RING_FIRST_CYCLES, PERIOD, RING_ATTEMPTS)
-    with pytest.raises(MeasurementError):
-        ring_plan(steady(RING_SETTLED_PERIODS), RING_FIRST_CYCLES, PERIOD, RING_ATTEMPTS)
-
-
-def test_cycle_limit_accepts_what_it_has():
-    assert ring_plan(steady(5), CYCLE_LIMIT, PERIOD, 2) == ("done", 0)
-
-
-def test_guess_far_too_long_reruns_with_a_finer_step():
-    outcome, cycles, period = ring_plan(steady(60), RING_FIRST_CYCLES, 4 * PERIOD, 1)
-    assert (outcome, cycles) == ("again", RING_FIRST_CYCLES)
-    assert period == pytest.approx(PERIOD)
-
-
-def test_guess_just_long_is_kept():
-    assert ring_plan(steady(14), RING_FIRST_CYCLES, 1.3 * PERIOD, 1) == ("done", 0)
-
-
-def test_guess_long_on_the_last_run_fails():
-    with pytest.raises(MeasurementError):
-        ring_plan(steady(60), RING_FIRST_CYCLES, 4 * PERIOD, RING_ATTEMPTS)
+    assert stop == pytest.approx(edges[0] + RING_FIRST_CYCLES * PERIOD * 1.05)
 
 
 @pytest.mark.parametrize("share, outcome", [(0.749, "again"), (0.751, "done")])
 def test_step_margin_edges(share, outcome):
-    assert ring_plan(steady(20), RING_FIRST_CYCLES, PERIOD / share, 1)[0] == outcome
+    edges = steady(20)
+    assert ring_plan(edges, edges[-1], PERIOD / share, 1)[0] == outcome
+
+
+def test_guess_too_short_keeps_its_finer_step():
+    edges = steady(20)
+    assert ring_plan(edges, edges[-1], PERIOD / 4, 1) == ("done", 0)
+
+
+def test_unsettled_ring_runs_on_toward_the_cycle_limit():
+    edges = growing(RING_FIRST_CYCLES)
+    outcome, stop, period = ring_plan(edges, edges[-1], PERIOD, 1)
+    assert outcome == "again"
+    assert stop > edges[-1]
+    assert stop <= edges[0] + (CYCLE_LIMIT + 1) * period * 1.05
+
+
+def test_unsettled_ring_at_the_cycle_limit_fails():
+    edges = growing(CYCLE_LIMIT + 1)
+    with pytest.raises(MeasurementError):
+        ring_plan(edges, edges[-1], PERIOD, 2)
+
+
+def test_unsettled_ring_one_cycle_short_of_the_limit_runs_on():
+    edges = growing(CYCLE_LIMIT)
+    assert ring_plan(edges, edges[-1], PERIOD, 2)[0] == "again"
+
+
+def test_cycle_limit_accepts_what_it_has():
+    # 35 unsettled periods, then 5 that agree: accepted with fewer than 6 settled at the 40th cycle
+    unsettled = growing(36)
+    edges = np.concatenate((unsettled, unsettled[-1] + PERIOD * np.arange(1, 6)))
+    assert len(edges) - 1 == CYCLE_LIMIT
+    outcome, first = ring_plan(edges, edges[-1], PERIOD, 2)
+    assert (outcome, first) == ("done", 35)
+
+
+def test_runs_are_limited_by_count():
+    with pytest.raises(MeasurementError):
+        ring_plan([], first_stop(PERIOD), PERIOD, RING_RUNS)
+    with pytest.raises(MeasurementError):
+        ring_plan(steady(RING_SETTLED_PERIODS), steady(RING_SETTLED_PERIODS)[-1], PERIOD, RING_RUNS)
+    assert ring_plan(steady(12), steady(12)[-1], PERIOD, RING_RUNS) == ("done", 0)
+
+
+# whole ring from a first guess
+
+@pytest.mark.parametrize("guess_factor", [4.0, 1.0, 0.25])
+def test_late_starting_ring_is_accepted_from_any_first_guess(guess_factor):
+    ring = SyntheticRing()
+    _, edges, first, attempts = settle_ring(ring, guess_factor * PERIOD)
+    periods = np.diff(edges[first:first + 4])
+    assert periods.max() - periods.min() <= 1e-3 * periods.mean()
+    assert np.median(np.diff(edges[first:])) == pytest.approx(PERIOD, rel=1e-3)
+    assert len(edges) - 1 - first >= RING_SETTLED_PERIODS
+    assert len(attempts) <= RING_RUNS
+    # the last run's step follows the measured period, never a guess four times too long
+    assert ring.runs[-1][1] <= PERIOD / 0.75
+
+
+def test_ring_started_at_once_needs_one_run():
+    ring = SyntheticRing(startup=0.5, settling=0.5)
+    _, _, _, attempts = settle_ring(ring, PERIOD)
+    assert len(attempts) == 1
+    assert ring.runs[0][0] == pytest.approx(first_stop(PERIOD))
+
+
+def test_first_run_allows_for_the_start():
+    assert first_stop(PERIOD) == pytest.approx(RING_RELEASE + (RING_START_PERIODS + RING_FIRST_CYCLES) * PERIOD * 1.05)
+
+
+def test_ring_that_never_oscillates_fails_by_count():
+    ring = SyntheticRing(oscillates=False)
+    with pytest.raises(MeasurementError, match="no edge"):
+        settle_ring(ring, PERIOD)
+    assert len(ring.runs) <= RING_RUNS
+    assert max(stop for stop, _ in ring.runs) <= RING_RELEASE + RING_START_LIMIT * PERIOD * 1.0001

@@ -1,0 +1,202 @@
+import ctypes
+import os
+import signal
+import subprocess
+import sys
+import threading
+import time
+import traceback
+from contextlib import contextmanager
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import reference
+from .errors import AccordError
+
+PR_SET_PDEATHSIG = 1
+STOPPING = (signal.SIGINT, signal.SIGTERM)
+PARENT = "ACCORD_PARENT"
+
+# how often the parent looks at its running workers
+POLL_SECONDS = 0.1
+
+
+class Interrupted(AccordError):
+    pass
+
+
+class WorkerError(AccordError):
+    pass
+
+
+def say(since, text):
+    print(f"accord: [{time.time() - since:5.1f} s] {text}", file=sys.stderr, flush=True)
+
+
+def bench_progress(since, subject):
+    """A callback for measure_cell that reports each bench as it ends."""
+    def report(bench, seconds):
+        say(since, f"{subject}: {bench} done in {seconds:.1f} s")
+    return report
+
+
+# parent side
+
+@contextmanager
+def stop_on_signals():
+    """Raise Interrupted on the first SIGINT or SIGTERM, so the caller can stop its workers."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    caught = []
+
+    def handler(number, frame):
+        # later signals are ignored so that they cannot cut the cleanup short
+        if caught:
+            return
+        caught.append(number)
+        raise Interrupted(f"stopped by {signal.Signals(number).name}, every worker of the run was killed")
+
+    previous = {number: signal.signal(number, handler) for number in STOPPING}
+    try:
+        yield
+    finally:
+        for number, action in previous.items():
+            signal.signal(number, action)
+
+
+def accord_command(*arguments):
+    return [sys.executable, "-m", "accord", *arguments]
+
+
+@dataclass
+class Job:
+    name: str
+    command: list
+    folder: Path
+    outputs: tuple
+    process: "subprocess.Popen | None" = None
+    status: "int | None" = None
+    started: "float | None" = None
+    message: str = ""
+
+    @property
+    def ok(self):
+        return self.status == 0 and all((self.folder / output).is_file() for output in self.outputs)
+
+
+def clear(folder, names):
+    """Remove files of an earlier or unfinished run, with the temporary files of their atomic writes."""
+    folder = Path(folder)
+    for name in names:
+        (folder / name).unlink(missing_ok=True)
+        for temporary in folder.glob(f".{name}.*.tmp"):
+            temporary.unlink(missing_ok=True)
+
+
+def _start(job):
+    job.folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, **{PARENT: str(os.getpid())})
+
+    # signals wait until the process is on record, so an interrupt can never lose one
+    signal.pthread_sigmask(signal.SIG_BLOCK, STOPPING)
+    try:
+        job.process = subprocess.Popen(job.command, stdin=subprocess.DEVNULL, env=environment,
+                                       start_new_session=True)
+        job.started = time.time()
+    finally:
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, STOPPING)
+
+
+def _failure(job):
+    error = job.folder / reference.ERROR
+    if error.is_file():
+        lines = [line for line in error.read_text(errors="replace").splitlines() if line.strip()]
+        if lines:
+            return f"{lines[-1].strip()} (traceback in {error})"
+    if job.status == 0:
+        missing = [output for output in job.outputs if not (job.folder / output).is_file()]
+        return f"the worker ended without writing {', '.join(missing)} in {job.folder}"
+    if job.status < 0:
+        return f"the worker was ended by {signal.Signals(-job.status).name} and wrote no {reference.ERROR}"
+    return f"the worker ended with status {job.status} and wrote no {reference.ERROR} in {job.folder}"
+
+
+def _kill(job):
+    try:
+        os.killpg(job.process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def run(jobs, limit, since):
+    """Run the jobs, at most limit at once, each in its own process group; kill them all if anything goes wrong."""
+    if limit < 1:
+        raise WorkerError(f"--jobs must be a positive count, not {limit}")
+    waiting = list(jobs)
+    running = []
+    try:
+        while waiting or running:
+            while waiting and len(running) < limit:
+                job = waiting.pop(0)
+                running.append(job)
+                _start(job)
+                say(since, f"{job.name}: started")
+
+            time.sleep(POLL_SECONDS)
+            for job in list(running):
+                status = job.process.poll()
+                if status is None:
+                    continue
+                running.remove(job)
+                job.status = status
+                if job.ok:
+                    say(since, f"{job.name}: ok in {time.time() - job.started:.1f} s")
+                else:
+                    job.message = _failure(job)
+                    say(since, f"{job.name}: failed: {job.message}")
+    finally:
+        started = [job for job in running if job.process is not None]
+        for job in started:
+            _kill(job)
+        for job in started:
+            job.process.wait()
+        for job in jobs:
+            if not job.ok:
+                clear(job.folder, job.outputs)
+    return jobs
+
+
+# worker side
+
+def become_worker():
+    """Die with the parent and leave interrupts to it."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, ctypes.c_ulong(signal.SIGKILL), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+    # the mask is inherited from the parent, which blocks these while it starts a worker
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOPPING)
+
+    # the parent may have gone before the death signal was armed
+    parent = os.environ.get(PARENT)
+    if parent and os.getppid() != int(parent):
+        os._exit(1)
+
+
+def work(folder, outputs, body):
+    """Run body in its own folder after removing what an earlier run left there.
+
+    A failure leaves its traceback in error.txt and is returned as a message, and None means success.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    clear(folder, (*outputs, reference.ERROR))
+    os.chdir(folder)
+    try:
+        body()
+    except Exception as error:
+        (folder / reference.ERROR).write_text(traceback.format_exc())
+        return str(error) or type(error).__name__
+    return None

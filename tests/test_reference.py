@@ -1,0 +1,572 @@
+import csv
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from accord import reference
+from accord.fitting import FitError
+from accord.reference import ReferenceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+HAND = CASES / "hand_1" / "raw.json"
+CORNER = "tt_025C_1v80"
+LIBRARY = "sky130_fd_sc_hd"
+PS = 1e-12
+VDD = 1.8
+
+
+def hand_build(root, corner=CORNER, cells=("hand_1",), command="accord run --cells hand_1", commit="0123456789ab",
+               edit=None):
+    """A build folder whose cells are copies of the hand-worked one, with manifest and reference.csv."""
+    build = Path(root) / "build"
+    for cell in cells:
+        raw = json.loads(HAND.read_text())
+        raw["corner"] = corner
+        raw["cell"] = f"{LIBRARY}__{cell}"
+        if edit:
+            edit(raw)
+        folder = reference.cell_folder(build, corner, LIBRARY, cell)
+        folder.mkdir(parents=True, exist_ok=True)
+        reference.write_raw(folder / reference.RAW, raw)
+    reference.add_to_manifest(build, corner, LIBRARY, cells, command, commit)
+    reference.write_reference(build, corner, LIBRARY, reference.recompute(build, corner, LIBRARY))
+    return build
+
+
+def table_path(build, corner=CORNER):
+    return reference.reference_path(build, corner, LIBRARY)
+
+
+def edit_table(build, change, corner=CORNER):
+    """Rewrite reference.csv as lists of fields; change gets the header and the rows, line 2 first."""
+    path = table_path(build, corner)
+    with path.open(newline="") as handle:
+        header, *rows = list(csv.reader(handle))
+    change(header, rows)
+    with path.open("w", newline="") as handle:
+        csv.writer(handle).writerows([header, *rows])
+    return path
+
+
+def set_field(build, line, column, text):
+    def change(header, rows):
+        rows[line - 2][header.index(column)] = text
+
+    return edit_table(build, change)
+
+
+def disagreement(build):
+    with pytest.raises(ReferenceError) as caught:
+        reference.checked_rows(build, CORNER, LIBRARY)
+    return str(caught.value)
+
+
+# hand calculation
+
+# rings at fanouts 1, 2 and 4 lie on exact lines, rise 30, 50, 90 ps (T0 10 ps, T1 20 ps) and fall 14, 22, 38 ps
+# (T0 6 ps, T1 8 ps); fanout 3 sits 1 ps off both lines and must not enter the fit
+# ELR sweeps are resistors, 6 kOhm to VDD for the rise and 3 kOhm to ground for the fall, V_L 0 V, V_H 1.8 V
+# Ceff is (Idda - 2 nA) * period / 1.8 V, with the period five times the sum of rise and fall delay
+HAND_ROWS = {
+    "rise": {
+        "library": "sky130_fd_sc_hd", "cell": "sky130_fd_sc_hd__hand_1", "corner": "tt_025C_1v80",
+        "pin": "A", "when": "", "sense": "negative_unate", "edge": "rise",
+        "v_high_v": 1.8, "v_low_v": 0.0, "iddq_na": 2.0,
+        "elr_10_90_kohm": 8.239592,  # 5/8 * 6 * ln((1.8 - 0.18) / (1.8 - 1.62)) = 3.75 * ln 9
+        "elr_50_100_kohm": 5.198604,  # 5/4 * 6 * ln(1.8 / 0.9) = 7.5 * ln 2
+        "step_ps": 5250.0, "step_from_elr_ps": 5200.0,
+        "step_error_pct": 0.9615385,  # 50 / 5200
+        "tpd_fo1_ps": 30.0, "slew_fo1_ps": 24.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
+        "ceff_fo1_ff": 2.2,  # 18 uA * 220 ps / 1.8 V
+        "tpd_fo2_ps": 50.0, "slew_fo2_ps": 44.0, "period_fo2_ps": 360.0, "idda_fo2_ua": 27.002,
+        "ceff_fo2_ff": 5.4,  # 27 uA * 360 ps / 1.8 V
+        "tpd_fo3_ps": 71.0, "slew_fo3_ps": 64.0, "period_fo3_ps": 510.0, "idda_fo3_ua": 36.002,
+        "ceff_fo3_ff": 10.2,  # 36 uA * 510 ps / 1.8 V
+        "tpd_fo4_ps": 90.0, "slew_fo4_ps": 84.0, "period_fo4_ps": 640.0, "idda_fo4_ua": 45.002,
+        "ceff_fo4_ff": 16.0,  # 45 uA * 640 ps / 1.8 V
+        "t0_ps": 10.0, "t1_ps": 20.0,
+        "fo3_predicted_ps": 70.0, "fo3_stage_ps": 72.0,
+        "fo3_error_pct": -2.777778,  # -2 / 72
+        "fo3_ratio": 0.5555556,  # 2 ps over 5 % of 72 ps
+    },
+    "fall": {
+        "library": "sky130_fd_sc_hd", "cell": "sky130_fd_sc_hd__hand_1", "corner": "tt_025C_1v80",
+        "pin": "A", "when": "", "sense": "negative_unate", "edge": "fall",
+        "v_high_v": 1.8, "v_low_v": 0.0, "iddq_na": 2.0,
+        "elr_10_90_kohm": 4.119796,  # 5/8 * 3 * ln(1.62 / 0.18) = 1.875 * ln 9
+        "elr_50_100_kohm": 2.599302,  # 5/4 * 3 * ln(1.8 / 0.9) = 3.75 * ln 2
+        "step_ps": 2590.0, "step_from_elr_ps": 2600.0,
+        "step_error_pct": -0.3846154,  # -10 / 2600
+        "tpd_fo1_ps": 14.0, "slew_fo1_ps": 16.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
+        "ceff_fo1_ff": 2.2,
+        "tpd_fo2_ps": 22.0, "slew_fo2_ps": 28.0, "period_fo2_ps": 360.0, "idda_fo2_ua": 27.002,
+        "ceff_fo2_ff": 5.4,
+        "tpd_fo3_ps": 31.0, "slew_fo3_ps": 40.0, "period_fo3_ps": 510.0, "idda_fo3_ua": 36.002,
+        "ceff_fo3_ff": 10.2,
+        "tpd_fo4_ps": 38.0, "slew_fo4_ps": 52.0, "period_fo4_ps": 640.0, "idda_fo4_ua": 45.002,
+        "ceff_fo4_ff": 16.0,
+        "t0_ps": 6.0, "t1_ps": 8.0,
+        "fo3_predicted_ps": 30.0, "fo3_stage_ps": 29.0,
+        "fo3_error_pct": 3.448276,  # 1 / 29
+        "fo3_ratio": 0.5,  # 1 ps over the 2 ps floor, since 5 % of 29 ps is 1.45 ps
+    },
+}
+# the trapezoid rule on the 10 mV sweep reads 1/v about 1.2e-4 high over the 10-90 window
+ELR_TOLERANCE = 5e-4
+HAND_TOLERANCE = 1e-6
+
+
+@pytest.fixture(scope="module")
+def hand_rows():
+    return {row["edge"]: row for row in reference.reference_rows(json.loads(HAND.read_text()))}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hand_cell_columns(hand_rows, edge):
+    assert list(hand_rows[edge]) == list(HAND_ROWS[edge])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("column", list(HAND_ROWS["rise"]))
+def test_hand_cell_values(hand_rows, edge, column):
+    expected = HAND_ROWS[edge][column]
+    found = hand_rows[edge][column]
+    if isinstance(expected, str):
+        assert found == expected
+    elif column.startswith("elr_"):
+        assert found == pytest.approx(expected, rel=ELR_TOLERANCE)
+    else:
+        assert found == pytest.approx(expected, rel=HAND_TOLERANCE, abs=1e-12)
+
+
+def test_hand_cell_table(tmp_path):
+    build = hand_build(tmp_path)
+    with table_path(build).open(newline="") as handle:
+        rise, fall = csv.DictReader(handle)
+    assert (rise["t0_ps"], rise["t1_ps"], rise["fo3_predicted_ps"], rise["fo3_stage_ps"]) == ("10", "20", "70", "72")
+    assert (fall["t0_ps"], fall["t1_ps"], fall["fo3_predicted_ps"], fall["fo3_stage_ps"]) == ("6", "8", "30", "29")
+    assert (rise["ceff_fo1_ff"], rise["fo3_ratio"], fall["fo3_ratio"]) == ("2.2", "0.555556", "0.5")
+    assert (rise["when"], rise["iddq_na"], rise["v_low_v"]) == ("", "2", "0")
+
+
+# synthetic cell with unequal logic levels
+
+KEY = "A"
+V_HIGH, V_LOW = 1.75, 0.05
+IDDQ = 10e-9
+RISE_OHMS, FALL_OHMS = 6e3, 3e3
+SPLITS = {"rise": (12 * PS, 9 * PS), "fall": (8 * PS, 11 * PS)}
+STAGE = {"rise": 40 * PS, "fall": 42 * PS}
+STEP = {"measured": {"rise": 30 * PS, "fall": 15 * PS}, "expected": {"rise": 28 * PS, "fall": 16 * PS}}
+SLEW_PER_FANOUT = {"rise": 15 * PS, "fall": 10 * PS}
+IDDA_PER_FANOUT = 20e-6
+
+
+def ring_delay(edge, fanout):
+    t0, t1 = SPLITS[edge]
+    # fanout 3 sits 1 ps off the line because the fit must use fanouts 1, 2 and 4 only
+    return t0 + fanout * t1 + (PS if fanout == 3 else 0.0)
+
+
+def ring_period(fanout):
+    return 5 * (ring_delay("rise", fanout) + ring_delay("fall", fanout))
+
+
+def synthetic_raw():
+    sweep = np.arange(0, VDD + 0.0005, 0.001)
+    rings = {
+        str(fanout): {
+            "period": ring_period(fanout),
+            "idda": IDDA_PER_FANOUT * fanout,
+            "delay_rise": ring_delay("rise", fanout),
+            "delay_fall": ring_delay("fall", fanout),
+            "slew_rise": SLEW_PER_FANOUT["rise"] * fanout,
+            "slew_fall": SLEW_PER_FANOUT["fall"] * fanout,
+        }
+        for fanout in (4, 1, 3, 2)
+    }
+    return {
+        "library": "sky130_fd_sc_hdll",
+        "cell": "sky130_fd_sc_hdll__inv_1",
+        "corner": "tt_025C_1v80",
+        "vdd": VDD,
+        "arcs": [{"key": KEY, "pin": "A", "when": "", "sense": "negative_unate"}],
+        "array": {KEY: {"v_high": V_HIGH, "v_low": V_LOW, "iddq": IDDQ}},
+        "elr": {KEY: {
+            "rise": {"v": list(sweep), "i": list((VDD - sweep) / RISE_OHMS)},
+            "fall": {"v": list(sweep), "i": list(sweep / FALL_OHMS)},
+        }},
+        "step": {"measured": {KEY: STEP["measured"]}, "expected": {KEY: STEP["expected"]}},
+        "rings": {KEY: rings},
+        "stage": {KEY: {"delay_rise": STAGE["rise"], "delay_fall": STAGE["fall"]}},
+    }
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return {row["edge"]: row for row in reference.reference_rows(synthetic_raw())}
+
+
+def test_reference_rows_labels(rows):
+    assert sorted(rows) == ["fall", "rise"]
+    for edge, row in rows.items():
+        assert row["library"] == "sky130_fd_sc_hdll"
+        assert row["cell"] == "sky130_fd_sc_hdll__inv_1"
+        assert row["corner"] == "tt_025C_1v80"
+        assert (row["pin"], row["when"], row["sense"], row["edge"]) == ("A", "", "negative_unate", edge)
+
+
+def test_reference_rows_array(rows):
+    for row in rows.values():
+        assert row["v_high_v"] == V_HIGH
+        assert row["v_low_v"] == V_LOW
+        assert row["iddq_na"] == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge, ohms", [("rise", RISE_OHMS), ("fall", FALL_OHMS)])
+def test_reference_rows_elr(rows, edge, ohms):
+    # V_L + V_H = VDD, so the pull-up and pull-down logarithms are equal and only R tells the edges apart
+    swing = V_HIGH - V_LOW
+    middle = (V_LOW + V_HIGH) / 2
+    low, high = V_LOW + 0.1 * swing, V_LOW + 0.9 * swing
+    if edge == "rise":
+        expected_10_90 = 5 / 8 * ohms * np.log((VDD - low) / (VDD - high))
+        expected_50_100 = 5 / 4 * ohms * np.log((VDD - V_LOW) / (VDD - middle))
+    else:
+        expected_10_90 = 5 / 8 * ohms * np.log(high / low)
+        expected_50_100 = 5 / 4 * ohms * np.log(V_HIGH / middle)
+    assert rows[edge]["elr_10_90_kohm"] == pytest.approx(expected_10_90 / 1e3, rel=1e-4)
+    assert rows[edge]["elr_50_100_kohm"] == pytest.approx(expected_50_100 / 1e3, rel=1e-4)
+
+
+def test_reference_rows_step(rows):
+    assert rows["rise"]["step_ps"] == pytest.approx(30.0, rel=1e-12)
+    assert rows["rise"]["step_from_elr_ps"] == pytest.approx(28.0, rel=1e-12)
+    assert rows["rise"]["step_error_pct"] == pytest.approx(100 * (30 - 28) / 28, rel=1e-9)
+    assert rows["fall"]["step_ps"] == pytest.approx(15.0, rel=1e-12)
+    assert rows["fall"]["step_from_elr_ps"] == pytest.approx(16.0, rel=1e-12)
+    assert rows["fall"]["step_error_pct"] == pytest.approx(100 * (15 - 16) / 16, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("fanout", [1, 2, 3, 4])
+def test_reference_rows_rings(rows, edge, fanout):
+    row = rows[edge]
+    period = ring_period(fanout)
+    idda = IDDA_PER_FANOUT * fanout
+    assert row[f"tpd_fo{fanout}_ps"] == pytest.approx(ring_delay(edge, fanout) / PS, rel=1e-9)
+    assert row[f"slew_fo{fanout}_ps"] == pytest.approx(SLEW_PER_FANOUT[edge] * fanout / PS, rel=1e-9)
+    assert row[f"period_fo{fanout}_ps"] == pytest.approx(period / PS, rel=1e-9)
+    assert row[f"idda_fo{fanout}_ua"] == pytest.approx(20.0 * fanout, rel=1e-9)
+    assert row[f"ceff_fo{fanout}_ff"] == pytest.approx((idda - IDDQ) * period / VDD * 1e15, rel=1e-9)
+
+
+def test_reference_rows_fanout3(rows):
+    # rise 12 + 3 * 9 = 39 ps against 40 ps, bound max(2.0, 2) ps
+    rise = rows["rise"]
+    assert (rise["t0_ps"], rise["t1_ps"]) == pytest.approx((12.0, 9.0), rel=1e-9)
+    assert rise["fo3_predicted_ps"] == pytest.approx(39.0, rel=1e-9)
+    assert rise["fo3_ratio"] == pytest.approx(1 / 2.0, rel=1e-9)
+
+    # fall 8 + 3 * 11 = 41 ps against 42 ps, bound max(2.1, 2) ps
+    fall = rows["fall"]
+    assert (fall["t0_ps"], fall["t1_ps"]) == pytest.approx((8.0, 11.0), rel=1e-9)
+    assert fall["fo3_predicted_ps"] == pytest.approx(41.0, rel=1e-9)
+    assert fall["fo3_ratio"] == pytest.approx(1 / 2.1, rel=1e-9)
+
+
+def test_reference_rows_without_step():
+    raw = synthetic_raw()
+    del raw["step"]
+    for row in reference.reference_rows(raw):
+        assert "step_ps" not in row
+        assert row["t0_ps"] > 0
+
+
+def test_reference_rows_missing_fanout():
+    raw = synthetic_raw()
+    del raw["rings"][KEY]["2"]
+    with pytest.raises(FitError):
+        reference.reference_rows(raw)
+
+
+@pytest.mark.parametrize("path", [
+    ("stage", KEY),
+    ("array", KEY),
+    ("rings", KEY),
+    ("elr", KEY, "fall"),
+    ("stage", KEY, "delay_rise"),
+    ("rings", KEY, "1", "idda"),
+    ("step", "measured", KEY),
+])
+def test_reference_rows_missing_key(path):
+    raw = synthetic_raw()
+    parent = raw
+    for name in path[:-1]:
+        parent = parent[name]
+    del parent[path[-1]]
+    with pytest.raises(KeyError):
+        reference.reference_rows(raw)
+
+
+# raw.json of one cell
+
+def test_cell_rows_missing_file(tmp_path):
+    path = tmp_path / "raw.json"
+    with pytest.raises(ReferenceError, match=f"{path}: no raw measurements"):
+        reference.cell_rows(path)
+
+
+def test_cell_rows_truncated_names_file_and_line(tmp_path):
+    path = tmp_path / "raw.json"
+    path.write_text("".join(HAND.read_text().splitlines(True)[:20]))
+    with pytest.raises(ReferenceError, match=f"{path}:21: not valid JSON"):
+        reference.cell_rows(path)
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2", "not json"])
+def test_cell_rows_garbled(tmp_path, text):
+    path = tmp_path / "raw.json"
+    path.write_text(text)
+    with pytest.raises(ReferenceError, match=f"{path}:1: not valid JSON"):
+        reference.cell_rows(path)
+
+
+@pytest.mark.parametrize("key", ["arcs", "array", "elr", "rings", "stage", "vdd", "library"])
+def test_cell_rows_missing_key(tmp_path, key):
+    raw = json.loads(HAND.read_text())
+    del raw[key]
+    path = tmp_path / "raw.json"
+    reference.write_raw(path, raw)
+    with pytest.raises(ReferenceError, match=f"{path}: the raw measurements lack '{key}'"):
+        reference.cell_rows(path)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda raw: raw["rings"]["A:-"].pop("2"), "fanout 2"),
+    (lambda raw: raw["rings"]["A:-"]["1"].update(idda=1e-9), "does not exceed"),
+    (lambda raw: raw["stage"]["A:-"].update(delay_fall=0.0), "stage delay"),
+    (lambda raw: raw["step"]["expected"]["A:-"].update(rise=0.0), "do not reduce"),
+    (lambda raw: raw["stage"]["A:-"].update(delay_fall="29 ps"), "do not reduce"),
+    (lambda raw: raw.update(arcs=[]), "no arcs"),
+    (lambda raw: raw["elr"]["A:-"]["fall"].update(i=[]), "output current"),
+])
+def test_cell_rows_unusable(tmp_path, change, says):
+    raw = json.loads(HAND.read_text())
+    change(raw)
+    path = tmp_path / "raw.json"
+    reference.write_raw(path, raw)
+    with pytest.raises(ReferenceError, match=says) as caught:
+        reference.cell_rows(path)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+def test_cell_rows_not_a_table(tmp_path):
+    path = tmp_path / "raw.json"
+    path.write_text("[1, 2, 3]")
+    with pytest.raises(ReferenceError, match=str(path)):
+        reference.cell_rows(path)
+
+
+# cells of the manifest
+
+def test_recompute_takes_cells_from_manifest(tmp_path):
+    build = hand_build(tmp_path, cells=("hand_1", "hand_2"))
+    stray = reference.cell_folder(build, CORNER, LIBRARY, "stray_1")
+    stray.mkdir()
+    (stray / reference.RAW).write_text("{")
+    rows = reference.recompute(build, CORNER, LIBRARY)
+    assert [(row["cell"], row["edge"]) for row in rows] == [
+        ("sky130_fd_sc_hd__hand_1", "rise"), ("sky130_fd_sc_hd__hand_1", "fall"),
+        ("sky130_fd_sc_hd__hand_2", "rise"), ("sky130_fd_sc_hd__hand_2", "fall")]
+
+
+def test_recompute_missing_cell(tmp_path):
+    build = hand_build(tmp_path)
+    reference.add_to_manifest(build, CORNER, LIBRARY, ["hand_2"], "accord run --cells hand_2", "0123456789ab")
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_2")
+    with pytest.raises(ReferenceError, match=f"{path}: no raw measurements"):
+        reference.recompute(build, CORNER, LIBRARY)
+
+
+def test_recompute_no_manifest(tmp_path):
+    with pytest.raises(ReferenceError, match="no run has written"):
+        reference.recompute(tmp_path / "build", CORNER, LIBRARY)
+
+
+@pytest.mark.parametrize("key, value", [("corner", "ff_100C_1v95"), ("library", "sky130_fd_sc_hdll")])
+def test_recompute_raw_in_wrong_folder(tmp_path, key, value):
+    build = hand_build(tmp_path)
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")
+    raw = json.loads(path.read_text())
+    raw[key] = value
+    reference.write_raw(path, raw)
+    with pytest.raises(ReferenceError, match="lies in the folder of"):
+        reference.recompute(build, CORNER, LIBRARY)
+
+
+# reference tables
+
+def test_format_value():
+    assert reference.format_value(22.549999) == "22.55"
+    assert reference.format_value(1234567.0) == "1.23457e+06"
+    assert reference.format_value(2) == "2"
+    assert reference.format_value("B&C") == "B&C"
+
+
+def test_write_reference_leaves_no_temporary(tmp_path):
+    build = hand_build(tmp_path)
+    folder = table_path(build).parent
+    assert sorted(path.name for path in folder.iterdir() if path.is_file()) == [reference.MANIFEST, reference.REFERENCE]
+    assert table_path(build).read_bytes().startswith(b"library,cell,corner,pin,when,sense,edge,")
+
+
+def test_read_reference_rows_and_lines(tmp_path):
+    build = hand_build(tmp_path)
+    header, rows = reference.read_reference(table_path(build))
+    assert header == list(HAND_ROWS["rise"])
+    assert [(line, row["edge"], row["t1_ps"]) for line, row in rows] == [(2, "rise", "20"), (3, "fall", "8")]
+
+
+def test_read_reference_missing_file(tmp_path):
+    with pytest.raises(ReferenceError, match="no reference data"):
+        reference.read_reference(tmp_path / "reference.csv")
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", ":1: no header"),
+    ("cell,pin,when,edge\r\n", "holds no arcs"),
+    ("cell,pin,when,edge\r\ninv_1,A,,rise\r\ninv_1,A,rise\r\n", ":3: 3 fields under a header of 4"),
+    ("cell,pin,when,edge\r\ninv_1,A,,rise\r\n\r\n", ":3: 0 fields"),
+    ("cell,pin,pin,edge\r\ninv_1,A,A,rise\r\n", ":1: column pin appears more than once"),
+    ('cell,pin,when,edge\r\ninv_1,A,"B&C,rise\r\n', "not CSV"),
+])
+def test_read_reference_garbled(tmp_path, text, says):
+    path = tmp_path / "reference.csv"
+    path.write_text(text)
+    with pytest.raises(ReferenceError, match=f"{path}{says}" if says.startswith(":") else says):
+        reference.read_reference(path)
+
+
+# reference.csv against the raw data
+
+def test_checked_rows_agree(tmp_path):
+    build = hand_build(tmp_path)
+    rows = reference.checked_rows(build, CORNER, LIBRARY)
+    assert [row["t1_ps"] for row in rows] == pytest.approx([20.0, 8.0], rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["20.00004", "19.99996", "2.000004e1", "20.0000"])
+def test_checked_rows_past_sixth_digit_passes(tmp_path, text):
+    build = hand_build(tmp_path)
+    set_field(build, 2, "t1_ps", text)
+    reference.checked_rows(build, CORNER, LIBRARY)
+
+
+@pytest.mark.parametrize("text", ["20.0001", "19.9999", "99"])
+def test_checked_rows_at_sixth_digit_fails(tmp_path, text):
+    build = hand_build(tmp_path)
+    path = set_field(build, 2, "t1_ps", text)
+    message = disagreement(build)
+    assert f"{path}:2: t1_ps of sky130_fd_sc_hd__hand_1 A when - rise reads '{text}', the raw data give '20'" in message
+
+
+@pytest.mark.parametrize("column", ["elr_50_100_kohm", "t0_ps", "fo3_ratio"])
+@pytest.mark.parametrize("text", ["abc", "", "nan", "inf", "1_0", " 10", "10 ps"])
+def test_checked_rows_not_a_number(tmp_path, column, text):
+    build = hand_build(tmp_path)
+    path = set_field(build, 3, column, text)
+    message = disagreement(build)
+    assert f"{path}:3: {column} of sky130_fd_sc_hd__hand_1 A when - fall is {text!r}, not a number" in message
+
+
+@pytest.mark.parametrize("column, text", [("sense", "positive_unate"), ("library", "sky130_fd_sc_hdll"),
+                                          ("corner", "tt_025C_1v8")])
+def test_checked_rows_text_exactly(tmp_path, column, text):
+    build = hand_build(tmp_path)
+    path = set_field(build, 2, column, text)
+    assert f"{path}:2: {column} of" in disagreement(build)
+
+
+@pytest.mark.parametrize("column", ["cell", "pin", "when", "edge"])
+def test_checked_rows_changed_key(tmp_path, column):
+    build = hand_build(tmp_path)
+    path = set_field(build, 3, column, "x")
+    message = disagreement(build)
+    assert f"{path}: no row for sky130_fd_sc_hd__hand_1 A when - fall" in message
+    assert f"{path}:3: " in message and "is not in the raw data" in message
+
+
+def test_checked_rows_missing_row(tmp_path):
+    build = hand_build(tmp_path)
+    path = edit_table(build, lambda header, rows: rows.pop(0))
+    assert f"{path}: no row for sky130_fd_sc_hd__hand_1 A when - rise" in disagreement(build)
+
+
+def test_checked_rows_repeated_row(tmp_path):
+    build = hand_build(tmp_path)
+    path = edit_table(build, lambda header, rows: rows.append(list(rows[1])))
+    assert f"{path}:4: sky130_fd_sc_hd__hand_1 A when - fall again, first on line 3" in disagreement(build)
+
+
+def test_checked_rows_extra_row(tmp_path):
+    build = hand_build(tmp_path)
+
+    def change(header, rows):
+        extra = list(rows[0])
+        extra[header.index("cell")] = "sky130_fd_sc_hd__inv_1"
+        rows.append(extra)
+
+    path = edit_table(build, change)
+    assert f"{path}:4: sky130_fd_sc_hd__inv_1 A when - rise is not in the raw data" in disagreement(build)
+
+
+def test_checked_rows_missing_column(tmp_path):
+    build = hand_build(tmp_path)
+
+    def change(header, rows):
+        place = header.index("fo3_ratio")
+        for fields in [header, *rows]:
+            del fields[place]
+
+    path = edit_table(build, change)
+    assert f"{path}:1: no column fo3_ratio" in disagreement(build)
+
+
+def test_checked_rows_extra_column(tmp_path):
+    build = hand_build(tmp_path)
+
+    def change(header, rows):
+        header.append("fo3_verdict")
+        for fields in rows:
+            fields.append("pass")
+
+    path = edit_table(build, change)
+    assert f"{path}:1: column fo3_verdict is not computed from the raw data" in disagreement(build)
+
+
+def test_checked_rows_lists_ten_differences(tmp_path):
+    build = hand_build(tmp_path)
+
+    def change(header, rows):
+        for fields in rows:
+            for place, column in enumerate(header):
+                if column.startswith(("tpd_", "slew_")):
+                    fields[place] = "1"
+
+    edit_table(build, change)
+    message = disagreement(build)
+    assert message.count("reads '1'") == 10
+    assert message.endswith("and 6 more")
+
+
+def test_checked_rows_stale_after_new_raw(tmp_path):
+    build = hand_build(tmp_path)
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")
+    raw = json.loads(path.read_text())
+    raw["stage"]["A:-"]["delay_rise"] = 73e-12
+    reference.write_raw(path, raw)
+    message = disagreement(build)
+    assert "fo3_stage_ps of sky130_fd_sc_hd__hand_1 A when - rise reads '72', the raw data give '73'" in message

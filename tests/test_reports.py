@@ -1,0 +1,126 @@
+import json
+
+import pytest
+
+from accord import cli, reference, reports
+from tests.test_reference import CORNER, LIBRARY, hand_build, set_field
+
+FAST = "ff_100C_1v95"
+DELAY_HEADER = ("| cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 "
+                "| T0 + 3 T1 | stage fo3 | error % |")
+HAND_RISE = ("| hand_1 | A | - | rise | 8.241 | 5.199 | 0.96 | 30.00 | 50.00 | 71.00 | 90.00 | 10.00 | 20.00 | 70.00 "
+             "| 72.00 | -2.78 |")
+HAND_FALL = ("| hand_1 | A | - | fall | 4.120 | 2.599 | -0.38 | 14.00 | 22.00 | 31.00 | 38.00 | 6.00 | 8.00 | 30.00 "
+             "| 29.00 | 3.45 |")
+LEVEL_HEADER = ("| cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 "
+                "| Ceff fo4 |")
+HAND_LEVELS = "| hand_1 | A | 1.8000 | 0.0000 | 2.0000 | 220.00 | 18.00 | 2.20 | 5.40 | 10.20 | 16.00 |"
+COST_HEADER = "| cell | load | elr | array | step | ring A:- | stage | total | memory (MB) |"
+HAND_COSTS = "| sky130_fd_sc_hd__hand_1 | 1.5 | 0.5 | 0.1 | 0.5 | 12.0 | 2.0 | 16.6 | 150 |"
+
+
+def two_corners(tmp_path):
+    hand_build(tmp_path, corner=CORNER, command="make run", commit="aaaaaaaaaaaa")
+    return hand_build(tmp_path, corner=FAST, command="make run CORNER=ff_100C_1v95",
+                      commit="bbbbbbbbbbbb with uncommitted changes")
+
+
+def section(text, corner):
+    start = text.index(f"\n## {corner}\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
+def test_report_every_corner(tmp_path):
+    build = two_corners(tmp_path)
+    text = reports.first_cells(build, [FAST, CORNER], [LIBRARY])
+    assert text.startswith("# First cells\n")
+    assert text.index(f"## {FAST}") < text.index(f"## {CORNER}")
+    for corner in (CORNER, FAST):
+        part = section(text, corner)
+        lines = part.splitlines()
+        assert f"### {LIBRARY}" in lines
+        assert "### Bench costs" in lines
+        for line in (DELAY_HEADER, HAND_RISE, HAND_FALL, LEVEL_HEADER, HAND_LEVELS, COST_HEADER, HAND_COSTS):
+            assert line in lines
+
+
+def test_report_names_run_from_manifest(tmp_path):
+    build = two_corners(tmp_path)
+    text = reports.first_cells(build, [CORNER, FAST], [LIBRARY])
+    assert "Measured by `make run` at commit aaaaaaaaaaaa." in section(text, CORNER)
+    assert ("Measured by `make run CORNER=ff_100C_1v95` at commit bbbbbbbbbbbb with uncommitted changes."
+            in section(text, FAST))
+    assert reference.commit() not in text
+
+
+def test_report_run_outside_git(tmp_path):
+    build = hand_build(tmp_path, command="accord run", commit=reference.OUTSIDE_GIT)
+    text = reports.first_cells(build, [CORNER], [LIBRARY])
+    assert "Measured by `accord run` outside a git checkout." in text
+
+
+def test_report_several_runs(tmp_path):
+    build = hand_build(tmp_path, command="make run", commit="aaaaaaaaaaaa")
+    reference.add_to_manifest(build, CORNER, LIBRARY, ["hand_2"], "accord run --cells hand_2", "cccccccccccc")
+    folder = reference.cell_folder(build, CORNER, LIBRARY, "hand_2")
+    folder.mkdir()
+    raw = json.loads(reference.raw_path(build, CORNER, LIBRARY, "hand_1").read_text())
+    raw["cell"] = f"{LIBRARY}__hand_2"
+    reference.write_raw(folder / reference.RAW, raw)
+    reference.write_reference(build, CORNER, LIBRARY, reference.recompute(build, CORNER, LIBRARY))
+    lines = reports.first_cells(build, [CORNER], [LIBRARY]).splitlines()
+    assert "Measured by several runs:" in lines
+    assert f"| {LIBRARY} | hand_1 | `make run` | aaaaaaaaaaaa |" in lines
+    assert f"| {LIBRARY} | hand_2 | `accord run --cells hand_2` | cccccccccccc |" in lines
+    assert HAND_RISE.replace("hand_1", "hand_2") in lines
+
+
+def test_report_command_writes_file(tmp_path, capsys):
+    build = two_corners(tmp_path)
+    output = tmp_path / "runs" / "first-cells.md"
+    status = cli.main(["report", "--build", str(build), "--corner", CORNER, FAST, "--library", LIBRARY,
+                       "--output", str(output)])
+    assert status == 0
+    assert capsys.readouterr().out == f"wrote {output}\n"
+    assert output.read_text() == reports.first_cells(build, [CORNER, FAST], [LIBRARY])
+
+
+def report_fails(capsys, build, *corners):
+    status = cli.main(["report", "--build", str(build), "--corner", *corners, "--library", LIBRARY,
+                       "--output", str(build.parent / "first-cells.md")])
+    err = capsys.readouterr().err
+    assert status == 2
+    assert not (build.parent / "first-cells.md").exists()
+    return err
+
+
+def test_report_without_build_folder(tmp_path, capsys):
+    assert "no run has written this build folder" in report_fails(capsys, tmp_path / "build", CORNER)
+
+
+def test_report_corner_not_run(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    err = report_fails(capsys, build, CORNER, FAST)
+    assert f"{FAST}/{LIBRARY}/cells.json: no run has written this build folder" in err
+
+
+def test_report_unknown_corner(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    assert "nokit_corner" in report_fails(capsys, build, CORNER, "nokit_corner")
+
+
+def test_report_refuses_stale_table(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    path = set_field(build, 2, "t1_ps", "99")
+    assert f"{path}:2: t1_ps" in report_fails(capsys, build, CORNER)
+
+
+@pytest.mark.parametrize("key", ["costs", "worker_memory_mb"])
+def test_report_without_costs(tmp_path, capsys, key):
+    build = hand_build(tmp_path)
+    path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")
+    raw = json.loads(path.read_text())
+    del raw[key]
+    reference.write_raw(path, raw)
+    assert f"{path}: no bench costs" in report_fails(capsys, build, CORNER)
