@@ -14,7 +14,7 @@ RING_START_LIMIT = 128
 RING_FIRST_CYCLES = 16
 RING_SETTLED_PERIODS = 6
 RING_RUNS = 8
-RING_STEP_MARGIN = 0.75
+RING_STEP_MARGIN = 0.9
 RING_LENGTH_MARGIN = 1.05
 RING_STEPS_PER_PERIOD = 400
 STEP_LOAD = 1e-12
@@ -160,11 +160,13 @@ def ring_plan(edges, stop, period, runs):
             raise measure.MeasurementError(f"no edge within {RING_START_LIMIT} periods of {period:.4g} s "
                                            "after the release")
         return again(RING_RELEASE + min(2 * span, RING_START_LIMIT * period), period)
-    if edges.size == 1:
-        return again(edges[0] + RING_FIRST_CYCLES * period * RING_LENGTH_MARGIN, period)
+    # the first interval after the first edge still belongs to the start-up, so the period needs two more
+    intervals = np.diff(edges)
+    if intervals.size < 3:
+        return again(edges[0] + max(RING_FIRST_CYCLES * period * RING_LENGTH_MARGIN, 2 * (stop - edges[0])), period)
 
     # a guess far too long gives a coarse step, so the run is repeated at the measured period
-    measured = float(np.median(np.diff(edges)))
+    measured = float(np.median(intervals[1:]))
     if measured < RING_STEP_MARGIN * period:
         return again(edges[0] + RING_FIRST_CYCLES * measured * RING_LENGTH_MARGIN, measured)
 
@@ -241,30 +243,52 @@ def ring(deck, arc, fanout, period_guess, thresholds):
     return result
 
 
-def stage_chain(deck, arc, settle, thresholds):
-    """Open ring at fanout 3 driven by a ramp; both output edges of stage 3."""
+def stage_chain(deck, arc, period, thresholds):
+    """Open ring at fanout 3, stage 1 driven at the fanout-3 ring's period; both output edges of stage 3.
+
+    The gated delays are the second of each edge, once the stage has switched as it does in the ring.
+    The first fall, and the first rise of a second run that starts high, are the stage's first
+    transitions from rest, whose inner stack nodes hold their DC values.
+    """
     _inverting(arc, "stage")
+    half = period / 2
+    if not half > 2 * STAGE_RAMP:
+        raise BenchError(f"a stage period of {period:.4g} s leaves no time between the {STAGE_RAMP:.4g} s ramps")
     deck.idle()
     for stage in range(STAGES):
         _wire_stage(deck, stage, arc, 3, first_from="source" if stage == 0 else "ring")
     first = instance(0, 0)
-    rise_at = 2 * STAGE_RAMP
-    fall_at = rise_at + STAGE_RAMP + settle
-    stop = fall_at + STAGE_RAMP + settle
-    deck.drive(first, [(0, 0), (rise_at, 0), (rise_at + STAGE_RAMP, deck.vdd),
-                       (fall_at, deck.vdd), (fall_at + STAGE_RAMP, 0)])
-    step = settle / 2000
     vin, vout = stage_input_net(STAGE_MEASURED), ring_net(STAGE_MEASURED)
-    _save(deck, [vin, vout])
-    deck.spice.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-    result = {}
-    for edge in EDGES:
+    step = period / 2000
+
+    def run(start_level, edges):
+        points, level, time = [(0, start_level)], start_level, 2 * STAGE_RAMP
+        for _ in range(edges):
+            points += [(time, level), (time + STAGE_RAMP, deck.vdd - level)]
+            level = deck.vdd - level
+            time += half
+        deck.drive(first, points)
+        _save(deck, [vin, vout])
+        deck.spice.command(f"tran {step:.4g} {time:.4g} 0 {step:.4g}")
+
+    def delay(edge, occurrence):
         in_edge = measure.input_edge(edge, arc.sense)
         in_level = deck.vdd * (thresholds.input_rise if in_edge == "rise" else thresholds.input_fall)
         out_level = deck.vdd * (thresholds.output_rise if edge == "rise" else thresholds.output_fall)
-        result[f"delay_{edge}"] = deck.spice.measure(
-            f"stage_{edge}",
-            f"tran trig v({vin}) val={in_level:.6g} {in_edge}=1 targ v({vout}) val={out_level:.6g} {edge}=1",
+        return deck.spice.measure(
+            f"stage_{edge}_{occurrence}",
+            f"tran trig v({vin}) val={in_level:.6g} {in_edge}={occurrence} "
+            f"targ v({vout}) val={out_level:.6g} {edge}={occurrence}",
         )
+
+    # stage 3 rests high, so its first fall leaves rest and its second follows a whole cycle
+    run(0.0, 4)
+    result = {"period": period, "rest_fall": delay("fall", 1)}
+    for edge in EDGES:
+        result[f"delay_{edge}"] = delay(edge, 2)
+    deck.spice.clear()
+
+    run(deck.vdd, 1)
+    result["rest_rise"] = delay("rise", 1)
     deck.spice.clear()
     return result

@@ -9,6 +9,7 @@ from .deck import CellDeck, kit_source
 from .simulator import NgSpice
 
 FIRST_PERIOD_CAPACITANCE = 4e-15
+RAIL_TOLERANCE = 1e-6
 
 
 def run_folder(build, corner, library, cell):
@@ -22,7 +23,7 @@ def _clock(costs, name, start, progress=None):
     return time.perf_counter()
 
 
-def logic_levels(held):
+def logic_levels(held, vdd):
     """V_H and V_L of the measured stages, from the array held at either rail."""
     highs, lows = [], []
     for rail, state in held.items():
@@ -32,15 +33,21 @@ def logic_levels(held):
             (highs if high else lows).append(volts)
     if not highs or not lows:
         raise benches.BenchError("the held array shows no high and low stage outputs")
-    return sum(highs) / len(highs), sum(lows) / len(lows)
+    v_high, v_low = sum(highs) / len(highs), sum(lows) / len(lows)
+    # a static output passes a rail only by the solver's voltage tolerance
+    if v_high > vdd + RAIL_TOLERANCE or v_low < -RAIL_TOLERANCE:
+        raise benches.BenchError(f"the held array's levels {v_low:.9g} V and {v_high:.9g} V lie outside the rails "
+                                 f"0 V and {vdd:g} V")
+    return v_high, v_low
 
 
-def settle_time(rings):
-    """The slowest ring period of an arc, which a chain stage needs to settle."""
-    periods = [ring["period"] for ring in rings.values()]
-    if not periods:
-        raise benches.BenchError("no ring period to size the stage bench")
-    return max(periods)
+def fanout3_period(rings):
+    """Period of the arc's fanout-3 ring, or the mean of fanouts 2 and 4 where it was not run."""
+    if "3" in rings:
+        return rings["3"]["period"]
+    if "2" in rings and "4" in rings:
+        return (rings["2"]["period"] + rings["4"]["period"]) / 2
+    raise benches.BenchError(f"no fanout-3 ring period from the rings at fanouts {', '.join(sorted(rings)) or 'none'}")
 
 
 def quiescent_current(held):
@@ -75,7 +82,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     levels = {}
     for arc in cell.arcs:
         held = benches.array(deck, arc)
-        v_high, v_low = logic_levels(held)
+        v_high, v_low = logic_levels(held, corner.vdd)
         raw["array"][benches.arc_key(arc)] = {"held": held, "v_high": v_high, "v_low": v_low,
                                               "iddq": quiescent_current(held)}
         levels[benches.arc_key(arc)] = (v_low, v_high)
@@ -103,16 +110,17 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
                          for edge in benches.EDGES) / 2
         period = 10 * 0.69 * resistance * FIRST_PERIOD_CAPACITANCE
         rings = {}
-        for fanout in fanouts:
+        for fanout, following in zip(fanouts, (*fanouts[1:], None)):
             rings[fanout] = benches.ring(deck, arc, fanout, period, thresholds)
-            period = rings[fanout]["period"] * (fanout + 2) / (fanout + 1)
+            if following is not None:
+                period = rings[fanout]["period"] * (following + 1) / (fanout + 1)
         raw["rings"][key] = {str(fanout): result for fanout, result in rings.items()}
         clock = _clock(costs, f"ring {key}", clock, progress)
 
     raw["stage"] = {}
     for arc in cell.arcs:
         key = benches.arc_key(arc)
-        raw["stage"][key] = benches.stage_chain(deck, arc, settle_time(raw["rings"][key]), thresholds)
+        raw["stage"][key] = benches.stage_chain(deck, arc, fanout3_period(raw["rings"][key]), thresholds)
     clock = _clock(costs, "stage", clock, progress)
 
     raw["model_loads"] = spice.model_loads
@@ -139,7 +147,7 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
     figures = {}
     for arc in cell.arcs:
         key = benches.arc_key(arc)
-        v_high, v_low = logic_levels(benches.array(deck, arc))
+        v_high, v_low = logic_levels(benches.array(deck, arc), corner.vdd)
         for edge in benches.EDGES:
             sweep = sweeps[key][edge]
             for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():

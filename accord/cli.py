@@ -40,6 +40,12 @@ def prove(build, corner, libraries):
             print(f"  miss {miss['cell']} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
                   f"T0 + 3 * T1 = {miss['predicted_ps']:.2f} ps, stage {miss['stage_ps']:.2f} ps "
                   f"({miss['error_pct']:+.2f} %, {miss['ratio']:.2f} of the bound)")
+
+        # the first transition from rest is reported, never gated
+        for past in fanout3_misses(rows, "fo3_rest_ps"):
+            print(f"  from rest, not gated: {past['cell']} {past['pin']} when {past['when'] or '-'} {past['edge']}: "
+                  f"T0 + 3 * T1 = {past['predicted_ps']:.2f} ps, stage from rest {past['stage_ps']:.2f} ps "
+                  f"({past['error_pct']:+.2f} %, {past['ratio']:.2f} of the bound)")
     return 1 if failed else 0
 
 

@@ -8,13 +8,13 @@ class ProofError(AccordError):
     pass
 
 
-def fanout3_misses(rows):
+def fanout3_misses(rows, stage_column="fo3_stage_ps"):
     """Arcs and edges whose T0 + 3 * T1 misses the stage bench by more than the bound."""
     misses = []
     for row in rows:
         try:
             predicted = float(row["fo3_predicted_ps"]) * 1e-12
-            measured = float(row["fo3_stage_ps"]) * 1e-12
+            measured = float(row[stage_column]) * 1e-12
         except (KeyError, TypeError, ValueError) as error:
             raise ProofError(f"{row.get('cell', '?')} {row.get('pin', '?')} {row.get('edge', '?')}: "
                              f"unreadable fanout-3 figures ({error})") from error

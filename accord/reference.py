@@ -196,6 +196,12 @@ def reference_rows(raw):
             ratio = fanout3_ratio(split, measured)
             row["fo3_error_pct"] = 100 * (split.predict(3) - measured) / measured
             row["fo3_ratio"] = ratio
+
+            # the first transition from rest is reported beside the gated figure and never gated
+            rest = stage[f"rest_{edge}"]
+            row["fo3_rest_ps"] = rest * 1e12
+            row["fo3_rest_ratio"] = fanout3_ratio(split, rest)
+            row["fo3_rest_error_pct"] = 100 * (split.predict(3) - rest) / rest
             rows.append(row)
     return rows
 

@@ -1,4 +1,7 @@
+import numpy as np
+
 from . import kits, reference
+from .proofs import fanout3_misses
 
 
 def _table(header, rows):
@@ -9,6 +12,13 @@ def _table(header, rows):
 
 def _number(row, column, digits=2):
     return f"{float(row[column]):.{digits}f}" if column in row else "-"
+
+
+def _significant(row, column, scale=1.0, digits=3):
+    if column not in row:
+        return "-"
+    return np.format_float_positional(float(row[column]) * scale, precision=digits, unique=False, fractional=False,
+                                      trim="-")
 
 
 def _short(cell):
@@ -39,12 +49,13 @@ def _costs(build, corner, name):
 def _delay_table(rows):
     return _table(
         ["cell", "pin", "when", "edge", "ELR 10-90", "ELR 50-100", "step error %", "fo1", "fo2", "fo3",
-         "fo4", "T0", "T1", "T0 + 3 T1", "stage fo3", "error %"],
+         "fo4", "T0", "T1", "T0 + 3 T1", "stage fo3", "error %", "from rest", "error %"],
         [[_short(row["cell"]), row["pin"], row["when"] or "-", row["edge"], _number(row, "elr_10_90_kohm", 3),
           _number(row, "elr_50_100_kohm", 3), _number(row, "step_error_pct"), _number(row, "tpd_fo1_ps"),
           _number(row, "tpd_fo2_ps"), _number(row, "tpd_fo3_ps"), _number(row, "tpd_fo4_ps"),
           _number(row, "t0_ps"), _number(row, "t1_ps"), _number(row, "fo3_predicted_ps"),
-          _number(row, "fo3_stage_ps"), _number(row, "fo3_error_pct")] for row in rows])
+          _number(row, "fo3_stage_ps"), _number(row, "fo3_error_pct"), _number(row, "fo3_rest_ps"),
+          _number(row, "fo3_rest_error_pct")] for row in rows])
 
 
 def _level_table(rows):
@@ -53,9 +64,14 @@ def _level_table(rows):
         ["cell", "pin", "V_H (V)", "V_L (V)", "Iddq", "period fo1", "Idda fo1", "Ceff fo1", "Ceff fo2",
          "Ceff fo3", "Ceff fo4"],
         [[_short(row["cell"]), row["pin"], _number(row, "v_high_v", 4), _number(row, "v_low_v", 4),
-          _number(row, "iddq_na", 4), _number(row, "period_fo1_ps"), _number(row, "idda_fo1_ua"),
+          _significant(row, "iddq_na", 1e3), _number(row, "period_fo1_ps"), _number(row, "idda_fo1_ua"),
           _number(row, "ceff_fo1_ff"), _number(row, "ceff_fo2_ff"), _number(row, "ceff_fo3_ff"),
           _number(row, "ceff_fo4_ff")] for row in arcs])
+
+
+def _listed(miss):
+    return (f"* {_short(miss['cell'])} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
+            f"{miss['error_pct']:+.2f} %, {miss['ratio']:.2f} of the bound")
 
 
 def _cost_table(costs):
@@ -83,6 +99,15 @@ def _corner_section(build, corner, names):
     for name in names:
         rows = reference.checked_rows(build, corner, name)
         parts += ["", f"### {name}", "", _delay_table(rows), "", _level_table(rows)]
+        misses = fanout3_misses(rows)
+        if misses:
+            parts += ["", "Past the fanout-3 bound, and so left out of the release data with the whole cell:", ""]
+            parts += [_listed(miss) for miss in misses]
+        past = fanout3_misses(rows, "fo3_rest_ps")
+        if past:
+            parts += ["", "From rest, past the bound of the fanout-3 gate, which judges only the stage in steady "
+                      "switching:", ""]
+            parts += [_listed(miss) for miss in past]
         costs += _costs(build, corner, name)
     parts += ["", "### Bench costs", "", _cost_table(costs)]
     return parts
@@ -102,9 +127,11 @@ def first_cells(build, corners, libraries):
         "worker recorded. Each corner names the command and commit of the runs that measured it.",
         "",
         "The first table of each library gives resistance and delay split per arc and edge. ELR is in kOhm "
-        "and delays are in ps. The step error compares the 1 pF step discharge with C times the 50 to 100 % "
+        "and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's "
+        "period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its "
+        "DC state, which is reported and not gated. The step error compares the 1 pF step discharge with C times the 50 to 100 % "
         "integral. The second table gives logic levels, currents and effective capacitance per arc. Currents "
-        "are in uA (Iddq in nA), periods in ps and Ceff (ring) in fF per stage. Bench costs are the seconds "
+        "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. Bench costs are the seconds "
         "each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident "
         "memory.",
     ]

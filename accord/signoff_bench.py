@@ -68,6 +68,8 @@ def fanout3_bench(cell_name, environment):
         print(f"{name}_fo3_predicted_ps = {row['fo3_predicted_ps']:.4f}")
         print(f"{name}_fo3_stage_ps = {row['fo3_stage_ps']:.4f}")
         print(f"{name}_fo3_ratio = {row['fo3_ratio']:.4f}")
+        print(f"{name}_fo3_rest_ps = {row['fo3_rest_ps']:.4f}")
+        print(f"{name}_fo3_rest_ratio = {row['fo3_rest_ratio']:.4f}")
         for fanout in FIT_FANOUTS:
             print(f"{name}_tpd_fo{fanout}_ps = {row[f'tpd_fo{fanout}_ps']:.4f}")
             print(f"{name}_ceff_fo{fanout}_ff = {row[f'ceff_fo{fanout}_ff']:.4f}")

@@ -52,9 +52,29 @@ Benches
      - ring opened, fanout 3 everywhere, stage 1 driven by a 50 ps ramp up and down; ``tran`` and ``meas``
      - both output edges of stage 3
 
-The stage bench holds its chain at DC before the first edge, so the inner nodes of a series stack start fully charged, whereas in the ring they have only half a period to charge. The stack arcs therefore show a slower stage than T0 + 3 * T1 predicts. In ``runs/first-cells.md`` T0 + 3 * T1 of the nand3_1 C fall (the input next to ground) falls 4.2 % short of the stage in both libraries, against at most 0.7 % for inv_1 and the A arcs.
+The stage bench holds its chain at DC before the first edge, so the inner nodes of a series stack start fully charged, whereas in the ring they have only half a period to charge. The stack arcs therefore show a slower stage than T0 + 3 * T1 predicts, and the gap grows at the slow corner. In ``runs/first-cells.md`` T0 + 3 * T1 of the nand3_1 C fall (the input next to ground) falls 4.2 % short of the stage in both libraries at tt_025C_1v80, 5.15 % (hd) and 4.76 % (hdll) short at ss_n40C_1v44, and 2.35 % and 1.80 % short at ff_100C_1v95, against at most 0.9 % for inv_1 and the A arcs at every corner. The hd cell therefore misses the fanout-3 gate at ss_n40C_1v44.
 
-A ring period is accepted once three consecutive periods agree within 0.1 %. A ring that has not done so within 40 cycles fails its arc. The first run of a ring covers 16 estimated periods; a second run of 40 periods follows only when the first is not accepted or leaves fewer than 6 settled periods. A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+Rings start from VDD/2, which lies above the stages' own trip point (an ``op`` of the closed hd inv_1 ring rests at 0.604 V against 0.72 V at ss_n40C_1v44, and at 0.797 V against 0.90 V at tt_025C_1v80). The ring first settles towards the trip point, and only the 10 mV offset of stage 1 starts the oscillation, which grows slowly at the slow corner. In the run of ``runs/first-cells.md`` the rings at ss_n40C_1v44 first crossed VDD/2 between 9.5 and 23 periods after their release (23 for hdll inv_1 at fanout 4), against under one period at tt_025C_1v80 and ff_100C_1v95. Start-up is therefore counted apart from cycles. Edges are the rising VDD/2 crossings of stage 3's output, and cycles are counted from the first edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - count
+   * - first run, after the release
+     - 4 estimated periods of start-up and 16 cycles
+   * - a run with no edge
+     - run again twice as long at the same step, up to 128 estimated periods after the release, then the arc fails
+   * - a measured period under 0.75 of the estimate
+     - run again at the measured period, so that the step (a four-hundredth of a period) is not coarse
+   * - acceptance
+     - three consecutive periods agree within 0.1 %, searched over the first 40 cycles
+   * - settled periods after the accepted one
+     - at least 6, or whatever the 40th cycle leaves
+   * - runs per ring
+     - at most 8
+
+A guess that is too short keeps its finer step. The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF with R the mean ELR of the two edges, and each later fanout starts from the period of the one before. A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
 
 Thresholds and the slew derate are read from the shipped Liberty header of the same library and corner. hd has ``slew_derate_from_library : 1.0`` and hdll has 0.75, both with 20 % and 80 % slew thresholds and 50 % delay thresholds. A reported slew is the time between the slew thresholds divided by the derate.
 

@@ -71,3 +71,20 @@ def rings_from_guesses(library, corner_name, cell_name, fanout, factors):
     arc = cell.arcs[0]
     first = benches.ring(deck, arc, fanout, 500e-12, thresholds)
     return first, {factor: benches.ring(deck, arc, fanout, factor * first["period"], thresholds) for factor in factors}
+
+
+def chain_beside_ring(library, corner_name, cell_name, pin):
+    """One arc's fanout-3 ring and its stage chain driven at the ring's period."""
+    from accord import benches, catalogue, kits, measure
+    from accord.deck import CellDeck, kit_source
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    spice = NgSpice(label=cell.full_name)
+    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
+                    corner.vdd)
+    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    arc = next(arc for arc in cell.arcs if arc.pin == pin)
+    ring = benches.ring(deck, arc, 3, 600e-12, thresholds)
+    return ring, benches.stage_chain(deck, arc, ring["period"], thresholds)

@@ -5,7 +5,7 @@ import pytest
 from accord import catalogue, kits
 from accord.deck import INSTANCES, OFF, SLOTS, STAGES, cell_deck, kit_source
 from accord.reference import reference_rows
-from tests.spice_jobs import characterise_cell, isolated, rings_from_guesses
+from tests.spice_jobs import chain_beside_ring, characterise_cell, isolated, rings_from_guesses
 
 CORNER = "tt_025C_1v80"
 
@@ -136,3 +136,32 @@ def test_slow_ring_starts_late_and_is_counted_from_its_first_edge(slow_hdll_ring
     # a guess four times too long is run again at the measured period
     assert len(rings[4.0]["attempts"]) >= 2
     assert rings[4.0]["attempts"][-1]["period"] < 0.75 * rings[4.0]["attempts"][0]["period"]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inverter_stage_has_no_history(hd_inverter, edge):
+    raw, _ = hd_inverter
+    stage = raw["stage"]["A:-"]
+    assert stage[f"rest_{edge}"] == pytest.approx(stage[f"delay_{edge}"], rel=1e-3)
+
+
+@pytest.fixture(scope="module")
+def stack_chain():
+    return isolated(chain_beside_ring, "sky130_fd_sc_hd", CORNER, "nand3_1", "C")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_chain_at_the_ring_period_switches_as_the_ring_does(stack_chain, edge):
+    ring, stage = stack_chain
+    assert stage["period"] == ring["period"]
+    assert stage[f"delay_{edge}"] == pytest.approx(ring[f"delay_{edge}"], rel=2e-3)
+
+
+@pytest.mark.spice
+def test_stack_falls_slower_from_rest(stack_chain):
+    # the inner nodes of the nand3_1 pull-down hold their DC charge before the first fall from rest
+    _, stage = stack_chain
+    assert stage["rest_fall"] > 1.02 * stage["delay_fall"]
+    assert stage["rest_rise"] == pytest.approx(stage["delay_rise"], rel=1e-2)

@@ -1,7 +1,7 @@
 import pytest
 
 from accord import benches, catalogue, kits, netlists
-from accord.characterise import logic_levels, quiescent_current, settle_time
+from accord.characterise import fanout3_period, logic_levels, quiescent_current
 from accord.deck import CellDeck, instance_lines, render
 from accord.signoff_bench import fanout3_bench, figure_name, same_devices
 
@@ -16,29 +16,51 @@ def held(low_outputs, high_outputs, low_currents=(1e-12, 2e-12, 3e-12), high_cur
 def test_logic_levels_follow_the_inverting_chain():
     # stage index 1 is the second stage: low with stage 1's input low, high with it high
     levels = held(low_outputs=(0.01, 1.79, 0.03), high_outputs=(1.77, 0.02, 1.78))
-    v_high, v_low = logic_levels(levels)
+    v_high, v_low = logic_levels(levels, 1.8)
     assert v_high == pytest.approx((1.79 + 1.77 + 1.78) / 3)
     assert v_low == pytest.approx((0.01 + 0.03 + 0.02) / 3)
 
 
 def test_logic_levels_without_a_high_stage_fail():
     with pytest.raises(benches.BenchError):
-        logic_levels({"low": {"outputs": {}, "currents": {}}})
+        logic_levels({"low": {"outputs": {}, "currents": {}}}, 1.8)
+
+
+@pytest.mark.parametrize("v_high, v_low, accepted", [
+    (1.44 + 0.9e-6, 0.0, True),
+    (1.44 + 1.1e-6, 0.0, False),
+    (1.44, -0.9e-6, True),
+    (1.44, -1.1e-6, False),
+])
+def test_logic_levels_outside_the_rails_fail(v_high, v_low, accepted):
+    # a static output can only pass a rail by the solver's voltage tolerance
+    levels = held(low_outputs=(v_low, v_high, v_low), high_outputs=(v_high, v_low, v_high))
+    if accepted:
+        assert logic_levels(levels, 1.44) == pytest.approx((v_high, v_low), abs=1e-12)
+    else:
+        with pytest.raises(benches.BenchError, match="rail"):
+            logic_levels(levels, 1.44)
 
 
 def test_quiescent_current_averages_stages_then_rails():
     assert quiescent_current(held((0, 0, 0), (0, 0, 0))) == pytest.approx((2e-12 + 5e-12) / 2)
 
 
-@pytest.mark.parametrize("periods", [(100e-12, 400e-12), (400e-12, 100e-12)])
-def test_settle_time_takes_the_slowest_ring(periods):
-    rings = {str(fanout): {"period": period} for fanout, period in zip((1, 4), periods)}
-    assert settle_time(rings) == 400e-12
+def test_fanout3_period_is_the_fanout3_rings():
+    rings = {"1": {"period": 100e-12}, "2": {"period": 200e-12}, "3": {"period": 310e-12}, "4": {"period": 400e-12}}
+    assert fanout3_period(rings) == 310e-12
 
 
-def test_settle_time_without_rings_fails():
+@pytest.mark.parametrize("periods", [(200e-12, 420e-12), (420e-12, 200e-12)])
+def test_fanout3_period_between_fanouts_2_and_4(periods):
+    rings = {"1": {"period": 100e-12}, "2": {"period": periods[0]}, "4": {"period": periods[1]}}
+    assert fanout3_period(rings) == pytest.approx(310e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("fanouts", [(), (1, 2), (1, 4)])
+def test_fanout3_period_without_the_rings_fails(fanouts):
     with pytest.raises(benches.BenchError):
-        settle_time({})
+        fanout3_period({str(fanout): {"period": 100e-12 * fanout} for fanout in fanouts})
 
 
 def test_figure_names():

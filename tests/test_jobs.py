@@ -14,6 +14,9 @@ from accord import characterise, reference, workers
 
 CORNER = "tt_025C_1v80"
 PROGRESS = re.compile(r"^accord: \[ *\d+\.\d s\] sky130_fd_sc_hd nand3_1 tt_025C_1v80: \S.* done in \d+\.\d s$")
+# the rings follow the step bench, so a signal after this line lands inside a ring transient,
+# where libngspice holds back SIGINT
+RINGS_START = re.compile(r"^accord: \[ *\d+\.\d s\] sky130_fd_sc_hd nand3_1 tt_025C_1v80: step done in \d+\.\d s$")
 
 
 def python_job(folder, script, name="job"):
@@ -221,7 +224,7 @@ def build(tmp_path):
 def test_one_signal_ends_a_run(number, build):
     process = start_run(build)
     try:
-        wait_for_line(process, PROGRESS, 120)
+        wait_for_line(process, RINGS_START, 120)
         process.send_signal(number)
         _, err = process.communicate(timeout=10)
     finally:

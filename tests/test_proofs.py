@@ -93,9 +93,12 @@ def with_stage(edge, stage_ps):
 
 
 def test_prove_passes(tmp_path, capsys):
+    # the hand case's fall from rest (33 ps against 30 ps, 1.5 of the 2 ps floor) is listed and never gated
     status, out, err = run(capsys, "prove", build=hand_build(tmp_path))
     assert (status, err) == (0, "")
-    assert out == f"fanout-3 {LIBRARY} {CORNER}: 2 of 2 arcs and edges within bound\n"
+    assert out == (f"fanout-3 {LIBRARY} {CORNER}: 2 of 2 arcs and edges within bound\n"
+                   "  from rest, not gated: sky130_fd_sc_hd__hand_1 A when - fall: T0 + 3 * T1 = 30.00 ps, "
+                   "stage from rest 33.00 ps (-9.09 %, 1.50 of the bound)\n")
 
 
 def test_prove_miss_lists_arc_and_edge(tmp_path, capsys):
@@ -106,7 +109,7 @@ def test_prove_miss_lists_arc_and_edge(tmp_path, capsys):
     assert f"{LIBRARY} {CORNER}: 1 of 2 arcs and edges within bound" in out
     assert ("  miss sky130_fd_sc_hd__hand_1 A when - rise: T0 + 3 * T1 = 70.00 ps, stage 80.00 ps "
             "(-12.50 %, 2.50 of the bound)") in out
-    assert "fall:" not in out
+    assert "miss sky130_fd_sc_hd__hand_1 A when - fall" not in out
 
 
 # rise T0 + 3 * T1 is 70 ps and is held to 5 % of the stage; fall is 30 ps and is held to the 2 ps floor

@@ -90,6 +90,7 @@ HAND_ROWS = {
         "fo3_predicted_ps": 70.0, "fo3_stage_ps": 72.0,
         "fo3_error_pct": -2.777778,  # -2 / 72
         "fo3_ratio": 0.5555556,  # 2 ps over 5 % of 72 ps
+        "fo3_rest_ps": 72.0, "fo3_rest_ratio": 0.5555556, "fo3_rest_error_pct": -2.777778,
     },
     "fall": {
         "library": "sky130_fd_sc_hd", "cell": "sky130_fd_sc_hd__hand_1", "corner": "tt_025C_1v80",
@@ -111,6 +112,9 @@ HAND_ROWS = {
         "fo3_predicted_ps": 30.0, "fo3_stage_ps": 29.0,
         "fo3_error_pct": 3.448276,  # 1 / 29
         "fo3_ratio": 0.5,  # 1 ps over the 2 ps floor, since 5 % of 29 ps is 1.45 ps
+        "fo3_rest_ps": 33.0,
+        "fo3_rest_ratio": 1.5,  # 3 ps over the 2 ps floor, since 5 % of 33 ps is 1.65 ps
+        "fo3_rest_error_pct": -9.090909,  # -3 / 33
     },
 }
 # the trapezoid rule on the 10 mV sweep reads 1/v about 1.2e-4 high over the 10-90 window
@@ -200,7 +204,8 @@ def synthetic_raw():
         }},
         "step": {"measured": {KEY: STEP["measured"]}, "expected": {KEY: STEP["expected"]}},
         "rings": {KEY: rings},
-        "stage": {KEY: {"delay_rise": STAGE["rise"], "delay_fall": STAGE["fall"]}},
+        "stage": {KEY: {"delay_rise": STAGE["rise"], "delay_fall": STAGE["fall"], "period": 520e-12,
+                        "rest_rise": STAGE["rise"], "rest_fall": STAGE["fall"]}},
     }
 
 

@@ -7,14 +7,14 @@ from tests.test_reference import CORNER, LIBRARY, hand_build, set_field
 
 FAST = "ff_100C_1v95"
 DELAY_HEADER = ("| cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 "
-                "| T0 + 3 T1 | stage fo3 | error % |")
+                "| T0 + 3 T1 | stage fo3 | error % | from rest | error % |")
 HAND_RISE = ("| hand_1 | A | - | rise | 8.241 | 5.199 | 0.96 | 30.00 | 50.00 | 71.00 | 90.00 | 10.00 | 20.00 | 70.00 "
-             "| 72.00 | -2.78 |")
+             "| 72.00 | -2.78 | 72.00 | -2.78 |")
 HAND_FALL = ("| hand_1 | A | - | fall | 4.120 | 2.599 | -0.38 | 14.00 | 22.00 | 31.00 | 38.00 | 6.00 | 8.00 | 30.00 "
-             "| 29.00 | 3.45 |")
+             "| 29.00 | 3.45 | 33.00 | -9.09 |")
 LEVEL_HEADER = ("| cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 "
                 "| Ceff fo4 |")
-HAND_LEVELS = "| hand_1 | A | 1.8000 | 0.0000 | 2.0000 | 220.00 | 18.00 | 2.20 | 5.40 | 10.20 | 16.00 |"
+HAND_LEVELS = "| hand_1 | A | 1.8000 | 0.0000 | 2000 | 220.00 | 18.00 | 2.20 | 5.40 | 10.20 | 16.00 |"
 COST_HEADER = "| cell | load | elr | array | step | ring A:- | stage | total | memory (MB) |"
 HAND_COSTS = "| sky130_fd_sc_hd__hand_1 | 1.5 | 0.5 | 0.1 | 0.5 | 12.0 | 2.0 | 16.6 | 150 |"
 
@@ -124,3 +124,23 @@ def test_report_without_costs(tmp_path, capsys, key):
     del raw[key]
     reference.write_raw(path, raw)
     assert f"{path}: no bench costs" in report_fails(capsys, build, CORNER)
+
+
+@pytest.mark.parametrize("stage_ps, listed", [(66.6, True), (66.7, False)])
+def test_report_lists_arcs_past_the_fanout3_bound(tmp_path, stage_ps, listed):
+    # T0 + 3 * T1 = 70 ps for the rise; 5 % of a 66.6 ps stage is 3.33 ps, just short of the 3.4 ps error
+    def slower_stage(raw):
+        raw["stage"]["A:-"]["delay_rise"] = stage_ps * 1e-12
+
+    build = hand_build(tmp_path, edit=slower_stage)
+    text = reports.first_cells(build, [CORNER], [LIBRARY])
+    assert ("* hand_1 A when - rise: +5.11 %, 1.02 of the bound" in text.splitlines()) == listed
+    assert ("Past the fanout-3 bound" in text) == listed
+
+
+def test_report_lists_falls_from_rest_past_the_bound_apart(tmp_path):
+    text = reports.first_cells(hand_build(tmp_path), [CORNER], [LIBRARY])
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("From rest, past the bound"))
+    assert lines[start + 2] == "* hand_1 A when - fall: -9.09 %, 1.50 of the bound"
+    assert "Past the fanout-3 bound" not in text

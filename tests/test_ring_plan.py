@@ -83,6 +83,37 @@ def test_no_edge_at_the_start_limit_fails(share, outcome):
         assert ring_plan([], stop, PERIOD, 1)[0] == "again"
 
 
+def start_up_edges(count, first_interval=2.28):
+    # the first interval after the first edge still belongs to the start-up, up to 128 % long at ss
+    return 1e-9 + PERIOD * np.concatenate(([0.0], first_interval + np.arange(count - 1)))
+
+
+@pytest.mark.parametrize("count", [2, 3])
+def test_too_few_intervals_run_on_at_the_same_step(count):
+    edges = start_up_edges(count)
+    outcome, stop, period = ring_plan(edges, edges[-1], PERIOD, 1)
+    assert (outcome, period) == ("again", PERIOD)
+    assert stop == pytest.approx(edges[0] + RING_FIRST_CYCLES * PERIOD * 1.05)
+
+
+@pytest.mark.parametrize("first_interval", [2.28, 0.93])
+def test_start_up_interval_does_not_set_the_period(first_interval):
+    # guessed 2 % long: a period taken from the start-up interval would rerun or accept a coarse step
+    edges = start_up_edges(4, first_interval)
+    outcome, stop, period = ring_plan(edges, edges[-1], 1.02 * PERIOD, 1)
+    assert outcome == "again"
+    assert period == pytest.approx(PERIOD)
+
+
+def test_short_guess_with_a_long_start_up_interval_runs_longer_each_time():
+    # three edges by first edge + 4.2 P, the target of first edge + 16 guesses at a quarter period
+    edges = start_up_edges(3)
+    stop = edges[0] + 4.2 * PERIOD
+    outcome, longer, period = ring_plan(edges, stop, PERIOD / 4, 1)
+    assert (outcome, period) == ("again", PERIOD / 4)
+    assert longer - edges[0] == pytest.approx(2 * (stop - edges[0]))
+
+
 def test_one_edge_runs_on_from_it():
     outcome, stop, period = ring_plan([2e-9], 2.1e-9, PERIOD, 1)
     assert (outcome, period) == ("again", PERIOD)
@@ -97,7 +128,7 @@ def test_guess_far_too_long_reruns_at_the_measured_period():
     assert stop == pytest.approx(edges[0] + RING_FIRST_CYCLES * PERIOD * 1.05)
 
 
-@pytest.mark.parametrize("share, outcome", [(0.749, "again"), (0.751, "done")])
+@pytest.mark.parametrize("share, outcome", [(0.899, "again"), (0.901, "done")])
 def test_step_margin_edges(share, outcome):
     edges = steady(20)
     assert ring_plan(edges, edges[-1], PERIOD / share, 1)[0] == outcome
@@ -116,15 +147,19 @@ def test_unsettled_ring_runs_on_toward_the_cycle_limit():
     assert stop <= edges[0] + (CYCLE_LIMIT + 1) * period * 1.05
 
 
+def measured(edges):
+    return float(np.median(np.diff(edges)[1:]))
+
+
 def test_unsettled_ring_at_the_cycle_limit_fails():
     edges = growing(CYCLE_LIMIT + 1)
     with pytest.raises(MeasurementError):
-        ring_plan(edges, edges[-1], PERIOD, 2)
+        ring_plan(edges, edges[-1], measured(edges), 2)
 
 
 def test_unsettled_ring_one_cycle_short_of_the_limit_runs_on():
     edges = growing(CYCLE_LIMIT)
-    assert ring_plan(edges, edges[-1], PERIOD, 2)[0] == "again"
+    assert ring_plan(edges, edges[-1], measured(edges), 2)[0] == "again"
 
 
 def test_cycle_limit_accepts_what_it_has():
@@ -132,7 +167,7 @@ def test_cycle_limit_accepts_what_it_has():
     unsettled = growing(36)
     edges = np.concatenate((unsettled, unsettled[-1] + PERIOD * np.arange(1, 6)))
     assert len(edges) - 1 == CYCLE_LIMIT
-    outcome, first = ring_plan(edges, edges[-1], PERIOD, 2)
+    outcome, first = ring_plan(edges, edges[-1], measured(edges), 2)
     assert (outcome, first) == ("done", 35)
 
 

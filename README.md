@@ -2,7 +2,7 @@
 
 accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance, and the delay split T0 and T1, proved against a separate fanout-3 chain.
 
-One worker process handles one cell. It loads a single cell deck with 20 instances of the cell, the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The latest figures for the first cells are in [runs/first-cells.md](runs/first-cells.md).
+One worker process handles one cell in its own run folder. It loads a single cell deck with 20 instances of the cell, the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The latest figures for the first cells are in [runs/first-cells.md](runs/first-cells.md).
 
 ## Commands
 
@@ -14,17 +14,21 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, characterises the four cells, applies the fanout-3 gate to the reference data, runs `signoff` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints `signoff/pending`.
+`make test` runs pytest, characterises the four cells at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, runs `signoff` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints `signoff/pending`.
 
 | command | does |
 |---|---|
 | `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N]` | characterise, extract and prove; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
-| `accord extract` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
-| `accord prove` | fanout-3 gate on the reference data; exits 1 when an arc misses |
-| `accord report` | write `runs/first-cells.md` from the reference data |
+| `accord extract [--corner C]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
+| `accord prove [--corner C]` | fanout-3 gate, refitted from the raw data of every cell of the runs |
+| `accord report [--corner C ...]` | write `runs/first-cells.md` with one section per corner |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
+
+Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
+
+`accord run` checks every name before it starts a worker. It records the cells of the run, with its command line and commit, in `build/CORNER/LIBRARY/cells.json`, and `extract`, `prove` and `report` expect complete raw data for each of them, so a cell that failed must be run again before the folder can be proved. The run holds a lock on each library folder it writes, and a second run on the same folder is refused at once. A worker writes its `raw.json` only when every bench has ended, through a temporary file and a rename. A line on stderr marks the end of each bench of each cell with the elapsed time. One SIGINT or SIGTERM stops the run within a second or so: the workers are killed, and a cell that did not finish leaves no `raw.json`.
 
 ## Sign-off
 
