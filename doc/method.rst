@@ -49,10 +49,12 @@ Benches
      - 5 stages at fanout n = 1 to 4 (n - 1 fanout slots on the ring net); ``tran``
      - period, per-stage delay and slew per edge, per-stage supply current
    * - stage
-     - ring opened, fanout 3 everywhere, stage 1 driven by a 50 ps ramp up and down; ``tran`` and ``meas``
-     - both output edges of stage 3
+     - ring opened, fanout 3 everywhere, stage 1 driven by 50 ps ramps at the period of the arc's fanout-3 ring (two whole pulses), then once more from the other rail; ``tran`` and ``meas``
+     - both output edges of stage 3 on their second occurrence, and its first fall and first rise from rest
 
-The stage bench holds its chain at DC before the first edge, so the inner nodes of a series stack start fully charged, whereas in the ring they have only half a period to charge. The stack arcs therefore show a slower stage than T0 + 3 * T1 predicts, and the gap grows at the slow corner. In ``runs/first-cells.md`` T0 + 3 * T1 of the nand3_1 C fall (the input next to ground) falls 4.2 % short of the stage in both libraries at tt_025C_1v80, 5.15 % (hd) and 4.76 % (hdll) short at ss_n40C_1v44, and 2.35 % and 1.80 % short at ff_100C_1v95, against at most 0.9 % for inv_1 and the A arcs at every corner. The hd cell therefore misses the fanout-3 gate at ss_n40C_1v44.
+The stage bench repeats the ring's switching history. Its stage 1 is driven at the period of the arc's fanout-3 ring, or at the mean of the fanout-2 and fanout-4 periods in the ``signoff`` bench, which runs no fanout-3 ring, and the gated delay of each edge is its second occurrence. Stage 3 has then switched once before, as every ring stage has. Its first fall, and the first rise of a second run that starts from the other rail, are transitions from rest. There the inner nodes of a series stack hold the charge of the DC operating point, which no ring stage sees.
+
+The two differ only on a stack that discharges through inner nodes. In ``runs/first-cells.md`` the nand3_1 C fall (the input next to ground) from rest is 4.4 % slower than in steady switching at tt_025C_1v80 and 5.7 % (hd) and 5.1 % (hdll) slower at ss_n40C_1v44, while inv_1 and the A arcs agree within 0.1 %. T0 and T1 therefore describe a stage in steady switching, as the ring measures it. The from-rest delay and its error against T0 + 3 * T1 are reported beside the gated figures and are never gated. Each arc and corner whose from-rest error passes 5 % or 2 ps is listed in ``signoff/pending`` with its figure, so that a gate sizer knows where the first switching after idle is slower than the effort model.
 
 Rings start from VDD/2, which lies above the stages' own trip point (an ``op`` of the closed hd inv_1 ring rests at 0.604 V against 0.72 V at ss_n40C_1v44, and at 0.797 V against 0.90 V at tt_025C_1v80). The ring first settles towards the trip point, and only the 10 mV offset of stage 1 starts the oscillation, which grows slowly at the slow corner. In the run of ``runs/first-cells.md`` the rings at ss_n40C_1v44 first crossed VDD/2 between 9.5 and 23 periods after their release (23 for hdll inv_1 at fanout 4), against under one period at tt_025C_1v80 and ff_100C_1v95. Start-up is therefore counted apart from cycles. Edges are the rising VDD/2 crossings of stage 3's output, and cycles are counted from the first edge.
 
@@ -95,13 +97,13 @@ Extraction
    * - Idda
      - mean supply current of stages 2 to 4 over the accepted periods
    * - Iddq
-     - the same stages' current in the array held at either rail, averaged over both rails
+     - the same stages' current in the array held at either rail, averaged over both rails; below about 1 pA this is at ngspice's current tolerance
    * - Ceff (ring)
      - (Idda - Iddq) * P / VDD per stage, at each fanout
    * - T0, T1
      - least-squares line t_pd = T0 + n * T1 through fanouts 1, 2 and 4
 
-An integration that meets a zero current inside its window fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
+An integration that meets a zero current inside its window fails. A window may end up to half a sweep step beyond the first or last point of the sweep, with the current there taken as the end point's, because V_H comes from an operating point a few nanovolts above the sweep's last point (1.4399999999999522 V at ss_n40C_1v44). One step beyond is refused. The logic levels themselves must lie within 1 uV of the rails (V_L at least -1 uV, V_H at most VDD + 1 uV), or the arc fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
 
 Accuracy gates
 --------------
@@ -127,7 +129,7 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
      - Liberty against the kit's tables (``signoff`` reference)
      - median 25 % on plain netlists
 
-The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run``. The other gates come with the Liberty writer and the timed paths.
+The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The other gates come with the Liberty writer and the timed paths.
 
 Written library
 ---------------
