@@ -77,8 +77,13 @@ def command_run(arguments):
 
 
 def command_extract(arguments):
-    for path in extract(arguments.build, arguments.corner, arguments.library):
-        print(f"wrote {path}")
+    corner = kits.corner(arguments.corner).name
+    libraries = list(dict.fromkeys(kits.library(name).name for name in arguments.library))
+    for library in libraries:
+        reference.read_manifest(arguments.build, corner, library)
+    with reference.locked([reference.library_folder(arguments.build, corner, library) for library in libraries]):
+        for path in extract(arguments.build, corner, libraries):
+            print(f"wrote {path}")
     return 0
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project answers each finding of the design review of the architecture (R1 to R11) and each case of the second review of the plan (S1 to S4) in the table below. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it. The changes that made the benches hold at the slow and fast corners were reviewed twice before they were built, and the findings of those reviews (V1 to V9, W1 to W7) follow in a second table.
+The project answers each finding of the design review of the architecture (R1 to R11) and each case of the second review of the plan (S1 to S4) in the table below. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it. The changes that made the benches hold at the slow and fast corners went through two reviews, whose findings (V1 to V9, W1 to W7) follow in a second table.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ S4 was checked with ``accord elr a21oi_2 --library hd`` and ``--library sky130_f
 Review of the corner and robustness changes
 -------------------------------------------
 
-The first review read the proposed ring, window, gate and job-control changes on the 20-instance deck and worked cases at ss_n40C_1v44 with short ngspice runs. The second review read the answer to V1 to V9 before it was built. Each reviewer had no part in the change. Every run named here used the kits' netlists at the named corner.
+The first review read the proposed ring, window, gate and job-control changes on the 20-instance deck and worked cases at ss_n40C_1v44 with short ngspice runs. It ran while the proposal was being built, and its findings were applied afterwards. The second review read the answer to V1 to V9 before that answer was built. Each reviewer had no part in the change. Every run named here used the kits' netlists at the named corner.
 
 .. list-table::
    :header-rows: 1

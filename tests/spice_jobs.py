@@ -56,9 +56,9 @@ def characterise_cell(build, library, corner, cell):
     return _worker(build, library, corner, cell)
 
 
-def rings_from_guesses(library, corner_name, cell_name, fanout, factors):
-    """One arc's ring from a first run, then again from guesses that many times its period."""
-    from accord import benches, catalogue, kits, measure
+def loaded_deck(library, corner_name, cell_name):
+    """A cell deck on the kit netlist, with the thresholds of the kit's own header."""
+    from accord import catalogue, kits, measure
     from accord.deck import CellDeck, kit_source
 
     corner = kits.corner(corner_name)
@@ -67,7 +67,14 @@ def rings_from_guesses(library, corner_name, cell_name, fanout, factors):
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
     deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
                     corner.vdd)
-    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    return cell, deck, measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+
+
+def rings_from_guesses(library, corner_name, cell_name, fanout, factors):
+    """One arc's ring from a first run, then again from guesses that many times its period."""
+    from accord import benches
+
+    cell, deck, thresholds = loaded_deck(library, corner_name, cell_name)
     arc = cell.arcs[0]
     first = benches.ring(deck, arc, fanout, 500e-12, thresholds)
     return first, {factor: benches.ring(deck, arc, fanout, factor * first["period"], thresholds) for factor in factors}
@@ -75,16 +82,9 @@ def rings_from_guesses(library, corner_name, cell_name, fanout, factors):
 
 def chain_beside_ring(library, corner_name, cell_name, pin):
     """One arc's fanout-3 ring and its stage chain driven at the ring's period."""
-    from accord import benches, catalogue, kits, measure
-    from accord.deck import CellDeck, kit_source
+    from accord import benches
 
-    corner = kits.corner(corner_name)
-    cell = catalogue.load(library, corner_name, cell_name)
-    spice = NgSpice(label=cell.full_name)
-    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
-                    corner.vdd)
-    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    cell, deck, thresholds = loaded_deck(library, corner_name, cell_name)
     arc = next(arc for arc in cell.arcs if arc.pin == pin)
     ring = benches.ring(deck, arc, 3, 600e-12, thresholds)
     return ring, benches.stage_chain(deck, arc, ring["period"], thresholds)

@@ -212,6 +212,18 @@ def test_extract_rewrites_table(tmp_path, capsys):
     assert run(capsys, "prove", build=build)[0] == 0
 
 
+def test_extract_refuses_a_folder_that_a_run_holds(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    table = reference.reference_path(build, CORNER, LIBRARY)
+    before = table.read_bytes()
+    with reference.locked([reference.library_folder(build, CORNER, LIBRARY)]):
+        status, out, err = run(capsys, "extract", build=build)
+    assert (status, out) == (2, "")
+    assert "another accord run is writing this build folder" in err
+    assert table.read_bytes() == before
+    assert run(capsys, "extract", build=build)[0] == 0
+
+
 @pytest.mark.parametrize("damage", ["truncate", "delete", "drop key"])
 def test_extract_refuses_broken_raw(tmp_path, capsys, damage):
     build = hand_build(tmp_path)
