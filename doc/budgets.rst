@@ -1,17 +1,18 @@
 Budgets
 =======
 
-The cost of characterisation is set by the cell deck. Every analysis simulates all 20 instances, so a bench costs about the same whether it uses one instance or twenty, and the large cells dominate. Each figure below names the run that measured it. All runs were made on the 8-core machine of this project, with one ngspice thread per worker.
+The cost of characterisation is set by the cell deck and the corner. Every analysis simulates all 20 instances, so a bench costs about the same whether it uses one instance or twenty, and the large cells dominate. Each figure below names the run that measured it. All runs were made on the 8-core machine of this project, with one ngspice thread per worker.
 
 Bench costs
 -----------
 
-Seconds of wall time per bench for one worker, and the worker's peak resident memory. The ring column adds up all arcs at fanouts 1 to 4, and the stage column all arcs.
+Seconds of wall time per bench for one worker, and the worker's peak resident memory. The ring column adds up all arcs at fanouts 1 to 4, and the stage column all arcs. The rows below come from the runs of ``runs/first-cells.md``: ``accord run --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at commit 1f3d825 for tt_025C_1v80 and ss_n40C_1v44, which ran at the same time with eight workers on eight cores, and at commit e0d9283 for ff_100C_1v95, which ran with four workers on six cores. The two commits have the same code.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
+   * - corner
+     - cell
      - arcs
      - load
      - ELR
@@ -21,7 +22,198 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - stage
      - total
      - memory (MB)
-   * - hd inv_1
+   * - tt_025C_1v80
+     - hd inv_1
+     - 1
+     - 12.4
+     - 0.8
+     - 0.0
+     - 0.8
+     - 19.8
+     - 2.7
+     - 36.5
+     - 160
+   * - tt_025C_1v80
+     - hdll inv_1
+     - 1
+     - 12.3
+     - 0.7
+     - 0.0
+     - 0.7
+     - 22.9
+     - 4.0
+     - 40.6
+     - 164
+   * - tt_025C_1v80
+     - hd nand3_1
+     - 3
+     - 13.8
+     - 2.0
+     - 0.1
+     - 1.7
+     - 194.2
+     - 31.0
+     - 242.9
+     - 217
+   * - tt_025C_1v80
+     - hdll nand3_1
+     - 3
+     - 14.1
+     - 2.6
+     - 0.2
+     - 2.6
+     - 188.4
+     - 31.9
+     - 239.8
+     - 220
+   * - ss_n40C_1v44
+     - hd inv_1
+     - 1
+     - 11.8
+     - 0.5
+     - 0.0
+     - 0.6
+     - 46.2
+     - 2.6
+     - 61.7
+     - 160
+   * - ss_n40C_1v44
+     - hdll inv_1
+     - 1
+     - 13.4
+     - 0.6
+     - 0.0
+     - 0.7
+     - 47.0
+     - 2.5
+     - 64.3
+     - 164
+   * - ss_n40C_1v44
+     - hd nand3_1
+     - 3
+     - 13.1
+     - 2.1
+     - 0.2
+     - 2.2
+     - 324.3
+     - 28.6
+     - 370.6
+     - 220
+   * - ss_n40C_1v44
+     - hdll nand3_1
+     - 3
+     - 13.9
+     - 2.1
+     - 0.2
+     - 2.5
+     - 268.0
+     - 29.2
+     - 316.0
+     - 222
+   * - ff_100C_1v95
+     - hd inv_1
+     - 1
+     - 11.2
+     - 0.7
+     - 0.0
+     - 0.8
+     - 23.1
+     - 4.3
+     - 40.0
+     - 160
+   * - ff_100C_1v95
+     - hdll inv_1
+     - 1
+     - 10.8
+     - 0.5
+     - 0.0
+     - 0.5
+     - 22.2
+     - 3.9
+     - 37.9
+     - 164
+   * - ff_100C_1v95
+     - hd nand3_1
+     - 3
+     - 11.4
+     - 2.8
+     - 0.4
+     - 2.4
+     - 221.2
+     - 28.6
+     - 266.8
+     - 217
+   * - ff_100C_1v95
+     - hdll nand3_1
+     - 3
+     - 11.8
+     - 2.6
+     - 0.3
+     - 2.5
+     - 219.1
+     - 28.9
+     - 265.1
+     - 221
+
+The same command with ``--library sky130_fd_sc_hd --cells nand3_1 --jobs 1`` at commit 19785e2, one worker alone on one core, gave the rows below, so the figures above carry little contention.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - arcs
+     - load
+     - ELR
+     - array
+     - step
+     - ring
+     - stage
+     - total
+     - memory (MB)
+   * - tt_025C_1v80
+     - hd nand3_1
+     - 3
+     - 7.8
+     - 2.2
+     - 0.2
+     - 2.2
+     - 211.7
+     - 31.7
+     - 255.9
+     - 216
+   * - ss_n40C_1v44
+     - hd nand3_1
+     - 3
+     - 10.7
+     - 1.9
+     - 0.2
+     - 2.2
+     - 341.5
+     - 30.9
+     - 387.4
+     - 220
+
+The ss rings cost 1.4 to 2.3 times the tt rings, because every ring at ss_n40C_1v44 first crosses VDD/2 between 9.5 and 23 periods after its release. The 32 rings at ss took 48 runs, against 32 at tt and ff. Against the first cells' run at commit 64f665d (below) the tt rings cost 1.2 to 1.5 times as much. The first run of a ring now covers 4 periods of start-up beside its 16 cycles, and the fanout-1 guess from the ELR is 0.43 to 0.73 of the period, so those rings run with a step finer than P/400. The stage bench costs 1.7 to 1.8 times as much, because the chain is driven for two whole periods of the fanout-3 ring and run a second time from the other rail, with a step of a two-thousandth of the fanout-3 period instead of the fanout-4 period.
+
+The first cells' run (``make run JOBS=4`` at commit 64f665d, four workers on four cores) and the budget run of hd o21ai_4 (``accord run --library sky130_fd_sc_hd --cells o21ai_4 --jobs 1`` at commit 6d705d9, on one core of its own) measured the benches before the corners were added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - arcs
+     - load
+     - ELR
+     - array
+     - step
+     - ring
+     - stage
+     - total
+     - memory (MB)
+   * - tt_025C_1v80
+     - hd inv_1
      - 1
      - 9.9
      - 0.6
@@ -31,7 +223,8 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - 1.5
      - 28.7
      - 160
-   * - hdll inv_1
+   * - tt_025C_1v80
+     - hdll inv_1
      - 1
      - 9.8
      - 0.5
@@ -41,7 +234,8 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - 2.3
      - 26.9
      - 164
-   * - hd nand3_1
+   * - tt_025C_1v80
+     - hd nand3_1
      - 3
      - 10.7
      - 1.6
@@ -51,7 +245,8 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - 18.1
      - 170.3
      - 217
-   * - hdll nand3_1
+   * - tt_025C_1v80
+     - hdll nand3_1
      - 3
      - 13.2
      - 2.7
@@ -61,7 +256,8 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - 18.5
      - 187.4
      - 222
-   * - hd o21ai_4
+   * - tt_025C_1v80
+     - hd o21ai_4
      - 5
      - 17.1
      - 13.0
@@ -72,9 +268,7 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - 2025.0
      - 531
 
-The inv_1 and nand3_1 rows come from ``make run JOBS=4`` at commit 64f665d, four workers on four cores, whose figures are in ``runs/first-cells.md``. The o21ai_4 row comes from ``accord run --library sky130_fd_sc_hd --cells o21ai_4 --jobs 1`` at commit 6d705d9, on one core of its own. In that run every fanout-1 ring needed a second run, because the first period estimate assumes a 4 fF stage load and the o21ai_4 stage carries several times more. The rings take 89 % of the cell's time.
-
-The load column includes parsing the combined models and the 20 instances. It took 9.8 s to 17.1 s, against the 6.3 s that the architecture measured for the models alone.
+In the o21ai_4 run every fanout-1 ring needed a second run, because the first period estimate assumes a 4 fF stage load and the o21ai_4 stage carries several times more. The rings took 89 % of the cell's time. The load column includes parsing the combined models and the 20 instances, which took 7.8 s to 17.1 s against the 6.3 s that the architecture measured for the models alone.
 
 CI
 --
@@ -94,8 +288,41 @@ CI
      - 2
      - 11 min 1 s
      - 602 s
+   * - clean clone of e0d9283, ``HOME`` an empty folder, ``taskset -c 0,1``
+     - 2
+     - 23 min 12 s
+     - 1320 s
 
-In the 2-core run pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` is the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
+In the 2-core run of 6d705d9 pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` was the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
+
+The 2-core run of e0d9283 added the slow and fast corners. Its ``make test`` splits as below, against the run of 6d705d9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - e0d9283 (s)
+     - 6d705d9 (s)
+   * - pytest, with the ngspice tests of the ss rings, the stage chain and the interrupts
+     - 211
+     - 30
+   * - four cells at tt_025C_1v80 (``make run``)
+     - 342
+     - about 270
+   * - inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95 (``make corners``)
+     - 95
+     - none
+   * - ``signoff`` benches of ``signoff/hd.toml``, at three corners against one
+     - 307
+     - 120
+   * - ``signoff`` benches of ``signoff/hdll.toml``, at three corners against one
+     - 319
+     - 138
+   * - the two ``[[fault]]`` rebuilds
+     - 43
+     - 42
+
+The corners thus add about 12 minutes, most of it in ``signoff``'s own benches at ss_n40C_1v44, where each nand3_1 bench runs its rings through a start-up of 10 to 23 periods.
 
 Against the architecture
 ------------------------
@@ -108,12 +335,12 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 11 min 1 s
+     - 23 min 12 s (commit e0d9283)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
      - not measured until every cell is built; hd o21ai_4 alone takes 33.8 min on one core
    * - worker memory
      - 2 GB
-     - 531 MB (hd o21ai_4)
+     - 531 MB (hd o21ai_4 at commit 6d705d9), 222 MB (nand3_1 at every corner)
 
 The architecture expected about 30 min for hd o21ai_4 on one core. A full corner on 8 cores therefore takes at least the 33.8 min of hd o21ai_4, and the 40 min budget leaves room only if the largest cells start first.

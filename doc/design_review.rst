@@ -127,7 +127,7 @@ The first review read the proposed ring, window, gate and job-control changes on
    * - V5
      - A first guess four times too short keeps its fine step through every extension and costs up to 4.5 times the time of a good guess.
      - medium
-     - Partly adopted. A run with no edge keeps its step, because no period is known until edges appear, and a run with edges is repeated at the measured period only when the guess was long. The guess of each later fanout is scaled by (n + 1) / (m + 1) from the fanout m before it (W6). The fanout-1 guess from the ELR stays at 0.44 to 0.71 periods at ss, so fanout-1 rings there run with a step of P/560 to P/910.
+     - Partly adopted. A run with no edge keeps its step, because no period is known until edges appear, and a run with edges is repeated at the measured period only when the guess was long. The guess of each later fanout is scaled by (n + 1) / (m + 1) from the fanout m before it (W6). The fanout-1 guess from the ELR stays at 0.43 to 0.73 periods at the three corners, so fanout-1 rings run with a step of P/550 to P/930.
      - ``test_late_starting_ring_is_accepted_from_any_first_guess``, ``test_slow_ring_is_accepted_from_a_guess_four_times_off``
    * - V6
      - The sample configurations declared tt_025C_1v80 only, though ss and ff are built.

@@ -67,8 +67,12 @@ Rings start from VDD/2, which lies above the stages' own trip point (an ``op`` o
      - 4 estimated periods of start-up and 16 cycles
    * - a run with no edge
      - run again twice as long at the same step, up to 128 estimated periods after the release, then the arc fails
-   * - a measured period under 0.75 of the estimate
-     - run again at the measured period, so that the step (a four-hundredth of a period) is not coarse
+   * - a run with one to three edges
+     - run again to at least twice the time after the first edge, and to at least 16 estimated periods after it
+   * - the measured period
+     - the median of the intervals between edges after the first interval, which still belongs to the start-up
+   * - a measured period under 0.9 of the estimate
+     - run again at the measured period, so that no accepted run has a step coarser than P/360 (the step is a four-hundredth of the estimate)
    * - acceptance
      - three consecutive periods agree within 0.1 %, searched over the first 40 cycles
    * - settled periods after the accepted one
@@ -76,7 +80,7 @@ Rings start from VDD/2, which lies above the stages' own trip point (an ``op`` o
    * - runs per ring
      - at most 8
 
-A guess that is too short keeps its finer step. The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF with R the mean ELR of the two edges, and each later fanout starts from the period of the one before. A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+A guess that is too short keeps its finer step. The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF with R the mean ELR of the two edges, which came out at 0.43 to 0.73 of the measured period at the three corners. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
 
 Thresholds and the slew derate are read from the shipped Liberty header of the same library and corner. hd has ``slew_derate_from_library : 1.0`` and hdll has 0.75, both with 20 % and 80 % slew thresholds and 50 % delay thresholds. A reported slew is the time between the slew thresholds divided by the derate.
 
