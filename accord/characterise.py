@@ -12,10 +12,6 @@ FIRST_PERIOD_CAPACITANCE = 4e-15
 RAIL_TOLERANCE = 1e-6
 
 
-def run_folder(build, corner, library, cell):
-    return reference.cell_folder(build, corner, library, cell)
-
-
 def _clock(costs, name, start, progress=None):
     costs[name] = round(time.perf_counter() - start, 3)
     if progress is not None:
@@ -158,7 +154,7 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
 def _worker(build, library_name, corner_name, cell_name, progress=None):
     """Characterise one cell in its own run folder; raw.json appears only when every bench has ended."""
     library = kits.library(library_name)
-    folder = run_folder(build, corner_name, library.name, cell_name)
+    folder = reference.cell_folder(build, corner_name, library.name, cell_name)
 
     def measure_and_write():
         corner = kits.corner(corner_name)
@@ -190,7 +186,8 @@ def characterise(build, corner_name, libraries, cells, jobs, since=None):
         command = workers.accord_command("worker", "--build", str(build), "--corner", corner_name,
                                          "--library", library, "--cell", cell, "--since", repr(since))
         tasks.append(workers.Job(name=f"{library} {cell} {corner_name}", command=command,
-                                 folder=run_folder(build, corner_name, library, cell), outputs=(reference.RAW,)))
+                                 folder=reference.cell_folder(build, corner_name, library, cell),
+                                 outputs=(reference.RAW,)))
     workers.run(tasks, jobs, since)
 
     results = []

@@ -16,20 +16,14 @@ DEFAULT_CORNER = "tt_025C_1v80"
 
 def extract(build, corner, libraries):
     # every library is computed before any table is written, so a broken raw.json leaves all tables as they were
-    tables = {}
-    for library in libraries:
-        name = kits.library(library).name
-        tables[name] = reference.recompute(build, corner, name)
+    tables = {name: reference.recompute(build, corner, name) for name in kits.library_names(libraries)}
     return [reference.write_reference(build, corner, name, rows) for name, rows in tables.items()]
 
 
 def prove(build, corner, libraries):
     from .proofs import fanout3_misses
 
-    checked = {}
-    for library in libraries:
-        name = kits.library(library).name
-        checked[name] = reference.checked_rows(build, corner, name)
+    checked = {name: reference.checked_rows(build, corner, name) for name in kits.library_names(libraries)}
 
     failed = False
     for name, rows in checked.items():
@@ -55,7 +49,7 @@ def command_run(arguments):
     # names are checked before any folder is made or worker started
     since = time.time()
     corner = kits.corner(arguments.corner).name
-    libraries = list(dict.fromkeys(kits.library(name).name for name in arguments.library))
+    libraries = kits.library_names(arguments.library)
     cells = list(dict.fromkeys(catalogue.load(library, corner, name).name
                                for library in libraries for name in arguments.cells))
 
@@ -78,7 +72,7 @@ def command_run(arguments):
 
 def command_extract(arguments):
     corner = kits.corner(arguments.corner).name
-    libraries = list(dict.fromkeys(kits.library(name).name for name in arguments.library))
+    libraries = kits.library_names(arguments.library)
     for library in libraries:
         reference.read_manifest(arguments.build, corner, library)
     with reference.locked([reference.library_folder(arguments.build, corner, library) for library in libraries]):

@@ -96,6 +96,11 @@ def library(name: "str | Library") -> Library:
     return _library(name)
 
 
+def library_names(names) -> list[str]:
+    """Full library names, each once, in the order given."""
+    return list(dict.fromkeys(_library(name).name for name in names))
+
+
 def _library(name: "str | Library") -> Library:
     if isinstance(name, Library):
         return name

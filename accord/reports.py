@@ -117,7 +117,7 @@ def first_cells(build, corners, libraries):
     corners = list(dict.fromkeys(corners))
     for corner in corners:
         kits.corner(corner)
-    names = list(dict.fromkeys(kits.library(library).name for library in libraries))
+    names = kits.library_names(libraries)
     parts = [
         "# First cells",
         "",

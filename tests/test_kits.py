@@ -326,3 +326,13 @@ def test_read_cell_unbalanced_braces(monkeypatch, tmp_path):
     with pytest.raises(KitError, match="unbalanced") as error:
         kits.read_cell("hd", TT, "inv_1")
     assert str(path) in str(error.value)
+
+
+def test_library_names_once_each_in_order():
+    assert kits.library_names(["hdll", "sky130_fd_sc_hd", "sky130_fd_sc_hdll", "hd"]) == [
+        "sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
+
+
+def test_library_names_refuse_an_unknown_library():
+    with pytest.raises(kits.KitError):
+        kits.library_names(["hd", "nokit"])
