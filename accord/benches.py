@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import measure
-from .deck import INSTANCES, SLOTS, STAGES, instance, ring_net, stage_input_net
+from .deck import INSTANCES, STAGES, bank_instance, ring_instance, ring_net, stage_input_net
 from .errors import AccordError
 
 EDGES = ("rise", "fall")
@@ -9,14 +9,17 @@ RING_FANOUTS = (1, 2, 3, 4)
 MEASURED_STAGES = (1, 2, 3)
 SWEEP_STEP = 1e-3
 RING_RELEASE = 50e-12
-RING_START_PERIODS = 4
+RING_START_PERIODS = 1
+RING_START_GROWTH = 1.3
 RING_START_LIMIT = 128
-RING_FIRST_CYCLES = 16
-RING_SETTLED_PERIODS = 6
+RING_FIRST_CYCLES = 7
+RING_SETTLED_PERIODS = 3
 RING_RUNS = 8
 RING_STEP_MARGIN = 0.9
 RING_LENGTH_MARGIN = 1.05
-RING_STEPS_PER_PERIOD = 400
+RING_STEPS_PER_PERIOD = 200
+# ring waveforms are smooth and sampled at P/200, where a linear crossing is 0.06 % off at ss
+RING_CROSSING_ORDER = 3
 STEP_LOAD = 1e-12
 STEP_EDGE = 1e-12
 STEP_START = 20e-12
@@ -51,68 +54,72 @@ def _save(deck, vectors):
     deck.spice.command("save " + " ".join(vectors))
 
 
+def passes(jobs):
+    """Jobs in groups of one per instance, because an idle instance costs as much as a busy one."""
+    return [jobs[first:first + INSTANCES] for first in range(0, len(jobs), INSTANCES)]
+
+
 def elr(deck, arcs):
-    """DC output current of every pull-down and pull-up at once, output swept rail to rail."""
-    jobs = [(arc, edge) for arc in arcs for edge in EDGES]
-    if len(jobs) > INSTANCES:
-        raise BenchError(f"{len(jobs)} ELR sweeps exceed the {INSTANCES} instances of the deck")
-    deck.idle()
-    for index, (arc, edge) in enumerate(jobs):
-        deck.set_side(index, arc.when)
-        deck.connect(index, arc.pin, held_level(arc, edge))
-        deck.sweep(index, True)
-    _save(deck, ["sweep"] + [f"vw{index}#branch" for index in range(len(jobs))])
-    deck.spice.command(f"dc vsweep 0 {deck.vdd:g} {SWEEP_STEP:g}")
-    voltage = deck.spice.vector("sweep")
+    """DC output current of every pull-down and pull-up, output swept rail to rail, 10 sweeps a pass."""
     result = {}
-    for index, (arc, edge) in enumerate(jobs):
-        # vw carries current out of the cell into the sweep source
-        current = -deck.spice.vector(f"vw{index}#branch")
-        result.setdefault(arc_key(arc), {})[edge] = {"v": voltage.tolist(), "i": current.tolist()}
-    deck.spice.clear()
+    for group in passes([(arc, edge) for arc in arcs for edge in EDGES]):
+        deck.idle()
+        for index, (arc, edge) in enumerate(group):
+            deck.set_side(index, arc.when)
+            deck.connect(index, arc.pin, held_level(arc, edge))
+            deck.sweep(index, True)
+        _save(deck, ["sweep"] + [f"vw{index}#branch" for index in range(len(group))])
+        deck.spice.command(f"dc vsweep 0 {deck.vdd:g} {SWEEP_STEP:g}")
+        voltage = deck.spice.vector("sweep")
+        for index, (arc, edge) in enumerate(group):
+            # vw carries current out of the cell into the sweep source
+            current = -deck.spice.vector(f"vw{index}#branch")
+            result.setdefault(arc_key(arc), {})[edge] = {"v": voltage.tolist(), "i": current.tolist()}
+        deck.spice.clear()
     return result
 
 
 def step_discharge(deck, arcs, levels, expected):
     """Each pull-down and pull-up stepped into 1 pF; time from the held level to the middle."""
-    jobs = [(arc, edge) for arc in arcs for edge in EDGES]
-    deck.idle()
-    longest = 0.0
-    for index, (arc, edge) in enumerate(jobs):
-        deck.set_side(index, arc.when)
-        deck.connect(index, arc.pin, "source")
-        deck.load(index, STEP_LOAD)
-        start_level = deck.vdd if held_level(arc, edge) == "low" else 0.0
-        end_level = deck.vdd - start_level
-        deck.drive(index, [(0, start_level), (STEP_START, start_level), (STEP_START + STEP_EDGE, end_level)])
-        longest = max(longest, expected[arc_key(arc)][edge])
-    stop = STEP_START + 3 * longest
-    _save(deck, [f"y{index}" for index in range(len(jobs))])
-    deck.spice.command(f"tran {stop / 2000:.4g} {stop:.4g} 0 {longest / 400:.4g}")
-    time = deck.spice.vector("time")
     result = {}
-    for index, (arc, edge) in enumerate(jobs):
-        v_low, v_high = levels[arc_key(arc)]
-        middle = (v_low + v_high) / 2
-        output = deck.spice.vector(f"y{index}")
-        found = measure.crossings(time, output, middle, edge)
-        if found.size == 0:
-            raise BenchError(f"step into 1 pF on {arc_key(arc)} {edge} never reached the middle")
-        result.setdefault(arc_key(arc), {})[edge] = float(found[0] - (STEP_START + STEP_EDGE / 2))
-    deck.spice.clear()
+    for group in passes([(arc, edge) for arc in arcs for edge in EDGES]):
+        deck.idle()
+        longest = 0.0
+        for index, (arc, edge) in enumerate(group):
+            deck.set_side(index, arc.when)
+            deck.connect(index, arc.pin, "source")
+            deck.load(index, STEP_LOAD)
+            start_level = deck.vdd if held_level(arc, edge) == "low" else 0.0
+            end_level = deck.vdd - start_level
+            deck.drive(index, [(0, start_level), (STEP_START, start_level), (STEP_START + STEP_EDGE, end_level)])
+            longest = max(longest, expected[arc_key(arc)][edge])
+        stop = STEP_START + 3 * longest
+        _save(deck, [f"y{index}" for index in range(len(group))])
+        deck.spice.command(f"tran {stop / 2000:.4g} {stop:.4g} 0 {longest / 400:.4g}")
+        time = deck.spice.vector("time")
+        for index, (arc, edge) in enumerate(group):
+            v_low, v_high = levels[arc_key(arc)]
+            middle = (v_low + v_high) / 2
+            output = deck.spice.vector(f"y{index}")
+            found = measure.crossings(time, output, middle, edge)
+            if found.size == 0:
+                raise BenchError(f"step into 1 pF on {arc_key(arc)} {edge} never reached the middle")
+            result.setdefault(arc_key(arc), {})[edge] = float(found[0] - (STEP_START + STEP_EDGE / 2))
+        deck.spice.clear()
     return result
 
 
 def _wire_stage(deck, stage, arc, fanout, first_from="ring"):
-    for slot in range(SLOTS):
-        index = instance(stage, slot)
-        deck.set_side(index, arc.when)
-        if slot == 0:
-            deck.connect(index, arc.pin, first_from)
-        elif slot < fanout:
-            deck.connect(index, arc.pin, "ring")
-        else:
-            deck.connect(index, arc.pin, "low")
+    """A stage's ring instance and its bank of fanout - 1 cells on the same input net."""
+    ring, bank = ring_instance(stage), bank_instance(stage)
+    deck.set_side(ring, arc.when)
+    deck.connect(ring, arc.pin, first_from)
+    deck.set_side(bank, arc.when)
+    if fanout > 1:
+        deck.bank(stage, fanout - 1)
+        deck.connect(bank, arc.pin, "ring")
+    else:
+        deck.connect(bank, arc.pin, "low")
 
 
 def array(deck, arc):
@@ -122,21 +129,31 @@ def array(deck, arc):
     for stage in range(STAGES):
         _wire_stage(deck, stage, arc, 1, first_from="ring" if stage else "low")
     _save(deck, [ring_net(stage) for stage in MEASURED_STAGES]
-          + [f"vp{instance(stage, 0)}#branch" for stage in MEASURED_STAGES])
+          + [f"vp{ring_instance(stage)}#branch" for stage in MEASURED_STAGES])
     held = {}
     for rail in ("low", "high"):
-        deck.connect(instance(0, 0), arc.pin, rail)
+        deck.connect(ring_instance(0), arc.pin, rail)
         deck.spice.command("op")
         outputs = {stage: float(deck.spice.vector(ring_net(stage))[0]) for stage in MEASURED_STAGES}
-        currents = {stage: float(-deck.spice.vector(f"vp{instance(stage, 0)}#branch")[0]) for stage in MEASURED_STAGES}
+        currents = {stage: float(-deck.spice.vector(f"vp{ring_instance(stage)}#branch")[0]) for stage in MEASURED_STAGES}
         held[rail] = {"outputs": outputs, "currents": currents}
         deck.spice.clear()
     return held
 
 
-def first_stop(period):
+def first_stop(period, start_periods=RING_START_PERIODS):
     """End of a ring's first run: the start-up allowance and the first cycles after the release."""
-    return RING_RELEASE + (RING_START_PERIODS + RING_FIRST_CYCLES) * period * RING_LENGTH_MARGIN
+    return RING_RELEASE + (start_periods + RING_FIRST_CYCLES) * period * RING_LENGTH_MARGIN
+
+
+def start_allowance(previous):
+    """Start-up allowance in periods for a ring, from the ring run before it on the same cell.
+
+    Start-up grows with fanout, by 13 to 23 % a step for hdll inv_1 at ss_n40C_1v44.
+    """
+    if previous is None:
+        return RING_START_PERIODS
+    return max(RING_START_PERIODS, RING_START_GROWTH * previous["startup_periods"])
 
 
 def ring_plan(edges, stop, period, runs):
@@ -163,7 +180,11 @@ def ring_plan(edges, stop, period, runs):
     # the first interval after the first edge still belongs to the start-up, so the period needs two more
     intervals = np.diff(edges)
     if intervals.size < 3:
-        return again(edges[0] + max(RING_FIRST_CYCLES * period * RING_LENGTH_MARGIN, 2 * (stop - edges[0])), period)
+        # a guess far too short would take several doublings, so the second interval replaces it
+        if intervals.size == 2 and intervals[-1] > period:
+            period = float(intervals[-1])
+        return again(edges[0] + max((RING_FIRST_CYCLES + 1) * period * RING_LENGTH_MARGIN, 2 * (stop - edges[0])),
+                     period)
 
     # a guess far too long gives a coarse step, so the run is repeated at the measured period
     measured = float(np.median(intervals[1:]))
@@ -184,13 +205,13 @@ def ring_plan(edges, stop, period, runs):
     return again(edges[0] + longer * measured * RING_LENGTH_MARGIN, measured)
 
 
-def settle_ring(simulate, guess):
+def settle_ring(simulate, guess, start_periods=RING_START_PERIODS):
     """Run simulate(stop, period) until three consecutive periods agree.
 
     simulate returns the rising edges after the release and the run's waveforms. The result is the
     last run's waveforms and edges, the first accepted edge and a record of every run.
     """
-    stop, period = first_stop(guess), guess
+    stop, period = first_stop(guess, start_periods), guess
     attempts = []
     while True:
         edges, waves = simulate(stop, period)
@@ -201,49 +222,56 @@ def settle_ring(simulate, guess):
         _, stop, period = plan
 
 
-def ring(deck, arc, fanout, period_guess, thresholds):
+def ring(deck, arc, fanout, period_guess, thresholds, start_periods=RING_START_PERIODS, method="trap",
+         steps_per_period=RING_STEPS_PER_PERIOD):
     """Five-stage ring of one arc at one fanout, run until three periods agree."""
     _inverting(arc, "ring")
     deck.idle()
     for stage in range(STAGES):
         _wire_stage(deck, stage, arc, fanout)
     deck.start(RING_RELEASE)
+    deck.method(method)
     vectors = [ring_net(stage) for stage in range(STAGES)]
-    vectors += [f"vp{instance(stage, 0)}#branch" for stage in MEASURED_STAGES]
+    vectors += [f"vp{ring_instance(stage)}#branch" for stage in MEASURED_STAGES]
 
     def simulate(stop, period):
-        step = period / RING_STEPS_PER_PERIOD
+        step = period / steps_per_period
         _save(deck, vectors)
         deck.spice.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         waves = {name: deck.spice.vector(name) for name in ["time"] + vectors}
         deck.spice.clear()
-        edges = measure.crossings(waves["time"], waves[ring_net(STAGE_MEASURED)], deck.vdd / 2, "rise")
+        edges = measure.crossings(waves["time"], waves[ring_net(STAGE_MEASURED)], deck.vdd / 2, "rise",
+                                  RING_CROSSING_ORDER)
         return edges[edges > RING_RELEASE], waves
 
-    waves, edges, first, attempts = settle_ring(simulate, period_guess)
+    try:
+        waves, edges, first, attempts = settle_ring(simulate, period_guess, start_periods)
+    finally:
+        deck.method("gear")
     start, stop = edges[first], edges[-1]
     periods = np.diff(edges[first:])
     result = {"fanout": fanout, "attempts": attempts, "period": float(periods.mean()),
               "first_edge": float(edges[0]), "accepted_from": float(start), "accepted_to": float(stop),
-              "cycles": int(periods.size)}
+              "cycles": int(periods.size),
+              "startup_periods": float((edges[0] - RING_RELEASE) / periods.mean())}
     time = waves["time"]
     for edge in EDGES:
         delays, slews = [], []
         for stage in MEASURED_STAGES:
             delays.append(measure.edge_delays(
                 time, waves[stage_input_net(stage)], waves[ring_net(stage)], deck.vdd, thresholds,
-                edge, arc.sense, start=start, stop=stop).mean())
+                edge, arc.sense, start=start, stop=stop, order=RING_CROSSING_ORDER).mean())
             slews.append(measure.edge_slews(time, waves[ring_net(stage)], deck.vdd, thresholds, edge,
-                                            start=start, stop=stop).mean())
+                                            start=start, stop=stop, order=RING_CROSSING_ORDER).mean())
         result[f"delay_{edge}"] = float(np.mean(delays))
         result[f"slew_{edge}"] = float(np.mean(slews))
-    currents = [measure.mean_over(time, -waves[f"vp{instance(stage, 0)}#branch"], start, stop)
+    currents = [measure.mean_over(time, -waves[f"vp{ring_instance(stage)}#branch"], start, stop)
                 for stage in MEASURED_STAGES]
     result["idda"] = float(np.mean(currents))
     return result
 
 
-def stage_chain(deck, arc, period, thresholds):
+def stage_chain(deck, arc, period, thresholds, side_load=None):
     """Open ring at fanout 3, stage 1 driven at the fanout-3 ring's period; both output edges of stage 3.
 
     The gated delays are the second of each edge, once the stage has switched as it does in the ring.
@@ -257,7 +285,9 @@ def stage_chain(deck, arc, period, thresholds):
     deck.idle()
     for stage in range(STAGES):
         _wire_stage(deck, stage, arc, 3, first_from="source" if stage == 0 else "ring")
-    first = instance(0, 0)
+        # the side loads of a fanout ring drive nothing unless a capacitor is asked for
+        deck.load(bank_instance(stage), side_load)
+    first = ring_instance(0)
     vin, vout = stage_input_net(STAGE_MEASURED), ring_net(STAGE_MEASURED)
     step = period / 2000
 

@@ -8,7 +8,9 @@ from . import benches, catalogue, kits, measure, netlists, reference, workers
 from .deck import CellDeck, kit_source
 from .simulator import NgSpice
 
+# a fanout-1 stage of hd inv_1 carries about 4 fF for the 1.65 um of gate on its input
 FIRST_PERIOD_CAPACITANCE = 4e-15
+FIRST_PERIOD_GATE_WIDTH = 1.65
 RAIL_TOLERANCE = 1e-6
 
 
@@ -46,6 +48,14 @@ def fanout3_period(rings):
     raise benches.BenchError(f"no fanout-3 ring period from the rings at fanouts {', '.join(sorted(rings)) or 'none'}")
 
 
+def first_period(resistance, subckt, pin):
+    """Fanout-1 ring period guessed from the mean ELR and the gate width on the arc's pin."""
+    width = sum(device.w * device.m * device.mult for device in subckt.devices if device.gate == pin)
+    if not width > 0:
+        raise benches.BenchError(f"pin {pin} of {subckt.name} drives no gate")
+    return 10 * 0.69 * resistance * FIRST_PERIOD_CAPACITANCE * width / FIRST_PERIOD_GATE_WIDTH
+
+
 def quiescent_current(held):
     return sum(sum(state["currents"].values()) / len(state["currents"]) for state in held.values()) / len(held)
 
@@ -56,7 +66,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     thresholds = measure.Thresholds.from_header(header)
     costs = {}
     clock = time.perf_counter()
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output, corner.vdd)
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt, cell.inputs, cell.output, corner.vdd)
     clock = _clock(costs, "load", clock, progress)
     raw = {
         "library": cell.library.name,
@@ -99,15 +109,20 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
         clock = _clock(costs, "step", clock, progress)
 
     raw["rings"] = {}
+    first_ring = None
     for arc in cell.arcs:
         key = benches.arc_key(arc)
         sweeps = raw["elr"][key]
         resistance = sum(measure.elr_windows(sweeps[edge]["v"], sweeps[edge]["i"], *levels[key], edge)["50-100"]
                          for edge in benches.EDGES) / 2
-        period = 10 * 0.69 * resistance * FIRST_PERIOD_CAPACITANCE
-        rings = {}
+        period = first_period(resistance, cell.subckt, arc.pin)
+        # an arc's first ring starts up as the previous arc's first did
+        rings, previous = {}, first_ring
         for fanout, following in zip(fanouts, (*fanouts[1:], None)):
-            rings[fanout] = benches.ring(deck, arc, fanout, period, thresholds)
+            rings[fanout] = previous = benches.ring(deck, arc, fanout, period, thresholds,
+                                                    benches.start_allowance(previous))
+            if fanout == fanouts[0]:
+                first_ring = previous
             if following is not None:
                 period = rings[fanout]["period"] * (following + 1) / (fanout + 1)
         raw["rings"][key] = {str(fanout): result for fanout, result in rings.items()}
@@ -137,8 +152,7 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
         cell = dataclasses.replace(cell, subckt=subckt)
     spice = NgSpice(label=f"{cell.full_name} {netlist_path or 'kit'}")
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
-                    corner.vdd)
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt, cell.inputs, cell.output, corner.vdd)
     sweeps = benches.elr(deck, cell.arcs)
     figures = {}
     for arc in cell.arcs:

@@ -96,6 +96,42 @@ def command_report(arguments):
     return 0
 
 
+def command_publish(arguments):
+    from .published import publish
+
+    corner = kits.corner(arguments.corner).name
+    libraries = kits.library_names(arguments.library)
+    for library in libraries:
+        path, withheld = publish(arguments.build, corner, library, arguments.root, arguments.invocation)
+        print(f"wrote {path}")
+        for cell in withheld:
+            print(f"  withheld {cell}: an arc misses the fanout-3 bound, so the cell must be listed in signoff/pending")
+    return 0
+
+
+def command_check_published(arguments):
+    from .published import check
+
+    corner = kits.corner(arguments.corner).name
+    libraries = kits.library_names(arguments.library)
+    problems = check(arguments.root, corner, libraries, arguments.build)
+    for problem in problems:
+        print(f"  {problem}")
+    print(f"committed reference data at {corner}: {len(problems)} problems")
+    return 1 if problems else 0
+
+
+def command_signoff_config(arguments):
+    from .signoff_bench import configuration
+
+    corners = [kits.corner(name).name for name in arguments.corner]
+    text = configuration(arguments.library, arguments.cells, corners, arguments.invocation)
+    output = Path(arguments.output)
+    reference.write_atomic(output, text)
+    print(f"wrote {output}")
+    return 0
+
+
 def command_bench(arguments):
     from .signoff_bench import fanout3_bench
 
@@ -144,7 +180,7 @@ def parser():
     top = argparse.ArgumentParser(prog="accord", description="Characterise sky130 hd and hdll cells by the ELR method.")
     # the metavar lists the public commands only, which hides the worker commands from help
     commands = top.add_subparsers(dest="command", required=True,
-                                  metavar="{run,extract,prove,report,bench,elr,check-fixture}")
+                                  metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture}")
 
     def count(text):
         try:
@@ -180,6 +216,26 @@ def parser():
     report.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
     report.add_argument("--output", default="runs/first-cells.md")
     report.set_defaults(handler=command_report)
+
+    publish_parser = commands.add_parser("publish", help="write the committed reference data from a build")
+    scope(publish_parser)
+    publish_parser.add_argument("--root", default=".")
+    publish_parser.set_defaults(handler=command_publish)
+
+    published = commands.add_parser("check-published",
+                                    help="recompute the fanout-3 gate of the committed reference data")
+    published.add_argument("--corner", default=DEFAULT_CORNER)
+    published.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
+    published.add_argument("--root", default=".")
+    published.add_argument("--build", help="also compare the rows of this build with the committed ones")
+    published.set_defaults(handler=command_check_published)
+
+    config = commands.add_parser("signoff-config", help="write a signoff configuration of fanout-3 benches")
+    config.add_argument("--library", required=True)
+    config.add_argument("--corner", nargs="+", default=[DEFAULT_CORNER])
+    config.add_argument("--cells", nargs="+", required=True)
+    config.add_argument("--output", required=True)
+    config.set_defaults(handler=command_signoff_config)
 
     bench = commands.add_parser("bench", help="fanout-3 proof for signoff, from its header and netlist")
     bench.add_argument("cell")

@@ -2,26 +2,40 @@ import re
 from dataclasses import dataclass
 from importlib import resources
 
+from .errors import AccordError
+
 STAGES = 5
-SLOTS = 4
-INSTANCES = STAGES * SLOTS
+INSTANCES = 2 * STAGES
 ON = 1e-3
 # an open switch at 1 TOhm would pass 1.8 pA at VDD, as much as the cell's own leakage
 OFF = 1e15
 GMIN = 1e-15
 START_OFFSET = 0.01
+BANK_SUFFIX = "_bank"
 SUPPLY_PORTS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
 SOURCES = ("ring", "high", "low", "source")
 _SWITCH_PREFIX = {"ring": "rr", "high": "rh", "low": "rl", "source": "rs"}
 
 
-def instance(stage, slot):
-    return stage * SLOTS + slot
+class DeckError(AccordError):
+    pass
+
+
+def ring_instance(stage):
+    return stage % STAGES
+
+
+def bank_instance(stage):
+    return STAGES + stage % STAGES
+
+
+def stage_of(index):
+    return index % STAGES
 
 
 def ring_net(stage):
-    """Output net of a stage's first instance, which the next stage reads."""
-    return f"y{instance(stage % STAGES, 0)}"
+    """Output net of a stage's ring instance, which the next stage reads."""
+    return f"y{ring_instance(stage)}"
 
 
 def stage_input_net(stage):
@@ -56,8 +70,24 @@ def included_source(header_path, netlist_path):
     return DeckSource(models=f".include {header_path}", netlist=f".include {netlist_path}", label="included")
 
 
-def instance_lines(index, ports, inputs, output, vdd):
-    stage = index // SLOTS
+def bank_subckt(subckt):
+    """The cell's subcircuit text under the bank's name, devices untouched."""
+    lines = subckt.text.strip().splitlines()
+    first = re.match(r"^\s*\.subckt\s+(\S+)(.*)$", lines[0], re.IGNORECASE)
+    last = re.match(r"^\s*\.ends\b", lines[-1], re.IGNORECASE)
+    if not first or not last or first.group(1).lower() != subckt.name.lower():
+        raise DeckError(f"subcircuit text of {subckt.name} does not run from .subckt {subckt.name} to .ends")
+    return "\n".join([f".subckt {subckt.name}{BANK_SUFFIX}{first.group(2)}", *lines[1:-1], ".ends"])
+
+
+def innermost_device(index, device):
+    """ngspice's name of the model device inside a kit device of instance index."""
+    model = device.model.lower()
+    return f"m.x{index}.{device.name.lower()}.m{model}"
+
+
+def instance_lines(index, ports, inputs, output, vdd, cell="{cell}"):
+    stage = stage_of(index)
     nodes = []
     for port in ports:
         if port in inputs:
@@ -70,7 +100,7 @@ def instance_lines(index, ports, inputs, output, vdd):
             nodes.append("0")
         else:
             raise ValueError(f"port {port} is neither an input, the output nor a supply")
-    lines = [f"vp{index} p{index} 0 {vdd}", f"x{index} {' '.join(nodes)} {{cell}}"]
+    lines = [f"vp{index} p{index} 0 {vdd}", f"x{index} {' '.join(nodes)} {cell}"]
     for pin in inputs:
         node = f"a{index}_{pin.lower()}"
         lines += [
@@ -97,11 +127,12 @@ def start_lines():
     return lines
 
 
-def cell_deck(cell_name, corner_name, source, ports, inputs, output, vdd, reltol=1e-4):
+def cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd, reltol=1e-4):
     template = resources.files("accord").joinpath("decks/cell.sp").read_text()
     body = []
     for index in range(INSTANCES):
-        body += instance_lines(index, ports, inputs, output, vdd)
+        name = cell_name if index < STAGES else cell_name + BANK_SUFFIX
+        body += instance_lines(index, subckt.ports, inputs, output, vdd, cell=name)
     body += start_lines()
     text = render(
         template,
@@ -110,6 +141,7 @@ def cell_deck(cell_name, corner_name, source, ports, inputs, output, vdd, reltol
             "corner": corner_name,
             "models": source.models,
             "netlist": source.netlist,
+            "bank": bank_subckt(subckt),
             "reltol": f"{reltol:g}",
             "gmin": f"{GMIN:g}",
             "on": f"{ON:g}",
@@ -117,26 +149,33 @@ def cell_deck(cell_name, corner_name, source, ports, inputs, output, vdd, reltol
             "vdd": f"{vdd:g}",
             "half": f"{vdd / 2:g}",
             "half_offset": f"{vdd / 2 + START_OFFSET:g}",
-            "instances": "\n".join(body).replace("{cell}", cell_name),
+            "instances": "\n".join(body),
         },
     )
     return text.splitlines()
 
 
+_PRINTED = re.compile(r"^\s*@?(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
 class CellDeck:
     """The loaded cell deck, rewired between analyses with alter only."""
 
-    def __init__(self, spice, cell_name, corner_name, source, ports, inputs, output, vdd):
+    def __init__(self, spice, cell_name, corner_name, source, subckt, inputs, output, vdd):
         self.spice = spice
+        self.subckt = subckt
         self.inputs = list(inputs)
         self.output = output
         self.vdd = vdd
-        self.lines = cell_deck(cell_name, corner_name, source, ports, inputs, output, vdd)
+        self.lines = cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd)
         spice.load(self.lines)
         self._switch = {(index, pin): "low" for index in range(INSTANCES) for pin in self.inputs}
         self._sweep = {index: False for index in range(INSTANCES)}
         self._load = {index: None for index in range(INSTANCES)}
         self._capacitance = {index: 1e-15 for index in range(INSTANCES)}
+        self._multiplier = {index: 1 for index in range(STAGES, INSTANCES)}
+        self._netlist_m = None
+        self._method = "gear"
 
     def connect(self, index, pin, to):
         if to not in SOURCES:
@@ -172,6 +211,47 @@ class CellDeck:
             self.spice.alter(f"rc{index}", f"{ON:g}")
         self._load[index] = capacitance
 
+    def netlist_multipliers(self):
+        """The m that ngspice gave every innermost model device of the first bank, read once."""
+        if self._netlist_m is None:
+            # ngspice reads 0 for every multiplier until an analysis has set the devices up
+            self.spice.command("op")
+            self.spice.clear()
+            values = {}
+            for device in self.subckt.devices:
+                name = innermost_device(STAGES, device)
+                printed = [line for line in self.spice.command(f"print @{name}[m]") if "=" in line]
+                match = _PRINTED.match(printed[0]) if len(printed) == 1 else None
+                if match is None or not match.group(1).lower().startswith(name):
+                    raise DeckError(f"ngspice printed no multiplier for {name}: {'; '.join(printed)}")
+                values[device.name] = float(match.group(2))
+                # a bank scales what ngspice built, which must be the netlist's own m
+                if abs(values[device.name] - device.m) > 1e-9 * device.m:
+                    raise DeckError(f"ngspice gave {name} the multiplier {values[device.name]:g}, "
+                                    f"the netlist {device.m:g}")
+            self._netlist_m = values
+        return self._netlist_m
+
+    def bank(self, stage, count):
+        """Set a bank to count cells by scaling every innermost device multiplier."""
+        if not (isinstance(count, int) and count >= 1):
+            raise DeckError(f"a bank holds a whole number of cells, at least 1, not {count}")
+        index = bank_instance(stage)
+        if self._multiplier[index] == count:
+            return
+        for device in self.subckt.devices:
+            value = count * self.netlist_multipliers()[device.name]
+            self.spice.command(f"alter @{innermost_device(index, device)}[m] = {value:.12g}")
+        self._multiplier[index] = count
+
+    def method(self, name):
+        """Integration method of the next analyses."""
+        if name not in ("gear", "trap"):
+            raise DeckError(f"unknown integration method {name}")
+        if self._method != name:
+            self.spice.command(f"option method={name}")
+            self._method = name
+
     def drive(self, index, points):
         """Give an instance's own source a piecewise-linear waveform of (time, volts) points."""
         flat = []
@@ -193,4 +273,7 @@ class CellDeck:
                 self.connect(index, pin, "low")
             self.sweep(index, False)
             self.load(index, None)
+        for stage in range(STAGES):
+            self.bank(stage, 1)
+        self.method("gear")
         self.start(None)

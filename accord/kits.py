@@ -96,6 +96,10 @@ def library(name: "str | Library") -> Library:
     return _library(name)
 
 
+# the cells of the specification in both libraries, with nand2_1 and buf_1 for Yosys's mapping
+SPECIFICATION_CELLS = ("inv_1", "nand3_1", "a21oi_2", "mux2i_1", "xor2_1", "o21ai_4", "inv_8", "nand2_1", "buf_1")
+
+
 def library_names(names) -> list[str]:
     """Full library names, each once, in the order given."""
     return list(dict.fromkeys(_library(name).name for name in names))

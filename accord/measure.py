@@ -7,6 +7,7 @@ ELR_WINDOWS = {"10-90": 5 / 8, "50-100": 5 / 4}
 PERIOD_AGREEMENT = 1e-3
 AGREEING_PERIODS = 3
 CYCLE_LIMIT = 40
+CROSSING_BISECTIONS = 48
 
 
 class MeasurementError(AccordError):
@@ -86,18 +87,57 @@ def elr_windows(voltage, current, v_low, v_high, edge):
     return {window: elr(voltage, current, v_low, v_high, window, pull(edge)) for window in ELR_WINDOWS}
 
 
-def crossings(time, signal, level, edge):
-    """Interpolated times at which a signal crosses a level on its rising or falling edge."""
+def _cubic_crossings(time, signal, level, found):
+    """Crossing times on the cubic through the four samples around each crossing, by bisection.
+
+    The cubic passes through both samples of the interval, which lie on either side of the level.
+    """
+    first = np.clip(found - 1, 0, time.size - 4)
+    points = first[:, None] + np.arange(4)
+    knots, values = time[points], signal[points] - level
+
+    def cubic(at):
+        total = np.zeros_like(at)
+        for j in range(4):
+            term = values[:, j].copy()
+            for k in range(4):
+                if k != j:
+                    term *= (at - knots[:, k]) / (knots[:, j] - knots[:, k])
+            total += term
+        return total
+
+    lower, upper = time[found].copy(), time[found + 1].copy()
+    rising = signal[found + 1] > signal[found]
+    for _ in range(CROSSING_BISECTIONS):
+        middle = (lower + upper) / 2
+        below = cubic(middle) < 0
+        move_up = below == rising
+        lower = np.where(move_up, middle, lower)
+        upper = np.where(move_up, upper, middle)
+    return (lower + upper) / 2
+
+
+def crossings(time, signal, level, edge, order=1):
+    """Interpolated times at which a signal crosses a level on its rising or falling edge.
+
+    Order 1 interpolates linearly between the two samples, which is exact on piecewise-linear sources.
+    Order 3 follows the cubic through the four samples around the crossing, for smooth waveforms
+    sampled coarsely.
+    """
     time = _time(time)
     signal = _array(signal, "signal")
     if time.size != signal.size:
         raise MeasurementError("time and signal differ in length")
+    if order not in (1, 3):
+        raise MeasurementError(f"crossings interpolate with order 1 or 3, not {order}")
     if edge == "rise":
         found = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
     elif edge == "fall":
         found = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
     else:
         raise MeasurementError(f"unknown edge {edge}")
+    if order == 3 and time.size >= 4 and found.size:
+        return _cubic_crossings(time, signal, level, found)
     before, after = signal[found], signal[found + 1]
     return time[found] + (level - before) * (time[found + 1] - time[found]) / (after - before)
 
@@ -165,13 +205,13 @@ def input_edge(output_edge, sense):
     raise MeasurementError(f"unknown timing sense {sense}")
 
 
-def edge_delays(time, vin, vout, vdd, thresholds, output_edge, sense, start=None, stop=None):
+def edge_delays(time, vin, vout, vdd, thresholds, output_edge, sense, start=None, stop=None, order=1):
     """Delays from each input threshold crossing to the output crossing that follows it."""
     in_edge = input_edge(output_edge, sense)
     in_level = vdd * (thresholds.input_rise if in_edge == "rise" else thresholds.input_fall)
     out_level = vdd * (thresholds.output_rise if output_edge == "rise" else thresholds.output_fall)
-    causes = crossings(time, vin, in_level, in_edge)
-    effects = crossings(time, vout, out_level, output_edge)
+    causes = crossings(time, vin, in_level, in_edge, order)
+    effects = crossings(time, vout, out_level, output_edge, order)
     delays = []
     for cause in causes:
         if start is not None and cause < start:
@@ -191,13 +231,13 @@ def edge_delays(time, vin, vout, vdd, thresholds, output_edge, sense, start=None
     return np.array(delays)
 
 
-def edge_slews(time, signal, vdd, thresholds, edge, start=None, stop=None):
+def edge_slews(time, signal, vdd, thresholds, edge, start=None, stop=None, order=1):
     """Written slews: time between the slew thresholds divided by the derate."""
     lower = thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_lower_fall
     upper = thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_upper_fall
     first_level, second_level = (lower, upper) if edge == "rise" else (upper, lower)
-    firsts = crossings(time, signal, vdd * first_level, edge)
-    seconds = crossings(time, signal, vdd * second_level, edge)
+    firsts = crossings(time, signal, vdd * first_level, edge, order)
+    seconds = crossings(time, signal, vdd * second_level, edge, order)
     slews = []
     for first in firsts:
         if start is not None and first < start:

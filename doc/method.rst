@@ -11,7 +11,11 @@ Arcs are derived from the ``function`` string of the shipped Liberty. Every side
 The cell deck
 -------------
 
-A worker process loads one deck per cell, written from ``accord/decks/cell.sp``. The deck holds 20 instances of the cell, placed as a ring of 5 stages with 4 slots each. Slot 0 of a stage is the ring stage and slots 1 to 3 are fanout loads on the previous stage's output. Every input pin of every instance reaches four nets through resistor switches (1 mOhm on, 1 POhm off). An open switch of 1 TOhm would pass 1.8 pA at VDD, which is as much as the leakage of inv_1, so the open value and ``gmin`` (1e-15 S) are set a thousand times lower than usual to keep Iddq the cell's own.
+A worker process loads one deck per cell, written from ``accord/decks/cell.sp``. The deck holds 10 instances: the ring instances of stages 1 to 5 (``x0`` to ``x4``) and one load bank per stage (``x5`` to ``x9``). A bank is an instance of a copy of the cell's subcircuit under the name ``CELL_bank``, with every device line unchanged. Its pins reach the same nets as the ring instance of its stage, and its output drives only its own node, as the fanout loads of a standard FO-n ring do.
+
+For fanout n the multiplier ``m`` of every innermost model device of each bank (for example ``@m.x6.x0.msky130_fd_pr__nfet_01v8[m]``) is set with ``alter`` to n - 1 times the value that ngspice built from the netlist, so one bank carries the gate charge and current of n - 1 separate cells. ngspice reads every such multiplier as 0 until an analysis has set the devices up, so the deck runs one ``op`` before it reads them, and it refuses a value that differs from the netlist's own ``m`` (1 in hd, 1 to 8 in hdll). A multiplier on the cell's own instance line would scale its current but not its gate charge, and a bank set to n - 1 instead of n - 1 times the netlist's ``m`` is 30 % fast on hdll a21oi_2 and 62 % on hdll inv_8 at fanout 4. At fanout 1 the banks keep their netlist value and their inputs are switched to ground. For every bench other than the ring and the stage chain a bank holds one cell.
+
+Every input pin of every instance reaches four nets through resistor switches (1 mOhm on, 1 POhm off). An open switch of 1 TOhm would pass 1.8 pA at VDD, which is as much as the leakage of inv_1, so the open value and ``gmin`` (1e-15 S) are set a thousand times lower than usual to keep Iddq the cell's own.
 
 .. list-table::
    :header-rows: 1
@@ -19,13 +23,13 @@ A worker process loads one deck per cell, written from ``accord/decks/cell.sp``.
    * - switch
      - connects the pin to
    * - ``rr``
-     - the output of the previous stage's slot 0 (the ring net)
+     - the output of the previous stage's ring instance (the ring net)
    * - ``rh``, ``rl``
      - the side levels at VDD and ground
    * - ``rs``
      - the instance's own PWL source
 
-Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. Fanout loads are always separate instances, because a multiplier on a kit cell scales its current but not its gate charge.
+Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. An idle instance costs as much as a busy one in a transient, so ELR sweeps and step discharges run one arc and edge per instance, 10 to a pass, in as many passes as the cell needs.
 
 Benches
 -------
@@ -46,10 +50,10 @@ Benches
      - ring opened before stage 1, whose input is held at either rail; ``op``
      - V_H, V_L and Iddq of stages 2 to 4
    * - ring
-     - 5 stages at fanout n = 1 to 4 (n - 1 fanout slots on the ring net); ``tran``
+     - 5 stages at fanout n = 1 to 4 (each stage's bank at n - 1 on the ring net); ``tran`` with trapezoidal integration
      - period, per-stage delay and slew per edge, per-stage supply current
    * - stage
-     - ring opened, fanout 3 everywhere, stage 1 driven by 50 ps ramps at the period of the arc's fanout-3 ring (two whole pulses), then once more from the other rail; ``tran`` and ``meas``
+     - ring opened, fanout 3 everywhere (banks at 2), stage 1 driven by 50 ps ramps at the period of the arc's fanout-3 ring (two whole pulses), then once more from the other rail; ``tran`` and ``meas``
      - both output edges of stage 3 on their second occurrence, and its first fall and first rise from rest
 
 The stage bench repeats the ring's switching history. Its stage 1 is driven at the period of the arc's fanout-3 ring, or at the mean of the fanout-2 and fanout-4 periods in the ``signoff`` bench, which runs no fanout-3 ring, and the gated delay of each edge is its second occurrence. Stage 3 has then switched once before, as every ring stage has. Its first fall, and the first rise of a second run that starts from the other rail, are transitions from rest. There the inner nodes of a series stack hold the charge of the DC operating point, which no ring stage sees.
@@ -63,24 +67,30 @@ Rings start from VDD/2, which lies above the stages' own trip point (an ``op`` o
 
    * - rule
      - count
+   * - integration
+     - trapezoidal, with a step limit of a two-hundredth of the estimated period
    * - first run, after the release
-     - 4 estimated periods of start-up and 16 cycles
+     - S estimated periods of start-up and 7 cycles, with S = 1 for the cell's first ring and 1.3 times the measured start-up of the ring run before it otherwise (the arc's previous fanout, or the previous arc's fanout 1)
    * - a run with no edge
      - run again twice as long at the same step, up to 128 estimated periods after the release, then the arc fails
    * - a run with one to three edges
-     - run again to at least twice the time after the first edge, and to at least 16 estimated periods after it
+     - run again to at least twice the time after the first edge, and to at least 8 estimated periods after it; with three edges, an estimate shorter than the second interval is replaced by it
    * - the measured period
      - the median of the intervals between edges after the first interval, which still belongs to the start-up
    * - a measured period under 0.9 of the estimate
-     - run again at the measured period, so that no accepted run has a step coarser than P/360 (the step is a four-hundredth of the estimate)
+     - run again at the measured period, so that no accepted run has a step coarser than P/180
    * - acceptance
      - three consecutive periods agree within 0.1 %, searched over the first 40 cycles
    * - settled periods after the accepted one
-     - at least 6, or whatever the 40th cycle leaves
+     - at least 3, or whatever the 40th cycle leaves
    * - runs per ring
      - at most 8
 
-A guess that is too short keeps its finer step. The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF with R the mean ELR of the two edges, which came out at 0.43 to 0.73 of the measured period at the three corners. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+Every period after the first agrees with the next within 6e-5, so three accepted periods are enough, and delays, slews and Idda are averaged over all accepted periods. At ss_n40C_1v44 the first ring of a cell still takes three runs (8.5, 17 and 34 estimated periods), because the start-up of 13.5 to 23 periods is unknown until then. Start-up grows with fanout, by 13 to 23 % a step on hdll inv_1 at ss_n40C_1v44, which the factor 1.3 covers.
+
+Crossings in a ring record are found on the cubic through the four samples around each crossing. At a step of P/200 linear interpolation put the hd inv_1 delays at ss_n40C_1v44 and fanout 4 0.13 % and 0.14 % off a tight reference (gear, step P/1600, reltol 1e-5). With the cubic the four rings of ``test_ring_settings_agree_with_a_tight_reference`` agree with that reference within 0.04 % in delay, 0.02 % in period and Idda, and 0.31 % in slew (the fall's 20 % and 80 % crossings). Trapezoidal integration makes the supply current zigzag from one time point to the next, so only its average over whole periods is read. Every other bench stays on gear with the ``.options`` of the deck.
+
+The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
 
 Thresholds and the slew derate are read from the shipped Liberty header of the same library and corner. hd has ``slew_derate_from_library : 1.0`` and hdll has 0.75, both with 20 % and 80 % slew thresholds and 50 % delay thresholds. A reported slew is the time between the slew thresholds divided by the derate.
 

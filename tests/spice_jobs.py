@@ -65,8 +65,7 @@ def loaded_deck(library, corner_name, cell_name):
     cell = catalogue.load(library, corner_name, cell_name)
     spice = NgSpice(label=cell.full_name)
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt.ports, cell.inputs, cell.output,
-                    corner.vdd)
+    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt, cell.inputs, cell.output, corner.vdd)
     return cell, deck, measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
 
 
@@ -88,3 +87,92 @@ def chain_beside_ring(library, corner_name, cell_name, pin):
     arc = next(arc for arc in cell.arcs if arc.pin == pin)
     ring = benches.ring(deck, arc, 3, 600e-12, thresholds)
     return ring, benches.stage_chain(deck, arc, ring["period"], thresholds)
+
+
+def bank_against_instances(library, corner_name, cell_name, count):
+    """Delays of two drivers on one ramp, one loaded by count separate cells and one by a bank of count."""
+    from accord import catalogue, kits, measure
+    from accord.deck import BANK_SUFFIX, bank_subckt, innermost_device
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    arc = cell.arcs[0]
+    side = dict(arc.when)
+    vdd = corner.vdd
+
+    def nodes(pin_net, output):
+        wired = []
+        for port in cell.subckt.ports:
+            if port == arc.pin:
+                wired.append(pin_net)
+            elif port in side:
+                wired.append("high" if side[port] else "0")
+            elif port == cell.output:
+                wired.append(output)
+            elif port in ("VPWR", "VPB"):
+                wired.append("high")
+            else:
+                wired.append("0")
+        return " ".join(wired)
+
+    lines = [f"* {count} loads against a bank of {count}: {cell.full_name}",
+             f".lib {kits.models_path()} {corner.section}", f".temp {corner.temp}",
+             ".options method=gear reltol=1e-4 gmin=1e-15", cell.subckt.text, bank_subckt(cell.subckt),
+             f"vhigh high 0 {vdd}",
+             f"vin in 0 pwl(0 0 100p 0 150p {vdd} 1100p {vdd} 1150p 0)",
+             f"xa {nodes('in', 'ya')} {cell.full_name}", f"xb {nodes('in', 'yb')} {cell.full_name}",
+             f"xbank {nodes('yb', 'ob')} {cell.full_name}{BANK_SUFFIX}"]
+    lines += [f"xload{index} {nodes('ya', f'o{index}')} {cell.full_name}" for index in range(count)]
+    lines.append(".end")
+
+    spice = NgSpice(label=cell.full_name)
+    spice.load("\n".join(lines).splitlines())
+    # ngspice reads 0 for every multiplier until an analysis has set the devices up
+    spice.command("op")
+    for device in cell.subckt.devices:
+        name = innermost_device("bank", device)
+        printed = next(line for line in spice.command(f"print @{name}[m]") if "=" in line)
+        spice.command(f"alter @{name}[m] = {count * float(printed.split('=')[1]):.12g}")
+    spice.command("tran 0.5p 2100p 0 0.5p")
+    time = spice.vector("time")
+    vin = spice.vector("in")
+    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    result = {}
+    for driver in ("ya", "yb"):
+        output = spice.vector(driver)
+        for edge in ("rise", "fall"):
+            result[(driver, edge)] = float(measure.edge_delays(time, vin, output, vdd, thresholds, edge,
+                                                               arc.sense)[0])
+    return result
+
+
+def tight_ring(library, corner_name, cell_name, pin, fanout, guess):
+    """One ring with the product's settings and again with gear, a step of P/1600 and reltol 1e-5."""
+    from accord import benches
+
+    cell, deck, thresholds = loaded_deck(library, corner_name, cell_name)
+    arc = next(arc for arc in cell.arcs if arc.pin == pin)
+    ring = benches.ring(deck, arc, fanout, guess, thresholds)
+    deck.spice.command("option reltol=1e-5")
+    tight = benches.ring(deck, arc, fanout, ring["period"], thresholds, start_periods=benches.start_allowance(ring),
+                         method="gear", steps_per_period=1600)
+    return ring, tight
+
+
+def elr_on_ring_and_bank(library, corner_name, cell_name):
+    """Output currents of the first arc's pull-down and pull-up on a ring instance and on a bank at one cell."""
+    from accord import benches
+    from accord.deck import bank_instance, ring_instance
+
+    cell, deck, _ = loaded_deck(library, corner_name, cell_name)
+    arc = cell.arcs[0]
+    deck.idle()
+    pairs = [(ring_instance(stage), bank_instance(stage), edge) for stage, edge in enumerate(benches.EDGES)]
+    for ring, bank, edge in pairs:
+        for index in (ring, bank):
+            deck.set_side(index, arc.when)
+            deck.connect(index, arc.pin, benches.held_level(arc, edge))
+            deck.sweep(index, True)
+    deck.spice.command(f"dc vsweep 0 {deck.vdd:g} {benches.SWEEP_STEP:g}")
+    return {edge: (deck.spice.vector(f"vw{ring}#branch").tolist(), deck.spice.vector(f"vw{bank}#branch").tolist())
+            for ring, bank, edge in pairs}

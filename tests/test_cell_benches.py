@@ -3,9 +3,11 @@ import json
 import pytest
 
 from accord import catalogue, kits
-from accord.deck import INSTANCES, OFF, SLOTS, STAGES, cell_deck, kit_source
+from accord import benches
+from accord.deck import BANK_SUFFIX, INSTANCES, OFF, STAGES, cell_deck, kit_source
 from accord.reference import reference_rows
-from tests.spice_jobs import chain_beside_ring, characterise_cell, isolated, rings_from_guesses
+from tests.spice_jobs import (bank_against_instances, chain_beside_ring, characterise_cell, elr_on_ring_and_bank,
+                              isolated, rings_from_guesses, tight_ring)
 
 CORNER = "tt_025C_1v80"
 
@@ -19,15 +21,18 @@ def hd_inverter(tmp_path_factory):
     return raw, {row["edge"]: row for row in reference_rows(raw)}
 
 
-def test_deck_holds_twenty_instances_and_one_model_library():
+def test_deck_holds_ten_instances_and_one_model_library():
     cell = catalogue.load("hd", CORNER, "nand3_1")
     corner = kits.corner(CORNER)
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
-    lines = cell_deck(cell.full_name, CORNER, source, cell.subckt.ports, cell.inputs, cell.output, corner.vdd)
+    lines = cell_deck(cell.full_name, CORNER, source, cell.subckt, cell.inputs, cell.output, corner.vdd)
     assert lines[0].startswith("* ")
     assert sum(1 for line in lines if line.lower().startswith(".lib ")) == 1
     instances = [line for line in lines if line.startswith("x")]
-    assert len(instances) == INSTANCES == STAGES * SLOTS
+    assert len(instances) == INSTANCES == 2 * STAGES
+    banks = [line for line in instances if line.endswith(cell.full_name + BANK_SUFFIX)]
+    assert [line.split()[0] for line in banks] == [f"x{index}" for index in range(STAGES, INSTANCES)]
+    assert sum(1 for line in lines if line.lower().startswith(".subckt ")) == 2
     for pin in cell.inputs:
         for prefix in ("rr", "rh", "rl", "rs"):
             assert sum(1 for line in lines if line.startswith(f"{prefix}") and f"_{pin.lower()} " in line) == INSTANCES
@@ -103,10 +108,10 @@ def test_ceff_step_per_fanout_is_about_one_input_capacitance(hd_inverter):
 
 @pytest.mark.spice
 def test_open_switches_leak_far_less_than_the_cell(hd_inverter):
-    # a ring net meets at most seven open switches: the sweep, the start switch, three idle fanout pins,
+    # a ring net meets at most six open switches: the sweep, the start switch, the idle bank's pin,
     # and the rail and source switches of the next stage's pin
     raw, _ = hd_inverter
-    fixture_leakage = 7 * raw["vdd"] / OFF
+    fixture_leakage = 6 * raw["vdd"] / OFF
     assert fixture_leakage < 0.02 * raw["array"]["A:-"]["iddq"]
 
 
@@ -123,7 +128,7 @@ def test_slow_ring_is_accepted_from_a_guess_four_times_off(slow_hdll_rings, fact
     assert ring["period"] == pytest.approx(first["period"], rel=1e-3)
     for edge in ("rise", "fall"):
         assert ring[f"delay_{edge}"] == pytest.approx(first[f"delay_{edge}"], rel=1e-3)
-    assert ring["cycles"] >= 6
+    assert ring["cycles"] >= benches.RING_SETTLED_PERIODS
 
 
 @pytest.mark.spice
@@ -165,3 +170,40 @@ def test_stack_falls_slower_from_rest(stack_chain):
     _, stage = stack_chain
     assert stage["rest_fall"] > 1.02 * stage["delay_fall"]
     assert stage["rest_rise"] == pytest.approx(stage["delay_rise"], rel=1e-2)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("library, cell", [("sky130_fd_sc_hd", "inv_1"), ("sky130_fd_sc_hd", "o21ai_4"),
+                                           ("sky130_fd_sc_hdll", "a21oi_2"), ("sky130_fd_sc_hdll", "inv_8")])
+def test_bank_of_three_loads_as_three_cells(library, cell):
+    # the hdll devices carry m = 2 and 8 on their own lines, which the bank multiplies; a bank at m = 3
+    # instead of 3 times the netlist's m is 30 % fast on a21oi_2 and 62 % on inv_8
+    delays = isolated(bank_against_instances, library, CORNER, cell, 3)
+    for edge in ("rise", "fall"):
+        assert delays[("yb", edge)] == pytest.approx(delays[("ya", edge)], rel=1e-4)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("library, corner, cell, pin, fanout, guess", [
+    ("sky130_fd_sc_hd", CORNER, "inv_1", "A", 3, 300e-12),
+    ("sky130_fd_sc_hd", CORNER, "nand3_1", "C", 3, 600e-12),
+    ("sky130_fd_sc_hdll", CORNER, "nand3_1", "A", 3, 600e-12),
+    # trap at P/200 with linear crossings missed 0.1 % here (+0.13 % rise, -0.14 % fall)
+    ("sky130_fd_sc_hd", "ss_n40C_1v44", "inv_1", "A", 4, 1.5e-9),
+])
+def test_ring_settings_agree_with_a_tight_reference(library, corner, cell, pin, fanout, guess):
+    ring, tight = isolated(tight_ring, library, corner, cell, pin, fanout, guess)
+    assert ring["period"] == pytest.approx(tight["period"], rel=1e-3)
+    assert ring["idda"] == pytest.approx(tight["idda"], rel=1e-3)
+    for edge in ("rise", "fall"):
+        assert ring[f"delay_{edge}"] == pytest.approx(tight[f"delay_{edge}"], rel=1e-3)
+        # the 20 % and 80 % crossings of a fall are 0.31 % long at most, which the ring delay does not use
+        assert ring[f"slew_{edge}"] == pytest.approx(tight[f"slew_{edge}"], rel=5e-3)
+
+
+@pytest.mark.spice
+def test_bank_at_one_cell_sweeps_as_a_ring_instance():
+    # hdll o21ai_4 carries m = 4, which a bank at one cell must keep
+    currents = isolated(elr_on_ring_and_bank, "sky130_fd_sc_hdll", CORNER, "o21ai_4")
+    for ring, bank in currents.values():
+        assert bank == pytest.approx(ring, rel=1e-6, abs=1e-15)

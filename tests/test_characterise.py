@@ -106,11 +106,13 @@ def test_instance_with_an_unknown_port_fails():
 
 
 def test_instance_wiring():
-    lines = instance_lines(5, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], "Y", 1.8)
-    assert "x5 a5_a 0 0 p5 p5 y5 {cell}" in lines
-    # instance 5 is slot 1 of stage 1, a load on stage 0's output
-    assert "rr5_a a5_a y0 1e+15" in lines
-    assert "rl5_a a5_a low 0.001" in lines
+    lines = instance_lines(6, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], "Y", 1.8)
+    assert "x6 a6_a 0 0 p6 p6 y6 {cell}" in lines
+    # instance 6 is the bank of stage 1, a load on stage 0's output
+    assert "rr6_a a6_a y0 1e+15" in lines
+    assert "rl6_a a6_a low 0.001" in lines
+    ring = instance_lines(0, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], "Y", 1.8)
+    assert "rr0_a a0_a y4 1e+15" in ring
 
 
 class _Recorder:
@@ -128,7 +130,7 @@ class _Recorder:
 def test_rewiring_alters_only_the_two_switches_that_change():
     cell = catalogue.load("hd", "tt_025C_1v80", "inv_1")
     spice = _Recorder()
-    deck = CellDeck(spice, cell.full_name, "tt_025C_1v80", benches_source(cell), cell.subckt.ports, cell.inputs,
+    deck = CellDeck(spice, cell.full_name, "tt_025C_1v80", benches_source(cell), cell.subckt, cell.inputs,
                     cell.output, 1.8)
     deck.connect(3, "A", "ring")
     deck.connect(3, "A", "ring")

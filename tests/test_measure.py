@@ -221,6 +221,47 @@ def test_crossings_sine():
     assert measure.crossings(time, signal, 0.5, "fall") == pytest.approx(falling, abs=1e-6 * period)
 
 
+def coarse_sine(samples_per_period, jitter=0.0):
+    period = 1e-9
+    generator = np.random.default_rng(20261220)
+    time = np.linspace(0, 3 * period, 3 * samples_per_period + 1)
+    time[1:-1] += jitter * (time[1] - time[0]) * generator.uniform(-1, 1, time.size - 2)
+    return period, time, np.sin(2 * np.pi * time / period)
+
+
+@pytest.mark.parametrize("jitter", [0.0, 0.3])
+@pytest.mark.parametrize("edge, phase", [("rise", np.arcsin(0.5) / (2 * np.pi)),
+                                         ("fall", 0.5 - np.arcsin(0.5) / (2 * np.pi))])
+def test_cubic_crossings_on_a_coarse_sine(jitter, edge, phase):
+    # 40 samples a period, uneven where jittered: linear misses by 1.5e-4 to 5e-4 period, the cubic by 2e-6 at most
+    period, time, signal = coarse_sine(40, jitter)
+    exact = (np.arange(3) + phase) * period
+    linear = measure.crossings(time, signal, 0.5, edge)
+    cubic = measure.crossings(time, signal, 0.5, edge, order=3)
+    assert np.max(np.abs(linear - exact)) > 1e-4 * period
+    assert cubic == pytest.approx(exact, abs=5e-6 * period)
+
+
+def test_cubic_crossings_at_the_ends_of_the_record():
+    # a crossing in the first or last interval takes its four samples from inside the record
+    time = np.linspace(0.0, 3.0, 4)
+    assert measure.crossings(time, time ** 3, 0.5, "rise", order=3) == pytest.approx([0.5 ** (1 / 3)], abs=1e-12)
+    assert measure.crossings(time, time ** 3, 26.0, "rise", order=3) == pytest.approx([26.0 ** (1 / 3)], abs=1e-12)
+
+
+def test_cubic_crossings_keep_linear_sources_exact():
+    time = np.linspace(0, 4, 41)
+    signal = np.clip(time - 1, 0, 1)
+    assert measure.crossings(time, signal, 0.35, "rise", order=3) == pytest.approx([1.35], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 2, "3"])
+def test_crossings_unknown_order(order):
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError, match="order"):
+        measure.crossings(time, time, 0.5, "rise", order)
+
+
 @pytest.mark.parametrize("edge", ["rising", "Rise", ""])
 def test_crossings_unknown_edge(edge):
     time = np.linspace(0, 4, 41)

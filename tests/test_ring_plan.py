@@ -93,7 +93,7 @@ def test_too_few_intervals_run_on_at_the_same_step(count):
     edges = start_up_edges(count)
     outcome, stop, period = ring_plan(edges, edges[-1], PERIOD, 1)
     assert (outcome, period) == ("again", PERIOD)
-    assert stop == pytest.approx(edges[0] + RING_FIRST_CYCLES * PERIOD * 1.05)
+    assert stop == pytest.approx(edges[0] + (RING_FIRST_CYCLES + 1) * PERIOD * 1.05)
 
 
 @pytest.mark.parametrize("first_interval", [2.28, 0.93])
@@ -105,13 +105,28 @@ def test_start_up_interval_does_not_set_the_period(first_interval):
     assert period == pytest.approx(PERIOD)
 
 
-def test_short_guess_with_a_long_start_up_interval_runs_longer_each_time():
-    # three edges by first edge + 4.2 P, the target of first edge + 16 guesses at a quarter period
+def test_short_guess_is_replaced_by_the_second_interval():
+    # three edges by first edge + 4.2 P from a guess of a quarter period
     edges = start_up_edges(3)
     stop = edges[0] + 4.2 * PERIOD
     outcome, longer, period = ring_plan(edges, stop, PERIOD / 4, 1)
+    assert (outcome, period) == ("again", pytest.approx(PERIOD))
+    assert longer - edges[0] == pytest.approx(max((RING_FIRST_CYCLES + 1) * PERIOD * 1.05, 2 * (stop - edges[0])))
+
+
+def test_start_up_interval_alone_does_not_replace_a_short_guess():
+    # with two edges the only interval is the start-up's, up to 128 % long
+    edges = start_up_edges(2)
+    stop = edges[-1] + 0.1 * PERIOD
+    outcome, longer, period = ring_plan(edges, stop, PERIOD / 4, 1)
     assert (outcome, period) == ("again", PERIOD / 4)
     assert longer - edges[0] == pytest.approx(2 * (stop - edges[0]))
+
+
+def test_second_interval_shorter_than_the_guess_keeps_the_guess():
+    edges = start_up_edges(3)
+    _, _, period = ring_plan(edges, edges[-1], 1.5 * PERIOD, 1)
+    assert period == 1.5 * PERIOD
 
 
 def test_one_edge_runs_on_from_it():

@@ -3,6 +3,9 @@
 .options method=gear reltol={reltol} gmin={gmin}
 {netlist}
 
+* load bank: the cell under its own name, whose device multipliers are altered
+{bank}
+
 * switch for the half-vdd start of the rings
 .model start_switch sw vt=0.5 vh=0.1 ron={on} roff={off}
 

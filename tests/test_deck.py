@@ -1,0 +1,124 @@
+import re
+
+import pytest
+
+from accord import benches, catalogue, measure
+from accord.deck import BANK_SUFFIX, STAGES, CellDeck, DeckError, bank_subckt, innermost_device, kit_source
+
+CORNER = "tt_025C_1v80"
+
+
+class FakeSpice:
+    """Records what the deck sends and answers multiplier prints with the given values."""
+
+    def __init__(self, multipliers=None):
+        self.multipliers = multipliers or {}
+        self.commands = []
+        self.model_loads = 0
+
+    def load(self, lines):
+        self.model_loads += 1
+
+    def alter(self, device, value):
+        self.commands.append(f"alter {device} {value}")
+
+    def alter_vector(self, parameter, values):
+        self.commands.append(f"alter {parameter}")
+
+    def command(self, text):
+        self.commands.append(text)
+        printed = re.fullmatch(r"print @(\S+)\[m\]", text)
+        if printed:
+            return [f"@{printed.group(1)}[m] = {self.multipliers.get(printed.group(1), 1.0):e}"]
+        return []
+
+    def clear(self):
+        self.commands.append("destroy all")
+
+
+def fake_deck(library, cell_name, multipliers=None):
+    cell = catalogue.load(library, CORNER, cell_name)
+    spice = FakeSpice(multipliers)
+    source = kit_source("models.spice", "tt", 25, cell.subckt.text)
+    return cell, spice, CellDeck(spice, cell.full_name, CORNER, source, cell.subckt, cell.inputs, cell.output, 1.8)
+
+
+def bank_alters(spice):
+    return [command for command in spice.commands if command.startswith("alter @m.")]
+
+
+def test_bank_copy_renames_the_subcircuit_only():
+    cell = catalogue.load("hdll", CORNER, "o21ai_4")
+    copy = bank_subckt(cell.subckt).splitlines()
+    original = cell.subckt.text.strip().splitlines()
+    assert copy[0].split()[1] == cell.full_name + BANK_SUFFIX
+    assert copy[0].split()[2:] == original[0].split()[2:]
+    assert copy[1:-1] == original[1:-1]
+
+
+def test_bank_scales_the_netlist_multiplier():
+    # hdll o21ai_4 carries m = 4 on every device line, so a bank of 3 cells is m = 12
+    cell, spice, deck = fake_deck("hdll", "o21ai_4")
+    spice.multipliers = {innermost_device(STAGES, device): device.m for device in cell.subckt.devices}
+    deck.bank(1, 3)
+    alters = bank_alters(spice)
+    assert len(alters) == len(cell.subckt.devices)
+    assert all(command.startswith("alter @m.x6.") and command.endswith("= 12") for command in alters)
+    deck.bank(1, 3)
+    assert len(bank_alters(spice)) == len(cell.subckt.devices)
+
+
+@pytest.mark.parametrize("printed", [1.0, 0.0, 8.0])
+def test_multiplier_other_than_the_netlist_fails(printed):
+    cell, spice, deck = fake_deck("hdll", "o21ai_4")
+    spice.multipliers = {innermost_device(STAGES, device): printed for device in cell.subckt.devices}
+    with pytest.raises(DeckError, match="multiplier"):
+        deck.bank(0, 2)
+    assert bank_alters(spice) == []
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, "2"])
+def test_bank_of_no_whole_cell_fails(count):
+    _, _, deck = fake_deck("hd", "inv_1")
+    with pytest.raises(DeckError):
+        deck.bank(0, count)
+
+
+def test_fanout_one_leaves_the_banks_alone():
+    cell, spice, deck = fake_deck("hd", "nand3_1")
+    arc = cell.arcs[0]
+    for stage in range(STAGES):
+        benches._wire_stage(deck, stage, arc, 1)
+    assert bank_alters(spice) == []
+    assert not any(command.startswith("print") for command in spice.commands)
+
+
+def test_fanout_four_puts_three_cells_in_every_bank_and_idle_returns_to_one():
+    cell, spice, deck = fake_deck("hd", "inv_1")
+    for stage in range(STAGES):
+        benches._wire_stage(deck, stage, cell.arcs[0], 4)
+    alters = bank_alters(spice)
+    assert len(alters) == STAGES * len(cell.subckt.devices)
+    assert all(command.endswith("= 3") for command in alters)
+    deck.idle()
+    assert bank_alters(spice)[len(alters):] and all(command.endswith("= 1")
+                                                    for command in bank_alters(spice)[len(alters):])
+
+
+def test_unknown_method_fails():
+    _, _, deck = fake_deck("hd", "inv_1")
+    with pytest.raises(DeckError):
+        deck.method("euler")
+
+
+def test_failed_ring_returns_the_deck_to_gear(monkeypatch):
+    cell, spice, deck = fake_deck("hd", "inv_1")
+
+    def broken(simulate, guess, start_periods):
+        raise measure.MeasurementError("no edge")
+
+    monkeypatch.setattr(benches, "settle_ring", broken)
+    with pytest.raises(measure.MeasurementError):
+        benches.ring(deck, cell.arcs[0], 2, 300e-12, None)
+    methods = [command for command in spice.commands if command.startswith("option method")]
+    assert methods == ["option method=trap", "option method=gear"]
