@@ -2,10 +2,13 @@ PYTHON ?= $(if $(ACCORD_PYTHON),$(ACCORD_PYTHON),$(if $(wildcard .venv/bin/pytho
 CORNER ?= tt_025C_1v80
 OTHER_CORNERS ?= ss_n40C_1v44 ff_100C_1v95
 JOBS ?= $(shell nproc)
+SAMPLE ?= inv_1 nand3_1
+CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1
 
-.PHONY: test install unit run corners extract prove report bench signoff pending check-fixture
+.PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
+	check-fixture
 
-test: unit run prove corners signoff pending
+test: unit run prove published corners signoff pending
 
 install:
 	python3 -m venv .venv
@@ -15,8 +18,9 @@ install:
 unit:
 	$(PYTHON) -m pytest -q
 
+# the CI sample; `make reference` runs every characterised cell
 run:
-	$(PYTHON) -m accord run --corner $(CORNER) --jobs $(JOBS)
+	$(PYTHON) -m accord run --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS)
 
 # inv_1 of both libraries at the slow and fast corners, so a corner that no longer runs fails
 corners:
@@ -30,6 +34,15 @@ extract:
 prove:
 	$(PYTHON) -m accord prove --corner $(CORNER)
 
+published:
+	$(PYTHON) -m accord check-published --corner $(CORNER) --build build
+
+reference:
+	$(PYTHON) -m accord run --build build/reference --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS)
+	$(PYTHON) -m accord publish --build build/reference --corner $(CORNER)
+	$(PYTHON) -m accord report --build build/reference --corner $(CORNER) --title "Reference data at $(CORNER)" \
+	  --signoff build/signoff-hd-cells.txt build/signoff-hdll-cells.txt --output runs/tt-reference.md
+
 report:
 	$(PYTHON) -m accord report --corner $(CORNER) $(OTHER_CORNERS)
 
@@ -39,10 +52,14 @@ check-fixture:
 bench:
 	$(PYTHON) -m accord bench $(CELL)
 
-signoff:
+# the CI sample at every corner, or every characterised cell at tt
+signoff: CONFIGS = hd hdll
+signoff-cells: CONFIGS = hd-cells hdll-cells
+signoff signoff-cells:
 	@mkdir -p build
-	@status=0; for config in hd hdll; do \
-	  signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+	@status=0; for config in $(CONFIGS); do \
+	  { echo "# signoff run signoff/$$config.toml at commit $$(git rev-parse --short=12 HEAD)"; \
+	    signoff run signoff/$$config.toml; } | tee build/signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt | grep -q '^SIGNOFF PASS' || status=1; \
 	done; exit $$status
 

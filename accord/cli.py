@@ -9,7 +9,7 @@ from pathlib import Path
 from . import catalogue, kits, reference, workers
 from .errors import AccordError
 
-DEFAULT_CELLS = ("inv_1", "nand3_1")
+DEFAULT_CELLS = ("inv_1", "nand3_1", "a21oi_2", "o21ai_4", "inv_8", "nand2_1")
 DEFAULT_LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 DEFAULT_CORNER = "tt_025C_1v80"
 
@@ -88,7 +88,8 @@ def command_prove(arguments):
 def command_report(arguments):
     from .reports import first_cells
 
-    text = first_cells(arguments.build, arguments.corner, arguments.library)
+    text = first_cells(arguments.build, arguments.corner, arguments.library, arguments.title, arguments.signoff,
+                       arguments.invocation)
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     reference.write_atomic(output, text)
@@ -215,6 +216,8 @@ def parser():
     report.add_argument("--corner", nargs="+", default=[DEFAULT_CORNER])
     report.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
     report.add_argument("--output", default="runs/first-cells.md")
+    report.add_argument("--title", default="First cells")
+    report.add_argument("--signoff", nargs="+", default=[], help="saved signoff runs whose verdicts to list")
     report.set_defaults(handler=command_report)
 
     publish_parser = commands.add_parser("publish", help="write the committed reference data from a build")

@@ -22,8 +22,8 @@ DERIVED = ("t0_ps", "t1_ps", "fo3_predicted_ps", "fo3_ratio")
 RING_AND_STAGE = tuple(f"{kind}_fo{fanout}_ps" for fanout in (1, 2, 3, 4) for kind in ("tpd", "period")) + (
     "fo3_stage_ps",)
 FRESH_AGREEMENT = 1e-3
-WRITTEN_AGREEMENT = 1e-5
-WRITTEN_FLOOR = 1e-9
+# delays written to six digits move a refitted T0 by up to 3e-4 ps and a ratio by up to 6e-5
+WRITTEN_AGREEMENT = {"t0_ps": 2e-3, "t1_ps": 2e-3, "fo3_predicted_ps": 2e-3, "fo3_ratio": 1e-3}
 
 
 class PublishedError(AccordError):
@@ -209,8 +209,7 @@ def check_library(root, corner, library, pending, changed=stale):
                 except PublishedError as error:
                     problems.append(str(error))
                     continue
-                # six written digits, and a ratio of zero written as 0
-                if abs(written - figures[column]) > WRITTEN_AGREEMENT * abs(figures[column]) + WRITTEN_FLOOR:
+                if abs(written - figures[column]) > WRITTEN_AGREEMENT[column]:
                     problems.append(f"{path}: {column} of {reference.describe(row)} reads {row[column]}, "
                                     f"the ring and stage delays give {reference.format_value(figures[column])}")
             if figures["fo3_ratio"] > 1:

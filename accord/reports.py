@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from . import kits, reference
@@ -113,13 +115,30 @@ def _corner_section(build, corner, names):
     return parts
 
 
-def first_cells(build, corners, libraries):
+def _verdicts(paths):
+    """The last line of each saved signoff run, which is its verdict."""
+    rows = []
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise reference.ReferenceError(f"{path}: no saved signoff run")
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        if not lines or not lines[0].startswith("# signoff run "):
+            raise reference.ReferenceError(f"{path}: the saved signoff run does not begin with its command and commit")
+        if not lines[-1].startswith("SIGNOFF "):
+            raise reference.ReferenceError(f"{path}: the saved signoff run ends without a verdict")
+        rows.append([f"`{lines[0].removeprefix('# ')}`", lines[-1].strip()])
+    return rows
+
+
+def first_cells(build, corners, libraries, title="First cells", signoff_runs=(), command=None):
     corners = list(dict.fromkeys(corners))
     for corner in corners:
         kits.corner(corner)
     names = kits.library_names(libraries)
+    verdicts = _verdicts(signoff_runs)
     parts = [
-        "# First cells",
+        f"# {title}",
         "",
         "Every figure below was simulated on the kits' netlists with ngspice through libngspice. "
         f"`accord report` writes this page from the reference data in `{build}/CORNER/LIBRARY/reference.csv`, "
@@ -135,6 +154,12 @@ def first_cells(build, corners, libraries):
         "each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident "
         "memory.",
     ]
+    if command:
+        parts += ["", f"This page was written by `{command}`."]
+    if verdicts:
+        parts += ["", "## Sign-off", "", "Each `signoff` configuration below was run whole, with its benches on signoff's "
+                  "own header and netlist, and its saved output ends in the verdict shown.", "",
+                  _table(["run", "verdict"], verdicts)]
     for corner in corners:
         parts += _corner_section(build, corner, names)
     return "\n".join(parts) + "\n"

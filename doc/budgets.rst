@@ -1,12 +1,322 @@
 Budgets
 =======
 
-The cost of characterisation is set by the cell deck and the corner. Every analysis simulates all 20 instances, so a bench costs about the same whether it uses one instance or twenty, and the large cells dominate. Each figure below names the run that measured it. All runs were made on the 8-core machine of this project, with one ngspice thread per worker.
+The cost of characterisation is set by the cell deck and the corner. Every analysis simulates all 10 instances of the deck, so a bench costs about the same whether it uses one instance or ten, and the large cells dominate. Each figure below names the run that measured it. All runs were made on the 8-core machine of this project, with one ngspice thread per worker.
 
 Bench costs
 -----------
 
-Seconds of wall time per bench for one worker, and the worker's peak resident memory. The ring column adds up all arcs at fanouts 1 to 4, and the stage column all arcs. The rows below come from the runs of ``runs/first-cells.md``: ``accord run --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at commit 1f3d825 for tt_025C_1v80 and ss_n40C_1v44, which ran at the same time with eight workers on eight cores, and at commit e0d9283 for ff_100C_1v95, which ran with four workers on six cores. The two commits have the same code.
+Seconds of wall time per bench for one worker, and the worker's peak resident memory. The ring column adds up all arcs at fanouts 1 to 4, and the stage column all arcs. The rows below come from ``taskset -c 0,1 accord run --build build2 --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 --jobs 2`` on a clean clone of commit fdbc908, two workers on two cores of their own, so each worker had one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs
+     - load
+     - ELR
+     - array
+     - step
+     - ring
+     - stage
+     - total
+     - memory (MB)
+   * - hd inv_1
+     - 1
+     - 12.3
+     - 0.4
+     - 0.0
+     - 0.4
+     - 3.4
+     - 2.0
+     - 18.5
+     - 160
+   * - hd nand3_1
+     - 3
+     - 14.0
+     - 1.3
+     - 0.1
+     - 1.3
+     - 18.3
+     - 9.4
+     - 44.3
+     - 165
+   * - hd a21oi_2
+     - 5
+     - 9.5
+     - 1.5
+     - 0.1
+     - 1.6
+     - 93.7
+     - 56.1
+     - 162.6
+     - 217
+   * - hd o21ai_4
+     - 5
+     - 17.4
+     - 6.9
+     - 0.7
+     - 7.9
+     - 200.1
+     - 98.9
+     - 331.9
+     - 320
+   * - hd inv_8
+     - 1
+     - 12.8
+     - 2.6
+     - 0.0
+     - 2.8
+     - 18.1
+     - 16.1
+     - 52.4
+     - 250
+   * - hd nand2_1
+     - 2
+     - 8.8
+     - 0.4
+     - 0.0
+     - 0.5
+     - 11.2
+     - 5.4
+     - 26.3
+     - 161
+   * - hdll inv_1
+     - 1
+     - 9.3
+     - 0.2
+     - 0.0
+     - 0.2
+     - 2.4
+     - 1.2
+     - 13.4
+     - 164
+   * - hdll nand3_1
+     - 3
+     - 9.6
+     - 1.1
+     - 0.1
+     - 1.2
+     - 19.7
+     - 9.6
+     - 41.2
+     - 169
+   * - hdll a21oi_2
+     - 5
+     - 10.7
+     - 0.6
+     - 0.1
+     - 0.6
+     - 35.3
+     - 18.2
+     - 65.6
+     - 170
+   * - hdll o21ai_4
+     - 5
+     - 9.4
+     - 0.6
+     - 0.1
+     - 0.7
+     - 38.2
+     - 22.8
+     - 71.8
+     - 170
+   * - hdll inv_8
+     - 1
+     - 10.1
+     - 0.2
+     - 0.0
+     - 0.3
+     - 2.8
+     - 1.6
+     - 15.0
+     - 164
+   * - hdll nand2_1
+     - 2
+     - 9.4
+     - 0.4
+     - 0.0
+     - 0.5
+     - 10.3
+     - 5.1
+     - 25.8
+     - 165
+
+hd o21ai_4 takes 332 s on one core against 2025 s with the 20-instance deck (commit 6d705d9), under the quarter (506 s) that the revision aimed at. Its rings fell from 1793 s to 200 s, and its stage bench, still on gear at a two-thousandth of the fanout-3 period, is now 30 % of the cell. The hd cells cost more than their hdll twins because hd draws every finger as its own device line (24 on hd o21ai_4 against 6 with ``m = 4`` in hdll), and ngspice's cost follows the number of device instances.
+
+The corner's cells, both libraries, were run twice from a clean clone of fdbc908.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cores
+     - wall time
+     - largest worker
+   * - ``accord run --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 --jobs 8``
+     - 8
+     - 5 min 46 s
+     - 321 MB (hd o21ai_4, 341 s)
+   * - the run of the table above
+     - 2
+     - 7 min 36 s
+     - 320 MB (hd o21ai_4)
+
+On 8 cores the corner ends with hd o21ai_4, which started with the others and ran 343 s beside eleven workers. The first cells at the three corners ran as ``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at fdbc908 on four cores of their own (``runs/first-cells.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - arcs
+     - load
+     - ELR
+     - array
+     - step
+     - ring
+     - stage
+     - total
+     - memory (MB)
+   * - tt_025C_1v80
+     - hd inv_1
+     - 1
+     - 18.4
+     - 0.4
+     - 0.0
+     - 0.4
+     - 3.4
+     - 1.6
+     - 24.2
+     - 160
+   * - tt_025C_1v80
+     - hd nand3_1
+     - 3
+     - 13.1
+     - 1.5
+     - 0.1
+     - 1.1
+     - 29.9
+     - 14.3
+     - 60.0
+     - 165
+   * - tt_025C_1v80
+     - hdll inv_1
+     - 1
+     - 14.4
+     - 0.3
+     - 0.0
+     - 0.4
+     - 3.1
+     - 1.5
+     - 19.7
+     - 164
+   * - tt_025C_1v80
+     - hdll nand3_1
+     - 3
+     - 13.4
+     - 1.0
+     - 0.1
+     - 1.2
+     - 31.7
+     - 17.1
+     - 64.4
+     - 169
+   * - ss_n40C_1v44
+     - hd inv_1
+     - 1
+     - 12.3
+     - 0.3
+     - 0.0
+     - 0.3
+     - 6.0
+     - 1.0
+     - 19.9
+     - 160
+   * - ss_n40C_1v44
+     - hd nand3_1
+     - 3
+     - 10.5
+     - 0.8
+     - 0.1
+     - 1.1
+     - 60.1
+     - 8.2
+     - 80.8
+     - 166
+   * - ss_n40C_1v44
+     - hdll inv_1
+     - 1
+     - 11.5
+     - 0.2
+     - 0.0
+     - 0.3
+     - 5.7
+     - 1.3
+     - 18.9
+     - 163
+   * - ss_n40C_1v44
+     - hdll nand3_1
+     - 3
+     - 12.6
+     - 0.9
+     - 0.1
+     - 1.1
+     - 48.1
+     - 8.8
+     - 71.7
+     - 169
+   * - ff_100C_1v95
+     - hd inv_1
+     - 1
+     - 9.5
+     - 0.2
+     - 0.0
+     - 0.3
+     - 2.4
+     - 1.4
+     - 13.8
+     - 160
+   * - ff_100C_1v95
+     - hd nand3_1
+     - 3
+     - 15.5
+     - 0.8
+     - 0.1
+     - 1.1
+     - 15.9
+     - 9.7
+     - 43.2
+     - 166
+   * - ff_100C_1v95
+     - hdll inv_1
+     - 1
+     - 9.2
+     - 0.3
+     - 0.0
+     - 0.2
+     - 2.2
+     - 1.3
+     - 13.2
+     - 164
+   * - ff_100C_1v95
+     - hdll nand3_1
+     - 3
+     - 14.6
+     - 0.7
+     - 0.1
+     - 1.0
+     - 19.1
+     - 12.9
+     - 48.5
+     - 169
+
+At ss_n40C_1v44 the 32 rings took 44 runs, because the first ring of each cell still meets a start-up of 9.5 to 23 periods with an allowance of one. Against the 20-instance deck the nand3_1 cells cost a sixth to a quarter as much at every corner.
+
+The 20-instance deck
+--------------------
+
+The tables below measured the first deck, in which every analysis simulated 20 instances, with the same columns. The rows below come from the runs that the version of ``runs/first-cells.md`` at commit 4e25f96 reported: ``accord run --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at commit 1f3d825 for tt_025C_1v80 and ss_n40C_1v44, which ran at the same time with eight workers on eight cores, and at commit e0d9283 for ff_100C_1v95, which ran with four workers on six cores. The two commits have the same code.
 
 .. list-table::
    :header-rows: 1
@@ -335,12 +645,13 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 23 min 12 s (commit e0d9283)
+     - CI_TIME
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
-     - not measured until every cell is built; hd o21ai_4 alone takes 33.8 min on one core
+     - not measured until xor2_1, mux2i_1 and buf_1 are built; the 12 cells built so far took 5 min 46 s at tt_025C_1v80 (commit fdbc908)
+   * - hd o21ai_4 on one core, a quarter of its 2025 s
+     - 506 s
+     - 332 s (commit fdbc908)
    * - worker memory
      - 2 GB
-     - 531 MB (hd o21ai_4 at commit 6d705d9), 222 MB (nand3_1 at every corner)
-
-The architecture expected about 30 min for hd o21ai_4 on one core. A full corner on 8 cores therefore takes at least the 33.8 min of hd o21ai_4, and the 40 min budget leaves room only if the largest cells start first.
+     - 321 MB (hd o21ai_4 at commit fdbc908), 531 MB with the 20-instance deck (commit 6d705d9)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project answers each finding of the design review of the architecture (R1 to R11) and each case of the second review of the plan (S1 to S4) in the table below. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it. The changes that made the benches hold at the slow and fast corners went through two reviews, whose findings (V1 to V9, W1 to W7) follow in a second table.
+The project answers each finding of the design review of the architecture (R1 to R11) and each case of the second review of the plan (S1 to S4) in the table below, and the findings on the revised deck (D1 to D3) in the last table. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it. The changes that made the benches hold at the slow and fast corners went through two reviews, whose findings (V1 to V9, W1 to W7) follow in a second table.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The project answers each finding of the design review of the architecture (R1 to
    * - R1
      - One deck per bench reloads the combined models 21 times for nand3_1.
      - high
-     - One cell deck of 20 instances with resistor switches, rewired by ``alter`` only.
+     - One cell deck with resistor switches, rewired by ``alter`` only. It held 20 instances until the deck revision below and holds 10 since.
      - ``test_one_model_load_per_cell``, ``test_rewiring_alters_only_the_two_switches_that_change``, the bench's ``model_loads`` figure, and the cost table in ``doc/budgets.rst``
    * - R2
      - ``m = 3`` on a kit cell triples its current but not its gate charge, so fanout 4 acts as fanout 2.
      - high
-     - Fanout loads are separate instances in slots 1 to 3 of each stage.
-     - ``test_fanout_two_is_slower_by_about_t1``, ``test_ceff_step_per_fanout_is_about_one_input_capacitance``
+     - Fanout loads carry the gate charge of separate cells. They were separate instances until the deck revision and are now one bank per stage whose innermost device multipliers are scaled (D-rows below).
+     - ``test_fanout_two_is_slower_by_about_t1``, ``test_ceff_step_per_fanout_is_about_one_input_capacitance``, ``test_bank_of_three_loads_as_three_cells``
    * - R3
      - ``abc -liberty`` cannot map ``a & b`` with the seven cells alone.
      - high
@@ -66,7 +66,7 @@ The project answers each finding of the design review of the architecture (R1 to
      - The asymmetry rule on ELR flags hd inv_1 at 2.29 where its delays differ by 1.45.
      - low
      - The rule judges the ratio of the edges' T1 with the named window's ELR ratio beside it.
-     - later issue, row ``accord:release:findings``; the run of ``runs/first-cells.md`` shows hd inv_1 with an ELR ratio of 2.29 (50 to 100 %) and a T1 ratio of 1.49
+     - later issue, row ``accord:release:findings``; the run of ``runs/first-cells.md`` shows hd inv_1 with an ELR ratio of 2.29 (50 to 100 %) and a T1 ratio of 1.48
    * - S1
      - The plan let a class of arcs take twice the unseen-point bound, so an arc 9 % off would ship.
      - high
@@ -76,7 +76,7 @@ The project answers each finding of the design review of the architecture (R1 to
      - CI has no stage or unseen-point data for committed cells, so a wrong T0 and T1 would ship under a green CI.
      - high
      - Stage delays and unseen-point results are committed beside each model file, and CI recomputes both gates for every committed arc.
-     - not built yet, row ``accord:release:committed-proof-data``
+     - the ring and stage delays of every characterised cell at tt_025C_1v80 are committed in ``runs/reference/``, and ``accord check-published`` in ``make test`` refits T0 and T1 and recomputes the fanout-3 gate for every committed arc (``tests/test_published.py``); the unseen-point part waits in row ``accord:release:committed-proof-data``
    * - S3
      - A cell that misses at one corner drops out of the library configuration but stays in the other corners' Liberty, unjudged.
      - high
@@ -185,4 +185,83 @@ The first review read the proposed ring, window, gate and job-control changes on
      - The check is one-sided at each rail (V_L at least -1 uV, V_H at most VDD + 1 uV).
      - ``test_logic_levels_outside_the_rails_fail``
 
+The ring counts in these rows (4 start-up periods, 16 cycles, a step of P/400 and the P/360 margin) were those of the 20-instance deck. The deck revision below changed them, and the ring rules of ``doc/method.rst`` give the counts in use.
+
 The second review also found that the linear fit holds: on every arc and edge at every corner T0 + 3 * T1 agreed with the fanout-3 ring within 0.81 %, so the whole gap of V1 lay in the chain. The fault "T0 and T1 exchanged" is still caught on inv_1 at every corner (3.43 to 10.86 times the bound) and on the nand3_1 A and C arcs. The B arc alone would not catch it, because its T0 and T1 are close.
+
+Review of the ten-instance deck
+-------------------------------
+
+The cell deck was revised from 20 instances to 10, with load banks and trapezoidal rings, after hd o21ai_4 cost 2025 s on one core. The shared review of that revision gave D1 to D3. Before the change was built here, one reviewer who had no part in it read the issue, the architecture and the proposed change (deck, ring counts, passes, the committed-data check) and tried to break it with short ngspice decks in hd and hdll at tt_025C_1v80 and ss_n40C_1v44. The ff corner, the stage chain and whole-cell timing were not run in that review. Its findings are X1 to X9. Parts of the first draft of the deck were written while the review ran, and every finding below was applied before the runs that produced the committed data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With 7 simulated periods an hdll inv_1 ring at ss_n40C_1v44 sees no edge, because its first VDD/2 crossing comes 13.9 periods after the release, and a rerun rule that rescales then fails every ss arc.
+     - high
+     - Start-up is counted apart from the 7 cycles, and a run with no edge is run again twice as long at the same step.
+     - ``test_slow_ring_is_accepted_from_a_guess_four_times_off`` and ``test_slow_ring_starts_late_and_is_counted_from_its_first_edge`` (hdll inv_1 at ss_n40C_1v44), ``test_no_edge_extends_the_run_at_the_same_period``; ``make corners`` runs inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95 in CI
+   * - D2
+     - Grid points grouped by slew run 16 transients for 16 unseen points, each with 9 idle instances at full price.
+     - medium
+     - Any 10 points run in one transient, each with its own ramp.
+     - the grid bench of the Liberty issue, row ``accord:bench:grid``
+   * - D3
+     - In a buf_1 ring the measured stage 4 drives inv_1, whose input is about 10 % larger than buf_1's, so T0 comes out 0.4 to 0.55 ps slow.
+     - low
+     - Where stage 5 differs from the arc, stages 2 and 3 alone are measured.
+     - the positive-unate issue, row ``accord:bench:positive-unate-ring``
+   * - X1
+     - A bank set to m = n - 1 instead of n - 1 times the netlist's own m passes a bank test on cells with m = 1, the CI sample and the fanout-3 gate, because ring and chain use the same bank. On hdll a21oi_2 (m = 2) such a bank is 30 % fast, on hdll inv_8 (m = 8) 62 %.
+     - high
+     - The bank test runs on hd inv_1, hd o21ai_4, hdll a21oi_2 and hdll inv_8. The deck reads back the multiplier of every innermost device of a bank and refuses one that differs from the parsed netlist's ``m``, before it alters anything.
+     - ``test_bank_of_three_loads_as_three_cells``, ``test_multiplier_other_than_the_netlist_fails``, ``test_bank_scales_the_netlist_multiplier``
+   * - X2
+     - The fanout-1 guess of 10 * 0.69 * R * 4 fF is 8 to 13 times short on inv_8 and o21ai_4. hd and hdll inv_8 then fail at ss_n40C_1v44 with no edge within 128 guessed periods, and hd o21ai_4 takes four runs per arc at tt_025C_1v80.
+     - high
+     - The 4 fF is scaled by the gate width that the arc's pin drives against hd inv_1's 1.65 um. With three edges, an estimate shorter than the second interval is replaced by it.
+     - ``test_short_guess_is_replaced_by_the_second_interval``, ``test_start_up_interval_alone_does_not_replace_a_short_guess``; the guesses of the committed tt run are 0.43 to 0.70 of the measured fanout-1 period, and hd and hdll inv_8 at ss_n40C_1v44 were accepted in three runs
+   * - X3
+     - A start-up allowance of one period costs the first ring of a cell three runs at ss, and start-up grows by up to 23 % a fanout step, more than the proposed factor 1.2. An alternating-rail start would put the first edge within 0.3 periods.
+     - medium
+     - The factor is 1.3, and the first ring of each later arc starts from the previous arc's fanout-1 start-up. The alternating-rail start is not adopted, because the architecture starts every ring at VDD/2 (as for V3).
+     - the ring records in ``raw.json`` (runs and start-up per ring) of the ss runs named in ``doc/budgets.rst``
+   * - X4
+     - Trapezoidal integration at P/200 with linear crossings puts hd inv_1 at ss_n40C_1v44 and fanout 4 0.13 % (rise) and 0.14 % (fall) off a gear run at P/1600 with reltol 1e-5, past the 0.1 % of the issue. About half came from the linear crossings.
+     - medium
+     - Ring crossings are found on the cubic through four samples. The same ring then agrees within 0.04 %.
+     - ``test_ring_settings_agree_with_a_tight_reference`` (hd inv_1 at ss fanout 4 among its cases), ``test_cubic_crossings_on_a_coarse_sine``
+   * - X5
+     - Applied at fanout 1, n - 1 times the netlist's m gives m = 0, which stops the next analysis.
+     - medium
+     - At fanout 1 a bank keeps its netlist value and only its inputs go to ground, and a bank of fewer than one whole cell is refused.
+     - ``test_fanout_one_leaves_the_banks_alone``, ``test_bank_of_no_whole_cell_fails``
+   * - X6
+     - The committed-data check would pass a cell that failed and was never committed, could not recompute the error of a withheld cell, and would pass a table measured with older benches.
+     - medium
+     - The check requires every cell of the specification to be committed or listed in ``signoff/pending``. A withheld cell's rows are committed with the mark ``withheld`` and need their pending row. A table fails when a measurement file differs from its state at the commit of the runs named in its first lines.
+     - ``test_specification_cells_must_be_committed_or_pending``, ``test_publish_marks_a_cell_with_any_miss_withheld``, ``test_stale_run_fails``, ``test_stale_names_changed_measurement_files``
+   * - X7
+     - A ring that raises after switching to trapezoidal integration leaves the worker's later analyses on it.
+     - low
+     - The ring restores gear in a ``finally`` clause, and every bench starts from ``idle``, which sets gear.
+     - ``test_failed_ring_returns_the_deck_to_gear``
+   * - X8
+     - Read literally, "banks at 1" for ELR and step runs would set an hdll o21ai_4 bank to m = 1 and give four times its ELR.
+     - low
+     - A bank holds a whole number of cells, and ``idle`` returns it to one cell, the netlist's own ``m``.
+     - ``test_bank_at_one_cell_sweeps_as_a_ring_instance``, ``test_fanout_four_puts_three_cells_in_every_bank_and_idle_returns_to_one``
+   * - X9
+     - Under trapezoidal integration the supply current zigzags from one time point to the next (50 % to 84 % of successive differences change sign, against 1 % under gear).
+     - low
+     - Only averages over whole periods are read from a ring.
+     - ``doc/method.rst``, ring rules; ``test_ring_settings_agree_with_a_tight_reference`` compares Idda
+
+The review confirmed that the innermost device names resolve in hd and in the converted hdll netlists, that a bank at 3 equals three separate instances to about 1e-7 on hdll a21oi_2, hdll inv_8 and hd o21ai_4, that ``option method=trap`` between analyses gives the same run as the deck option and ``option method=gear`` restores gear, and that every cell of the specification in both libraries uses only ``nfet_01v8`` and ``pfet_01v8_hvt`` with ``mult=1``, which the model subcircuits take as a mismatch factor and not as a multiplier.

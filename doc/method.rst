@@ -90,7 +90,52 @@ Every period after the first agrees with the next within 6e-5, so three accepted
 
 Crossings in a ring record are found on the cubic through the four samples around each crossing. At a step of P/200 linear interpolation put the hd inv_1 delays at ss_n40C_1v44 and fanout 4 0.13 % and 0.14 % off a tight reference (gear, step P/1600, reltol 1e-5). With the cubic the four rings of ``test_ring_settings_agree_with_a_tight_reference`` agree with that reference within 0.04 % in delay, 0.02 % in period and Idda, and 0.31 % in slew (the fall's 20 % and 80 % crossings). Trapezoidal integration makes the supply current zigzag from one time point to the next, so only its average over whole periods is read. Every other bench stays on gear with the ``.options`` of the deck.
 
-The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` the guesses came out at 0.43 to 0.70 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+
+The side loads of a ring stage drive nothing, as in a standard FO-n ring, so their outputs swing faster than those of gates in a loaded path, and the Miller charge of their gate-drain capacitance loads the stage more. ``runs/side_loads.py`` measured this once on the stage bench at tt_025C_1v80 and commit fdbc908, on the data of ``runs/tt-reference.md``: each bank of two cells was given a capacitor of 2 * 3 * C_in, C_in being the arc pin's input capacitance taken as the mean step of Ceff (ring) per added fanout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - cell and pin
+     - C_in (fF)
+     - fall, bare / loaded (ps)
+     - fall change
+     - rise, bare / loaded (ps)
+     - rise change
+   * - sky130_fd_sc_hd
+     - inv_1 A
+     - 2.060
+     - 52.19 / 47.66
+     - -8.7 %
+     - 75.61 / 72.43
+     - -4.2 %
+   * - sky130_fd_sc_hd
+     - nand3_1 C
+     - 1.996
+     - 85.65 / 84.61
+     - -1.2 %
+     - 122.38 / 119.60
+     - -2.3 %
+   * - sky130_fd_sc_hdll
+     - inv_1 A
+     - 2.258
+     - 59.14 / 54.18
+     - -8.4 %
+     - 80.21 / 77.24
+     - -3.7 %
+   * - sky130_fd_sc_hdll
+     - nand3_1 C
+     - 2.191
+     - 97.11 / 96.02
+     - -1.1 %
+     - 130.35 / 126.52
+     - -2.9 %
+
+A stage whose side loads drive their own fanout-3 load is therefore up to 8.7 % faster (inv_1 fall, whose side loads rise through their weak pull-up) than the stage that T0 + 3 * T1 describes, and 1.1 % to 2.9 % faster on nand3_1 C. A gate sizer that reads T0 and T1 as the delay of a gate in a loaded path overestimates it by that much. The delay split is kept on the standard ring, because the fanout-3 gate and the thesis's method are defined on it.
+
+The revision from 20 instances to 10 changed no delay by more than 0.05 %. ``tests/cases/before-ten-instance-deck/`` holds the reference data of inv_1 and nand3_1 from the last run of the 20-instance deck (commit 3a99e26, gear at P/400, linear crossings), and ``test_first_cells_agree_with_the_twenty_instance_deck`` holds every ring delay, slew and period and both stage delays of the committed data within 0.1 % of it. T0, the intercept of the fit, moved by up to 0.13 % (0.009 ps on hd inv_1 fall), and Iddq by 2 % to 5 %, which lies at the current tolerance of ngspice (row ``accord:figure:iddq-resolution``).
 
 Thresholds and the slew derate are read from the shipped Liberty header of the same library and corner. hd has ``slew_derate_from_library : 1.0`` and hdll has 0.75, both with 20 % and 80 % slew thresholds and 50 % delay thresholds. A reported slew is the time between the slew thresholds divided by the derate.
 
@@ -144,6 +189,8 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
      - median 25 % on plain netlists
 
 The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The other gates come with the Liberty writer and the timed paths.
+
+The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error. ``accord check-published``, which ``make test`` runs, reads only the committed tables. It refits T0 and T1 from the ring delays at fanouts 1, 2 and 4 and recomputes the gate against the stage delay for every committed arc, and it fails on a released arc past the bound, on a missing, extra or repeated arc and edge of a committed cell, on a written T0, T1, prediction or ratio that the recomputation does not give (within 2e-3 ps and 1e-3, which six written digits allow), on a cell of the specification that is neither committed nor listed, and on a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. It then compares the CI sample just built with its committed rows, every ring and stage delay and period within 0.1 %.
 
 Written library
 ---------------

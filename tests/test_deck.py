@@ -122,3 +122,31 @@ def test_failed_ring_returns_the_deck_to_gear(monkeypatch):
         benches.ring(deck, cell.arcs[0], 2, 300e-12, None)
     methods = [command for command in spice.commands if command.startswith("option method")]
     assert methods == ["option method=trap", "option method=gear"]
+
+
+@pytest.mark.parametrize("previous, allowance", [(None, 1.0), ({"startup_periods": 0.5}, 1.0),
+                                                 ({"startup_periods": 13.5}, 17.55)])
+def test_start_allowance_follows_the_ring_before(previous, allowance):
+    assert benches.start_allowance(previous) == pytest.approx(allowance)
+
+
+@pytest.mark.parametrize("library, cell_name, pin, capacitance", [
+    ("hd", "inv_1", "A", 4e-15),
+    # eight fingers of m = 1 in hd, one device line of m = 8 in hdll
+    ("hd", "inv_8", "A", 32e-15),
+    ("hdll", "inv_8", "A", 32e-15),
+    ("hdll", "o21ai_4", "A1", 16e-15),
+])
+def test_first_period_scales_with_the_gate_on_the_pin(library, cell_name, pin, capacitance):
+    from accord.characterise import first_period
+
+    cell = catalogue.load(library, CORNER, cell_name)
+    assert first_period(10e3, cell.subckt, pin) == pytest.approx(10 * 0.69 * 10e3 * capacitance, rel=1e-3)
+
+
+def test_first_period_of_a_pin_without_gates_fails():
+    from accord.characterise import first_period
+
+    cell = catalogue.load("hd", CORNER, "inv_1")
+    with pytest.raises(benches.BenchError, match="drives no gate"):
+        first_period(10e3, cell.subckt, "Y")

@@ -79,11 +79,13 @@ def test_report_several_runs(tmp_path):
 def test_report_command_writes_file(tmp_path, capsys):
     build = two_corners(tmp_path)
     output = tmp_path / "runs" / "first-cells.md"
-    status = cli.main(["report", "--build", str(build), "--corner", CORNER, FAST, "--library", LIBRARY,
-                       "--output", str(output)])
+    arguments = ["report", "--build", str(build), "--corner", CORNER, FAST, "--library", LIBRARY, "--output", str(output)]
+    status = cli.main(arguments)
     assert status == 0
     assert capsys.readouterr().out == f"wrote {output}\n"
-    assert output.read_text() == reports.first_cells(build, [CORNER, FAST], [LIBRARY])
+    command = "accord " + " ".join(arguments)
+    assert output.read_text() == reports.first_cells(build, [CORNER, FAST], [LIBRARY], command=command)
+    assert f"This page was written by `{command}`." in output.read_text()
 
 
 def report_fails(capsys, build, *corners):
@@ -144,3 +146,30 @@ def test_report_lists_falls_from_rest_past_the_bound_apart(tmp_path):
     start = next(index for index, line in enumerate(lines) if line.startswith("From rest, past the bound"))
     assert lines[start + 2] == "* hand_1 A when - fall: -9.09 %, 1.50 of the bound"
     assert "Past the fanout-3 bound" not in text
+
+
+def test_report_lists_saved_signoff_verdicts(tmp_path):
+    build = hand_build(tmp_path, command="accord run", commit="aaaaaaaaaaaa")
+    saved = tmp_path / "signoff-hd-cells.txt"
+    saved.write_text("# signoff run signoff/hd-cells.toml at commit aaaaaaaaaaaa\nPASS  spec  40 of 40 items passed\n\n"
+                     "SIGNOFF PASS hd-cells: 2 passed\n")
+    text = reports.first_cells(build, [CORNER], [LIBRARY], "Reference data", [saved])
+    assert text.startswith("# Reference data\n")
+    assert ("| `signoff run signoff/hd-cells.toml at commit aaaaaaaaaaaa` | SIGNOFF PASS hd-cells: 2 passed |"
+            in text.splitlines())
+    assert text.index("## Sign-off") < text.index(f"## {CORNER}")
+
+
+@pytest.mark.parametrize("content", [None, "", "# signoff run signoff/hd.toml at commit aaaa\nPASS  spec\n",
+                                     "# signoff run signoff/hd.toml at commit aaaa\nSIGNOFF PASS\nmore\n",
+                                     "PASS  spec\nSIGNOFF PASS\n"])
+def test_report_refuses_a_saved_run_without_its_verdict(tmp_path, capsys, content):
+    build = hand_build(tmp_path, command="accord run", commit="aaaaaaaaaaaa")
+    saved = tmp_path / "signoff-hd.txt"
+    if content is not None:
+        saved.write_text(content)
+    status = cli.main(["report", "--build", str(build), "--corner", CORNER, "--library", LIBRARY,
+                       "--signoff", str(saved), "--output", str(tmp_path / "report.md")])
+    assert status == 2
+    assert "signoff run" in capsys.readouterr().err
+    assert not (tmp_path / "report.md").exists()

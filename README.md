@@ -2,11 +2,11 @@
 
 accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance, and the delay split T0 and T1, proved against a separate fanout-3 chain.
 
-One worker process handles one cell in its own run folder. It loads a single cell deck with 20 instances of the cell, the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The latest figures for the first cells are in [runs/first-cells.md](runs/first-cells.md).
+One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md).
 
 ## Commands
 
-On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (inv_1 and nand3_1 of both libraries at tt_025C_1v80):
+On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (every characterised cell of both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8 and nand2_1):
 
     make install && .venv/bin/accord run
 
@@ -14,14 +14,19 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, characterises the four cells at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, runs `signoff` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints `signoff/pending`.
+`make test` runs pytest, characterises the CI sample (inv_1 and nand3_1 of both libraries) at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints `signoff/pending`.
+
+The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`.
 
 | command | does |
 |---|---|
 | `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N]` | characterise, extract and prove; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
 | `accord extract [--corner C]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
 | `accord prove [--corner C]` | fanout-3 gate, refitted from the raw data of every cell of the runs |
-| `accord report [--corner C ...]` | write `runs/first-cells.md` with one section per corner |
+| `accord report [--corner C ...] [--title T] [--signoff FILE ...]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
+| `accord publish [--build B] [--corner C]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, marking a cell with an arc past the gate `withheld` |
+| `accord check-published [--corner C] [--build B]` | refit T0 and T1 and recompute the fanout-3 gate of every committed arc, and compare a fresh build with it within 0.1 % |
+| `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
