@@ -1,12 +1,14 @@
 import numpy as np
 
 from . import measure
-from .deck import INSTANCES, STAGES, bank_instance, ring_instance, ring_net, stage_input_net
+from .deck import INVERTER_INPUT, STAGES, bank_instance, ring_instance, ring_net, stage_input_net
 from .errors import AccordError
 
 EDGES = ("rise", "fall")
 RING_FANOUTS = (1, 2, 3, 4)
 MEASURED_STAGES = (1, 2, 3)
+# stage 4 of a positive-unate ring drives stage 5, which is another state or the inverter
+POSITIVE_MEASURED_STAGES = (1, 2)
 SWEEP_STEP = 1e-3
 RING_RELEASE = 50e-12
 RING_START_PERIODS = 1
@@ -44,9 +46,29 @@ def held_level(arc, edge):
     raise BenchError(f"unknown timing sense {arc.sense}")
 
 
-def _inverting(arc, bench):
-    if arc.sense != "negative_unate":
-        raise BenchError(f"{bench} of positive-unate arc {arc_key(arc)} needs an inverting stage, which is not built")
+def measured_stages(arc):
+    if arc.sense == "negative_unate":
+        return MEASURED_STAGES
+    if arc.sense == "positive_unate":
+        return POSITIVE_MEASURED_STAGES
+    raise BenchError(f"unknown timing sense {arc.sense}")
+
+
+def closing_state(arcs, arc):
+    """Side state of stage 5: the arc's own when it inverts, else the first inverting state of the same pin.
+
+    None means that the pin has no inverting state, so the library's inverter closes the ring.
+    """
+    if arc.sense == "negative_unate":
+        return arc.when
+    for other in arcs:
+        if other.pin == arc.pin and other.sense == "negative_unate":
+            return other.when
+    return None
+
+
+def needs_inverter(arcs):
+    return any(closing_state(arcs, arc) is None for arc in arcs)
 
 
 def _save(deck, vectors):
@@ -54,24 +76,24 @@ def _save(deck, vectors):
     deck.spice.command("save " + " ".join(vectors))
 
 
-def passes(jobs):
+def passes(jobs, slots):
     """Jobs in groups of one per instance, because an idle instance costs as much as a busy one."""
-    return [jobs[first:first + INSTANCES] for first in range(0, len(jobs), INSTANCES)]
+    return [list(zip(slots, jobs[first:first + len(slots)])) for first in range(0, len(jobs), len(slots))]
 
 
 def elr(deck, arcs):
     """DC output current of every pull-down and pull-up, output swept rail to rail, 10 sweeps a pass."""
     result = {}
-    for group in passes([(arc, edge) for arc in arcs for edge in EDGES]):
+    for group in passes([(arc, edge) for arc in arcs for edge in EDGES], deck.cell_instances):
         deck.idle()
-        for index, (arc, edge) in enumerate(group):
+        for index, (arc, edge) in group:
             deck.set_side(index, arc.when)
             deck.connect(index, arc.pin, held_level(arc, edge))
             deck.sweep(index, True)
-        _save(deck, ["sweep"] + [f"vw{index}#branch" for index in range(len(group))])
+        _save(deck, ["sweep"] + [f"vw{index}#branch" for index, _ in group])
         deck.spice.command(f"dc vsweep 0 {deck.vdd:g} {SWEEP_STEP:g}")
         voltage = deck.spice.vector("sweep")
-        for index, (arc, edge) in enumerate(group):
+        for index, (arc, edge) in group:
             # vw carries current out of the cell into the sweep source
             current = -deck.spice.vector(f"vw{index}#branch")
             result.setdefault(arc_key(arc), {})[edge] = {"v": voltage.tolist(), "i": current.tolist()}
@@ -82,10 +104,10 @@ def elr(deck, arcs):
 def step_discharge(deck, arcs, levels, expected):
     """Each pull-down and pull-up stepped into 1 pF; time from the held level to the middle."""
     result = {}
-    for group in passes([(arc, edge) for arc in arcs for edge in EDGES]):
+    for group in passes([(arc, edge) for arc in arcs for edge in EDGES], deck.cell_instances):
         deck.idle()
         longest = 0.0
-        for index, (arc, edge) in enumerate(group):
+        for index, (arc, edge) in group:
             deck.set_side(index, arc.when)
             deck.connect(index, arc.pin, "source")
             deck.load(index, STEP_LOAD)
@@ -94,10 +116,10 @@ def step_discharge(deck, arcs, levels, expected):
             deck.drive(index, [(0, start_level), (STEP_START, start_level), (STEP_START + STEP_EDGE, end_level)])
             longest = max(longest, expected[arc_key(arc)][edge])
         stop = STEP_START + 3 * longest
-        _save(deck, [f"y{index}" for index in range(len(group))])
+        _save(deck, [f"y{index}" for index, _ in group])
         deck.spice.command(f"tran {stop / 2000:.4g} {stop:.4g} 0 {longest / 400:.4g}")
         time = deck.spice.vector("time")
-        for index, (arc, edge) in enumerate(group):
+        for index, (arc, edge) in group:
             v_low, v_high = levels[arc_key(arc)]
             middle = (v_low + v_high) / 2
             output = deck.spice.vector(f"y{index}")
@@ -109,11 +131,32 @@ def step_discharge(deck, arcs, levels, expected):
     return result
 
 
-def _wire_stage(deck, stage, arc, fanout, first_from="ring"):
-    """A stage's ring instance and its bank of fanout - 1 cells on the same input net."""
-    ring, bank = ring_instance(stage), bank_instance(stage)
-    deck.set_side(ring, arc.when)
+def _wire_stage(deck, stage, arc, fanout, first_from="ring", when=None):
+    """A stage's ring instance, in the arc's state or another, and its bank of fanout - 1 cells of the arc."""
+    ring = ring_instance(stage)
+    deck.set_side(ring, arc.when if when is None else when)
     deck.connect(ring, arc.pin, first_from)
+    _wire_stage_bank(deck, stage, arc, fanout)
+
+
+def _wire_ring(deck, arcs, arc, fanout, first_from="ring"):
+    """Five stages of an arc; stage 5 inverts, in the arc's own state, another state or the inverter."""
+    closing = closing_state(arcs if arcs is not None else [arc], arc)
+    if (closing is None) != (deck.inverter is not None):
+        raise BenchError(f"arc {arc_key(arc)} closes its ring with "
+                         f"{'the inverter' if closing is None else 'the cell'}, which stage 5 of this deck is not")
+    for stage in range(STAGES - 1):
+        _wire_stage(deck, stage, arc, fanout, first_from if stage == 0 else "ring")
+    last = STAGES - 1
+    if closing is None:
+        deck.connect(ring_instance(last), INVERTER_INPUT, "ring")
+        _wire_stage_bank(deck, last, arc, fanout)
+    else:
+        _wire_stage(deck, last, arc, fanout, when=closing)
+
+
+def _wire_stage_bank(deck, stage, arc, fanout):
+    bank = bank_instance(stage)
     deck.set_side(bank, arc.when)
     if fanout > 1:
         deck.bank(stage, fanout - 1)
@@ -122,20 +165,18 @@ def _wire_stage(deck, stage, arc, fanout, first_from="ring"):
         deck.connect(bank, arc.pin, "low")
 
 
-def array(deck, arc):
+def array(deck, arc, arcs=None):
     """Ring opened after stage 5 and held at either rail: logic levels and quiescent current."""
-    _inverting(arc, "array")
     deck.idle()
-    for stage in range(STAGES):
-        _wire_stage(deck, stage, arc, 1, first_from="ring" if stage else "low")
-    _save(deck, [ring_net(stage) for stage in MEASURED_STAGES]
-          + [f"vp{ring_instance(stage)}#branch" for stage in MEASURED_STAGES])
+    _wire_ring(deck, arcs, arc, 1, first_from="low")
+    measured = measured_stages(arc)
+    _save(deck, [ring_net(stage) for stage in measured] + [f"vp{ring_instance(stage)}#branch" for stage in measured])
     held = {}
     for rail in ("low", "high"):
         deck.connect(ring_instance(0), arc.pin, rail)
         deck.spice.command("op")
-        outputs = {stage: float(deck.spice.vector(ring_net(stage))[0]) for stage in MEASURED_STAGES}
-        currents = {stage: float(-deck.spice.vector(f"vp{ring_instance(stage)}#branch")[0]) for stage in MEASURED_STAGES}
+        outputs = {stage: float(deck.spice.vector(ring_net(stage))[0]) for stage in measured}
+        currents = {stage: float(-deck.spice.vector(f"vp{ring_instance(stage)}#branch")[0]) for stage in measured}
         held[rail] = {"outputs": outputs, "currents": currents}
         deck.spice.clear()
     return held
@@ -223,16 +264,15 @@ def settle_ring(simulate, guess, start_periods=RING_START_PERIODS):
 
 
 def ring(deck, arc, fanout, period_guess, thresholds, start_periods=RING_START_PERIODS, method="trap",
-         steps_per_period=RING_STEPS_PER_PERIOD):
+         steps_per_period=RING_STEPS_PER_PERIOD, arcs=None):
     """Five-stage ring of one arc at one fanout, run until three periods agree."""
-    _inverting(arc, "ring")
     deck.idle()
-    for stage in range(STAGES):
-        _wire_stage(deck, stage, arc, fanout)
+    _wire_ring(deck, arcs, arc, fanout)
     deck.start(RING_RELEASE)
     deck.method(method)
+    measured = measured_stages(arc)
     vectors = [ring_net(stage) for stage in range(STAGES)]
-    vectors += [f"vp{ring_instance(stage)}#branch" for stage in MEASURED_STAGES]
+    vectors += [f"vp{ring_instance(stage)}#branch" for stage in measured]
 
     def simulate(stop, period):
         step = period / steps_per_period
@@ -257,7 +297,7 @@ def ring(deck, arc, fanout, period_guess, thresholds, start_periods=RING_START_P
     time = waves["time"]
     for edge in EDGES:
         delays, slews = [], []
-        for stage in MEASURED_STAGES:
+        for stage in measured:
             delays.append(measure.edge_delays(
                 time, waves[stage_input_net(stage)], waves[ring_net(stage)], deck.vdd, thresholds,
                 edge, arc.sense, start=start, stop=stop, order=RING_CROSSING_ORDER).mean())
@@ -266,26 +306,25 @@ def ring(deck, arc, fanout, period_guess, thresholds, start_periods=RING_START_P
         result[f"delay_{edge}"] = float(np.mean(delays))
         result[f"slew_{edge}"] = float(np.mean(slews))
     currents = [measure.mean_over(time, -waves[f"vp{ring_instance(stage)}#branch"], start, stop)
-                for stage in MEASURED_STAGES]
+                for stage in measured]
     result["idda"] = float(np.mean(currents))
     return result
 
 
-def stage_chain(deck, arc, period, thresholds, side_load=None):
+def stage_chain(deck, arc, period, thresholds, side_load=None, arcs=None):
     """Open ring at fanout 3, stage 1 driven at the fanout-3 ring's period; both output edges of stage 3.
 
     The gated delays are the second of each edge, once the stage has switched as it does in the ring.
     The first fall, and the first rise of a second run that starts high, are the stage's first
     transitions from rest, whose inner stack nodes hold their DC values.
     """
-    _inverting(arc, "stage")
     half = period / 2
     if not half > 2 * STAGE_RAMP:
         raise BenchError(f"a stage period of {period:.4g} s leaves no time between the {STAGE_RAMP:.4g} s ramps")
     deck.idle()
+    _wire_ring(deck, arcs, arc, 3, first_from="source")
+    # the side loads of a fanout ring drive nothing unless a capacitor is asked for
     for stage in range(STAGES):
-        _wire_stage(deck, stage, arc, 3, first_from="source" if stage == 0 else "ring")
-        # the side loads of a fanout ring drive nothing unless a capacitor is asked for
         deck.load(bank_instance(stage), side_load)
     first = ring_instance(0)
     vin, vout = stage_input_net(STAGE_MEASURED), ring_net(STAGE_MEASURED)
@@ -311,14 +350,17 @@ def stage_chain(deck, arc, period, thresholds, side_load=None):
             f"targ v({vout}) val={out_level:.6g} {edge}={occurrence}",
         )
 
-    # stage 3 rests high, so its first fall leaves rest and its second follows a whole cycle
+    # from a low start stage 3 rests high behind three inverting stages and low behind positive ones,
+    # so its first transition leaves rest and the second of each edge follows a whole cycle
+    leaving = "fall" if arc.sense == "negative_unate" else "rise"
     run(0.0, 4)
-    result = {"period": period, "rest_fall": delay("fall", 1)}
+    result = {"period": period, f"rest_{leaving}": delay(leaving, 1)}
     for edge in EDGES:
         result[f"delay_{edge}"] = delay(edge, 2)
     deck.spice.clear()
 
     run(deck.vdd, 1)
-    result["rest_rise"] = delay("rise", 1)
+    other = measure.opposite(leaving)
+    result[f"rest_{other}"] = delay(other, 1)
     deck.spice.clear()
     return result

@@ -11,6 +11,7 @@ from .simulator import NgSpice
 # a fanout-1 stage of hd inv_1 carries about 4 fF for the 1.65 um of gate on its input
 FIRST_PERIOD_CAPACITANCE = 4e-15
 FIRST_PERIOD_GATE_WIDTH = 1.65
+INVERTER = "inv_1"
 RAIL_TOLERANCE = 1e-6
 
 
@@ -21,13 +22,18 @@ def _clock(costs, name, start, progress=None):
     return time.perf_counter()
 
 
-def logic_levels(held, vdd):
+def logic_levels(held, vdd, sense="negative_unate"):
     """V_H and V_L of the measured stages, from the array held at either rail."""
+    if sense not in ("negative_unate", "positive_unate"):
+        raise benches.BenchError(f"unknown timing sense {sense}")
     highs, lows = [], []
     for rail, state in held.items():
         for stage, volts in state["outputs"].items():
-            # stage outputs alternate along the inverting chain
-            high = (int(stage) % 2 == 0) == (rail == "low")
+            # outputs alternate along an inverting chain and follow the held rail along a positive one
+            if sense == "negative_unate":
+                high = (int(stage) % 2 == 0) == (rail == "low")
+            else:
+                high = rail == "high"
             (highs if high else lows).append(volts)
     if not highs or not lows:
         raise benches.BenchError("the held array shows no high and low stage outputs")
@@ -60,13 +66,29 @@ def quiescent_current(held):
     return sum(sum(state["currents"].values()) / len(state["currents"]) for state in held.values()) / len(held)
 
 
+def closing_inverter(cell, corner_name):
+    """The library's inv_1 where a pin of the cell has no inverting state to close its rings with."""
+    if not benches.needs_inverter(cell.arcs):
+        return None
+    closing = [benches.closing_state(cell.arcs, arc) is None for arc in cell.arcs]
+    if not all(closing):
+        raise benches.BenchError(f"{cell.full_name} has pins with and without an inverting state, and stage 5 of "
+                                 "its deck can hold only one of the cell and the inverter")
+    return catalogue.load(cell.library, corner_name, INVERTER).subckt
+
+
+def cell_deck_of(spice, cell, corner, source):
+    return CellDeck(spice, cell.full_name, corner.name, source, cell.subckt, cell.inputs, cell.output, corner.vdd,
+                    inverter=closing_inverter(cell, corner.name))
+
+
 def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True, progress=None):
     """Every bench of one cell on one loaded deck."""
     header = kits.read_header(cell.library, corner.name)
     thresholds = measure.Thresholds.from_header(header)
     costs = {}
     clock = time.perf_counter()
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt, cell.inputs, cell.output, corner.vdd)
+    deck = cell_deck_of(spice, cell, corner, source)
     clock = _clock(costs, "load", clock, progress)
     raw = {
         "library": cell.library.name,
@@ -87,8 +109,8 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     raw["array"] = {}
     levels = {}
     for arc in cell.arcs:
-        held = benches.array(deck, arc)
-        v_high, v_low = logic_levels(held, corner.vdd)
+        held = benches.array(deck, arc, cell.arcs)
+        v_high, v_low = logic_levels(held, corner.vdd, arc.sense)
         raw["array"][benches.arc_key(arc)] = {"held": held, "v_high": v_high, "v_low": v_low,
                                               "iddq": quiescent_current(held)}
         levels[benches.arc_key(arc)] = (v_low, v_high)
@@ -120,7 +142,7 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
         rings, previous = {}, first_ring
         for fanout, following in zip(fanouts, (*fanouts[1:], None)):
             rings[fanout] = previous = benches.ring(deck, arc, fanout, period, thresholds,
-                                                    benches.start_allowance(previous))
+                                                    benches.start_allowance(previous), arcs=cell.arcs)
             if fanout == fanouts[0]:
                 first_ring = previous
             if following is not None:
@@ -131,7 +153,8 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
     raw["stage"] = {}
     for arc in cell.arcs:
         key = benches.arc_key(arc)
-        raw["stage"][key] = benches.stage_chain(deck, arc, fanout3_period(raw["rings"][key]), thresholds)
+        raw["stage"][key] = benches.stage_chain(deck, arc, fanout3_period(raw["rings"][key]), thresholds,
+                                                arcs=cell.arcs)
     clock = _clock(costs, "stage", clock, progress)
 
     raw["model_loads"] = spice.model_loads
@@ -152,12 +175,12 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
         cell = dataclasses.replace(cell, subckt=subckt)
     spice = NgSpice(label=f"{cell.full_name} {netlist_path or 'kit'}")
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
-    deck = CellDeck(spice, cell.full_name, corner.name, source, cell.subckt, cell.inputs, cell.output, corner.vdd)
+    deck = cell_deck_of(spice, cell, corner, source)
     sweeps = benches.elr(deck, cell.arcs)
     figures = {}
     for arc in cell.arcs:
         key = benches.arc_key(arc)
-        v_high, v_low = logic_levels(benches.array(deck, arc), corner.vdd)
+        v_high, v_low = logic_levels(benches.array(deck, arc, cell.arcs), corner.vdd, arc.sense)
         for edge in benches.EDGES:
             sweep = sweeps[key][edge]
             for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import catalogue, kits, reference, workers
 from .errors import AccordError
 
-DEFAULT_CELLS = ("inv_1", "nand3_1", "a21oi_2", "o21ai_4", "inv_8", "nand2_1")
+DEFAULT_CELLS = kits.SPECIFICATION_CELLS
 DEFAULT_LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 DEFAULT_CORNER = "tt_025C_1v80"
 

@@ -17,8 +17,20 @@ SOURCES = ("ring", "high", "low", "source")
 _SWITCH_PREFIX = {"ring": "rr", "high": "rh", "low": "rl", "source": "rs"}
 
 
+INVERTER_INPUT = "A"
+INVERTER_OUTPUT = "Y"
+# stage 5's ring instance, which is the library's inverter in the deck of a cell with no inverting state
+CLOSING = STAGES - 1
+
+
 class DeckError(AccordError):
     pass
+
+
+def inverter_inputs(inverter):
+    if INVERTER_INPUT not in inverter.ports or INVERTER_OUTPUT not in inverter.ports:
+        raise DeckError(f"{inverter.name} has no {INVERTER_INPUT} and {INVERTER_OUTPUT} to close a ring with")
+    return [INVERTER_INPUT]
 
 
 def ring_instance(stage):
@@ -127,10 +139,15 @@ def start_lines():
     return lines
 
 
-def cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd, reltol=1e-4):
+def cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd, reltol=1e-4, inverter=None):
+    """Deck text; with an inverter (a Subckt) stage 5's ring instance is that inverter."""
     template = resources.files("accord").joinpath("decks/cell.sp").read_text()
     body = []
     for index in range(INSTANCES):
+        if inverter is not None and index == CLOSING:
+            body += instance_lines(index, inverter.ports, inverter_inputs(inverter), INVERTER_OUTPUT, vdd,
+                                   cell=inverter.name)
+            continue
         name = cell_name if index < STAGES else cell_name + BANK_SUFFIX
         body += instance_lines(index, subckt.ports, inputs, output, vdd, cell=name)
     body += start_lines()
@@ -141,7 +158,7 @@ def cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd, relto
             "corner": corner_name,
             "models": source.models,
             "netlist": source.netlist,
-            "bank": bank_subckt(subckt),
+            "bank": bank_subckt(subckt) + ("" if inverter is None else "\n\n" + inverter.text.strip()),
             "reltol": f"{reltol:g}",
             "gmin": f"{GMIN:g}",
             "on": f"{ON:g}",
@@ -161,15 +178,21 @@ _PRINTED = re.compile(r"^\s*@?(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 class CellDeck:
     """The loaded cell deck, rewired between analyses with alter only."""
 
-    def __init__(self, spice, cell_name, corner_name, source, subckt, inputs, output, vdd):
+    def __init__(self, spice, cell_name, corner_name, source, subckt, inputs, output, vdd, inverter=None):
         self.spice = spice
         self.subckt = subckt
         self.inputs = list(inputs)
         self.output = output
         self.vdd = vdd
-        self.lines = cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd)
+        self.inverter = inverter
+        self.lines = cell_deck(cell_name, corner_name, source, subckt, inputs, output, vdd, inverter=inverter)
         spice.load(self.lines)
-        self._switch = {(index, pin): "low" for index in range(INSTANCES) for pin in self.inputs}
+        self.pins = {index: list(self.inputs) for index in range(INSTANCES)}
+        if inverter is not None:
+            self.pins[CLOSING] = inverter_inputs(inverter)
+        # instances that hold the cell itself, for benches that use any instance
+        self.cell_instances = [index for index in range(INSTANCES) if inverter is None or index != CLOSING]
+        self._switch = {(index, pin): "low" for index in range(INSTANCES) for pin in self.pins[index]}
         self._sweep = {index: False for index in range(INSTANCES)}
         self._load = {index: None for index in range(INSTANCES)}
         self._capacitance = {index: 1e-15 for index in range(INSTANCES)}
@@ -269,7 +292,7 @@ class CellDeck:
 
     def idle(self):
         for index in range(INSTANCES):
-            for pin in self.inputs:
+            for pin in self.pins[index]:
                 self.connect(index, pin, "low")
             self.sweep(index, False)
             self.load(index, None)

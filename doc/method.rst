@@ -48,15 +48,15 @@ Benches
      - time from the held level to the middle of the swing
    * - array
      - ring opened before stage 1, whose input is held at either rail; ``op``
-     - V_H, V_L and Iddq of stages 2 to 4
+     - V_H, V_L and Iddq of the measured stages (2 to 4, or 2 and 3 for a positive-unate arc)
    * - ring
      - 5 stages at fanout n = 1 to 4 (each stage's bank at n - 1 on the ring net); ``tran`` with trapezoidal integration
      - period, per-stage delay and slew per edge, per-stage supply current
    * - stage
      - ring opened, fanout 3 everywhere (banks at 2), stage 1 driven by 50 ps ramps at the period of the arc's fanout-3 ring (two whole pulses), then once more from the other rail; ``tran`` and ``meas``
-     - both output edges of stage 3 on their second occurrence, and its first fall and first rise from rest
+     - both output edges of stage 3 on their second occurrence, and its first transition of each edge from rest
 
-The stage bench repeats the ring's switching history. Its stage 1 is driven at the period of the arc's fanout-3 ring, or at the mean of the fanout-2 and fanout-4 periods in the ``signoff`` bench, which runs no fanout-3 ring, and the gated delay of each edge is its second occurrence. Stage 3 has then switched once before, as every ring stage has. Its first fall, and the first rise of a second run that starts from the other rail, are transitions from rest. There the inner nodes of a series stack hold the charge of the DC operating point, which no ring stage sees.
+The stage bench repeats the ring's switching history. Its stage 1 is driven at the period of the arc's fanout-3 ring, or at the mean of the fanout-2 and fanout-4 periods in the ``signoff`` bench, which runs no fanout-3 ring, and the gated delay of each edge is its second occurrence. Stage 3 has then switched once before, as every ring stage has. From a low start stage 3 rests high behind three inverting stages and low behind three positive-unate ones. Its first transition, and the first of the other edge in a second run that starts from the other rail, are transitions from rest. There the inner nodes of a series stack hold the charge of the DC operating point, which no ring stage sees.
 
 The two differ only on a stack that discharges through inner nodes. In ``runs/first-cells.md`` the nand3_1 C fall (the input next to ground) from rest is 4.4 % slower than in steady switching at tt_025C_1v80 and 5.7 % (hd) and 5.1 % (hdll) slower at ss_n40C_1v44, while inv_1 and the A arcs agree within 0.1 %. T0 and T1 therefore describe a stage in steady switching, as the ring measures it. The from-rest delay and its error against T0 + 3 * T1 are reported beside the gated figures and are never gated. Each arc and corner whose from-rest error passes 5 % or 2 ps is listed in ``signoff/pending`` with its figure, so that a gate sizer knows where the first switching after idle is slower than the effort model.
 
@@ -90,7 +90,9 @@ Every period after the first agrees with the next within 6e-5, so three accepted
 
 Crossings in a ring record are found on the cubic through the four samples around each crossing. At a step of P/200 linear interpolation put the hd inv_1 delays at ss_n40C_1v44 and fanout 4 0.13 % and 0.14 % off a tight reference (gear, step P/1600, reltol 1e-5). With the cubic the four rings of ``test_ring_settings_agree_with_a_tight_reference`` agree with that reference within 0.04 % in delay, 0.02 % in period and Idda, and 0.31 % in slew (the fall's 20 % and 80 % crossings). Trapezoidal integration makes the supply current zigzag from one time point to the next, so only its average over whole periods is read. Every other bench stays on gear with the ``.options`` of the deck.
 
-The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` the guesses came out at 0.43 to 0.70 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc has no ring of its own and is refused until the inverting stage 5 is built.
+The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` the guesses came out at 0.43 to 0.70 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc cannot close a ring of its own. Stages 1 to 4 are then the arc's cell in its ``when`` state and stage 5 is the same cell on the same pin in the side state of the first inverting arc of that pin (xor2_1 A with B high behind four stages with B low, mux2i_1 S with A0 low and A1 high behind four with A0 high and A1 low). A cell whose pins have no inverting state (buf_1) gets the library's inv_1 as the ring instance of stage 5 in its deck, with the inv_1 netlist read from the kit (also in the ``signoff`` bench, whose netlist holds only the bench's cell), and its ELR and step benches use the other nine instances. A cell with pins of both kinds is refused, because its stage 5 can hold only one of the two. Every bank is the arc's cell in the arc's state, so stage 4 drives stage 5 and the bank of its own cell. Stage 4 is then not a stage of the arc, and stage 5 loads it differently (inv_1 has about 10 % more input capacitance than buf_1), so only stages 2 and 3 are measured. In a positive-unate stage a rising input gives a rising output, and each delay runs from the input edge of the same direction.
+
+Ceff (ring) of a cell with an internal node (buf_1, and xor2_1 with its inner stage) counts every charge that the stage draws from its supply in a period, including the internal node's, and not only the output's. It is reported as measured, so it is larger than the load that the output switches.
 
 The side loads of a ring stage drive nothing, as in a standard FO-n ring, so their outputs swing faster than those of gates in a loaded path, and the Miller charge of their gate-drain capacitance loads the stage more. ``runs/side_loads.py`` measured this once on the stage bench at tt_025C_1v80 and commit fdbc908, on the data of ``runs/tt-reference.md``: each bank of two cells was given a capacitor of 2 * 3 * C_in, C_in being the arc pin's input capacitance taken as the mean step of Ceff (ring) per added fanout.
 
@@ -152,9 +154,9 @@ Extraction
    * - 50 to 100 % window
      - pull-down from (V_L + V_H)/2 to V_H, pull-up from V_L to (V_L + V_H)/2
    * - t_pd
-     - mean over stages 2 to 4 of the delay per edge in the accepted periods
+     - mean over the measured stages (2 to 4, or 2 and 3 for a positive-unate arc) of the delay per edge in the accepted periods
    * - Idda
-     - mean supply current of stages 2 to 4 over the accepted periods
+     - mean supply current of the measured stages over the accepted periods
    * - Iddq
      - the same stages' current in the array held at either rail, averaged over both rails; below about 1 pA this is at ngspice's current tolerance
    * - Ceff (ring)

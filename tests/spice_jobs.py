@@ -176,3 +176,38 @@ def elr_on_ring_and_bank(library, corner_name, cell_name):
     deck.spice.command(f"dc vsweep 0 {deck.vdd:g} {benches.SWEEP_STEP:g}")
     return {edge: (deck.spice.vector(f"vw{ring}#branch").tolist(), deck.spice.vector(f"vw{bank}#branch").tolist())
             for ring, bank, edge in pairs}
+
+
+def buffer_stage_by_ramp(library, corner_name, fanout, slews):
+    """Delay of one buf_1 driven by a ramp of the ring's slew into the load of a ring stage at this fanout.
+
+    The stage drives the next ring stage, itself loaded by fanout cells, and fanout - 1 side loads that drive
+    nothing, as in the ring.
+    """
+    from accord import catalogue, kits, measure
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, "buf_1")
+    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    vdd = corner.vdd
+    rise = measure.ramp_duration(slews["rise"], thresholds, "rise")
+    fall = measure.ramp_duration(slews["fall"], thresholds, "fall")
+
+    def instance(name, node_in, node_out):
+        wired = {"A": node_in, "X": node_out, "VPWR": "high", "VPB": "high", "VGND": "0", "VNB": "0"}
+        return f"{name} {' '.join(wired[port] for port in cell.subckt.ports)} {cell.full_name}"
+
+    lines = [f"* buf_1 stage against its ring: {cell.full_name}", f".lib {kits.models_path()} {corner.section}",
+             f".temp {corner.temp}", ".options method=gear reltol=1e-4 gmin=1e-15", cell.subckt.text,
+             f"vhigh high 0 {vdd}",
+             f"vin in 0 pwl(0 0 200p 0 {200e-12 + rise:.6g} {vdd} 1200p {vdd} {1200e-12 + fall:.6g} 0)",
+             instance("xstage", "in", "out"), instance("xnext", "out", "next")]
+    lines += [instance(f"xside{index}", "out", f"side{index}") for index in range(fanout - 1)]
+    lines += [instance(f"xload{index}", "next", f"load{index}") for index in range(fanout)]
+    lines.append(".end")
+    spice = NgSpice(label=cell.full_name)
+    spice.load("\n".join(lines).splitlines())
+    spice.command("tran 0.2p 2400p 0 0.2p")
+    time, vin, vout = spice.vector("time"), spice.vector("in"), spice.vector("out")
+    return {edge: float(measure.edge_delays(time, vin, vout, vdd, thresholds, edge, "positive_unate")[0])
+            for edge in ("rise", "fall")}

@@ -4,10 +4,11 @@ import pytest
 
 from accord import catalogue, kits
 from accord import benches
+from accord.measure import opposite
 from accord.deck import BANK_SUFFIX, INSTANCES, OFF, STAGES, cell_deck, kit_source
 from accord.reference import reference_rows
-from tests.spice_jobs import (bank_against_instances, chain_beside_ring, characterise_cell, elr_on_ring_and_bank,
-                              isolated, rings_from_guesses, tight_ring)
+from tests.spice_jobs import (bank_against_instances, buffer_stage_by_ramp, chain_beside_ring, characterise_cell,
+                              elr_on_ring_and_bank, isolated, rings_from_guesses, tight_ring)
 
 CORNER = "tt_025C_1v80"
 
@@ -207,3 +208,77 @@ def test_bank_at_one_cell_sweeps_as_a_ring_instance():
     currents = isolated(elr_on_ring_and_bank, "sky130_fd_sc_hdll", CORNER, "o21ai_4")
     for ring, bank in currents.values():
         assert bank == pytest.approx(ring, rel=1e-6, abs=1e-15)
+
+
+def characterised(tmp_path_factory, library, cell):
+    build = tmp_path_factory.mktemp("build")
+    result = isolated(characterise_cell, str(build), library, CORNER, cell)
+    assert result["status"] == "ok", result
+    raw = json.loads((build / CORNER / library / cell / "raw.json").read_text())
+    return raw, reference_rows(raw)
+
+
+@pytest.fixture(scope="module")
+def hd_buffer(tmp_path_factory):
+    return characterised(tmp_path_factory, "sky130_fd_sc_hd", "buf_1")
+
+
+@pytest.fixture(scope="module")
+def hd_xor(tmp_path_factory):
+    return characterised(tmp_path_factory, "sky130_fd_sc_hd", "xor2_1")
+
+
+@pytest.mark.spice
+def test_buffer_ring_rise_is_a_ramp_driven_stage(hd_buffer):
+    # at fanout 4 the ring's rise (116.2 ps) and fall (86.7 ps) are 25 % apart, while at fanout 1 they are equal;
+    # a ramp of the ring's slew into the same load gives the rise 1.6 % and the fall 6.2 % short, because the
+    # ring's edges are not ramps, and a swapped edge 29 to 43 % off
+    raw, _ = hd_buffer
+    ring = raw["rings"]["A:-"]["4"]
+    delays = isolated(buffer_stage_by_ramp, "sky130_fd_sc_hd", CORNER, 4,
+                      {"rise": ring["slew_rise"], "fall": ring["slew_fall"]})
+    assert ring["delay_rise"] == pytest.approx(delays["rise"], rel=0.05)
+    assert ring["delay_fall"] == pytest.approx(delays["fall"], rel=0.1)
+    for edge in ("rise", "fall"):
+        swapped = opposite(edge)
+        assert abs(ring[f"delay_{swapped}"] - delays[edge]) > 0.2 * delays[edge]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_buffer_elr_agrees_with_its_step_discharge(hd_buffer, edge):
+    _, rows = hd_buffer
+    [row] = [row for row in rows if row["edge"] == edge]
+    assert abs(row["step_error_pct"]) < 2
+
+
+@pytest.mark.spice
+def test_buffer_ring_closes_with_the_inverter_and_measures_stages_two_and_three(hd_buffer):
+    raw, rows = hd_buffer
+    assert raw["model_loads"] == 1
+    assert sorted(raw["array"]["A:-"]["held"]["low"]["outputs"]) == ["1", "2"]
+    for row in rows:
+        assert row["v_high_v"] == pytest.approx(1.8, abs=1e-6) and row["v_low_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.spice
+def test_xor_states_are_told_apart_by_sense(hd_xor):
+    # every stage's rise and fall add up to a fifth of the period, within the 6 % that a different stage 5
+    # allows; an input edge paired by the wrong sense gives about 0.4 of the period for one edge alone
+    raw, rows = hd_xor
+    by_key = {(row["pin"], row["when"], row["edge"]): row for row in rows}
+    assert {(pin, when): by_key[(pin, when, "rise")]["sense"] for pin, when, _ in by_key} == {
+        ("A", "!B"): "positive_unate", ("A", "B"): "negative_unate",
+        ("B", "!A"): "positive_unate", ("B", "A"): "negative_unate"}
+    for pin, when, edge in by_key:
+        if edge != "rise":
+            continue
+        rise, fall = by_key[(pin, when, "rise")], by_key[(pin, when, "fall")]
+        for fanout in (1, 2, 3, 4):
+            stage_pair = rise[f"tpd_fo{fanout}_ps"] + fall[f"tpd_fo{fanout}_ps"]
+            assert stage_pair == pytest.approx(rise[f"period_fo{fanout}_ps"] / 5, rel=0.1)
+    # the rows follow the arcs' keys, not their order in the raw data
+    shuffled = {**raw, "arcs": list(reversed(raw["arcs"]))}
+    again = {(row["pin"], row["when"], row["edge"]): row for row in reference_rows(shuffled)}
+    assert again == by_key
+    assert by_key[("A", "!B", "fall")]["tpd_fo4_ps"] < 0.95 * by_key[("A", "B", "fall")]["tpd_fo4_ps"]

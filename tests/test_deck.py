@@ -150,3 +150,114 @@ def test_first_period_of_a_pin_without_gates_fails():
     cell = catalogue.load("hd", CORNER, "inv_1")
     with pytest.raises(benches.BenchError, match="drives no gate"):
         first_period(10e3, cell.subckt, "Y")
+
+
+def test_closing_state_of_each_positive_arc():
+    expected = {
+        ("xor2_1", "A", "!B"): (("B", 1),),
+        ("xor2_1", "B", "!A"): (("A", 1),),
+        ("mux2i_1", "S", "A0&!A1"): (("A0", 0), ("A1", 1)),
+        ("buf_1", "A", ""): None,
+    }
+    for (cell_name, pin, when), closing in expected.items():
+        cell = catalogue.load("hd", CORNER, cell_name)
+        arc = next(arc for arc in cell.arcs if arc.pin == pin and arc.when_string == when)
+        assert arc.sense == "positive_unate"
+        assert benches.closing_state(cell.arcs, arc) == closing
+
+
+def test_negative_arc_closes_its_ring_with_its_own_state():
+    cell = catalogue.load("hd", CORNER, "xor2_1")
+    arc = next(arc for arc in cell.arcs if arc.sense == "negative_unate")
+    assert benches.closing_state(cell.arcs, arc) == arc.when
+    assert not benches.needs_inverter(cell.arcs)
+
+
+def inverter_deck(cell_name="buf_1"):
+    cell = catalogue.load("hd", CORNER, cell_name)
+    inverter = catalogue.load("hd", CORNER, "inv_1").subckt
+    spice = FakeSpice()
+    source = kit_source("models.spice", "tt", 25, cell.subckt.text)
+    deck = CellDeck(spice, cell.full_name, CORNER, source, cell.subckt, cell.inputs, cell.output, 1.8,
+                    inverter=inverter)
+    return cell, spice, deck
+
+
+def test_inverter_deck_puts_inv_1_at_stage_five():
+    cell, _, deck = inverter_deck()
+    instances = [line for line in deck.lines if line.startswith("x")]
+    assert instances[4].split()[0] == "x4" and instances[4].endswith("sky130_fd_sc_hd__inv_1")
+    assert [line.split()[-1] for line in instances].count(cell.full_name) == 4
+    assert sum(1 for line in deck.lines if line.lower().startswith(".subckt ")) == 3
+    assert deck.cell_instances == [0, 1, 2, 3, 5, 6, 7, 8, 9]
+    assert "rr4_a a4_a y3 1e+15" in deck.lines
+
+
+def test_passes_skip_the_inverter():
+    groups = benches.passes(list(range(12)), [0, 1, 2, 3, 5, 6, 7, 8, 9])
+    assert [len(group) for group in groups] == [9, 3]
+    assert all(slot != 4 for group in groups for slot, _ in group)
+    assert [job for group in groups for _, job in group] == list(range(12))
+
+
+def test_positive_ring_closes_with_the_inverter():
+    cell, spice, deck = inverter_deck()
+    benches._wire_ring(deck, cell.arcs, cell.arcs[0], 2)
+    assert "alter rl4_a 1e+15" in spice.commands and "alter rr4_a 0.001" in spice.commands
+    # the bank of stage 5 is the arc's cell on stage 4's output
+    assert "alter rr9_a 0.001" in spice.commands
+
+
+def test_positive_ring_closes_with_the_inverting_state():
+    cell, spice, deck = fake_deck("hd", "xor2_1")
+    arc = next(arc for arc in cell.arcs if arc.pin == "A" and arc.sense == "positive_unate")
+    benches._wire_ring(deck, cell.arcs, arc, 1)
+    # stages 1 to 4 hold B low, stage 5 holds it high; every bank holds it low
+    assert "alter rh4_b 0.001" in spice.commands
+    assert not any(command in spice.commands for command in ("alter rh0_b 0.001", "alter rh3_b 0.001",
+                                                             "alter rh9_b 0.001"))
+
+
+def test_ring_of_the_wrong_deck_fails():
+    cell, _, deck = inverter_deck()
+    with pytest.raises(benches.BenchError, match="stage 5"):
+        benches._wire_ring(deck, [], catalogue.load("hd", CORNER, "inv_1").arcs[0], 1)
+    buffer = catalogue.load("hd", CORNER, "buf_1")
+    _, _, plain = fake_deck("hd", "buf_1")
+    with pytest.raises(benches.BenchError, match="stage 5"):
+        benches._wire_ring(plain, buffer.arcs, buffer.arcs[0], 1)
+
+
+def test_cell_with_and_without_inverting_states_is_refused():
+    import dataclasses
+
+    from accord import logic
+    from accord.characterise import closing_inverter
+
+    cell = catalogue.load("hd", CORNER, "nand2_1")
+    mixed = dataclasses.replace(cell, arcs=logic.arcs("A&!B", ["A", "B"], "Y"))
+    with pytest.raises(benches.BenchError, match="with and without"):
+        closing_inverter(mixed, CORNER)
+    assert closing_inverter(cell, CORNER) is None
+    assert closing_inverter(catalogue.load("hd", CORNER, "buf_1"), CORNER).name == "sky130_fd_sc_hd__inv_1"
+
+
+@pytest.mark.parametrize("sense, rail, stage, high", [("positive_unate", "high", 1, True),
+                                                      ("positive_unate", "low", 2, False),
+                                                      ("negative_unate", "low", 1, False),
+                                                      ("negative_unate", "high", 2, False)])
+def test_measured_stages_follow_the_sense(sense, rail, stage, high):
+    from accord.characterise import logic_levels
+
+    held = {held_rail: {"outputs": {str(stage): (1.8 if held_rail == rail else 0.0) if high else
+                                    (0.0 if held_rail == rail else 1.8)}} for held_rail in ("low", "high")}
+    assert logic_levels(held, 1.8, sense) == (1.8, 0.0)
+    assert benches.measured_stages(type("Arc", (), {"sense": sense})()) == (
+        (1, 2) if sense == "positive_unate" else (1, 2, 3))
+
+
+def test_unknown_sense_has_no_levels():
+    from accord.characterise import logic_levels
+
+    with pytest.raises(benches.BenchError, match="sense"):
+        logic_levels({"low": {"outputs": {"1": 0.0}}, "high": {"outputs": {"1": 1.8}}}, 1.8, "non_unate")

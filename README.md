@@ -6,7 +6,7 @@ One worker process handles one cell in its own run folder. It loads a single cel
 
 ## Commands
 
-On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (every characterised cell of both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8 and nand2_1):
+On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (every cell of the specification in both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8, nand2_1, xor2_1, mux2i_1 and buf_1):
 
     make install && .venv/bin/accord run
 
@@ -14,7 +14,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, characterises the CI sample (inv_1 and nand3_1 of both libraries) at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` and `signoff/hdll.toml`, and prints `signoff/pending`.
+`make test` runs pytest, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
 
 The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`.
 
