@@ -265,3 +265,55 @@ The cell deck was revised from 20 instances to 10, with load banks and trapezoid
      - ``doc/method.rst``, ring rules; ``test_ring_settings_agree_with_a_tight_reference`` compares Idda
 
 The review confirmed that the innermost device names resolve in hd and in the converted hdll netlists, that a bank at 3 equals three separate instances to about 1e-7 on hdll a21oi_2, hdll inv_8 and hd o21ai_4, that ``option method=trap`` between analyses gives the same run as the deck option and ``option method=gear`` restores gear, and that every cell of the specification in both libraries uses only ``nfet_01v8`` and ``pfet_01v8_hvt`` with ``mult=1``, which the model subcircuits take as a mismatch factor and not as a multiplier.
+
+Review of the positive-unate rings
+----------------------------------
+
+Before the rings of positive-unate arcs were built, one reviewer who had no part in the change read the issue, the architecture and the proposed change (stage 5 in an inverting state of the same pin or inv_1, stages 2 and 3 measured, the array levels and the from-rest edges by sense) and tried to break it with short ngspice decks of xor2_1, mux2i_1 and buf_1 in hd and hdll at the three corners. Its decks used separate fanout instances and direct wiring, not the project's deck, and it ran none of the project's benches. The code was drafted while the review ran, and the findings below were applied before the runs of the committed data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - A buf_1 stage at fanout 1 has equal rise and fall delays (hd 53.84 ps both), so a ramp-driven comparison there cannot see a swapped edge: the swap is 3.9 % off, the correct pairing 5.6 %.
+     - medium
+     - The comparison runs at fanout 4, where the edges are 25 % apart, on both edges (rise within 5 %, fall within 10 %, each swapped edge more than 20 % off), with the ramp built by ``measure.ramp_duration``.
+     - ``test_buffer_ring_rise_is_a_ramp_driven_stage``
+   * - Y2
+     - The 1 pF step of a two-stage positive arc includes its internal stage's delay. hd xor2_1 A with B low falls 3.35 % (tt), 6.44 % (ss) and 3.01 % (ff) past C times the ELR integral, against the 2 % tolerance.
+     - medium
+     - The step figure is reported for every arc. The 2 % rule holds where the arc's pin gates the output stage, and the arcs where it does not are listed in row ``accord:bench:step-load``.
+     - ``test_buffer_elr_agrees_with_its_step_discharge`` (hd buf_1, both edges within 2 %); the step column of ``runs/tt-reference.md``
+   * - Y3
+     - An extra inverter instance behind output switches leaves their states open: an idle buf_1 left on y3 moves the fanout-1 period by 6.6 %, and both drivers closed on y4 stall the ring at 0.294 V.
+     - medium
+     - No switch is used. In the deck of a cell whose pins have no inverting state, the ring instance of stage 5 is the library's inv_1 itself, and the cell's ELR and step benches use the other nine instances. A cell with pins of both kinds is refused.
+     - ``test_inverter_deck_puts_inv_1_at_stage_five``, ``test_passes_skip_the_inverter``, ``test_ring_of_the_wrong_deck_fails``, ``test_cell_with_and_without_inverting_states_is_refused``
+   * - Y4
+     - A two-stage arc splits its delay between two stages, so its k_AC and its ring-model prediction would skew a library's median.
+     - low
+     - Left to the issue that builds k_AC and the leak extension.
+     - row ``accord:model:ac-dc-coefficient``
+   * - Y5
+     - hd xor2_1 at three corners in ``signoff`` adds CI time that was not measured.
+     - low
+     - Measured with the CI run of this change.
+     - ``doc/budgets.rst``
+   * - Y6
+     - hd xor2_1 A with B low at ss_n40C_1v44 beats by 0.15 % over three periods at a step of P/172 and is never accepted. At P/180 to P/200 it settles within 0.015 %.
+     - low
+     - The rerun margin of 0.9 keeps every accepted step at P/180 or finer.
+     - ``test_step_margin_edges``
+   * - Y7
+     - At ss_n40C_1v44 gmin and the open switches carry up to 6 fA and 1.44 fA each of a stage's 56 fA Iddq.
+     - low
+     - Stated in row ``accord:figure:iddq-resolution``.
+     - none
+
+The review confirmed that every positive ring oscillated from the half-VDD start and was accepted from its first periods, that stage 5's state does not move stages 2 and 3 (hd xor2_1 T0 and T1 within 0.05 ps with stage 5 in the other state or inv_1), that stages 1 and 4 are moved (stage 4 rise 106.0 against 136.1 ps with inv_1 behind it), that T0 + 3 * T1 of xor2_1, mux2i_1 and buf_1 agrees with the chain within 0.6 % at every corner it ran, that the first transition from rest of a positive chain started low is a rise, and that the held array follows the rail through positive stages within 5 nV.
