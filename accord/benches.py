@@ -82,7 +82,7 @@ def passes(jobs, slots):
 
 
 def elr(deck, arcs):
-    """DC output current of every pull-down and pull-up, output swept rail to rail, 10 sweeps a pass."""
+    """DC output current of every pull-down and pull-up, swept rail to rail, one per cell instance in a pass."""
     result = {}
     for group in passes([(arc, edge) for arc in arcs for edge in EDGES], deck.cell_instances):
         deck.idle()

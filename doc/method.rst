@@ -29,7 +29,7 @@ Every input pin of every instance reaches four nets through resistor switches (1
    * - ``rs``
      - the instance's own PWL source
 
-Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. An idle instance costs as much as a busy one in a transient, so ELR sweeps and step discharges run one arc and edge per instance, 10 to a pass, in as many passes as the cell needs.
+Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. An idle instance costs as much as a busy one in a transient, so ELR sweeps and step discharges run one arc and edge per instance of the cell, 10 to a pass (9 where stage 5 is the inverter), in as many passes as the cell needs.
 
 Benches
 -------
