@@ -6,7 +6,7 @@ The cost of characterisation is set by the cell deck and the corner. Every analy
 Bench costs
 -----------
 
-Seconds of wall time per bench for one worker, and the worker's peak resident memory. The ring column adds up all arcs at fanouts 1 to 4, and the stage column all arcs. The rows below come from ``taskset -c 0,1 accord run --build build2 --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 --jobs 2`` on a clean clone of commit fdbc908, two workers on two cores of their own, so each worker had one core.
+Seconds of wall time per bench for one worker, and the worker's peak resident memory. The ring column adds up all arcs at fanouts 1 to 4, and the stage column all arcs. The rows below come from ``taskset -c 0,1 accord run --build build2 --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 2`` on a clean clone of commit 7e72697, two workers on two cores of their own, so each worker had one core. Other runs used the remaining six cores at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -23,128 +23,188 @@ Seconds of wall time per bench for one worker, and the worker's peak resident me
      - memory (MB)
    * - hd inv_1
      - 1
-     - 12.3
-     - 0.4
+     - 13.0
+     - 0.3
      - 0.0
-     - 0.4
-     - 3.4
-     - 2.0
-     - 18.5
+     - 0.3
+     - 2.7
+     - 1.7
+     - 18.1
      - 160
    * - hd nand3_1
      - 3
      - 14.0
-     - 1.3
+     - 1.1
      - 0.1
-     - 1.3
-     - 18.3
-     - 9.4
-     - 44.3
+     - 1.1
+     - 28.2
+     - 14.0
+     - 58.5
      - 165
    * - hd a21oi_2
      - 5
-     - 9.5
-     - 1.5
-     - 0.1
-     - 1.6
-     - 93.7
-     - 56.1
-     - 162.6
+     - 14.2
+     - 2.1
+     - 0.3
+     - 2.2
+     - 82.4
+     - 45.8
+     - 146.9
      - 217
    * - hd o21ai_4
      - 5
-     - 17.4
-     - 6.9
-     - 0.7
-     - 7.9
-     - 200.1
-     - 98.9
-     - 331.9
+     - 14.0
+     - 4.9
+     - 0.3
+     - 5.4
+     - 209.7
+     - 123.4
+     - 357.7
      - 320
    * - hd inv_8
      - 1
-     - 12.8
-     - 2.6
+     - 12.9
+     - 3.6
      - 0.0
-     - 2.8
-     - 18.1
-     - 16.1
-     - 52.4
+     - 3.3
+     - 21.2
+     - 12.2
+     - 53.2
      - 250
    * - hd nand2_1
      - 2
-     - 8.8
-     - 0.4
+     - 12.7
+     - 0.6
+     - 0.0
+     - 0.7
+     - 10.8
+     - 5.8
+     - 30.6
+     - 161
+   * - hd xor2_1
+     - 4
+     - 14.2
+     - 2.0
+     - 0.2
+     - 2.2
+     - 45.2
+     - 28.0
+     - 91.8
+     - 199
+   * - hd mux2i_1
+     - 6
+     - 11.7
+     - 2.7
+     - 0.2
+     - 3.5
+     - 89.8
+     - 59.5
+     - 167.3
+     - 200
+   * - hd buf_1
+     - 1
+     - 12.0
+     - 0.6
      - 0.0
      - 0.5
-     - 11.2
-     - 5.4
-     - 26.3
-     - 161
+     - 6.5
+     - 2.7
+     - 22.4
+     - 160
    * - hdll inv_1
      - 1
-     - 9.3
-     - 0.2
+     - 13.8
+     - 0.6
      - 0.0
-     - 0.2
-     - 2.4
-     - 1.2
-     - 13.4
+     - 0.7
+     - 4.2
+     - 1.6
+     - 21.0
      - 164
    * - hdll nand3_1
      - 3
-     - 9.6
+     - 13.6
      - 1.1
      - 0.1
-     - 1.2
-     - 19.7
-     - 9.6
-     - 41.2
+     - 1.1
+     - 31.6
+     - 14.4
+     - 61.8
      - 169
    * - hdll a21oi_2
      - 5
-     - 10.7
-     - 0.6
+     - 14.2
+     - 1.2
      - 0.1
-     - 0.6
-     - 35.3
-     - 18.2
-     - 65.6
+     - 1.2
+     - 47.8
+     - 27.0
+     - 91.5
      - 170
    * - hdll o21ai_4
      - 5
-     - 9.4
-     - 0.6
+     - 13.5
+     - 1.0
      - 0.1
-     - 0.7
-     - 38.2
-     - 22.8
-     - 71.8
+     - 1.1
+     - 48.6
+     - 24.0
+     - 88.4
      - 170
    * - hdll inv_8
      - 1
-     - 10.1
-     - 0.2
-     - 0.0
+     - 12.0
      - 0.3
-     - 2.8
-     - 1.6
-     - 15.0
+     - 0.0
+     - 0.4
+     - 2.4
+     - 1.8
+     - 16.9
      - 164
    * - hdll nand2_1
      - 2
-     - 9.4
+     - 10.3
      - 0.4
      - 0.0
      - 0.5
-     - 10.3
-     - 5.1
-     - 25.8
-     - 165
+     - 8.5
+     - 6.0
+     - 25.7
+     - 164
+   * - hdll xor2_1
+     - 4
+     - 10.2
+     - 1.7
+     - 0.1
+     - 1.5
+     - 44.9
+     - 28.7
+     - 87.2
+     - 203
+   * - hdll mux2i_1
+     - 6
+     - 10.2
+     - 2.4
+     - 0.2
+     - 2.4
+     - 88.7
+     - 57.8
+     - 161.6
+     - 204
+   * - hdll buf_1
+     - 1
+     - 13.5
+     - 0.8
+     - 0.0
+     - 0.5
+     - 7.8
+     - 2.7
+     - 25.2
+     - 164
 
-hd o21ai_4 takes 332 s on one core against 2025 s with the 20-instance deck (commit 6d705d9), under the quarter (506 s) that the revision aimed at. Its rings fell from 1793 s to 200 s, and its stage bench, still on gear at a two-thousandth of the fanout-3 period, is now 30 % of the cell. The hd cells cost more than their hdll twins because hd draws every finger as its own device line (24 on hd o21ai_4 against 6 with ``m = 4`` in hdll), and ngspice's cost follows the number of device instances.
+hd o21ai_4 takes 358 s on one core against 2025 s with the 20-instance deck (commit 6d705d9), under the quarter (506 s) that the revision aimed at. Its rings fell from 1793 s to about 200 s, and its stage bench, still on gear at a two-thousandth of the fanout-3 period, is now about 30 % of the cell. The hd cells cost more than their hdll twins because hd draws every finger as its own device line (24 on hd o21ai_4 against 6 with ``m = 4`` in hdll), and ngspice's cost follows the number of device instances. The positive-unate cells cost what their negative-unate neighbours of the same size cost: mux2i_1 with six arcs is the dearest after hd o21ai_4, and buf_1, whose deck holds inv_1 as stage 5, costs about as much as inv_1.
 
-The corner's cells, both libraries, were run twice from a clean clone of fdbc908.
+The corner's cells, both libraries, were run twice from clean clones of 7e72697. The 2-core run shared the machine with the runs on the other six cores, and the first run of the twelve negative-unate cells at fdbc908 (5 min 46 s on 8 cores, 7 min 36 s on 2) is kept for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -153,16 +213,16 @@ The corner's cells, both libraries, were run twice from a clean clone of fdbc908
      - cores
      - wall time
      - largest worker
-   * - ``accord run --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 --jobs 8``
+   * - ``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 8``
      - 8
-     - 5 min 46 s
-     - 321 MB (hd o21ai_4, 341 s)
+     - 4 min 47 s
+     - 332 MB (hd o21ai_4, 284 s)
    * - the run of the table above
      - 2
-     - 7 min 36 s
+     - 13 min 33 s
      - 320 MB (hd o21ai_4)
 
-On 8 cores the corner ends with hd o21ai_4, which started with the others and ran 343 s beside eleven workers. The first cells at the three corners ran as ``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at fdbc908 on four cores of their own (``runs/first-cells.md``).
+On 8 cores the corner ends with hd o21ai_4, which started in the first group of eight and took 284 s. The first cells at the three corners ran as ``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at commit 0467a67 on a clone of their own (``runs/first-cells.md``).
 
 .. list-table::
    :header-rows: 1
@@ -181,134 +241,134 @@ On 8 cores the corner ends with hd o21ai_4, which started with the others and ra
    * - tt_025C_1v80
      - hd inv_1
      - 1
-     - 18.4
-     - 0.4
+     - 10.0
+     - 0.2
      - 0.0
-     - 0.4
-     - 3.4
-     - 1.6
-     - 24.2
+     - 0.3
+     - 2.2
+     - 1.5
+     - 14.1
      - 160
    * - tt_025C_1v80
      - hd nand3_1
      - 3
-     - 13.1
-     - 1.5
-     - 0.1
-     - 1.1
-     - 29.9
-     - 14.3
-     - 60.0
+     - 10.9
+     - 0.6
+     - 0.0
+     - 0.7
+     - 24.5
+     - 9.7
+     - 46.5
      - 165
    * - tt_025C_1v80
      - hdll inv_1
      - 1
-     - 14.4
+     - 11.8
      - 0.3
      - 0.0
-     - 0.4
-     - 3.1
-     - 1.5
-     - 19.7
+     - 0.3
+     - 2.5
+     - 1.1
+     - 16.1
      - 164
    * - tt_025C_1v80
      - hdll nand3_1
      - 3
-     - 13.4
+     - 9.5
      - 1.0
      - 0.1
-     - 1.2
-     - 31.7
-     - 17.1
-     - 64.4
+     - 1.1
+     - 23.3
+     - 11.1
+     - 46.1
      - 169
    * - ss_n40C_1v44
      - hd inv_1
      - 1
-     - 12.3
-     - 0.3
+     - 11.4
+     - 0.2
      - 0.0
-     - 0.3
-     - 6.0
-     - 1.0
-     - 19.9
+     - 0.2
+     - 9.7
+     - 2.3
+     - 23.8
      - 160
    * - ss_n40C_1v44
      - hd nand3_1
      - 3
-     - 10.5
-     - 0.8
+     - 10.9
+     - 0.7
      - 0.1
-     - 1.1
-     - 60.1
-     - 8.2
-     - 80.8
-     - 166
+     - 1.2
+     - 66.5
+     - 9.2
+     - 88.6
+     - 167
    * - ss_n40C_1v44
      - hdll inv_1
      - 1
      - 11.5
-     - 0.2
-     - 0.0
      - 0.3
-     - 5.7
-     - 1.3
-     - 18.9
-     - 163
+     - 0.0
+     - 0.4
+     - 6.5
+     - 1.1
+     - 19.8
+     - 164
    * - ss_n40C_1v44
      - hdll nand3_1
      - 3
-     - 12.6
-     - 0.9
+     - 11.5
+     - 0.8
      - 0.1
      - 1.1
-     - 48.1
-     - 8.8
-     - 71.7
-     - 169
+     - 65.7
+     - 10.8
+     - 90.1
+     - 170
    * - ff_100C_1v95
      - hd inv_1
      - 1
-     - 9.5
+     - 12.2
      - 0.2
      - 0.0
      - 0.3
-     - 2.4
-     - 1.4
-     - 13.8
+     - 2.7
+     - 1.7
+     - 17.2
      - 160
    * - ff_100C_1v95
      - hd nand3_1
      - 3
-     - 15.5
-     - 0.8
+     - 11.1
+     - 0.7
      - 0.1
-     - 1.1
-     - 15.9
-     - 9.7
-     - 43.2
+     - 0.6
+     - 23.4
+     - 13.5
+     - 49.3
      - 166
    * - ff_100C_1v95
      - hdll inv_1
      - 1
-     - 9.2
-     - 0.3
-     - 0.0
+     - 11.7
      - 0.2
-     - 2.2
-     - 1.3
-     - 13.2
+     - 0.0
+     - 0.3
+     - 2.8
+     - 1.6
+     - 16.5
      - 164
    * - ff_100C_1v95
      - hdll nand3_1
      - 3
-     - 14.6
+     - 10.0
      - 0.7
      - 0.1
-     - 1.0
-     - 19.1
-     - 12.9
-     - 48.5
+     - 0.7
+     - 25.2
+     - 14.5
+     - 51.2
      - 169
 
 At ss_n40C_1v44 the 32 rings took 44 runs, because the first ring of each cell still meets a start-up of 9.5 to 23 periods with an allowance of one. Against the 20-instance deck the nand3_1 cells cost a sixth to a quarter as much at every corner.
@@ -654,10 +714,10 @@ Against the architecture
      - 10 min 12 s (clean clone of d86b595, ``taskset -c 0,1``)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
-     - not measured until xor2_1, mux2i_1 and buf_1 are built; the 12 cells built so far took 5 min 46 s at tt_025C_1v80 (commit fdbc908)
+     - 4 min 47 s for the 18 cells at tt_025C_1v80 (commit 7e72697)
    * - hd o21ai_4 on one core, a quarter of its 2025 s
      - 506 s
-     - 332 s (commit fdbc908)
+     - 358 s (commit 7e72697), 332 s (commit fdbc908)
    * - worker memory
      - 2 GB
-     - 321 MB (hd o21ai_4 at commit fdbc908), 531 MB with the 20-instance deck (commit 6d705d9)
+     - 332 MB (hd o21ai_4 at commit 7e72697), 531 MB with the 20-instance deck (commit 6d705d9)

@@ -227,7 +227,7 @@ The cell deck was revised from 20 instances to 10, with load banks and trapezoid
      - The fanout-1 guess of 10 * 0.69 * R * 4 fF is 8 to 13 times short on inv_8 and o21ai_4. hd and hdll inv_8 then fail at ss_n40C_1v44 with no edge within 128 guessed periods, and hd o21ai_4 takes four runs per arc at tt_025C_1v80.
      - high
      - The 4 fF is scaled by the gate width that the arc's pin drives against hd inv_1's 1.65 um. With three edges, an estimate shorter than the second interval is replaced by it.
-     - ``test_short_guess_is_replaced_by_the_second_interval``, ``test_start_up_interval_alone_does_not_replace_a_short_guess``; the guesses of the committed tt run are 0.43 to 0.70 of the measured fanout-1 period, and hd and hdll inv_8 at ss_n40C_1v44 were accepted in three runs
+     - ``test_short_guess_is_replaced_by_the_second_interval``, ``test_start_up_interval_alone_does_not_replace_a_short_guess``; the guesses of the tt run at fdbc908 were 0.43 to 0.70 of the measured fanout-1 period (0.34 to 0.82 with the positive-unate cells), and hd and hdll inv_8 at ss_n40C_1v44 were accepted in three runs
    * - X3
      - A start-up allowance of one period costs the first ring of a cell three runs at ss, and start-up grows by up to 23 % a fanout step, more than the proposed factor 1.2. An alternating-rail start would put the first edge within 0.3 periods.
      - medium

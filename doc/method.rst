@@ -90,7 +90,7 @@ Every period after the first agrees with the next within 6e-5, so three accepted
 
 Crossings in a ring record are found on the cubic through the four samples around each crossing. At a step of P/200 linear interpolation put the hd inv_1 delays at ss_n40C_1v44 and fanout 4 0.13 % and 0.14 % off a tight reference (gear, step P/1600, reltol 1e-5). With the cubic the four rings of ``test_ring_settings_agree_with_a_tight_reference`` agree with that reference within 0.04 % in delay, 0.02 % in period and Idda, and 0.31 % in slew (the fall's 20 % and 80 % crossings). Trapezoidal integration makes the supply current zigzag from one time point to the next, so only its average over whole periods is read. Every other bench stays on gear with the ``.options`` of the deck.
 
-The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` the guesses came out at 0.43 to 0.70 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc cannot close a ring of its own. Stages 1 to 4 are then the arc's cell in its ``when`` state and stage 5 is the same cell on the same pin in the side state of the first inverting arc of that pin (xor2_1 A with B high behind four stages with B low, mux2i_1 S with A0 low and A1 high behind four with A0 high and A1 low). A cell whose pins have no inverting state (buf_1) gets the library's inv_1 as the ring instance of stage 5 in its deck, with the inv_1 netlist read from the kit (also in the ``signoff`` bench, whose netlist holds only the bench's cell), and its ELR and step benches use the other nine instances. A cell with pins of both kinds is refused, because its stage 5 can hold only one of the two. Every bank is the arc's cell in the arc's state, so stage 4 drives stage 5 and the bank of its own cell. Stage 4 is then not a stage of the arc, and stage 5 loads it differently (inv_1 has about 10 % more input capacitance than buf_1), so only stages 2 and 3 are measured. In a positive-unate stage a rising input gives a rising output, and each delay runs from the input edge of the same direction.
+The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` the guesses came out at 0.34 (buf_1, whose pin drives only its small input stage) to 0.82 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc cannot close a ring of its own. Stages 1 to 4 are then the arc's cell in its ``when`` state and stage 5 is the same cell on the same pin in the side state of the first inverting arc of that pin (xor2_1 A with B high behind four stages with B low, mux2i_1 S with A0 low and A1 high behind four with A0 high and A1 low). A cell whose pins have no inverting state (buf_1) gets the library's inv_1 as the ring instance of stage 5 in its deck, with the inv_1 netlist read from the kit (also in the ``signoff`` bench, whose netlist holds only the bench's cell), and its ELR and step benches use the other nine instances. A cell with pins of both kinds is refused, because its stage 5 can hold only one of the two. Every bank is the arc's cell in the arc's state, so stage 4 drives stage 5 and the bank of its own cell. Stage 4 is then not a stage of the arc, and stage 5 loads it differently (inv_1 has about 10 % more input capacitance than buf_1), so only stages 2 and 3 are measured. In a positive-unate stage a rising input gives a rising output, and each delay runs from the input edge of the same direction.
 
 Ceff (ring) of a cell with an internal node (buf_1, and xor2_1 with its inner stage) counts every charge that the stage draws from its supply in a period, including the internal node's, and not only the output's. It is reported as measured, so it is larger than the load that the output switches.
 

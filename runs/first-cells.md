@@ -8,7 +8,7 @@ This page was written by `accord report --build build/first --corner tt_025C_1v8
 
 ## tt_025C_1v80
 
-Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 nand3_1 --jobs 4` at commit fdbc908a3619.
+Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 nand3_1 --jobs 4` at commit 0467a6742573.
 
 ### sky130_fd_sc_hd
 
@@ -54,14 +54,14 @@ Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 
 
 | cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 18.4 | 0.4 | 0.0 | 0.4 | 3.4 | 1.6 | 24.2 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 13.1 | 1.5 | 0.1 | 1.1 | - | 14.3 | 60.0 | 8.6 | 10.9 | 10.4 | 165 |
-| sky130_fd_sc_hdll__inv_1 | 14.4 | 0.3 | 0.0 | 0.4 | 3.1 | 1.5 | 19.7 | - | - | - | 164 |
-| sky130_fd_sc_hdll__nand3_1 | 13.4 | 1.0 | 0.1 | 1.2 | - | 17.1 | 64.4 | 8.9 | 10.3 | 12.6 | 169 |
+| sky130_fd_sc_hd__inv_1 | 10.0 | 0.2 | 0.0 | 0.3 | 2.2 | 1.5 | 14.1 | - | - | - | 160 |
+| sky130_fd_sc_hd__nand3_1 | 10.9 | 0.6 | 0.0 | 0.7 | - | 9.7 | 46.5 | 9.2 | 8.4 | 6.9 | 165 |
+| sky130_fd_sc_hdll__inv_1 | 11.8 | 0.3 | 0.0 | 0.3 | 2.5 | 1.1 | 16.1 | - | - | - | 164 |
+| sky130_fd_sc_hdll__nand3_1 | 9.5 | 1.0 | 0.1 | 1.1 | - | 11.1 | 46.1 | 5.9 | 8.3 | 9.1 | 169 |
 
 ## ss_n40C_1v44
 
-Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 nand3_1 --jobs 4` at commit fdbc908a3619.
+Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 nand3_1 --jobs 4` at commit 0467a6742573.
 
 ### sky130_fd_sc_hd
 
@@ -111,14 +111,14 @@ From rest, past the bound of the fanout-3 gate, which judges only the stage in s
 
 | cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 12.3 | 0.3 | 0.0 | 0.3 | 6.0 | 1.0 | 19.9 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 10.5 | 0.8 | 0.1 | 1.1 | - | 8.2 | 80.8 | 17.2 | 20.1 | 22.8 | 166 |
-| sky130_fd_sc_hdll__inv_1 | 11.5 | 0.2 | 0.0 | 0.3 | 5.7 | 1.3 | 18.9 | - | - | - | 163 |
-| sky130_fd_sc_hdll__nand3_1 | 12.6 | 0.9 | 0.1 | 1.1 | - | 8.8 | 71.7 | 14.7 | 16.4 | 17.0 | 169 |
+| sky130_fd_sc_hd__inv_1 | 11.4 | 0.2 | 0.0 | 0.2 | 9.7 | 2.3 | 23.8 | - | - | - | 160 |
+| sky130_fd_sc_hd__nand3_1 | 10.9 | 0.7 | 0.1 | 1.2 | - | 9.2 | 88.6 | 20.0 | 23.3 | 23.2 | 167 |
+| sky130_fd_sc_hdll__inv_1 | 11.5 | 0.3 | 0.0 | 0.4 | 6.5 | 1.1 | 19.8 | - | - | - | 164 |
+| sky130_fd_sc_hdll__nand3_1 | 11.5 | 0.8 | 0.1 | 1.1 | - | 10.8 | 90.1 | 19.4 | 25.5 | 20.8 | 170 |
 
 ## ff_100C_1v95
 
-Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 nand3_1 --jobs 4` at commit fdbc908a3619.
+Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 nand3_1 --jobs 4` at commit 0467a6742573.
 
 ### sky130_fd_sc_hd
 
@@ -164,7 +164,7 @@ Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 
 
 | cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 9.5 | 0.2 | 0.0 | 0.3 | 2.4 | 1.4 | 13.8 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 15.5 | 0.8 | 0.1 | 1.1 | - | 9.7 | 43.2 | 5.4 | 4.6 | 6.0 | 166 |
-| sky130_fd_sc_hdll__inv_1 | 9.2 | 0.3 | 0.0 | 0.2 | 2.2 | 1.3 | 13.2 | - | - | - | 164 |
-| sky130_fd_sc_hdll__nand3_1 | 14.6 | 0.7 | 0.1 | 1.0 | - | 12.9 | 48.5 | 5.7 | 6.1 | 7.3 | 169 |
+| sky130_fd_sc_hd__inv_1 | 12.2 | 0.2 | 0.0 | 0.3 | 2.7 | 1.7 | 17.2 | - | - | - | 160 |
+| sky130_fd_sc_hd__nand3_1 | 11.1 | 0.7 | 0.1 | 0.6 | - | 13.5 | 49.3 | 6.3 | 7.4 | 9.8 | 166 |
+| sky130_fd_sc_hdll__inv_1 | 11.7 | 0.2 | 0.0 | 0.3 | 2.8 | 1.6 | 16.5 | - | - | - | 164 |
+| sky130_fd_sc_hdll__nand3_1 | 10.0 | 0.7 | 0.1 | 0.7 | - | 14.5 | 51.2 | 6.1 | 7.8 | 11.2 | 169 |
