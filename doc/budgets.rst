@@ -666,6 +666,10 @@ CI
      - 2
      - 10 min 12 s
      - 555 s
+   * - clean clone of 6f4551d (positive-unate rings, hd xor2_1 in ``signoff/hd.toml``), ``HOME`` an empty folder, ``taskset -c 0,1``
+     - 2
+     - 17 min 44 s
+     - 991 s
 
 In the 2-core run of 6d705d9 pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` was the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
 
@@ -698,7 +702,7 @@ The 2-core run of e0d9283 added the slow and fast corners. Its ``make test`` spl
 
 The corners thus add about 12 minutes, most of it in ``signoff``'s own benches at ss_n40C_1v44, where each nand3_1 bench runs its rings through a start-up of 10 to 23 periods.
 
-With the 10-instance deck (d86b595) ``make test`` took 555 s on 2 cores. pytest took 255 s with 797 tests, among them the new bank, tight-reference and ss ring tests. The CI sample at tt_025C_1v80 took 68 s, inv_1 at ss_n40C_1v44 and ff_100C_1v95 21 s and 17 s, and ``signoff`` spent 76 s on the hd benches and 77 s on the hdll benches at three corners and 33 s on the two faults.
+With the 10-instance deck (d86b595) ``make test`` took 555 s on 2 cores. pytest took 255 s with 797 tests, among them the new bank, tight-reference and ss ring tests. The CI sample at tt_025C_1v80 took 68 s, inv_1 at ss_n40C_1v44 and ff_100C_1v95 21 s and 17 s, and ``signoff`` spent 76 s on the hd benches and 77 s on the hdll benches at three corners and 33 s on the two faults. At 6f4551d ``make test`` took 991 s. pytest took 471 s with 815 tests, of which the characterisation of hd buf_1 and hd xor2_1 for the positive-unate tests is the new part, and ``signoff`` spent 234 s on the hd benches with xor2_1 at three corners, 96 s on the hdll benches and 42 s on the two faults.
 
 Against the architecture
 ------------------------
@@ -711,7 +715,7 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 10 min 12 s (clean clone of d86b595, ``taskset -c 0,1``)
+     - 17 min 44 s (clean clone of 6f4551d, ``taskset -c 0,1``)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
      - 4 min 47 s for the 18 cells at tt_025C_1v80 (commit 7e72697)
