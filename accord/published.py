@@ -129,20 +129,26 @@ def recomputed(path, row):
             "fo3_ratio": fanout3_ratio(split, stage), "fo3_error_pct": 100 * (split.predict(3) - stage) / stage}
 
 
-def pending_keys(path):
-    """Keys of signoff/pending; a row without a reason fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise PublishedError(f"{path}: no pending list")
-    keys = set()
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+def pending_rows(text, name="signoff/pending"):
+    """Key and reason of every row of a pending list; a row without either fails."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2 or not parts[1].strip():
-            raise PublishedError(f"{path}:{number}: a row without a reason")
-        keys.add(parts[0])
-    return keys
+            raise PublishedError(f"{name}:{number}: a row without a reason: {line!r}")
+        if ":" not in parts[0]:
+            raise PublishedError(f"{name}:{number}: a row without a NAME:CHECK key: {line!r}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def pending_keys(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PublishedError(f"{path}: no pending list")
+    return {key for key, _ in pending_rows(path.read_text(), str(path))}
 
 
 def cell_key(library, cell):

@@ -3,22 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from accord.published import PublishedError, pending_rows
+
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 ACCURACY_KEYS = re.compile(r"fo3|fanout|unseen|timed|median|:arcs(:|$)|:reference(:|$)|:gate:", re.IGNORECASE)
-
-
-def pending_rows(text):
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2 or not parts[1].strip():
-            raise ValueError(f"signoff/pending line {number} has no reason: {line!r}")
-        if parts[0].count(":") < 1:
-            raise ValueError(f"signoff/pending line {number} has no NAME:CHECK key: {line!r}")
-        rows.append((parts[0], parts[1].strip()))
-    return rows
 
 
 def accuracy_rows(rows):
@@ -47,5 +35,5 @@ def test_plain_rows_are_not_taken_for_accuracy_gates():
 
 @pytest.mark.parametrize("text", ["accord:cell:x", "nokey reason", "accord:cell:x    "])
 def test_garbled_rows_fail(text):
-    with pytest.raises(ValueError):
+    with pytest.raises(PublishedError):
         pending_rows(text)

@@ -278,3 +278,15 @@ def test_cell_configurations_are_the_generator_output(library):
     _, rows = published.read_published(published.published_path(ROOT, CORNER, f"sky130_fd_sc_{library}"))
     released = {row["cell"].split("__")[1] for row in rows if row["release"] == "yes"}
     assert set(cells) == released
+
+
+def test_pending_row_without_a_key_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("accord:cell:x  reason\nnokey  reason\n")
+    with pytest.raises(PublishedError, match="NAME:CHECK"):
+        published.pending_keys(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(PublishedError, match="no pending list"):
+        published.pending_keys(tmp_path / "pending")
