@@ -6,9 +6,9 @@ SAMPLE ?= inv_1 nand3_1
 CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1
 
 .PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
-	check-fixture
+	check-fixture check-model
 
-test: unit run prove published corners signoff pending
+test: unit check-model run prove published corners signoff pending
 
 install:
 	python3 -m venv .venv
@@ -48,6 +48,9 @@ report:
 
 check-fixture:
 	$(PYTHON) -m accord check-fixture tests/fixtures/sky130_fd_sc_hdll__nand3_1.cdl
+
+check-model:
+	$(PYTHON) -m accord check-model tests/cases/leak-share/ring-model.toml
 
 bench:
 	$(PYTHON) -m accord bench $(CELL)

@@ -27,6 +27,9 @@ STEP_EDGE = 1e-12
 STEP_START = 20e-12
 STAGE_RAMP = 50e-12
 STAGE_MEASURED = 2
+# the array runs at these shares of its own ring's frequency, high to low, all below the fanout-1 ring
+ARRAY_FRACTIONS = (1 / 2, 1 / 4, 1 / 8)
+ARRAY_WARMUP_PERIODS = 1
 
 
 class BenchError(AccordError):
@@ -182,6 +185,70 @@ def array(deck, arc, arcs=None):
     return held
 
 
+def square_wave(periods, ramps, vdd, warmup=ARRAY_WARMUP_PERIODS):
+    """Rail-to-rail square wave through the given periods, each after warm-up periods of its own.
+
+    Returns the source points, the measured window of every period and the end of the last window.
+    Windows open as a rising ramp starts, when the stages are quiet.
+    """
+    rise, fall = ramps
+    if not (rise > 0 and fall > 0):
+        raise BenchError(f"square-wave ramps of {rise:.4g} s and {fall:.4g} s are not positive")
+    start = 2 * max(rise, fall)
+    points, windows = [(0.0, 0.0)], []
+    for period in periods:
+        if not period / 2 > 2 * max(rise, fall):
+            raise BenchError(f"a period of {period:.4g} s leaves no level between ramps of {rise:.4g} s "
+                             f"and {fall:.4g} s")
+        for count in range(warmup + 1):
+            points += [(start, 0.0), (start + rise, vdd), (start + period / 2, vdd),
+                       (start + period / 2 + fall, 0.0)]
+            if count == warmup:
+                windows.append((start, start + period))
+            start += period
+    return points, windows, start
+
+
+def array_frequency(deck, arc, fanout, ring, thresholds, arcs=None, fractions=ARRAY_FRACTIONS, load=None,
+                    shunt=None):
+    """Open ring at one fanout with stage 1 driven by a square wave at several frequencies.
+
+    Stage 1's ramps follow the edges of the ring at the same fanout, and the frequencies are shares of
+    that ring's. Returns the summed supply current of the measured stages over one whole period at
+    each frequency, after a warm-up period. A capacitor (load) or a resistor to ground (shunt) can be
+    added to every measured stage's output.
+    """
+    period = ring["period"]
+    ramps = (measure.ramp_duration(ring["slew_rise"], thresholds, "rise"),
+             measure.ramp_duration(ring["slew_fall"], thresholds, "fall"))
+    periods = sorted(period / fraction for fraction in fractions)
+    points, windows, end = square_wave(periods, ramps, deck.vdd)
+
+    deck.idle()
+    _wire_ring(deck, arcs, arc, fanout, first_from="source")
+    deck.drive(ring_instance(0), points)
+    measured = measured_stages(arc)
+    for stage in measured:
+        deck.load(ring_instance(stage), load)
+        deck.shunt(ring_instance(stage), shunt)
+    sources = [f"vp{ring_instance(stage)}#branch" for stage in measured]
+    step = period / RING_STEPS_PER_PERIOD
+    deck.method("trap")
+    try:
+        _save(deck, sources)
+        # the last window must end inside the run, whatever the rounding of the stop time
+        deck.spice.command(f"tran {step:.4g} {end + 10 * step:.9g} 0 {step:.4g}")
+        time = deck.spice.vector("time")
+        # supply sources carry the stage current as a negative branch current
+        currents = [-deck.spice.vector(name) for name in sources]
+        deck.spice.clear()
+    finally:
+        deck.method("gear")
+    totals = [sum(measure.mean_over(time, current, start, stop) for current in currents) for start, stop in windows]
+    return {"fanout": fanout, "periods": periods, "currents": totals, "ramps": list(ramps),
+            "stages": len(measured), "points": int(time.size)}
+
+
 def first_stop(period, start_periods=RING_START_PERIODS):
     """End of a ring's first run: the start-up allowance and the first cycles after the release."""
     return RING_RELEASE + (start_periods + RING_FIRST_CYCLES) * period * RING_LENGTH_MARGIN
@@ -272,7 +339,7 @@ def ring(deck, arc, fanout, period_guess, thresholds, start_periods=RING_START_P
     deck.method(method)
     measured = measured_stages(arc)
     vectors = [ring_net(stage) for stage in range(STAGES)]
-    vectors += [f"vp{ring_instance(stage)}#branch" for stage in measured]
+    vectors += [f"vp{ring_instance(stage)}#branch" for stage in range(STAGES)]
 
     def simulate(stop, period):
         step = period / steps_per_period
@@ -305,9 +372,11 @@ def ring(deck, arc, fanout, period_guess, thresholds, start_periods=RING_START_P
                                             start=start, stop=stop, order=RING_CROSSING_ORDER).mean())
         result[f"delay_{edge}"] = float(np.mean(delays))
         result[f"slew_{edge}"] = float(np.mean(slews))
-    currents = [measure.mean_over(time, -waves[f"vp{ring_instance(stage)}#branch"], start, stop)
-                for stage in measured]
-    result["idda"] = float(np.mean(currents))
+    currents = {stage: measure.mean_over(time, -waves[f"vp{ring_instance(stage)}#branch"], start, stop)
+                for stage in range(STAGES)}
+    result["idda"] = float(np.mean([currents[stage] for stage in measured]))
+    # stage 5 of a positive-unate ring is another state or the inverter, so the ring's own current is summed
+    result["ring_current"] = float(sum(currents.values()))
     return result
 
 

@@ -4,7 +4,7 @@ import resource
 import time
 from pathlib import Path
 
-from . import benches, catalogue, kits, measure, netlists, reference, workers
+from . import benches, catalogue, fitting, kits, measure, netlists, reference, workers
 from .deck import CellDeck, kit_source
 from .simulator import NgSpice
 
@@ -66,6 +66,14 @@ def quiescent_current(held):
     return sum(sum(state["currents"].values()) / len(state["currents"]) for state in held.values()) / len(held)
 
 
+def array_fit(run, held, label):
+    try:
+        return fitting.array_line([1 / period for period in run["periods"]], run["currents"],
+                                  held["v_high"] - held["v_low"], run["stages"])
+    except fitting.FitError as error:
+        raise benches.BenchError(f"array frequency bench of {label}: {error}") from None
+
+
 def closing_inverter(cell, corner_name):
     """The library's inv_1 where a pin of the cell has no inverting state to close its rings with."""
     if not benches.needs_inverter(cell.arcs):
@@ -82,7 +90,8 @@ def cell_deck_of(spice, cell, corner, source):
                     inverter=closing_inverter(cell, corner.name))
 
 
-def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True, progress=None):
+def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True, frequency=True,
+                 progress=None):
     """Every bench of one cell on one loaded deck."""
     header = kits.read_header(cell.library, corner.name)
     thresholds = measure.Thresholds.from_header(header)
@@ -149,6 +158,18 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
                 period = rings[fanout]["period"] * (following + 1) / (fanout + 1)
         raw["rings"][key] = {str(fanout): result for fanout, result in rings.items()}
         clock = _clock(costs, f"ring {key}", clock, progress)
+
+    if frequency:
+        raw["array_frequency"] = {}
+        for arc in cell.arcs:
+            key = benches.arc_key(arc)
+            runs = {}
+            for fanout, ring in raw["rings"][key].items():
+                runs[fanout] = benches.array_frequency(deck, arc, int(fanout), ring, thresholds, cell.arcs)
+                # a current that misses its line fails the arc here, so the other cells carry on
+                array_fit(runs[fanout], raw["array"][key], f"{cell.full_name} {key} at fanout {fanout}")
+            raw["array_frequency"][key] = runs
+        clock = _clock(costs, "array frequency", clock, progress)
 
     raw["stage"] = {}
     for arc in cell.arcs:

@@ -145,6 +145,18 @@ def command_check_fixture(arguments):
     return check_fixture(arguments.fixture, arguments.library, arguments.cell, arguments.corner, arguments.build)
 
 
+def command_check_model(arguments):
+    from .model_case import check_case
+
+    problems = [problem for path in arguments.cases for problem in check_case(path)]
+    for problem in problems:
+        print(problem)
+    if problems:
+        return 1
+    print(f"ring model: {len(arguments.cases)} of {len(arguments.cases)} cases agree with their hand values")
+    return 0
+
+
 def command_elr(arguments):
     from .fixture_check import elr_job, run_elr
 
@@ -181,7 +193,7 @@ def parser():
     top = argparse.ArgumentParser(prog="accord", description="Characterise sky130 hd and hdll cells by the ELR method.")
     # the metavar lists the public commands only, which hides the worker commands from help
     commands = top.add_subparsers(dest="command", required=True,
-                                  metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture}")
+                                  metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,check-model}")
 
     def count(text):
         try:
@@ -258,6 +270,10 @@ def parser():
     fixture.add_argument("--corner", default=DEFAULT_CORNER)
     fixture.add_argument("--build", default="build")
     fixture.set_defaults(handler=command_check_fixture)
+
+    model = commands.add_parser("check-model", help="ring model with its leak term against cases worked by hand")
+    model.add_argument("cases", nargs="+")
+    model.set_defaults(handler=command_check_model)
 
     # worker commands, started by run, elr and check-fixture
     worker = commands.add_parser("worker")

@@ -193,7 +193,7 @@ class CellDeck:
         # instances that hold the cell itself, for benches that use any instance
         self.cell_instances = [index for index in range(INSTANCES) if inverter is None or index != CLOSING]
         self._switch = {(index, pin): "low" for index in range(INSTANCES) for pin in self.pins[index]}
-        self._sweep = {index: False for index in range(INSTANCES)}
+        self._sweep = {index: OFF for index in range(INSTANCES)}
         self._load = {index: None for index in range(INSTANCES)}
         self._capacitance = {index: 1e-15 for index in range(INSTANCES)}
         self._multiplier = {index: 1 for index in range(STAGES, INSTANCES)}
@@ -216,9 +216,21 @@ class CellDeck:
             self.connect(index, pin, "high" if level else "low")
 
     def sweep(self, index, on):
-        if self._sweep[index] != on:
-            self.spice.alter(f"rw{index}", f"{ON if on else OFF:g}")
-            self._sweep[index] = on
+        self._sweep_switch(index, ON if on else OFF)
+
+    def shunt(self, index, resistance):
+        """Tie an output to ground through a resistor, or remove it with None.
+
+        The resistor is the output's sweep switch, whose source rests at 0 V outside a DC sweep.
+        """
+        if resistance is not None and not resistance > 0:
+            raise DeckError(f"a shunt of {resistance} Ohm is not a resistor")
+        self._sweep_switch(index, OFF if resistance is None else resistance)
+
+    def _sweep_switch(self, index, resistance):
+        if self._sweep[index] != resistance:
+            self.spice.alter(f"rw{index}", f"{resistance:.6g}")
+            self._sweep[index] = resistance
 
     def load(self, index, capacitance):
         """Put a capacitor on an output, or take it off with None."""

@@ -82,6 +82,25 @@ def pull(edge):
     return {"fall": "down", "rise": "up"}[_edge(edge)]
 
 
+def saturation_current(voltage, current, edge, vdd, tolerance=1e-6):
+    """Magnitude of an output edge's sweep current at abs(Vds) = VDD: the pull-down at VDD, the pull-up at 0 V.
+
+    The sweep is taken with the input at the rail that turns the network fully on, so abs(Vgs) = VDD.
+    """
+    voltage = _array(voltage, "output voltage")
+    current = _array(current, "output current")
+    if voltage.size != current.size:
+        raise MeasurementError("output voltage and current differ in length")
+    level = vdd if pull(edge) == "down" else 0.0
+    found = np.nonzero(np.abs(voltage - level) <= tolerance)[0]
+    if found.size != 1:
+        raise MeasurementError(f"the {edge} sweep holds {found.size} points at {level:g} V, not one")
+    magnitude = abs(float(current[found[0]]))
+    if magnitude == 0:
+        raise MeasurementError(f"the {edge} sweep carries no current at {level:g} V")
+    return magnitude
+
+
 def elr_windows(voltage, current, v_low, v_high, edge):
     """ELR of one output edge in every window."""
     return {window: elr(voltage, current, v_low, v_high, window, pull(edge)) for window in ELR_WINDOWS}

@@ -19,8 +19,8 @@ MEASUREMENT_FILES = ("accord/benches.py", "accord/deck.py", "accord/decks", "acc
                      "accord/characterise.py", "accord/netlists.py", "accord/simulator.py")
 RUN_LINE = re.compile(r"^# run: `(?P<command>[^`]+)` at commit (?P<commit>[0-9a-f]{7,40})$")
 DERIVED = ("t0_ps", "t1_ps", "fo3_predicted_ps", "fo3_ratio")
-RING_AND_STAGE = tuple(f"{kind}_fo{fanout}_ps" for fanout in (1, 2, 3, 4) for kind in ("tpd", "period")) + (
-    "fo3_stage_ps",)
+FRESH_COLUMNS = tuple(f"{kind}_fo{fanout}_ps" for fanout in (1, 2, 3, 4) for kind in ("tpd", "period")) + (
+    "fo3_stage_ps",) + tuple(f"c_l_array_fo{fanout}_ff" for fanout in (1, 2, 3, 4))
 FRESH_AGREEMENT = 1e-3
 # delays written to six digits move a refitted T0 by up to 3e-4 ps and a ratio by up to 6e-5
 WRITTEN_AGREEMENT = {"t0_ps": 2e-3, "t1_ps": 2e-3, "fo3_predicted_ps": 2e-3, "fo3_ratio": 1e-3}
@@ -241,7 +241,7 @@ def check_specification(library, by_cell, pending):
 
 
 def check_fresh(path, committed, fresh_rows):
-    """Rows just built agree with the committed ones on every ring and stage delay within 0.1 %."""
+    """Rows just built agree with the committed ones on every ring and stage delay and C_L within 0.1 %."""
     problems = []
     index = {(row["cell"], row["pin"], row["when"], row["edge"]): row
              for rows in committed.values() for row in rows}
@@ -250,7 +250,7 @@ def check_fresh(path, committed, fresh_rows):
         if key not in index:
             problems.append(f"{path}: no committed row for the fresh {reference.describe(row)}")
             continue
-        for column in RING_AND_STAGE:
+        for column in FRESH_COLUMNS:
             if column not in row:
                 continue
             old = _number(path, index[key], column)

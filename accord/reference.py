@@ -11,7 +11,8 @@ from pathlib import Path
 
 from . import measure
 from .errors import AccordError
-from .fitting import ceff_ring, delay_split, fanout3_ratio
+from .fitting import (RING_STAGES, FitError, ac_coefficient, array_line, ceff_ring, delay_split, fanout3_ratio,
+                      parasitic_capacitance, ring_current_model, ring_delay_model)
 
 RAW = "raw.json"
 ERROR = "error.txt"
@@ -21,6 +22,7 @@ LOCK = ".lock"
 OUTSIDE_GIT = "outside a git checkout"
 
 ROW_KEY = ("cell", "pin", "when", "edge")
+EDGES = ("rise", "fall")
 DIGITS = 6
 LISTED_DIFFERENCES = 10
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -155,7 +157,12 @@ def reference_rows(raw):
         rings = raw["rings"][key]
         stage = raw["stage"][key]
         v_high, v_low = array["v_high"], array["v_low"]
-        for edge in ("rise", "fall"):
+        elrs = {edge: measure.elr_windows(raw["elr"][key][edge]["v"], raw["elr"][key][edge]["i"], v_low, v_high,
+                                          edge) for edge in EDGES}
+        splits = {edge: delay_split({int(fanout): ring[f"delay_{edge}"] for fanout, ring in rings.items()})
+                  for edge in EDGES}
+        arc_figures = extension_figures(raw, key, elrs, splits) if "array_frequency" in raw else {}
+        for edge in EDGES:
             sweep = raw["elr"][key][edge]
             row = {
                 "library": raw["library"],
@@ -169,24 +176,22 @@ def reference_rows(raw):
                 "v_low_v": v_low,
                 "iddq_na": array["iddq"] * 1e9,
             }
-            for window, value in measure.elr_windows(sweep["v"], sweep["i"], v_low, v_high, edge).items():
-                row[f"elr_{window.replace('-', '_')}_kohm"] = value / 1e3
+            for window, value in elrs[edge].items():
+                row[f"elr_{_column(window)}_kohm"] = value / 1e3
             if "step" in raw:
                 measured = raw["step"]["measured"][key][edge]
                 expected = raw["step"]["expected"][key][edge]
                 row["step_ps"] = measured * 1e12
                 row["step_from_elr_ps"] = expected * 1e12
                 row["step_error_pct"] = 100 * (measured - expected) / expected
-            delays = {}
             for fanout_text, ring in sorted(rings.items(), key=lambda item: int(item[0])):
                 fanout = int(fanout_text)
-                delays[fanout] = ring[f"delay_{edge}"]
                 row[f"tpd_fo{fanout}_ps"] = ring[f"delay_{edge}"] * 1e12
                 row[f"slew_fo{fanout}_ps"] = ring[f"slew_{edge}"] * 1e12
                 row[f"period_fo{fanout}_ps"] = ring["period"] * 1e12
                 row[f"idda_fo{fanout}_ua"] = ring["idda"] * 1e6
                 row[f"ceff_fo{fanout}_ff"] = ceff_ring(ring["idda"], array["iddq"], ring["period"], raw["vdd"]) * 1e15
-            split = delay_split(delays)
+            split = splits[edge]
             measured = stage[f"delay_{edge}"]
             row["t0_ps"] = split.t0 * 1e12
             row["t1_ps"] = split.t1 * 1e12
@@ -202,8 +207,65 @@ def reference_rows(raw):
             row["fo3_rest_ps"] = rest * 1e12
             row["fo3_rest_ratio"] = fanout3_ratio(split, rest)
             row["fo3_rest_error_pct"] = 100 * (split.predict(3) - rest) / rest
+            row.update(arc_figures.get("arc", {}))
+            row.update(arc_figures.get(edge, {}))
             rows.append(row)
     return rows
+
+
+def _column(window):
+    return window.replace("-", "_")
+
+
+def extension_figures(raw, key, elrs, splits):
+    """Array line, ring model with its leak term, k_AC and CL0/CL1 of one arc.
+
+    Figures shared by both edges are under "arc", the edge's own k_AC under the edge.
+    """
+    vdd = raw["vdd"]
+    array = raw["array"][key]
+    swing = array["v_high"] - array["v_low"]
+    sweeps = raw["elr"][key]
+    idsn = measure.saturation_current(sweeps["fall"]["v"], sweeps["fall"]["i"], "fall", vdd)
+    idsp = measure.saturation_current(sweeps["rise"]["v"], sweeps["rise"]["i"], "rise", vdd)
+    shared = {
+        "idsn_ua": idsn * 1e6,
+        "idsp_ua": idsp * 1e6,
+        "cl0_ff": parasitic_capacitance([splits[edge].t0 for edge in EDGES], idsn, idsp, vdd) * 1e15,
+        "cl1_ff": parasitic_capacitance([splits[edge].t1 for edge in EDGES], idsn, idsp, vdd) * 1e15,
+    }
+    per_edge = {edge: {} for edge in EDGES}
+    runs = raw["array_frequency"][key]
+    rings = raw["rings"][key]
+    if set(runs) != set(rings):
+        raise ReferenceError(f"{key}: the array ran at fanouts {sorted(runs)}, the rings at {sorted(rings)}")
+    for fanout_text, run in sorted(runs.items(), key=lambda item: int(item[0])):
+        fanout = int(fanout_text)
+        ring = rings[fanout_text]
+        try:
+            line = array_line([1 / period for period in run["periods"]], run["currents"], swing, run["stages"])
+        except FitError as error:
+            raise ReferenceError(f"{key} at fanout {fanout}: {error}") from None
+        shared[f"c_l_array_fo{fanout}_ff"] = line.c_l * 1e15
+        shared[f"i_l_fo{fanout}_na"] = line.i_l * 1e9
+        shared[f"i_l_error_fo{fanout}_na"] = line.i_l_error * 1e9
+        shared[f"array_residual_fo{fanout}_pct"] = 100 * line.residual
+        delay = (ring["delay_rise"] + ring["delay_fall"]) / 2
+        ring_current = ring["ring_current"]
+        shared[f"ring_current_fo{fanout}_ua"] = ring_current * 1e6
+        shared[f"leak_share_fo{fanout}_pct"] = 100 * line.i_l * RING_STAGES / ring_current
+        shared[f"iddq_share_fo{fanout}_pct"] = 100 * array["iddq"] * RING_STAGES / ring_current
+        for window, coefficient in measure.ELR_WINDOWS.items():
+            r_up, r_down = elrs["rise"][window], elrs["fall"][window]
+            modelled_delay = ring_delay_model(line.c_l, r_up, r_down)
+            modelled_current = ring_current_model(swing, r_up, r_down, line.i_l)
+            name = _column(window)
+            shared[f"tpd_model_error_{name}_fo{fanout}_pct"] = 100 * (modelled_delay - delay) / delay
+            shared[f"ring_current_error_{name}_fo{fanout}_pct"] = 100 * (modelled_current - ring_current) / ring_current
+            for edge in EDGES:
+                integral = elrs[edge][window] / coefficient
+                per_edge[edge][f"k_ac_{name}_fo{fanout}"] = ac_coefficient(ring[f"delay_{edge}"], line.c_l, integral)
+    return {"arc": shared, **per_edge}
 
 
 def describe(row):

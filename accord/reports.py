@@ -71,6 +71,160 @@ def _level_table(rows):
           _number(row, "ceff_fo4_ff")] for row in arcs])
 
 
+WINDOWS = {"10_90": ("10 to 90 %", 5 / 8), "50_100": ("50 to 100 %", 5 / 4)}
+FANOUTS = (1, 2, 3, 4)
+REFERENCE_CELL = "inv_1"
+# beyond this the three capacitances of inv_1 differ by a physical effect that the report must name
+CAPACITANCE_SPREAD = 10.0
+
+
+def _pairs(rows):
+    """Rise and fall row of every arc, in table order."""
+    pairs = {}
+    for row in rows:
+        pairs.setdefault((row["cell"], row["pin"], row["when"]), {})[row["edge"]] = row
+    incomplete = [key for key, pair in pairs.items() if set(pair) != {"rise", "fall"}]
+    if incomplete:
+        cell, pin, when = incomplete[0]
+        raise reference.ReferenceError(f"{cell} {pin} when {when or '-'} lacks a rise or a fall row")
+    return list(pairs.values())
+
+
+def _value(row, column):
+    try:
+        return float(row[column])
+    except (KeyError, TypeError, ValueError):
+        raise reference.ReferenceError(f"{reference.describe(row)} has no number in {column}") from None
+
+
+def edge_mean_coefficient(pair, window, fanout):
+    """k_AC of the mean of both edges' delays over C_L times the mean of their bare integrals."""
+    coefficient = WINDOWS[window][1]
+    delay = _value(pair["rise"], f"tpd_fo{fanout}_ps") + _value(pair["fall"], f"tpd_fo{fanout}_ps")
+    integral = (_value(pair["rise"], f"elr_{window}_kohm") + _value(pair["fall"], f"elr_{window}_kohm")) / coefficient
+    return delay / (_value(pair["rise"], f"c_l_array_fo{fanout}_ff") * integral)
+
+
+def ac_coefficients(rows):
+    """k_AC values per arc group, window and form (rise, fall, edge mean), over every arc and fanout.
+
+    Positive-unate arcs pass through two stages of their cell and are kept apart.
+    """
+    found = {}
+    for pair in _pairs(rows):
+        if f"c_l_array_fo{FANOUTS[0]}_ff" not in pair["rise"]:
+            continue
+        group = "two-stage" if pair["rise"]["sense"] == "positive_unate" else "single-stage"
+        for window in WINDOWS:
+            forms = found.setdefault(group, {}).setdefault(window, {"edge mean": [], "rise": [], "fall": []})
+            for fanout in FANOUTS:
+                for edge in ("rise", "fall"):
+                    forms[edge].append(_value(pair[edge], f"k_ac_{window}_fo{fanout}"))
+                forms["edge mean"].append(edge_mean_coefficient(pair, window, fanout))
+    return found
+
+
+def spread(values):
+    """Median, least, greatest and (greatest - least) / median in %."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise reference.ReferenceError("no values to summarise")
+    median = float(np.median(values))
+    return median, float(values.min()), float(values.max()), 100 * float(values.max() - values.min()) / abs(median)
+
+
+def _ac_table(rows):
+    table = []
+    for group, windows in ac_coefficients(rows).items():
+        for window, forms in windows.items():
+            name, thesis = WINDOWS[window]
+            for form, values in forms.items():
+                median, least, greatest, width = spread(values)
+                table.append([group, name, f"{thesis:.3f}", form, str(len(values)), f"{median:.3f}", f"{least:.3f}",
+                              f"{greatest:.3f}", f"{width:.1f}"])
+    return _table(["arcs", "window", "thesis", "edge", "values", "median", "least", "greatest", "spread %"], table)
+
+
+def reference_capacitances(rows, cell=REFERENCE_CELL):
+    """Ceff (ring), C_L (array) and CL0 + n CL1 of one cell's arc at every fanout, with their spread."""
+    pairs = [pair for pair in _pairs(rows) if _short(pair["rise"]["cell"]) == cell]
+    if len(pairs) != 1:
+        raise reference.ReferenceError(f"{cell} has {len(pairs)} arcs in the table, not one")
+    row = pairs[0]["rise"]
+    table = []
+    for fanout in FANOUTS:
+        values = (_value(row, f"ceff_fo{fanout}_ff"), _value(row, f"c_l_array_fo{fanout}_ff"),
+                  _value(row, "cl0_ff") + fanout * _value(row, "cl1_ff"))
+        table.append((f"fo{fanout}", *values, spread(values)[3]))
+    # per fanout: the slopes through fanouts 1, 2 and 4, as T1 is fitted
+    slopes = [float(np.polyfit((1, 2, 4), [_value(row, f"{column}_fo{fanout}_ff") for fanout in (1, 2, 4)], 1)[0])
+              for column in ("ceff", "c_l_array")]
+    values = (*slopes, _value(row, "cl1_ff"))
+    table.append(("per fanout", *values, spread(values)[3]))
+    return table
+
+
+def _capacitance_part(rows):
+    table = reference_capacitances(rows)
+    parts = [_table(["load", "Ceff (ring)", "C_L (array)", "CL0 + n CL1", "spread %"],
+                    [[name, f"{ring:.3f}", f"{array:.3f}", f"{gate:.3f}", f"{width:.1f}"]
+                     for name, ring, array, gate, width in table])]
+    widest = max(table, key=lambda line: line[4])
+    if widest[4] > CAPACITANCE_SPREAD:
+        parts += ["", f"The three capacitances differ by more than {CAPACITANCE_SPREAD:g} % ({widest[4]:.1f} % at "
+                  f"{widest[0]}). CL0 and CL1 turn delay into capacitance with the saturation currents at "
+                  "abs(Vgs) = abs(Vds) = VDD, while a switching stage never carries them for a whole edge: its input "
+                  "is still ramping when the output starts to move, and the conducting device leaves saturation "
+                  "as the output nears the far rail. Ceff (ring) and C_L (array) are charge per cycle and carry "
+                  "no such conversion."]
+    return parts
+
+
+def _extension_table(rows):
+    arcs = [pair for pair in _pairs(rows) if f"c_l_array_fo{FANOUTS[0]}_ff" in pair["rise"]]
+    return _table(
+        ["cell", "pin", "when", "C_L fo1", "C_L fo2", "C_L fo3", "C_L fo4", "worst residual %", "I_L fo1",
+         "+-", "leak share fo1 %", "Iddq share fo1 %", "Idsn", "Idsp", "CL0", "CL1"],
+        [[_short(pair["rise"]["cell"]), pair["rise"]["pin"], pair["rise"]["when"] or "-"]
+         + [_number(pair["rise"], f"c_l_array_fo{fanout}_ff", 3) for fanout in FANOUTS]
+         + [f"{max(_value(pair['rise'], f'array_residual_fo{fanout}_pct') for fanout in FANOUTS):.4f}",
+            f"{1e3 * _value(pair['rise'], 'i_l_fo1_na'):.1f}", f"{1e3 * _value(pair['rise'], 'i_l_error_fo1_na'):.1f}",
+            _significant(pair["rise"], "leak_share_fo1_pct", 1.0, 2),
+            _significant(pair["rise"], "iddq_share_fo1_pct", 1.0, 2), _number(pair["rise"], "idsn_ua", 1),
+            _number(pair["rise"], "idsp_ua", 1), _number(pair["rise"], "cl0_ff", 3), _number(pair["rise"], "cl1_ff", 3)]
+         for pair in arcs])
+
+
+def _model_table(rows):
+    arcs = [pair for pair in _pairs(rows) if f"c_l_array_fo{FANOUTS[0]}_ff" in pair["rise"]]
+    header = ["cell", "pin", "when"]
+    for window in WINDOWS:
+        header += [f"t_pd {window.replace('_', '-')} fo1", "fo4", f"I_R {window.replace('_', '-')} fo1", "fo4"]
+    for window in WINDOWS:
+        header += [f"k_AC {window.replace('_', '-')} rise fo1", "fo4", "fall fo1", "fo4"]
+    lines = []
+    for pair in arcs:
+        row = pair["rise"]
+        line = [_short(row["cell"]), row["pin"], row["when"] or "-"]
+        for window in WINDOWS:
+            for kind in ("tpd_model_error", "ring_current_error"):
+                line += [_number(row, f"{kind}_{window}_fo{fanout}_pct", 1) for fanout in (1, 4)]
+        for window in WINDOWS:
+            for edge in ("rise", "fall"):
+                line += [_number(pair[edge], f"k_ac_{window}_fo{fanout}", 3) for fanout in (1, 4)]
+        lines.append(line)
+    return _table(header, lines)
+
+
+def _extension_section(rows):
+    if not any(f"c_l_array_fo{FANOUTS[0]}_ff" in row for row in rows):
+        return []
+    parts = ["", _extension_table(rows), "", _model_table(rows), "", _ac_table(rows)]
+    if any(_short(row["cell"]) == REFERENCE_CELL for row in rows):
+        parts += ["", f"Capacitances of {REFERENCE_CELL} in fF:", ""] + _capacitance_part(rows)
+    return parts
+
+
 def _listed(miss):
     return (f"* {_short(miss['cell'])} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
             f"{miss['error_pct']:+.2f} %, {miss['ratio']:.2f} of the bound")
@@ -101,6 +255,7 @@ def _corner_section(build, corner, names):
     for name in names:
         rows = reference.checked_rows(build, corner, name)
         parts += ["", f"### {name}", "", _delay_table(rows), "", _level_table(rows)]
+        parts += _extension_section(rows)
         misses = fanout3_misses(rows)
         if misses:
             parts += ["", "Past the fanout-3 bound, and so left out of the release data with the whole cell:", ""]
@@ -150,7 +305,16 @@ def first_cells(build, corners, libraries, title="First cells", signoff_runs=(),
         "period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its "
         "DC state, which is reported and not gated. The step error compares the 1 pF step discharge with C times the 50 to 100 % "
         "integral. The second table gives logic levels, currents and effective capacitance per arc. Currents "
-        "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. Bench costs are the seconds "
+        "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. "
+        "The third table gives, per arc, C_L (array) in fF from the slope of the open array's current "
+        "against frequency, the worst distance of a point from that line, I_L in pA per stage from its "
+        "intercept with the intercept's standard error, the leak share I_L / Idda at fanout 1, the "
+        "saturation currents Idsn and Idsp in uA and CL0 and CL1 in fF. The fourth gives the error in % of "
+        "the ring model's delay t_pd = C_L (R_up + R_down) / 2 against the mean of the ring's edges, and of "
+        "its current with the leak term against the whole ring's, in each ELR window, and k_AC = t_pd / "
+        "(C_L * integral) per edge. The fifth summarises k_AC over every arc and fanout beside the thesis "
+        "coefficients, with the two-stage (positive-unate) arcs apart, and the last compares the three "
+        "capacitances of inv_1. Bench costs are the seconds "
         "each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident "
         "memory.",
     ]

@@ -93,7 +93,8 @@ def fanout3_bench(cell_name, environment):
     spice = NgSpice(label=cell.full_name)
     source = included_source(header, netlist)
     bench_cell = dataclasses.replace(cell, subckt=theirs)
-    raw = measure_cell(spice, bench_cell, corner, source, fanouts=FIT_FANOUTS, step=False)
+    raw = measure_cell(spice, bench_cell, corner, source, fanouts=FIT_FANOUTS, step=False,
+                       frequency=False)
     for row in reference_rows(raw):
         name = figure_name(row)
         print(f"{name}_t0_ps = {row['t0_ps']:.4f}")

@@ -211,3 +211,30 @@ def buffer_stage_by_ramp(library, corner_name, fanout, slews):
     time, vin, vout = spice.vector("time"), spice.vector("in"), spice.vector("out")
     return {edge: float(measure.edge_delays(time, vin, vout, vdd, thresholds, edge, "positive_unate")[0])
             for edge in ("rise", "fall")}
+
+
+def array_with_additions(library, corner_name, cell_name, fanouts, load, shunt):
+    """C_L and I_L of one arc's array alone, with a capacitor and with a resistor on every measured output.
+
+    With the capacitor the frequencies and ramps are those of the ring slowed by (C_L + load) / C_L, so that
+    each window still opens on quiet stages.
+    """
+    from accord import benches
+    from accord.characterise import array_fit, logic_levels
+
+    cell, deck, thresholds = loaded_deck(library, corner_name, cell_name)
+    arc = cell.arcs[0]
+    v_high, v_low = logic_levels(benches.array(deck, arc), deck.vdd, arc.sense)
+    held = {"v_high": v_high, "v_low": v_low}
+    found = {}
+    for fanout in fanouts:
+        ring = benches.ring(deck, arc, fanout, 300e-12 * (fanout + 1) / 2, thresholds)
+        alone = array_fit(benches.array_frequency(deck, arc, fanout, ring, thresholds), held, "alone")
+        slower = (alone.c_l + load) / alone.c_l
+        loaded_ring = {**ring, **{name: ring[name] * slower for name in ("period", "slew_rise", "slew_fall")}}
+        loaded = array_fit(benches.array_frequency(deck, arc, fanout, loaded_ring, thresholds, load=load), held,
+                           "load")
+        shunted = array_fit(benches.array_frequency(deck, arc, fanout, ring, thresholds, shunt=shunt), held, "shunt")
+        found[fanout] = {name: {"c_l": line.c_l, "i_l": line.i_l, "residual": line.residual}
+                         for name, line in (("alone", alone), ("load", loaded), ("shunt", shunted))}
+    return {"lines": found, "v_high": v_high}

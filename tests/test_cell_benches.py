@@ -7,7 +7,7 @@ from accord import benches
 from accord.measure import opposite
 from accord.deck import BANK_SUFFIX, INSTANCES, OFF, STAGES, cell_deck, kit_source
 from accord.reference import reference_rows
-from tests.spice_jobs import (bank_against_instances, buffer_stage_by_ramp, chain_beside_ring, characterise_cell,
+from tests.spice_jobs import (array_with_additions, bank_against_instances, buffer_stage_by_ramp, chain_beside_ring, characterise_cell,
                               elr_on_ring_and_bank, isolated, rings_from_guesses, tight_ring)
 
 CORNER = "tt_025C_1v80"
@@ -282,3 +282,46 @@ def test_xor_states_are_told_apart_by_sense(hd_xor):
     again = {(row["pin"], row["when"], row["edge"]): row for row in reference_rows(shuffled)}
     assert again == by_key
     assert by_key[("A", "!B", "fall")]["tpd_fo4_ps"] < 0.95 * by_key[("A", "B", "fall")]["tpd_fo4_ps"]
+
+
+# array frequency bench
+
+ADDED_LOAD = 5e-15
+ADDED_SHUNT = 10e6
+
+
+@pytest.fixture(scope="module")
+def hd_inverter_array():
+    return isolated(array_with_additions, "sky130_fd_sc_hd", CORNER, "inv_1", (1, 4), ADDED_LOAD, ADDED_SHUNT)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fanout", [1, 4])
+def test_array_capacitor_raises_c_l_by_itself(hd_inverter_array, fanout):
+    # the slower edges add short-circuit charge, 1.5 % of the capacitor at fanout 1 and 0.8 % at fanout 4
+    lines = hd_inverter_array["lines"][fanout]
+    assert lines["load"]["c_l"] - lines["alone"]["c_l"] == pytest.approx(ADDED_LOAD, rel=0.02)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fanout", [1, 4])
+def test_array_shunt_raises_i_l_by_its_mean_current(hd_inverter_array, fanout):
+    # the resistor carries V_H / R while the output is high, half of each period
+    lines = hd_inverter_array["lines"][fanout]
+    expected = hd_inverter_array["v_high"] / (2 * ADDED_SHUNT)
+    assert lines["shunt"]["i_l"] - lines["alone"]["i_l"] == pytest.approx(expected, rel=0.02)
+    assert lines["shunt"]["c_l"] == pytest.approx(lines["alone"]["c_l"], rel=0.01)
+
+
+@pytest.mark.spice
+def test_array_line_fits_at_every_addition(hd_inverter_array):
+    assert all(line["residual"] < 1e-3 for lines in hd_inverter_array["lines"].values() for line in lines.values())
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fanout", [1, 2, 3, 4])
+def test_array_c_l_agrees_with_ceff_ring(hd_inverter, fanout):
+    # both are the charge of one switching stage per cycle, at the ring's frequency and below it
+    _, rows = hd_inverter
+    row = rows["rise"]
+    assert row[f"c_l_array_fo{fanout}_ff"] == pytest.approx(row[f"ceff_fo{fanout}_ff"], rel=0.01)

@@ -564,3 +564,51 @@ def test_elr_windows_take_the_edge_network():
     assert rising["50-100"] == pytest.approx(measure.elr(SWEEP, current, 0.05, VDD, "50-100", "up"))
     assert rising["50-100"] > 2 * falling["50-100"]
     assert falling["10-90"] == rising["10-90"]
+
+
+# saturation currents at the ends of the ELR sweeps
+
+def sweep_of(vdd=1.8, step=0.001):
+    return np.linspace(0.0, vdd, int(round(vdd / step)) + 1)
+
+
+def test_saturation_current_at_both_rails():
+    voltage = sweep_of()
+    # pull-down: a 3 kOhm resistor to ground at 1.8 V; pull-up: 6 kOhm to VDD at 0 V, flowing out of the cell
+    assert measure.saturation_current(voltage, voltage / 3e3, "fall", 1.8) == pytest.approx(600e-6, rel=1e-12)
+    assert measure.saturation_current(voltage, -(1.8 - voltage) / 6e3, "rise", 1.8) == pytest.approx(300e-6,
+                                                                                                       rel=1e-12)
+
+
+def test_saturation_current_edges_not_swapped():
+    voltage = sweep_of()
+    current = 1e-4 + voltage * 1e-4
+    assert measure.saturation_current(voltage, current, "fall", 1.8) == pytest.approx(2.8e-4, rel=1e-12)
+    assert measure.saturation_current(voltage, current, "rise", 1.8) == pytest.approx(1e-4, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge, voltage, says", [
+    ("fall", np.linspace(0.0, 1.79, 180), "holds 0 points at 1.8 V"),
+    ("rise", np.linspace(0.01, 1.8, 180), "holds 0 points at 0 V"),
+    ("fall", np.array([0.0, 0.9, 1.8 - 5e-7, 1.8]), "holds 2 points at 1.8 V"),
+])
+def test_saturation_current_needs_one_end_point(edge, voltage, says):
+    with pytest.raises(MeasurementError, match=says):
+        measure.saturation_current(voltage, np.ones_like(voltage), edge, 1.8)
+
+
+def test_saturation_current_end_point_just_inside_tolerance():
+    voltage = np.array([0.0, 0.9, 1.8 - 0.9e-6])
+    assert measure.saturation_current(voltage, np.array([1.0, 2.0, 3.0]), "fall", 1.8) == 3.0
+
+
+def test_saturation_current_zero_or_garbled_fails():
+    voltage = sweep_of()
+    with pytest.raises(MeasurementError, match="carries no current"):
+        measure.saturation_current(voltage, np.zeros_like(voltage), "fall", 1.8)
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.saturation_current(voltage, np.full_like(voltage, np.nan), "fall", 1.8)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        measure.saturation_current(voltage, voltage[:-1], "fall", 1.8)
+    with pytest.raises(MeasurementError, match="unknown edge"):
+        measure.saturation_current(voltage, voltage, "up", 1.8)

@@ -26,6 +26,7 @@ def arc_rows(cell, pin, when, t0, t1, stages, library=LIBRARY):
                      "sense": "negative_unate", "edge": edge,
                      **{f"tpd_fo{n}_ps": t0 + n * t1 for n in (1, 2, 3, 4)},
                      **{f"period_fo{n}_ps": 10 * (t0 + n * t1) for n in (1, 2, 3, 4)},
+                     **{f"c_l_array_fo{n}_ff": 1.0 + 2.0 * n for n in (1, 2, 3, 4)},
                      "t0_ps": t0, "t1_ps": t1, "fo3_predicted_ps": t0 + 3 * t1, "fo3_stage_ps": stage,
                      "fo3_ratio": abs(t0 + 3 * t1 - stage) / max(0.05 * stage, 2.0)})
     return rows
@@ -218,13 +219,14 @@ def test_specification_cells_must_be_committed_or_pending():
     assert published.check_specification(LIBRARY, by_cell, {f"accord:cell:{LIBRARY}/buf_1"}) == []
 
 
+@pytest.mark.parametrize("column", ["tpd_fo2_ps", "c_l_array_fo3_ff"])
 @pytest.mark.parametrize("factor, passes", [(1.00099, True), (1.00101, False), (0.99901, True), (0.99899, False)])
-def test_fresh_rows_agree_within_a_tenth_of_a_percent(tmp_path, factor, passes):
+def test_fresh_rows_agree_within_a_tenth_of_a_percent(tmp_path, factor, passes, column):
     path = write(tmp_path, inverter())
     _, rows = published.read_published(path)
     by_cell = {rows[0]["cell"]: rows}
-    new = [{**row, **{column: float(row[column]) for column in published.RING_AND_STAGE}} for row in inverter()]
-    new[1]["tpd_fo2_ps"] *= factor
+    new = [{**row, **{column: float(row[column]) for column in published.FRESH_COLUMNS}} for row in inverter()]
+    new[1][column] *= factor
     assert (published.check_fresh(path, by_cell, new) == []) == passes
 
 

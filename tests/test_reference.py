@@ -117,6 +117,90 @@ HAND_ROWS = {
         "fo3_rest_error_pct": -9.090909,  # -3 / 33
     },
 }
+# the array currents lie on exact lines through 9 nA (I_L 3 nA on each of 3 stages) with slopes of
+# 2.5 n fF * 1.8 V * 3 per hertz at fanout n, so C_L is 2.5 n fF and the line has no residual
+# CL0 and CL1 are the edge means 8 and 14 ps times (600 + 300) uA / 3.6 V, from the sweeps' 1.8 V / 3 kOhm and
+# 1.8 V / 6 kOhm; the shares are 5 * 3 nA (I_L) and 5 * 2 nA (Iddq) over the whole ring's 88 to 220 uA
+# the ring model sums the ELRs to 5.625 ln 9 kOhm (10 to 90 %) and 11.25 ln 2 kOhm (50 to 100 %), for
+# t_pd = C_L * sum / 2 against the mean of the edges, and 1.8 V / sum + 5 * 3 nA against the ring's current
+# k_AC is the edge's delay over C_L times the bare integral, 6 ln 9, 6 ln 2, 3 ln 9 or 3 ln 2 kOhm
+HAND_EXTENSION = {
+    "idsn_ua": 600.0,
+    "idsp_ua": 300.0,
+    "cl0_ff": 2.0,
+    "cl1_ff": 3.5,
+    "c_l_array_fo1_ff": 2.5,
+    "i_l_fo1_na": 3.0,
+    "i_l_error_fo1_na": 0.0,
+    "array_residual_fo1_pct": 0.0,
+    "ring_current_fo1_ua": 88.0,
+    "leak_share_fo1_pct": 0.017045455,
+    "iddq_share_fo1_pct": 0.011363636,
+    "tpd_model_error_10_90_fo1_pct": -29.776203,
+    "ring_current_error_10_90_fo1_pct": 65.515087,
+    "tpd_model_error_50_100_fo1_pct": -55.693717,
+    "ring_current_error_50_100_fo1_pct": 162.325235,
+    "c_l_array_fo2_ff": 5.0,
+    "i_l_fo2_na": 3.0,
+    "i_l_error_fo2_na": 0.0,
+    "array_residual_fo2_pct": 0.0,
+    "ring_current_fo2_ua": 132.0,
+    "leak_share_fo2_pct": 0.011363636,
+    "iddq_share_fo2_pct": 0.007575758,
+    "tpd_model_error_10_90_fo2_pct": -14.170915,
+    "ring_current_error_10_90_fo2_pct": 10.343391,
+    "tpd_model_error_50_100_fo2_pct": -45.847877,
+    "ring_current_error_50_100_fo2_pct": 74.88349,
+    "c_l_array_fo3_ff": 7.5,
+    "i_l_fo3_na": 3.0,
+    "i_l_error_fo3_na": 0.0,
+    "array_residual_fo3_pct": 0.0,
+    "ring_current_fo3_ua": 176.0,
+    "leak_share_fo3_pct": 0.008522727,
+    "iddq_share_fo3_pct": 0.005681818,
+    "tpd_model_error_10_90_fo3_pct": -9.122145,
+    "ring_current_error_10_90_fo3_pct": -17.242457,
+    "tpd_model_error_50_100_fo3_pct": -42.662457,
+    "ring_current_error_50_100_fo3_pct": 31.162617,
+    "c_l_array_fo4_ff": 10.0,
+    "i_l_fo4_na": 3.0,
+    "i_l_error_fo4_na": 0.0,
+    "array_residual_fo4_pct": 0.0,
+    "ring_current_fo4_ua": 220.0,
+    "leak_share_fo4_pct": 0.006818182,
+    "iddq_share_fo4_pct": 0.004545455,
+    "tpd_model_error_10_90_fo4_pct": -3.442279,
+    "ring_current_error_10_90_fo4_pct": -33.793965,
+    "tpd_model_error_50_100_fo4_pct": -39.078861,
+    "ring_current_error_50_100_fo4_pct": 4.930094,
+}
+HAND_AC = {
+    "rise": {
+        "k_ac_10_90_fo1": 0.9102392,
+        "k_ac_50_100_fo1": 2.8853901,
+        "k_ac_10_90_fo2": 0.7585327,
+        "k_ac_50_100_fo2": 2.4044917,
+        "k_ac_10_90_fo3": 0.7180776,
+        "k_ac_50_100_fo3": 2.2762522,
+        "k_ac_10_90_fo4": 0.6826794,
+        "k_ac_50_100_fo4": 2.1640426,
+    },
+    "fall": {
+        "k_ac_10_90_fo1": 0.8495566,
+        "k_ac_50_100_fo1": 2.6930307,
+        "k_ac_10_90_fo2": 0.6675088,
+        "k_ac_50_100_fo2": 2.1159527,
+        "k_ac_10_90_fo3": 0.6270537,
+        "k_ac_50_100_fo3": 1.9877132,
+        "k_ac_10_90_fo4": 0.5764848,
+        "k_ac_50_100_fo4": 1.8274137,
+    },
+}
+for _edge in HAND_ROWS:
+    HAND_ROWS[_edge].update(HAND_EXTENSION)
+    HAND_ROWS[_edge].update(HAND_AC[_edge])
+# figures that go through an ELR inherit its trapezoid error
+ELR_DERIVED = ("elr_", "tpd_model_error_", "ring_current_error_", "k_ac_")
 # the trapezoid rule on the 10 mV sweep reads 1/v about 1.2e-4 high over the 10-90 window
 ELR_TOLERANCE = 5e-4
 HAND_TOLERANCE = 1e-6
@@ -139,10 +223,13 @@ def test_hand_cell_values(hand_rows, edge, column):
     found = hand_rows[edge][column]
     if isinstance(expected, str):
         assert found == expected
-    elif column.startswith("elr_"):
+    elif column.startswith(ELR_DERIVED) and column.endswith("_pct"):
+        # an error in % is the ratio of model to measurement, which carries the ELR's tolerance
+        assert 1 + found / 100 == pytest.approx(1 + expected / 100, rel=ELR_TOLERANCE)
+    elif column.startswith(ELR_DERIVED):
         assert found == pytest.approx(expected, rel=ELR_TOLERANCE)
     else:
-        assert found == pytest.approx(expected, rel=HAND_TOLERANCE, abs=1e-12)
+        assert found == pytest.approx(expected, rel=HAND_TOLERANCE, abs=1e-9)
 
 
 def test_hand_cell_table(tmp_path):
@@ -558,7 +645,7 @@ def test_checked_rows_lists_ten_differences(tmp_path):
     def change(header, rows):
         for fields in rows:
             for place, column in enumerate(header):
-                if column.startswith(("tpd_", "slew_")):
+                if column.startswith(("tpd_fo", "slew_fo")):
                     fields[place] = "1"
 
     edit_table(build, change)

@@ -1,5 +1,7 @@
 import json
 
+import numpy as np
+
 import pytest
 
 from accord import cli, reference, reports
@@ -173,3 +175,98 @@ def test_report_refuses_a_saved_run_without_its_verdict(tmp_path, capsys, conten
     assert status == 2
     assert "signoff run" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists()
+
+
+# array line, ring model, k_AC and the capacitances of inv_1
+
+EXTENSION_HEADER = ("| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- "
+                    "| leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |")
+# C_L 2.5 n fF on exact lines through 3 nA a stage, shares 5 * 3 nA and 5 * 2 nA of 88 uA, Idsn 1.8 V / 3 kOhm,
+# Idsp 1.8 V / 6 kOhm
+HAND_EXTENSION = ("| hand_1 | A | - | 2.500 | 5.000 | 7.500 | 10.000 | 0.0000 | 3000.0 | 0.0 | 0.017 | 0.011 | 600.0 "
+                  "| 300.0 | 2.000 | 3.500 |")
+
+
+def hand_text(tmp_path, cells=("hand_1",), edit=None):
+    build = hand_build(tmp_path, cells=cells, edit=edit)
+    return reports.first_cells(build, [CORNER], [LIBRARY])
+
+
+def test_report_extension_tables(tmp_path):
+    lines = hand_text(tmp_path).splitlines()
+    assert EXTENSION_HEADER in lines
+    assert HAND_EXTENSION in lines
+    # the hand cell is no inv_1, so no capacitance comparison
+    assert not any(line.startswith("Capacitances of inv_1") for line in lines)
+
+
+def test_edge_mean_coefficient_hand_value(tmp_path):
+    build = hand_build(tmp_path)
+    rows = reference.checked_rows(build, CORNER, LIBRARY)
+    [pair] = reports._pairs(rows)
+    # (30 + 14) ps over 2.5 fF * (6 + 3) ln 9 kOhm
+    assert reports.edge_mean_coefficient(pair, "10_90", 1) == pytest.approx(0.8900212, rel=5e-4)
+    # (90 + 38) ps over 10 fF * (6 + 3) ln 2 kOhm
+    assert reports.edge_mean_coefficient(pair, "50_100", 4) == pytest.approx(2.0518739, rel=5e-4)
+
+
+def test_ac_coefficients_keep_two_stage_arcs_apart(tmp_path):
+    build = hand_build(tmp_path, cells=("hand_1", "hand_2"))
+    rows = reference.checked_rows(build, CORNER, LIBRARY)
+    rows = [dict(row, sense="positive_unate") if row["cell"].endswith("hand_2") else row for row in rows]
+    found = reports.ac_coefficients(rows)
+    assert set(found) == {"single-stage", "two-stage"}
+    assert all(len(values) == 4 for forms in found["two-stage"].values() for values in forms.values())
+
+
+@pytest.mark.parametrize("values", [(1.0, 2.0, 4.0), (4.0, 1.0, 2.0)])
+def test_spread_in_both_orders(values):
+    assert reports.spread(values) == pytest.approx((2.0, 1.0, 4.0, 150.0))
+
+
+def test_spread_of_nothing_fails():
+    with pytest.raises(reference.ReferenceError, match="no values"):
+        reports.spread([])
+
+
+def test_reference_capacitances_hand_values(tmp_path):
+    build = hand_build(tmp_path, cells=("inv_1",))
+    rows = reference.checked_rows(build, CORNER, LIBRARY)
+    table = reports.reference_capacitances(rows)
+    # Ceff 2.2 fF, C_L 2.5 fF and CL0 + CL1 = 2 + 3.5 fF at fanout 1
+    assert table[0] == pytest.approx(("fo1", 2.2, 2.5, 5.5, 132.0))
+    assert table[3] == pytest.approx(("fo4", 16.0, 10.0, 16.0, 37.5))
+    # slopes through fanouts 1, 2 and 4: 4.7 fF for Ceff (2.2, 5.4, 16.0), 2.5 fF for C_L, and CL1
+    assert table[4] == pytest.approx(("per fanout", 4.7, 2.5, 3.5, 62.857143))
+
+
+def test_report_names_the_effect_past_ten_percent(tmp_path):
+    text = hand_text(tmp_path, cells=("inv_1",))
+    assert "| fo1 | 2.200 | 2.500 | 5.500 | 132.0 |" in text
+    assert "differ by more than 10 % (132.0 % at fo1)" in text
+    assert "saturation currents" in text
+
+
+@pytest.mark.parametrize("worse, better", [("2", "4"), ("4", "2")])
+def test_report_worst_residual_in_both_orders(tmp_path, worse, better):
+    def bend(raw):
+        currents = raw["array_frequency"]["A:-"]
+        currents[worse]["currents"][1] *= 1.006
+        currents[better]["currents"][1] *= 1.003
+
+    lines = hand_text(tmp_path, edit=bend).splitlines()
+    row = next(line for line in lines if line.startswith("| hand_1 | A | - | 2.5"))
+    frequencies = np.array([2.0, 1.0, 0.5])
+    currents = np.array([108.009, 54.009 * 1.006, 27.009]) if worse == "4" else np.array(
+        [54.009, 27.009 * 1.006, 13.509])
+    design = np.column_stack([frequencies, np.ones(3)])
+    solution, *_ = np.linalg.lstsq(design, currents, rcond=None)
+    expected = 100 * np.max(np.abs(currents - design @ solution) / currents)
+    assert row.split(" | ")[7] == f"{expected:.4f}"
+
+
+def test_report_refuses_an_arc_without_its_fall(tmp_path):
+    build = hand_build(tmp_path)
+    rows = [row for row in reference.checked_rows(build, CORNER, LIBRARY) if row["edge"] == "rise"]
+    with pytest.raises(reference.ReferenceError, match="lacks a rise or a fall row"):
+        reports.ac_coefficients(rows)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from accord.benches import (RING_FIRST_CYCLES, RING_RELEASE, RING_RUNS, RING_SETTLED_PERIODS, RING_START_LIMIT,
-                            RING_START_PERIODS, first_stop, ring_plan, settle_ring)
+                            RING_START_PERIODS, BenchError, first_stop, ring_plan, settle_ring, square_wave)
 from accord.measure import CYCLE_LIMIT, MeasurementError
 
 PERIOD = 300e-12
@@ -226,3 +226,39 @@ def test_ring_that_never_oscillates_fails_by_count():
         settle_ring(ring, PERIOD)
     assert len(ring.runs) <= RING_RUNS
     assert max(stop for stop, _ in ring.runs) <= RING_RELEASE + RING_START_LIMIT * PERIOD * 1.0001
+
+
+# square wave of the array frequency bench
+
+def test_square_wave_windows_follow_the_warm_up():
+    points, windows, end = square_wave([1e-9, 2e-9], (40e-12, 30e-12), 1.8)
+    # the first ramp starts after twice the longer ramp, and each period runs once to warm up
+    start = 80e-12
+    assert windows == [pytest.approx((start + 1e-9, start + 2e-9)), pytest.approx((start + 4e-9, start + 6e-9))]
+    assert end == pytest.approx(start + 6e-9)
+    assert points[:5] == [(0.0, 0.0), (start, 0.0), (start + 40e-12, 1.8), (start + 0.5e-9, 1.8),
+                          (start + 0.5e-9 + 30e-12, 0.0)]
+    times = [time for time, _ in points]
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_square_wave_rise_and_fall_ramps_not_swapped():
+    points, _, _ = square_wave([1e-9], (40e-12, 30e-12), 1.8, warmup=0)
+    rising = points[2][0] - points[1][0]
+    falling = points[4][0] - points[3][0]
+    assert (rising, falling) == pytest.approx((40e-12, 30e-12))
+
+
+@pytest.mark.parametrize("period, ramps, says", [
+    (160e-12, (40e-12, 30e-12), "leaves no level between ramps"),
+    (1e-9, (0.0, 30e-12), "are not positive"),
+    (1e-9, (40e-12, -30e-12), "are not positive"),
+])
+def test_square_wave_refuses(period, ramps, says):
+    with pytest.raises(BenchError, match=says):
+        square_wave([period], ramps, 1.8)
+
+
+def test_square_wave_period_just_long_enough():
+    _, windows, _ = square_wave([160.1e-12], (40e-12, 30e-12), 1.8)
+    assert len(windows) == 1

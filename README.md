@@ -1,6 +1,6 @@
 # accord-twin
 
-accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance, and the delay split T0 and T1, proved against a separate fanout-3 chain.
+accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain.
 
 One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md).
 
@@ -14,7 +14,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the case worked by hand in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
 
 The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`.
 
@@ -29,6 +29,7 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
+| `accord check-model CASE ...` | the ring model's delay, current and leak share against cases worked by hand |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
 
 Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
