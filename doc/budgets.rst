@@ -222,7 +222,7 @@ The corner's cells, both libraries, were run twice from clean clones of 7e72697.
      - 13 min 33 s
      - 320 MB (hd o21ai_4)
 
-On 8 cores the corner ends with hd o21ai_4, which started in the first group of eight and took 284 s. The first cells at the three corners ran as ``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at commit 0467a67 on a clone of their own (``runs/first-cells.md``).
+On 8 cores the corner ends with hd o21ai_4, which started in the first group of eight and took 284 s. The first cells at the three corners ran as ``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 4`` at commit 0467a67 on a clone of their own (the version of ``runs/first-cells.md`` committed in 6f4551d).
 
 .. list-table::
    :header-rows: 1
@@ -372,6 +372,150 @@ On 8 cores the corner ends with hd o21ai_4, which started in the first group of 
      - 169
 
 At ss_n40C_1v44 the 32 rings took 44 runs, because the first ring of each cell still meets a start-up of 9.5 to 23 periods with an allowance of one. Against the 20-instance deck the nand3_1 cells cost a sixth to a quarter as much at every corner.
+
+Array frequency bench
+---------------------
+
+The array frequency bench runs after the rings, one transient per arc and fanout with three warm-up and three measured periods at two, four and eight times the ring's period, so it simulates 28 ring periods against the ring's 11 or so. It costs about 2.4 times the rings of a cell. The rows below come from ``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 5`` on a clean clone of commit d5bbe04, the run of ``runs/tt-reference.md``. Three more workers ran the first cells of ``runs/first-cells.md`` on the other cores for the first 8.5 minutes, so a worker did not always have a core of its own. Seconds of wall time per bench, with the ring and array columns summed over every arc and fanout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs
+     - ring
+     - array frequency
+     - stage
+     - total
+     - memory (MB)
+   * - hd a21oi_2
+     - 5
+     - 88.9
+     - 245.7
+     - 49.7
+     - 403.3
+     - 219
+   * - hd buf_1
+     - 1
+     - 5.3
+     - 12.2
+     - 3.1
+     - 31.6
+     - 162
+   * - hd inv_1
+     - 1
+     - 2.6
+     - 7.3
+     - 1.8
+     - 25.7
+     - 162
+   * - hd inv_8
+     - 1
+     - 21.1
+     - 66.2
+     - 14.3
+     - 121.9
+     - 251
+   * - hd mux2i_1
+     - 6
+     - 93.9
+     - 241.0
+     - 55.0
+     - 408.9
+     - 202
+   * - hd nand2_1
+     - 2
+     - 11.3
+     - 30.9
+     - 6.7
+     - 63.3
+     - 162
+   * - hd nand3_1
+     - 3
+     - 29.8
+     - 72.7
+     - 18.8
+     - 137.9
+     - 167
+   * - hd o21ai_4
+     - 5
+     - 220.8
+     - 539.6
+     - 86.8
+     - 875.9
+     - 323
+   * - hd xor2_1
+     - 4
+     - 45.3
+     - 166.3
+     - 30.7
+     - 259.3
+     - 201
+   * - hdll a21oi_2
+     - 5
+     - 47.0
+     - 100.7
+     - 27.6
+     - 189.9
+     - 171
+   * - hdll buf_1
+     - 1
+     - 7.6
+     - 12.4
+     - 2.3
+     - 34.5
+     - 166
+   * - hdll inv_1
+     - 1
+     - 3.6
+     - 7.4
+     - 1.6
+     - 27.6
+     - 166
+   * - hdll inv_8
+     - 1
+     - 2.9
+     - 6.1
+     - 1.5
+     - 21.5
+     - 166
+   * - hdll mux2i_1
+     - 6
+     - 87.7
+     - 195.3
+     - 33.7
+     - 342.5
+     - 206
+   * - hdll nand2_1
+     - 2
+     - 10.6
+     - 21.4
+     - 4.3
+     - 47.4
+     - 166
+   * - hdll nand3_1
+     - 3
+     - 29.0
+     - 74.7
+     - 11.9
+     - 131.1
+     - 170
+   * - hdll o21ai_4
+     - 5
+     - 45.4
+     - 100.6
+     - 24.4
+     - 186.8
+     - 172
+   * - hdll xor2_1
+     - 4
+     - 58.2
+     - 140.4
+     - 32.6
+     - 248.1
+     - 205
+
+The whole corner, both libraries, took 14 min 42 s on five workers, within the 40 minutes of the budget for eight cores. hd o21ai_4 is the dearest cell at 876 s, 540 s of it in the array. The first cells at the three corners (``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 3`` on the same clone) took 156 s at tt_025C_1v80, 210 s at ss_n40C_1v44 and 141 s at ff_100C_1v95, each set by nand3_1, whose array bench took 50 to 72 s.
 
 The 20-instance deck
 --------------------

@@ -317,3 +317,55 @@ Before the rings of positive-unate arcs were built, one reviewer who had no part
      - none
 
 The review confirmed that every positive ring oscillated from the half-VDD start and was accepted from its first periods, that stage 5's state does not move stages 2 and 3 (hd xor2_1 T0 and T1 within 0.05 ps with stage 5 in the other state or inv_1), that stages 1 and 4 are moved (stage 4 rise 106.0 against 136.1 ps with inv_1 behind it), that T0 + 3 * T1 of xor2_1, mux2i_1 and buf_1 agrees with the chain within 0.6 % at every corner it ran, that the first transition from rest of a positive chain started low is a rise, and that the held array follows the rail through positive stages within 5 nV.
+
+Review of the array frequency bench
+-----------------------------------
+
+Before the array frequency bench, the ring model with its leak term, k_AC and CL0 and CL1 were built, one reviewer who had no part in the change read the issue, the architecture and the proposed change, and tried to break it with short ngspice runs of its own on a copy of the drafted code. It ran hd and hdll inv_1, hd nand3_1 A, hd xor2_1 (both states of A), hd buf_1, hd inv_8 and hd o21ai_4 A1 at tt_025C_1v80, six of these combinations at ss_n40C_1v44 and hdll inv_1 at ff_100C_1v95. It did not run hdll nand3_1, xor2_1, inv_8 or o21ai_4 at tt, ff for any other cell, the case in ``tests/cases/leak-share/``, the fault patch or ``signoff``. The code was drafted while the review ran, and the findings below were applied before the runs of the committed data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The ring current was taken as 5 times Idda of the measured stages. In a positive-unate ring stage 5 is another state or inv_1: on hd buf_1 at fanout 1 the five stages draw 18.04, 17.97, 17.97, 19.63 and 9.47 uA, so 5 * Idda overstates the ring's 83.08 uA by 8.1 % (5.5 % on hd xor2_1 A with B low) and hides a third of the model's error.
+     - high
+     - The ring records the supply current of all five stages, and the model's current is compared with their sum. Positive-unate arcs are summarised apart.
+     - ``ring_current`` in the raw rings; the ring-current columns of ``runs/reference/``; ``test_hand_cell_values``, whose ring currents differ from 5 * Idda
+   * - Z2
+     - With a capacitor added, the frequencies of the unloaded ring leave the windows not quiet: 10 fF on hd inv_1 at fanout 1 misses the line by 7.98 %, and 5 fF passes only because two errors cancel (warm-up and measured periods 1.5 % apart).
+     - high
+     - The second simulation runs the loaded array at the frequencies and ramps of the ring slowed by (C_L + C) / C_L, at fanouts 1 and 4, both against the 2 % bound.
+     - ``test_array_capacitor_raises_c_l_by_itself`` (5 fF: +1.5 % at fanout 1, +0.8 % at fanout 4 in the run of this change)
+   * - Z3
+     - CL0 + n CL1 was expected 50 % above Ceff (ring). At tt it is 3.8 % (hd) and 1.5 % (hdll) above it at fanout 1, but CL1 lies 70 % (hd) and 39 % (hdll) above the per-fanout slope of Ceff at ss_n40C_1v44. For a stack, Idsn is the current of the whole series path (hd nand3_1 A 123 uA against 296 uA on inv_1), not one device's.
+     - medium
+     - The spread of the three capacitances is reported per library at every corner, the report names the physical effect wherever it passes 10 %, and doc/method.rst states the stack definition of Idsn and Idsp.
+     - ``test_reference_capacitances_hand_values``, ``test_report_names_the_effect_past_ten_percent``; ``runs/first-cells.md``
+   * - Z4
+     - On inv_1 the intercept scatters from -126 to +38 pA against an Iddq of 0.23 to 0.86 pA, and its standard error understates that scatter. On stacked and two-stage arcs the intercept is a real frequency-independent current of 9.7 nA (hd xor2_1 A with B low, the same at P/1000) to 126 nA (hd o21ai_4 A1), where the DC leakage is about a picoampere.
+     - medium
+     - I_L is reported as the intercept with its standard error, and its share of the ring current is reported beside the share of Iddq. The scatter at tt and the difference from Iddq are stated in doc/method.rst and in row ``accord:figure:iddq-resolution``.
+     - the I_L, leak-share and Iddq-share columns of ``runs/reference/``
+   * - Z5
+     - For a ring of identical stages the current error follows from the delay error and C_L / Ceff (ring): with t_pd 23.18 % short on hd inv_1, (C_L / Ceff) / (1 - 0.2318) - 1 predicts +30.87 %, and +30.865 % was measured.
+     - low
+     - Both errors are reported, as the thesis compares both with the ring, and doc/method.rst says that they are one check for identical stages.
+     - doc/method.rst
+   * - Z6
+     - Per-edge k_AC is set by the input edge (hd inv_1 10 to 90 %: rise 0.668, fall 1.184), and positive-unate arcs reach 8.04 (hd xor2_1 A with B low, fall, 50 to 100 %, ss).
+     - low
+     - The edge mean, which is the form of the thesis, heads the summary, with per-edge values below it and the two-stage arcs apart.
+     - ``test_edge_mean_coefficient_hand_value``, ``test_ac_coefficients_keep_two_stage_arcs_apart``
+   * - Z7
+     - The array's stop time was written to four digits with a margin of two steps, which rounding can take away. Two of the reviewer's runs with longer sweeps stopped before their last window.
+     - low
+     - The stop time is written to nine digits with a margin of ten steps.
+     - the array frequency bench
+
+The review confirmed that C_L (array) lies within 0.72 % of Ceff (ring) on every arc it ran (-0.02 % on hdll buf_1 at ss_n40C_1v44 to +0.72 % on hd nand3_1 A at tt, falling with fanout), that every line fits within 0.24 % without an added capacitor (hd o21ai_4 A1), that one warm-up period is needed (the first period after rest differs by up to 1.3 %) and enough (hd nand3_1 A at ss gives C_L 3.3795 fF with 0, 1 and 3 warm-ups), that CL0 and CL1 of hd inv_1 (0.891 and 2.252 fF) follow from Idsn 296 uA and Idsp 134 uA by hand, and that the sweeps' end points at 1.44 V and 1.95 V are found.

@@ -49,6 +49,9 @@ Benches
    * - array
      - ring opened before stage 1, whose input is held at either rail; ``op``
      - V_H, V_L and Iddq of the measured stages (2 to 4, or 2 and 3 for a positive-unate arc)
+   * - array frequency
+     - the ring at fanout n opened before stage 1, whose input is a square wave at a half, a quarter and an eighth of the fanout-n ring's frequency with the ring's own edges; ``tran`` with trapezoidal integration
+     - supply current of the measured stages over one whole period at each frequency, after one warm-up period
    * - ring
      - 5 stages at fanout n = 1 to 4 (each stage's bank at n - 1 on the ring net); ``tran`` with trapezoidal integration
      - period, per-stage delay and slew per edge, per-stage supply current
@@ -166,6 +169,59 @@ Extraction
 
 An integration that meets a zero current inside its window fails. A window may end up to half a sweep step beyond the first or last point of the sweep, with the current there taken as the end point's, because V_H comes from an operating point a few nanovolts above the sweep's last point (1.4399999999999522 V at ss_n40C_1v44). One step beyond is refused. The logic levels themselves must lie within 1 uV of the rails (V_L at least -1 uV, V_H at most VDD + 1 uV), or the arc fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
 
+Leak extension and effective capacitance
+----------------------------------------
+
+The leak current is separated from the dynamic current with the open array of the thesis (Sections 4.2.2 and 4.2.3). For each arc and fanout n the ring at fanout n is opened before stage 1, whose input is driven by a square wave at a half, a quarter and an eighth of the fanout-n ring's frequency, so every frequency lies below the fanout-1 ring's and the three span a factor of 4. The ramps of the square wave are the full-swing ramps of the ring's own rise and fall slews, and stage 1 hands stage 2 an edge made by the cell. One transient runs the three frequencies from high to low with trapezoidal integration at a step of a two-hundredth of the ring period. Each frequency runs one warm-up period and then one measured period, because the first period after rest differs from the steady one by up to 1.3 % in the review of the array frequency bench. A window opens as a rising ramp starts, when the stages are quiet. The supply currents of the measured stages are averaged over each window and summed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - C_L (array), I_L
+     - the least-squares line I = a f + b through the three points; C_L = a / ((V_H - V_L) N) and I_L = b / N, with N the measured stages (3, or 2 for a positive-unate arc) (thesis, Equation 4.7)
+   * - residual
+     - the greatest distance of a point from the line over its own current; above 1 % the arc fails in its worker
+   * - ring model
+     - t_pd = C_L (R_up + R_down) / 2 against the mean of the ring's rise and fall delays, and I_R = (V_H - V_L) / (R_up + R_down) + 5 I_L against the summed supply current of the ring's five stages (thesis, Equations 3.12 and 4.8), with R_up and R_down the ELRs of the rise and fall edges in each window, at each fanout
+   * - k_AC
+     - t_pd of an edge over C_L times that edge's bare integral of dv / abs(i) in the window, at each fanout; the edge mean divides the mean delay by C_L times the mean integral, which is the form of the thesis's Figure 4.10
+   * - Idsn, Idsp
+     - the arc's pull-down current at v_O = VDD and pull-up current at v_O = 0 V, read at the end points of the ELR sweeps, whose input is at the rail that turns the network on and whose side inputs are at the ``when`` state; for a stack this is the current of the whole series path
+   * - CL0, CL1
+     - the edge mean of T0 or T1 times (Idsn + Idsp) / (2 VDD), one value per arc (gate-array paper, Section 4.B)
+   * - leak share, Iddq share
+     - 5 I_L and 5 Iddq over the ring's whole current, at each fanout
+
+The ring's whole current is summed over its five stages, because stage 5 of a positive-unate ring is another state or inv_1 and draws less (hd buf_1 at fanout 1: 9.47 uA against about 18 uA for the others). For a ring of identical stages the current error follows from the delay error and the ratio of C_L to Ceff (ring), so the two errors are one check there.
+
+In the run of ``runs/tt-reference.md`` C_L (array) agrees with Ceff (ring) within 2.4 % on every arc and fanout of both libraries (worst hd mux2i_1 A1 with ``!A0&S`` at fanout 1, 2.3 %), and within 0.6 % on inv_1 at the three corners of ``runs/first-cells.md``. Every line fits within 0.26 % (hd a21oi_2 A2 at fanout 1). Two second simulations of ``tests/test_cell_benches.py`` hold the bench on hd inv_1 at tt_025C_1v80. A 5 fF capacitor on every measured output, with the frequencies and ramps slowed by (C_L + 5 fF) / C_L so that the windows still open on quiet stages, raises C_L by 1.5 % more than 5 fF at fanout 1 and 0.8 % more at fanout 4, from the short-circuit charge of the slower edges. A 10 MOhm resistor from every measured output to ground raises I_L by V_H / (2 * 10 MOhm) within 0.05 %.
+
+I_L is the intercept of the line and is reported with the intercept's standard error. It is not the DC leakage. On inv_1, inv_8, buf_1, nand3_1 A, nand2_1 A, a21oi_2 B1 with A1 low and o21ai_4 B1 with A2 high it lies at the resolution of the bench, from -26 to +1155 pA per stage against an Iddq of 0.2 to 7 pA, and the standard error of three points understates that scatter. On the other arcs it is 2.8 to 126 nA per stage in both libraries. Each of these arcs leaves an inner node of its pull-down or pull-up network tied to the output through a conducting device and cut from its rail by the switching one, so the node keeps charging through subthreshold current for the rest of the half period and the charge drawn per cycle grows with the period. The attribution rests on which arcs show the intercept, and no separate run isolated the node. This is the time-dependent load capacitance for which the thesis prefers the frequency sweep to a DC leak measurement. At tt_025C_1v80 5 I_L is at most 0.28 % of the ring current (hd a21oi_2 A2) and 5 Iddq at most 3e-5 %, so the leak term changes no ring-model figure by a visible amount there. ``tests/cases/leak-share/ring-model.toml`` therefore holds the leak term at 30 % of the ring current by hand, and the leak-term fault is caught on it.
+
+The ring model predicts the ring delay short by a median of 21 % (hd) and 22 % (hdll) in either window for single-stage arcs, and the ring current long by a median of 27 % (hd) and 29 % (hdll). Over every single-stage arc and fanout of ``runs/tt-reference.md`` the edge-mean k_AC has a median of 0.789 (hd) and 0.807 (hdll) against 5/8 in the 10 to 90 % window, and 1.574 (hd) and 1.605 (hdll) against 5/4 in the 50 to 100 % window, 26 % to 28 % above the thesis's coefficients, with (greatest - least) / median of 38 % to 41 %. The mux2i_1 S arcs, whose select reaches the output also through the cell's own inverter, give the least values (0.543 and 1.083 in hd). Per edge, the median k_AC of the fall is 1.4 to 1.5 times that of the rise. An edge whose input is the slower edge of the stage before it starts late against its ELR, and in most cells the rise, through the weaker pull-up, is the slower edge. nand3_1, whose three-high pull-down stack is the weaker network, shows the reverse (hd A: rise 0.905, fall 0.746 in the 10 to 90 % window at fanout 1). Two-stage (positive-unate) arcs are summarised apart, with edge-mean medians of 0.753 and 1.496 (hd) and 0.771 and 1.530 (hdll).
+
+The three capacitances of inv_1 are compared at each fanout as Ceff (ring), C_L (array) and CL0 + n CL1, and per added fanout as the slopes of the first two through fanouts 1, 2 and 4 against CL1. The spread is (greatest - least) / median. It is measured, not bounded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sky130_fd_sc_hd, fanout 1 / per fanout
+     - sky130_fd_sc_hdll, fanout 1 / per fanout
+   * - tt_025C_1v80
+     - 3.8 % / 9.5 %
+     - 1.5 % / 6.2 %
+   * - ss_n40C_1v44
+     - 56.2 % / 69.8 %
+     - 29.5 % / 38.9 %
+   * - ff_100C_1v95
+     - 4.4 % / 2.4 %
+     - 7.2 % / 3.5 %
+
+Ceff (ring) and C_L (array) agree within 0.6 % in every row, so the spread is that of CL0 and CL1. They turn delay into capacitance with the saturation currents at abs(Vgs) = abs(Vds) = VDD, which a switching stage never carries for a whole edge: its input is still ramping when the output starts to move, and the conducting device leaves saturation as the output nears the far rail. At ss_n40C_1v44, with 1.44 V at -40 C, the ramping input spends a larger share of the edge near threshold, so CL1 overstates the load by 70 % (hd) and 39 % (hdll).
+
 Accuracy gates
 --------------
 
@@ -192,7 +248,7 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
 
 The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The other gates come with the Liberty writer and the timed paths.
 
-The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error. ``accord check-published``, which ``make test`` runs, reads only the committed tables. It refits T0 and T1 from the ring delays at fanouts 1, 2 and 4 and recomputes the gate against the stage delay for every committed arc, and it fails on a released arc past the bound, on a missing, extra or repeated arc and edge of a committed cell, on a written T0, T1, prediction or ratio that the recomputation does not give (within 2e-3 ps and 1e-3, which six written digits allow), on a cell of the specification that is neither committed nor listed, and on a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. It then compares the CI sample just built with its committed rows, every ring and stage delay and period within 0.1 %.
+The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error. ``accord check-published``, which ``make test`` runs, reads only the committed tables. It refits T0 and T1 from the ring delays at fanouts 1, 2 and 4 and recomputes the gate against the stage delay for every committed arc, and it fails on a released arc past the bound, on a missing, extra or repeated arc and edge of a committed cell, on a written T0, T1, prediction or ratio that the recomputation does not give (within 2e-3 ps and 1e-3, which six written digits allow), on a cell of the specification that is neither committed nor listed, and on a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. It then compares the CI sample just built with its committed rows, every ring and stage delay, period and C_L (array) within 0.1 %.
 
 Written library
 ---------------
@@ -220,5 +276,8 @@ Each fault of the specification is a ``[[fault]]`` entry that ``signoff`` plants
    * - T0 and T1 exchanged
      - ``tests/faults/t0_t1_exchanged.patch`` swaps the two values where the fit returns them
      - ``make extract prove`` on the raw data already built: the fanout-3 gate misses (``signoff/hd.toml``)
+   * - leak term dropped
+     - ``tests/faults/leak_term_dropped.patch`` removes I_L * N from the ring-current model
+     - ``make check-model``: the case of ``tests/cases/leak-share/ring-model.toml``, whose leak term is 30 % of the ring current, reads 140 uA against its hand value of 200 uA (``signoff/hdll.toml``)
 
-The fixture ``tests/fixtures/sky130_fd_sc_hdll__nand3_1.cdl`` is written by ``tests/fixtures/make_fixtures.sh`` from the kit's CDL. The leak-term and wrong-sense faults wait for the parts they test.
+The fixture ``tests/fixtures/sky130_fd_sc_hdll__nand3_1.cdl`` is written by ``tests/fixtures/make_fixtures.sh`` from the kit's CDL. The wrong-sense fault waits for the Liberty writer.

@@ -292,3 +292,30 @@ def test_pending_row_without_a_key_fails(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(PublishedError, match="no pending list"):
         published.pending_keys(tmp_path / "pending")
+
+
+# the three capacitances in the committed data
+
+# measured in the run of runs/tt-reference.md: hd mux2i_1 A1 with !A0&S at fanout 1 is 2.3 % apart
+RING_AND_ARRAY_SPREAD = 2.5
+# the spread of Ceff (ring), C_L (array) and CL0 + n CL1 of inv_1 at tt_025C_1v80, as doc/method.rst states it
+INVERTER_SPREAD = {"sky130_fd_sc_hd": 9.5, "sky130_fd_sc_hdll": 6.2}
+
+
+@pytest.mark.parametrize("library", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+def test_array_and_ring_capacitances_agree_on_every_committed_arc(library):
+    _, rows = published.read_published(published.published_path(ROOT, CORNER, library))
+    gaps = [abs(float(row[f"c_l_array_fo{fanout}_ff"]) / float(row[f"ceff_fo{fanout}_ff"]) - 1) * 100
+            for row in rows for fanout in (1, 2, 3, 4)]
+    assert len(gaps) == 4 * len(rows)
+    assert max(gaps) <= RING_AND_ARRAY_SPREAD
+
+
+@pytest.mark.parametrize("library", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+def test_inverter_capacitances_within_the_stated_spread(library):
+    from accord import reports
+
+    _, rows = published.read_published(published.published_path(ROOT, CORNER, library))
+    table = reports.reference_capacitances(rows)
+    assert [line[0] for line in table] == ["fo1", "fo2", "fo3", "fo4", "per fanout"]
+    assert round(max(line[4] for line in table), 1) <= INVERTER_SPREAD[library]

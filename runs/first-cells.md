@@ -2,13 +2,13 @@
 
 Every figure below was simulated on the kits' netlists with ngspice through libngspice. `accord report` writes this page from the reference data in `build/first/CORNER/LIBRARY/reference.csv`, once that data agrees with the raw measurements of each cell, and from the bench costs that each worker recorded. Each corner names the command and commit of the runs that measured it.
 
-The first table of each library gives resistance and delay split per arc and edge. ELR is in kOhm and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its DC state, which is reported and not gated. The step error compares the 1 pF step discharge with C times the 50 to 100 % integral. The second table gives logic levels, currents and effective capacitance per arc. Currents are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. Bench costs are the seconds each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident memory.
+The first table of each library gives resistance and delay split per arc and edge. ELR is in kOhm and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its DC state, which is reported and not gated. The step error compares the 1 pF step discharge with C times the 50 to 100 % integral. The second table gives logic levels, currents and effective capacitance per arc. Currents are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. The third table gives, per arc, C_L (array) in fF from the slope of the open array's current against frequency, the worst distance of a point from that line, I_L in pA per stage from its intercept with the intercept's standard error, the leak share I_L / Idda at fanout 1, the saturation currents Idsn and Idsp in uA and CL0 and CL1 in fF. The fourth gives the error in % of the ring model's delay t_pd = C_L (R_up + R_down) / 2 against the mean of the ring's edges, and of its current with the leak term against the whole ring's, in each ELR window, and k_AC = t_pd / (C_L * integral) per edge. The fifth summarises k_AC over every arc and fanout beside the thesis coefficients, with the two-stage (positive-unate) arcs apart, and the last compares the three capacitances of inv_1. Bench costs are the seconds each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident memory.
 
 This page was written by `accord report --build build/first --corner tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95`.
 
 ## tt_025C_1v80
 
-Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 nand3_1 --jobs 4` at commit 0467a6742573.
+Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 nand3_1 --jobs 3` at commit d5bbe047cf4c.
 
 ### sky130_fd_sc_hd
 
@@ -30,6 +30,39 @@ Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 
 | nand3_1 | B | 1.8000 | 0.0000 | 2.28 | 525.12 | 14.62 | 4.27 | 6.26 | 8.25 | 10.25 |
 | nand3_1 | C | 1.8000 | 0.0000 | 2.34 | 567.67 | 15.47 | 4.88 | 6.87 | 8.87 | 10.87 |
 
+| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- | leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | 3.043 | 5.098 | 7.157 | 9.216 | 0.0019 | 143.4 | 82.8 | 0.0007 | 0.0000042 | 296.2 | 133.7 | 0.890 | 2.253 |
+| nand3_1 | A | B&C | 3.591 | 5.655 | 7.715 | 9.775 | 0.0001 | 11.5 | 3.0 | 0.000081 | 0.000016 | 123.3 | 133.7 | 1.308 | 1.887 |
+| nand3_1 | B | A&C | 4.288 | 6.281 | 8.277 | 10.276 | 0.0997 | 15805.7 | 4227.7 | 0.11 | 0.000016 | 123.3 | 133.7 | 1.975 | 1.757 |
+| nand3_1 | C | A&B | 4.911 | 6.908 | 8.905 | 10.903 | 0.2070 | 33555.5 | 9372.5 | 0.22 | 0.000015 | 123.3 | 133.7 | 2.344 | 1.700 |
+
+| cell | pin | when | t_pd 10-90 fo1 | fo4 | I_R 10-90 fo1 | fo4 | t_pd 50-100 fo1 | fo4 | I_R 50-100 fo1 | fo4 | k_AC 10-90 rise fo1 | fo4 | fall fo1 | fo4 | k_AC 50-100 rise fo1 | fo4 | fall fo1 | fo4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | -23.2 | -25.9 | 30.9 | 35.1 | -23.9 | -26.6 | 32.2 | 36.4 | 0.668 | 0.698 | 1.184 | 1.211 | 1.390 | 1.454 | 2.224 | 2.275 |
+| nand3_1 | A | B&C | -24.4 | -25.4 | 33.2 | 34.3 | -25.5 | -26.5 | 35.2 | 36.3 | 0.905 | 0.936 | 0.746 | 0.737 | 1.884 | 1.949 | 1.477 | 1.459 |
+| nand3_1 | B | A&C | -22.6 | -22.8 | 30.0 | 30.0 | -23.8 | -24.0 | 31.9 | 32.0 | 0.905 | 0.918 | 0.708 | 0.700 | 1.885 | 1.911 | 1.401 | 1.385 |
+| nand3_1 | C | A&B | -18.0 | -19.3 | 22.9 | 24.5 | -19.2 | -20.6 | 24.8 | 26.4 | 0.876 | 0.908 | 0.646 | 0.639 | 1.824 | 1.890 | 1.279 | 1.266 |
+
+| arcs | window | thesis | edge | values | median | least | greatest | spread % |
+|---|---|---|---|---|---|---|---|---|
+| single-stage | 10 to 90 % | 0.625 | edge mean | 16 | 0.812 | 0.762 | 0.843 | 10.0 |
+| single-stage | 10 to 90 % | 0.625 | rise | 16 | 0.905 | 0.668 | 0.936 | 29.7 |
+| single-stage | 10 to 90 % | 0.625 | fall | 16 | 0.721 | 0.639 | 1.211 | 79.4 |
+| single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.644 | 1.548 | 1.704 | 9.5 |
+| single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.884 | 1.390 | 1.949 | 29.7 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.428 | 1.266 | 2.275 | 70.7 |
+
+Capacitances of inv_1 in fF:
+
+| load | Ceff (ring) | C_L (array) | CL0 + n CL1 | spread % |
+|---|---|---|---|---|
+| fo1 | 3.027 | 3.043 | 3.143 | 3.8 |
+| fo2 | 5.085 | 5.098 | 5.396 | 6.1 |
+| fo3 | 7.146 | 7.157 | 7.649 | 7.0 |
+| fo4 | 9.207 | 9.216 | 9.902 | 7.5 |
+| per fanout | 2.060 | 2.058 | 2.253 | 9.5 |
+
 ### sky130_fd_sc_hdll
 
 | cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 | T0 + 3 T1 | stage fo3 | error % | from rest | error % |
@@ -50,18 +83,51 @@ Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 
 | nand3_1 | B | 1.8000 | 0.0000 | 0.599 | 564.81 | 14.33 | 4.50 | 6.68 | 8.87 | 11.07 |
 | nand3_1 | C | 1.8000 | 0.0000 | 0.563 | 603.62 | 15.18 | 5.09 | 7.28 | 9.47 | 11.66 |
 
+| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- | leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | 3.306 | 5.559 | 7.816 | 10.074 | 0.0007 | 94.1 | 27.0 | 0.00046 | 0.0000011 | 278.8 | 140.3 | 0.941 | 2.396 |
+| nand3_1 | A | B&C | 3.847 | 6.109 | 8.367 | 10.625 | 0.0001 | 6.5 | 1.6 | 0.000047 | 0.0000039 | 115.2 | 140.3 | 1.379 | 2.100 |
+| nand3_1 | B | A&C | 4.521 | 6.709 | 8.901 | 11.095 | 0.0932 | 14545.4 | 3875.1 | 0.1 | 0.0000042 | 115.2 | 140.3 | 2.022 | 1.968 |
+| nand3_1 | C | A&B | 5.123 | 7.315 | 9.508 | 11.702 | 0.1958 | 31091.4 | 8689.2 | 0.2 | 0.0000037 | 115.2 | 140.3 | 2.364 | 1.908 |
+
+| cell | pin | when | t_pd 10-90 fo1 | fo4 | I_R 10-90 fo1 | fo4 | t_pd 50-100 fo1 | fo4 | I_R 50-100 fo1 | fo4 | k_AC 10-90 rise fo1 | fo4 | fall fo1 | fo4 | k_AC 50-100 rise fo1 | fo4 | fall fo1 | fo4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | -25.3 | -27.6 | 34.5 | 38.2 | -26.0 | -28.3 | 35.9 | 39.6 | 0.689 | 0.723 | 1.168 | 1.181 | 1.444 | 1.513 | 2.185 | 2.208 |
+| nand3_1 | A | B&C | -26.0 | -27.0 | 36.1 | 37.2 | -26.8 | -27.8 | 37.6 | 38.7 | 0.956 | 1.002 | 0.744 | 0.724 | 2.002 | 2.097 | 1.457 | 1.420 |
+| nand3_1 | B | A&C | -24.1 | -24.6 | 32.6 | 33.1 | -24.9 | -25.4 | 34.0 | 34.5 | 0.951 | 0.979 | 0.709 | 0.693 | 1.991 | 2.050 | 1.389 | 1.359 |
+| nand3_1 | C | A&B | -19.6 | -21.3 | 25.3 | 27.6 | -20.4 | -22.1 | 26.6 | 29.0 | 0.917 | 0.965 | 0.650 | 0.639 | 1.920 | 2.020 | 1.274 | 1.253 |
+
+| arcs | window | thesis | edge | values | median | least | greatest | spread % |
+|---|---|---|---|---|---|---|---|---|
+| single-stage | 10 to 90 % | 0.625 | edge mean | 16 | 0.833 | 0.777 | 0.863 | 10.4 |
+| single-stage | 10 to 90 % | 0.625 | rise | 16 | 0.954 | 0.689 | 1.002 | 32.7 |
+| single-stage | 10 to 90 % | 0.625 | fall | 16 | 0.716 | 0.639 | 1.185 | 76.1 |
+| single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.683 | 1.571 | 1.743 | 10.3 |
+| single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.997 | 1.444 | 2.097 | 32.7 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.404 | 1.253 | 2.216 | 68.5 |
+
+Capacitances of inv_1 in fF:
+
+| load | Ceff (ring) | C_L (array) | CL0 + n CL1 | spread % |
+|---|---|---|---|---|
+| fo1 | 3.289 | 3.306 | 3.337 | 1.5 |
+| fo2 | 5.545 | 5.559 | 5.733 | 3.4 |
+| fo3 | 7.804 | 7.816 | 8.128 | 4.1 |
+| fo4 | 10.063 | 10.074 | 10.524 | 4.6 |
+| per fanout | 2.258 | 2.256 | 2.396 | 6.2 |
+
 ### Bench costs
 
-| cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 10.0 | 0.2 | 0.0 | 0.3 | 2.2 | 1.5 | 14.1 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 10.9 | 0.6 | 0.0 | 0.7 | - | 9.7 | 46.5 | 9.2 | 8.4 | 6.9 | 165 |
-| sky130_fd_sc_hdll__inv_1 | 11.8 | 0.3 | 0.0 | 0.3 | 2.5 | 1.1 | 16.1 | - | - | - | 164 |
-| sky130_fd_sc_hdll__nand3_1 | 9.5 | 1.0 | 0.1 | 1.1 | - | 11.1 | 46.1 | 5.9 | 8.3 | 9.1 | 169 |
+| cell | load | elr | array | step | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 11.1 | 0.3 | 0.0 | 0.3 | 2.9 | 5.7 | 1.4 | 21.7 | - | - | - | 162 |
+| sky130_fd_sc_hd__nand3_1 | 13.4 | 1.0 | 0.1 | 1.1 | - | 68.7 | 14.3 | 128.3 | 7.7 | 11.3 | 10.8 | 167 |
+| sky130_fd_sc_hdll__inv_1 | 13.3 | 0.3 | 0.0 | 0.3 | 3.0 | 6.0 | 1.6 | 24.5 | - | - | - | 166 |
+| sky130_fd_sc_hdll__nand3_1 | 13.6 | 1.1 | 0.1 | 1.3 | - | 70.8 | 10.5 | 128.9 | 8.7 | 10.5 | 12.3 | 170 |
 
 ## ss_n40C_1v44
 
-Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 nand3_1 --jobs 4` at commit 0467a6742573.
+Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 nand3_1 --jobs 3` at commit d5bbe047cf4c.
 
 ### sky130_fd_sc_hd
 
@@ -82,6 +148,41 @@ Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 
 | nand3_1 | A | 1.4400 | 0.0000 | 0.179 | 1084.17 | 4.47 | 3.37 | 5.16 | 6.96 | 8.77 |
 | nand3_1 | B | 1.4400 | 0.0000 | 0.113 | 1235.28 | 4.54 | 3.89 | 5.61 | 7.34 | 9.06 |
 | nand3_1 | C | 1.4400 | 0.0000 | 0.165 | 1334.50 | 4.73 | 4.39 | 6.11 | 7.84 | 9.57 |
+
+| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- | leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | 2.795 | 4.589 | 6.391 | 8.194 | 0.0011 | -25.6 | 20.0 | -0.00042 | 0.0000012 | 155.3 | 35.4 | 1.302 | 3.057 |
+| nand3_1 | A | B&C | 3.380 | 5.180 | 6.979 | 8.780 | 0.0001 | -0.6 | 0.5 | -0.000014 | 0.000004 | 57.2 | 35.4 | 1.538 | 1.932 |
+| nand3_1 | B | A&C | 3.908 | 5.632 | 7.358 | 9.087 | 0.1143 | 5622.9 | 1504.6 | 0.12 | 0.0000025 | 57.2 | 35.4 | 2.160 | 1.800 |
+| nand3_1 | C | A&B | 4.413 | 6.144 | 7.873 | 9.601 | 0.2428 | 12030.9 | 3369.5 | 0.25 | 0.0000035 | 57.2 | 35.4 | 2.533 | 1.752 |
+
+| cell | pin | when | t_pd 10-90 fo1 | fo4 | I_R 10-90 fo1 | fo4 | t_pd 50-100 fo1 | fo4 | I_R 50-100 fo1 | fo4 | k_AC 10-90 rise fo1 | fo4 | fall fo1 | fo4 | k_AC 50-100 rise fo1 | fo4 | fall fo1 | fo4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | -32.8 | -36.4 | 49.3 | 57.3 | -28.4 | -32.1 | 40.0 | 47.5 | 0.694 | 0.660 | 2.032 | 2.484 | 1.310 | 1.245 | 3.712 | 4.538 |
+| nand3_1 | A | B&C | -36.1 | -37.6 | 57.1 | 60.5 | -31.4 | -33.0 | 46.4 | 49.6 | 0.909 | 0.904 | 1.098 | 1.172 | 1.715 | 1.706 | 2.007 | 2.142 |
+| nand3_1 | B | A&C | -35.1 | -36.0 | 54.9 | 56.8 | -30.4 | -31.4 | 44.4 | 46.1 | 0.917 | 0.902 | 1.044 | 1.109 | 1.730 | 1.701 | 1.908 | 2.026 |
+| nand3_1 | C | A&B | -32.2 | -33.7 | 48.6 | 51.4 | -27.3 | -28.8 | 38.6 | 41.1 | 0.898 | 0.893 | 0.962 | 1.029 | 1.695 | 1.684 | 1.759 | 1.881 |
+
+| arcs | window | thesis | edge | values | median | least | greatest | spread % |
+|---|---|---|---|---|---|---|---|---|
+| single-stage | 10 to 90 % | 0.625 | edge mean | 16 | 0.969 | 0.922 | 1.001 | 8.2 |
+| single-stage | 10 to 90 % | 0.625 | rise | 16 | 0.900 | 0.660 | 0.917 | 28.6 |
+| single-stage | 10 to 90 % | 0.625 | fall | 16 | 1.103 | 0.962 | 2.484 | 137.9 |
+| single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.806 | 1.718 | 1.867 | 8.2 |
+| single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.698 | 1.245 | 1.730 | 28.6 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 2.016 | 1.759 | 4.538 | 137.9 |
+
+Capacitances of inv_1 in fF:
+
+| load | Ceff (ring) | C_L (array) | CL0 + n CL1 | spread % |
+|---|---|---|---|---|
+| fo1 | 2.787 | 2.795 | 4.359 | 56.2 |
+| fo2 | 4.580 | 4.589 | 7.416 | 61.8 |
+| fo3 | 6.382 | 6.391 | 10.472 | 64.0 |
+| fo4 | 8.187 | 8.194 | 13.529 | 65.2 |
+| per fanout | 1.800 | 1.800 | 3.057 | 69.8 |
+
+The three capacitances differ by more than 10 % (69.8 % at per fanout). CL0 and CL1 turn delay into capacitance with the saturation currents at abs(Vgs) = abs(Vds) = VDD, while a switching stage never carries them for a whole edge: its input is still ramping when the output starts to move, and the conducting device leaves saturation as the output nears the far rail. Ceff (ring) and C_L (array) are charge per cycle and carry no such conversion.
 
 From rest, past the bound of the fanout-3 gate, which judges only the stage in steady switching:
 
@@ -107,18 +208,53 @@ From rest, past the bound of the fanout-3 gate, which judges only the stage in s
 | nand3_1 | B | 1.4400 | 0.0000 | 0.0279 | 1150.86 | 5.13 | 4.10 | 6.01 | 7.91 | 9.82 |
 | nand3_1 | C | 1.4400 | 0.0000 | 0.086 | 1221.74 | 5.38 | 4.56 | 6.47 | 8.38 | 10.29 |
 
+| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- | leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | 3.050 | 5.029 | 7.014 | 9.002 | 0.0006 | -5.3 | 1.7 | -0.000073 | 0.0000008 | 141.4 | 47.8 | 1.184 | 2.756 |
+| nand3_1 | A | B&C | 3.624 | 5.611 | 7.596 | 9.583 | 0.0007 | -2.4 | 0.8 | -0.000047 | 0.0000012 | 51.2 | 47.8 | 1.544 | 2.000 |
+| nand3_1 | B | A&C | 4.120 | 6.026 | 7.934 | 9.844 | 0.1072 | 6039.3 | 1595.9 | 0.12 | 0.00000054 | 51.2 | 47.8 | 2.060 | 1.886 |
+| nand3_1 | C | A&B | 4.591 | 6.504 | 8.415 | 10.326 | 0.2343 | 13194.8 | 3694.0 | 0.25 | 0.0000016 | 51.2 | 47.8 | 2.350 | 1.846 |
+
+| cell | pin | when | t_pd 10-90 fo1 | fo4 | I_R 10-90 fo1 | fo4 | t_pd 50-100 fo1 | fo4 | I_R 50-100 fo1 | fo4 | k_AC 10-90 rise fo1 | fo4 | fall fo1 | fo4 | k_AC 50-100 rise fo1 | fo4 | fall fo1 | fo4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | -34.6 | -37.6 | 53.5 | 60.3 | -30.8 | -33.9 | 45.1 | 51.5 | 0.732 | 0.720 | 1.673 | 1.898 | 1.400 | 1.377 | 3.047 | 3.456 |
+| nand3_1 | A | B&C | -36.6 | -37.7 | 58.4 | 60.9 | -32.0 | -33.2 | 47.7 | 49.9 | 1.011 | 1.037 | 0.955 | 0.964 | 1.934 | 1.983 | 1.728 | 1.744 |
+| nand3_1 | B | A&C | -35.4 | -36.4 | 55.5 | 57.8 | -30.7 | -31.8 | 45.0 | 47.1 | 1.006 | 1.025 | 0.921 | 0.933 | 1.924 | 1.961 | 1.666 | 1.688 |
+| nand3_1 | C | A&B | -32.2 | -34.2 | 48.6 | 52.6 | -27.2 | -29.4 | 38.5 | 42.2 | 0.976 | 1.009 | 0.856 | 0.879 | 1.867 | 1.930 | 1.548 | 1.590 |
+
+| arcs | window | thesis | edge | values | median | least | greatest | spread % |
+|---|---|---|---|---|---|---|---|---|
+| single-stage | 10 to 90 % | 0.625 | edge mean | 16 | 0.979 | 0.921 | 1.004 | 8.4 |
+| single-stage | 10 to 90 % | 0.625 | rise | 16 | 1.007 | 0.720 | 1.037 | 31.5 |
+| single-stage | 10 to 90 % | 0.625 | fall | 16 | 0.944 | 0.856 | 1.898 | 110.3 |
+| single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.828 | 1.717 | 1.892 | 9.5 |
+| single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.927 | 1.377 | 1.983 | 31.5 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.708 | 1.548 | 3.456 | 111.7 |
+
+Capacitances of inv_1 in fF:
+
+| load | Ceff (ring) | C_L (array) | CL0 + n CL1 | spread % |
+|---|---|---|---|---|
+| fo1 | 3.039 | 3.050 | 3.940 | 29.5 |
+| fo2 | 5.018 | 5.029 | 6.696 | 33.4 |
+| fo3 | 7.005 | 7.014 | 9.452 | 34.9 |
+| fo4 | 8.993 | 9.002 | 12.208 | 35.7 |
+| per fanout | 1.985 | 1.985 | 2.756 | 38.9 |
+
+The three capacitances differ by more than 10 % (38.9 % at per fanout). CL0 and CL1 turn delay into capacitance with the saturation currents at abs(Vgs) = abs(Vds) = VDD, while a switching stage never carries them for a whole edge: its input is still ramping when the output starts to move, and the conducting device leaves saturation as the output nears the far rail. Ceff (ring) and C_L (array) are charge per cycle and carry no such conversion.
+
 ### Bench costs
 
-| cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 11.4 | 0.2 | 0.0 | 0.2 | 9.7 | 2.3 | 23.8 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 10.9 | 0.7 | 0.1 | 1.2 | - | 9.2 | 88.6 | 20.0 | 23.3 | 23.2 | 167 |
-| sky130_fd_sc_hdll__inv_1 | 11.5 | 0.3 | 0.0 | 0.4 | 6.5 | 1.1 | 19.8 | - | - | - | 164 |
-| sky130_fd_sc_hdll__nand3_1 | 11.5 | 0.8 | 0.1 | 1.1 | - | 10.8 | 90.1 | 19.4 | 25.5 | 20.8 | 170 |
+| cell | load | elr | array | step | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 13.7 | 0.3 | 0.0 | 0.4 | 8.8 | 6.9 | 1.6 | 31.7 | - | - | - | 162 |
+| sky130_fd_sc_hd__nand3_1 | 12.2 | 0.8 | 0.1 | 1.1 | - | 71.6 | 14.9 | 184.0 | 22.3 | 25.9 | 35.2 | 169 |
+| sky130_fd_sc_hdll__inv_1 | 14.7 | 0.3 | 0.0 | 0.4 | 8.9 | 8.0 | 1.7 | 34.1 | - | - | - | 165 |
+| sky130_fd_sc_hdll__nand3_1 | 12.8 | 0.6 | 0.1 | 0.8 | - | 64.6 | 14.9 | 172.1 | 23.0 | 28.0 | 27.5 | 171 |
 
 ## ff_100C_1v95
 
-Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 nand3_1 --jobs 4` at commit 0467a6742573.
+Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 nand3_1 --jobs 3` at commit d5bbe047cf4c.
 
 ### sky130_fd_sc_hd
 
@@ -140,6 +276,39 @@ Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 
 | nand3_1 | B | 1.9500 | 0.0000 | 381 | 432.72 | 20.10 | 4.46 | 6.65 | 8.86 | 11.07 |
 | nand3_1 | C | 1.9500 | 0.0000 | 380 | 469.33 | 21.23 | 5.11 | 7.30 | 9.50 | 11.71 |
 
+| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- | leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | 3.200 | 5.463 | 7.736 | 10.011 | 0.0002 | 178.8 | 14.5 | 0.00064 | 0.00051 | 375.8 | 160.0 | 0.841 | 2.220 |
+| nand3_1 | A | B&C | 3.772 | 6.036 | 8.304 | 10.578 | 0.0003 | 396.2 | 5.4 | 0.002 | 0.0019 | 157.5 | 160.0 | 1.153 | 1.805 |
+| nand3_1 | B | A&C | 4.482 | 6.677 | 8.882 | 11.093 | 0.1014 | 22428.3 | 5913.3 | 0.11 | 0.0019 | 157.5 | 160.0 | 1.819 | 1.685 |
+| nand3_1 | C | A&B | 5.139 | 7.331 | 9.533 | 11.741 | 0.1998 | 45185.7 | 12400.3 | 0.21 | 0.0018 | 157.5 | 160.0 | 2.195 | 1.615 |
+
+| cell | pin | when | t_pd 10-90 fo1 | fo4 | I_R 10-90 fo1 | fo4 | t_pd 50-100 fo1 | fo4 | I_R 50-100 fo1 | fo4 | k_AC 10-90 rise fo1 | fo4 | fall fo1 | fo4 | k_AC 50-100 rise fo1 | fo4 | fall fo1 | fo4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | -16.2 | -17.1 | 19.8 | 20.7 | -15.7 | -16.7 | 19.2 | 20.1 | 0.628 | 0.660 | 1.036 | 0.988 | 1.260 | 1.324 | 2.019 | 1.925 |
+| nand3_1 | A | B&C | -13.4 | -13.7 | 16.3 | 16.0 | -15.4 | -15.7 | 19.0 | 18.6 | 0.773 | 0.777 | 0.672 | 0.672 | 1.551 | 1.561 | 1.401 | 1.402 |
+| nand3_1 | B | A&C | -13.0 | -11.5 | 15.6 | 13.3 | -14.9 | -13.5 | 18.3 | 15.8 | 0.799 | 0.791 | 0.639 | 0.622 | 1.604 | 1.589 | 1.331 | 1.296 |
+| nand3_1 | C | A&B | -8.0 | -7.3 | 9.6 | 8.3 | -10.1 | -9.4 | 12.1 | 10.7 | 0.792 | 0.791 | 0.569 | 0.559 | 1.589 | 1.587 | 1.186 | 1.166 |
+
+| arcs | window | thesis | edge | values | median | least | greatest | spread % |
+|---|---|---|---|---|---|---|---|---|
+| single-stage | 10 to 90 % | 0.625 | edge mean | 16 | 0.718 | 0.674 | 0.754 | 11.2 |
+| single-stage | 10 to 90 % | 0.625 | rise | 16 | 0.781 | 0.628 | 0.799 | 21.9 |
+| single-stage | 10 to 90 % | 0.625 | fall | 16 | 0.652 | 0.559 | 1.036 | 73.2 |
+| single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.468 | 1.378 | 1.501 | 8.4 |
+| single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.568 | 1.260 | 1.604 | 21.9 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.358 | 1.166 | 2.019 | 62.8 |
+
+Capacitances of inv_1 in fF:
+
+| load | Ceff (ring) | C_L (array) | CL0 + n CL1 | spread % |
+|---|---|---|---|---|
+| fo1 | 3.186 | 3.200 | 3.061 | 4.4 |
+| fo2 | 5.453 | 5.463 | 5.281 | 3.3 |
+| fo3 | 7.729 | 7.736 | 7.502 | 3.0 |
+| fo4 | 10.006 | 10.011 | 9.722 | 2.9 |
+| per fanout | 2.274 | 2.271 | 2.220 | 2.4 |
+
 ### sky130_fd_sc_hdll
 
 | cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 | T0 + 3 T1 | stage fo3 | error % | from rest | error % |
@@ -160,11 +329,44 @@ Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 
 | nand3_1 | B | 1.9500 | 0.0000 | 54.2 | 446.04 | 20.53 | 4.70 | 7.07 | 9.46 | 11.85 |
 | nand3_1 | C | 1.9500 | 0.0000 | 54 | 474.79 | 21.90 | 5.33 | 7.71 | 10.09 | 12.48 |
 
+| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- | leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | 3.480 | 5.921 | 8.370 | 10.822 | 0.0002 | 7.2 | 8.9 | 0.000024 | 0.000084 | 356.8 | 203.8 | 0.866 | 2.367 |
+| nand3_1 | A | B&C | 4.027 | 6.472 | 8.919 | 11.371 | 0.0003 | -19.2 | 5.8 | -0.000096 | 0.00028 | 148.6 | 203.8 | 1.307 | 2.169 |
+| nand3_1 | B | A&C | 4.726 | 7.103 | 9.488 | 11.878 | 0.0963 | 21617.6 | 5741.0 | 0.11 | 0.00026 | 148.6 | 203.8 | 1.977 | 2.030 |
+| nand3_1 | C | A&B | 5.368 | 7.744 | 10.127 | 12.514 | 0.1925 | 44690.8 | 12325.1 | 0.2 | 0.00025 | 148.6 | 203.8 | 2.327 | 1.947 |
+
+| cell | pin | when | t_pd 10-90 fo1 | fo4 | I_R 10-90 fo1 | fo4 | t_pd 50-100 fo1 | fo4 | I_R 50-100 fo1 | fo4 | k_AC 10-90 rise fo1 | fo4 | fall fo1 | fo4 | k_AC 50-100 rise fo1 | fo4 | fall fo1 | fo4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | -17.0 | -18.9 | 21.3 | 23.5 | -21.9 | -23.8 | 28.9 | 31.3 | 0.628 | 0.680 | 1.007 | 0.957 | 1.401 | 1.517 | 1.954 | 1.856 |
+| nand3_1 | A | B&C | -16.3 | -17.3 | 20.5 | 21.0 | -21.6 | -22.5 | 28.7 | 29.2 | 0.844 | 0.886 | 0.667 | 0.649 | 1.885 | 1.978 | 1.376 | 1.339 |
+| nand3_1 | B | A&C | -14.7 | -14.5 | 18.1 | 17.3 | -20.1 | -20.0 | 26.1 | 25.3 | 0.852 | 0.877 | 0.635 | 0.612 | 1.903 | 1.958 | 1.311 | 1.263 |
+| nand3_1 | C | A&B | -9.0 | -10.1 | 10.8 | 11.6 | -14.8 | -15.8 | 18.4 | 19.2 | 0.828 | 0.866 | 0.571 | 0.555 | 1.848 | 1.933 | 1.179 | 1.146 |
+
+| arcs | window | thesis | edge | values | median | least | greatest | spread % |
+|---|---|---|---|---|---|---|---|---|
+| single-stage | 10 to 90 % | 0.625 | edge mean | 16 | 0.739 | 0.687 | 0.771 | 11.4 |
+| single-stage | 10 to 90 % | 0.625 | rise | 16 | 0.854 | 0.628 | 0.886 | 30.2 |
+| single-stage | 10 to 90 % | 0.625 | fall | 16 | 0.642 | 0.555 | 1.007 | 70.4 |
+| single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.579 | 1.467 | 1.640 | 10.9 |
+| single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.906 | 1.401 | 1.978 | 30.2 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.325 | 1.146 | 1.954 | 60.9 |
+
+Capacitances of inv_1 in fF:
+
+| load | Ceff (ring) | C_L (array) | CL0 + n CL1 | spread % |
+|---|---|---|---|---|
+| fo1 | 3.456 | 3.480 | 3.233 | 7.2 |
+| fo2 | 5.903 | 5.921 | 5.600 | 5.4 |
+| fo3 | 8.356 | 8.370 | 7.967 | 4.8 |
+| fo4 | 10.811 | 10.822 | 10.334 | 4.5 |
+| per fanout | 2.452 | 2.448 | 2.367 | 3.5 |
+
 ### Bench costs
 
-| cell | load | elr | array | step | ring A:- | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 12.2 | 0.2 | 0.0 | 0.3 | 2.7 | 1.7 | 17.2 | - | - | - | 160 |
-| sky130_fd_sc_hd__nand3_1 | 11.1 | 0.7 | 0.1 | 0.6 | - | 13.5 | 49.3 | 6.3 | 7.4 | 9.8 | 166 |
-| sky130_fd_sc_hdll__inv_1 | 11.7 | 0.2 | 0.0 | 0.3 | 2.8 | 1.6 | 16.5 | - | - | - | 164 |
-| sky130_fd_sc_hdll__nand3_1 | 10.0 | 0.7 | 0.1 | 0.7 | - | 14.5 | 51.2 | 6.1 | 7.8 | 11.2 | 169 |
+| cell | load | elr | array | step | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 12.4 | 0.4 | 0.0 | 0.3 | 3.4 | 6.4 | 1.4 | 24.4 | - | - | - | 162 |
+| sky130_fd_sc_hd__nand3_1 | 12.9 | 1.2 | 0.3 | 1.3 | - | 49.7 | 16.7 | 106.8 | 8.1 | 7.6 | 9.0 | 167 |
+| sky130_fd_sc_hdll__inv_1 | 11.4 | 0.4 | 0.0 | 0.4 | 2.8 | 7.0 | 2.0 | 24.0 | - | - | - | 166 |
+| sky130_fd_sc_hdll__nand3_1 | 13.6 | 1.2 | 0.1 | 1.1 | - | 53.7 | 16.3 | 110.8 | 7.0 | 9.8 | 8.0 | 171 |
