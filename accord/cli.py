@@ -271,7 +271,7 @@ def parser():
     fixture.add_argument("--build", default="build")
     fixture.set_defaults(handler=command_check_fixture)
 
-    model = commands.add_parser("check-model", help="ring model with its leak term against cases worked by hand")
+    model = commands.add_parser("check-model", help="ring model with its leak term against closed-form cases")
     model.add_argument("cases", nargs="+")
     model.set_defaults(handler=command_check_model)
 

@@ -53,11 +53,11 @@ def modelled(values):
 
 
 def check_case(path):
-    """Differences between the ring model and a case worked by hand; an empty list passes."""
+    """Differences between the ring model and a case of closed-form values; an empty list passes."""
     values = read_case(path)
     problems = []
     for name, value in modelled(values).items():
         expected = values[name]
         if abs(value - expected) > AGREEMENT * max(abs(expected), 1e-30):
-            problems.append(f"{path}: the ring model gives {name} = {value:.9g}, the hand value is {expected:.9g}")
+            problems.append(f"{path}: the ring model gives {name} = {value:.9g}, the case gives {expected:.9g}")
     return problems

@@ -368,4 +368,4 @@ Before the array frequency bench, the ring model with its leak term, k_AC and CL
      - The stop time is written to nine digits with a margin of ten steps.
      - the array frequency bench
 
-The review confirmed that C_L (array) lies within 0.72 % of Ceff (ring) on every arc it ran (-0.02 % on hdll buf_1 at ss_n40C_1v44 to +0.72 % on hd nand3_1 A at tt, falling with fanout), that every line fits within 0.24 % without an added capacitor (hd o21ai_4 A1), that one warm-up period is needed (the first period after rest differs by up to 1.3 %) and enough (hd nand3_1 A at ss gives C_L 3.3795 fF with 0, 1 and 3 warm-ups), that CL0 and CL1 of hd inv_1 (0.891 and 2.252 fF) follow from Idsn 296 uA and Idsp 134 uA by hand, and that the sweeps' end points at 1.44 V and 1.95 V are found.
+The review confirmed that C_L (array) lies within 0.72 % of Ceff (ring) on every arc it ran (-0.02 % on hdll buf_1 at ss_n40C_1v44 to +0.72 % on hd nand3_1 A at tt, falling with fanout), that every line fits within 0.24 % without an added capacitor (hd o21ai_4 A1), that one warm-up period is needed (the first period after rest differs by up to 1.3 %) and enough (hd nand3_1 A at ss gives C_L 3.3795 fF with 0, 1 and 3 warm-ups), that CL0 and CL1 of hd inv_1 (0.891 and 2.252 fF) follow from Idsn 296 uA and Idsp 134 uA in a calculation of the review's own, and that the sweeps' end points at 1.44 V and 1.95 V are found.

@@ -30,9 +30,9 @@ def test_check_model_command(capsys):
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("ring_current_ua = 200.0", "ring_current_ua = 140.0", "ring_current_ua = 200, the hand value is 140"),
-    ("tpd_ps = 20.0", "tpd_ps = 40.0", "tpd_ps = 20, the hand value is 40"),
-    ("leak_share_pct = 30.0", "leak_share_pct = 30.001", "leak_share_pct = 30, the hand value is 30.001"),
+    ("ring_current_ua = 200.0", "ring_current_ua = 140.0", "ring_current_ua = 200, the case gives 140"),
+    ("tpd_ps = 20.0", "tpd_ps = 40.0", "tpd_ps = 20, the case gives 40"),
+    ("leak_share_pct = 30.0", "leak_share_pct = 30.001", "leak_share_pct = 30, the case gives 30.001"),
 ])
 def test_wrong_hand_value_fails(tmp_path, capsys, old, new, says):
     case = tmp_path / "case.toml"

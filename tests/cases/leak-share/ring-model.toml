@@ -1,4 +1,4 @@
-# ring-oscillator model with its leak term at 30 % of the ring current, worked by hand
+# ring-oscillator model with its leak term at 30 % of the ring current, values in closed form
 [inputs]
 swing_v = 1.4
 r_up_kohm = 7.0

@@ -14,7 +14,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the case worked by hand in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
 
 The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`.
 
@@ -29,7 +29,7 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
-| `accord check-model CASE ...` | the ring model's delay, current and leak share against cases worked by hand |
+| `accord check-model CASE ...` | the ring model's delay, current and leak share against cases of closed-form values |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
 
 Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
