@@ -261,3 +261,41 @@ def test_unknown_sense_has_no_levels():
 
     with pytest.raises(benches.BenchError, match="sense"):
         logic_levels({"low": {"outputs": {"1": 0.0}}, "high": {"outputs": {"1": 1.8}}}, 1.8, "non_unate")
+
+
+# shunt on the sweep switch
+
+def test_shunt_sets_the_sweep_switch_and_idle_removes_it():
+    _, spice, deck = fake_deck("hd", "inv_1")
+    deck.shunt(2, 10e6)
+    deck.shunt(2, 10e6)
+    assert [command for command in spice.commands if command.startswith("alter rw2")] == ["alter rw2 1e+07"]
+    before = len(spice.commands)
+    deck.idle()
+    assert "alter rw2 1e+15" in spice.commands[before:]
+    deck.sweep(2, True)
+    assert spice.commands.count("alter rw2 0.001") == 1
+
+
+@pytest.mark.parametrize("resistance", [0.0, -1e6])
+def test_shunt_that_is_no_resistor_fails(resistance):
+    _, _, deck = fake_deck("hd", "inv_1")
+    with pytest.raises(DeckError, match="is not a resistor"):
+        deck.shunt(0, resistance)
+
+
+def test_failed_array_returns_the_deck_to_gear(monkeypatch):
+    cell, spice, deck = fake_deck("hd", "inv_1")
+    ring = {"period": 300e-12, "slew_rise": 30e-12, "slew_fall": 20e-12}
+    thresholds = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+    def failing(text):
+        if text.startswith("tran"):
+            raise measure.MeasurementError("timestep too small")
+        return FakeSpice.command(spice, text)
+
+    monkeypatch.setattr(spice, "command", failing)
+    with pytest.raises(measure.MeasurementError):
+        benches.array_frequency(deck, cell.arcs[0], 1, ring, thresholds)
+    methods = [command for command in spice.commands if command.startswith("option method")]
+    assert methods == ["option method=trap", "option method=gear"]
