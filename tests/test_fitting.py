@@ -260,3 +260,12 @@ def test_parasitic_capacitance_takes_the_edge_mean(delays):
 def test_parasitic_capacitance_refuses(delays, idsn, idsp, says):
     with pytest.raises(FitError, match=says):
         fitting.parasitic_capacitance(delays, idsn, idsp, VDD)
+
+
+@pytest.mark.parametrize("lifts", [(1.004, 1.0, 1.002), (1.002, 1.0, 1.004)])
+def test_array_line_residual_is_the_worst_point_in_either_order(lifts):
+    frequencies = np.array([2.0, 1.0, 0.5]) * GHZ
+    currents = np.array(array_currents(frequencies, 3 * FF, 1e-9)) * np.array(lifts)
+    expected = worst_residual(frequencies, currents)
+    assert fitting.array_line(frequencies, currents, VDD, STAGES).residual == pytest.approx(expected, rel=1e-9)
+    assert expected > 1e-4
