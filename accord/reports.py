@@ -180,46 +180,70 @@ def _capacitance_part(rows):
     return parts
 
 
-def _extension_table(rows):
-    arcs = [pair for pair in _pairs(rows) if f"c_l_array_fo{FANOUTS[0]}_ff" in pair["rise"]]
+def _extended(rows):
+    return [pair for pair in _pairs(rows) if f"c_l_array_fo{FANOUTS[0]}_ff" in pair["rise"]]
+
+
+def _window(window):
+    return window.replace("_", "-")
+
+
+def _capacitance_table(rows):
     return _table(
-        ["cell", "pin", "when", "C_L fo1", "C_L fo2", "C_L fo3", "C_L fo4", "worst residual %", "I_L fo1",
-         "+-", "leak share fo1 %", "Iddq share fo1 %", "Idsn", "Idsp", "CL0", "CL1"],
+        ["cell", "pin", "when"] + [f"C_L fo{fanout}" for fanout in FANOUTS]
+        + [f"residual % fo{fanout}" for fanout in FANOUTS] + ["Idsn", "Idsp", "CL0", "CL1"],
         [[_short(pair["rise"]["cell"]), pair["rise"]["pin"], pair["rise"]["when"] or "-"]
          + [_number(pair["rise"], f"c_l_array_fo{fanout}_ff", 3) for fanout in FANOUTS]
-         + [f"{max(_value(pair['rise'], f'array_residual_fo{fanout}_pct') for fanout in FANOUTS):.4f}",
-            f"{1e3 * _value(pair['rise'], 'i_l_fo1_na'):.1f}", f"{1e3 * _value(pair['rise'], 'i_l_error_fo1_na'):.1f}",
-            _significant(pair["rise"], "leak_share_fo1_pct", 1.0, 2),
-            _significant(pair["rise"], "iddq_share_fo1_pct", 1.0, 2), _number(pair["rise"], "idsn_ua", 1),
-            _number(pair["rise"], "idsp_ua", 1), _number(pair["rise"], "cl0_ff", 3), _number(pair["rise"], "cl1_ff", 3)]
-         for pair in arcs])
+         + [_number(pair["rise"], f"array_residual_fo{fanout}_pct", 4) for fanout in FANOUTS]
+         + [_number(pair["rise"], "idsn_ua", 1), _number(pair["rise"], "idsp_ua", 1), _number(pair["rise"], "cl0_ff", 3),
+            _number(pair["rise"], "cl1_ff", 3)]
+         for pair in _extended(rows)])
+
+
+def _leak_table(rows):
+    lines = []
+    for pair in _extended(rows):
+        row = pair["rise"]
+        line = [_short(row["cell"]), row["pin"], row["when"] or "-"]
+        line += [f"{1e3 * _value(row, f'i_l_fo{fanout}_na'):.1f} +- {1e3 * _value(row, f'i_l_error_fo{fanout}_na'):.1f}"
+                 for fanout in FANOUTS]
+        line += [_significant(row, f"{kind}_share_fo{fanout}_pct", 1.0, 2) for kind in ("leak", "iddq")
+                 for fanout in FANOUTS]
+        lines.append(line)
+    return _table(["cell", "pin", "when"] + [f"I_L fo{fanout}" for fanout in FANOUTS]
+                  + [f"{kind} share % fo{fanout}" for kind in ("leak", "Iddq") for fanout in FANOUTS], lines)
 
 
 def _model_table(rows):
-    arcs = [pair for pair in _pairs(rows) if f"c_l_array_fo{FANOUTS[0]}_ff" in pair["rise"]]
-    header = ["cell", "pin", "when"]
-    for window in WINDOWS:
-        header += [f"t_pd {window.replace('_', '-')} fo1", "fo4", f"I_R {window.replace('_', '-')} fo1", "fo4"]
-    for window in WINDOWS:
-        header += [f"k_AC {window.replace('_', '-')} rise fo1", "fo4", "fall fo1", "fo4"]
     lines = []
-    for pair in arcs:
+    for pair in _extended(rows):
         row = pair["rise"]
-        line = [_short(row["cell"]), row["pin"], row["when"] or "-"]
         for window in WINDOWS:
-            for kind in ("tpd_model_error", "ring_current_error"):
-                line += [_number(row, f"{kind}_{window}_fo{fanout}_pct", 1) for fanout in (1, 4)]
-        for window in WINDOWS:
-            for edge in ("rise", "fall"):
-                line += [_number(pair[edge], f"k_ac_{window}_fo{fanout}", 3) for fanout in (1, 4)]
-        lines.append(line)
-    return _table(header, lines)
+            line = [_short(row["cell"]), row["pin"], row["when"] or "-", _window(window)]
+            line += [_number(row, f"{kind}_{window}_fo{fanout}_pct", 1) for kind in ("tpd_model_error", "ring_current_error")
+                     for fanout in FANOUTS]
+            lines.append(line)
+    return _table(["cell", "pin", "when", "window"] + [f"{kind} fo{fanout}" for kind in ("t_pd", "I_R")
+                                                      for fanout in FANOUTS], lines)
+
+
+def _coefficient_table(rows):
+    lines = []
+    for pair in _extended(rows):
+        for edge in ("rise", "fall"):
+            row = pair[edge]
+            line = [_short(row["cell"]), row["pin"], row["when"] or "-", edge]
+            line += [_number(row, f"k_ac_{window}_fo{fanout}", 3) for window in WINDOWS for fanout in FANOUTS]
+            lines.append(line)
+    return _table(["cell", "pin", "when", "edge"] + [f"{_window(window)} fo{fanout}" for window in WINDOWS
+                                                    for fanout in FANOUTS], lines)
 
 
 def _extension_section(rows):
     if not any(f"c_l_array_fo{FANOUTS[0]}_ff" in row for row in rows):
         return []
-    parts = ["", _extension_table(rows), "", _model_table(rows), "", _ac_table(rows)]
+    parts = ["", _capacitance_table(rows), "", _leak_table(rows), "", _model_table(rows), "",
+             _coefficient_table(rows), "", _ac_table(rows)]
     if any(_short(row["cell"]) == REFERENCE_CELL for row in rows):
         parts += ["", f"Capacitances of {REFERENCE_CELL} in fF:", ""] + _capacitance_part(rows)
     return parts
@@ -306,14 +330,15 @@ def first_cells(build, corners, libraries, title="First cells", signoff_runs=(),
         "DC state, which is reported and not gated. The step error compares the 1 pF step discharge with C times the 50 to 100 % "
         "integral. The second table gives logic levels, currents and effective capacitance per arc. Currents "
         "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. "
-        "The third table gives, per arc, C_L (array) in fF from the slope of the open array's current "
-        "against frequency, the worst distance of a point from that line, I_L in pA per stage from its "
-        "intercept with the intercept's standard error, the leak share I_L / Idda at fanout 1, the "
-        "saturation currents Idsn and Idsp in uA and CL0 and CL1 in fF. The fourth gives the error in % of "
-        "the ring model's delay t_pd = C_L (R_up + R_down) / 2 against the mean of the ring's edges, and of "
-        "its current with the leak term against the whole ring's, in each ELR window, and k_AC = t_pd / "
-        "(C_L * integral) per edge. The fifth summarises k_AC over every arc and fanout beside the thesis "
-        "coefficients, with the two-stage (positive-unate) arcs apart, and the last compares the three "
+        "The third table gives, per arc and fanout, C_L (array) in fF from the slope of the open array's current "
+        "against frequency and the greatest distance in % of a point from that line, with the saturation "
+        "currents Idsn and Idsp in uA and CL0 and CL1 in fF. The fourth gives I_L in pA per stage from the "
+        "line's intercept with its standard error, and the shares of 5 I_L and 5 Iddq in the ring's whole "
+        "current. The fifth gives the error in % of the ring model's delay t_pd = C_L (R_up + R_down) / 2 "
+        "against the mean of the ring's edges, and of its current with the leak term against the ring's, in "
+        "each ELR window. The sixth gives k_AC = t_pd / (C_L * integral) per edge, window and fanout, and the "
+        "seventh summarises k_AC over every arc and fanout beside the thesis coefficients, with the two-stage "
+        "(positive-unate) arcs apart. The last compares the three "
         "capacitances of inv_1. Bench costs are the seconds "
         "each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident "
         "memory.",

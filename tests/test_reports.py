@@ -179,12 +179,16 @@ def test_report_refuses_a_saved_run_without_its_verdict(tmp_path, capsys, conten
 
 # array line, ring model, k_AC and the capacitances of inv_1
 
-EXTENSION_HEADER = ("| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | worst residual % | I_L fo1 | +- "
-                    "| leak share fo1 % | Iddq share fo1 % | Idsn | Idsp | CL0 | CL1 |")
-# C_L 2.5 n fF on exact lines through 3 nA a stage, shares 5 * 3 nA and 5 * 2 nA of 88 uA, Idsn 1.8 V / 3 kOhm,
-# Idsp 1.8 V / 6 kOhm
-HAND_EXTENSION = ("| hand_1 | A | - | 2.500 | 5.000 | 7.500 | 10.000 | 0.0000 | 3000.0 | 0.0 | 0.017 | 0.011 | 600.0 "
-                  "| 300.0 | 2.000 | 3.500 |")
+EXTENSION_HEADER = ("| cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 "
+                    "| residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |")
+# C_L 2.5 n fF on exact lines, Idsn 1.8 V / 3 kOhm, Idsp 1.8 V / 6 kOhm
+HAND_EXTENSION = ("| hand_1 | A | - | 2.500 | 5.000 | 7.500 | 10.000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 600.0 | 300.0 "
+                  "| 2.000 | 3.500 |")
+# 3 nA a stage, and 5 * 3 nA and 5 * 2 nA of the ring's 88, 132, 176 and 220 uA
+HAND_LEAK = ("| hand_1 | A | - | 3000.0 +- 0.0 | 3000.0 +- 0.0 | 3000.0 +- 0.0 | 3000.0 +- 0.0 | 0.017 | 0.011 "
+             "| 0.0085 | 0.0068 | 0.011 | 0.0076 | 0.0057 | 0.0045 |")
+# rise delays 30, 50, 71 and 90 ps over 2.5 n fF times 6 ln 9 and 6 ln 2 kOhm
+HAND_COEFFICIENTS = "| hand_1 | A | - | rise | 0.910 | 0.758 | 0.718 | 0.683 | 2.885 | 2.404 | 2.276 | 2.164 |"
 
 
 def hand_text(tmp_path, cells=("hand_1",), edit=None):
@@ -196,6 +200,8 @@ def test_report_extension_tables(tmp_path):
     lines = hand_text(tmp_path).splitlines()
     assert EXTENSION_HEADER in lines
     assert HAND_EXTENSION in lines
+    assert HAND_LEAK in lines
+    assert HAND_COEFFICIENTS in lines
     # the hand cell is no inv_1, so no capacitance comparison
     assert not any(line.startswith("Capacitances of inv_1") for line in lines)
 
@@ -248,21 +254,23 @@ def test_report_names_the_effect_past_ten_percent(tmp_path):
 
 
 @pytest.mark.parametrize("worse, better", [("2", "4"), ("4", "2")])
-def test_report_worst_residual_in_both_orders(tmp_path, worse, better):
+def test_report_residual_of_each_fanout(tmp_path, worse, better):
     def bend(raw):
         currents = raw["array_frequency"]["A:-"]
         currents[worse]["currents"][1] *= 1.006
         currents[better]["currents"][1] *= 1.003
 
     lines = hand_text(tmp_path, edit=bend).splitlines()
-    row = next(line for line in lines if line.startswith("| hand_1 | A | - | 2.5"))
+    fields = next(line for line in lines if line.startswith("| hand_1 | A | - | 2.5")).split(" | ")
     frequencies = np.array([2.0, 1.0, 0.5])
-    currents = np.array([108.009, 54.009 * 1.006, 27.009]) if worse == "4" else np.array(
-        [54.009, 27.009 * 1.006, 13.509])
     design = np.column_stack([frequencies, np.ones(3)])
-    solution, *_ = np.linalg.lstsq(design, currents, rcond=None)
-    expected = 100 * np.max(np.abs(currents - design @ solution) / currents)
-    assert row.split(" | ")[7] == f"{expected:.4f}"
+    for fanout, lift in ((worse, 1.006), (better, 1.003)):
+        slope = 2.5 * int(fanout) * 5.4
+        currents = slope * frequencies + 0.009
+        currents[1] *= lift
+        solution, *_ = np.linalg.lstsq(design, currents, rcond=None)
+        expected = 100 * np.max(np.abs(currents - design @ solution) / currents)
+        assert fields[6 + int(fanout)] == f"{expected:.4f}"
 
 
 def test_report_refuses_an_arc_without_its_fall(tmp_path):
