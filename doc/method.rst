@@ -196,11 +196,11 @@ The leak current is separated from the dynamic current with the open array of th
 
 The ring's whole current is summed over its five stages, because stage 5 of a positive-unate ring is another state or inv_1 and draws less (hd buf_1 at fanout 1: 9.47 uA against about 18 uA for the others). For a ring of identical stages the current error follows from the delay error and the ratio of C_L to Ceff (ring), so the two errors are one check there.
 
-In the run of ``runs/tt-reference.md`` C_L (array) agrees with Ceff (ring) within 2.4 % on every arc and fanout of both libraries (worst hd mux2i_1 A1 with ``!A0&S`` at fanout 1, 2.3 %), and within 0.6 % on inv_1 at the three corners of ``runs/first-cells.md``. Every line fits within 0.26 % (hd a21oi_2 A2 at fanout 1). Two second simulations of ``tests/test_cell_benches.py`` hold the bench on hd inv_1 at tt_025C_1v80. A 5 fF capacitor on every measured output, with the frequencies and ramps slowed by (C_L + 5 fF) / C_L so that the windows still open on quiet stages, raises C_L by 1.5 % more than 5 fF at fanout 1 and 0.8 % more at fanout 4, from the short-circuit charge of the slower edges. A 10 MOhm resistor from every measured output to ground raises I_L by V_H / (2 * 10 MOhm) within 0.05 %.
+In the run of ``runs/tt-reference.md`` C_L (array) agrees with Ceff (ring) within 2.4 % on every arc and fanout of both libraries (worst hd mux2i_1 A1 with ``!A0&S`` at fanout 1, 2.3 %), and within 0.7 % on inv_1 at the three corners of ``runs/first-cells.md`` (hdll inv_1 at ff_100C_1v95 and fanout 1). Every line fits within 0.26 % (hd a21oi_2 A2 at fanout 1). Two second simulations of ``tests/test_cell_benches.py`` hold the bench on hd inv_1 at tt_025C_1v80. A 5 fF capacitor on every measured output, with the frequencies and ramps slowed by (C_L + 5 fF) / C_L so that the windows still open on quiet stages, raises C_L by 1.5 % more than 5 fF at fanout 1 and 0.8 % more at fanout 4, from the short-circuit charge of the slower edges. A 10 MOhm resistor from every measured output to ground raises I_L by V_H / (2 * 10 MOhm) within 0.05 %.
 
 I_L is the intercept of the line and is reported with the intercept's standard error. It is not the DC leakage. On inv_1, inv_8, buf_1, nand3_1 A, nand2_1 A, a21oi_2 B1 with A1 low and o21ai_4 B1 with A2 high it lies at the resolution of the bench, from -26 to +1155 pA per stage against an Iddq of 0.2 to 7 pA, and the standard error of three points understates that scatter. On the other arcs it is 2.8 to 126 nA per stage in both libraries. Each of these arcs leaves an inner node of its pull-down or pull-up network tied to the output through a conducting device and cut from its rail by the switching one, so the node keeps charging through subthreshold current for the rest of the half period and the charge drawn per cycle grows with the period. The attribution rests on which arcs show the intercept, and no separate run isolated the node. This is the time-dependent load capacitance for which the thesis prefers the frequency sweep to a DC leak measurement. At tt_025C_1v80 5 I_L is at most 0.28 % of the ring current (hd a21oi_2 A2) and 5 Iddq at most 3e-5 %, so the leak term changes no ring-model figure by a visible amount there. ``tests/cases/leak-share/ring-model.toml`` therefore holds the leak term at 30 % of the ring current in closed form, and the leak-term fault is caught on it.
 
-The ring model predicts the ring delay short by a median of 21 % (hd) and 22 % (hdll) in either window for single-stage arcs, and the ring current long by a median of 27 % (hd) and 29 % (hdll). Over every single-stage arc and fanout of ``runs/tt-reference.md`` the edge-mean k_AC has a median of 0.789 (hd) and 0.807 (hdll) against 5/8 in the 10 to 90 % window, and 1.574 (hd) and 1.605 (hdll) against 5/4 in the 50 to 100 % window, 26 % to 28 % above the thesis's coefficients, with (greatest - least) / median of 38 % to 41 %. The mux2i_1 S arcs, whose select reaches the output also through the cell's own inverter, give the least values (0.543 and 1.083 in hd). Per edge, the median k_AC of the fall is 1.4 to 1.5 times that of the rise. An edge whose input is the slower edge of the stage before it starts late against its ELR, and in most cells the rise, through the weaker pull-up, is the slower edge. nand3_1, whose three-high pull-down stack is the weaker network, shows the reverse (hd A: rise 0.905, fall 0.746 in the 10 to 90 % window at fanout 1). Two-stage (positive-unate) arcs are summarised apart, with edge-mean medians of 0.753 and 1.496 (hd) and 0.771 and 1.530 (hdll).
+The ring model predicts the ring delay short by a median of 21 % (hd) and 22 % to 23 % (hdll) in either window for single-stage arcs, and the ring current long by a median of 27 % (hd) and 29 % to 30 % (hdll). Over every single-stage arc and fanout of ``runs/tt-reference.md`` the edge-mean k_AC has a median of 0.789 (hd) and 0.807 (hdll) against 5/8 in the 10 to 90 % window, and 1.574 (hd) and 1.605 (hdll) against 5/4 in the 50 to 100 % window, 26 % to 29 % above the thesis's coefficients, with (greatest - least) / median of 38 % to 41 %. The mux2i_1 S arcs, whose select reaches the output also through the cell's own inverter, give the least values (0.543 and 1.083 in hd). Per edge, the median k_AC of the fall is 1.4 to 1.5 times that of the rise. An edge whose input is the slower edge of the stage before it starts late against its ELR, and in most cells the rise, through the weaker pull-up, is the slower edge. nand3_1, whose three-high pull-down stack is the weaker network, shows the reverse (hd A: rise 0.905, fall 0.746 in the 10 to 90 % window at fanout 1). Two-stage (positive-unate) arcs are summarised apart, with edge-mean medians of 0.753 and 1.496 (hd) and 0.771 and 1.530 (hdll).
 
 The three capacitances of inv_1 are compared at each fanout as Ceff (ring), C_L (array) and CL0 + n CL1, and per added fanout as the slopes of the first two through fanouts 1, 2 and 4 against CL1. The spread is (greatest - least) / median. It is measured, not bounded.
 
@@ -220,7 +220,7 @@ The three capacitances of inv_1 are compared at each fanout as Ceff (ring), C_L 
      - 4.4 % / 2.4 %
      - 7.2 % / 3.5 %
 
-Ceff (ring) and C_L (array) agree within 0.6 % in every row, so the spread is that of CL0 and CL1. They turn delay into capacitance with the saturation currents at abs(Vgs) = abs(Vds) = VDD, which a switching stage never carries for a whole edge: its input is still ramping when the output starts to move, and the conducting device leaves saturation as the output nears the far rail. At ss_n40C_1v44, with 1.44 V at -40 C, the ramping input spends a larger share of the edge near threshold, so CL1 overstates the load by 70 % (hd) and 39 % (hdll).
+Ceff (ring) and C_L (array) agree within 0.7 % in every row, so the spread is that of CL0 and CL1. They turn delay into capacitance with the saturation currents at abs(Vgs) = abs(Vds) = VDD, which a switching stage never carries for a whole edge: its input is still ramping when the output starts to move, and the conducting device leaves saturation as the output nears the far rail. At ss_n40C_1v44, with 1.44 V at -40 C, the ramping input spends a larger share of the edge near threshold, so CL1 overstates the load by 70 % (hd) and 39 % (hdll).
 
 Accuracy gates
 --------------
