@@ -163,7 +163,6 @@ def reference_rows(raw):
                   for edge in EDGES}
         arc_figures = extension_figures(raw, key, elrs, splits) if "array_frequency" in raw else {}
         for edge in EDGES:
-            sweep = raw["elr"][key][edge]
             row = {
                 "library": raw["library"],
                 "cell": raw["cell"],
