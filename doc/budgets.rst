@@ -846,7 +846,7 @@ The 2-core run of e0d9283 added the slow and fast corners. Its ``make test`` spl
 
 The corners thus add about 12 minutes, most of it in ``signoff``'s own benches at ss_n40C_1v44, where each nand3_1 bench runs its rings through a start-up of 10 to 23 periods.
 
-With the 10-instance deck (d86b595) ``make test`` took 555 s on 2 cores. pytest took 255 s with 797 tests, among them the new bank, tight-reference and ss ring tests. The CI sample at tt_025C_1v80 took 68 s, inv_1 at ss_n40C_1v44 and ff_100C_1v95 21 s and 17 s, and ``signoff`` spent 76 s on the hd benches and 77 s on the hdll benches at three corners and 33 s on the two faults. At 6f4551d ``make test`` took 991 s. pytest took 471 s with 815 tests, of which the characterisation of hd buf_1 and hd xor2_1 for the positive-unate tests is the new part, and ``signoff`` spent 234 s on the hd benches with xor2_1 at three corners, 96 s on the hdll benches and 42 s on the two faults.
+With the 10-instance deck (d86b595) ``make test`` took 555 s on 2 cores. pytest took 255 s with 797 tests, among them the new bank, tight-reference and ss ring tests. The CI sample at tt_025C_1v80 took 68 s, inv_1 at ss_n40C_1v44 and ff_100C_1v95 21 s and 17 s, and ``signoff`` spent 76 s on the hd benches and 77 s on the hdll benches at three corners and 33 s on the two faults. At 6f4551d ``make test`` took 991 s. pytest took 471 s with 815 tests, of which the characterisation of hd buf_1 and hd xor2_1 for the positive-unate tests is the new part, and ``signoff`` spent 234 s on the hd benches with xor2_1 at three corners, 96 s on the hdll benches and 42 s on the two faults. At 687a829, with the array frequency bench, ``make test`` took 1120 s. pytest took 588 s with 1021 tests, the CI sample at tt_025C_1v80 152 s (nand3_1 about 100 s a library), inv_1 at ss_n40C_1v44 and ff_100C_1v95 33 s and 25 s, and ``signoff``, whose benches run no array, spent 210 s on the hd benches, 69 s on the hdll benches and 33 s on the three faults.
 
 Against the architecture
 ------------------------
@@ -859,13 +859,13 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 17 min 44 s (clean clone of 6f4551d, ``taskset -c 0,1``)
+     - 19 min 48 s (clean clone of 687a829, ``taskset -c 0,1``), 17 min 44 s before the array frequency bench (6f4551d)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
-     - 4 min 47 s for the 18 cells at tt_025C_1v80 (commit 7e72697)
+     - 14 min 42 s for the 18 cells at tt_025C_1v80 on five workers (commit d5bbe04), 4 min 47 s on eight before the array frequency bench (commit 7e72697)
    * - hd o21ai_4 on one core, a quarter of its 2025 s
      - 506 s
-     - 358 s (commit 7e72697), 332 s (commit fdbc908)
+     - 876 s with the array frequency bench (commit d5bbe04, about one core per worker), past the budget and listed in ``signoff/pending``; 358 s (commit 7e72697) and 332 s (commit fdbc908) before it
    * - worker memory
      - 2 GB
      - 332 MB (hd o21ai_4 at commit 7e72697), 531 MB with the 20-instance deck (commit 6d705d9)
