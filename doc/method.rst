@@ -172,7 +172,7 @@ An integration that meets a zero current inside its window fails. A window may e
 Leak extension and effective capacitance
 ----------------------------------------
 
-The leak current is separated from the dynamic current with the open array of the thesis (Sections 4.2.2 and 4.2.3). For each arc and fanout n the ring at fanout n is opened before stage 1, whose input is driven by a square wave at a half, a quarter and an eighth of the fanout-n ring's frequency, so every frequency lies below the fanout-1 ring's and the three span a factor of 4. The ramps of the square wave are the full-swing ramps of the ring's own rise and fall slews, and stage 1 hands stage 2 an edge made by the cell. One transient runs the three frequencies from high to low with trapezoidal integration at a step of a two-hundredth of the ring period. Each frequency runs one warm-up period and then one measured period, because the first period after rest differs from the steady one by up to 1.3 % in the review of the array frequency bench. A window opens as a rising ramp starts, when the stages are quiet. The supply currents of the measured stages are averaged over each window and summed.
+The leak current is separated from the dynamic current with the open array of the thesis (Sections 4.2.2 and 4.2.3). For each arc and fanout n the ring at fanout n is opened before stage 1, whose input is driven by a square wave at a half, a quarter and an eighth of the fanout-n ring's frequency, so every frequency lies below the fanout-1 ring's and the three span a factor of 4. The ramps of the square wave are the full-swing ramps of the ring's own rise and fall slews, and stage 1 hands stage 2 an edge made by the cell. One transient runs the three frequencies from high to low with trapezoidal integration at a step of a two-hundredth of the ring period. Each frequency runs one warm-up period and then one measured period, because the first period after rest differs from the steady one by up to 1.3 % in the review of the array frequency bench. A probe run on hd o21ai_4 A1, nand3_1 C and xor2_1 A at tt_025C_1v80 and on nand3_1 C and hdll inv_1 at ss_n40C_1v44 found one warm-up enough (a second moved C_L by at most 0.002 % and I_L by at most 1.1 %) and every frequency in need of its own: with a warm-up before the first frequency only, I_L on arcs with a floating inner node moved by up to 11 %. A window opens as a rising ramp starts, when the stages are quiet. The supply currents of the measured stages are averaged over each window and summed.
 
 .. list-table::
    :header-rows: 1
