@@ -153,7 +153,7 @@ def command_check_model(arguments):
         print(problem)
     if problems:
         return 1
-    print(f"ring model: {len(arguments.cases)} of {len(arguments.cases)} cases agree with their hand values")
+    print(f"ring model: {len(arguments.cases)} of {len(arguments.cases)} cases agree with their closed-form values")
     return 0
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kits, reference
+from . import kits, measure, reference
 from .proofs import fanout3_misses
 
 
@@ -71,7 +71,9 @@ def _level_table(rows):
           _number(row, "ceff_fo4_ff")] for row in arcs])
 
 
-WINDOWS = {"10_90": ("10 to 90 %", 5 / 8), "50_100": ("50 to 100 %", 5 / 4)}
+# column name, label and coefficient of each ELR window
+WINDOWS = {window.replace("-", "_"): (window.replace("-", " to ") + " %", coefficient)
+           for window, coefficient in measure.ELR_WINDOWS.items()}
 FANOUTS = (1, 2, 3, 4)
 REFERENCE_CELL = "inv_1"
 # beyond this the three capacitances of inv_1 differ by a physical effect that the report must name
@@ -111,9 +113,7 @@ def ac_coefficients(rows):
     Positive-unate arcs pass through two stages of their cell and are kept apart.
     """
     found = {}
-    for pair in _pairs(rows):
-        if f"c_l_array_fo{FANOUTS[0]}_ff" not in pair["rise"]:
-            continue
+    for pair in _extended(rows):
         group = "two-stage" if pair["rise"]["sense"] == "positive_unate" else "single-stage"
         for window in WINDOWS:
             forms = found.setdefault(group, {}).setdefault(window, {"edge mean": [], "rise": [], "fall": []})
@@ -240,7 +240,7 @@ def _coefficient_table(rows):
 
 
 def _extension_section(rows):
-    if not any(f"c_l_array_fo{FANOUTS[0]}_ff" in row for row in rows):
+    if not _extended(rows):
         return []
     parts = ["", _capacitance_table(rows), "", _leak_table(rows), "", _model_table(rows), "",
              _coefficient_table(rows), "", _ac_table(rows)]
