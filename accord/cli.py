@@ -43,18 +43,33 @@ def prove(build, corner, libraries):
     return 1 if failed else 0
 
 
+def read_folders(build, corners, libraries):
+    """Library folders that a reading command locks, each checked for its manifest first."""
+    folders = []
+    for corner in corners:
+        for library in libraries:
+            reference.read_manifest(build, corner, library)
+            folders.append(reference.library_folder(build, corner, library))
+    return folders
+
+
 def command_run(arguments):
     from .characterise import characterise
 
-    # names are checked before any folder is made or worker started
+    # names and libngspice are checked before any folder is made or worker started
     since = time.time()
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
     cells = list(dict.fromkeys(catalogue.load(library, corner, name).name
                                for library in libraries for name in arguments.cells))
+    workers.check_libngspice()
 
     build = arguments.build
     with reference.locked([reference.library_folder(build, corner, library) for library in libraries]):
+        for library in libraries:
+            for cell in cells:
+                reference.writable(reference.cell_folder(build, corner, library, cell))
+
         commit = reference.commit()
         for library in libraries:
             reference.add_to_manifest(build, corner, library, cells, arguments.invocation, commit)
@@ -82,31 +97,40 @@ def command_extract(arguments):
 
 
 def command_prove(arguments):
-    return prove(arguments.build, arguments.corner, arguments.library)
+    corner = kits.corner(arguments.corner).name
+    libraries = kits.library_names(arguments.library)
+    with reference.locked(read_folders(arguments.build, [corner], libraries), shared=True):
+        return prove(arguments.build, corner, libraries)
 
 
 def command_report(arguments):
     from .reports import first_cells
 
-    text = first_cells(arguments.build, arguments.corner, arguments.library, arguments.title, arguments.signoff,
-                       arguments.invocation)
+    corners = [kits.corner(name).name for name in dict.fromkeys(arguments.corner)]
+    libraries = kits.library_names(arguments.library)
+    with reference.locked(read_folders(arguments.build, corners, libraries), shared=True):
+        text = first_cells(arguments.build, corners, libraries, arguments.title, arguments.signoff,
+                           arguments.invocation)
     output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
+    reference.make_folder(output.parent)
     reference.write_atomic(output, text)
     print(f"wrote {output}")
     return 0
 
 
 def command_publish(arguments):
-    from .published import publish
+    from .published import publish, published_path
 
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
-    for library in libraries:
-        path, withheld = publish(arguments.build, corner, library, arguments.root, arguments.invocation)
-        print(f"wrote {path}")
-        for cell in withheld:
-            print(f"  withheld {cell}: an arc misses the fanout-3 bound, so the cell must be listed in signoff/pending")
+    with reference.locked(read_folders(arguments.build, [corner], libraries), shared=True):
+        for library in libraries:
+            reference.make_folder(published_path(arguments.root, corner, library).parent)
+            path, withheld = publish(arguments.build, corner, library, arguments.root, arguments.invocation)
+            print(f"wrote {path}")
+            for cell in withheld:
+                print(f"  withheld {cell}: an arc misses the fanout-3 bound, so the cell must be listed in "
+                      "signoff/pending")
     return 0
 
 
@@ -136,6 +160,7 @@ def command_signoff_config(arguments):
 def command_bench(arguments):
     from .signoff_bench import fanout3_bench
 
+    workers.check_libngspice()
     return fanout3_bench(arguments.cell, os.environ)
 
 
@@ -163,8 +188,13 @@ def command_elr(arguments):
     since = time.time()
     corner = kits.corner(arguments.corner).name
     cell = catalogue.load(arguments.library, corner, arguments.cell)
-    folder = reference.cell_folder(Path(arguments.build).resolve(), corner, cell.library.name, cell.name) / "elr"
-    with reference.locked([folder]):
+    workers.check_libngspice()
+
+    # elr leaves the raw data alone, so it shares the library folder with readers and keeps clear of a run
+    build = Path(arguments.build).resolve()
+    library = reference.library_folder(build, corner, cell.library.name)
+    folder = reference.cell_folder(build, corner, cell.library.name, cell.name) / "elr"
+    with reference.locked([library], shared=True), reference.locked([folder]):
         [figures] = run_elr([elr_job(folder, cell.library.name, corner, cell.name)], 1, since)
     for name, value in figures.items():
         print(f"{name}: {value / 1e3:.4f} kOhm")

@@ -61,7 +61,14 @@ def run_elr(jobs, limit, since):
     failed = [job for job in jobs if not job.ok]
     if failed:
         raise FixtureError("; ".join(f"{job.name}: {job.message}" for job in failed))
-    return [json.loads((job.folder / FIGURES).read_text()) for job in jobs]
+    figures = []
+    for job in jobs:
+        path = job.folder / FIGURES
+        try:
+            figures.append(json.loads(reference.read_text(path)))
+        except json.JSONDecodeError as error:
+            raise FixtureError(f"{path}:{error.lineno}: not valid JSON ({error.msg})") from None
+    return figures
 
 
 def elr_worker(folder, library, corner_name, cell_name, netlist):
@@ -84,6 +91,7 @@ def check_fixture(fixture, library, cell_name, corner_name, build):
     corner = kits.corner(corner_name)
     cell = catalogue.load(library, corner.name, cell_name)
     check_cell(fixture, line, subckt, cell)
+    workers.check_libngspice()
 
     root = Path(build).resolve() / "fixture-check" / corner.name
     jobs = [elr_job(root / "kit", cell.library.name, corner.name, cell.name),

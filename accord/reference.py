@@ -6,10 +6,11 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import measure
+from . import kits, measure
 from .errors import AccordError
 from .fitting import (RING_STAGES, FitError, ac_coefficient, array_line, ceff_ring, delay_split, fanout3_ratio,
                       parasitic_capacitance, ring_current_model, ring_delay_model)
@@ -50,17 +51,59 @@ def reference_path(build, corner, library):
     return library_folder(build, corner, library) / REFERENCE
 
 
-# atomic writes
+# reading and writing files
+
+def _reason(error):
+    return error.strerror or str(error)
+
+
+def read_text(path):
+    """Text of a file; a missing, unreadable or undecodable file fails with its name and line."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ReferenceError(f"{path}: cannot be read ({_reason(error)})") from None
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise ReferenceError(f"{path}:{line}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    return text.replace("\r\n", "\n").replace("\r", "\n")
+
 
 def write_atomic(path, text):
     """Write to a temporary file beside the target and rename it, so a reader never sees half a file."""
     path = Path(path)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+        try:
+            temporary.write_text(text)
+            os.replace(temporary, path)
+        finally:
+            temporary.unlink(missing_ok=True)
+    except OSError as error:
+        raise ReferenceError(f"{path}: cannot be written ({_reason(error)})") from None
+
+
+def make_folder(folder):
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise ReferenceError(f"{error.filename or folder}: cannot be made ({_reason(error)})") from None
+    return folder
+
+
+def writable(folder):
+    """Make the folder and try a file in it, so a read-only folder fails before anything is cleared."""
+    folder = make_folder(folder)
+    try:
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise ReferenceError(f"{folder}: cannot be written ({_reason(error)})") from None
+    return folder
 
 
 def write_raw(path, raw):
@@ -81,19 +124,42 @@ def read_raw(path):
 
 # locks
 
+def _lock_file(folder, shared):
+    path = folder / LOCK
+    try:
+        return open(path, "a")
+    except OSError as error:
+        if not shared:
+            raise ReferenceError(f"{folder}: cannot be written ({_reason(error)})") from None
+        failure = error
+    # a reader may lock a read-only folder through a lock file that a writer left there
+    try:
+        return open(path)
+    except OSError:
+        raise ReferenceError(f"{path}: cannot be opened to lock the build folder ({_reason(failure)})") from None
+
+
 @contextmanager
-def locked(folders):
-    """Hold an exclusive lock on each build folder, or refuse at once when another run holds one."""
+def locked(folders, shared=False):
+    """Hold a lock on each build folder, or refuse at once when another command holds one.
+
+    Writers take an exclusive lock and readers a shared one, so readers run together but never beside a writer.
+    """
     handles = []
     try:
         for folder in sorted({Path(folder) for folder in folders}):
-            folder.mkdir(parents=True, exist_ok=True)
-            handle = open(folder / LOCK, "a")
+            make_folder(folder)
+            handle = _lock_file(folder, shared)
             handles.append(handle)
             try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                fcntl.flock(handle, (fcntl.LOCK_SH if shared else fcntl.LOCK_EX) | fcntl.LOCK_NB)
             except BlockingIOError:
-                raise ReferenceError(f"{folder}: another accord run is writing this build folder") from None
+                if shared:
+                    raise ReferenceError(f"{folder}: another accord command is writing this build folder") from None
+                raise ReferenceError(f"{folder}: another accord command is reading or writing this build "
+                                     "folder") from None
+            if not shared:
+                writable(folder)
         yield
     finally:
         for handle in handles:
@@ -301,10 +367,11 @@ def recompute(build, corner, library):
     for cell in read_manifest(build, corner, library):
         path = raw_path(build, corner, library, cell)
         found = cell_rows(path)
+        expected = (kits.library(library).cell_name(cell), library, corner)
         for row in found:
-            if (row["library"], row["corner"]) != (library, corner):
-                raise ReferenceError(f"{path}: holds {row['library']} at {row['corner']}, "
-                                     f"but lies in the folder of {library} at {corner}")
+            if (row["cell"], row["library"], row["corner"]) != expected:
+                raise ReferenceError(f"{path}: holds {row['cell']} of {row['library']} at {row['corner']}, "
+                                     f"but lies in the folder of {expected[0]} of {library} at {corner}")
         rows += found
     return rows
 

@@ -301,7 +301,7 @@ def _verdicts(paths):
         path = Path(path)
         if not path.is_file():
             raise reference.ReferenceError(f"{path}: no saved signoff run")
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        lines = [line for line in reference.read_text(path).splitlines() if line.strip()]
         if not lines or not lines[0].startswith("# signoff run "):
             raise reference.ReferenceError(f"{path}: the saved signoff run does not begin with its command and commit")
         if not lines[-1].startswith("SIGNOFF "):

@@ -1,13 +1,12 @@
 import dataclasses
 import os
 import re
-from pathlib import Path
 
 from . import catalogue, kits, netlists
 from .characterise import measure_cell
 from .deck import included_source
 from .fitting import FIT_FANOUTS
-from .reference import reference_rows
+from .reference import read_text, reference_rows
 from .simulator import NgSpice
 
 # a bench of hd o21ai_4 took about 5 minutes on one core at tt_025C_1v80
@@ -30,7 +29,7 @@ def same_devices(ours, theirs):
 
 
 def _subckt_from(path, cell_name):
-    text = Path(path).read_text()
+    text = read_text(path)
     match = re.search(rf"^\.subckt\s+{re.escape(cell_name)}\s.*?^\.ends\b[^\n]*", text,
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
@@ -86,10 +85,15 @@ def fanout3_bench(cell_name, environment):
         raise kits.KitError(f"signoff runs {corner_name} at {vdd} V, the corner table says {corner.vdd} V")
 
     cell = catalogue.load(library, corner_name, cell_name)
+    # ngspice would only report a missing or garbled header after the models had loaded
+    read_text(header)
     theirs = _subckt_from(netlist, cell.full_name)
+    try:
+        os.chdir(folder)
+    except OSError as error:
+        raise kits.KitError(f"SIGNOFF_DIR={folder}: cannot be entered ({error.strerror or error})") from None
     print(f"netlist_match = {1 if same_devices(cell.subckt, theirs) else 0}")
 
-    os.chdir(folder)
     spice = NgSpice(label=cell.full_name)
     source = included_source(header, netlist)
     bench_cell = dataclasses.replace(cell, subckt=theirs)

@@ -14,7 +14,8 @@ from . import reference
 from .errors import AccordError
 
 PR_SET_PDEATHSIG = 1
-STOPPING = (signal.SIGINT, signal.SIGTERM)
+# a hangup of the terminal stops a run as SIGTERM does
+STOPPING = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 PARENT = "ACCORD_PARENT"
 
 # how often the parent looks at its running workers
@@ -44,7 +45,7 @@ def bench_progress(since, subject):
 
 @contextmanager
 def stop_on_signals():
-    """Raise Interrupted on the first SIGINT or SIGTERM, so the caller can stop its workers."""
+    """Raise Interrupted on the first SIGINT, SIGTERM or SIGHUP, so the caller can stop its workers."""
     if threading.current_thread() is not threading.main_thread():
         yield
         return
@@ -69,6 +70,23 @@ def accord_command(*arguments):
     return [sys.executable, "-m", "accord", *arguments]
 
 
+def check_libngspice():
+    """Load libngspice in the parent, so a wrong library stops a command before any folder is touched."""
+    from .simulator import _library_path
+
+    path = _library_path()
+    where = f"{path} (ACCORD_LIBNGSPICE)" if os.environ.get("ACCORD_LIBNGSPICE") else path
+    if os.sep in path and not Path(path).is_file():
+        raise WorkerError(f"{where}: no such file, so ngspice cannot be loaded")
+    try:
+        library = ctypes.CDLL(path)
+    except OSError as error:
+        raise WorkerError(f"{where}: not a shared library that loads ({error})") from None
+    if not hasattr(library, "ngSpice_Init"):
+        raise WorkerError(f"{where}: not libngspice, it has no ngSpice_Init")
+    return path
+
+
 @dataclass
 class Job:
     name: str
@@ -89,13 +107,15 @@ def clear(folder, names):
     """Remove files of an earlier or unfinished run, with the temporary files of their atomic writes."""
     folder = Path(folder)
     for name in names:
-        (folder / name).unlink(missing_ok=True)
-        for temporary in folder.glob(f".{name}.*.tmp"):
-            temporary.unlink(missing_ok=True)
+        for path in [folder / name, *folder.glob(f".{name}.*.tmp")]:
+            try:
+                path.unlink(missing_ok=True)
+            except OSError as error:
+                raise WorkerError(f"{path}: cannot be removed ({error.strerror or error})") from None
 
 
 def _start(job):
-    job.folder.mkdir(parents=True, exist_ok=True)
+    reference.make_folder(job.folder)
     environment = dict(os.environ, **{PARENT: str(os.getpid())})
 
     # signals wait until the process is on record, so an interrupt can never lose one
@@ -111,7 +131,10 @@ def _start(job):
 def _failure(job):
     error = job.folder / reference.ERROR
     if error.is_file():
-        lines = [line for line in error.read_text(errors="replace").splitlines() if line.strip()]
+        try:
+            lines = [line for line in error.read_text(errors="replace").splitlines() if line.strip()]
+        except OSError as failure:
+            return f"the worker failed, and its {error} cannot be read ({failure.strerror or failure})"
         if lines:
             return f"{lines[-1].strip()} (traceback in {error})"
     if job.status == 0:
@@ -161,8 +184,10 @@ def run(jobs, limit, since):
             _kill(job)
         for job in started:
             job.process.wait()
+
+        # a job that never started keeps the files of the earlier run
         for job in jobs:
-            if not job.ok:
+            if job.process is not None and not job.ok:
                 clear(job.folder, job.outputs)
     return jobs
 

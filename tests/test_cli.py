@@ -1,13 +1,22 @@
+import ctypes.util
+import json
+import os
+import shutil
+import tempfile
 import time
 from pathlib import Path
 
 import pytest
 
-from accord import characterise, cli, reference, workers
+from accord import characterise, cli, kits, reference, signoff_bench, workers
 from accord.fixture_check import read_fixture
+from tests.test_reference import hand_build
 
 CORNER = "tt_025C_1v80"
+LIBRARY = "sky130_fd_sc_hd"
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hdll__nand3_1.cdl"
+NOBODY = 65534
+GARBLED = b"\xff\xfe\x00\x81" * 16
 
 
 @pytest.fixture
@@ -17,6 +26,15 @@ def no_workers(monkeypatch):
         raise AssertionError("a worker was started")
 
     monkeypatch.setattr(workers.subprocess, "Popen", refuse)
+
+
+@pytest.fixture
+def no_jobs(monkeypatch):
+    """Fail the test if a command gets as far as running its jobs."""
+    def refuse(*arguments, **options):
+        raise AssertionError("the jobs were run")
+
+    monkeypatch.setattr(workers, "run", refuse)
 
 
 @pytest.fixture
@@ -37,6 +55,48 @@ def one_message(captured):
     lines = captured.err.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("accord: "), captured.err
     return lines[0]
+
+
+def files(folder):
+    return {path: path.read_bytes() for path in sorted(Path(folder).rglob("*")) if path.is_file()}
+
+
+def earlier_run(build, cells=("inv_1",)):
+    """Cell folders holding the raw.json of an earlier run, and every file of the build."""
+    for cell in cells:
+        folder = reference.cell_folder(build, CORNER, LIBRARY, cell)
+        folder.mkdir(parents=True)
+        (folder / reference.RAW).write_text(json.dumps({"cell": f"{LIBRARY}__{cell}"}))
+    return files(build)
+
+
+def read_only(*folders):
+    for folder in folders:
+        folder.chmod(0o555)
+
+
+@pytest.fixture
+def scratch():
+    """A scratch folder in which chmod binds the test.
+
+    Root writes into read-only folders, so under root the test runs with the user and group ids of nobody.
+    """
+    base = Path(tempfile.mkdtemp(prefix="accord-"))
+    base.chmod(0o777)
+    privileged = os.geteuid() == 0
+    if privileged:
+        os.setegid(NOBODY)
+        os.seteuid(NOBODY)
+    try:
+        yield base
+    finally:
+        if privileged:
+            os.seteuid(0)
+            os.setegid(0)
+        for path in [base, *base.rglob("*")]:
+            if path.is_dir() and not path.is_symlink():
+                path.chmod(0o755)
+        shutil.rmtree(base)
 
 
 # exit status
@@ -100,6 +160,18 @@ def test_commands_without_a_build_folder_exit_2(command, tmp_path, capsys):
     assert str(build) in one_message(capsys.readouterr())
 
 
+def test_prove_of_an_unknown_corner_names_the_corner(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    assert cli.main(["prove", "--build", str(build), "--corner", "nocorner"]) == 2
+    assert "unknown corner 'nocorner'" in one_message(capsys.readouterr())
+
+
+def test_prove_of_an_unknown_library_names_the_library(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    assert cli.main(["prove", "--build", str(build), "--library", "nokit"]) == 2
+    assert "unknown library 'nokit'" in one_message(capsys.readouterr())
+
+
 # names checked before any worker
 
 @pytest.mark.parametrize("arguments, name", [
@@ -161,6 +233,271 @@ def test_a_run_releases_its_lock(tmp_path, stub_run):
     with reference.locked([reference.library_folder(tmp_path, CORNER, "sky130_fd_sc_hd")]):
         pass
     assert len(stub_run) == 1
+
+
+# readers and writers of one library folder
+
+def library_folder(build):
+    return reference.library_folder(build, CORNER, LIBRARY)
+
+
+def reading(command, build):
+    arguments = [command, "--build", str(build), "--library", LIBRARY]
+    if command == "report":
+        arguments += ["--output", str(build.parent / "first-cells.md")]
+    if command == "publish":
+        arguments += ["--root", str(build.parent / "root")]
+    return arguments
+
+
+@pytest.mark.parametrize("command", ["prove", "publish", "report", "extract"])
+def test_a_reader_is_refused_at_once_during_a_run(command, tmp_path, capsys):
+    build = hand_build(tmp_path)
+    # the run's worker has cleared the raw data of its cell
+    reference.raw_path(build, CORNER, LIBRARY, "hand_1").unlink()
+    with reference.locked([library_folder(build)]):
+        started = time.perf_counter()
+        assert cli.main(reading(command, build)) == 2
+        assert time.perf_counter() - started < 1
+    message = one_message(capsys.readouterr())
+    assert str(library_folder(build)) in message
+    assert "writing this build folder" in message
+    assert not (tmp_path / "first-cells.md").exists()
+    assert not (tmp_path / "root").exists()
+
+
+def test_elr_on_the_build_of_a_run_is_refused(tmp_path, no_jobs, capsys):
+    build = tmp_path / "build"
+    with reference.locked([library_folder(build)]):
+        assert cli.main(["elr", "inv_1", "--library", LIBRARY, "--build", str(build)]) == 2
+    message = one_message(capsys.readouterr())
+    assert str(library_folder(build)) in message
+    assert "writing this build folder" in message
+
+
+def test_a_run_is_refused_while_its_folder_is_read(tmp_path, stub_run, capsys):
+    build = tmp_path / "build"
+    earlier = earlier_run(build)
+    with reference.locked([library_folder(build)], shared=True):
+        assert cli.main(["run", "--build", str(build), "--library", LIBRARY, "--cells", "inv_1"]) == 2
+    assert str(library_folder(build)) in one_message(capsys.readouterr())
+    assert stub_run == []
+    assert {path: data for path, data in files(build).items() if path.name != reference.LOCK} == earlier
+
+
+@pytest.mark.parametrize("command", ["prove", "report"])
+def test_two_readers_share_a_folder(command, tmp_path, capsys):
+    build = hand_build(tmp_path)
+    alone = cli.main(reading(command, build))
+    with reference.locked([library_folder(build)], shared=True):
+        assert cli.main(reading(command, build)) == alone
+    assert alone in (0, 1)
+    assert "accord:" not in capsys.readouterr().err
+
+
+# raw data in the folder of another cell
+
+@pytest.mark.parametrize("command", ["extract", "prove"])
+def test_raw_data_of_another_cell_is_refused(command, tmp_path, capsys):
+    build = hand_build(tmp_path, cells=("inv_1",))
+    path = reference.raw_path(build, CORNER, LIBRARY, "inv_1")
+    raw = json.loads(path.read_text())
+    raw["cell"] = f"{LIBRARY}__nand2_1"
+    reference.write_raw(path, raw)
+    reference.write_reference(build, CORNER, LIBRARY, reference.cell_rows(path))
+    table = reference.reference_path(build, CORNER, LIBRARY).read_bytes()
+    assert cli.main([command, "--build", str(build), "--library", LIBRARY]) == 2
+    message = one_message(capsys.readouterr())
+    assert str(path) in message and f"{LIBRARY}__nand2_1" in message
+    assert reference.reference_path(build, CORNER, LIBRARY).read_bytes() == table
+
+
+# libngspice checked before any folder is touched
+
+@pytest.fixture(params=["missing", "not a library", "libc"])
+def wrong_libngspice(request, tmp_path, monkeypatch):
+    if request.param == "missing":
+        path = str(tmp_path / "nokit" / "libngspice.so")
+    elif request.param == "not a library":
+        path = str(tmp_path / "libngspice.so")
+        Path(path).write_text("* not a shared library\n")
+    else:
+        path = ctypes.util.find_library("c")
+    monkeypatch.setenv("ACCORD_LIBNGSPICE", path)
+    return path
+
+
+@pytest.mark.parametrize("command", [
+    ["run", "--library", LIBRARY, "--cells", "inv_1", "--jobs", "1"],
+    ["elr", "inv_1", "--library", LIBRARY],
+    ["check-fixture", str(FIXTURE)],
+])
+def test_a_wrong_libngspice_stops_before_any_folder_is_touched(command, wrong_libngspice, tmp_path, no_jobs,
+                                                               capsys):
+    build = tmp_path / "build"
+    earlier = earlier_run(build)
+    assert cli.main([*command, "--build", str(build)]) == 2
+    assert wrong_libngspice in one_message(capsys.readouterr())
+    assert files(build) == earlier
+    assert sorted(path.relative_to(build) for path in build.rglob("*") if path.is_dir()) == [
+        Path(CORNER), Path(CORNER, LIBRARY), Path(CORNER, LIBRARY, "inv_1")]
+
+
+def test_the_kit_libngspice_is_accepted():
+    assert workers.check_libngspice()
+
+
+# files that cannot be written or read
+
+def test_a_read_only_build_folder_stops_run(scratch, stub_run, capsys):
+    build = scratch / "build"
+    build.mkdir()
+    read_only(build)
+    assert cli.main(["run", "--build", str(build), "--library", LIBRARY, "--cells", "inv_1"]) == 2
+    assert str(build) in one_message(capsys.readouterr())
+    assert stub_run == []
+
+
+def test_a_read_only_cell_folder_stops_run_before_the_workers(scratch, stub_run, capsys):
+    build = scratch / "build"
+    earlier = earlier_run(build, ("inv_1", "nand2_1"))
+    folder = reference.cell_folder(build, CORNER, LIBRARY, "nand2_1")
+    read_only(folder)
+    assert cli.main(["run", "--build", str(build), "--library", LIBRARY, "--cells", "inv_1", "nand2_1"]) == 2
+    assert str(folder) in one_message(capsys.readouterr())
+    assert stub_run == []
+    assert {path: data for path, data in files(build).items() if path.name != reference.LOCK} == earlier
+
+
+def test_a_read_only_library_folder_stops_extract(scratch, capsys):
+    build = hand_build(scratch)
+    table = reference.reference_path(build, CORNER, LIBRARY).read_bytes()
+    read_only(library_folder(build))
+    assert cli.main(["extract", "--build", str(build), "--library", LIBRARY]) == 2
+    assert str(library_folder(build)) in one_message(capsys.readouterr())
+    assert reference.reference_path(build, CORNER, LIBRARY).read_bytes() == table
+
+
+@pytest.mark.parametrize("command", ["prove", "report", "publish"])
+def test_a_read_only_build_is_read_under_its_lock(command, scratch, capsys):
+    build = hand_build(scratch)
+    alone = cli.main(reading(command, build))
+    with reference.locked([library_folder(build)]):
+        pass
+    read_only(*[path for path in [build, *build.rglob("*")] if path.is_dir()])
+    assert cli.main(reading(command, build)) == alone
+    assert alone in (0, 1)
+    assert "accord:" not in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["prove", "report", "publish"])
+def test_a_read_only_build_without_a_lock_file_is_refused(command, scratch, capsys):
+    build = hand_build(scratch)
+    read_only(*[path for path in [build, *build.rglob("*")] if path.is_dir()])
+    assert cli.main(reading(command, build)) == 2
+    assert str(library_folder(build) / reference.LOCK) in one_message(capsys.readouterr())
+
+
+def test_a_read_only_output_folder_stops_report(scratch, capsys):
+    build = hand_build(scratch)
+    output = scratch / "runs"
+    output.mkdir()
+    read_only(output)
+    arguments = ["report", "--build", str(build), "--library", LIBRARY, "--output", str(output / "first-cells.md")]
+    assert cli.main(arguments) == 2
+    assert str(output / "first-cells.md") in one_message(capsys.readouterr())
+
+
+@pytest.mark.parametrize("made", [True, False])
+def test_a_read_only_root_stops_publish(made, scratch, capsys):
+    build = hand_build(scratch)
+    runs = scratch / "root" / "runs"
+    runs.mkdir(parents=True)
+    if made:
+        (runs / "reference").mkdir()
+        read_only(runs / "reference")
+    else:
+        read_only(runs)
+    assert cli.main(["publish", "--build", str(build), "--library", LIBRARY, "--root", str(runs.parent)]) == 2
+    assert str(runs / "reference") in one_message(capsys.readouterr())
+
+
+@pytest.mark.parametrize("where", ["build", "cell"])
+def test_a_read_only_folder_stops_elr(where, scratch, no_jobs, capsys):
+    build = scratch / "build"
+    if where == "build":
+        build.mkdir()
+        folder = build
+    else:
+        earlier_run(build)
+        folder = reference.cell_folder(build, CORNER, LIBRARY, "inv_1")
+    read_only(folder)
+    assert cli.main(["elr", "inv_1", "--library", LIBRARY, "--build", str(build)]) == 2
+    assert str(folder) in one_message(capsys.readouterr())
+
+
+def test_a_missing_output_folder_stops_signoff_config(tmp_path, capsys):
+    output = tmp_path / "nokit" / "hd.toml"
+    assert cli.main(["signoff-config", "--library", LIBRARY, "--cells", "inv_1", "--output", str(output)]) == 2
+    assert str(output) in one_message(capsys.readouterr())
+    assert not output.parent.exists()
+
+
+def test_a_garbled_signoff_run_stops_report(tmp_path, capsys):
+    build = hand_build(tmp_path)
+    saved = tmp_path / "signoff-hd.txt"
+    saved.write_bytes(b"# signoff run signoff/hd.toml at commit 0123456789ab\n" + GARBLED + b"\nSIGNOFF PASS\n")
+    output = tmp_path / "first-cells.md"
+    arguments = ["report", "--build", str(build), "--library", LIBRARY, "--signoff", str(saved), "--output", str(output)]
+    assert cli.main(arguments) == 2
+    assert f"{saved}:2:" in one_message(capsys.readouterr())
+    assert not output.exists()
+
+
+@pytest.fixture
+def under_signoff(tmp_path, monkeypatch):
+    """The environment that signoff gives a bench, with ngspice refused."""
+    def refuse(*arguments, **options):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.setattr(signoff_bench, "NgSpice", refuse)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    kit = kits.library(LIBRARY).netlist_path().read_text()
+    netlist.write_text(kit)
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_CORNER": CORNER,
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": tmp_path}.items():
+        monkeypatch.setenv(name, str(value))
+    return header, netlist
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no cell"])
+def test_a_bad_signoff_netlist_stops_bench(case, under_signoff, capsys):
+    _, netlist = under_signoff
+    expected = str(netlist)
+    if case == "missing":
+        netlist.unlink()
+    elif case == "garbled":
+        netlist.write_bytes(b"* cells\n" + GARBLED)
+        expected += ":2:"
+    else:
+        netlist.write_text("* no cells\n")
+    assert cli.main(["bench", f"{LIBRARY}__inv_1"]) == 2
+    assert expected in one_message(capsys.readouterr())
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_a_bad_signoff_header_stops_bench_before_ngspice(case, under_signoff, capsys):
+    header, _ = under_signoff
+    expected = str(header)
+    if case == "missing":
+        header.unlink()
+    else:
+        header.write_bytes(GARBLED)
+        expected += ":1:"
+    assert cli.main(["bench", f"{LIBRARY}__inv_1"]) == 2
+    assert expected in one_message(capsys.readouterr())
 
 
 # check-fixture reads its fixture first

@@ -14,6 +14,7 @@ from accord import characterise, reference, workers
 
 CORNER = "tt_025C_1v80"
 PROGRESS = re.compile(r"^accord: \[ *\d+\.\d s\] sky130_fd_sc_hd nand3_1 tt_025C_1v80: \S.* done in \d+\.\d s$")
+FIRST_BENCH = re.compile(r"^accord: \[ *\d+\.\d s\] sky130_fd_sc_hd inv_1 tt_025C_1v80: \S.* done in \d+\.\d s$")
 # the rings follow the step bench, so a signal after this line lands inside a ring transient,
 # where libngspice holds back SIGINT
 RINGS_START = re.compile(r"^accord: \[ *\d+\.\d s\] sky130_fd_sc_hd nand3_1 tt_025C_1v80: step done in \d+\.\d s$")
@@ -122,7 +123,7 @@ def test_a_finished_worker_keeps_its_output(tmp_path, capsys):
     assert re.search(r"hd inv_1: ok in \d+\.\d s", capsys.readouterr().err)
 
 
-@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP])
 def test_a_signal_kills_and_reaps_every_worker(number, tmp_path):
     folders = [tmp_path / name for name in ("first", "second", "waiting")]
     for folder in folders:
@@ -131,20 +132,33 @@ def test_a_signal_kills_and_reaps_every_worker(number, tmp_path):
         (folder / f".{reference.RAW}.123.tmp").write_text("{")
     tasks = [python_job(folder, "import time; time.sleep(60)") for folder in folders]
 
+    # a signal that the run leaves to its old action fails the test here instead of ending pytest
+    def unhandled(received, frame):
+        raise AssertionError(f"{signal.Signals(received).name} was not handled by the run")
+
+    previous = signal.signal(number, unhandled)
     timer = threading.Timer(0.3, os.kill, (os.getpid(), number))
-    timer.start()
-    started = time.perf_counter()
-    with pytest.raises(workers.Interrupted, match=signal.Signals(number).name):
-        with workers.stop_on_signals():
-            workers.run(tasks, 2, time.time())
-    timer.join()
+    try:
+        timer.start()
+        started = time.perf_counter()
+        with pytest.raises(workers.Interrupted, match=signal.Signals(number).name):
+            with workers.stop_on_signals():
+                workers.run(tasks, 2, time.time())
+        timer.join()
+    finally:
+        signal.signal(number, previous)
 
     assert time.perf_counter() - started < 1
     assert [task.process.returncode for task in tasks[:2]] == [-signal.SIGKILL] * 2
     assert tasks[2].process is None
     assert all(gone(task.process.pid) for task in tasks[:2])
-    for folder in folders:
+    for folder in folders[:2]:
         assert list(folder.iterdir()) == []
+
+    # the third worker never started, so the files of the earlier run stay
+    assert sorted(path.name for path in folders[2].iterdir()) == [f".{reference.RAW}.123.tmp", reference.RAW]
+    assert (folders[2] / reference.RAW).read_text() == "{}"
+
 
 
 def test_signals_are_restored_after_the_run():
@@ -205,8 +219,8 @@ def wait_for_line(process, pattern, timeout):
     raise AssertionError(f"no line like {pattern.pattern} in {timeout} s: {''.join(lines)}")
 
 
-def start_run(build):
-    command = workers.accord_command("run", "--library", "sky130_fd_sc_hd", "--cells", "nand3_1", "--jobs", "1",
+def start_run(build, cells=("nand3_1",)):
+    command = workers.accord_command("run", "--library", "sky130_fd_sc_hd", "--cells", *cells, "--jobs", "1",
                                      "--build", str(build))
     return subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
 
@@ -235,6 +249,29 @@ def test_one_signal_ends_a_run(number, build):
     assert survivors(str(build)) == []
     assert list(build.rglob(reference.RAW)) == []
     assert list(build.rglob(f".{reference.RAW}.*.tmp")) == []
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGHUP])
+def test_a_signal_keeps_the_files_of_cells_not_started(number, build):
+    folders = {cell: reference.cell_folder(build, CORNER, "sky130_fd_sc_hd", cell) for cell in ("inv_1", "nand2_1")}
+    for cell, folder in folders.items():
+        folder.mkdir(parents=True)
+        (folder / reference.RAW).write_text(f'{{"cell": "sky130_fd_sc_hd__{cell}"}}')
+    process = start_run(build, ("inv_1", "nand2_1"))
+    try:
+        wait_for_line(process, FIRST_BENCH, 120)
+        process.send_signal(number)
+        _, err = process.communicate(timeout=10)
+    finally:
+        process.kill()
+
+    assert process.returncode == 2
+    assert f"accord: stopped by {signal.Signals(number).name}" in err
+    assert "nand2_1 tt_025C_1v80: started" not in err
+    assert survivors(str(build)) == []
+    assert not (folders["inv_1"] / reference.RAW).exists()
+    assert (folders["nand2_1"] / reference.RAW).read_text() == '{"cell": "sky130_fd_sc_hd__nand2_1"}'
 
 
 @pytest.mark.spice

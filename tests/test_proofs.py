@@ -219,7 +219,7 @@ def test_extract_refuses_a_folder_that_a_run_holds(tmp_path, capsys):
     with reference.locked([reference.library_folder(build, CORNER, LIBRARY)]):
         status, out, err = run(capsys, "extract", build=build)
     assert (status, out) == (2, "")
-    assert "another accord run is writing this build folder" in err
+    assert "another accord command is reading or writing this build folder" in err
     assert table.read_bytes() == before
     assert run(capsys, "extract", build=build)[0] == 0
 

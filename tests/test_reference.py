@@ -488,7 +488,8 @@ def test_recompute_no_manifest(tmp_path):
         reference.recompute(tmp_path / "build", CORNER, LIBRARY)
 
 
-@pytest.mark.parametrize("key, value", [("corner", "ff_100C_1v95"), ("library", "sky130_fd_sc_hdll")])
+@pytest.mark.parametrize("key, value", [("corner", "ff_100C_1v95"), ("library", "sky130_fd_sc_hdll"),
+                                        ("cell", "sky130_fd_sc_hd__hand_2")])
 def test_recompute_raw_in_wrong_folder(tmp_path, key, value):
     build = hand_build(tmp_path)
     path = reference.raw_path(build, CORNER, LIBRARY, "hand_1")

@@ -34,7 +34,7 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 
 Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
 
-`accord run` checks every name before it starts a worker. It records the cells of the run, with its command line and commit, in `build/CORNER/LIBRARY/cells.json`, and `extract`, `prove` and `report` expect complete raw data for each of them, so a cell that failed must be run again before the folder can be proved. The run holds a lock on each library folder it writes, and a second run on the same folder is refused at once. A worker writes its `raw.json` only when every bench has ended, through a temporary file and a rename. A line on stderr marks the end of each bench of each cell with the elapsed time. One SIGINT or SIGTERM stops the run within a second or so: the workers are killed, and a cell that did not finish leaves no `raw.json`.
+`accord run` checks every name before it starts a worker. It records the cells of the run, with its command line and commit, in `build/CORNER/LIBRARY/cells.json`, and `extract`, `prove` and `report` expect complete raw data for each of them, so a cell that failed must be run again before the folder can be proved. The run and `extract` hold an exclusive lock on each library folder they write, while `prove`, `report`, `publish` and `elr` hold a shared one, so no folder is written while another command reads or writes it, and the second command is refused at once. `run`, `elr` and `check-fixture` load libngspice before they touch any folder. A worker writes its `raw.json` only when every bench has ended, through a temporary file and a rename. A line on stderr marks the end of each bench of each cell with the elapsed time. One SIGINT, SIGTERM or SIGHUP stops the run within a second or so. The workers are killed, a cell that did not finish leaves no `raw.json`, and a cell whose worker had not started keeps the files of its earlier run.
 
 ## Sign-off
 
