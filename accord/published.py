@@ -1,13 +1,17 @@
 import csv
-import io
 import math
 import re
 import subprocess
+from dataclasses import dataclass
+from functools import lru_cache, partial
 from pathlib import Path
+from typing import Callable
 
-from . import catalogue, kits, reference
+from . import catalogue, kits, measure, reference
+from .benches import STEP_LOAD
 from .errors import AccordError
-from .fitting import FIT_FANOUTS, delay_split, fanout3_ratio
+from .fitting import (FIT_FANOUTS, RING_STAGES, ac_coefficient, ceff_ring, delay_split, fanout3_ratio,
+                      parasitic_capacitance, ring_current_model, ring_delay_model)
 
 FOLDER = Path("runs/reference")
 RELEASE = "release"
@@ -18,16 +22,237 @@ PENDING = Path("signoff/pending")
 MEASUREMENT_FILES = ("accord/benches.py", "accord/deck.py", "accord/decks", "accord/measure.py",
                      "accord/characterise.py", "accord/netlists.py", "accord/simulator.py")
 RUN_LINE = re.compile(r"^# run: `(?P<command>[^`]+)` at commit (?P<commit>[0-9a-f]{7,40})$")
-DERIVED = ("t0_ps", "t1_ps", "fo3_predicted_ps", "fo3_ratio")
-FRESH_COLUMNS = tuple(f"{kind}_fo{fanout}_ps" for fanout in (1, 2, 3, 4) for kind in ("tpd", "period")) + (
-    "fo3_stage_ps",) + tuple(f"c_l_array_fo{fanout}_ff" for fanout in (1, 2, 3, 4))
-FRESH_AGREEMENT = 1e-3
-# delays written to six digits move a refitted T0 by up to 3e-4 ps and a ratio by up to 6e-5
-WRITTEN_AGREEMENT = {"t0_ps": 2e-3, "t1_ps": 2e-3, "fo3_predicted_ps": 2e-3, "fo3_ratio": 1e-3}
+EDGES = ("rise", "fall")
+FANOUTS = (1, 2, 3, 4)
+WINDOWS = {window.replace("-", "_"): coefficient for window, coefficient in measure.ELR_WINDOWS.items()}
+PS = 1e-12
+FF = 1e-15
 
 
 class PublishedError(AccordError):
     pass
+
+
+# fresh-build tolerances
+
+@dataclass(frozen=True)
+class Tolerance:
+    amount: float
+    relative: bool
+    reason: str
+    unit: str = ""
+
+    def allows(self, committed, fresh):
+        limit = self.amount * abs(committed) if self.relative else self.amount
+        return abs(fresh - committed) <= limit
+
+    def __str__(self):
+        return f"{100 * self.amount:g} %" if self.relative else f"{self.amount:g} {self.unit}"
+
+
+# each reason is to name the run that measured its tolerance; absolute amounts are in the column's own unit
+AGREEMENT = Tolerance(1e-3, True, "the agreement that the check held on delays, periods and C_L before every column "
+                                  "was compared; not yet measured against a fresh build")
+LEVEL = Tolerance(1e-6, False, "the distance from the rails within which the array accepts the logic levels; not yet "
+                               "measured against a fresh build", "V")
+IDDQ = Tolerance(1e-3, False, "the current tolerance of ngspice (abstol, 1 pA), at which Iddq lies (row "
+                              "accord:figure:iddq-resolution); not yet measured against a fresh build", "nA")
+LEAK = Tolerance(1.2, False, "the resolution of the array's intercept: on the arcs with no floating inner node I_L "
+                             "spans -644 to +1155 pA over fanouts 1 to 4 in the committed reference data; not yet "
+                             "measured against a fresh build", "nA")
+RESIDUAL = Tolerance(0.01, False, "not yet measured against a fresh build", "percentage points")
+
+
+# derived columns
+# each is recomputed from measured columns alone: CL0, CL1 and the step error refit T0 and T1 or redo the step from
+# the ELR instead of reading those written columns, so an edit within a column's tolerance moves no other column
+
+def _split(value, edge):
+    return _fit(tuple(value(f"tpd_fo{fanout}_ps", edge) * PS for fanout in FIT_FANOUTS))
+
+
+# the fit is asked for the same delays by several columns and their tolerances
+@lru_cache(maxsize=4096)
+def _fit(delays):
+    return delay_split(dict(zip(FIT_FANOUTS, delays)))
+
+
+def _t0(value, edge, vdd):
+    return _split(value, edge).t0 / PS
+
+
+def _t1(value, edge, vdd):
+    return _split(value, edge).t1 / PS
+
+
+def _predicted(value, edge, vdd):
+    return _split(value, edge).predict(3) / PS
+
+
+def _stage_error(value, edge, vdd, stage):
+    measured = value(stage, edge) * PS
+    return 100 * (_split(value, edge).predict(3) - measured) / measured
+
+
+def _stage_ratio(value, edge, vdd, stage):
+    return fanout3_ratio(_split(value, edge), value(stage, edge) * PS)
+
+
+def _step_from_elr(value, edge, vdd):
+    return STEP_LOAD * value("elr_50_100_kohm", edge) * 1e3 / WINDOWS["50_100"] / PS
+
+
+def _step_error(value, edge, vdd):
+    expected = _step_from_elr(value, edge, vdd)
+    return 100 * (value("step_ps", edge) - expected) / expected
+
+
+def _ceff(value, edge, vdd, fanout):
+    return ceff_ring(value(f"idda_fo{fanout}_ua", edge) * 1e-6, value("iddq_na", edge) * 1e-9,
+                     value(f"period_fo{fanout}_ps", edge) * PS, vdd) / FF
+
+
+def _parasitic(value, edge, vdd, component):
+    delays = [getattr(_split(value, side), component) for side in EDGES]
+    return parasitic_capacitance(delays, value("idsn_ua", edge) * 1e-6, value("idsp_ua", edge) * 1e-6, vdd) / FF
+
+
+def _share(value, edge, vdd, fanout, current):
+    share = value(current.format(fanout=fanout), edge) * 1e-9 * RING_STAGES
+    return 100 * share / (value(f"ring_current_fo{fanout}_ua", edge) * 1e-6)
+
+
+def _resistances(value, window):
+    return tuple(value(f"elr_{window}_kohm", side) * 1e3 for side in EDGES)
+
+
+def _delay_error(value, edge, vdd, fanout, window):
+    delay = sum(value(f"tpd_fo{fanout}_ps", side) for side in EDGES) / 2 * PS
+    modelled = ring_delay_model(value(f"c_l_array_fo{fanout}_ff", edge) * FF, *_resistances(value, window))
+    return 100 * (modelled - delay) / delay
+
+
+def _current_error(value, edge, vdd, fanout, window):
+    swing = value("v_high_v", edge) - value("v_low_v", edge)
+    current = value(f"ring_current_fo{fanout}_ua", edge) * 1e-6
+    modelled = ring_current_model(swing, *_resistances(value, window), value(f"i_l_fo{fanout}_na", edge) * 1e-9)
+    return 100 * (modelled - current) / current
+
+
+def _k_ac(value, edge, vdd, fanout, window):
+    integral = value(f"elr_{window}_kohm", edge) * 1e3 / WINDOWS[window]
+    return ac_coefficient(value(f"tpd_fo{fanout}_ps", edge) * PS, value(f"c_l_array_fo{fanout}_ff", edge) * FF,
+                          integral)
+
+
+# the published columns
+
+IDENTITY = "identity"
+MEASURED = "measured"
+DERIVED = "derived"
+
+
+@dataclass(frozen=True)
+class Column:
+    name: str
+    kind: str
+    arc: bool = False
+    tolerance: "Tolerance | None" = None
+    recompute: "Callable | None" = None
+
+    def expand(self):
+        """The columns of a pattern, one per fanout and ELR window that its name holds."""
+        fanouts = FANOUTS if "{fanout}" in self.name else (None,)
+        windows = WINDOWS if "{window}" in self.name else (None,)
+        for fanout in fanouts:
+            for window in windows:
+                bound = {key: value for key, value in (("fanout", fanout), ("window", window)) if value is not None}
+                recompute = partial(self.recompute, **bound) if self.recompute and bound else self.recompute
+                yield Column(self.name.format(**bound), self.kind, self.arc, self.tolerance, recompute)
+
+
+def identity(name):
+    return Column(name, IDENTITY)
+
+
+def measured(name, tolerance, arc=False):
+    return Column(name, MEASURED, arc, tolerance=tolerance)
+
+
+def derived(name, recompute, arc=False):
+    return Column(name, DERIVED, arc, recompute=recompute)
+
+
+# arc=True marks a column that both edge rows of an arc carry with one value
+TABLE = (
+    identity(RELEASE),
+    identity("library"),
+    identity("cell"),
+    identity("corner"),
+    identity("pin"),
+    identity("when"),
+    identity("sense"),
+    identity("edge"),
+    measured("v_high_v", LEVEL, arc=True),
+    measured("v_low_v", LEVEL, arc=True),
+    measured("iddq_na", IDDQ, arc=True),
+    measured("elr_{window}_kohm", AGREEMENT),
+    measured("step_ps", AGREEMENT),
+    derived("step_from_elr_ps", _step_from_elr),
+    derived("step_error_pct", _step_error),
+    measured("tpd_fo{fanout}_ps", AGREEMENT),
+    measured("slew_fo{fanout}_ps", AGREEMENT),
+    measured("period_fo{fanout}_ps", AGREEMENT, arc=True),
+    measured("idda_fo{fanout}_ua", AGREEMENT, arc=True),
+    derived("ceff_fo{fanout}_ff", _ceff, arc=True),
+    derived("t0_ps", _t0),
+    derived("t1_ps", _t1),
+    derived("fo3_predicted_ps", _predicted),
+    measured("fo3_stage_ps", AGREEMENT),
+    derived("fo3_error_pct", partial(_stage_error, stage="fo3_stage_ps")),
+    derived("fo3_ratio", partial(_stage_ratio, stage="fo3_stage_ps")),
+    measured("fo3_rest_ps", AGREEMENT),
+    derived("fo3_rest_ratio", partial(_stage_ratio, stage="fo3_rest_ps")),
+    derived("fo3_rest_error_pct", partial(_stage_error, stage="fo3_rest_ps")),
+    measured("idsn_ua", AGREEMENT, arc=True),
+    measured("idsp_ua", AGREEMENT, arc=True),
+    derived("cl0_ff", partial(_parasitic, component="t0"), arc=True),
+    derived("cl1_ff", partial(_parasitic, component="t1"), arc=True),
+    measured("c_l_array_fo{fanout}_ff", AGREEMENT, arc=True),
+    measured("i_l_fo{fanout}_na", LEAK, arc=True),
+    measured("i_l_error_fo{fanout}_na", LEAK, arc=True),
+    measured("array_residual_fo{fanout}_pct", RESIDUAL, arc=True),
+    measured("ring_current_fo{fanout}_ua", AGREEMENT, arc=True),
+    derived("leak_share_fo{fanout}_pct", partial(_share, current="i_l_fo{fanout}_na"), arc=True),
+    derived("iddq_share_fo{fanout}_pct", partial(_share, current="iddq_na"), arc=True),
+    derived("tpd_model_error_{window}_fo{fanout}_pct", _delay_error, arc=True),
+    derived("ring_current_error_{window}_fo{fanout}_pct", _current_error, arc=True),
+    derived("k_ac_{window}_fo{fanout}", _k_ac),
+)
+
+COLUMNS = {column.name: column for pattern in TABLE for column in pattern.expand()}
+
+
+def half_unit(text):
+    """Half a unit in the last of the written digits of a number, which is how far its rounding can move it."""
+    value = abs(float(text))
+    if value == 0:
+        return 0.0
+    return 0.5 * 10 ** (math.floor(math.log10(value)) - (reference.DIGITS - 1))
+
+
+# writing
+
+def check_columns(rows):
+    """Refuse rows whose columns are not exactly those of the published table."""
+    found = reference.columns(rows)
+    unknown = [column for column in found if column not in COLUMNS]
+    if unknown:
+        raise PublishedError(f"column {', '.join(unknown)} is not in the published table, so it is neither "
+                             "recomputed nor compared and cannot be published")
+    missing = [column for column in COLUMNS if column not in found]
+    if missing:
+        raise PublishedError(f"the rows lack column {', '.join(missing)} of the published table")
 
 
 def published_path(root, corner, library):
@@ -57,6 +282,7 @@ def publish_text(rows, runs, command):
         cell_rows = [row for row in rows if row["cell"] == cell]
         state = RELEASED if _passes(cell_rows) else WITHHELD
         marked += [{RELEASE: state, **row} for row in cell_rows]
+    check_columns(marked)
     return "\n".join(lines) + "\n" + reference.reference_text(marked)
 
 
@@ -65,69 +291,378 @@ def publish(build, corner, library, root, command):
     manifest = reference.read_manifest(build, corner, library)
     runs = sorted({(run["command"], run["commit"]) for run in manifest.values()})
     path = published_path(root, corner, library)
+    text = publish_text(rows, runs, command)
     path.parent.mkdir(parents=True, exist_ok=True)
-    reference.write_atomic(path, publish_text(rows, runs, command))
+    reference.write_atomic(path, text)
     withheld = [cell for cell in _cells(rows) if not _passes([row for row in rows if row["cell"] == cell])]
     return path, withheld
 
 
-# reading it back
+# reading
 
-def read_published(path):
-    """Run lines and rows of a committed table; a missing or garbled file fails."""
+@dataclass
+class Row:
+    line: int
+    texts: dict
+    numbers: dict
+
+    def __str__(self):
+        return reference.describe(self.texts)
+
+
+@dataclass
+class Table:
+    path: Path
+    runs: list
+    run_lines: list
+    header: list
+    header_line: int
+    rows: list
+
+    def at(self, line, column, text):
+        return f"{self.path}:{line}: {column}: {text}"
+
+
+def _fields(line):
+    return next(csv.reader([line], strict=True))
+
+
+def _place(text, offset):
+    """Line of a character of the file, and the column it falls in when the line is a row or the header."""
+    line = text.count("\n", 0, offset) + 1
+    start = text.rfind("\n", 0, offset) + 1
+    if text.startswith("#", start):
+        return line, None
+    header = next((candidate for candidate in text.split("\n") if not candidate.startswith("#")), "")
+    names = header.split(",")
+    index = text.count(",", start, offset)
+    return line, names[index] if index < len(names) else f"field {index + 1}"
+
+
+def _where(path, line, column):
+    return f"{path}:{line}: {column}:" if column else f"{path}:{line}:"
+
+
+def read_table(path):
+    """A committed table with the line of every row; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise PublishedError(f"{path}: no committed reference data")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
+        data = path.read_bytes()
+    except OSError as error:
         raise PublishedError(f"{path}: cannot be read ({error})") from None
-    lines = text.splitlines()
-    comments = [line for line in lines if line.startswith("#")]
-    if not comments or not comments[0].startswith("# generated by `"):
+    if not data:
+        raise PublishedError(f"{path}:1: empty")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line, column = _place(data.decode("utf-8", "replace"), len(data[:error.start].decode("utf-8", "replace")))
+        raise PublishedError(f"{_where(path, line, column)} byte {data[error.start]:#04x} is not UTF-8") from None
+    if "\r" in text:
+        line, column = _place(text, text.index("\r"))
+        raise PublishedError(f"{_where(path, line, column)} a CR in the line ending; every line must end in LF "
+                             "alone")
+    if not text.endswith("\n"):
+        line, column = _place(text, len(text))
+        raise PublishedError(f"{_where(path, line, column)} the file ends inside this line, so it is truncated")
+
+    lines = text[:-1].split("\n")
+    comments = 0
+    while comments < len(lines) and lines[comments].startswith("#"):
+        comments += 1
+    if not lines[0].startswith("# generated by `"):
         raise PublishedError(f"{path}:1: does not name the command that wrote it")
-    runs = []
-    for line in comments[1:]:
+    runs, run_lines = [], []
+    for number, line in enumerate(lines[1:comments], 2):
         match = RUN_LINE.match(line)
         if not match:
-            raise PublishedError(f"{path}: unreadable run line {line!r}")
+            raise PublishedError(f"{path}:{number}: unreadable run line {line!r}")
         runs.append((match.group("command"), match.group("commit")))
+        run_lines.append(number)
     if not runs:
-        raise PublishedError(f"{path}: names no run and commit")
-    body = "\n".join(line for line in lines if not line.startswith("#"))
+        raise PublishedError(f"{path}:{comments + 1}: names no run and commit")
+    if comments == len(lines):
+        raise PublishedError(f"{path}:{comments + 1}: no header")
+
+    header_line = comments + 1
     try:
-        reader = csv.DictReader(io.StringIO(body), strict=True)
-        rows = list(reader)
+        header = _fields(lines[comments])
     except csv.Error as error:
-        raise PublishedError(f"{path}: not CSV ({error})") from None
-    if not rows:
-        raise PublishedError(f"{path}: holds no rows")
-    for number, row in enumerate(rows, 2 + len(comments)):
-        if None in row or None in row.values():
-            raise PublishedError(f"{path}:{number}: the row and the header differ in length")
-    return runs, rows
+        raise PublishedError(f"{path}:{header_line}: the header is not CSV ({error})") from None
+    table = Table(path, runs, run_lines, header, header_line, [])
+    for column in header:
+        if header.count(column) > 1:
+            raise PublishedError(table.at(header_line, column, "appears more than once in the header"))
+        if column not in COLUMNS:
+            raise PublishedError(table.at(header_line, column, "is not a column of the published table, so "
+                                                               "it is neither recomputed nor compared"))
+    for column in COLUMNS:
+        if column not in header:
+            raise PublishedError(table.at(header_line, column, "is missing from the header"))
+
+    for number, line in enumerate(lines[comments + 1:], header_line + 1):
+        if line == lines[comments]:
+            raise PublishedError(table.at(number, header[0], f"the header again, first on line {header_line}"))
+        if not line.strip():
+            raise PublishedError(table.at(number, header[0], "an empty line among the rows"))
+        if line.startswith("#"):
+            raise PublishedError(table.at(number, header[0], "a comment among the rows"))
+        try:
+            fields = _fields(line)
+        except csv.Error as error:
+            index = line[:line.index('"')].count(",") if '"' in line else 0
+            raise PublishedError(table.at(number, header[min(index, len(header) - 1)], f"not CSV ({error})")) from None
+        if len(fields) < len(header):
+            raise PublishedError(table.at(number, header[len(fields)],
+                                          f"missing: {len(fields)} fields under a header of {len(header)}"))
+        if len(fields) > len(header):
+            raise PublishedError(table.at(number, f"field {len(header) + 1}", f"beyond the last column "
+                                          f"{header[-1]}: {len(fields)} fields under a header of {len(header)}"))
+        texts = dict(zip(header, fields))
+        numbers = {}
+        for column, field in texts.items():
+            if COLUMNS[column].kind == IDENTITY:
+                if not field and column != "when":
+                    raise PublishedError(table.at(number, column, "is blank"))
+                continue
+            if not reference.NUMBER.fullmatch(field) or not math.isfinite(float(field)):
+                raise PublishedError(table.at(number, column, f"{reference.describe(texts)} is {field!r}, "
+                                                              "not a number"))
+            numbers[column] = float(field)
+        table.rows.append(Row(number, texts, numbers))
+    if not table.rows:
+        raise PublishedError(f"{path}:{header_line + 1}: holds no rows")
+    return table
 
 
-def _number(path, row, column):
-    text = row.get(column)
-    if text is None:
-        raise PublishedError(f"{path}: no column {column}")
-    if not reference.NUMBER.fullmatch(text or ""):
-        raise PublishedError(f"{path}: {column} of {reference.describe(row)} is {text!r}, not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise PublishedError(f"{path}: {column} of {reference.describe(row)} is {text!r}")
-    return value
+def read_published(path):
+    """Run lines and rows of a committed table, each row as written."""
+    table = read_table(path)
+    return table.runs, [row.texts for row in table.rows]
 
 
-def recomputed(path, row):
-    """T0, T1 and the fanout-3 gate from a row's ring and stage delays alone."""
-    delays = {fanout: _number(path, row, f"tpd_fo{fanout}_ps") * 1e-12 for fanout in FIT_FANOUTS}
-    split = delay_split(delays)
-    stage = _number(path, row, "fo3_stage_ps") * 1e-12
-    return {"t0_ps": split.t0 * 1e12, "t1_ps": split.t1 * 1e12, "fo3_predicted_ps": split.predict(3) * 1e12,
-            "fo3_ratio": fanout3_ratio(split, stage), "fo3_error_pct": 100 * (split.predict(3) - stage) / stage}
+# derived columns of one arc
 
+class Arc:
+    """The two edge rows of an arc, with each derived column recomputed from the written numbers it comes from."""
+
+    def __init__(self, rows, vdd):
+        self.rows = rows
+        self.vdd = vdd
+        self.figures = {}
+
+    def evaluate(self, column, edge, moved=None):
+        read = []
+
+        def value(name, side):
+            read.append((name, side))
+            return self.rows[side].numbers[name] + (moved.get((name, side), 0.0) if moved else 0.0)
+
+        return COLUMNS[column].recompute(value, edge, self.vdd), list(dict.fromkeys(read))
+
+    def figure(self, column, edge):
+        """The recomputed value, its tolerance and its inputs.
+
+        The tolerance adds up how far each input, moved either way by half its last written digit, moves the
+        value, and half the last written digit of the column itself.
+        """
+        key = (column, edge)
+        if key not in self.figures:
+            value, read = self.evaluate(column, edge)
+            spread = half_unit(self.rows[edge].texts[column])
+            for name, side in read:
+                step = half_unit(self.rows[side].texts[name])
+                spread += max(abs(self.evaluate(column, edge, {(name, side): sign * step})[0] - value)
+                              for sign in (1, -1))
+            self.figures[key] = (value, spread, read)
+        return self.figures[key]
+
+    def inputs(self, read, edge):
+        return ", ".join(name if side == edge else f"{name} on line {self.rows[side].line}" for name, side in read)
+
+
+def check_arc(table, rows, vdd):
+    """Problems of the derived and arc-wide columns of one arc, and its recomputed fanout-3 ratio per edge."""
+    problems, ratios = [], {}
+    arc = Arc(rows, vdd)
+    for column in COLUMNS.values():
+        if column.kind == DERIVED:
+            for edge in EDGES:
+                row = rows[edge]
+                try:
+                    value, tolerance, read = arc.figure(column.name, edge)
+                except (AccordError, ArithmeticError) as error:
+                    problems.append(table.at(row.line, column.name, f"{row} cannot be recomputed ({error})"))
+                    continue
+                written = row.numbers[column.name]
+                if abs(written - value) > tolerance:
+                    problems.append(table.at(row.line, column.name,
+                                             f"{row} reads {row.texts[column.name]}, its written "
+                                             f"{arc.inputs(read, edge)} give {value:.7g} (tolerance "
+                                             f"{tolerance:.2g})"))
+                if column.name == "fo3_ratio":
+                    ratios[edge] = value
+        if column.arc:
+            first, second = sorted((rows[edge] for edge in EDGES), key=lambda row: row.line)
+            if first.numbers[column.name] != second.numbers[column.name]:
+                problems.append(table.at(second.line, column.name,
+                                         f"{second} reads {second.texts[column.name]}, the other edge on line "
+                                         f"{first.line} reads {first.texts[column.name]}, and an arc has one value"))
+    return problems, ratios
+
+
+# the committed table against the kit
+
+def cell_key(library, cell):
+    return f"accord:cell:{library}/{cell.split('__', 1)[-1]}"
+
+
+def stale(commit, root):
+    """Measurement files that differ from their state at commit; a comparison that cannot run fails."""
+    try:
+        result = subprocess.run(["git", "diff", "--name-only", commit, "--", *MEASUREMENT_FILES], cwd=root,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise PublishedError(f"git could not run ({error})") from None
+    if result.returncode != 0:
+        raise PublishedError(f"git cannot compare {root} with commit {commit} ({result.stderr.strip()})")
+    return result.stdout.split()
+
+
+# the cells' Liberty groups take a quarter of a second each to parse, and tables repeat them
+@lru_cache(maxsize=None)
+def _cell(library, corner, name):
+    return catalogue.load(library, corner, name)
+
+
+def check_library(root, corner, library, pending, changed=None):
+    """Every problem of one library's committed table, and the table; a garbled table fails."""
+    changed = changed or stale
+    table = read_table(published_path(root, corner, library))
+    vdd = kits.corner(corner).vdd
+    problems = []
+    for (command, commit), line in zip(table.runs, table.run_lines):
+        try:
+            names = changed(commit, root)
+        except PublishedError as error:
+            raise PublishedError(f"{table.path}:{line}: {error}") from None
+        problems += [f"{table.path}:{line}: the run at {commit} measured with an older {name}" for name in names]
+
+    by_cell = {}
+    for row in table.rows:
+        for column, expected in (("library", library), ("corner", corner)):
+            if row.texts[column] != expected:
+                problems.append(table.at(row.line, column, f"{row} is in {row.texts[column]}, not {expected}"))
+        if row.texts["library"] == library and row.texts["corner"] == corner:
+            by_cell.setdefault(row.texts["cell"], []).append(row)
+
+    for cell_name, cell_rows in by_cell.items():
+        first = cell_rows[0]
+        try:
+            cell = _cell(library, corner, cell_name.split("__", 1)[-1])
+        except AccordError as error:
+            raise PublishedError(table.at(first.line, "cell", f"{cell_name} cannot be read from the kit "
+                                                              f"({error})")) from None
+        arcs = {(arc.pin, arc.when_string): arc for arc in cell.arcs}
+        keyed = {}
+        for row in cell_rows:
+            key = (row.texts["pin"], row.texts["when"], row.texts["edge"])
+            arc = arcs.get(key[:2])
+            if arc is None or key[2] not in EDGES:
+                problems.append(table.at(row.line, "pin" if arc is None else "edge",
+                                         f"{row} is not an arc and edge of the cell"))
+                continue
+            if key in keyed:
+                problems.append(table.at(row.line, "edge", f"{row} again, first on line {keyed[key].line}"))
+                continue
+            keyed[key] = row
+            if row.texts["sense"] != arc.sense:
+                problems.append(table.at(row.line, "sense", f"{row} reads {row.texts['sense']}, the function "
+                                                            f"{cell.function!r} gives {arc.sense}"))
+        for pin, when in arcs:
+            for edge in EDGES:
+                if (pin, when, edge) not in keyed:
+                    other = keyed.get((pin, when, EDGES[1 - EDGES.index(edge)]))
+                    problems.append(table.at((other or first).line, "edge" if other else "pin",
+                                             f"{cell_name} {pin} when {when or '-'} {edge} has no row"))
+
+        states = {row.texts[RELEASE] for row in cell_rows}
+        if len(states) != 1 or not states <= {RELEASED, WITHHELD}:
+            problems.append(table.at(first.line, RELEASE, f"{cell_name} is marked {sorted(states)}, not "
+                                                          f"{RELEASED} or {WITHHELD}"))
+            continue
+
+        misses = []
+        for pin, when in arcs:
+            rows = {edge: keyed.get((pin, when, edge)) for edge in EDGES}
+            if None in rows.values():
+                continue
+            found, ratios = check_arc(table, rows, vdd)
+            problems += found
+            misses += [(rows[edge], ratio) for edge, ratio in ratios.items() if ratio > 1]
+        if states == {RELEASED}:
+            problems += [table.at(row.line, "fo3_ratio", f"released {row} misses the fanout-3 bound, "
+                                                         f"{ratio:.3f} of it") for row, ratio in misses]
+        else:
+            if not misses:
+                problems.append(table.at(first.line, RELEASE, f"{cell_name} is withheld, but every arc is within "
+                                                              "the fanout-3 bound"))
+            if cell_key(library, cell_name) not in pending:
+                problems.append(table.at(first.line, RELEASE, f"withheld {cell_name} is not listed as "
+                                                              f"{cell_key(library, cell_name)} in signoff/pending"))
+    return problems, table
+
+
+def check_specification(table, library, pending):
+    """Every cell of the specification is committed or listed as not built."""
+    present = {row.texts["cell"].split("__", 1)[-1] for row in table.rows if row.texts["library"] == library}
+    return [table.at(table.header_line, "cell", f"{library} {cell} is neither committed nor listed as "
+                                                f"{cell_key(library, cell)} in signoff/pending")
+            for cell in kits.SPECIFICATION_CELLS if cell not in present and cell_key(library, cell) not in pending]
+
+
+# the committed table against a fresh build
+
+def fresh_rows(build, corner, library):
+    return reference.checked_rows(build, corner, library)
+
+
+def check_fresh(table, rows, build="the build"):
+    """Every measured column of the rows just built agrees with the committed row within its tolerance."""
+    problems = []
+    committed = {}
+    for row in table.rows:
+        committed.setdefault(tuple(row.texts[name] for name in reference.ROW_KEY), row)
+    built = set()
+    for fresh in rows:
+        key = tuple(str(fresh.get(name, "")) for name in reference.ROW_KEY)
+        built.add(key)
+        old = committed.get(key)
+        if old is None:
+            line = next((row.line for row in table.rows if row.texts["cell"] == key[0]), table.header_line)
+            problems.append(table.at(line, "cell", f"no committed row for {reference.describe(fresh)} of {build}"))
+            continue
+        for column in COLUMNS.values():
+            if column.kind != MEASURED:
+                continue
+            new = fresh.get(column.name)
+            if not reference.is_number(new):
+                raise PublishedError(f"{build}: {column.name} of {reference.describe(fresh)} is {new!r}, "
+                                     "not a number")
+            written = old.numbers[column.name]
+            if not column.tolerance.allows(written, new):
+                change = f"{100 * (new - written) / written:+.3g} %" if written else f"{new - written:+.3g}"
+                problems.append(table.at(old.line, column.name,
+                                         f"{old} reads {old.texts[column.name]}, {build} gives {new:.7g} "
+                                         f"({change}, past {column.tolerance})"))
+    cells = {key[0] for key in built}
+    problems += [table.at(row.line, "edge", f"{row} has no row in {build}") for row in table.rows
+                 if row.texts["cell"] in cells and tuple(row.texts[name] for name in reference.ROW_KEY) not in built]
+    return problems
+
+
+# pending list
 
 def pending_rows(text, name="signoff/pending"):
     """Key and reason of every row of a pending list; a row without either fails."""
@@ -148,132 +683,31 @@ def pending_keys(path):
     path = Path(path)
     if not path.is_file():
         raise PublishedError(f"{path}: no pending list")
-    return {key for key, _ in pending_rows(path.read_text(), str(path))}
-
-
-def cell_key(library, cell):
-    return f"accord:cell:{library}/{cell.split('__', 1)[-1]}"
-
-
-def stale(commit, root):
-    """Measurement files that differ from their state at commit, or the reason none could be compared."""
     try:
-        result = subprocess.run(["git", "diff", "--name-only", commit, "--", *MEASUREMENT_FILES], cwd=root,
-                                capture_output=True, text=True)
+        data = path.read_bytes()
     except OSError as error:
-        return [f"git could not run ({error})"]
-    if result.returncode != 0:
-        return [f"git cannot compare with commit {commit} ({result.stderr.strip()})"]
-    return result.stdout.split()
-
-
-def check_library(root, corner, library, pending, changed=stale):
-    """Every problem of one library's committed table; an empty list passes."""
-    path = published_path(root, corner, library)
-    runs, rows = read_published(path)
-    problems = []
-    for command, commit in runs:
-        problems += [f"{path}: the run at {commit} measured with an older {name}" for name in changed(commit, root)]
-
-    by_cell = {}
-    for row in rows:
-        if row.get("library") != library or row.get("corner") != corner:
-            problems.append(f"{path}: {reference.describe(row)} is not {library} at {corner}")
-            continue
-        by_cell.setdefault(row.get("cell"), []).append(row)
-
-    for cell_name, cell_rows in by_cell.items():
-        short = (cell_name or "").split("__", 1)[-1]
-        try:
-            cell = catalogue.load(library, corner, short)
-        except AccordError as error:
-            problems.append(f"{path}: {cell_name}: {error}")
-            continue
-        expected = {(arc.pin, arc.when_string, edge) for arc in cell.arcs for edge in ("rise", "fall")}
-        found = [(row.get("pin"), row.get("when"), row.get("edge")) for row in cell_rows]
-        problems += [f"{path}: {cell_name} {pin} when {when or '-'} {edge} has no row"
-                     for pin, when, edge in sorted(expected - set(found))]
-        problems += [f"{path}: {cell_name} {pin} when {when or '-'} {edge} is not an arc of the cell"
-                     for pin, when, edge in sorted(set(found) - expected)]
-        problems += [f"{path}: {cell_name} {key[0]} when {key[1] or '-'} {key[2]} appears {found.count(key)} times"
-                     for key in sorted(set(found)) if found.count(key) > 1]
-
-        states = {row.get(RELEASE) for row in cell_rows}
-        if len(states) != 1 or not states <= {RELEASED, WITHHELD}:
-            problems.append(f"{path}: {cell_name} is marked {sorted(map(str, states))}, not {RELEASED} or {WITHHELD}")
-            continue
-        misses = []
-        for row in cell_rows:
-            try:
-                figures = recomputed(path, row)
-            except AccordError as error:
-                problems.append(str(error))
-                continue
-            for column in DERIVED:
-                try:
-                    written = _number(path, row, column)
-                except PublishedError as error:
-                    problems.append(str(error))
-                    continue
-                if abs(written - figures[column]) > WRITTEN_AGREEMENT[column]:
-                    problems.append(f"{path}: {column} of {reference.describe(row)} reads {row[column]}, "
-                                    f"the ring and stage delays give {reference.format_value(figures[column])}")
-            if figures["fo3_ratio"] > 1:
-                misses.append(f"{reference.describe(row)} {figures['fo3_error_pct']:+.2f} % "
-                              f"({figures['fo3_ratio']:.2f} of the bound)")
-        state = states.pop()
-        if state == RELEASED:
-            problems += [f"{path}: released {cell_name}: fanout-3 miss {miss}" for miss in misses]
-        else:
-            if not misses:
-                problems.append(f"{path}: {cell_name} is withheld, but every arc is within the fanout-3 bound")
-            if cell_key(library, cell_name) not in pending:
-                problems.append(f"{path}: withheld {cell_name} is not listed as {cell_key(library, cell_name)} "
-                                "in signoff/pending")
-    return problems, by_cell
-
-
-def check_specification(library, by_cell, pending):
-    """Every cell of the specification is committed or listed as not built."""
-    present = {name.split("__", 1)[-1] for name in by_cell}
-    return [f"{library} {cell} is neither committed nor listed as {cell_key(library, cell)} in signoff/pending"
-            for cell in kits.SPECIFICATION_CELLS if cell not in present and cell_key(library, cell) not in pending]
-
-
-def check_fresh(path, committed, fresh_rows):
-    """Rows just built agree with the committed ones on every ring and stage delay and C_L within 0.1 %."""
-    problems = []
-    index = {(row["cell"], row["pin"], row["when"], row["edge"]): row
-             for rows in committed.values() for row in rows}
-    for row in fresh_rows:
-        key = (row["cell"], row["pin"], row["when"], row["edge"])
-        if key not in index:
-            problems.append(f"{path}: no committed row for the fresh {reference.describe(row)}")
-            continue
-        for column in FRESH_COLUMNS:
-            if column not in row:
-                continue
-            old = _number(path, index[key], column)
-            new = row[column]
-            if abs(new - old) > FRESH_AGREEMENT * abs(old):
-                problems.append(f"{path}: {column} of {reference.describe(row)} was {old:.6g} and is now "
-                                f"{new:.6g} ({100 * (new - old) / old:+.3f} %)")
-    return problems
+        raise PublishedError(f"{path}: cannot be read ({error})") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise PublishedError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8") from None
+    return {key for key, _ in pending_rows(text, str(path))}
 
 
 def check(root, corner, libraries, build=None):
-    """Problems of every committed table at a corner, with the fresh build compared where it holds rows."""
+    """Problems of every committed table at a corner, with the fresh build compared where it holds rows.
+
+    Every table is read and checked before the build is, so a garbled table fails the same way with or without it.
+    """
+    kits.pdk_root()
     pending = pending_keys(Path(root) / PENDING)
-    problems = []
+    tables, problems = {}, []
     for library in kits.library_names(libraries):
-        try:
-            found, by_cell = check_library(root, corner, library, pending)
-        except PublishedError as error:
-            problems.append(str(error))
-            continue
-        problems += found
-        problems += check_specification(library, by_cell, pending)
-        if build is not None:
-            fresh = reference.checked_rows(build, corner, library)
-            problems += check_fresh(published_path(root, corner, library), by_cell, fresh)
+        found, table = check_library(root, corner, library, pending)
+        tables[library] = table
+        problems += found + check_specification(table, library, pending)
+    if build is not None:
+        for library, table in tables.items():
+            problems += check_fresh(table, fresh_rows(build, corner, library), build)
     return problems

@@ -321,7 +321,8 @@ def columns(rows):
 
 def reference_text(rows):
     handle = io.StringIO()
-    writer = csv.DictWriter(handle, fieldnames=columns(rows))
+    # csv ends lines in CR LF by default, and the committed tables are read with LF alone
+    writer = csv.DictWriter(handle, fieldnames=columns(rows), lineterminator="\n")
     writer.writeheader()
     for row in rows:
         writer.writerow({column: format_value(value) for column, value in row.items()})

@@ -248,7 +248,35 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
 
 The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The other gates come with the Liberty writer and the timed paths.
 
-The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error. ``accord check-published``, which ``make test`` runs, reads only the committed tables. It refits T0 and T1 from the ring delays at fanouts 1, 2 and 4 and recomputes the gate against the stage delay for every committed arc, and it fails on a released arc past the bound, on a missing, extra or repeated arc and edge of a committed cell, on a written T0, T1, prediction or ratio that the recomputation does not give (within 2e-3 ps and 1e-3, which six written digits allow), on a cell of the specification that is neither committed nor listed, and on a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. It then compares the CI sample just built with its committed rows, every ring and stage delay, period and C_L (array) within 0.1 %.
+The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines and with every line ending in LF. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error.
+
+``accord check-published``, which ``make test`` runs, covers every column of the committed tables. A table of the published columns in ``accord/published.py`` names each column once, as an identity column, a measured column with its tolerance against a fresh build, or a derived column with the function that recomputes it, and ``accord publish`` refuses a column that is not in it. The identity columns of each row must give the library and corner of the file and the sense that the cell's ``function`` gives, and each committed cell must have one row for every arc and edge. Every derived column (Ceff, T0, T1, the fanout-3 prediction, error and ratio and their counterparts from rest, the step expected from the ELR and its error, CL0, CL1, the leak and Iddq shares, the ring model's delay and current errors, and k_AC) is recomputed from the measured columns of its row or arc with the functions of the extraction. It must agree within the rounding of six written digits, which is the sum of how far each input moves the result when moved either way by half its last digit, plus half the last digit of the column itself. CL0, CL1 and the step error are recomputed from the ring delays and the ELR rather than from the written T0, T1 and expected step, so an edit within one column's tolerance moves no other. A column that describes the arc rather than the edge (levels, Iddq, periods, Idda, Ceff, C_L, I_L and its error, the residual, the ring current, the shares, Idsn, Idsp, CL0, CL1 and the ring model's errors) must read the same in both edge rows. The fanout-3 gate is judged on the recomputed ratio.
+
+With ``--build`` the measured columns of the CI sample just built are compared with its committed rows within the tolerances below. Slews, the standard error of I_L and the array residual enter no derived column, so their values are compared only here, and only for the cells of the CI sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - measured columns
+     - tolerance against a fresh build
+     - basis
+   * - ELR (both windows), step, t_pd, slew, period, Idda, stage delays (steady and from rest), Idsn, Idsp, C_L (array), ring current
+     - 0.1 %
+     - the agreement held on delays, periods and C_L before every column was compared
+   * - V_H, V_L
+     - 1 uV
+     - the distance from the rails within which the array accepts the logic levels
+   * - Iddq
+     - 1 pA
+     - the current tolerance of ngspice (``abstol``), at which Iddq lies
+   * - I_L and its standard error
+     - 1.2 nA
+     - the resolution of the array's intercept, -644 to +1155 pA over fanouts 1 to 4 on the arcs with no floating inner node
+   * - array residual
+     - 0.01 percentage points
+     - not measured yet
+
+A problem fails the check with exit code 1: an edited value, a released arc past the fanout-3 bound, a missing or repeated row, a row of no arc, a wrong sense, a cell of the specification that is neither committed nor listed, or a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. A file that cannot be checked is an error with exit code 2, with or without ``--build``: a missing, empty or truncated table, an undecodable byte, a CR in any line ending, a blank or text value where a number belongs, a missing, extra or repeated column, the header twice, a cell that the kit does not hold, an unreadable ``signoff/pending``, a git that cannot compare the run's commit, or an unset ``PDK_ROOT``. Every message names the file, the line and, for a row or the header, the column.
 
 Written library
 ---------------
