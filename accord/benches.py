@@ -22,7 +22,9 @@ RING_LENGTH_MARGIN = 1.05
 RING_STEPS_PER_PERIOD = 200
 # ring waveforms are smooth and sampled at P/200, where a linear crossing is 0.06 % off at ss
 RING_CROSSING_ORDER = 3
-STEP_LOAD = 1e-12
+# the step load dwarfs the cell's own output capacitance, and the discharge outlasts a two-stage arc's inner
+# transition, so both stay below a fifth of the 2 % bound
+STEP_LOAD = 50e-12
 STEP_EDGE = 1e-12
 STEP_START = 20e-12
 STAGE_RAMP = 50e-12
@@ -104,8 +106,8 @@ def elr(deck, arcs):
     return result
 
 
-def step_discharge(deck, arcs, levels, expected):
-    """Each pull-down and pull-up stepped into 1 pF; time from the held level to the middle."""
+def step_discharge(deck, arcs, levels, expected, load=STEP_LOAD):
+    """Each pull-down and pull-up stepped into the load; time from the held level to the middle."""
     result = {}
     for group in passes([(arc, edge) for arc in arcs for edge in EDGES], deck.cell_instances):
         deck.idle()
@@ -113,7 +115,7 @@ def step_discharge(deck, arcs, levels, expected):
         for index, (arc, edge) in group:
             deck.set_side(index, arc.when)
             deck.connect(index, arc.pin, "source")
-            deck.load(index, STEP_LOAD)
+            deck.load(index, load)
             start_level = deck.vdd if held_level(arc, edge) == "low" else 0.0
             end_level = deck.vdd - start_level
             deck.drive(index, [(0, start_level), (STEP_START, start_level), (STEP_START + STEP_EDGE, end_level)])
@@ -128,7 +130,7 @@ def step_discharge(deck, arcs, levels, expected):
             output = deck.spice.vector(f"y{index}")
             found = measure.crossings(time, output, middle, edge)
             if found.size == 0:
-                raise BenchError(f"step into 1 pF on {arc_key(arc)} {edge} never reached the middle")
+                raise BenchError(f"step into {load * 1e12:g} pF on {arc_key(arc)} {edge} never reached the middle")
             result.setdefault(arc_key(arc), {})[edge] = float(found[0] - (STEP_START + STEP_EDGE / 2))
         deck.spice.clear()
     return result

@@ -136,7 +136,8 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
                     *measure.elr_window("50-100", measure.pull(edge), *levels[key]))
                 for edge in benches.EDGES
             }
-        raw["step"] = {"measured": benches.step_discharge(deck, cell.arcs, levels, expected), "expected": expected}
+        raw["step"] = {"load": benches.STEP_LOAD, "expected": expected,
+                       "measured": benches.step_discharge(deck, cell.arcs, levels, expected)}
         clock = _clock(costs, "step", clock, progress)
 
     raw["rings"] = {}

@@ -21,7 +21,8 @@ def extract(build, corner, libraries):
 
 
 def prove(build, corner, libraries):
-    from .proofs import fanout3_misses
+    from .measure import ELR_TOLERANCE
+    from .proofs import fanout3_misses, step_misses
 
     checked = {name: reference.checked_rows(build, corner, name) for name in kits.library_names(libraries)}
 
@@ -40,6 +41,15 @@ def prove(build, corner, libraries):
             print(f"  from rest, not gated: {past['cell']} {past['pin']} when {past['when'] or '-'} {past['edge']}: "
                   f"T0 + 3 * T1 = {past['predicted_ps']:.2f} ps, stage from rest {past['stage_ps']:.2f} ps "
                   f"({past['error_pct']:+.2f} %, {past['ratio']:.2f} of the bound)")
+
+        misses = step_misses(rows)
+        print(f"step {name} {corner}: {len(rows) - len(misses)} of {len(rows)} arcs and edges within "
+              f"{100 * ELR_TOLERANCE:g} % of C times the 50 to 100 % integral")
+        for miss in misses:
+            failed = True
+            print(f"  miss {miss['cell']} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
+                  f"step {miss['measured_ps']:.2f} ps, C times the integral {miss['expected_ps']:.2f} ps "
+                  f"({miss['error_pct']:+.2f} %)")
     return 1 if failed else 0
 
 

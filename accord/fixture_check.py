@@ -4,8 +4,8 @@ from pathlib import Path
 
 from . import catalogue, kits, netlists, reference, workers
 from .errors import AccordError
+from .measure import ELR_TOLERANCE
 
-ELR_TOLERANCE = 0.02
 FIGURES = "elr.json"
 
 

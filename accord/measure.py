@@ -4,6 +4,8 @@ import numpy as np
 from .errors import AccordError
 
 ELR_WINDOWS = {"10-90": 5 / 8, "50-100": 5 / 4}
+# the tolerance of an ELR, which a fixture netlist and the step discharge are held to
+ELR_TOLERANCE = 0.02
 PERIOD_AGREEMENT = 1e-3
 AGREEING_PERIODS = 3
 CYCLE_LIMIT = 40

@@ -2,6 +2,7 @@ import math
 
 from .errors import AccordError
 from .fitting import fanout3_bound
+from .measure import ELR_TOLERANCE
 
 
 class ProofError(AccordError):
@@ -25,4 +26,23 @@ def fanout3_misses(rows, stage_column="fo3_stage_ps"):
             misses.append({"cell": row["cell"], "pin": row["pin"], "when": row["when"], "edge": row["edge"],
                            "predicted_ps": predicted * 1e12, "stage_ps": measured * 1e12,
                            "error_pct": 100 * (predicted - measured) / measured, "ratio": ratio})
+    return misses
+
+
+def step_misses(rows, tolerance=ELR_TOLERANCE):
+    """Arcs and edges whose step discharge misses C times the 50 to 100 % integral by more than the tolerance."""
+    misses = []
+    for row in rows:
+        try:
+            measured = float(row["step_ps"])
+            expected = float(row["step_from_elr_ps"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ProofError(f"{row.get('cell', '?')} {row.get('pin', '?')} {row.get('edge', '?')}: "
+                             f"unreadable step figures ({error})") from error
+        if not (math.isfinite(measured) and math.isfinite(expected) and measured > 0 and expected > 0):
+            raise ProofError(f"{row['cell']} {row['pin']} {row['edge']}: step times must be positive and finite")
+        error = (measured - expected) / expected
+        if abs(error) > tolerance:
+            misses.append({"cell": row["cell"], "pin": row["pin"], "when": row["when"], "edge": row["edge"],
+                           "measured_ps": measured, "expected_ps": expected, "error_pct": 100 * error})
     return misses

@@ -8,8 +8,8 @@ from pathlib import Path
 from typing import Callable
 
 from . import catalogue, kits, measure, reference
-from .benches import STEP_LOAD
 from .errors import AccordError
+from .measure import ELR_TOLERANCE
 from .fitting import (FIT_FANOUTS, RING_STAGES, ac_coefficient, ceff_ring, delay_split, fanout3_ratio,
                       parasitic_capacitance, ring_current_model, ring_delay_model)
 
@@ -61,6 +61,7 @@ LEAK = Tolerance(1.2, False, "the resolution of the array's intercept: on the ar
                              "spans -644 to +1155 pA over fanouts 1 to 4 in the committed reference data; not yet "
                              "measured against a fresh build", "nA")
 RESIDUAL = Tolerance(0.01, False, "not yet measured against a fresh build", "percentage points")
+SETTING = Tolerance(0, False, "a setting of the bench, which every run repeats exactly", "pF")
 
 
 # derived columns
@@ -99,7 +100,7 @@ def _stage_ratio(value, edge, vdd, stage):
 
 
 def _step_from_elr(value, edge, vdd):
-    return STEP_LOAD * value("elr_50_100_kohm", edge) * 1e3 / WINDOWS["50_100"] / PS
+    return value("step_load_pf", edge) * PS * value("elr_50_100_kohm", edge) * 1e3 / WINDOWS["50_100"] / PS
 
 
 def _step_error(value, edge, vdd):
@@ -197,6 +198,7 @@ TABLE = (
     measured("v_low_v", LEVEL, arc=True),
     measured("iddq_na", IDDQ, arc=True),
     measured("elr_{window}_kohm", AGREEMENT),
+    measured("step_load_pf", SETTING, arc=True),
     measured("step_ps", AGREEMENT),
     derived("step_from_elr_ps", _step_from_elr),
     derived("step_error_pct", _step_error),
@@ -482,9 +484,13 @@ class Arc:
         return ", ".join(name if side == edge else f"{name} on line {self.rows[side].line}" for name, side in read)
 
 
+# recomputed figures that the table's own checks judge
+JUDGED = ("fo3_ratio", "step_error_pct")
+
+
 def check_arc(table, rows, vdd):
-    """Problems of the derived and arc-wide columns of one arc, and its recomputed fanout-3 ratio per edge."""
-    problems, ratios = [], {}
+    """Problems of the derived and arc-wide columns of one arc, and its recomputed judged figures per edge."""
+    problems, judged = [], {name: {} for name in JUDGED}
     arc = Arc(rows, vdd)
     for column in COLUMNS.values():
         if column.kind == DERIVED:
@@ -501,15 +507,15 @@ def check_arc(table, rows, vdd):
                                              f"{row} reads {row.texts[column.name]}, its written "
                                              f"{arc.inputs(read, edge)} give {value:.7g} (tolerance "
                                              f"{tolerance:.2g})"))
-                if column.name == "fo3_ratio":
-                    ratios[edge] = value
+                if column.name in judged:
+                    judged[column.name][edge] = value
         if column.arc:
             first, second = sorted((rows[edge] for edge in EDGES), key=lambda row: row.line)
             if first.numbers[column.name] != second.numbers[column.name]:
                 problems.append(table.at(second.line, column.name,
                                          f"{second} reads {second.texts[column.name]}, the other edge on line "
                                          f"{first.line} reads {first.texts[column.name]}, and an arc has one value"))
-    return problems, ratios
+    return problems, judged
 
 
 # the committed table against the kit
@@ -598,9 +604,13 @@ def check_library(root, corner, library, pending, changed=None):
             rows = {edge: keyed.get((pin, when, edge)) for edge in EDGES}
             if None in rows.values():
                 continue
-            found, ratios = check_arc(table, rows, vdd)
+            found, judged = check_arc(table, rows, vdd)
             problems += found
-            misses += [(rows[edge], ratio) for edge, ratio in ratios.items() if ratio > 1]
+            misses += [(rows[edge], ratio) for edge, ratio in judged["fo3_ratio"].items() if ratio > 1]
+            problems += [table.at(rows[edge].line, "step_ps", f"{rows[edge]} steps {error:+.3f} % off C times the "
+                                                              f"50 to 100 % integral, past the "
+                                                              f"{100 * ELR_TOLERANCE:g} % ELR tolerance")
+                         for edge, error in judged["step_error_pct"].items() if abs(error) > 100 * ELR_TOLERANCE]
         if states == {RELEASED}:
             problems += [table.at(row.line, "fo3_ratio", f"released {row} misses the fanout-3 bound, "
                                                          f"{ratio:.3f} of it") for row, ratio in misses]

@@ -246,6 +246,7 @@ def reference_rows(raw):
             if "step" in raw:
                 measured = raw["step"]["measured"][key][edge]
                 expected = raw["step"]["expected"][key][edge]
+                row["step_load_pf"] = raw["step"]["load"] * 1e12
                 row["step_ps"] = measured * 1e12
                 row["step_from_elr_ps"] = expected * 1e12
                 row["step_error_pct"] = 100 * (measured - expected) / expected

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kits, measure, reference
+from .benches import STEP_LOAD
 from .proofs import fanout3_misses
 
 
@@ -327,8 +328,9 @@ def first_cells(build, corners, libraries, title="First cells", signoff_runs=(),
         "The first table of each library gives resistance and delay split per arc and edge. ELR is in kOhm "
         "and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's "
         "period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its "
-        "DC state, which is reported and not gated. The step error compares the 1 pF step discharge with C times the 50 to 100 % "
-        "integral. The second table gives logic levels, currents and effective capacitance per arc. Currents "
+        "DC state, which is reported and not gated. The step error compares the step discharge into "
+        f"{STEP_LOAD * 1e12:g} pF with C times the 50 to 100 % integral. The second table gives logic levels, "
+        "currents and effective capacitance per arc. Currents "
         "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. "
         "The third table gives, per arc and fanout, C_L (array) in fF from the slope of the open array's current "
         "against frequency and the greatest distance in % of a point from that line, with the saturation "

@@ -238,3 +238,31 @@ def array_with_additions(library, corner_name, cell_name, fanouts, load, shunt):
         found[fanout] = {name: {"c_l": line.c_l, "i_l": line.i_l, "residual": line.residual}
                          for name, line in (("alone", alone), ("load", loaded), ("shunt", shunted))}
     return {"lines": found, "v_high": v_high}
+
+
+def step_at_loads(library, corner_name, cell_name, loads):
+    """Integral of the 50 to 100 % window and step discharge time at each load, per arc and edge."""
+    from accord import benches, catalogue, kits, measure
+    from accord.characterise import cell_deck_of, logic_levels
+    from accord.deck import kit_source
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+    deck = cell_deck_of(NgSpice(label=cell.full_name), cell, corner, source)
+    sweeps = benches.elr(deck, cell.arcs)
+    integrals, levels = {}, {}
+    for arc in cell.arcs:
+        key = benches.arc_key(arc)
+        v_high, v_low = logic_levels(benches.array(deck, arc, cell.arcs), deck.vdd, arc.sense)
+        levels[key] = (v_low, v_high)
+        integrals[key] = {edge: measure.resistance_integral(
+            sweeps[key][edge]["v"], sweeps[key][edge]["i"],
+            *measure.elr_window("50-100", measure.pull(edge), v_low, v_high)) for edge in benches.EDGES}
+
+    times = {}
+    for load in loads:
+        expected = {key: {edge: load * value for edge, value in edges.items()} for key, edges in integrals.items()}
+        times[repr(load)] = benches.step_discharge(deck, cell.arcs, levels, expected, load=load)
+    return {"library": library, "cell": cell_name, "corner": corner_name,
+            "senses": {benches.arc_key(arc): arc.sense for arc in cell.arcs}, "integrals": integrals, "times": times}

@@ -8,7 +8,7 @@ from accord.measure import opposite
 from accord.deck import BANK_SUFFIX, INSTANCES, OFF, STAGES, cell_deck, kit_source
 from accord.reference import reference_rows
 from tests.spice_jobs import (array_with_additions, bank_against_instances, buffer_stage_by_ramp, chain_beside_ring, characterise_cell,
-                              elr_on_ring_and_bank, isolated, rings_from_guesses, tight_ring)
+                              elr_on_ring_and_bank, isolated, rings_from_guesses, step_at_loads, tight_ring)
 
 CORNER = "tt_025C_1v80"
 
@@ -325,3 +325,22 @@ def test_array_c_l_agrees_with_ceff_ring(hd_inverter, fanout):
     _, rows = hd_inverter
     row = rows["rise"]
     assert row[f"c_l_array_fo{fanout}_ff"] == pytest.approx(row[f"ceff_fo{fanout}_ff"], rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def slow_xor_steps():
+    return isolated(step_at_loads, "sky130_fd_sc_hd", "ss_n40C_1v44", "xor2_1", (1e-12, benches.STEP_LOAD))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_two_stage_step_at_the_slow_corner_is_one_discharge(slow_xor_steps, edge):
+    # xor2_1 A with B low reaches the output through the cell's inner stage, whose transition added 6.5 % to
+    # the fall at 1 pF; the bench's load leaves it and the cell's own output capacitance under 0.4 %
+    integral = slow_xor_steps["integrals"]["A:!B"][edge]
+    small, large = (slow_xor_steps["times"][repr(load)]["A:!B"][edge] for load in (1e-12, benches.STEP_LOAD))
+    slope = (large - small) / (benches.STEP_LOAD - 1e-12)
+    fixed = large - slope * benches.STEP_LOAD
+    assert slope == pytest.approx(integral, rel=1e-3)
+    assert 0 < fixed < 0.004 * large
+    assert abs(large - benches.STEP_LOAD * integral) < 0.02 * benches.STEP_LOAD * integral

@@ -74,6 +74,59 @@ def test_fanout3_misses_infinite_stage():
         proofs.fanout3_misses([row("inv_1", "39", "inf")])
 
 
+# step discharge against the ELR integral
+
+def step_row(name, measured, expected, edge="rise"):
+    return {"cell": name, "pin": "A", "when": "", "edge": edge, "step_ps": measured, "step_from_elr_ps": expected}
+
+
+def test_step_misses_around_the_tolerance():
+    rows = [
+        step_row("slow_inside", "101.99", "100"),
+        step_row("slow_past", "102.01", "100"),
+        step_row("fast_inside", "98.01", "100"),
+        step_row("fast_past", "97.99", "100"),
+    ]
+    assert [miss["cell"] for miss in proofs.step_misses(rows)] == ["slow_past", "fast_past"]
+
+
+def test_step_misses_figures():
+    first, second = proofs.step_misses([step_row("inv_1", "97", "100", edge="fall"), step_row("inv_2", "103", "100")])
+    assert (first["cell"], first["edge"], second["cell"], second["edge"]) == ("inv_1", "fall", "inv_2", "rise")
+    assert (first["measured_ps"], first["expected_ps"]) == (97.0, 100.0)
+    assert first["error_pct"] == pytest.approx(-3.0, rel=1e-9)
+    assert second["error_pct"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_step_misses_a_swapped_pull_up_and_pull_down():
+    # hd inv_1 at tt_025C_1v80: C times the integral is 7358.64 ps up and 3211.11 ps down at 1 pF, so discharges
+    # measured against the other edge's integral are 56 % short and 129 % long
+    rows = [step_row("inv_1", "3211.11", "7358.64", edge="rise"), step_row("inv_1", "7358.64", "3211.11", edge="fall")]
+    errors = [miss["error_pct"] for miss in proofs.step_misses(rows)]
+    assert errors == pytest.approx([-56.36, 129.16], abs=0.01)
+
+
+@pytest.mark.parametrize("measured, expected", [("abc", "100"), ("100", ""), ("100", None)])
+def test_step_misses_garbled(measured, expected):
+    with pytest.raises(ProofError):
+        proofs.step_misses([step_row("inv_1", measured, expected)])
+
+
+@pytest.mark.parametrize("column", ["step_ps", "step_from_elr_ps"])
+def test_step_misses_missing_column(column):
+    broken = step_row("inv_1", "100", "100")
+    del broken[column]
+    with pytest.raises(ProofError):
+        proofs.step_misses([broken])
+
+
+@pytest.mark.parametrize("measured, expected", [("0", "100"), ("100", "0"), ("-100", "100"), ("100", "nan"),
+                                                ("inf", "100")])
+def test_step_misses_not_positive(measured, expected):
+    with pytest.raises(ProofError):
+        proofs.step_misses([step_row("inv_1", measured, expected)])
+
+
 # the gate on a build folder
 
 def run(capsys, *arguments, build=None):
@@ -98,7 +151,9 @@ def test_prove_passes(tmp_path, capsys):
     assert (status, err) == (0, "")
     assert out == (f"fanout-3 {LIBRARY} {CORNER}: 2 of 2 arcs and edges within bound\n"
                    "  from rest, not gated: sky130_fd_sc_hd__hand_1 A when - fall: T0 + 3 * T1 = 30.00 ps, "
-                   "stage from rest 33.00 ps (-9.09 %, 1.50 of the bound)\n")
+                   "stage from rest 33.00 ps (-9.09 %, 1.50 of the bound)\n"
+                   f"step {LIBRARY} {CORNER}: 2 of 2 arcs and edges within 2 % of C times the 50 to 100 % "
+                   "integral\n")
 
 
 def test_prove_miss_lists_arc_and_edge(tmp_path, capsys):
@@ -127,6 +182,38 @@ def test_prove_bound_from_raw_data(tmp_path, capsys, edge, stage_ps, passes):
     status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_stage(edge, stage_ps)))
     assert status == (0 if passes else 1)
     assert (f"miss sky130_fd_sc_hd__hand_1 A when - {edge}" in out) is not passes
+
+
+def with_step(edge, step_ns):
+    def edit(raw):
+        raw["step"]["measured"]["A:-"][edge] = step_ns * 1e-9
+
+    return edit
+
+
+# the hand case expects 5.2 ns on the rise and 2.6 ns on the fall
+@pytest.mark.parametrize("edge, step_ns, passes", [
+    ("rise", 5.3039, True),
+    ("rise", 5.3041, False),
+    ("rise", 5.0961, True),
+    ("rise", 5.0959, False),
+    ("fall", 2.6519, True),
+    ("fall", 2.6521, False),
+    ("fall", 2.5481, True),
+    ("fall", 2.5479, False),
+])
+def test_prove_step_bound_from_raw_data(tmp_path, capsys, edge, step_ns, passes):
+    status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_step(edge, step_ns)))
+    assert status == (0 if passes else 1)
+    assert (f"miss sky130_fd_sc_hd__hand_1 A when - {edge}: step" in out) is not passes
+
+
+def test_prove_step_miss_names_its_figures(tmp_path, capsys):
+    status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_step("fall", 2.0)))
+    assert status == 1
+    assert f"step {LIBRARY} {CORNER}: 1 of 2 arcs and edges within 2 %" in out
+    assert ("  miss sky130_fd_sc_hd__hand_1 A when - fall: step 2000.00 ps, C times the integral 2600.00 ps "
+            "(-23.08 %)") in out
 
 
 def test_prove_changed_prediction(tmp_path, capsys):

@@ -76,7 +76,7 @@ HAND_ROWS = {
         "v_high_v": 1.8, "v_low_v": 0.0, "iddq_na": 2.0,
         "elr_10_90_kohm": 8.239592,  # 5/8 * 6 * ln((1.8 - 0.18) / (1.8 - 1.62)) = 3.75 * ln 9
         "elr_50_100_kohm": 5.198604,  # 5/4 * 6 * ln(1.8 / 0.9) = 7.5 * ln 2
-        "step_ps": 5250.0, "step_from_elr_ps": 5200.0,
+        "step_load_pf": 1.0, "step_ps": 5250.0, "step_from_elr_ps": 5200.0,
         "step_error_pct": 0.9615385,  # 50 / 5200
         "tpd_fo1_ps": 30.0, "slew_fo1_ps": 24.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
         "ceff_fo1_ff": 2.2,  # 18 uA * 220 ps / 1.8 V
@@ -98,7 +98,7 @@ HAND_ROWS = {
         "v_high_v": 1.8, "v_low_v": 0.0, "iddq_na": 2.0,
         "elr_10_90_kohm": 4.119796,  # 5/8 * 3 * ln(1.62 / 0.18) = 1.875 * ln 9
         "elr_50_100_kohm": 2.599302,  # 5/4 * 3 * ln(1.8 / 0.9) = 3.75 * ln 2
-        "step_ps": 2590.0, "step_from_elr_ps": 2600.0,
+        "step_load_pf": 1.0, "step_ps": 2590.0, "step_from_elr_ps": 2600.0,
         "step_error_pct": -0.3846154,  # -10 / 2600
         "tpd_fo1_ps": 14.0, "slew_fo1_ps": 16.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
         "ceff_fo1_ff": 2.2,
@@ -289,7 +289,7 @@ def synthetic_raw():
             "rise": {"v": list(sweep), "i": list((VDD - sweep) / RISE_OHMS)},
             "fall": {"v": list(sweep), "i": list(sweep / FALL_OHMS)},
         }},
-        "step": {"measured": {KEY: STEP["measured"]}, "expected": {KEY: STEP["expected"]}},
+        "step": {"load": 2e-12, "measured": {KEY: STEP["measured"]}, "expected": {KEY: STEP["expected"]}},
         "rings": {KEY: rings},
         "stage": {KEY: {"delay_rise": STAGE["rise"], "delay_fall": STAGE["fall"], "period": 520e-12,
                         "rest_rise": STAGE["rise"], "rest_fall": STAGE["fall"]}},
@@ -334,6 +334,7 @@ def test_reference_rows_elr(rows, edge, ohms):
 
 
 def test_reference_rows_step(rows):
+    assert rows["rise"]["step_load_pf"] == rows["fall"]["step_load_pf"] == pytest.approx(2.0, rel=1e-12)
     assert rows["rise"]["step_ps"] == pytest.approx(30.0, rel=1e-12)
     assert rows["rise"]["step_from_elr_ps"] == pytest.approx(28.0, rel=1e-12)
     assert rows["rise"]["step_error_pct"] == pytest.approx(100 * (30 - 28) / 28, rel=1e-9)
@@ -373,7 +374,7 @@ def test_reference_rows_without_step():
     raw = synthetic_raw()
     del raw["step"]
     for row in reference.reference_rows(raw):
-        assert "step_ps" not in row
+        assert "step_ps" not in row and "step_load_pf" not in row
         assert row["t0_ps"] > 0
 
 
@@ -392,6 +393,7 @@ def test_reference_rows_missing_fanout():
     ("stage", KEY, "delay_rise"),
     ("rings", KEY, "1", "idda"),
     ("step", "measured", KEY),
+    ("step", "load"),
 ])
 def test_reference_rows_missing_key(path):
     raw = synthetic_raw()
