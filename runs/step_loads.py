@@ -49,7 +49,9 @@ def main():
     arguments = parser.parse_args()
     loads = (SMALL_LOAD, benches.STEP_LOAD)
 
-    with ProcessPoolExecutor(max_workers=arguments.jobs, mp_context=get_context("spawn")) as pool:
+    # libngspice holds one circuit per process, so every cell gets a fresh one
+    with ProcessPoolExecutor(max_workers=arguments.jobs, mp_context=get_context("spawn"),
+                             max_tasks_per_child=1) as pool:
         jobs = [pool.submit(step_at_loads, library, arguments.corner, cell, loads)
                 for library in arguments.library for cell in arguments.cells]
         results = [job.result() for job in jobs]
