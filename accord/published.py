@@ -50,18 +50,20 @@ class Tolerance:
         return f"{100 * self.amount:g} %" if self.relative else f"{self.amount:g} {self.unit}"
 
 
-# each reason is to name the run that measured its tolerance; absolute amounts are in the column's own unit
-AGREEMENT = Tolerance(1e-3, True, "the agreement that the check held on delays, periods and C_L before every column "
-                                  "was compared; not yet measured against a fresh build")
-LEVEL = Tolerance(1e-6, False, "the distance from the rails within which the array accepts the logic levels; not yet "
-                               "measured against a fresh build", "V")
-IDDQ = Tolerance(1e-3, False, "the current tolerance of ngspice (abstol, 1 pA), at which Iddq lies (row "
-                              "accord:figure:iddq-resolution); not yet measured against a fresh build", "nA")
-LEAK = Tolerance(1.2, False, "the resolution of the array's intercept: on the arcs with no floating inner node I_L "
-                             "spans -644 to +1155 pA over fanouts 1 to 4 in the committed reference data; not yet "
-                             "measured against a fresh build", "nA")
-RESIDUAL = Tolerance(0.01, False, "not yet measured against a fresh build", "percentage points")
-SETTING = Tolerance(0, False, "a setting of the bench, which every run repeats exactly", "pF")
+# each reason names what the runs of the reference data at d5bbe04 and 50683da, whose benches differ only in the
+# step load, showed for the column; two runs at 50683da agree exactly, and absolute amounts are in the column's unit
+AGREEMENT = Tolerance(1e-3, True, "the two runs agree within 9.7e-6 (exactly on ELR, Idda, stage delays, Idsn and "
+                                  "Idsp), and 0.1 % leaves a hundredfold margin for a host whose libm rounds otherwise")
+LEVEL = Tolerance(1e-6, False, "the two runs agree exactly; the array accepts logic levels within 1 uV of the rails",
+                  "V")
+IDDQ = Tolerance(1e-3, False, "the two runs agree exactly; Iddq lies at the current tolerance of ngspice (abstol, "
+                              "1 pA), row accord:figure:iddq-resolution", "nA")
+LEAK = Tolerance(1.2, False, "the two runs agree within 12.8 pA; I_L lies at the resolution of the array's intercept, "
+                             "-644 to +1155 pA over fanouts 1 to 4 on the arcs with no floating inner node", "nA")
+RESIDUAL = Tolerance(0.01, False, "the two runs agree within 0.00024 points; 0.01 points is a twenty-fifth of the "
+                                  "widest residual (0.255 %)", "percentage points")
+SETTING = Tolerance(1e-6, True, "a setting of the bench, which every run repeats exactly; the tolerance admits no "
+                                "more than the written digits")
 
 
 # derived columns

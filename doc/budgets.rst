@@ -848,6 +848,11 @@ The corners thus add about 12 minutes, most of it in ``signoff``'s own benches a
 
 With the 10-instance deck (d86b595) ``make test`` took 555 s on 2 cores. pytest took 255 s with 797 tests, among them the new bank, tight-reference and ss ring tests. The CI sample at tt_025C_1v80 took 68 s, inv_1 at ss_n40C_1v44 and ff_100C_1v95 21 s and 17 s, and ``signoff`` spent 76 s on the hd benches and 77 s on the hdll benches at three corners and 33 s on the two faults. At 6f4551d ``make test`` took 991 s. pytest took 471 s with 815 tests, of which the characterisation of hd buf_1 and hd xor2_1 for the positive-unate tests is the new part, and ``signoff`` spent 234 s on the hd benches with xor2_1 at three corners, 96 s on the hdll benches and 42 s on the two faults. At 687a829, with the array frequency bench, ``make test`` took 1120 s. pytest took 588 s with 1021 tests, the CI sample at tt_025C_1v80 152 s (nand3_1 about 100 s a library), inv_1 at ss_n40C_1v44 and ff_100C_1v95 33 s and 25 s, and ``signoff``, whose benches run no array, spent 210 s on the hd benches, 69 s on the hdll benches and 33 s on the three faults.
 
+Step load
+---------
+
+The step bench takes the same number of time points at 50 pF as at 1 pF, because its time step scales with the expected discharge. Over the 54 cell and corner runs of the review of the step-load check the bench took 107.7 s at 50 pF against 110.3 s at 1 pF. In the run of the reference data at commit 50683da (``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 5`` on a clean clone) the step bench took 41 s of the 18 workers' 4,581 s, at most 8.1 s for a cell (hd o21ai_4). That run took 19 min 22 s, with the first cells' runs at the three corners (three workers) and two probe processes sharing the 8 cores, and hd o21ai_4 took 1,156 s there. The first cells took 192 s at tt_025C_1v80, 243 s at ss_n40C_1v44 and 185 s at ff_100C_1v95 on three workers of the same clone.
+
 Against the architecture
 ------------------------
 

@@ -369,3 +369,45 @@ Before the array frequency bench, the ring model with its leak term, k_AC and CL
      - the array frequency bench
 
 The review confirmed that C_L (array) lies within 0.72 % of Ceff (ring) on every arc it ran (-0.02 % on hdll buf_1 at ss_n40C_1v44 to +0.72 % on hd nand3_1 A at tt, falling with fanout), that every line fits within 0.24 % without an added capacitor (hd o21ai_4 A1), that one warm-up period is needed (the first period after rest differs by up to 1.3 %) and enough (hd nand3_1 A at ss gives C_L 3.3795 fF with 0, 1 and 3 warm-ups), that CL0 and CL1 of hd inv_1 (0.891 and 2.252 fF) follow from Idsn 296 uA and Idsp 134 uA in a calculation of the review's own, and that the sweeps' end points at 1.44 V and 1.95 V are found.
+
+Review of the step-load check
+-----------------------------
+
+Before the step bench was changed, one reviewer who had no part in the change read the issue, the architecture and the proposed change (the step load raised from 1 pF to 50 pF, everything else of the bench kept, the 2 % bound kept) and tried to break it. It ran the project's own ``step_discharge`` on the nine cells of both libraries at the three corners at 1, 10, 20, 50 and 200 pF (336 arcs and edges), reran 50 pF with a step limit a tenth of the bench's and reltol 1e-6, compared cubic with linear crossings, swapped the two edges' integrals and moved the window's end, and ran an hd inv_1 ring after the 50 pF loads had been switched off. The change was drafted while the review ran, and every finding below was applied before the runs of the committed data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - The committed-data check recomputes the expected step from the bench's load, while the committed tables held steps measured at 1 pF, so every step row of the old tables fails at 50 pF (hd a21oi_2 A1 rise: 7561.19 ps recomputed as 378059.6 ps).
+     - medium
+     - The load is carried in ``raw.json`` and in the new column ``step_load_pf``, and the expected step is recomputed from the row's own load. Both tables were measured again at 50 pF.
+     - ``test_reference_rows_step``, the committed-data check on ``runs/reference/``
+   * - Q2
+     - The 2 % bound was asserted only in two spice tests (hd inv_1 and hd buf_1 at tt). Nothing applied it to every arc or listed a miss.
+     - medium
+     - ``accord prove`` applies the ELR tolerance to the step of every arc and edge, lists each miss and exits 1, and ``accord check-published`` fails a committed row whose recomputed step error passes 2 %.
+     - ``test_step_misses_around_the_tolerance``, ``test_prove_step_bound_from_raw_data``, ``test_two_stage_step_at_the_slow_corner_is_one_discharge``
+   * - Q3
+     - A swapped pull-up and pull-down is caught on every arc, but only just on nand3_1, whose two integrals differ by 2.49 % (ff) and 2.9 % (tt). A wrong window coefficient cannot be seen at any load, because the bench compares the raw integral.
+     - low
+     - The swap is tested on inv_1, where it reads -56 % and +129 %, and doc/method.rst states the nand3_1 margin and that the coefficient lies outside this check.
+     - ``test_step_misses_a_swapped_pull_up_and_pull_down``; the window coefficients by ``tests/test_measure.py``
+   * - Q4
+     - "1 pF" was written into the bench's docstring and error message, the report text and the bench table of doc/method.rst.
+     - low
+     - The report and the error message are formatted from the bench's load.
+     - ``runs/tt-reference.md``, ``runs/first-cells.md``
+   * - Q5
+     - "From a gate that is already fully on" needed a figure.
+     - low
+     - doc/method.rst gives it: at 50 pF the output moves at most 1.21 mV (0.17 % of the window) before the cell's current comes within 1 % of its DC current (hd xor2_1 B with A low, fall, at ss_n40C_1v44, 676 ps after the step). It also says that the check proves the integral and the bench's wiring, and not the inner stage's delay or the cell's own output capacitance, which are real at ring loads.
+     - doc/method.rst
+
+The review confirmed the figures of the proposal on all 54 cell and corner runs. At 50 pF the worst step error is 0.132 % at ss_n40C_1v44 (hd xor2_1 A with B low, fall), 0.069 % at tt_025C_1v80 and 0.062 % at ff_100C_1v95. The fixed part of the time (inner transition, own output capacitance and half the input step) is at most 317.8 ps, 0.129 % of the time at 50 pF and 0.324 % at 20 pF, so 20 pF would leave only 0.08 points of margin to a fifth of the bound. The measured time still falls as 1/C at 200 pF, the slope against C matches the integral within 0.0025 %, the tighter run agrees within 0.0031 % and the linear crossings within 0.0012 %. Moving the window's end by 5 % of the swing changes the result by at least 9.5 %. The load does not change the cost (107.7 s at 50 pF against 110.3 s at 1 pF over the 54 runs), at ff_100C_1v95 Iddq is at most 0.079 % of the weakest current in the window and enters the sweep and the transient alike, and an hd inv_1 ring after the 50 pF loads were switched off gave 264.331086 ps, as it did after 1 pF.

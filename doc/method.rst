@@ -44,7 +44,7 @@ Benches
      - one instance per arc and edge, side inputs at the ``when`` state, input held at the rail that turns the pull-down or pull-up on, every output on the sweep source; ``dc`` in 1 mV steps
      - output current against output voltage
    * - step
-     - the same instances, input stepped in 1 ps, each output loaded with 1 pF
+     - the same instances, input stepped in 1 ps, each output loaded with 50 pF
      - time from the held level to the middle of the swing
    * - array
      - ring opened before stage 1, whose input is held at either rail; ``op``
@@ -169,6 +169,10 @@ Extraction
 
 An integration that meets a zero current inside its window fails. A window may end up to half a sweep step beyond the first or last point of the sweep, with the current there taken as the end point's, because V_H comes from an operating point a few nanovolts above the sweep's last point (1.4399999999999522 V at ss_n40C_1v44). One step beyond is refused. The logic levels themselves must lie within 1 uV of the rails (V_L at least -1 uV, V_H at most VDD + 1 uV), or the arc fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
 
+The step bench is the second simulation of the integral. Each pull-down and pull-up, with the side inputs at the arc's state, has its input stepped rail to rail in 1 ps and its output loaded with 50 pF, and the time from the middle of the input step to the middle of the output swing is compared with 50 pF times the integral from the held level to the middle. The measured time is C times the integral plus a fixed part, which holds the inner stage's transition of a two-stage arc, the cell's own output capacitance and half the input step. The load is chosen so that the fixed part stays below a fifth of the bound, and the check then times one pull-down or pull-up discharging a load that dwarfs the cell's own, from a gate that is already on. With 1 pF the fixed part put xor2_1 with the other input low 3.09 % to 3.46 % past the integral at tt_025C_1v80 and 6.44 % at ss_n40C_1v44, and hdll o21ai_4 A1 2.04 %, in the run of the tables before this bench. In the review of the step-load check (doc/design_review.rst) the fixed part was at most 317.8 ps over the nine cells of both libraries at the three corners (hd xor2_1 A with B low, fall, at ss_n40C_1v44), which is 6.5 % of the time at 1 pF, 0.32 % at 20 pF and 0.13 % at 50 pF, and the slope of the time against the load matched the integral within 0.0025 %. At 50 pF the output moves at most 1.21 mV, 0.17 % of the window, before the cell's current comes within 1 % of its DC current. ``runs/step_loads.py`` splits the time of every arc and edge into slope and fixed part from runs at 1 pF and at the bench's load. At commit 6170c49 it gave the same worst case for xor2_1, mux2i_1 and buf_1 of both libraries at ss_n40C_1v44, 318.9 ps or 0.130 % at 50 pF, with every slope within 0.0021 % of the integral. In the run of ``runs/tt-reference.md`` (commit 50683da) every arc and edge of both libraries lies within 0.07 % of 50 pF times its integral (worst hdll xor2_1 A with B low, fall, 0.069 %), and in the run of ``runs/first-cells.md`` inv_1 and nand3_1 lie within 0.01 % at each of the three corners.
+
+The check therefore proves the integral, its window and the bench's wiring, but not the window's coefficient, which ``tests/test_measure.py`` holds, nor the inner stage's delay and the cell's own output capacitance, which are real at the loads of a ring. A swapped pull-up and pull-down reads -56 % and +129 % on inv_1, but only 2.5 % to 2.9 % on nand3_1, whose two networks are nearly equal, so it is caught there with little margin. ``accord prove`` applies the tolerance to every arc and edge and fails on a miss, and ``accord check-published`` fails a committed row whose step, recomputed from its load and its ELR, misses it.
+
 Leak extension and effective capacitance
 ----------------------------------------
 
@@ -198,7 +202,7 @@ The ring's whole current is summed over its five stages, because stage 5 of a po
 
 In the run of ``runs/tt-reference.md`` C_L (array) agrees with Ceff (ring) within 2.4 % on every arc and fanout of both libraries (worst hd mux2i_1 A1 with ``!A0&S`` at fanout 1, 2.3 %), and within 0.7 % on inv_1 at the three corners of ``runs/first-cells.md`` (hdll inv_1 at ff_100C_1v95 and fanout 1). Every line fits within 0.26 % (hd a21oi_2 A2 at fanout 1). Two second simulations of ``tests/test_cell_benches.py`` hold the bench on hd inv_1 at tt_025C_1v80. A 5 fF capacitor on every measured output, with the frequencies and ramps slowed by (C_L + 5 fF) / C_L so that the windows still open on quiet stages, raises C_L by 1.5 % more than 5 fF at fanout 1 and 0.8 % more at fanout 4, from the short-circuit charge of the slower edges. A 10 MOhm resistor from every measured output to ground raises I_L by V_H / (2 * 10 MOhm) within 0.05 %.
 
-I_L is the intercept of the line and is reported with the intercept's standard error. It is not the DC leakage. On inv_1, inv_8, buf_1, nand3_1 A, nand2_1 A, a21oi_2 B1 with A1 low and o21ai_4 B1 with A2 high it lies at the resolution of the bench, from -26 to +1155 pA per stage against an Iddq of 0.2 to 7 pA, and the standard error of three points understates that scatter. On the other arcs it is 2.8 to 126 nA per stage in both libraries. Each of these arcs leaves an inner node of its pull-down or pull-up network tied to the output through a conducting device and cut from its rail by the switching one, so the node keeps charging through subthreshold current for the rest of the half period and the charge drawn per cycle grows with the period. The attribution rests on which arcs show the intercept, and no separate run isolated the node. This is the time-dependent load capacitance for which the thesis prefers the frequency sweep to a DC leak measurement. At tt_025C_1v80 5 I_L is at most 0.28 % of the ring current (hd a21oi_2 A2) and 5 Iddq at most 3e-5 %, so the leak term changes no ring-model figure by a visible amount there. ``tests/cases/leak-share/ring-model.toml`` therefore holds the leak term at 30 % of the ring current in closed form, and the leak-term fault is caught on it.
+I_L is the intercept of the line and is reported with the intercept's standard error. It is not the DC leakage. On inv_1, inv_8, buf_1, nand3_1 A, nand2_1 A, a21oi_2 B1 with A1 low and o21ai_4 B1 with A2 high it lies at the resolution of the bench, from -26 to +1155 pA per stage at fanout 1 and from -644 to +1155 pA over fanouts 1 to 4, against an Iddq of 0.2 to 7 pA, and the standard error of three points understates that scatter. On the other arcs it is 2.8 to 126 nA per stage in both libraries. Each of these arcs leaves an inner node of its pull-down or pull-up network tied to the output through a conducting device and cut from its rail by the switching one, so the node keeps charging through subthreshold current for the rest of the half period and the charge drawn per cycle grows with the period. The attribution rests on which arcs show the intercept, and no separate run isolated the node. This is the time-dependent load capacitance for which the thesis prefers the frequency sweep to a DC leak measurement. At tt_025C_1v80 5 I_L is at most 0.28 % of the ring current (hd a21oi_2 A2) and 5 Iddq at most 3e-5 %, so the leak term changes no ring-model figure by a visible amount there. ``tests/cases/leak-share/ring-model.toml`` therefore holds the leak term at 30 % of the ring current in closed form, and the leak-term fault is caught on it.
 
 The ring model predicts the ring delay short by a median of 21 % (hd) and 22 % to 23 % (hdll) in either window for single-stage arcs, and the ring current long by a median of 27 % (hd) and 29 % to 30 % (hdll). Over every single-stage arc and fanout of ``runs/tt-reference.md`` the edge-mean k_AC has a median of 0.789 (hd) and 0.807 (hdll) against 5/8 in the 10 to 90 % window, and 1.574 (hd) and 1.605 (hdll) against 5/4 in the 50 to 100 % window, 26 % to 29 % above the thesis's coefficients, with (greatest - least) / median of 38 % to 41 %. The mux2i_1 S arcs, whose select reaches the output also through the cell's own inverter, give the least values (0.543 and 1.083 in hd). Per edge, the median k_AC of the fall is 1.4 to 1.5 times that of the rise. An edge whose input is the slower edge of the stage before it starts late against its ELR, and in most cells the rise, through the weaker pull-up, is the slower edge. nand3_1, whose three-high pull-down stack is the weaker network, shows the reverse (hd A: rise 0.905, fall 0.746 in the 10 to 90 % window at fanout 1). Two-stage (positive-unate) arcs are summarised apart, with edge-mean medians of 0.753 and 1.496 (hd) and 0.771 and 1.530 (hdll).
 
@@ -252,7 +256,7 @@ The reference data of every characterised cell at tt_025C_1v80 is committed as `
 
 ``accord check-published``, which ``make test`` runs, covers every column of the committed tables. A table of the published columns in ``accord/published.py`` names each column once, as an identity column, a measured column with its tolerance against a fresh build, or a derived column with the function that recomputes it, and ``accord publish`` refuses a column that is not in it. The identity columns of each row must give the library and corner of the file and the sense that the cell's ``function`` gives, and each committed cell must have one row for every arc and edge. Every derived column (Ceff, T0, T1, the fanout-3 prediction, error and ratio and their counterparts from rest, the step expected from the ELR and its error, CL0, CL1, the leak and Iddq shares, the ring model's delay and current errors, and k_AC) is recomputed from the measured columns of its row or arc with the functions of the extraction. It must agree within the rounding of six written digits, which is the sum of how far each input moves the result when moved either way by half its last digit, plus half the last digit of the column itself. CL0, CL1 and the step error are recomputed from the ring delays and the ELR rather than from the written T0, T1 and expected step, so an edit within one column's tolerance moves no other. A column that describes the arc rather than the edge (levels, Iddq, periods, Idda, Ceff, C_L, I_L and its error, the residual, the ring current, the shares, Idsn, Idsp, CL0, CL1 and the ring model's errors) must read the same in both edge rows. The fanout-3 gate is judged on the recomputed ratio.
 
-With ``--build`` the measured columns of the CI sample just built are compared with its committed rows within the tolerances below. Slews, the standard error of I_L and the array residual enter no derived column, so their values are compared only here, and only for the cells of the CI sample.
+With ``--build`` the measured columns of the CI sample just built are compared with its committed rows within the tolerances below. Slews, the standard error of I_L and the array residual enter no derived column, so their values are compared only here, and only for the cells of the CI sample. The tolerances rest on two comparisons. The runs of the reference data at commits d5bbe04 and 50683da, whose benches differ only in the step load, agree exactly on the levels, Iddq, ELR, Idda, stage delays, Idsn and Idsp of the 112 rows of both libraries, within 9.7e-6 on delays, slews, periods, C_L and the ring current, within 12.8 pA on I_L and its standard error, and within 0.00024 points on the array residual. The run of ``runs/first-cells.md`` at tt_025C_1v80 and the run of the reference data, both at 50683da, agree exactly on every column of inv_1 and nand3_1.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +266,10 @@ With ``--build`` the measured columns of the CI sample just built are compared w
      - basis
    * - ELR (both windows), step, t_pd, slew, period, Idda, stage delays (steady and from rest), Idsn, Idsp, C_L (array), ring current
      - 0.1 %
-     - the agreement held on delays, periods and C_L before every column was compared
+     - a hundred times the largest difference between the runs at d5bbe04 and 50683da (9.7e-6 on hdll a21oi_2 B1 t_pd at fanout 2), for a host whose libm rounds otherwise
+   * - step load
+     - 1e-6
+     - a setting of the bench, which admits only the written digits
    * - V_H, V_L
      - 1 uV
      - the distance from the rails within which the array accepts the logic levels
@@ -271,10 +278,10 @@ With ``--build`` the measured columns of the CI sample just built are compared w
      - the current tolerance of ngspice (``abstol``), at which Iddq lies
    * - I_L and its standard error
      - 1.2 nA
-     - the resolution of the array's intercept, -644 to +1155 pA over fanouts 1 to 4 on the arcs with no floating inner node
+     - the resolution of the array's intercept, -644 to +1155 pA over fanouts 1 to 4 on the arcs with no floating inner node, against 12.8 pA between the two runs
    * - array residual
      - 0.01 percentage points
-     - not measured yet
+     - a twenty-fifth of the widest residual (0.255 %), against 0.00024 points between the two runs
 
 A problem fails the check with exit code 1: an edited value, a released arc past the fanout-3 bound, a missing or repeated row, a row of no arc, a wrong sense, a cell of the specification that is neither committed nor listed, or a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. A file that cannot be checked is an error with exit code 2, with or without ``--build``: a missing, empty or truncated table, an undecodable byte, a CR in any line ending, a blank or text value where a number belongs, a missing, extra or repeated column, the header twice, a cell that the kit does not hold, an unreadable ``signoff/pending``, a git that cannot compare the run's commit, or an unset ``PDK_ROOT``. Every message names the file, the line and, for a row or the header, the column.
 

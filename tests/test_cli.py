@@ -15,7 +15,6 @@ from tests.test_reference import hand_build
 CORNER = "tt_025C_1v80"
 LIBRARY = "sky130_fd_sc_hd"
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hdll__nand3_1.cdl"
-NOBODY = 65534
 GARBLED = b"\xff\xfe\x00\x81" * 16
 
 
@@ -75,24 +74,56 @@ def read_only(*folders):
         folder.chmod(0o555)
 
 
+# Linux capabilities that let root pass the permission bits of files and folders
+CAPABILITY_VERSION = 0x20080522
+DAC_OVERRIDE = 1
+DAC_READ_SEARCH = 2
+
+
+class CapabilityHeader(ctypes.Structure):
+    _fields_ = [("version", ctypes.c_uint32), ("pid", ctypes.c_int)]
+
+
+class CapabilityData(ctypes.Structure):
+    _fields_ = [("effective", ctypes.c_uint32), ("permitted", ctypes.c_uint32), ("inheritable", ctypes.c_uint32)]
+
+
+def effective_capabilities(change):
+    """Read this thread's capabilities, let change edit the two words, and set them."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    header = CapabilityHeader(CAPABILITY_VERSION, 0)
+    data = (CapabilityData * 2)()
+    if libc.capget(ctypes.byref(header), data) != 0:
+        raise OSError(ctypes.get_errno(), "capget failed")
+    change(data)
+    if libc.capset(ctypes.byref(header), data) != 0:
+        raise OSError(ctypes.get_errno(), "capset failed")
+
+
 @pytest.fixture
 def scratch():
     """A scratch folder in which chmod binds the test.
 
-    Root writes into read-only folders, so under root the test runs with the user and group ids of nobody.
+    Root passes the permission bits through its DAC capabilities, so under root they are dropped from the
+    effective set for the test. The user stays root, so the checkout stays readable wherever it lies.
     """
     base = Path(tempfile.mkdtemp(prefix="accord-"))
-    base.chmod(0o777)
+    bypass = (1 << DAC_OVERRIDE) | (1 << DAC_READ_SEARCH)
     privileged = os.geteuid() == 0
+
+    def drop(data):
+        data[0].effective &= ~bypass
+
+    def restore(data):
+        data[0].effective |= bypass & data[0].permitted
+
     if privileged:
-        os.setegid(NOBODY)
-        os.seteuid(NOBODY)
+        effective_capabilities(drop)
     try:
         yield base
     finally:
         if privileged:
-            os.seteuid(0)
-            os.setegid(0)
+            effective_capabilities(restore)
         for path in [base, *base.rglob("*")]:
             if path.is_dir() and not path.is_symlink():
                 path.chmod(0o755)

@@ -22,10 +22,10 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 |---|---|
 | `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N]` | characterise, extract and prove; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
 | `accord extract [--corner C]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
-| `accord prove [--corner C]` | fanout-3 gate, refitted from the raw data of every cell of the runs |
+| `accord prove [--corner C]` | fanout-3 gate, refitted from the raw data of every cell of the runs, and the step discharge of every arc against the ELR integral within 2 % |
 | `accord report [--corner C ...] [--title T] [--signoff FILE ...]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
 | `accord publish [--build B] [--corner C]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, marking a cell with an arc past the gate `withheld` |
-| `accord check-published [--corner C] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
+| `accord check-published [--corner C] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate and the step check, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
 | `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
