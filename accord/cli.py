@@ -149,7 +149,10 @@ def command_check_published(arguments):
 
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
-    problems = check(arguments.root, corner, libraries, arguments.build)
+    folders = [] if arguments.build is None else [reference.library_folder(arguments.build, corner, library)
+                                                  for library in libraries]
+    with reference.locked(folders, shared=True):
+        problems = check(arguments.root, corner, libraries, arguments.build)
     for problem in problems:
         print(f"  {problem}")
     print(f"committed reference data at {corner}: {len(problems)} problems")

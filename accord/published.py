@@ -695,16 +695,7 @@ def pending_keys(path):
     path = Path(path)
     if not path.is_file():
         raise PublishedError(f"{path}: no pending list")
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise PublishedError(f"{path}: cannot be read ({error})") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data.count(b"\n", 0, error.start) + 1
-        raise PublishedError(f"{path}:{line}: byte {data[error.start]:#04x} is not UTF-8") from None
-    return {key for key, _ in pending_rows(text, str(path))}
+    return {key for key, _ in pending_rows(reference.read_text(path), str(path))}
 
 
 def check(root, corner, libraries, build=None):

@@ -276,12 +276,12 @@ def reading(command, build):
     arguments = [command, "--build", str(build), "--library", LIBRARY]
     if command == "report":
         arguments += ["--output", str(build.parent / "first-cells.md")]
-    if command == "publish":
+    if command in ("publish", "check-published"):
         arguments += ["--root", str(build.parent / "root")]
     return arguments
 
 
-@pytest.mark.parametrize("command", ["prove", "publish", "report", "extract"])
+@pytest.mark.parametrize("command", ["prove", "publish", "report", "extract", "check-published"])
 def test_a_reader_is_refused_at_once_during_a_run(command, tmp_path, capsys):
     build = hand_build(tmp_path)
     # the run's worker has cleared the raw data of its cell
