@@ -225,6 +225,17 @@ def start_run(build, cells=("nand3_1",)):
     return subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
 
 
+def interrupt(process, line, number):
+    """Send the signal once the run has printed the line, and return its stderr."""
+    try:
+        wait_for_line(process, line, 120)
+        process.send_signal(number)
+        _, err = process.communicate(timeout=10)
+    finally:
+        process.kill()
+    return err
+
+
 @pytest.fixture
 def build(tmp_path):
     build = tmp_path / "interrupted-build"
@@ -237,12 +248,7 @@ def build(tmp_path):
 @pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
 def test_one_signal_ends_a_run(number, build):
     process = start_run(build)
-    try:
-        wait_for_line(process, RINGS_START, 120)
-        process.send_signal(number)
-        _, err = process.communicate(timeout=10)
-    finally:
-        process.kill()
+    err = interrupt(process, RINGS_START, number)
 
     assert process.returncode == 2
     assert f"accord: stopped by {signal.Signals(number).name}" in err
@@ -259,12 +265,7 @@ def test_a_signal_keeps_the_files_of_cells_not_started(number, build):
         folder.mkdir(parents=True)
         (folder / reference.RAW).write_text(f'{{"cell": "sky130_fd_sc_hd__{cell}"}}')
     process = start_run(build, ("inv_1", "nand2_1"))
-    try:
-        wait_for_line(process, FIRST_BENCH, 120)
-        process.send_signal(number)
-        _, err = process.communicate(timeout=10)
-    finally:
-        process.kill()
+    err = interrupt(process, FIRST_BENCH, number)
 
     assert process.returncode == 2
     assert f"accord: stopped by {signal.Signals(number).name}" in err
