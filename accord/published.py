@@ -636,10 +636,6 @@ def check_specification(table, library, pending):
 
 # the committed table against a fresh build
 
-def fresh_rows(build, corner, library):
-    return reference.checked_rows(build, corner, library)
-
-
 def check_fresh(table, rows, build="the build"):
     """Every measured column of the rows just built agrees with the committed row within its tolerance."""
     problems = []
@@ -712,5 +708,5 @@ def check(root, corner, libraries, build=None):
         problems += found + check_specification(table, library, pending)
     if build is not None:
         for library, table in tables.items():
-            problems += check_fresh(table, fresh_rows(build, corner, library), build)
+            problems += check_fresh(table, reference.checked_rows(build, corner, library), build)
     return problems
