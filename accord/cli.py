@@ -195,6 +195,35 @@ def command_check_model(arguments):
     return 0
 
 
+def command_playback(arguments):
+    from .playback import playback
+
+    return playback(arguments.root, arguments.cases, simulate=arguments.simulate, write=arguments.write,
+                    build=arguments.build, jobs=arguments.jobs, stages=arguments.stages,
+                    command=arguments.invocation)
+
+
+def command_design_chain(arguments):
+    from .playback import case_text, design
+
+    library, corner, stages, failures = design(arguments.root, arguments.library, arguments.corner, arguments.stages)
+    for failure in failures:
+        print(failure)
+    if failures:
+        return 1
+    output = Path(arguments.output)
+    reference.write_atomic(output, case_text(library, corner, stages, arguments.invocation))
+    print(f"wrote {output}: copies {', '.join(str(stage.copies) for stage in stages)}")
+    return 0
+
+
+def command_chain_worker(arguments):
+    workers.become_worker()
+    from .playback import chain_worker
+
+    return 0 if chain_worker(arguments.case, arguments.root, arguments.folder) is None else 1
+
+
 def command_elr(arguments):
     from .fixture_check import elr_job, run_elr
 
@@ -236,7 +265,8 @@ def parser():
     top = argparse.ArgumentParser(prog="accord", description="Characterise sky130 hd and hdll cells by the ELR method.")
     # the metavar lists the public commands only, which hides the worker commands from help
     commands = top.add_subparsers(dest="command", required=True,
-                                  metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,check-model}")
+                                  metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,"
+                                          "check-model,playback,design-chain}")
 
     def count(text):
         try:
@@ -318,7 +348,27 @@ def parser():
     model.add_argument("cases", nargs="+")
     model.set_defaults(handler=command_check_model)
 
-    # worker commands, started by run, elr and check-fixture
+    playback_parser = commands.add_parser("playback", help="effort playback of the chain cases against ngspice")
+    playback_parser.add_argument("cases", nargs="*", help="chain cases, by default every case in tests/cases/chains")
+    playback_parser.add_argument("--root", default=".")
+    playback_parser.add_argument("--simulate", action="store_true",
+                                 help="run each chain afresh and compare its delays with the committed ones")
+    playback_parser.add_argument("--write", action="store_true",
+                                 help="with --simulate, write the fresh delays beside each case")
+    playback_parser.add_argument("--stages", action="store_true", help="show every stage of every chain")
+    playback_parser.add_argument("--build", default="build")
+    playback_parser.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
+    playback_parser.set_defaults(handler=command_playback)
+
+    design_parser = commands.add_parser("design-chain", help="write a chain case with the least copies per stage")
+    design_parser.add_argument("stages", nargs="+", metavar="CELL:PIN[:WHEN]")
+    design_parser.add_argument("--library", required=True)
+    design_parser.add_argument("--corner", default=DEFAULT_CORNER)
+    design_parser.add_argument("--root", default=".")
+    design_parser.add_argument("--output", required=True)
+    design_parser.set_defaults(handler=command_design_chain)
+
+    # worker commands, started by run, elr, check-fixture and playback
     worker = commands.add_parser("worker")
     worker.add_argument("--build", required=True)
     worker.add_argument("--corner", required=True)
@@ -334,6 +384,12 @@ def parser():
     elr_worker.add_argument("--cell", required=True)
     elr_worker.add_argument("--netlist")
     elr_worker.set_defaults(handler=command_elr_worker)
+
+    chain_worker = commands.add_parser("chain-worker")
+    chain_worker.add_argument("--case", required=True)
+    chain_worker.add_argument("--root", required=True)
+    chain_worker.add_argument("--folder", required=True)
+    chain_worker.set_defaults(handler=command_chain_worker)
     return top
 
 

@@ -1,7 +1,10 @@
 from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
+from pathlib import Path
 
 from accord.simulator import NgSpice, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 RC_DECK = [
     "* rc step",
@@ -266,3 +269,18 @@ def step_at_loads(library, corner_name, cell_name, loads):
         times[repr(load)] = benches.step_discharge(deck, cell.arcs, levels, expected, load=load)
     return {"library": library, "cell": cell_name, "corner": corner_name,
             "senses": {benches.arc_key(arc): arc.sense for arc in cell.arcs}, "integrals": integrals, "times": times}
+
+
+def inverter_chain(library, corner_name):
+    """Five inverters, each loaded by the next and three copies (the last by four), at the inverter's fanout-4
+    period, with the fanout-4 ring delays of the committed reference data."""
+    from accord import published
+    from accord.chain import ChainStage, simulate
+
+    table = published.read_table(published.published_path(ROOT, corner_name, library))
+    rows = {row.texts["edge"]: row for row in table.rows if row.texts["cell"].endswith("__inv_1")}
+    ring = {edge: row.numbers["tpd_fo4_ps"] for edge, row in rows.items()}
+    stages = [ChainStage("inv_1", "A", "", 3)] * 4 + [ChainStage("inv_1", "A", "", 4)]
+    result = simulate("inverters", library, corner_name, stages, rows["rise"].numbers["period_fo4_ps"] * 1e-12,
+                      5 * max(ring.values()) * 1e-12)
+    return result, ring
