@@ -3,7 +3,7 @@ CORNER ?= tt_025C_1v80
 OTHER_CORNERS ?= ss_n40C_1v44 ff_100C_1v95
 JOBS ?= $(shell nproc)
 SAMPLE ?= inv_1 nand3_1
-CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1
+CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 nor2_1 buf_2
 
 .PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
 	check-fixture check-model

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import catalogue, kits, reference, workers
 from .errors import AccordError
 
-DEFAULT_CELLS = kits.SPECIFICATION_CELLS
+DEFAULT_CELLS = kits.CHARACTERISED_CELLS
 DEFAULT_LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 DEFAULT_CORNER = "tt_025C_1v80"
 

@@ -129,3 +129,12 @@ def parasitic_capacitance(delays, idsn, idsp, vdd):
     if not idsn > 0 or not idsp > 0 or not vdd > 0:
         raise FitError(f"saturation currents {idsn} and {idsp} A at {vdd} V must be positive")
     return sum(delays) / 2 * (idsn + idsp) / (2 * vdd)
+
+
+def logical_effort(t0, t1, tau):
+    """g = T1 / tau and p = T0 / tau, tau being T1 of the library's inv_1 for the same edge."""
+    if not np.isfinite(tau) or not tau > 0:
+        raise FitError(f"tau of {tau} s is not a positive delay")
+    if not np.isfinite(t0) or not np.isfinite(t1):
+        raise FitError(f"T0 {t0} s and T1 {t1} s must be finite")
+    return t1 / tau, t0 / tau

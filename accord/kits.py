@@ -98,6 +98,9 @@ def library(name: "str | Library") -> Library:
 
 # the cells of the specification in both libraries, with nand2_1 and buf_1 for Yosys's mapping
 SPECIFICATION_CELLS = ("inv_1", "nand3_1", "a21oi_2", "mux2i_1", "xor2_1", "o21ai_4", "inv_8", "nand2_1", "buf_1")
+# spares for nand2_1 and buf_1, without which ABC cannot map
+SPARE_CELLS = ("nor2_1", "buf_2")
+CHARACTERISED_CELLS = SPECIFICATION_CELLS + SPARE_CELLS
 
 
 def library_names(names) -> list[str]:

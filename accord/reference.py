@@ -13,7 +13,7 @@ from pathlib import Path
 from . import kits, measure
 from .errors import AccordError
 from .fitting import (RING_STAGES, FitError, ac_coefficient, array_line, ceff_ring, delay_split, fanout3_ratio,
-                      parasitic_capacitance, ring_current_model, ring_delay_model)
+                      logical_effort, parasitic_capacitance, ring_current_model, ring_delay_model)
 
 RAW = "raw.json"
 ERROR = "error.txt"
@@ -23,6 +23,8 @@ LOCK = ".lock"
 OUTSIDE_GIT = "outside a git checkout"
 
 ROW_KEY = ("cell", "pin", "when", "edge")
+# tau of every library is T1 of this cell, per edge
+INVERTER = "inv_1"
 EDGES = ("rise", "fall")
 DIGITS = 6
 LISTED_DIFFERENCES = 10
@@ -362,6 +364,44 @@ def cell_rows(path):
     return rows
 
 
+def effort_figures(rows):
+    """tau, g and p of every row against the library's inv_1, with the edge average of each arc.
+
+    Rows without an inv_1 among them are returned as they are, because tau is then unknown.
+    """
+    inverters = [row for row in rows if row["cell"].split("__", 1)[-1] == INVERTER]
+    if not inverters:
+        return rows
+    tau = {}
+    for row in inverters:
+        if row["edge"] in tau:
+            raise ReferenceError(f"{row['cell']} has more than one {row['edge']} row, so tau is not one delay")
+        tau[row["edge"]] = row["t1_ps"] * 1e-12
+    missing = [edge for edge in EDGES if edge not in tau]
+    if missing:
+        raise ReferenceError(f"{inverters[0]['cell']} has no {' or '.join(missing)} row, so tau is unknown")
+
+    figured = []
+    for row in rows:
+        try:
+            effort, parasitic = logical_effort(row["t0_ps"] * 1e-12, row["t1_ps"] * 1e-12, tau[row["edge"]])
+        except FitError as error:
+            raise ReferenceError(f"{describe(row)}: {error}") from None
+        figured.append({**row, "tau_ps": tau[row["edge"]] * 1e12, "g": effort, "p": parasitic})
+    arcs = {}
+    for row in figured:
+        arcs.setdefault((row["cell"], row["pin"], row["when"]), []).append(row)
+    for (cell, pin, when), arc_rows in arcs.items():
+        if sorted(row["edge"] for row in arc_rows) != sorted(EDGES):
+            raise ReferenceError(f"{cell} {pin} when {when or '-'} has edges "
+                                 f"{[row['edge'] for row in arc_rows]}, not one of each")
+        for name in ("g", "p"):
+            mean = sum(row[name] for row in arc_rows) / len(arc_rows)
+            for row in arc_rows:
+                row[f"{name}_mean"] = mean
+    return figured
+
+
 def recompute(build, corner, library):
     """Reference rows of every cell in the manifest, from the raw data alone."""
     rows = []
@@ -374,7 +414,7 @@ def recompute(build, corner, library):
                 raise ReferenceError(f"{path}: holds {row['cell']} of {row['library']} at {row['corner']}, "
                                      f"but lies in the folder of {expected[0]} of {library} at {corner}")
         rows += found
-    return rows
+    return effort_figures(rows)
 
 
 # reference tables

@@ -61,6 +61,23 @@ def _delay_table(rows):
           _number(row, "fo3_rest_error_pct")] for row in rows])
 
 
+def _effort_table(rows):
+    """g and p of every arc per output edge and their edge average, against the library's inv_1."""
+    tau = {row["edge"]: row["tau_ps"] for row in rows}
+    arcs = {}
+    for row in rows:
+        arcs.setdefault((row["cell"], row["pin"], row["when"]), {})[row["edge"]] = row
+    body = []
+    for (cell, pin, when), edges in arcs.items():
+        rise, fall = edges["rise"], edges["fall"]
+        body.append([_short(cell), pin, when or "-", rise["sense"].split("_")[0]]
+                    + [_number(edge, column) for column in ("g", "p") for edge in (rise, fall)]
+                    + [_number(rise, "g_mean"), _number(rise, "p_mean")])
+    return "\n".join([f"tau = {float(tau['rise']):.2f} ps (rise) and {float(tau['fall']):.2f} ps (fall).", "",
+                      _table(["cell", "pin", "when", "sense", "g rise", "g fall", "p rise", "p fall", "g mean",
+                              "p mean"], body)])
+
+
 def _level_table(rows):
     arcs = [row for row in rows if row["edge"] == "rise"]
     return _table(
@@ -279,7 +296,10 @@ def _corner_section(build, corner, names):
     costs = []
     for name in names:
         rows = reference.checked_rows(build, corner, name)
-        parts += ["", f"### {name}", "", _delay_table(rows), "", _level_table(rows)]
+        parts += ["", f"### {name}", "", _delay_table(rows)]
+        if all("g" in row for row in rows):
+            parts += ["", _effort_table(rows)]
+        parts += ["", _level_table(rows)]
         parts += _extension_section(rows)
         misses = fanout3_misses(rows)
         if misses:
@@ -329,17 +349,20 @@ def first_cells(build, corners, libraries, title="First cells", signoff_runs=(),
         "and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's "
         "period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its "
         "DC state, which is reported and not gated. The step error compares the step discharge into "
-        f"{STEP_LOAD * 1e12:g} pF with C times the 50 to 100 % integral. The second table gives logic levels, "
+        f"{STEP_LOAD * 1e12:g} pF with C times the 50 to 100 % integral. Where the run holds the library's "
+        "inv_1, the logical effort g = T1 / tau and the parasitic delay p = T0 / tau follow per arc and output "
+        "edge, with tau the T1 of inv_1 for the same edge, and the mean of the two edges. "
+        "The next table gives logic levels, "
         "currents and effective capacitance per arc. Currents "
         "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. "
-        "The third table gives, per arc and fanout, C_L (array) in fF from the slope of the open array's current "
+        "Then, per arc and fanout, C_L (array) in fF from the slope of the open array's current "
         "against frequency and the greatest distance in % of a point from that line, with the saturation "
-        "currents Idsn and Idsp in uA and CL0 and CL1 in fF. The fourth gives I_L in pA per stage from the "
+        "currents Idsn and Idsp in uA and CL0 and CL1 in fF. Next, I_L in pA per stage from the "
         "line's intercept with its standard error, and the shares of 5 I_L and 5 Iddq in the ring's whole "
-        "current. The fifth gives the error in % of the ring model's delay t_pd = C_L (R_up + R_down) / 2 "
+        "current. Then the error in % of the ring model's delay t_pd = C_L (R_up + R_down) / 2 "
         "against the mean of the ring's edges, and of its current with the leak term against the ring's, in "
-        "each ELR window. The sixth gives k_AC = t_pd / (C_L * integral) per edge, window and fanout, and the "
-        "seventh summarises k_AC over every arc and fanout beside the thesis coefficients, with the two-stage "
+        "each ELR window. Then k_AC = t_pd / (C_L * integral) per edge, window and fanout, and a summary "
+        "of k_AC over every arc and fanout beside the thesis coefficients, with the two-stage "
         "(positive-unate) arcs apart. The last compares the three "
         "capacitances of inv_1. Bench costs are the seconds "
         "each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident "

@@ -411,7 +411,8 @@ def test_a_read_only_library_folder_stops_extract(scratch, capsys):
 
 @pytest.mark.parametrize("command", ["prove", "report", "publish"])
 def test_a_read_only_build_is_read_under_its_lock(command, scratch, capsys):
-    build = hand_build(scratch)
+    # a copy of the hand cell stands as inv_1, whose T1 is tau, so that the build can be published
+    build = hand_build(scratch, cells=("inv_1", "hand_1"))
     alone = cli.main(reading(command, build))
     with reference.locked([library_folder(build)]):
         pass
@@ -441,7 +442,7 @@ def test_a_read_only_output_folder_stops_report(scratch, capsys):
 
 @pytest.mark.parametrize("made", [True, False])
 def test_a_read_only_root_stops_publish(made, scratch, capsys):
-    build = hand_build(scratch)
+    build = hand_build(scratch, cells=("inv_1", "hand_1"))
     runs = scratch / "root" / "runs"
     runs.mkdir(parents=True)
     if made:

@@ -269,3 +269,20 @@ def test_array_line_residual_is_the_worst_point_in_either_order(lifts):
     expected = worst_residual(frequencies, currents)
     assert fitting.array_line(frequencies, currents, VDD, STAGES).residual == pytest.approx(expected, rel=1e-9)
     assert expected > 1e-4
+
+
+# logical effort
+
+def test_logical_effort_against_tau():
+    assert fitting.logical_effort(30 * PS, 45 * PS, 15 * PS) == pytest.approx((3.0, 2.0))
+
+
+@pytest.mark.parametrize("tau", [0.0, -15 * PS, float("nan"), float("inf")])
+def test_logical_effort_needs_a_positive_tau(tau):
+    with pytest.raises(FitError, match="tau"):
+        fitting.logical_effort(30 * PS, 45 * PS, tau)
+
+
+def test_logical_effort_needs_finite_components():
+    with pytest.raises(FitError, match="finite"):
+        fitting.logical_effort(float("nan"), 45 * PS, 15 * PS)

@@ -75,7 +75,7 @@ def write_pending(root, cells=SAMPLE):
     path = root / published.PENDING
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(f"accord:cell:{LIBRARY}/{cell}  not in this test table\n"
-                            for cell in kits.SPECIFICATION_CELLS if cell not in cells))
+                            for cell in kits.CHARACTERISED_CELLS if cell not in cells))
     return path
 
 
@@ -101,11 +101,20 @@ def scale(row, column, factor):
     row[column] = repr(float(row[column]) * factor)
 
 
+def edge_rows(rows):
+    return {row["edge"]: published.Row(0, row, {column: float(text) for column, text in row.items()
+                                                if COLUMNS[column].kind != IDENTITY}) for row in rows}
+
+
+def inverter():
+    """The edge rows of the committed inv_1, which tau, g and p of every arc read."""
+    return {published.INVERTER: edge_rows(sample(("inv_1",)))}
+
+
 def refresh(rows):
-    """Rewrite every derived column of one arc's two rows from their measured columns."""
-    arc = published.Arc({row["edge"]: published.Row(0, row, {column: float(text) for column, text in row.items()
-                                                             if COLUMNS[column].kind != IDENTITY})
-                         for row in rows}, VDD)
+    """Rewrite every derived column of one arc's two rows from their measured columns; inv_1 is its own tau."""
+    others = {published.INVERTER: edge_rows(rows)} if short(rows[0]) == "inv_1" else inverter()
+    arc = published.Arc(edge_rows(rows), VDD, others)
     figures = {(name, row["edge"]): arc.evaluate(name, row["edge"])[0]
                for name, column in COLUMNS.items() if column.kind == DERIVED for row in rows}
     for (name, edge), value in figures.items():
@@ -122,6 +131,40 @@ def test_committed_tables_pass(library):
     assert found == []
     assert published.check_specification(table, library, pending) == []
     assert set(table.header) == set(COLUMNS)
+
+
+@pytest.mark.parametrize("library", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+def test_inverter_effort_is_one(library):
+    rows = published.read_table(published.published_path(ROOT, CORNER, library)).rows
+    inverter = [row for row in rows if row.texts["cell"] == f"{library}__inv_1"]
+    assert sorted(row.texts["edge"] for row in inverter) == ["fall", "rise"]
+    for row in inverter:
+        assert row.numbers["g"] == 1.0 and row.numbers["g_mean"] == 1.0
+        assert row.numbers["tau_ps"] == row.numbers["t1_ps"]
+
+
+def test_nand3_c_effort_in_closed_form():
+    rows = {(short(row.texts), row.texts["pin"], row.texts["edge"]): row.numbers for row in committed().rows}
+    efforts = {}
+    for edge in published.EDGES:
+        arc, tau = rows[("nand3_1", "C", edge)], rows[("inv_1", "A", edge)]["t1_ps"]
+        efforts[edge] = (arc["t1_ps"] / tau, arc["t0_ps"] / tau)
+        assert (arc["g"], arc["p"]) == pytest.approx(efforts[edge], rel=2e-5)
+        assert arc["tau_ps"] == tau
+    for index, name in enumerate(("g_mean", "p_mean")):
+        mean = (efforts["rise"][index] + efforts["fall"][index]) / 2
+        assert rows[("nand3_1", "C", "rise")][name] == pytest.approx(mean, rel=2e-5)
+    # the two edges' tau differ by half, so an exchanged edge or a missing division would show
+    assert abs(efforts["rise"][0] - efforts["fall"][0]) > 0.01
+    assert rows[("inv_1", "A", "rise")]["t1_ps"] > 1.3 * rows[("inv_1", "A", "fall")]["t1_ps"]
+
+
+def test_table_without_the_inverter_cannot_give_tau(tmp_path):
+    rows = sample(("nand3_1",))
+    path = write(tmp_path, rows, cells=("nand3_1",))
+    found = problems(tmp_path, ("nand3_1",))
+    assert any("tau, g and p cannot be recomputed" in problem for problem in named(found, path, HEADER_LINE, "cell"))
+    assert named(found, path, HEADER_LINE + 1, "g") and named(found, path, HEADER_LINE + 1, "tau_ps")
 
 
 def test_sample_table_passes(tmp_path):
@@ -146,8 +189,9 @@ def test_written_digit_tolerances_stay_far_below_a_part_in_a_thousand():
     arcs = {}
     for row in committed().rows:
         arcs.setdefault((row.texts["cell"], row.texts["pin"], row.texts["when"]), {})[row.texts["edge"]] = row
+    others = inverter()
     for rows in arcs.values():
-        arc = published.Arc(rows, VDD)
+        arc = published.Arc(rows, VDD, others)
         for name, column in COLUMNS.items():
             if column.kind == DERIVED:
                 for edge in published.EDGES:
@@ -193,6 +237,11 @@ def test_publish_marks_a_cell_with_any_miss_withheld(tmp_path):
     assert states == {("inv_1", "yes"), ("nand3_1", "withheld")}
 
 
+def test_rows_without_the_inverter_are_not_published():
+    with pytest.raises(PublishedError, match="no inv_1"):
+        published.publish_text(build_rows(sample(("nand3_1",))), [("accord run", COMMIT)], "accord publish")
+
+
 def test_run_outside_a_commit_is_not_published():
     with pytest.raises(PublishedError, match="not at a commit"):
         published.publish_text(build_rows(), (("accord run", "0123456789ab with uncommitted changes"),),
@@ -202,14 +251,13 @@ def test_run_outside_a_commit_is_not_published():
 # derived columns, each edited just inside and just past its tolerance
 
 EDITED = ("xor2_1", "A", "!B")
+EDITED_CELLS = ("inv_1", "xor2_1")
 
 
 def derived_case(name, edge, factor):
-    rows = sample(EDITED[:1])
-    arc_rows = {row["edge"]: row for row in rows if (row["pin"], row["when"]) == EDITED[1:]}
-    arc = published.Arc({edge: published.Row(0, row, {column: float(text) for column, text in row.items()
-                                                      if COLUMNS[column].kind != IDENTITY})
-                         for edge, row in arc_rows.items()}, VDD)
+    rows = sample(EDITED_CELLS)
+    arc_rows = {row["edge"]: row for row in rows if short(row) == EDITED[0] and (row["pin"], row["when"]) == EDITED[1:]}
+    arc = published.Arc(edge_rows(arc_rows.values()), VDD, inverter())
     value, tolerance, _ = arc.figure(name, edge)
     # an arc-wide column is edited in both rows, so that only its recomputation can object
     for side in (published.EDGES if COLUMNS[name].arc else (edge,)):
@@ -222,8 +270,8 @@ def derived_case(name, edge, factor):
 @pytest.mark.parametrize("factor, passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
 def test_derived_column_within_its_written_digits(tmp_path, name, edge, factor, passes):
     rows, line = derived_case(name, edge, factor)
-    path = write(tmp_path, rows, cells=EDITED[:1])
-    found = problems(tmp_path, EDITED[:1])
+    path = write(tmp_path, rows, cells=EDITED_CELLS)
+    found = problems(tmp_path, EDITED_CELLS)
     if passes:
         assert found == []
     else:
@@ -306,19 +354,31 @@ def test_doubled_row_fails(tmp_path):
 
 @pytest.mark.parametrize("dropped", [0, 1])
 def test_missing_row_fails(tmp_path, dropped):
-    rows = sample(("inv_1",))
-    edge = rows[dropped]["edge"]
-    del rows[dropped]
+    cells = ("inv_1", "nand3_1")
+    rows = sample(cells)
+    arc = [index for index, row in enumerate(rows) if short(row) == "nand3_1" and row["pin"] == "A"]
+    edge = rows[arc[dropped]]["edge"]
+    del rows[arc[dropped]]
+    path = write(tmp_path, rows, cells=cells)
+    found = problems(tmp_path, cells)
+    line = line_of(rows, "nand3_1", "A", "rise" if edge == "fall" else "fall")
+    assert found == [f"{path}:{line}: edge: {LIBRARY}__nand3_1 A when B&C {edge} has no row"]
+
+
+def test_inverter_row_missing_fails_twice(tmp_path):
+    rows = sample(("inv_1",))[1:]
     path = write(tmp_path, rows, cells=("inv_1",))
     found = problems(tmp_path, ("inv_1",))
-    assert found == [f"{path}:{HEADER_LINE + 1}: edge: {LIBRARY}__inv_1 A when - {edge} has no row"]
+    assert f"{path}:{HEADER_LINE + 1}: edge: {LIBRARY}__inv_1 A when - rise has no row" in found
+    assert any("tau, g and p cannot be recomputed" in problem for problem in found)
 
 
 def test_whole_arc_missing_fails(tmp_path):
-    rows = [row for row in sample(("nand3_1",)) if row["pin"] != "B"]
-    path = write(tmp_path, rows, cells=("nand3_1",))
-    found = problems(tmp_path, ("nand3_1",))
-    assert len(found) == 2 and found == named(found, path, HEADER_LINE + 1, "pin")
+    cells = ("inv_1", "nand3_1")
+    rows = [row for row in sample(cells) if row["pin"] != "B"]
+    path = write(tmp_path, rows, cells=cells)
+    found = problems(tmp_path, cells)
+    assert len(found) == 2 and found == named(found, path, line_of(rows, "nand3_1", "A", "rise"), "pin")
 
 
 def test_row_of_no_arc_fails(tmp_path):
@@ -542,7 +602,7 @@ def test_row_of_the_wrong_length_fails(tmp_path):
     lines[HEADER_LINE + 1] = lines[HEADER_LINE + 1].rsplit(",", 1)[0]
     lines[HEADER_LINE + 2] += ",1"
     path, message = garbled(tmp_path, "\n".join(lines))
-    assert message.startswith(f"{path}:{HEADER_LINE + 2}: k_ac_50_100_fo4: missing")
+    assert message.startswith(f"{path}:{HEADER_LINE + 2}: {committed().header[-1]}: missing")
     lines[HEADER_LINE + 1] += ",1"
     path, message = garbled(tmp_path, "\n".join(lines))
     assert message.startswith(f"{path}:{HEADER_LINE + 3}: field {len(committed().header) + 1}: beyond")
@@ -693,7 +753,7 @@ ISSUE_GARBLED = {
     "the header line twice": (line_edit(lambda lines: lines.insert(HEADER_LINE, lines[HEADER_LINE - 1])),
                               HEADER_LINE + 1, "release"),
     "mixed line endings": (lambda text: re.sub(r"(?m)^(yes.*)\n", "\\1\r\n", text), HEADER_LINE + 1,
-                           "k_ac_50_100_fo4"),
+                           list(COLUMNS)[-1]),
     "truncated": (lambda text: text[:-40], None, None),
 }
 

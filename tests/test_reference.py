@@ -665,3 +665,44 @@ def test_checked_rows_stale_after_new_raw(tmp_path):
     reference.write_raw(path, raw)
     message = disagreement(build)
     assert "fo3_stage_ps of sky130_fd_sc_hd__hand_1 A when - rise reads '72', the raw data give '73'" in message
+
+
+# tau, g and p against the library's inv_1
+
+def effort_row(cell, edge, t0, t1, pin="A", when=""):
+    return {"cell": f"{LIBRARY}__{cell}", "pin": pin, "when": when, "edge": edge, "t0_ps": t0, "t1_ps": t1}
+
+
+def effort_rows():
+    # unequal edges, so a swapped tau shows
+    return [effort_row("inv_1", "rise", 8.0, 20.0), effort_row("inv_1", "fall", 6.0, 10.0),
+            effort_row("nand2_1", "rise", 30.0, 25.0, "B", "A"), effort_row("nand2_1", "fall", 12.0, 14.0, "B", "A")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_effort_figures_in_closed_form(order):
+    rows = {(row["cell"].split("__")[1], row["edge"]): row for row in reference.effort_figures(effort_rows()[::order])}
+    nand_rise, nand_fall = rows[("nand2_1", "rise")], rows[("nand2_1", "fall")]
+    assert (nand_rise["tau_ps"], nand_fall["tau_ps"]) == (20.0, 10.0)
+    assert (nand_rise["g"], nand_rise["p"]) == pytest.approx((1.25, 1.5))
+    assert (nand_fall["g"], nand_fall["p"]) == pytest.approx((1.4, 1.2))
+    assert nand_rise["g_mean"] == nand_fall["g_mean"] == pytest.approx(1.325)
+    assert nand_rise["p_mean"] == nand_fall["p_mean"] == pytest.approx(1.35)
+    for edge in ("rise", "fall"):
+        assert rows[("inv_1", edge)]["g"] == 1.0
+
+
+def test_effort_figures_without_the_inverter_leave_rows_alone():
+    rows = effort_rows()[2:]
+    assert reference.effort_figures(rows) == rows
+
+
+@pytest.mark.parametrize("rows, says", [
+    (lambda rows: rows[1:], "no rise row"),
+    (lambda rows: rows + [effort_row("inv_1", "fall", 6.0, 11.0)], "more than one fall row"),
+    (lambda rows: rows[:3], "not one of each"),
+    (lambda rows: rows[:2] + [{**rows[2], "t1_ps": float("nan")}, rows[3]], "finite"),
+])
+def test_effort_figures_refuse_incomplete_rows(rows, says):
+    with pytest.raises(ReferenceError, match=says):
+        reference.effort_figures(rows(effort_rows()))

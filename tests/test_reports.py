@@ -278,3 +278,16 @@ def test_report_refuses_an_arc_without_its_fall(tmp_path):
     rows = [row for row in reference.checked_rows(build, CORNER, LIBRARY) if row["edge"] == "rise"]
     with pytest.raises(reference.ReferenceError, match="lacks a rise or a fall row"):
         reports.ac_coefficients(rows)
+
+
+def test_report_effort_table_against_the_inverter(tmp_path):
+    # a copy of the hand cell stands as inv_1, so tau is its T1: 20 ps rising and 8 ps falling
+    build = hand_build(tmp_path, cells=("inv_1", "hand_1"))
+    text = reports.first_cells(build, [CORNER], [LIBRARY])
+    assert "tau = 20.00 ps (rise) and 8.00 ps (fall)." in text
+    assert "| hand_1 | A | - | negative | 1.00 | 1.00 | 0.50 | 0.75 | 1.00 | 0.62 |" in text
+
+
+def test_report_without_the_inverter_has_no_effort_table(tmp_path):
+    text = reports.first_cells(hand_build(tmp_path), [CORNER], [LIBRARY])
+    assert "tau = " not in text and "| g rise |" not in text
