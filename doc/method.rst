@@ -246,6 +246,9 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
    * - timed paths
      - OpenSTA path delay against ngspice on chains of 5 to 8 cells
      - 10 %
+   * - effort playback
+     - the sum of (g * h + p) * tau against ngspice on inverting chains of 5 to 8 stages, per chain and path edge
+     - 10 %
    * - kit tables
      - Liberty against the kit's tables (``signoff`` reference)
      - median 25 % on plain netlists
@@ -284,6 +287,46 @@ With ``--build`` the measured columns of the CI sample just built are compared w
      - a twenty-fifth of the widest residual (0.255 %), against 0.00024 points between the two runs
 
 A problem fails the check with exit code 1: an edited value, a released arc past the fanout-3 bound, a missing or repeated row, a row of no arc, a wrong sense, a cell of the specification that is neither committed nor listed, or a table whose runs were made with measurement files (benches, deck, measure, characterise, netlists, simulator) that differ from the checkout's. A file that cannot be checked is an error with exit code 2, with or without ``--build``: a missing, empty or truncated table, an undecodable byte, a CR in any line ending, a blank or text value where a number belongs, a missing, extra or repeated column, the header twice, a cell that the kit does not hold, an unreadable ``signoff/pending``, a git that cannot compare the run's commit, or an unset ``PDK_ROOT``. Every message names the file, the line and, for a row or the header, the column.
+
+Effort playback
+---------------
+
+The logical effort of an arc and output edge is g = T1 / tau and its parasitic delay p = T0 / tau, with tau the T1 of the same library's inv_1 for that edge. The playback checks that these figures add up along a path. Each library has inverting chains of 5 to 8 stages, and every stage is a negative-unate arc of a committed cell. The model of a chain is the sum over its stages of (g * h + p) * tau, which equals T0 + T1 * h, with each stage taken on its own output edge as the edges alternate along the chain. It is compared with the path delay that ngspice gives for the same chain on the kit netlists.
+
+A chain case is a TOML file in ``tests/cases/chains/``. Its committed delays are written beside it as ``NAME.delays.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - holds
+   * - ``library``, ``corner``
+     - the library of every stage and the corner of the reference data (tt_025C_1v80)
+   * - ``[[stage]]``, 5 to 8 of them
+     - ``cell``, ``pin`` and ``when`` of a negative-unate arc as the reference table writes them, and ``copies``, the number of dangling loads on the stage's output
+
+Stage i drives the pin of stage i + 1 and ``copies`` dangling copies of stage i + 1 (the same cell, pin and side state, with the output left open, as the load bank of a ring does). The last stage drives ``copies`` copies of its own pin, at least one. Side inputs are tied to the rails by the arc's ``when``. The unit load of T1 is one copy of the stage's own pin in its own state, because that is what one added fanout of its ring adds. For an output edge e the electrical effort is therefore h = (1 + copies) * C_next(e) / C_own(e), with C the arc-wide pin capacitance of the reference table for an input edge e (``pin_rise_ff`` for a rising output), and h = copies for the last stage. A case is refused when g * h of either edge of any stage lies outside 2 to 6. ``accord design-chain`` writes a case from a list of arcs with the least copies that put both edges of each stage in that range, or names each stage for which no count does. Every committed case was written that way, and its first line says so.
+
+The chain deck is written from ``accord/decks/chain.sp`` with the models, options and kit subcircuits of the cell deck. A PWL source with 50 ps ramps drives an inv_1 of the same library, which is loaded by the pin of stage 1 alone and is not counted. Every instance has its supplies on the rail. The source is a square wave whose period P is the longest committed fanout-4 ring period among the chain's arcs, so every stage switches at least as far apart as in its own fanout-4 ring. Each run goes on after the last source edge for twice the modelled path delay, and at least half a period. The transient runs with gear at a fixed largest step of P/2000 and one ngspice thread. On a probe chain of inv_1 and nand2_1 stages a step of P/8000 moved no path delay by more than 0.004 ps.
+
+Delays run from the crossing of stage 1's input through the library's input threshold to the crossing of the last stage's output through the output threshold, and every net must cross its threshold once per source edge. The path edges are named by the last stage's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - use
+   * - gated
+     - from a low start, four source edges; the second occurrence of each input edge, once every stage has switched once, as in a ring
+     - judged against the model
+   * - first from DC
+     - the first input edge of the same run, and the first of a second run from a high start
+     - reported beside the gated figure, never judged
+
+The gate is abs(model - gated) / gated within 10 % for every chain and both path edges. A miss fails ``accord playback`` with exit code 1 and names the chain, its stages and the error. Each stage is then shown with T0 + T1 * h against its own delay in the same wave, measured from its input's threshold crossing to its output's, and the cells of the chain are listed as left out of the effort model with the chain's error. With ``--stages`` every chain is shown that way.
+
+The delays files hold the gated and first-from-DC delays of the path and of every stage, with the command and commit that wrote them, the stages and the period of the run. ``accord playback`` recomputes the model from the committed reference tables and judges the committed delays of every case in ``tests/cases/chains/``. A delays file of other stages, or a file that is missing or garbled, stops the command with exit code 2, and one made at another period than the reference data now gives fails it with exit code 1. Run over the whole folder, it also fails unless each library has at least four chains that together use every released cell with a negative-unate arc. With ``--simulate`` the named chains are run afresh, at most ``--jobs`` at a time, and every delay must repeat its committed value within 0.1 %. ``--simulate --write`` writes the delays files instead, and only from a checkout without uncommitted changes.
 
 Written library
 ---------------
