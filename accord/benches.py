@@ -27,6 +27,15 @@ RING_CROSSING_ORDER = 3
 STEP_LOAD = 50e-12
 STEP_EDGE = 1e-12
 STEP_START = 20e-12
+# the table point of the pin capacitance, the same in both libraries
+PINCAP_SLEW = 100e-12
+PINCAP_LOAD = 10e-15
+PINCAP_START = 20e-12
+PINCAP_STEPS = 200
+PINCAP_SETTLED = 0.01
+# a probe of every cell at the three corners saw outputs settle within 1 % of VDD at most 7.2 times the longer
+# of the ramp and the ELR into the load after the ramp's end (hd xor2_1 A with B low, input fall, at ss_n40C_1v44)
+PINCAP_MARGIN = 10
 STAGE_RAMP = 50e-12
 STAGE_MEASURED = 2
 # the array runs at these shares of its own ring's frequency, high to low, all below the fanout-1 ring
@@ -134,6 +143,83 @@ def step_discharge(deck, arcs, levels, expected, load=STEP_LOAD):
             result.setdefault(arc_key(arc), {})[edge] = float(found[0] - (STEP_START + STEP_EDGE / 2))
         deck.spice.clear()
     return result
+
+
+def output_rail(arc, edge, vdd):
+    """Rail at which the output of an arc rests after an input edge."""
+    output_edge = measure.input_edge(edge, arc.sense)
+    return vdd if output_edge == "rise" else 0.0
+
+
+def check_settled(level, rail, vdd, what):
+    """Refuse an output that ends further than PINCAP_SETTLED of VDD from its rail."""
+    if not abs(level - rail) <= PINCAP_SETTLED * vdd:
+        raise BenchError(f"{what}: the output ends at {level:.6g} V, {abs(level - rail) / vdd:.3%} of VDD from "
+                         f"its rail at {rail:g} V, past {PINCAP_SETTLED:.0%}")
+
+
+def charge_capacitance(time, current, start, stop, v_start, v_end):
+    """Charge that a source delivers between two instants over its swing."""
+    swing = v_end - v_start
+    if swing == 0:
+        raise BenchError(f"a source that swings from {v_start:g} V to {v_end:g} V gives no capacitance")
+    return measure.integral_over(time, current, start, stop) / swing
+
+
+def pincap_stop(ramps, transitions, start=PINCAP_START, margin=PINCAP_MARGIN):
+    """End of a pincap run: the longest ramp, then margin times the longest output transition or ramp."""
+    longest = max(ramps)
+    return start + longest + margin * max([longest, *transitions])
+
+
+def pincap(deck, arcs, thresholds, slew=PINCAP_SLEW, load=PINCAP_LOAD, transitions=None, label=None):
+    """Input capacitance of every arc's pin per input edge: the charge from its ramp source over the swing.
+
+    Each instance drives one pin from its own source, side inputs at the arc's state and output into the load.
+    The charge until the end of the run, with the output settled, is recorded beside it. transitions holds an
+    estimate of the output transition per arc key and input edge, which sets the length of the run.
+    """
+    label = label or "the cell"
+    ramps = {edge: measure.ramp_duration(slew, thresholds, edge) for edge in EDGES}
+    measured, settled = {}, {}
+    for group in passes([(arc, edge) for arc in arcs for edge in EDGES], deck.cell_instances):
+        deck.idle()
+        levels, expected = {}, []
+        for index, (arc, edge) in group:
+            deck.set_side(index, arc.when)
+            deck.connect(index, arc.pin, "source")
+            deck.load(index, load)
+            v_start = 0.0 if edge == "rise" else deck.vdd
+            v_end = deck.vdd - v_start
+            deck.drive(index, [(0, v_start), (PINCAP_START, v_start), (PINCAP_START + ramps[edge], v_end)])
+            levels[index] = (v_start, v_end)
+            if transitions is not None:
+                expected.append(transitions[arc_key(arc)][edge])
+        used = [ramps[edge] for _, (_, edge) in group]
+        stop = pincap_stop(used, expected)
+        step = min(used) / PINCAP_STEPS
+        _save(deck, [f"vs{index}#branch" for index, _ in group] + [f"y{index}" for index, _ in group])
+        deck.spice.command(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+        time = deck.spice.vector("time")
+        for index, (arc, edge) in group:
+            key = arc_key(arc)
+            what = f"pincap of {label} {key} input {edge}"
+            # the source sends its current into the pin as a negative branch current
+            current = -deck.spice.vector(f"vs{index}#branch")
+            v_start, v_end = levels[index]
+            end = PINCAP_START + ramps[edge]
+            try:
+                measured.setdefault(key, {})[edge] = charge_capacitance(time, current, PINCAP_START, end, v_start,
+                                                                        v_end)
+                settled.setdefault(key, {})[edge] = charge_capacitance(time, current, PINCAP_START,
+                                                                       float(time[-1]), v_start, v_end)
+            except (BenchError, measure.MeasurementError) as error:
+                raise BenchError(f"{what}: {error}") from None
+            output = deck.spice.vector(f"y{index}")
+            check_settled(float(output[-1]), output_rail(arc, edge, deck.vdd), deck.vdd,
+                          f"{what} after {stop * 1e12:.1f} ps")
+        deck.spice.clear()
+    return {"slew": slew, "load": load, "measured": measured, "settled": settled}
 
 
 def _wire_stage(deck, stage, arc, fanout, first_from="ring", when=None):

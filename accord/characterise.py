@@ -62,6 +62,20 @@ def first_period(resistance, subckt, pin):
     return 10 * 0.69 * resistance * FIRST_PERIOD_CAPACITANCE * width / FIRST_PERIOD_GATE_WIDTH
 
 
+def output_transitions(sweeps, levels, arcs, load):
+    """The 50 to 100 % ELR of the output edge that each input edge of an arc drives, times the load."""
+    transitions = {}
+    for arc in arcs:
+        key = benches.arc_key(arc)
+        transitions[key] = {}
+        for edge in benches.EDGES:
+            output_edge = measure.input_edge(edge, arc.sense)
+            sweep = sweeps[key][output_edge]
+            resistance = measure.elr_windows(sweep["v"], sweep["i"], *levels[key], output_edge)["50-100"]
+            transitions[key][edge] = resistance * load
+    return transitions
+
+
 def quiescent_current(held):
     return sum(sum(state["currents"].values()) / len(state["currents"]) for state in held.values()) / len(held)
 
@@ -139,6 +153,10 @@ def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step
         raw["step"] = {"load": benches.STEP_LOAD, "expected": expected,
                        "measured": benches.step_discharge(deck, cell.arcs, levels, expected)}
         clock = _clock(costs, "step", clock, progress)
+
+    transitions = output_transitions(raw["elr"], levels, cell.arcs, benches.PINCAP_LOAD)
+    raw["pincap"] = benches.pincap(deck, cell.arcs, thresholds, transitions=transitions, label=cell.full_name)
+    clock = _clock(costs, "pincap", clock, progress)
 
     raw["rings"] = {}
     first_ring = None

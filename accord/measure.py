@@ -272,18 +272,25 @@ def edge_slews(time, signal, vdd, thresholds, edge, start=None, stop=None, order
     return np.array(slews)
 
 
-def mean_over(time, signal, start, stop):
-    """Time average of a signal between two instants, by trapezoids."""
+def integral_over(time, signal, start, stop):
+    """Time integral of a signal between two instants, by trapezoids."""
     time = _time(time)
     signal = _array(signal, "signal")
+    if time.size != signal.size:
+        raise MeasurementError("time and signal differ in length")
     if not stop > start:
-        raise MeasurementError("an averaging interval must have positive length")
+        raise MeasurementError("an interval of integration must have positive length")
     if start < time[0] or stop > time[-1]:
-        raise MeasurementError("the averaging interval lies outside the simulated time")
+        raise MeasurementError("the interval of integration lies outside the simulated time")
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, signal)
-    return float(np.trapezoid(values, points) / (stop - start))
+    return float(np.trapezoid(values, points))
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a signal between two instants, by trapezoids."""
+    return integral_over(time, signal, start, stop) / (stop - start)
 
 
 def ramp_duration(slew, thresholds, edge):

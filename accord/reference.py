@@ -217,6 +217,7 @@ def commit():
 def reference_rows(raw):
     """Reference data per arc and edge from one cell's raw measurements."""
     rows = []
+    pincap = raw["pincap"]
     for arc in raw["arcs"]:
         key = arc["key"]
         array = raw["array"][key]
@@ -228,6 +229,7 @@ def reference_rows(raw):
         splits = {edge: delay_split({int(fanout): ring[f"delay_{edge}"] for fanout, ring in rings.items()})
                   for edge in EDGES}
         arc_figures = extension_figures(raw, key, elrs, splits) if "array_frequency" in raw else {}
+        pins = pin_figures(pincap, key)
         for edge in EDGES:
             row = {
                 "library": raw["library"],
@@ -250,6 +252,7 @@ def reference_rows(raw):
                 row["step_ps"] = measured * 1e12
                 row["step_from_elr_ps"] = expected * 1e12
                 row["step_error_pct"] = 100 * (measured - expected) / expected
+            row.update(pins)
             for fanout_text, ring in sorted(rings.items(), key=lambda item: int(item[0])):
                 fanout = int(fanout_text)
                 row[f"tpd_fo{fanout}_ps"] = ring[f"delay_{edge}"] * 1e12
@@ -277,6 +280,36 @@ def reference_rows(raw):
             row.update(arc_figures.get(edge, {}))
             rows.append(row)
     return rows
+
+
+def pin_figures(pincap, key):
+    """Settings of the pincap bench and the input capacitance of one arc's pin per input edge, in both windows."""
+    figures = {"pincap_slew_ps": pincap["slew"] * 1e12, "pincap_load_ff": pincap["load"] * 1e15}
+    for edge in EDGES:
+        figures[f"pin_{edge}_ff"] = pincap["measured"][key][edge] * 1e15
+    for edge in EDGES:
+        figures[f"pin_settled_{edge}_ff"] = pincap["settled"][key][edge] * 1e15
+    return figures
+
+
+def pin_capacitances(rows):
+    """Per cell and pin, the greatest rise and fall input capacitance over the pin's states and the greater of the two.
+
+    A row without a number for either edge fails, because a missing state could hide the greatest.
+    """
+    found = {}
+    for row in rows:
+        if not row.get("cell") or not row.get("pin"):
+            raise ReferenceError(f"{describe(row)} names no cell and pin")
+        pin = found.setdefault((row["cell"], row["pin"]), {})
+        for edge in EDGES:
+            value = row.get(f"pin_{edge}_ff")
+            if not is_number(value) or not math.isfinite(value):
+                raise ReferenceError(f"pin_{edge}_ff of {describe(row)} is {value!r}, not a number")
+            pin[edge] = max(pin.get(edge, value), value)
+    for pin in found.values():
+        pin["capacitance"] = max(pin["rise"], pin["fall"])
+    return found
 
 
 def _column(window):

@@ -266,3 +266,59 @@ def step_at_loads(library, corner_name, cell_name, loads):
         times[repr(load)] = benches.step_discharge(deck, cell.arcs, levels, expected, load=load)
     return {"library": library, "cell": cell_name, "corner": corner_name,
             "senses": {benches.arc_key(arc): arc.sense for arc in cell.arcs}, "integrals": integrals, "times": times}
+
+
+CAPACITOR_CELL = "capacitor_1"
+
+
+def capacitor_pincap(capacitance, resistance, vdd=1.8, transitions=None):
+    """The pincap bench on a deck whose cell is a capacitor from A to VGND, with an ideal inverter behind a
+    resistor on its output.
+
+    The inverter reads its input's voltage and draws no current, so the pin's charge is the capacitor's alone.
+    """
+    from accord import benches, kits, measure
+    from accord.deck import CellDeck, DeckSource
+    from accord.logic import Arc
+    from accord.netlists import Subckt
+
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    text = "\n".join([f".subckt {CAPACITOR_CELL} {' '.join(ports)}", f"cpin A VGND {capacitance:.6g}",
+                      "bout inverted VGND v=v(VPWR)-v(A)", f"rout inverted Y {resistance:.6g}", ".ends"])
+    subckt = Subckt(name=CAPACITOR_CELL, ports=ports, devices=[], text=text)
+    source = DeckSource(models="* no device models", netlist=text, label="capacitor")
+    deck = CellDeck(NgSpice(label=CAPACITOR_CELL), CAPACITOR_CELL, "tt_025C_1v80", source, subckt, ["A"], "Y", vdd)
+    arc = Arc(pin="A", output="Y", sense="negative_unate", when=(), when_string="")
+    thresholds = measure.Thresholds.from_header(kits.read_header("sky130_fd_sc_hd", "tt_025C_1v80"))
+    try:
+        return "value", benches.pincap(deck, [arc], thresholds, transitions=transitions, label=CAPACITOR_CELL)
+    except benches.BenchError as error:
+        return "error", str(error)
+
+
+def pincap_at_points(library, corner_name, cell_name, points):
+    """Pin capacitance of every arc and input edge at each (slew, load) point, with the seconds each point took."""
+    import time
+
+    from accord import benches, catalogue, kits, measure
+    from accord.characterise import cell_deck_of, logic_levels, output_transitions
+    from accord.deck import kit_source
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+    deck = cell_deck_of(NgSpice(label=cell.full_name), cell, corner, source)
+    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner.name))
+    sweeps = benches.elr(deck, cell.arcs)
+    levels = {}
+    for arc in cell.arcs:
+        v_high, v_low = logic_levels(benches.array(deck, arc, cell.arcs), deck.vdd, arc.sense)
+        levels[benches.arc_key(arc)] = (v_low, v_high)
+    results = []
+    for slew, load in points:
+        started = time.perf_counter()
+        transitions = output_transitions(sweeps, levels, cell.arcs, load)
+        result = benches.pincap(deck, cell.arcs, thresholds, slew=slew, load=load, transitions=transitions,
+                                label=cell.full_name)
+        results.append({**result, "seconds": time.perf_counter() - started})
+    return {"library": library, "cell": cell_name, "corner": corner_name, "points": results}

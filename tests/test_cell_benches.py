@@ -64,6 +64,27 @@ def test_step_discharge_matches_elr_integral(hd_inverter, edge):
 
 
 @pytest.mark.spice
+def test_inverter_settled_pin_charge_is_the_ring_load_per_fanout(hd_inverter):
+    # the settled charge runs between the same two DC states as the charge that a load copy of the ring takes from
+    # its supply per period, so slew and load drop out; at tt_025C_1v80 they lie 0.2 % apart (2.057 and 2.061 fF)
+    raw, rows = hd_inverter
+    per_fanout = rows["rise"]["ceff_fo3_ff"] - rows["rise"]["ceff_fo2_ff"]
+    assert rows["rise"]["pin_settled_rise_ff"] == pytest.approx(per_fanout, rel=0.01)
+    assert raw["pincap"]["settled"]["A:-"]["rise"] == pytest.approx(per_fanout * 1e-15, rel=0.01)
+
+
+@pytest.mark.spice
+def test_inverter_pin_charge_over_the_ramp_is_larger_for_the_rising_input(hd_inverter):
+    # a rising input turns on the stronger pull-down, whose output moves further within the ramp and draws more
+    # Miller charge through the gate-drain capacitance; both windows end before the output has settled
+    _, rows = hd_inverter
+    row = rows["rise"]
+    assert row["pin_rise_ff"] > 1.03 * row["pin_fall_ff"]
+    assert row["pin_rise_ff"] < row["pin_settled_rise_ff"]
+    assert row["pin_fall_ff"] < row["pin_settled_fall_ff"]
+
+
+@pytest.mark.spice
 def test_edges_differ_and_pull_up_is_the_weaker(hd_inverter):
     # hd inv_1 has a 1.0 um pfet against a 0.65 um nfet, so the rise must be the slower edge
     _, rows = hd_inverter

@@ -1,7 +1,9 @@
+import numpy as np
 import pytest
 
 from accord import benches, catalogue, kits, netlists
-from accord.characterise import fanout3_period, logic_levels, quiescent_current
+from accord.characterise import fanout3_period, logic_levels, output_transitions, quiescent_current
+from accord.logic import Arc
 from accord.deck import CellDeck, instance_lines, render
 from accord.signoff_bench import fanout3_bench, figure_name, same_devices
 
@@ -144,3 +146,28 @@ def benches_source(cell):
     from accord.deck import kit_source
 
     return kit_source("models.spice", "tt", 25, cell.subckt.text)
+
+
+# output transitions that size the pincap run
+
+def resistor_sweeps(rise_ohms, fall_ohms, vdd=1.8):
+    voltage = np.arange(0, vdd + 0.0005, 0.001)
+    return {"rise": {"v": list(voltage), "i": list((vdd - voltage) / rise_ohms)},
+            "fall": {"v": list(voltage), "i": list(voltage / fall_ohms)}}
+
+
+@pytest.mark.parametrize("sense, rise_from, fall_from", [("negative_unate", 3e3, 6e3), ("positive_unate", 6e3, 3e3)])
+def test_output_transitions_take_the_output_edge_of_each_input_edge(sense, rise_from, fall_from):
+    # a resistor's 50 to 100 % ELR is 5/4 R ln 2
+    arc = Arc(pin="A", output="Y", sense=sense, when=(), when_string="")
+    found = output_transitions({"A:-": resistor_sweeps(6e3, 3e3)}, {"A:-": (0.0, 1.8)}, [arc], 10e-15)
+    assert found["A:-"]["rise"] == pytest.approx(1.25 * rise_from * np.log(2) * 10e-15, rel=1e-4)
+    assert found["A:-"]["fall"] == pytest.approx(1.25 * fall_from * np.log(2) * 10e-15, rel=1e-4)
+
+
+def test_output_transitions_without_a_sweep_fail():
+    arc = Arc(pin="A", output="Y", sense="negative_unate", when=(), when_string="")
+    sweeps = {"A:-": resistor_sweeps(6e3, 3e3)}
+    del sweeps["A:-"]["fall"]
+    with pytest.raises(KeyError):
+        output_transitions(sweeps, {"A:-": (0.0, 1.8)}, [arc], 10e-15)

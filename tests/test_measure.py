@@ -516,6 +516,15 @@ def test_mean_over_off_grid():
     assert expected == pytest.approx(2.5)
 
 
+def test_integral_over_off_grid():
+    assert measure.integral_over(MEAN_TIME, MEAN_SIGNAL, 0.5, 3.5) == pytest.approx(7.5, rel=1e-12)
+
+
+def test_integral_over_signal_of_another_length_fails():
+    with pytest.raises(MeasurementError, match="differ in length"):
+        measure.integral_over(MEAN_TIME, MEAN_SIGNAL[:-1], 0.5, 3.5)
+
+
 def test_mean_over_inside_one_step():
     assert measure.mean_over(MEAN_TIME, MEAN_SIGNAL, 1.25, 1.75) == pytest.approx(2.0, rel=1e-12)
 

@@ -78,6 +78,8 @@ HAND_ROWS = {
         "elr_50_100_kohm": 5.198604,  # 5/4 * 6 * ln(1.8 / 0.9) = 7.5 * ln 2
         "step_load_pf": 1.0, "step_ps": 5250.0, "step_from_elr_ps": 5200.0,
         "step_error_pct": 0.9615385,  # 50 / 5200
+        "pincap_slew_ps": 100.0, "pincap_load_ff": 10.0, "pin_rise_ff": 1.9, "pin_fall_ff": 1.75,
+        "pin_settled_rise_ff": 2.05, "pin_settled_fall_ff": 2.04,
         "tpd_fo1_ps": 30.0, "slew_fo1_ps": 24.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
         "ceff_fo1_ff": 2.2,  # 18 uA * 220 ps / 1.8 V
         "tpd_fo2_ps": 50.0, "slew_fo2_ps": 44.0, "period_fo2_ps": 360.0, "idda_fo2_ua": 27.002,
@@ -100,6 +102,8 @@ HAND_ROWS = {
         "elr_50_100_kohm": 2.599302,  # 5/4 * 3 * ln(1.8 / 0.9) = 3.75 * ln 2
         "step_load_pf": 1.0, "step_ps": 2590.0, "step_from_elr_ps": 2600.0,
         "step_error_pct": -0.3846154,  # -10 / 2600
+        "pincap_slew_ps": 100.0, "pincap_load_ff": 10.0, "pin_rise_ff": 1.9, "pin_fall_ff": 1.75,
+        "pin_settled_rise_ff": 2.05, "pin_settled_fall_ff": 2.04,
         "tpd_fo1_ps": 14.0, "slew_fo1_ps": 16.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
         "ceff_fo1_ff": 2.2,
         "tpd_fo2_ps": 22.0, "slew_fo2_ps": 28.0, "period_fo2_ps": 360.0, "idda_fo2_ua": 27.002,
@@ -251,6 +255,8 @@ RISE_OHMS, FALL_OHMS = 6e3, 3e3
 SPLITS = {"rise": (12 * PS, 9 * PS), "fall": (8 * PS, 11 * PS)}
 STAGE = {"rise": 40 * PS, "fall": 42 * PS}
 STEP = {"measured": {"rise": 30 * PS, "fall": 15 * PS}, "expected": {"rise": 28 * PS, "fall": 16 * PS}}
+PINCAP = {"slew": 500 * PS, "load": 2e-15, "measured": {KEY: {"rise": 2.1e-15, "fall": 1.8e-15}},
+          "settled": {KEY: {"rise": 2.3e-15, "fall": 2.2e-15}}}
 SLEW_PER_FANOUT = {"rise": 15 * PS, "fall": 10 * PS}
 IDDA_PER_FANOUT = 20e-6
 
@@ -290,6 +296,7 @@ def synthetic_raw():
             "fall": {"v": list(sweep), "i": list(sweep / FALL_OHMS)},
         }},
         "step": {"load": 2e-12, "measured": {KEY: STEP["measured"]}, "expected": {KEY: STEP["expected"]}},
+        "pincap": json.loads(json.dumps(PINCAP)),
         "rings": {KEY: rings},
         "stage": {KEY: {"delay_rise": STAGE["rise"], "delay_fall": STAGE["fall"], "period": 520e-12,
                         "rest_rise": STAGE["rise"], "rest_fall": STAGE["fall"]}},
@@ -343,6 +350,15 @@ def test_reference_rows_step(rows):
     assert rows["fall"]["step_error_pct"] == pytest.approx(100 * (15 - 16) / 16, rel=1e-9)
 
 
+def test_reference_rows_pincap(rows):
+    # both edge rows carry the pin's figures, whose rise and fall are the input's edges
+    for row in rows.values():
+        assert row["pincap_slew_ps"] == pytest.approx(500.0, rel=1e-12)
+        assert row["pincap_load_ff"] == pytest.approx(2.0, rel=1e-12)
+        assert (row["pin_rise_ff"], row["pin_fall_ff"]) == pytest.approx((2.1, 1.8), rel=1e-12)
+        assert (row["pin_settled_rise_ff"], row["pin_settled_fall_ff"]) == pytest.approx((2.3, 2.2), rel=1e-12)
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("fanout", [1, 2, 3, 4])
 def test_reference_rows_rings(rows, edge, fanout):
@@ -394,6 +410,11 @@ def test_reference_rows_missing_fanout():
     ("rings", KEY, "1", "idda"),
     ("step", "measured", KEY),
     ("step", "load"),
+    ("pincap",),
+    ("pincap", "slew"),
+    ("pincap", "load"),
+    ("pincap", "measured", KEY),
+    ("pincap", "settled", KEY, "fall"),
 ])
 def test_reference_rows_missing_key(path):
     raw = synthetic_raw()
@@ -403,6 +424,55 @@ def test_reference_rows_missing_key(path):
     del parent[path[-1]]
     with pytest.raises(KeyError):
         reference.reference_rows(raw)
+
+
+# pin capacitance over a pin's states
+
+def pin_row(pin, when, rise, fall, cell="sky130_fd_sc_hd__nand3_1"):
+    return [{"cell": cell, "pin": pin, "when": when, "edge": edge, "pin_rise_ff": rise, "pin_fall_ff": fall}
+            for edge in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("first, second", [((2.0, 1.5), (1.7, 1.9)), ((1.7, 1.9), (2.0, 1.5))])
+def test_pin_capacitances_take_the_greatest_state_of_each_edge(first, second):
+    rows = pin_row("A", "B", *first) + pin_row("A", "!B", *second)
+    assert reference.pin_capacitances(rows) == {("sky130_fd_sc_hd__nand3_1", "A"):
+                                                {"rise": 2.0, "fall": 1.9, "capacitance": 2.0}}
+
+
+@pytest.mark.parametrize("rise, fall, greater", [(1.2, 1.3, 1.3), (1.3, 1.2, 1.3)])
+def test_pin_capacitance_is_the_greater_edge(rise, fall, greater):
+    found = reference.pin_capacitances(pin_row("A", "", rise, fall))
+    assert found[("sky130_fd_sc_hd__nand3_1", "A")] == {"rise": rise, "fall": fall, "capacitance": greater}
+
+
+def test_pin_capacitances_of_one_state_keep_pins_and_cells_apart():
+    rows = (pin_row("A", "B", 2.0, 1.5) + pin_row("B", "A", 1.1, 1.2)
+            + pin_row("A", "", 3.0, 3.5, cell="sky130_fd_sc_hdll__inv_1"))
+    assert reference.pin_capacitances(rows) == {
+        ("sky130_fd_sc_hd__nand3_1", "A"): {"rise": 2.0, "fall": 1.5, "capacitance": 2.0},
+        ("sky130_fd_sc_hd__nand3_1", "B"): {"rise": 1.1, "fall": 1.2, "capacitance": 1.2},
+        ("sky130_fd_sc_hdll__inv_1", "A"): {"rise": 3.0, "fall": 3.5, "capacitance": 3.5},
+    }
+
+
+@pytest.mark.parametrize("column", ["pin_rise_ff", "pin_fall_ff"])
+@pytest.mark.parametrize("value", [None, "1.9", float("nan"), True])
+def test_pin_capacitances_refuse_a_missing_value(column, value):
+    rows = pin_row("A", "B", 2.0, 1.5) + pin_row("A", "!B", 1.7, 1.9)
+    if value is None:
+        del rows[2][column]
+    else:
+        rows[2][column] = value
+    with pytest.raises(ReferenceError, match=f"{column} of sky130_fd_sc_hd__nand3_1 A when !B rise"):
+        reference.pin_capacitances(rows)
+
+
+def test_pin_capacitances_refuse_a_row_without_its_pin():
+    rows = pin_row("A", "B", 2.0, 1.5)
+    del rows[0]["pin"]
+    with pytest.raises(ReferenceError, match="names no cell and pin"):
+        reference.pin_capacitances(rows)
 
 
 # raw.json of one cell
@@ -428,7 +498,7 @@ def test_cell_rows_garbled(tmp_path, text):
         reference.cell_rows(path)
 
 
-@pytest.mark.parametrize("key", ["arcs", "array", "elr", "rings", "stage", "vdd", "library"])
+@pytest.mark.parametrize("key", ["arcs", "array", "elr", "pincap", "rings", "stage", "vdd", "library"])
 def test_cell_rows_missing_key(tmp_path, key):
     raw = json.loads(HAND.read_text())
     del raw[key]

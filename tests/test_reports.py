@@ -17,8 +17,8 @@ HAND_FALL = ("| hand_1 | A | - | fall | 4.120 | 2.599 | -0.38 | 14.00 | 22.00 | 
 LEVEL_HEADER = ("| cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 "
                 "| Ceff fo4 |")
 HAND_LEVELS = "| hand_1 | A | 1.8000 | 0.0000 | 2000 | 220.00 | 18.00 | 2.20 | 5.40 | 10.20 | 16.00 |"
-COST_HEADER = "| cell | load | elr | array | step | ring A:- | stage | total | memory (MB) |"
-HAND_COSTS = "| sky130_fd_sc_hd__hand_1 | 1.5 | 0.5 | 0.1 | 0.5 | 12.0 | 2.0 | 16.6 | 150 |"
+COST_HEADER = "| cell | load | elr | array | step | pincap | ring A:- | stage | total | memory (MB) |"
+HAND_COSTS = "| sky130_fd_sc_hd__hand_1 | 1.5 | 0.5 | 0.1 | 0.5 | 0.3 | 12.0 | 2.0 | 16.9 | 150 |"
 
 
 def two_corners(tmp_path):
