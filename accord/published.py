@@ -62,9 +62,9 @@ LEAK = Tolerance(1.2, False, "the two runs agree within 12.8 pA; I_L lies at the
                              "-644 to +1155 pA over fanouts 1 to 4 on the arcs with no floating inner node", "nA")
 RESIDUAL = Tolerance(0.01, False, "the two runs agree within 0.00024 points; 0.01 points is a twenty-fifth of the "
                                   "widest residual (0.255 %)", "percentage points")
-PIN = Tolerance(1e-3, True, "a run of inv_1 and nand3_1 of both libraries and a separate run of the same bench at "
-                             "the same point, both with the bench as first built, agree exactly; 0.1 % is the margin of "
-                             "the other measured columns")
+PIN = Tolerance(1e-3, True, "two runs of inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc "
+                             "agree exactly in both windows, and 0.1 % leaves the margin of the other measured "
+                             "columns for a host whose libm rounds otherwise")
 SETTING = Tolerance(1e-6, True, "a setting of the bench, which every run repeats exactly; the tolerance admits no "
                                 "more than the written digits")
 

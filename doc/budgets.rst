@@ -517,6 +517,95 @@ The array frequency bench runs after the rings, one transient per arc and fanout
 
 The whole corner, both libraries, took 14 min 42 s on five workers, within the 40 minutes of the budget for eight cores. hd o21ai_4 is the dearest cell at 876 s, 540 s of it in the array. The first cells at the three corners (``accord run --build build/first --corner CORNER --cells inv_1 nand3_1 --jobs 3`` on the same clone) took 156 s at tt_025C_1v80, 210 s at ss_n40C_1v44 and 141 s at ff_100C_1v95, each set by nand3_1, whose array bench took 50 to 72 s.
 
+Pin-capacitance bench
+---------------------
+
+The pincap bench runs after the step bench with one arc and input edge per instance, so inv_1 takes one transient and nand3_1, with six edges, also one. Each transient lasts its ramp and ten output transitions or ramps, about 1.9 ns for hd nand3_1 at tt_025C_1v80, at a step limit of a two-hundredth of the ramp. The rows below come from ``accord run --build build/pincap --corner CORNER --cells inv_1 nand3_1 --jobs 2`` at commit ea30fbc, one corner at a time on a machine shared with other runs. Seconds of wall time per bench, beside the step bench, which runs the same number of edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - input edges
+     - step
+     - pincap
+     - total
+   * - tt_025C_1v80
+     - hd inv_1
+     - 2
+     - 0.17
+     - 0.28
+     - 14.9
+   * - tt_025C_1v80
+     - hd nand3_1
+     - 6
+     - 0.62
+     - 1.10
+     - 76.7
+   * - tt_025C_1v80
+     - hdll inv_1
+     - 2
+     - 0.23
+     - 0.31
+     - 15.9
+   * - tt_025C_1v80
+     - hdll nand3_1
+     - 6
+     - 0.64
+     - 1.10
+     - 75.9
+   * - ss_n40C_1v44
+     - hd inv_1
+     - 2
+     - 0.17
+     - 0.49
+     - 21.5
+   * - ss_n40C_1v44
+     - hd nand3_1
+     - 6
+     - 0.59
+     - 1.74
+     - 128.8
+   * - ss_n40C_1v44
+     - hdll inv_1
+     - 2
+     - 0.16
+     - 0.49
+     - 20.3
+   * - ss_n40C_1v44
+     - hdll nand3_1
+     - 6
+     - 0.61
+     - 1.69
+     - 123.3
+   * - ff_100C_1v95
+     - hd inv_1
+     - 2
+     - 0.20
+     - 0.33
+     - 17.6
+   * - ff_100C_1v95
+     - hd nand3_1
+     - 6
+     - 0.76
+     - 1.23
+     - 87.3
+   * - ff_100C_1v95
+     - hdll inv_1
+     - 2
+     - 0.35
+     - 0.45
+     - 18.6
+   * - ff_100C_1v95
+     - hdll nand3_1
+     - 6
+     - 0.67
+     - 1.04
+     - 90.2
+
+The bench costs 0.3 to 0.5 s on inv_1 and 1.0 to 1.7 s on nand3_1, under 2 % of either cell. ``runs/pin_loads.py`` at the same commit took 0.27 to 1.47 s per cell and point at tt_025C_1v80, at 100 ps into 10 fF and at 500 ps into 2 fF alike.
+
 The 20-instance deck
 --------------------
 

@@ -29,7 +29,7 @@ Every input pin of every instance reaches four nets through resistor switches (1
    * - ``rs``
      - the instance's own PWL source
 
-Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. An idle instance costs as much as a busy one in a transient, so ELR sweeps and step discharges run one arc and edge per instance of the cell, 10 to a pass (9 where stage 5 is the inverter), in as many passes as the cell needs.
+Each instance has its own supply source, an output switch to a common DC sweep source through its own ammeter, and a load capacitor behind a switch. The ring nets are held at VDD/2 (stage 1's input at VDD/2 + 10 mV) by voltage-controlled switches until a set release time. Between analyses only ``alter`` is used, because ``reset`` instantiates every device again. An idle instance costs as much as a busy one in a transient, so ELR sweeps, step discharges and pin-capacitance edges run one arc and edge per instance of the cell, 10 to a pass (9 where stage 5 is the inverter), in as many passes as the cell needs.
 
 Benches
 -------
@@ -46,6 +46,9 @@ Benches
    * - step
      - the same instances, input stepped in 1 ps, each output loaded with 50 pF
      - time from the held level to the middle of the swing
+   * - pincap
+     - one instance per arc and input edge, side inputs at the ``when`` state, the pin ramped rail to rail by its own source, the output loaded with 10 fF; ``tran`` with gear
+     - charge drawn from the source over the input's swing and until the end of the run
    * - array
      - ring opened before stage 1, whose input is held at either rail; ``op``
      - V_H, V_L and Iddq of the measured stages (2 to 4, or 2 and 3 for a positive-unate arc)
@@ -173,6 +176,89 @@ The step bench is the second simulation of the integral. Each pull-down and pull
 
 The check therefore proves the integral, its window and the bench's wiring, but not the window's coefficient, which ``tests/test_measure.py`` holds, nor the inner stage's delay and the cell's own output capacitance, which are real at the loads of a ring. A swapped pull-up and pull-down reads -56 % and +129 % on inv_1, but only 2.5 % to 2.9 % on nand3_1, whose two networks are nearly equal, so it is caught there with little margin. ``accord prove`` applies the tolerance to every arc and edge and fails on a miss, and ``accord check-published`` fails a committed row whose step, recomputed from its load and its ELR, misses it.
 
+Pin capacitance
+---------------
+
+The input capacitance of a pin is the charge that its source delivers over the input's swing divided by the swing. Every input pin of every characterised cell is measured in each sensitising state of its arcs, for both input edges, at one fixed point for both libraries: a table slew of 100 ps and an output load of 10 fF. Each instance has its side inputs at the arc's ``when`` state, its pin on its own source and its output on the load capacitor. The transient starts from the DC operating point with the source at the start rail. At 20 ps the source ramps once from rail to rail over the full-swing ramp of the table slew (167 ps in hd and 125 ps in hdll, whose derate is 0.75). Integration is gear with a step limit of a two-hundredth of the ramp. The charge is the integral of the current leaving the source, and dividing it by V_end - V_start makes both edges positive. The same integral from the ramp's start to the end of the run, with the output settled, is recorded as the settled capacitance. Both windows are kept until the design review settles which one the Liberty carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - ``pin_rise_ff``, ``pin_fall_ff``
+     - charge over the input's rise or fall ramp divided by the swing, per arc
+   * - ``pin_settled_rise_ff``, ``pin_settled_fall_ff``
+     - the same from the ramp's start to the end of the run
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - the greatest ``pin_rise_ff`` or ``pin_fall_ff`` over the pin's states
+   * - ``capacitance``
+     - the greater of the two, so that a load computed from it is never short
+
+A run lasts the longest ramp of its pass and then ten times the longer of that ramp and the greatest estimated output transition, which is the 50 to 100 % ELR of the output edge times the load. In a probe run of the nine cells of both libraries at the three corners, every output came within 1 % of VDD of its final rail no later than 7.2 of these times after its ramp (hd xor2_1 A with B low, input fall, at ss_n40C_1v44). An output that ends further than 1 % of VDD from its rail fails the cell with the arc and edge named.
+
+``runs/pin_loads.py`` ran the bench on inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc (``.venv/bin/python runs/pin_loads.py --corner tt_025C_1v80 --jobs 2``), at the fixed point and at a slew of 500 ps into 2 fF. The swing window grows by 5.6 % to 23 % at the slower, lighter point, because more of the output's transition, and of the Miller charge through the gate-drain capacitance, falls within the slower ramp. The settled window moves by at most 0.28 %, on the falls of nand3_1 B and C, whose inner stack nodes still draw charge after the output has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - cell and pin
+     - swing rise / fall, 100 ps and 10 fF (fF)
+     - swing rise / fall, 500 ps and 2 fF (fF)
+     - settled rise / fall, 100 ps and 10 fF (fF)
+     - settled rise / fall, 500 ps and 2 fF (fF)
+   * - sky130_fd_sc_hd
+     - inv_1 A
+     - 1.888 / 1.749
+     - 2.056 / 2.052
+     - 2.057 / 2.056
+     - 2.057 / 2.056
+   * - sky130_fd_sc_hd
+     - nand3_1 A
+     - 1.669 / 1.744
+     - 2.052 / 2.052
+     - 2.057 / 2.056
+     - 2.057 / 2.056
+   * - sky130_fd_sc_hd
+     - nand3_1 B
+     - 1.812 / 1.739
+     - 2.027 / 1.986
+     - 2.030 / 1.999
+     - 2.030 / 2.005
+   * - sky130_fd_sc_hd
+     - nand3_1 C
+     - 1.918 / 1.734
+     - 2.026 / 1.979
+     - 2.027 / 1.994
+     - 2.027 / 1.999
+   * - sky130_fd_sc_hdll
+     - inv_1 A
+     - 2.039 / 1.882
+     - 2.253 / 2.247
+     - 2.255 / 2.254
+     - 2.255 / 2.254
+   * - sky130_fd_sc_hdll
+     - nand3_1 A
+     - 1.847 / 1.877
+     - 2.249 / 2.247
+     - 2.255 / 2.254
+     - 2.255 / 2.254
+   * - sky130_fd_sc_hdll
+     - nand3_1 B
+     - 2.000 / 1.873
+     - 2.223 / 2.176
+     - 2.227 / 2.194
+     - 2.227 / 2.199
+   * - sky130_fd_sc_hdll
+     - nand3_1 C
+     - 2.105 / 1.870
+     - 2.222 / 2.167
+     - 2.223 / 2.188
+     - 2.223 / 2.193
+
+The settled charge runs between the same two DC states as the charge that a load copy of a ring stage draws from its supply in a period, so it is compared with the ring's Ceff increment from fanout 2 to 3. In the runs ``accord run --build build/pincap --corner CORNER --cells inv_1 nand3_1 --jobs 2`` at commit ea30fbc the settled rise of inv_1 lies 0.20 % below the increment at tt_025C_1v80 in both libraries (hd 2.057 fF against 2.061 fF), and ``tests/test_cell_benches.py`` holds the two within 1 % there. At ss_n40C_1v44 it lies 0.14 % (hd) and 0.13 % (hdll) above, and at ff_100C_1v95 2.8 % (hd) and 1.6 % (hdll) below, for a reason that no run has isolated. The same test holds the input rise of hd inv_1 above its fall in the swing window, because the rising input turns on the stronger pull-down, so a swapped edge is caught. The second simulation replaces the cell with a linear capacitor from the pin to ground and an ideal inverter on the output. 2 fF and 20 fF read back within 0.03 % over the swing and within 1e-7 settled, for both edges, against the 1 % that ``tests/test_pincap.py`` allows. Two runs of inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc agree exactly in both windows.
+
 Leak extension and effective capacitance
 ----------------------------------------
 
@@ -254,7 +340,7 @@ The fanout-3 gate runs in ``accord prove`` on every characterised arc and, throu
 
 The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines and with every line ending in LF. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error.
 
-``accord check-published``, which ``make test`` runs, covers every column of the committed tables. A table of the published columns in ``accord/published.py`` names each column once, as an identity column, a measured column with its tolerance against a fresh build, or a derived column with the function that recomputes it, and ``accord publish`` refuses a column that is not in it. The identity columns of each row must give the library and corner of the file and the sense that the cell's ``function`` gives, and each committed cell must have one row for every arc and edge. Every derived column (Ceff, T0, T1, the fanout-3 prediction, error and ratio and their counterparts from rest, the step expected from the ELR and its error, CL0, CL1, the leak and Iddq shares, the ring model's delay and current errors, and k_AC) is recomputed from the measured columns of its row or arc with the functions of the extraction. It must agree within the rounding of six written digits, which is the sum of how far each input moves the result when moved either way by half its last digit, plus half the last digit of the column itself. CL0, CL1 and the step error are recomputed from the ring delays and the ELR rather than from the written T0, T1 and expected step, so an edit within one column's tolerance moves no other. A column that describes the arc rather than the edge (levels, Iddq, periods, Idda, Ceff, C_L, I_L and its error, the residual, the ring current, the shares, Idsn, Idsp, CL0, CL1 and the ring model's errors) must read the same in both edge rows. The fanout-3 gate is judged on the recomputed ratio.
+``accord check-published``, which ``make test`` runs, covers every column of the committed tables. A table of the published columns in ``accord/published.py`` names each column once, as an identity column, a measured column with its tolerance against a fresh build, or a derived column with the function that recomputes it, and ``accord publish`` refuses a column that is not in it. The identity columns of each row must give the library and corner of the file and the sense that the cell's ``function`` gives, and each committed cell must have one row for every arc and edge. Every derived column (Ceff, T0, T1, the fanout-3 prediction, error and ratio and their counterparts from rest, the step expected from the ELR and its error, CL0, CL1, the leak and Iddq shares, the ring model's delay and current errors, and k_AC) is recomputed from the measured columns of its row or arc with the functions of the extraction. It must agree within the rounding of six written digits, which is the sum of how far each input moves the result when moved either way by half its last digit, plus half the last digit of the column itself. CL0, CL1 and the step error are recomputed from the ring delays and the ELR rather than from the written T0, T1 and expected step, so an edit within one column's tolerance moves no other. A column that describes the arc rather than the edge (levels, Iddq, periods, Idda, Ceff, C_L, I_L and its error, the residual, the ring current, the shares, Idsn, Idsp, CL0, CL1, the ring model's errors, and the pincap settings and pin capacitances, whose rise and fall are the input's edges) must read the same in both edge rows. The fanout-3 gate is judged on the recomputed ratio.
 
 With ``--build`` the measured columns of the CI sample just built are compared with its committed rows within the tolerances below. Slews, the standard error of I_L and the array residual enter no derived column, so their values are compared only here, and only for the cells of the CI sample. The tolerances rest on two comparisons. The runs of the reference data at commits d5bbe04 and 50683da, whose benches differ only in the step load, agree exactly on the levels, Iddq, ELR, Idda, stage delays, Idsn and Idsp of the 112 rows of both libraries, within 9.7e-6 on delays, slews, periods, C_L and the ring current, within 12.8 pA on I_L and its standard error, and within 0.00024 points on the array residual. The run of ``runs/first-cells.md`` at tt_025C_1v80 and the run of the reference data, both at 50683da, agree exactly on every column of inv_1 and nand3_1.
 
@@ -267,9 +353,12 @@ With ``--build`` the measured columns of the CI sample just built are compared w
    * - ELR (both windows), step, t_pd, slew, period, Idda, stage delays (steady and from rest), Idsn, Idsp, C_L (array), ring current
      - 0.1 %
      - a hundred times the largest difference between the runs at d5bbe04 and 50683da (9.7e-6 on hdll a21oi_2 B1 t_pd at fanout 2), for a host whose libm rounds otherwise
-   * - step load
+   * - step load, pincap slew and load
      - 1e-6
      - a setting of the bench, which admits only the written digits
+   * - pin capacitance (both windows, both input edges)
+     - 0.1 %
+     - two runs of inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc agree exactly, and 0.1 % is the margin of the other columns
    * - V_H, V_L
      - 1 uV
      - the distance from the rails within which the array accepts the logic levels

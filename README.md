@@ -1,6 +1,6 @@
 # accord-twin
 
-accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain.
+accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. For each arc and input edge it reports the pin's input capacitance at a fixed slew and load.
 
 One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md).
 
