@@ -173,15 +173,16 @@ def pincap_stop(ramps, transitions, start=PINCAP_START, margin=PINCAP_MARGIN):
 
 
 def pincap(deck, arcs, thresholds, slew=PINCAP_SLEW, load=PINCAP_LOAD, transitions=None, label=None):
-    """Input capacitance of every arc's pin per input edge: the charge from its ramp source over the swing.
+    """Input capacitance of every arc's pin per input edge: the charge that its ramp source delivers for the swing.
 
     Each instance drives one pin from its own source, side inputs at the arc's state and output into the load.
-    The charge until the end of the run, with the output settled, is recorded beside it. transitions holds an
-    estimate of the output transition per arc key and input edge, which sets the length of the run.
+    The charge is taken from the ramp's start to the end of the run, when the output has settled, and the charge
+    within the ramp alone is recorded beside it. transitions holds an estimate of the output transition per arc
+    key and input edge, which sets the length of the run.
     """
     label = label or "the cell"
     ramps = {edge: measure.ramp_duration(slew, thresholds, edge) for edge in EDGES}
-    measured, settled = {}, {}
+    measured, swing = {}, {}
     for group in passes([(arc, edge) for arc in arcs for edge in EDGES], deck.cell_instances):
         deck.idle()
         levels, expected = {}, []
@@ -209,17 +210,16 @@ def pincap(deck, arcs, thresholds, slew=PINCAP_SLEW, load=PINCAP_LOAD, transitio
             v_start, v_end = levels[index]
             end = PINCAP_START + ramps[edge]
             try:
-                measured.setdefault(key, {})[edge] = charge_capacitance(time, current, PINCAP_START, end, v_start,
-                                                                        v_end)
-                settled.setdefault(key, {})[edge] = charge_capacitance(time, current, PINCAP_START,
-                                                                       float(time[-1]), v_start, v_end)
+                measured.setdefault(key, {})[edge] = charge_capacitance(time, current, PINCAP_START,
+                                                                        float(time[-1]), v_start, v_end)
+                swing.setdefault(key, {})[edge] = charge_capacitance(time, current, PINCAP_START, end, v_start, v_end)
             except (BenchError, measure.MeasurementError) as error:
                 raise BenchError(f"{what}: {error}") from None
             output = deck.spice.vector(f"y{index}")
             check_settled(float(output[-1]), output_rail(arc, edge, deck.vdd), deck.vdd,
                           f"{what} after {stop * 1e12:.1f} ps")
         deck.spice.clear()
-    return {"slew": slew, "load": load, "measured": measured, "settled": settled}
+    return {"slew": slew, "load": load, "measured": measured, "swing": swing}
 
 
 def _wire_stage(deck, stage, arc, fanout, first_from="ring", when=None):

@@ -19,7 +19,7 @@ RELEASED = "yes"
 WITHHELD = "withheld"
 PENDING = Path("signoff/pending")
 # the files whose change alters a measured figure, so committed data must come from their committed state
-MEASUREMENT_FILES = ("accord/benches.py", "accord/deck.py", "accord/decks", "accord/measure.py",
+MEASUREMENT_FILES = ("accord/benches.py", "accord/deck.py", "accord/decks/cell.sp", "accord/measure.py",
                      "accord/characterise.py", "accord/netlists.py", "accord/simulator.py")
 RUN_LINE = re.compile(r"^# run: `(?P<command>[^`]+)` at commit (?P<commit>[0-9a-f]{7,40})$")
 EDGES = ("rise", "fall")
@@ -30,6 +30,8 @@ FF = 1e-15
 # rows read from another arc: tau comes from the library's inverter
 INVERTER = "inverter"
 REFERENCE_INVERTER = "inv_1"
+# rows read from another state of the same pin, keyed (STATE, when)
+STATE = "state"
 
 
 class PublishedError(AccordError):
@@ -140,6 +142,13 @@ def _effort_mean(value, edge, vdd, component):
     return sum(_effort(value, side, vdd, component) for side in EDGES) / len(EDGES)
 
 
+def _pin_greatest(value, edge, vdd, input_edge):
+    """The greatest capacitance of the pin over its states for one input edge, or over both edges with None."""
+    edges = EDGES if input_edge is None else (input_edge,)
+    sources = [None] + [(STATE, when) for when in value.states]
+    return max(value(f"pin_{side}_ff", edge, source) for side in edges for source in sources)
+
+
 def _share(value, edge, vdd, fanout, current):
     share = value(current.format(fanout=fanout), edge) * 1e-9 * RING_STAGES
     return 100 * share / (value(f"ring_current_fo{fanout}_ua", edge) * 1e-6)
@@ -228,8 +237,11 @@ TABLE = (
     measured("pincap_load_ff", SETTING, arc=True),
     measured("pin_rise_ff", PIN, arc=True),
     measured("pin_fall_ff", PIN, arc=True),
-    measured("pin_settled_rise_ff", PIN, arc=True),
-    measured("pin_settled_fall_ff", PIN, arc=True),
+    measured("pin_swing_rise_ff", PIN, arc=True),
+    measured("pin_swing_fall_ff", PIN, arc=True),
+    derived("rise_capacitance_ff", partial(_pin_greatest, input_edge="rise"), arc=True),
+    derived("fall_capacitance_ff", partial(_pin_greatest, input_edge="fall"), arc=True),
+    derived("capacitance_ff", partial(_pin_greatest, input_edge=None), arc=True),
     measured("tpd_fo{fanout}_ps", AGREEMENT),
     measured("slew_fo{fanout}_ps", AGREEMENT),
     measured("period_fo{fanout}_ps", AGREEMENT, arc=True),
@@ -485,13 +497,15 @@ def read_published(path):
 class Arc:
     """The two edge rows of an arc, with each derived column recomputed from the written numbers it comes from.
 
-    others maps a source name (INVERTER) to the edge rows of another arc that some columns read.
+    others maps a source to the edge rows of another arc that some columns read: INVERTER for the library's
+    inv_1, and (STATE, when) for each other state of the same pin.
     """
 
     def __init__(self, rows, vdd, others=None):
         self.rows = rows
         self.vdd = vdd
         self.others = others or {}
+        self.states = [source[1] for source in self.others if isinstance(source, tuple) and source[0] == STATE]
         self.figures = {}
 
     def _rows(self, source):
@@ -509,6 +523,7 @@ class Arc:
             return (self._rows(source)[side].numbers[name]
                     + (moved.get((name, side, source), 0.0) if moved else 0.0))
 
+        value.states = self.states
         return COLUMNS[column].recompute(value, edge, self.vdd), list(dict.fromkeys(read))
 
     def figure(self, column, edge):
@@ -664,11 +679,12 @@ def check_library(root, corner, library, pending, changed=None):
             continue
 
         misses = []
-        for pin, when in arcs:
-            rows = {edge: keyed.get((pin, when, edge)) for edge in EDGES}
-            if None in rows.values():
-                continue
-            found, judged = check_arc(table, rows, vdd, others)
+        complete = {(pin, when): {edge: keyed[(pin, when, edge)] for edge in EDGES} for pin, when in arcs
+                    if all((pin, when, edge) in keyed for edge in EDGES)}
+        for (pin, when), rows in complete.items():
+            siblings = {(STATE, other): other_rows for (other_pin, other), other_rows in complete.items()
+                        if other_pin == pin and other != when}
+            found, judged = check_arc(table, rows, vdd, {**others, **siblings})
             problems += found
             misses += [(rows[edge], ratio) for edge, ratio in judged["fo3_ratio"].items() if ratio > 1]
             problems += [table.at(rows[edge].line, "step_ps", f"{rows[edge]} steps {error:+.3f} % off C times the "

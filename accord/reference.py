@@ -220,6 +220,9 @@ def reference_rows(raw):
     """Reference data per arc and edge from one cell's raw measurements."""
     rows = []
     pincap = raw["pincap"]
+    greatest = pin_capacitances([{"cell": raw["cell"], "pin": arc["pin"], "when": arc["when"],
+                                  **{f"pin_{edge}_ff": pincap["measured"][arc["key"]][edge] * 1e15 for edge in EDGES}}
+                                 for arc in raw["arcs"]])
     for arc in raw["arcs"]:
         key = arc["key"]
         array = raw["array"][key]
@@ -232,6 +235,9 @@ def reference_rows(raw):
                   for edge in EDGES}
         arc_figures = extension_figures(raw, key, elrs, splits) if "array_frequency" in raw else {}
         pins = pin_figures(pincap, key)
+        pin = greatest[(raw["cell"], arc["pin"])]
+        pins.update(rise_capacitance_ff=pin["rise"], fall_capacitance_ff=pin["fall"],
+                    capacitance_ff=pin["capacitance"])
         for edge in EDGES:
             row = {
                 "library": raw["library"],
@@ -285,12 +291,16 @@ def reference_rows(raw):
 
 
 def pin_figures(pincap, key):
-    """Settings of the pincap bench and the input capacitance of one arc's pin per input edge, in both windows."""
+    """Settings of the pincap bench and the input capacitance of one arc's pin per input edge.
+
+    The capacitance takes the charge until the output has settled; the charge within the input ramp alone is
+    reported beside it.
+    """
     figures = {"pincap_slew_ps": pincap["slew"] * 1e12, "pincap_load_ff": pincap["load"] * 1e15}
     for edge in EDGES:
         figures[f"pin_{edge}_ff"] = pincap["measured"][key][edge] * 1e15
     for edge in EDGES:
-        figures[f"pin_settled_{edge}_ff"] = pincap["settled"][key][edge] * 1e15
+        figures[f"pin_swing_{edge}_ff"] = pincap["swing"][key][edge] * 1e15
     return figures
 
 

@@ -271,9 +271,9 @@ def step_at_loads(library, corner_name, cell_name, loads):
 CAPACITOR_CELL = "capacitor_1"
 
 
-def capacitor_pincap(capacitance, resistance, vdd=1.8, transitions=None):
+def capacitor_pincap(capacitance, resistance, vdd=1.8, transitions=None, series=None):
     """The pincap bench on a deck whose cell is a capacitor from A to VGND, with an ideal inverter behind a
-    resistor on its output.
+    resistor on its output; with series, the capacitor sits behind that resistance.
 
     The inverter reads its input's voltage and draws no current, so the pin's charge is the capacitor's alone.
     """
@@ -283,7 +283,9 @@ def capacitor_pincap(capacitance, resistance, vdd=1.8, transitions=None):
     from accord.netlists import Subckt
 
     ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    text = "\n".join([f".subckt {CAPACITOR_CELL} {' '.join(ports)}", f"cpin A VGND {capacitance:.6g}",
+    pin = ["cpin A VGND {capacitance:.6g}".format(capacitance=capacitance)] if series is None else [
+        f"rseries A inner {series:.6g}", f"cpin inner VGND {capacitance:.6g}"]
+    text = "\n".join([f".subckt {CAPACITOR_CELL} {' '.join(ports)}", *pin,
                       "bout inverted VGND v=v(VPWR)-v(A)", f"rout inverted Y {resistance:.6g}", ".ends"])
     subckt = Subckt(name=CAPACITOR_CELL, ports=ports, devices=[], text=text)
     source = DeckSource(models="* no device models", netlist=text, label="capacitor")

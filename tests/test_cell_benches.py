@@ -69,8 +69,8 @@ def test_inverter_settled_pin_charge_is_the_ring_load_per_fanout(hd_inverter):
     # its supply per period, so slew and load drop out; at tt_025C_1v80 they lie 0.2 % apart (2.057 and 2.061 fF)
     raw, rows = hd_inverter
     per_fanout = rows["rise"]["ceff_fo3_ff"] - rows["rise"]["ceff_fo2_ff"]
-    assert rows["rise"]["pin_settled_rise_ff"] == pytest.approx(per_fanout, rel=0.01)
-    assert raw["pincap"]["settled"]["A:-"]["rise"] == pytest.approx(per_fanout * 1e-15, rel=0.01)
+    assert rows["rise"]["pin_rise_ff"] == pytest.approx(per_fanout, rel=0.01)
+    assert raw["pincap"]["measured"]["A:-"]["rise"] == pytest.approx(per_fanout * 1e-15, rel=0.01)
 
 
 @pytest.mark.spice
@@ -79,9 +79,9 @@ def test_inverter_pin_charge_over_the_ramp_is_larger_for_the_rising_input(hd_inv
     # Miller charge through the gate-drain capacitance; both windows end before the output has settled
     _, rows = hd_inverter
     row = rows["rise"]
-    assert row["pin_rise_ff"] > 1.03 * row["pin_fall_ff"]
-    assert row["pin_rise_ff"] < row["pin_settled_rise_ff"]
-    assert row["pin_fall_ff"] < row["pin_settled_fall_ff"]
+    assert row["pin_swing_rise_ff"] > 1.03 * row["pin_swing_fall_ff"]
+    assert row["pin_swing_rise_ff"] < row["pin_rise_ff"]
+    assert row["pin_swing_fall_ff"] < row["pin_fall_ff"]
 
 
 @pytest.mark.spice

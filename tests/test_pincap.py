@@ -95,11 +95,21 @@ def capacitor(request):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("window", ["measured", "settled"])
+@pytest.mark.parametrize("window", ["measured", "swing"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_capacitor_reads_back_within_one_percent(capacitor, window, edge):
     value, result = capacitor
     assert result[window]["A:-"][edge] == pytest.approx(value, rel=0.01)
+
+
+@pytest.mark.spice
+def test_capacitor_behind_a_resistor_reads_back_until_settled():
+    # 2 fF behind 10 kOhm lags the 167 ps ramp by 20 ps, so the charge within the ramp alone reads about 12 % low
+    kind, result = isolated(capacitor_pincap, 2e-15, 1e3, 1.8, None, 10e3)
+    assert kind == "value", result
+    for edge in ("rise", "fall"):
+        assert result["measured"]["A:-"][edge] == pytest.approx(2e-15, rel=0.01)
+        assert result["swing"]["A:-"][edge] < 0.95 * 2e-15
 
 
 @pytest.mark.spice

@@ -78,8 +78,9 @@ HAND_ROWS = {
         "elr_50_100_kohm": 5.198604,  # 5/4 * 6 * ln(1.8 / 0.9) = 7.5 * ln 2
         "step_load_pf": 1.0, "step_ps": 5250.0, "step_from_elr_ps": 5200.0,
         "step_error_pct": 0.9615385,  # 50 / 5200
-        "pincap_slew_ps": 100.0, "pincap_load_ff": 10.0, "pin_rise_ff": 1.9, "pin_fall_ff": 1.75,
-        "pin_settled_rise_ff": 2.05, "pin_settled_fall_ff": 2.04,
+        "pincap_slew_ps": 100.0, "pincap_load_ff": 10.0, "pin_rise_ff": 2.05, "pin_fall_ff": 2.04,
+        "pin_swing_rise_ff": 1.9, "pin_swing_fall_ff": 1.75,
+        "rise_capacitance_ff": 2.05, "fall_capacitance_ff": 2.04, "capacitance_ff": 2.05,
         "tpd_fo1_ps": 30.0, "slew_fo1_ps": 24.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
         "ceff_fo1_ff": 2.2,  # 18 uA * 220 ps / 1.8 V
         "tpd_fo2_ps": 50.0, "slew_fo2_ps": 44.0, "period_fo2_ps": 360.0, "idda_fo2_ua": 27.002,
@@ -102,8 +103,9 @@ HAND_ROWS = {
         "elr_50_100_kohm": 2.599302,  # 5/4 * 3 * ln(1.8 / 0.9) = 3.75 * ln 2
         "step_load_pf": 1.0, "step_ps": 2590.0, "step_from_elr_ps": 2600.0,
         "step_error_pct": -0.3846154,  # -10 / 2600
-        "pincap_slew_ps": 100.0, "pincap_load_ff": 10.0, "pin_rise_ff": 1.9, "pin_fall_ff": 1.75,
-        "pin_settled_rise_ff": 2.05, "pin_settled_fall_ff": 2.04,
+        "pincap_slew_ps": 100.0, "pincap_load_ff": 10.0, "pin_rise_ff": 2.05, "pin_fall_ff": 2.04,
+        "pin_swing_rise_ff": 1.9, "pin_swing_fall_ff": 1.75,
+        "rise_capacitance_ff": 2.05, "fall_capacitance_ff": 2.04, "capacitance_ff": 2.05,
         "tpd_fo1_ps": 14.0, "slew_fo1_ps": 16.0, "period_fo1_ps": 220.0, "idda_fo1_ua": 18.002,
         "ceff_fo1_ff": 2.2,
         "tpd_fo2_ps": 22.0, "slew_fo2_ps": 28.0, "period_fo2_ps": 360.0, "idda_fo2_ua": 27.002,
@@ -256,7 +258,7 @@ SPLITS = {"rise": (12 * PS, 9 * PS), "fall": (8 * PS, 11 * PS)}
 STAGE = {"rise": 40 * PS, "fall": 42 * PS}
 STEP = {"measured": {"rise": 30 * PS, "fall": 15 * PS}, "expected": {"rise": 28 * PS, "fall": 16 * PS}}
 PINCAP = {"slew": 500 * PS, "load": 2e-15, "measured": {KEY: {"rise": 2.1e-15, "fall": 1.8e-15}},
-          "settled": {KEY: {"rise": 2.3e-15, "fall": 2.2e-15}}}
+          "swing": {KEY: {"rise": 2.3e-15, "fall": 2.2e-15}}}
 SLEW_PER_FANOUT = {"rise": 15 * PS, "fall": 10 * PS}
 IDDA_PER_FANOUT = 20e-6
 
@@ -356,7 +358,10 @@ def test_reference_rows_pincap(rows):
         assert row["pincap_slew_ps"] == pytest.approx(500.0, rel=1e-12)
         assert row["pincap_load_ff"] == pytest.approx(2.0, rel=1e-12)
         assert (row["pin_rise_ff"], row["pin_fall_ff"]) == pytest.approx((2.1, 1.8), rel=1e-12)
-        assert (row["pin_settled_rise_ff"], row["pin_settled_fall_ff"]) == pytest.approx((2.3, 2.2), rel=1e-12)
+        assert (row["pin_swing_rise_ff"], row["pin_swing_fall_ff"]) == pytest.approx((2.3, 2.2), rel=1e-12)
+        # one state, so the pin's greatest are its own, and the rise is the greater
+        assert (row["rise_capacitance_ff"], row["fall_capacitance_ff"], row["capacitance_ff"]) == pytest.approx(
+            (2.1, 1.8, 2.1), rel=1e-12)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -414,7 +419,7 @@ def test_reference_rows_missing_fanout():
     ("pincap", "slew"),
     ("pincap", "load"),
     ("pincap", "measured", KEY),
-    ("pincap", "settled", KEY, "fall"),
+    ("pincap", "swing", KEY, "fall"),
 ])
 def test_reference_rows_missing_key(path):
     raw = synthetic_raw()
