@@ -179,7 +179,9 @@ The check therefore proves the integral, its window and the bench's wiring, but 
 Pin capacitance
 ---------------
 
-The input capacitance of a pin is the charge that its source delivers over the input's swing divided by the swing. Every input pin of every characterised cell is measured in each sensitising state of its arcs, for both input edges, at one fixed point for both libraries: a table slew of 100 ps and an output load of 10 fF. Each instance has its side inputs at the arc's ``when`` state, its pin on its own source and its output on the load capacitor. The transient starts from the DC operating point with the source at the start rail. At 20 ps the source ramps once from rail to rail over the full-swing ramp of the table slew (167 ps in hd and 125 ps in hdll, whose derate is 0.75). Integration is gear with a step limit of a two-hundredth of the ramp. The charge is the integral of the current leaving the source, and dividing it by V_end - V_start makes both edges positive. The same integral from the ramp's start to the end of the run, with the output settled, is recorded as the settled capacitance. Both windows are kept until the design review settles which one the Liberty carries.
+The input capacitance of a pin is the charge that its source delivers for the input's swing divided by the swing. Every input pin of every characterised cell is measured in each sensitising state of its arcs, for both input edges, at one fixed point for both libraries: a table slew of 100 ps and an output load of 10 fF. Each instance has its side inputs at the arc's ``when`` state, its pin on its own source and its output on the load capacitor. The transient starts from the DC operating point with the source at the start rail. At 20 ps the source ramps once from rail to rail over the full-swing ramp of the table slew (167 ps in hd and 125 ps in hdll, whose derate is 0.75). Integration is gear with a step limit of a two-hundredth of the ramp. The charge is the integral of the current leaving the source from the ramp's start to the end of the run, when the output has settled, and dividing it by V_end - V_start makes both edges positive. The charge within the ramp alone is reported beside it as the swing window.
+
+The capacitance takes the whole charge because the charge within the ramp misses the Miller charge that flows after the ramp has ended. In the review of the pin-capacitance bench (doc/design_review.rst, M1) the swing window read 15 % to 20 % below the ring's Ceff increment per load copy on hd inv_1 and hd and hdll nand3_1 A, and 14 % above it on hdll xor2_1 B, while the settled charge lay within 0.3 % of it. Used for the electrical effort of a chain stage, the swing window put hd nand3_1 A driving inv_1 13 % high.
 
 .. list-table::
    :header-rows: 1
@@ -187,17 +189,17 @@ The input capacitance of a pin is the charge that its source delivers over the i
    * - quantity
      - definition
    * - ``pin_rise_ff``, ``pin_fall_ff``
-     - charge over the input's rise or fall ramp divided by the swing, per arc
-   * - ``pin_settled_rise_ff``, ``pin_settled_fall_ff``
-     - the same from the ramp's start to the end of the run
-   * - ``rise_capacitance``, ``fall_capacitance``
-     - the greatest ``pin_rise_ff`` or ``pin_fall_ff`` over the pin's states
-   * - ``capacitance``
-     - the greater of the two, so that a load computed from it is never short
+     - charge from the start of the input's rise or fall ramp until the output has settled, divided by the swing, per arc (the pin in that arc's state)
+   * - ``pin_swing_rise_ff``, ``pin_swing_fall_ff``
+     - the same charge within the ramp alone, reported and not used
+   * - ``rise_capacitance_ff``, ``fall_capacitance_ff``
+     - the greatest ``pin_rise_ff`` or ``pin_fall_ff`` over the pin's states, written as Liberty's ``rise_capacitance`` and ``fall_capacitance``
+   * - ``capacitance_ff``
+     - the greater of the two, Liberty's ``capacitance``, so that a load computed from it is never short
 
-A run lasts the longest ramp of its pass and then ten times the longer of that ramp and the greatest estimated output transition, which is the 50 to 100 % ELR of the output edge times the load. In a probe run of the nine cells of both libraries at the three corners, every output came within 1 % of VDD of its final rail no later than 7.2 of these times after its ramp (hd xor2_1 A with B low, input fall, at ss_n40C_1v44). An output that ends further than 1 % of VDD from its rail fails the cell with the arc and edge named.
+A run lasts the longest ramp of its pass and then ten times the longer of that ramp and the greatest estimated output transition, which is the 50 to 100 % ELR of the output edge times the load. In a probe run of the nine cells of both libraries at the three corners, every output came within 1 % of VDD of its final rail no later than 7.2 of these times after its ramp (hd xor2_1 A with B low, input fall, at ss_n40C_1v44). An output that ends further than 1 % of VDD from its rail fails the cell with the arc and edge named. On arcs with an inner stack node the charge still creeps after the output has settled, because the node keeps charging. In the same probe it moved by up to about 1 % between the output's settling and 6 ns (hdll o21ai_4 A2 input fall at ss_n40C_1v44, 7.563 against 7.647 fF), so the figure belongs to the run length above.
 
-``runs/pin_loads.py`` ran the bench on inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc (``.venv/bin/python runs/pin_loads.py --corner tt_025C_1v80 --jobs 2``), at the fixed point and at a slew of 500 ps into 2 fF. The swing window grows by 5.6 % to 23 % at the slower, lighter point, because more of the output's transition, and of the Miller charge through the gate-drain capacitance, falls within the slower ramp. The settled window moves by at most 0.28 %, on the falls of nand3_1 B and C, whose inner stack nodes still draw charge after the output has settled.
+``runs/pin_loads.py`` ran the bench on inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc (``.venv/bin/python runs/pin_loads.py --corner tt_025C_1v80 --jobs 2``), at the fixed point and at a slew of 500 ps into 2 fF. The capacitance moves by at most 0.28 %, on the falls of nand3_1 B and C, whose inner stack nodes still draw charge after the output has settled. The swing window grows by 5.6 % to 23 % at the slower, lighter point, because more of the output's transition, and of the Miller charge through the gate-drain capacitance, falls within the slower ramp.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +208,8 @@ A run lasts the longest ramp of its pass and then ten times the longer of that r
      - cell and pin
      - swing rise / fall, 100 ps and 10 fF (fF)
      - swing rise / fall, 500 ps and 2 fF (fF)
-     - settled rise / fall, 100 ps and 10 fF (fF)
-     - settled rise / fall, 500 ps and 2 fF (fF)
+     - rise / fall, 100 ps and 10 fF (fF)
+     - rise / fall, 500 ps and 2 fF (fF)
    * - sky130_fd_sc_hd
      - inv_1 A
      - 1.888 / 1.749
@@ -257,7 +259,7 @@ A run lasts the longest ramp of its pass and then ten times the longer of that r
      - 2.223 / 2.188
      - 2.223 / 2.193
 
-The settled charge runs between the same two DC states as the charge that a load copy of a ring stage draws from its supply in a period, so it is compared with the ring's Ceff increment from fanout 2 to 3. In the runs ``accord run --build build/pincap --corner CORNER --cells inv_1 nand3_1 --jobs 2`` at commit ea30fbc the settled rise of inv_1 lies 0.20 % below the increment at tt_025C_1v80 in both libraries (hd 2.057 fF against 2.061 fF), and ``tests/test_cell_benches.py`` holds the two within 1 % there. At ss_n40C_1v44 it lies 0.14 % (hd) and 0.13 % (hdll) above, and at ff_100C_1v95 2.8 % (hd) and 1.6 % (hdll) below, for a reason that no run has isolated. The same test holds the input rise of hd inv_1 above its fall in the swing window, because the rising input turns on the stronger pull-down, so a swapped edge is caught. The second simulation replaces the cell with a linear capacitor from the pin to ground and an ideal inverter on the output. 2 fF and 20 fF read back within 0.03 % over the swing and within 1e-7 settled, for both edges, against the 1 % that ``tests/test_pincap.py`` allows. Two runs of inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc agree exactly in both windows.
+The capacitance runs between the same two DC states as the charge that a load copy of a ring stage draws from its supply in a period, so it is compared with the ring's Ceff increment from fanout 2 to 3. In the runs ``accord run --build build/pincap --corner CORNER --cells inv_1 nand3_1 --jobs 2`` at commit ea30fbc the rise capacitance of inv_1 lies 0.20 % below the increment at tt_025C_1v80 in both libraries (hd 2.057 fF against 2.061 fF), and ``tests/test_cell_benches.py`` holds the two within 1 % there. At ss_n40C_1v44 it lies 0.14 % (hd) and 0.13 % (hdll) above, and at ff_100C_1v95 2.8 % (hd) and 1.6 % (hdll) below, for a reason that no run has isolated. The same test holds the input rise of hd inv_1 above its fall in the swing window, because the rising input turns on the stronger pull-down, so a swapped edge is caught. The second simulation replaces the cell with a linear capacitor from the pin to ground and an ideal inverter on the output. 2 fF and 20 fF read back within 1e-7 and, in the swing window, within 0.03 %, for both edges, against the 1 % that ``tests/test_pincap.py`` allows. The same test puts 2 fF behind 10 kOhm, which lags the 167 ps ramp by 20 ps, and requires the capacitance within 1 % and the swing window more than 5 % low, so a bench that stopped at the ramp's end would fail it. Two runs of inv_1 and nand3_1 of both libraries at tt_025C_1v80 and commit ea30fbc agree exactly in both windows.
 
 Leak extension and effective capacitance
 ----------------------------------------

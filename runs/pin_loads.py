@@ -4,8 +4,8 @@ Run from the repository root:
 
     .venv/bin/python runs/pin_loads.py --corner tt_025C_1v80 --jobs 2
 
-Each arc and input edge is given at the bench's point and at the second one, over the input's swing and until the
-run's end, with the change from the bench's point in per cent.
+Each arc and input edge is given at the bench's point and at the second one, until the run's end (the capacitance)
+and within the input's ramp (the swing window), with the change from the bench's point in per cent.
 """
 import argparse
 import json
@@ -29,7 +29,7 @@ def rows(result):
     for key in bench["measured"]:
         for edge in ("rise", "fall"):
             row = {"library": result["library"], "cell": result["cell"], "arc": key, "edge": edge}
-            for window in ("measured", "settled"):
+            for window in ("measured", "swing"):
                 first, other = bench[window][key][edge], second[window][key][edge]
                 row[window] = (first * 1e15, other * 1e15, 100 * (other - first) / first)
             yield row
@@ -54,15 +54,15 @@ def main():
         results = [job.result() for job in jobs]
 
     first, second = (f"{slew * 1e12:g} ps, {load * 1e15:g} fF" for slew, load in points)
-    print(f"| library | cell | arc | input edge | swing at {first} (fF) | swing at {second} (fF) | change % "
-          f"| settled at {first} (fF) | settled at {second} (fF) | change % |")
+    print(f"| library | cell | arc | input edge | capacitance at {first} (fF) | at {second} (fF) | change % "
+          f"| swing window at {first} (fF) | at {second} (fF) | change % |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for result in results:
         for row in rows(result):
-            swing, settled = row["measured"], row["settled"]
+            whole, swing = row["measured"], row["swing"]
             print(f"| {row['library'].rsplit('_', 1)[-1]} | {row['cell']} | {row['arc']} | {row['edge']} "
-                  f"| {swing[0]:.4f} | {swing[1]:.4f} | {swing[2]:+.2f} "
-                  f"| {settled[0]:.4f} | {settled[1]:.4f} | {settled[2]:+.2f} |")
+                  f"| {whole[0]:.4f} | {whole[1]:.4f} | {whole[2]:+.2f} "
+                  f"| {swing[0]:.4f} | {swing[1]:.4f} | {swing[2]:+.2f} |")
     print()
     print("| library | cell | seconds at " + " | seconds at ".join((first, second)) + " |")
     print("|---|---|---|---|")
