@@ -78,6 +78,22 @@ def _effort_table(rows):
                               "p mean"], body)])
 
 
+def _pin_table(rows):
+    """Per pin, the least and greatest input capacitance over its states for each input edge, and Liberty's three."""
+    pins = {}
+    for row in rows:
+        pins.setdefault((row["cell"], row["pin"]), {})[row["when"]] = row
+    body = []
+    for (cell, pin), states in pins.items():
+        first = next(iter(states.values()))
+        spans = [f"{min(float(row[f'pin_{edge}_ff']) for row in states.values()):.3f} to "
+                 f"{max(float(row[f'pin_{edge}_ff']) for row in states.values()):.3f}" for edge in ("rise", "fall")]
+        body.append([_short(cell), pin, str(len(states)), *spans, _number(first, "rise_capacitance_ff", 3),
+                     _number(first, "fall_capacitance_ff", 3), _number(first, "capacitance_ff", 3)])
+    return _table(["cell", "pin", "states", "rise over states", "fall over states", "rise_capacitance",
+                   "fall_capacitance", "capacitance"], body)
+
+
 def _level_table(rows):
     arcs = [row for row in rows if row["edge"] == "rise"]
     return _table(
@@ -299,6 +315,7 @@ def _corner_section(build, corner, names):
         parts += ["", f"### {name}", "", _delay_table(rows)]
         if all("g" in row for row in rows):
             parts += ["", _effort_table(rows)]
+        parts += ["", _pin_table(rows)]
         parts += ["", _level_table(rows)]
         parts += _extension_section(rows)
         misses = fanout3_misses(rows)
@@ -352,6 +369,9 @@ def first_cells(build, corners, libraries, title="First cells", signoff_runs=(),
         f"{STEP_LOAD * 1e12:g} pF with C times the 50 to 100 % integral. Where the run holds the library's "
         "inv_1, the logical effort g = T1 / tau and the parasitic delay p = T0 / tau follow per arc and output "
         "edge, with tau the T1 of inv_1 for the same edge, and the mean of the two edges. "
+        "The pin table gives, per input pin, the range of its capacitance in fF over its sensitising states for a "
+        "rising and a falling input, each the charge drawn from the pin's ramp until the output has settled over "
+        "the swing, at the bench's slew and load, and the greatest of them as Liberty's three attributes. "
         "The next table gives logic levels, "
         "currents and effective capacitance per arc. Currents "
         "are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. "

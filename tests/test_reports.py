@@ -291,3 +291,19 @@ def test_report_effort_table_against_the_inverter(tmp_path):
 def test_report_without_the_inverter_has_no_effort_table(tmp_path):
     text = reports.first_cells(hand_build(tmp_path), [CORNER], [LIBRARY])
     assert "tau = " not in text and "| g rise |" not in text
+
+
+def test_report_pin_table_from_the_states(tmp_path):
+    build = hand_build(tmp_path)
+    text = reports.first_cells(build, [CORNER], [LIBRARY])
+    assert "| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance " \
+           "| capacitance |" in text
+    assert "| hand_1 | A | 1 | 2.050 to 2.050 | 2.040 to 2.040 | 2.050 | 2.040 | 2.050 |" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_table_spans_the_states_in_either_order(order):
+    states = [{"cell": "sky130_fd_sc_hd__nand2_1", "pin": "A", "when": when, "pin_rise_ff": rise, "pin_fall_ff": fall,
+               "rise_capacitance_ff": 2.2, "fall_capacitance_ff": 2.1, "capacitance_ff": 2.2}
+              for when, rise, fall in (("B", 2.2, 1.9), ("!B", 2.0, 2.1))][::order]
+    assert "| nand2_1 | A | 2 | 2.000 to 2.200 | 1.900 to 2.100 | 2.200 | 2.100 | 2.200 |" in reports._pin_table(states)

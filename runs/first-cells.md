@@ -2,26 +2,42 @@
 
 Every figure below was simulated on the kits' netlists with ngspice through libngspice. `accord report` writes this page from the reference data in `build/first/CORNER/LIBRARY/reference.csv`, once that data agrees with the raw measurements of each cell, and from the bench costs that each worker recorded. Each corner names the command and commit of the runs that measured it.
 
-The first table of each library gives resistance and delay split per arc and edge. ELR is in kOhm and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its DC state, which is reported and not gated. The step error compares the step discharge into 50 pF with C times the 50 to 100 % integral. The second table gives logic levels, currents and effective capacitance per arc. Currents are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. The third table gives, per arc and fanout, C_L (array) in fF from the slope of the open array's current against frequency and the greatest distance in % of a point from that line, with the saturation currents Idsn and Idsp in uA and CL0 and CL1 in fF. The fourth gives I_L in pA per stage from the line's intercept with its standard error, and the shares of 5 I_L and 5 Iddq in the ring's whole current. The fifth gives the error in % of the ring model's delay t_pd = C_L (R_up + R_down) / 2 against the mean of the ring's edges, and of its current with the leak term against the ring's, in each ELR window. The sixth gives k_AC = t_pd / (C_L * integral) per edge, window and fanout, and the seventh summarises k_AC over every arc and fanout beside the thesis coefficients, with the two-stage (positive-unate) arcs apart. The last compares the three capacitances of inv_1. Bench costs are the seconds each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident memory.
+The first table of each library gives resistance and delay split per arc and edge. ELR is in kOhm and delays are in ps. The stage at fanout 3 is taken on its second switching at the fanout-3 ring's period, and the gate compares T0 + 3 T1 with it. From rest is the stage's first transition from its DC state, which is reported and not gated. The step error compares the step discharge into 50 pF with C times the 50 to 100 % integral. Where the run holds the library's inv_1, the logical effort g = T1 / tau and the parasitic delay p = T0 / tau follow per arc and output edge, with tau the T1 of inv_1 for the same edge, and the mean of the two edges. The pin table gives, per input pin, the range of its capacitance in fF over its sensitising states for a rising and a falling input, each the charge drawn from the pin's ramp until the output has settled over the swing, at the bench's slew and load, and the greatest of them as Liberty's three attributes. The next table gives logic levels, currents and effective capacitance per arc. Currents are in uA (Iddq in pA), periods in ps and Ceff (ring) in fF per stage. Then, per arc and fanout, C_L (array) in fF from the slope of the open array's current against frequency and the greatest distance in % of a point from that line, with the saturation currents Idsn and Idsp in uA and CL0 and CL1 in fF. Next, I_L in pA per stage from the line's intercept with its standard error, and the shares of 5 I_L and 5 Iddq in the ring's whole current. Then the error in % of the ring model's delay t_pd = C_L (R_up + R_down) / 2 against the mean of the ring's edges, and of its current with the leak term against the ring's, in each ELR window. Then k_AC = t_pd / (C_L * integral) per edge, window and fanout, and a summary of k_AC over every arc and fanout beside the thesis coefficients, with the two-stage (positive-unate) arcs apart. The last compares the three capacitances of inv_1. Bench costs are the seconds each bench took in the cell's worker, which runs one ngspice thread, and the worker's peak resident memory.
 
 This page was written by `accord report --build build/first --corner tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95`.
 
 ## tt_025C_1v80
 
-Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 nand3_1 --jobs 3` at commit 50683da341e3.
+Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 nand3_1 --jobs 2` at commit 3535955b325f.
 
 ### sky130_fd_sc_hd
 
 | cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 | T0 + 3 T1 | stage fo3 | error % | from rest | error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | rise | 9.575 | 9.198 | 0.00 | 31.12 | 52.91 | 75.65 | 98.61 | 8.27 | 22.55 | 75.92 | 75.61 | 0.41 | 75.62 | 0.39 |
-| inv_1 | A | - | fall | 3.769 | 4.014 | 0.00 | 21.74 | 37.14 | 52.24 | 67.33 | 6.64 | 15.18 | 52.19 | 52.19 | 0.00 | 52.23 | -0.07 |
+| inv_1 | A | - | rise | 9.575 | 9.198 | 0.00 | 31.12 | 52.91 | 75.62 | 98.62 | 8.27 | 22.55 | 75.92 | 75.61 | 0.41 | 75.62 | 0.39 |
+| inv_1 | A | - | fall | 3.769 | 4.014 | 0.00 | 21.74 | 37.14 | 52.23 | 67.33 | 6.64 | 15.18 | 52.19 | 52.19 | 0.00 | 52.24 | -0.09 |
 | nand3_1 | A | B&C | rise | 9.575 | 9.198 | 0.00 | 49.79 | 79.27 | 109.55 | 140.21 | 19.32 | 30.19 | 109.88 | 109.40 | 0.44 | 109.44 | 0.40 |
 | nand3_1 | A | B&C | fall | 9.381 | 9.474 | 0.00 | 40.20 | 62.31 | 85.08 | 108.10 | 17.31 | 22.67 | 85.32 | 85.05 | 0.31 | 85.10 | 0.26 |
 | nand3_1 | B | A&C | rise | 9.575 | 9.198 | 0.01 | 59.48 | 87.11 | 115.61 | 144.50 | 30.79 | 28.39 | 115.96 | 115.49 | 0.41 | 115.89 | 0.06 |
 | nand3_1 | B | A&C | fall | 9.381 | 9.474 | 0.01 | 45.54 | 65.91 | 86.74 | 107.91 | 24.54 | 20.82 | 87.00 | 86.72 | 0.33 | 89.06 | -2.31 |
-| nand3_1 | C | A&B | rise | 9.575 | 9.198 | 0.01 | 65.93 | 93.75 | 122.49 | 151.64 | 36.98 | 28.63 | 122.86 | 122.38 | 0.39 | 123.10 | -0.20 |
+| nand3_1 | C | A&B | rise | 9.575 | 9.198 | 0.01 | 65.93 | 93.75 | 122.49 | 151.65 | 36.98 | 28.63 | 122.86 | 122.38 | 0.39 | 123.10 | -0.19 |
 | nand3_1 | C | A&B | fall | 9.381 | 9.474 | 0.01 | 47.61 | 66.74 | 85.68 | 104.62 | 28.67 | 18.99 | 85.65 | 85.65 | -0.00 | 89.41 | -4.20 |
+
+tau = 22.55 ps (rise) and 15.18 ps (fall).
+
+| cell | pin | when | sense | g rise | g fall | p rise | p fall | g mean | p mean |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | negative | 1.00 | 1.00 | 0.37 | 0.44 | 1.00 | 0.40 |
+| nand3_1 | A | B&C | negative | 1.34 | 1.49 | 0.86 | 1.14 | 1.42 | 1.00 |
+| nand3_1 | B | A&C | negative | 1.26 | 1.37 | 1.37 | 1.62 | 1.32 | 1.49 |
+| nand3_1 | C | A&B | negative | 1.27 | 1.25 | 1.64 | 1.89 | 1.26 | 1.76 |
+
+| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance | capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 2.057 to 2.057 | 2.056 to 2.056 | 2.057 | 2.056 | 2.057 |
+| nand3_1 | A | 1 | 2.057 to 2.057 | 2.056 to 2.056 | 2.057 | 2.056 | 2.057 |
+| nand3_1 | B | 1 | 2.030 to 2.030 | 1.999 to 1.999 | 2.030 | 1.999 | 2.030 |
+| nand3_1 | C | 1 | 2.027 to 2.027 | 1.994 to 1.994 | 2.027 | 1.994 | 2.027 |
 
 | cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 | Ceff fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -32,22 +48,22 @@ Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 
 
 | cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 | residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 3.043 | 5.098 | 7.157 | 9.216 | 0.0014 | 0.0019 | 0.0002 | 0.0003 | 296.2 | 133.7 | 0.890 | 2.253 |
-| nand3_1 | A | B&C | 3.591 | 5.655 | 7.715 | 9.775 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 123.3 | 133.7 | 1.308 | 1.887 |
-| nand3_1 | B | A&C | 4.288 | 6.281 | 8.277 | 10.276 | 0.0997 | 0.0808 | 0.0697 | 0.0629 | 123.3 | 133.7 | 1.975 | 1.757 |
-| nand3_1 | C | A&B | 4.911 | 6.908 | 8.905 | 10.903 | 0.2070 | 0.1526 | 0.1243 | 0.1061 | 123.3 | 133.7 | 2.344 | 1.700 |
+| inv_1 | A | - | 3.043 | 5.098 | 7.157 | 9.216 | 0.0013 | 0.0019 | 0.0002 | 0.0004 | 296.2 | 133.7 | 0.890 | 2.253 |
+| nand3_1 | A | B&C | 3.591 | 5.655 | 7.715 | 9.775 | 0.0001 | 0.0000 | 0.0003 | 0.0003 | 123.3 | 133.7 | 1.308 | 1.887 |
+| nand3_1 | B | A&C | 4.288 | 6.281 | 8.277 | 10.276 | 0.0997 | 0.0808 | 0.0697 | 0.0630 | 123.3 | 133.7 | 1.975 | 1.757 |
+| nand3_1 | C | A&B | 4.911 | 6.908 | 8.905 | 10.903 | 0.2070 | 0.1526 | 0.1243 | 0.1060 | 123.3 | 133.7 | 2.344 | 1.700 |
 
 | cell | pin | when | I_L fo1 | I_L fo2 | I_L fo3 | I_L fo4 | leak share % fo1 | leak share % fo2 | leak share % fo3 | leak share % fo4 | Iddq share % fo1 | Iddq share % fo2 | Iddq share % fo3 | Iddq share % fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 143.4 +- 82.8 | -49.2 +- 109.5 | 11.6 +- 13.2 | 7.1 +- 17.7 | 0.0007 | -0.00024 | 0.000058 | 0.000036 | 0.0000042 | 0.0000042 | 0.0000043 | 0.0000043 |
-| nand3_1 | A | B&C | 11.5 +- 3.0 | -1.0 +- 3.9 | 6.8 +- 2.7 | 1.9 +- 6.0 | 0.000081 | -0.000007 | 0.000047 | 0.000014 | 0.000016 | 0.000016 | 0.000016 | 0.000016 |
-| nand3_1 | B | A&C | 15805.7 +- 4227.7 | 12825.3 +- 3439.0 | 11158.8 +- 2953.6 | 10116.6 +- 2652.3 | 0.11 | 0.087 | 0.076 | 0.069 | 0.000016 | 0.000015 | 0.000016 | 0.000016 |
-| nand3_1 | C | A&B | 33555.5 +- 9372.5 | 24808.3 +- 6849.4 | 20216.0 +- 5532.8 | 17352.3 +- 4692.1 | 0.22 | 0.16 | 0.13 | 0.11 | 0.000015 | 0.000015 | 0.000015 | 0.000015 |
+| inv_1 | A | - | 134.5 +- 76.0 | -49.4 +- 108.7 | 10.9 +- 12.5 | 9.5 +- 21.9 | 0.00065 | -0.00024 | 0.000054 | 0.000048 | 0.0000042 | 0.0000042 | 0.0000043 | 0.0000043 |
+| nand3_1 | A | B&C | 11.6 +- 3.2 | -4.0 +- 1.9 | 17.8 +- 13.9 | 8.7 +- 13.4 | 0.000081 | -0.000028 | 0.00013 | 0.000062 | 0.000016 | 0.000016 | 0.000016 | 0.000016 |
+| nand3_1 | B | A&C | 15806.1 +- 4229.0 | 12826.3 +- 3439.7 | 11160.2 +- 2953.7 | 10106.8 +- 2658.8 | 0.11 | 0.087 | 0.076 | 0.069 | 0.000016 | 0.000015 | 0.000016 | 0.000016 |
+| nand3_1 | C | A&B | 33556.9 +- 9374.3 | 24807.9 +- 6849.1 | 20216.0 +- 5532.8 | 17350.2 +- 4688.5 | 0.22 | 0.16 | 0.13 | 0.11 | 0.000015 | 0.000015 | 0.000015 | 0.000015 |
 
 | cell | pin | when | window | t_pd fo1 | t_pd fo2 | t_pd fo3 | t_pd fo4 | I_R fo1 | I_R fo2 | I_R fo3 | I_R fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | - | 10-90 | -23.2 | -24.5 | -25.3 | -25.9 | 30.9 | 32.7 | 34.1 | 35.1 |
-| inv_1 | A | - | 50-100 | -23.9 | -25.2 | -26.1 | -26.6 | 32.2 | 34.1 | 35.4 | 36.4 |
+| inv_1 | A | - | 50-100 | -23.9 | -25.2 | -26.0 | -26.6 | 32.2 | 34.1 | 35.4 | 36.4 |
 | nand3_1 | A | B&C | 10-90 | -24.4 | -24.3 | -24.9 | -25.4 | 33.2 | 32.6 | 33.5 | 34.3 |
 | nand3_1 | A | B&C | 50-100 | -25.5 | -25.4 | -26.0 | -26.5 | 35.2 | 34.7 | 35.5 | 36.3 |
 | nand3_1 | B | A&C | 10-90 | -22.6 | -22.2 | -22.5 | -22.8 | 30.0 | 29.1 | 29.4 | 30.0 |
@@ -73,7 +89,7 @@ Measured by `accord run --build build/first --corner tt_025C_1v80 --cells inv_1 
 | single-stage | 10 to 90 % | 0.625 | fall | 16 | 0.721 | 0.639 | 1.211 | 79.4 |
 | single-stage | 50 to 100 % | 1.250 | edge mean | 16 | 1.644 | 1.548 | 1.704 | 9.5 |
 | single-stage | 50 to 100 % | 1.250 | rise | 16 | 1.884 | 1.390 | 1.949 | 29.7 |
-| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.428 | 1.266 | 2.275 | 70.7 |
+| single-stage | 50 to 100 % | 1.250 | fall | 16 | 1.427 | 1.266 | 2.275 | 70.7 |
 
 Capacitances of inv_1 in fF:
 
@@ -81,7 +97,7 @@ Capacitances of inv_1 in fF:
 |---|---|---|---|---|
 | fo1 | 3.027 | 3.043 | 3.143 | 3.8 |
 | fo2 | 5.085 | 5.098 | 5.396 | 6.1 |
-| fo3 | 7.146 | 7.157 | 7.649 | 7.0 |
+| fo3 | 7.145 | 7.157 | 7.649 | 7.0 |
 | fo4 | 9.207 | 9.216 | 9.902 | 7.5 |
 | per fanout | 2.060 | 2.058 | 2.253 | 9.5 |
 
@@ -89,14 +105,30 @@ Capacitances of inv_1 in fF:
 
 | cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 | T0 + 3 T1 | stage fo3 | error % | from rest | error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | rise | 9.014 | 8.610 | 0.00 | 32.88 | 56.18 | 80.28 | 104.98 | 8.48 | 24.09 | 80.74 | 80.21 | 0.66 | 80.22 | 0.64 |
+| inv_1 | A | - | rise | 9.014 | 8.610 | 0.00 | 32.88 | 56.18 | 80.28 | 104.99 | 8.48 | 24.09 | 80.74 | 80.21 | 0.66 | 80.22 | 0.64 |
 | inv_1 | A | - | fall | 3.991 | 4.268 | 0.00 | 24.67 | 42.00 | 59.14 | 75.95 | 7.69 | 17.08 | 58.92 | 59.14 | -0.36 | 59.17 | -0.42 |
 | nand3_1 | A | B&C | rise | 9.014 | 8.610 | 0.00 | 53.05 | 85.79 | 119.42 | 153.48 | 19.20 | 33.53 | 119.79 | 119.26 | 0.45 | 119.31 | 0.40 |
 | nand3_1 | A | B&C | fall | 9.944 | 10.146 | 0.00 | 45.51 | 70.74 | 96.51 | 122.43 | 19.66 | 25.67 | 96.67 | 96.48 | 0.20 | 96.52 | 0.16 |
 | nand3_1 | B | A&C | rise | 9.014 | 8.610 | 0.01 | 62.00 | 92.73 | 124.48 | 156.67 | 30.02 | 31.62 | 124.87 | 124.34 | 0.43 | 124.55 | 0.26 |
 | nand3_1 | B | A&C | fall | 9.944 | 10.146 | 0.01 | 50.97 | 74.41 | 98.27 | 122.42 | 26.96 | 23.84 | 98.49 | 98.26 | 0.24 | 100.84 | -2.32 |
-| nand3_1 | C | A&B | rise | 9.014 | 8.610 | 0.01 | 67.75 | 98.57 | 130.47 | 162.86 | 35.61 | 31.77 | 130.91 | 130.35 | 0.42 | 130.71 | 0.15 |
+| nand3_1 | C | A&B | rise | 9.014 | 8.610 | 0.01 | 67.75 | 98.57 | 130.48 | 162.86 | 35.61 | 31.77 | 130.91 | 130.35 | 0.42 | 130.71 | 0.15 |
 | nand3_1 | C | A&B | fall | 9.944 | 10.146 | 0.01 | 52.97 | 75.15 | 97.12 | 119.06 | 31.02 | 22.02 | 97.07 | 97.11 | -0.03 | 101.35 | -4.22 |
+
+tau = 24.09 ps (rise) and 17.08 ps (fall).
+
+| cell | pin | when | sense | g rise | g fall | p rise | p fall | g mean | p mean |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | negative | 1.00 | 1.00 | 0.35 | 0.45 | 1.00 | 0.40 |
+| nand3_1 | A | B&C | negative | 1.39 | 1.50 | 0.80 | 1.15 | 1.45 | 0.97 |
+| nand3_1 | B | A&C | negative | 1.31 | 1.40 | 1.25 | 1.58 | 1.35 | 1.41 |
+| nand3_1 | C | A&B | negative | 1.32 | 1.29 | 1.48 | 1.82 | 1.30 | 1.65 |
+
+| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance | capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 2.255 to 2.255 | 2.254 to 2.254 | 2.255 | 2.254 | 2.255 |
+| nand3_1 | A | 1 | 2.255 to 2.255 | 2.254 to 2.254 | 2.255 | 2.254 | 2.255 |
+| nand3_1 | B | 1 | 2.227 to 2.227 | 2.193 to 2.193 | 2.227 | 2.193 | 2.227 |
+| nand3_1 | C | 1 | 2.223 to 2.223 | 2.188 to 2.188 | 2.223 | 2.188 | 2.223 |
 
 | cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 | Ceff fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -107,17 +139,17 @@ Capacitances of inv_1 in fF:
 
 | cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 | residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 3.306 | 5.559 | 7.816 | 10.074 | 0.0005 | 0.0007 | 0.0004 | 0.0001 | 278.8 | 140.3 | 0.941 | 2.396 |
-| nand3_1 | A | B&C | 3.847 | 6.109 | 8.367 | 10.625 | 0.0000 | 0.0000 | 0.0001 | 0.0001 | 115.2 | 140.3 | 1.379 | 2.100 |
-| nand3_1 | B | A&C | 4.521 | 6.709 | 8.901 | 11.095 | 0.0932 | 0.0744 | 0.0643 | 0.0586 | 115.2 | 140.3 | 2.022 | 1.968 |
-| nand3_1 | C | A&B | 5.123 | 7.315 | 9.508 | 11.702 | 0.1958 | 0.1410 | 0.1136 | 0.0980 | 115.2 | 140.3 | 2.364 | 1.908 |
+| inv_1 | A | - | 3.306 | 5.559 | 7.816 | 10.074 | 0.0005 | 0.0007 | 0.0005 | 0.0001 | 278.8 | 140.3 | 0.941 | 2.396 |
+| nand3_1 | A | B&C | 3.847 | 6.109 | 8.367 | 10.625 | 0.0000 | 0.0001 | 0.0001 | 0.0002 | 115.2 | 140.3 | 1.379 | 2.100 |
+| nand3_1 | B | A&C | 4.521 | 6.709 | 8.901 | 11.095 | 0.0932 | 0.0744 | 0.0643 | 0.0585 | 115.2 | 140.3 | 2.022 | 1.968 |
+| nand3_1 | C | A&B | 5.123 | 7.315 | 9.508 | 11.702 | 0.1958 | 0.1410 | 0.1136 | 0.0981 | 115.2 | 140.3 | 2.364 | 1.908 |
 
 | cell | pin | when | I_L fo1 | I_L fo2 | I_L fo3 | I_L fo4 | leak share % fo1 | leak share % fo2 | leak share % fo3 | leak share % fo4 | Iddq share % fo1 | Iddq share % fo2 | Iddq share % fo3 | Iddq share % fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 94.1 +- 27.0 | -80.1 +- 40.9 | -50.3 +- 26.0 | 1.0 +- 3.4 | 0.00046 | -0.00039 | -0.00025 | 0.0000048 | 0.0000011 | 0.0000011 | 0.0000011 | 0.0000011 |
-| nand3_1 | A | B&C | 6.5 +- 1.6 | -1.7 +- 1.2 | 16.8 +- 4.0 | -2.1 +- 2.8 | 0.000047 | -0.000012 | 0.00012 | -0.000015 | 0.0000039 | 0.0000039 | 0.0000039 | 0.000004 |
-| nand3_1 | B | A&C | 14545.4 +- 3875.1 | 11635.1 +- 3096.8 | 10066.8 +- 2663.6 | 9071.6 +- 2411.2 | 0.1 | 0.081 | 0.07 | 0.064 | 0.0000042 | 0.0000042 | 0.0000042 | 0.0000042 |
-| nand3_1 | C | A&B | 31091.4 +- 8689.2 | 22562.6 +- 6185.7 | 18116.5 +- 4936.9 | 15495.7 +- 4226.6 | 0.2 | 0.15 | 0.12 | 0.1 | 0.0000037 | 0.0000037 | 0.0000038 | 0.0000038 |
+| inv_1 | A | - | 90.1 +- 27.8 | -80.7 +- 41.6 | -48.4 +- 27.1 | -13.7 +- 6.7 | 0.00044 | -0.0004 | -0.00024 | -0.000068 | 0.0000011 | 0.0000011 | 0.0000011 | 0.0000011 |
+| nand3_1 | A | B&C | 6.8 +- 1.4 | -4.1 +- 3.5 | 17.8 +- 4.0 | 4.9 +- 7.4 | 0.000049 | -0.000029 | 0.00013 | 0.000036 | 0.0000039 | 0.0000039 | 0.0000039 | 0.000004 |
+| nand3_1 | B | A&C | 14544.7 +- 3874.9 | 11634.7 +- 3096.5 | 10067.0 +- 2662.0 | 9071.0 +- 2410.0 | 0.1 | 0.081 | 0.07 | 0.064 | 0.0000042 | 0.0000042 | 0.0000042 | 0.0000042 |
+| nand3_1 | C | A&B | 31087.2 +- 8690.4 | 22560.9 +- 6186.2 | 18114.6 +- 4935.1 | 15495.7 +- 4226.9 | 0.2 | 0.15 | 0.12 | 0.1 | 0.0000037 | 0.0000037 | 0.0000038 | 0.0000038 |
 
 | cell | pin | when | window | t_pd fo1 | t_pd fo2 | t_pd fo3 | t_pd fo4 | I_R fo1 | I_R fo2 | I_R fo3 | I_R fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -162,16 +194,16 @@ Capacitances of inv_1 in fF:
 
 ### Bench costs
 
-| cell | load | elr | array | step | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 14.6 | 0.4 | 0.0 | 0.5 | 3.8 | 8.7 | 1.7 | 29.7 | - | - | - | 168 |
-| sky130_fd_sc_hd__nand3_1 | 14.9 | 1.5 | 0.1 | 1.3 | - | 85.0 | 18.8 | 152.0 | 8.4 | 10.5 | 11.7 | 173 |
-| sky130_fd_sc_hdll__inv_1 | 13.4 | 0.3 | 0.0 | 0.4 | 3.4 | 7.5 | 1.5 | 26.5 | - | - | - | 172 |
-| sky130_fd_sc_hdll__nand3_1 | 13.4 | 1.1 | 0.1 | 1.0 | - | 86.5 | 19.8 | 158.9 | 8.5 | 12.7 | 15.9 | 176 |
+| cell | load | elr | array | step | pincap | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 12.2 | 0.3 | 0.0 | 0.3 | 0.6 | 3.5 | 7.2 | 1.6 | 25.8 | - | - | - | 161 |
+| sky130_fd_sc_hd__nand3_1 | 11.9 | 1.2 | 0.1 | 1.2 | 1.7 | - | 59.3 | 17.7 | 119.2 | 7.0 | 8.0 | 11.1 | 166 |
+| sky130_fd_sc_hdll__inv_1 | 11.8 | 0.4 | 0.0 | 0.3 | 0.6 | 2.8 | 7.4 | 2.0 | 25.4 | - | - | - | 165 |
+| sky130_fd_sc_hdll__nand3_1 | 13.9 | 1.4 | 0.1 | 1.4 | 1.3 | - | 59.1 | 12.0 | 116.7 | 9.1 | 7.5 | 11.0 | 170 |
 
 ## ss_n40C_1v44
 
-Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 nand3_1 --jobs 3` at commit 50683da341e3.
+Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 nand3_1 --jobs 2` at commit 3535955b325f.
 
 ### sky130_fd_sc_hd
 
@@ -180,11 +212,27 @@ Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 
 | inv_1 | A | - | rise | 26.157 | 27.734 | 0.00 | 81.23 | 129.87 | 178.06 | 226.34 | 32.99 | 48.35 | 178.05 | 177.85 | 0.11 | 177.85 | 0.11 |
 | inv_1 | A | - | fall | 5.607 | 6.138 | 0.00 | 50.95 | 93.44 | 137.87 | 182.62 | 6.36 | 43.99 | 138.33 | 137.90 | 0.31 | 137.94 | 0.28 |
 | nand3_1 | A | B&C | rise | 26.157 | 27.734 | 0.00 | 128.59 | 196.34 | 264.35 | 332.24 | 60.64 | 67.89 | 264.32 | 264.05 | 0.10 | 264.06 | 0.10 |
-| nand3_1 | A | B&C | fall | 14.860 | 16.263 | 0.00 | 88.24 | 138.17 | 190.63 | 244.66 | 35.00 | 52.30 | 191.89 | 190.58 | 0.68 | 190.61 | 0.67 |
-| nand3_1 | B | A&C | rise | 26.157 | 27.734 | 0.01 | 150.05 | 213.89 | 278.49 | 343.01 | 85.49 | 64.35 | 278.55 | 278.30 | 0.09 | 278.03 | 0.19 |
+| nand3_1 | A | B&C | fall | 14.860 | 16.263 | 0.00 | 88.24 | 138.17 | 190.63 | 244.66 | 35.00 | 52.30 | 191.89 | 190.58 | 0.69 | 190.61 | 0.67 |
+| nand3_1 | B | A&C | rise | 26.157 | 27.734 | 0.01 | 150.05 | 213.89 | 278.49 | 343.01 | 85.49 | 64.35 | 278.55 | 278.30 | 0.09 | 278.02 | 0.19 |
 | nand3_1 | B | A&C | fall | 14.860 | 16.263 | 0.01 | 97.01 | 143.17 | 190.63 | 239.49 | 48.85 | 47.59 | 191.61 | 190.58 | 0.54 | 197.79 | -3.12 |
 | nand3_1 | C | A&B | rise | 26.157 | 27.734 | 0.01 | 165.93 | 229.49 | 294.08 | 358.68 | 101.34 | 64.30 | 294.23 | 293.91 | 0.11 | 293.39 | 0.29 |
 | nand3_1 | C | A&B | fall | 14.860 | 16.263 | 0.01 | 100.97 | 145.54 | 189.93 | 235.00 | 56.24 | 44.68 | 190.29 | 189.81 | 0.26 | 200.63 | -5.15 |
+
+tau = 48.35 ps (rise) and 43.99 ps (fall).
+
+| cell | pin | when | sense | g rise | g fall | p rise | p fall | g mean | p mean |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | negative | 1.00 | 1.00 | 0.68 | 0.14 | 1.00 | 0.41 |
+| nand3_1 | A | B&C | negative | 1.40 | 1.19 | 1.25 | 0.80 | 1.30 | 1.02 |
+| nand3_1 | B | A&C | negative | 1.33 | 1.08 | 1.77 | 1.11 | 1.21 | 1.44 |
+| nand3_1 | C | A&B | negative | 1.33 | 1.02 | 2.10 | 1.28 | 1.17 | 1.69 |
+
+| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance | capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 1.805 to 1.805 | 1.804 to 1.804 | 1.805 | 1.804 | 1.805 |
+| nand3_1 | A | 1 | 1.805 to 1.805 | 1.804 to 1.804 | 1.805 | 1.804 | 1.805 |
+| nand3_1 | B | 1 | 1.761 to 1.761 | 1.729 to 1.729 | 1.761 | 1.729 | 1.761 |
+| nand3_1 | C | 1 | 1.757 to 1.757 | 1.723 to 1.723 | 1.757 | 1.723 | 1.757 |
 
 | cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 | Ceff fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -196,16 +244,16 @@ Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 
 | cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 | residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | - | 2.795 | 4.589 | 6.391 | 8.194 | 0.0011 | 0.0001 | 0.0001 | 0.0001 | 155.3 | 35.4 | 1.302 | 3.057 |
-| nand3_1 | A | B&C | 3.380 | 5.180 | 6.979 | 8.780 | 0.0000 | 0.0000 | 0.0001 | 0.0001 | 57.2 | 35.4 | 1.538 | 1.932 |
+| nand3_1 | A | B&C | 3.380 | 5.180 | 6.979 | 8.780 | 0.0001 | 0.0000 | 0.0000 | 0.0001 | 57.2 | 35.4 | 1.538 | 1.932 |
 | nand3_1 | B | A&C | 3.908 | 5.632 | 7.358 | 9.087 | 0.1143 | 0.0916 | 0.0787 | 0.0710 | 57.2 | 35.4 | 2.160 | 1.800 |
-| nand3_1 | C | A&B | 4.413 | 6.144 | 7.873 | 9.601 | 0.2428 | 0.1799 | 0.1465 | 0.1251 | 57.2 | 35.4 | 2.533 | 1.752 |
+| nand3_1 | C | A&B | 4.413 | 6.144 | 7.873 | 9.601 | 0.2429 | 0.1799 | 0.1464 | 0.1250 | 57.2 | 35.4 | 2.533 | 1.752 |
 
 | cell | pin | when | I_L fo1 | I_L fo2 | I_L fo3 | I_L fo4 | leak share % fo1 | leak share % fo2 | leak share % fo3 | leak share % fo4 | Iddq share % fo1 | Iddq share % fo2 | Iddq share % fo3 | Iddq share % fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | -25.6 +- 20.0 | -2.7 +- 2.2 | -6.5 +- 2.4 | -8.6 +- 0.9 | -0.00042 | -0.000046 | -0.00011 | -0.00015 | 0.0000012 | 0.0000013 | 0.0000013 | 0.0000013 |
-| nand3_1 | A | B&C | -2.4 +- 0.6 | 1.9 +- 0.1 | -1.0 +- 0.9 | 6.6 +- 1.4 | -0.000054 | 0.000042 | -0.000022 | 0.00015 | 0.000004 | 0.000004 | 0.0000041 | 0.0000041 |
-| nand3_1 | B | A&C | 5622.9 +- 1504.6 | 4498.1 +- 1200.5 | 3887.4 +- 1023.9 | 3498.0 +- 918.8 | 0.12 | 0.099 | 0.086 | 0.078 | 0.0000025 | 0.0000025 | 0.0000025 | 0.0000025 |
-| nand3_1 | C | A&B | 12030.9 +- 3369.5 | 8860.8 +- 2462.6 | 7171.2 +- 1987.3 | 6151.7 +- 1683.8 | 0.25 | 0.19 | 0.15 | 0.13 | 0.0000035 | 0.0000035 | 0.0000035 | 0.0000036 |
+| inv_1 | A | - | -25.5 +- 20.0 | -2.6 +- 2.0 | -6.5 +- 2.5 | -8.6 +- 0.9 | -0.00042 | -0.000044 | -0.00011 | -0.00015 | 0.0000012 | 0.0000013 | 0.0000013 | 0.0000013 |
+| nand3_1 | A | B&C | 1.1 +- 1.3 | 1.9 +- 0.1 | -1.8 +- 0.5 | 6.5 +- 1.3 | 0.000025 | 0.000042 | -0.000041 | 0.00015 | 0.000004 | 0.000004 | 0.0000041 | 0.0000041 |
+| nand3_1 | B | A&C | 5623.0 +- 1504.6 | 4498.1 +- 1200.4 | 3887.4 +- 1023.9 | 3498.0 +- 918.8 | 0.12 | 0.099 | 0.086 | 0.078 | 0.0000025 | 0.0000025 | 0.0000025 | 0.0000025 |
+| nand3_1 | C | A&B | 12031.8 +- 3371.4 | 8860.7 +- 2462.5 | 7173.1 +- 1986.1 | 6151.4 +- 1683.6 | 0.25 | 0.19 | 0.15 | 0.13 | 0.0000035 | 0.0000035 | 0.0000035 | 0.0000036 |
 
 | cell | pin | when | window | t_pd fo1 | t_pd fo2 | t_pd fo3 | t_pd fo4 | I_R fo1 | I_R fo2 | I_R fo3 | I_R fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -224,7 +272,7 @@ Measured by `accord run --build build/first --corner ss_n40C_1v44 --cells inv_1 
 | inv_1 | A | - | fall | 2.032 | 2.270 | 2.405 | 2.484 | 3.712 | 4.146 | 4.393 | 4.538 |
 | nand3_1 | A | B&C | rise | 0.909 | 0.906 | 0.905 | 0.904 | 1.715 | 1.708 | 1.707 | 1.706 |
 | nand3_1 | A | B&C | fall | 1.098 | 1.122 | 1.149 | 1.172 | 2.007 | 2.050 | 2.099 | 2.142 |
-| nand3_1 | B | A&C | rise | 0.917 | 0.907 | 0.904 | 0.902 | 1.730 | 1.712 | 1.706 | 1.701 |
+| nand3_1 | B | A&C | rise | 0.917 | 0.908 | 0.904 | 0.902 | 1.730 | 1.712 | 1.706 | 1.701 |
 | nand3_1 | B | A&C | fall | 1.044 | 1.069 | 1.090 | 1.109 | 1.908 | 1.954 | 1.991 | 2.026 |
 | nand3_1 | C | A&B | rise | 0.898 | 0.893 | 0.893 | 0.893 | 1.695 | 1.684 | 1.684 | 1.684 |
 | nand3_1 | C | A&B | fall | 0.962 | 0.996 | 1.015 | 1.029 | 1.759 | 1.821 | 1.854 | 1.881 |
@@ -267,6 +315,22 @@ From rest, past the bound of the fanout-3 gate, which judges only the stage in s
 | nand3_1 | C | A&B | rise | 19.639 | 20.535 | 0.01 | 140.84 | 202.15 | 264.68 | 327.41 | 78.21 | 62.25 | 264.97 | 264.53 | 0.17 | 264.15 | 0.31 |
 | nand3_1 | C | A&B | fall | 16.463 | 18.201 | 0.01 | 103.51 | 149.08 | 193.96 | 239.02 | 58.54 | 45.14 | 193.96 | 193.87 | 0.05 | 203.66 | -4.76 |
 
+tau = 44.49 ps (rise) and 39.38 ps (fall).
+
+| cell | pin | when | sense | g rise | g fall | p rise | p fall | g mean | p mean |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | negative | 1.00 | 1.00 | 0.58 | 0.26 | 1.00 | 0.42 |
+| nand3_1 | A | B&C | negative | 1.48 | 1.29 | 1.11 | 1.03 | 1.38 | 1.07 |
+| nand3_1 | B | A&C | negative | 1.40 | 1.20 | 1.52 | 1.33 | 1.30 | 1.42 |
+| nand3_1 | C | A&B | negative | 1.40 | 1.15 | 1.76 | 1.49 | 1.27 | 1.62 |
+
+| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance | capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 1.989 to 1.989 | 1.989 to 1.989 | 1.989 | 1.989 | 1.989 |
+| nand3_1 | A | 1 | 1.989 to 1.989 | 1.989 to 1.989 | 1.989 | 1.989 | 1.989 |
+| nand3_1 | B | 1 | 1.942 to 1.942 | 1.909 to 1.909 | 1.942 | 1.909 | 1.942 |
+| nand3_1 | C | 1 | 1.938 to 1.938 | 1.903 to 1.903 | 1.938 | 1.903 | 1.938 |
+
 | cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 | Ceff fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | 1.4400 | 0.0000 | 0.0585 | 601.67 | 7.27 | 3.04 | 5.02 | 7.00 | 8.99 |
@@ -276,17 +340,17 @@ From rest, past the bound of the fanout-3 gate, which judges only the stage in s
 
 | cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 | residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 3.050 | 5.029 | 7.014 | 9.002 | 0.0001 | 0.0003 | 0.0006 | 0.0002 | 141.4 | 47.8 | 1.184 | 2.756 |
-| nand3_1 | A | B&C | 3.624 | 5.611 | 7.596 | 9.583 | 0.0000 | 0.0001 | 0.0007 | 0.0001 | 51.2 | 47.8 | 1.544 | 2.000 |
+| inv_1 | A | - | 3.050 | 5.029 | 7.014 | 9.002 | 0.0001 | 0.0004 | 0.0006 | 0.0002 | 141.4 | 47.8 | 1.184 | 2.756 |
+| nand3_1 | A | B&C | 3.624 | 5.611 | 7.596 | 9.583 | 0.0000 | 0.0001 | 0.0007 | 0.0002 | 51.2 | 47.8 | 1.544 | 2.000 |
 | nand3_1 | B | A&C | 4.120 | 6.026 | 7.934 | 9.844 | 0.1072 | 0.0853 | 0.0733 | 0.0659 | 51.2 | 47.8 | 2.060 | 1.886 |
-| nand3_1 | C | A&B | 4.591 | 6.504 | 8.415 | 10.326 | 0.2343 | 0.1701 | 0.1360 | 0.1156 | 51.2 | 47.8 | 2.350 | 1.846 |
+| nand3_1 | C | A&B | 4.591 | 6.504 | 8.415 | 10.326 | 0.2344 | 0.1703 | 0.1359 | 0.1156 | 51.2 | 47.8 | 2.350 | 1.846 |
 
 | cell | pin | when | I_L fo1 | I_L fo2 | I_L fo3 | I_L fo4 | leak share % fo1 | leak share % fo2 | leak share % fo3 | leak share % fo4 | Iddq share % fo1 | Iddq share % fo2 | Iddq share % fo3 | Iddq share % fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | -5.3 +- 1.7 | 3.2 +- 5.3 | -9.4 +- 12.5 | 18.5 +- 3.4 | -0.000073 | 0.000046 | -0.00013 | 0.00026 | 0.0000008 | 0.00000082 | 0.00000083 | 0.00000084 |
-| nand3_1 | A | B&C | -2.3 +- 0.3 | -3.9 +- 1.5 | -10.4 +- 9.6 | -1.8 +- 2.0 | -0.000046 | -0.000078 | -0.00021 | -0.000035 | 0.0000012 | 0.0000012 | 0.0000012 | 0.0000012 |
-| nand3_1 | B | A&C | 6039.3 +- 1595.9 | 4751.2 +- 1261.0 | 4074.6 +- 1076.6 | 3645.2 +- 962.4 | 0.12 | 0.093 | 0.08 | 0.072 | 0.00000054 | 0.00000055 | 0.00000055 | 0.00000055 |
-| nand3_1 | C | A&B | 13194.8 +- 3693.8 | 9496.1 +- 2630.3 | 7577.2 +- 2079.3 | 6449.9 +- 1753.3 | 0.25 | 0.18 | 0.14 | 0.12 | 0.0000016 | 0.0000016 | 0.0000016 | 0.0000016 |
+| inv_1 | A | - | -5.3 +- 1.7 | 1.8 +- 8.7 | -9.5 +- 12.4 | 18.6 +- 3.8 | -0.000073 | 0.000025 | -0.00014 | 0.00027 | 0.0000008 | 0.00000082 | 0.00000083 | 0.00000084 |
+| nand3_1 | A | B&C | -2.2 +- 0.6 | -3.7 +- 1.6 | -10.4 +- 9.6 | -1.7 +- 2.3 | -0.000043 | -0.000075 | -0.00021 | -0.000034 | 0.0000012 | 0.0000012 | 0.0000012 | 0.0000012 |
+| nand3_1 | B | A&C | 6039.3 +- 1595.9 | 4751.2 +- 1260.9 | 4074.4 +- 1076.2 | 3644.8 +- 962.5 | 0.12 | 0.093 | 0.08 | 0.072 | 0.00000054 | 0.00000055 | 0.00000055 | 0.00000055 |
+| nand3_1 | C | A&B | 13195.2 +- 3694.6 | 9490.3 +- 2634.0 | 7576.7 +- 2078.3 | 6449.7 +- 1752.7 | 0.25 | 0.18 | 0.14 | 0.12 | 0.0000016 | 0.0000016 | 0.0000016 | 0.0000016 |
 
 | cell | pin | when | window | t_pd fo1 | t_pd fo2 | t_pd fo3 | t_pd fo4 | I_R fo1 | I_R fo2 | I_R fo3 | I_R fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -326,57 +390,73 @@ Capacitances of inv_1 in fF:
 | fo1 | 3.039 | 3.050 | 3.940 | 29.5 |
 | fo2 | 5.018 | 5.029 | 6.696 | 33.4 |
 | fo3 | 7.005 | 7.014 | 9.452 | 34.9 |
-| fo4 | 8.993 | 9.002 | 12.208 | 35.7 |
+| fo4 | 8.994 | 9.002 | 12.208 | 35.7 |
 | per fanout | 1.985 | 1.985 | 2.756 | 38.9 |
 
 The three capacitances differ by more than 10 % (38.9 % at per fanout). CL0 and CL1 turn delay into capacitance with the saturation currents at abs(Vgs) = abs(Vds) = VDD, while a switching stage never carries them for a whole edge: its input is still ramping when the output starts to move, and the conducting device leaves saturation as the output nears the far rail. Ceff (ring) and C_L (array) are charge per cycle and carry no such conversion.
 
 ### Bench costs
 
-| cell | load | elr | array | step | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 15.2 | 0.3 | 0.0 | 0.3 | 9.9 | 7.9 | 1.5 | 35.0 | - | - | - | 168 |
-| sky130_fd_sc_hd__nand3_1 | 14.5 | 1.0 | 0.1 | 1.3 | - | 77.8 | 16.4 | 205.7 | 29.3 | 29.7 | 35.7 | 175 |
-| sky130_fd_sc_hdll__inv_1 | 14.8 | 0.4 | 0.0 | 0.4 | 10.0 | 8.0 | 1.7 | 35.2 | - | - | - | 172 |
-| sky130_fd_sc_hdll__nand3_1 | 12.8 | 1.1 | 0.1 | 1.2 | - | 83.7 | 17.4 | 202.1 | 25.8 | 30.1 | 29.8 | 178 |
+| cell | load | elr | array | step | pincap | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 9.0 | 0.2 | 0.0 | 0.2 | 0.5 | 5.7 | 6.2 | 1.3 | 23.1 | - | - | - | 161 |
+| sky130_fd_sc_hd__nand3_1 | 12.8 | 0.9 | 0.1 | 1.1 | 3.2 | - | 54.2 | 8.8 | 149.7 | 22.4 | 25.0 | 21.2 | 168 |
+| sky130_fd_sc_hdll__inv_1 | 11.5 | 0.3 | 0.0 | 0.3 | 0.7 | 9.7 | 8.2 | 1.8 | 32.4 | - | - | - | 165 |
+| sky130_fd_sc_hdll__nand3_1 | 10.6 | 0.6 | 0.1 | 0.9 | 2.4 | - | 52.9 | 9.1 | 144.3 | 21.3 | 23.8 | 22.7 | 171 |
 
 ## ff_100C_1v95
 
-Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 nand3_1 --jobs 3` at commit 50683da341e3.
+Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 nand3_1 --jobs 2` at commit 3535955b325f.
 
 ### sky130_fd_sc_hd
 
 | cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 | T0 + 3 T1 | stage fo3 | error % | from rest | error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | - | rise | 8.346 | 8.315 | 0.00 | 26.83 | 46.49 | 67.02 | 88.17 | 5.99 | 20.50 | 67.50 | 67.00 | 0.74 | 67.02 | 0.72 |
-| inv_1 | A | - | fall | 3.379 | 3.468 | 0.00 | 17.93 | 30.11 | 41.98 | 53.46 | 6.25 | 11.82 | 41.71 | 41.99 | -0.66 | 42.02 | -0.73 |
-| nand3_1 | A | B&C | rise | 8.346 | 8.315 | 0.00 | 38.91 | 62.05 | 85.73 | 109.81 | 15.03 | 23.67 | 86.03 | 85.68 | 0.42 | 85.74 | 0.34 |
-| nand3_1 | A | B&C | fall | 8.453 | 8.108 | 0.00 | 34.28 | 54.24 | 75.11 | 96.19 | 13.30 | 20.69 | 75.36 | 75.06 | 0.40 | 75.13 | 0.31 |
+| inv_1 | A | - | fall | 3.379 | 3.468 | 0.00 | 17.93 | 30.11 | 41.98 | 53.46 | 6.25 | 11.82 | 41.71 | 41.99 | -0.66 | 42.02 | -0.74 |
+| nand3_1 | A | B&C | rise | 8.346 | 8.315 | 0.00 | 38.91 | 62.05 | 85.73 | 109.80 | 15.04 | 23.66 | 86.03 | 85.68 | 0.41 | 85.74 | 0.34 |
+| nand3_1 | A | B&C | fall | 8.453 | 8.108 | 0.00 | 34.28 | 54.24 | 75.11 | 96.20 | 13.30 | 20.69 | 75.37 | 75.06 | 0.40 | 75.13 | 0.32 |
 | nand3_1 | B | A&C | rise | 8.346 | 8.315 | 0.01 | 47.83 | 70.04 | 93.39 | 117.24 | 24.24 | 23.20 | 93.84 | 93.33 | 0.54 | 94.09 | -0.27 |
 | nand3_1 | B | A&C | fall | 8.453 | 8.108 | 0.01 | 38.71 | 56.75 | 74.91 | 93.27 | 20.45 | 18.20 | 75.04 | 74.88 | 0.21 | 75.86 | -1.08 |
 | nand3_1 | C | A&B | rise | 8.346 | 8.315 | 0.01 | 54.34 | 76.84 | 99.98 | 123.94 | 30.79 | 23.25 | 100.54 | 99.84 | 0.70 | 101.20 | -0.65 |
-| nand3_1 | C | A&B | fall | 8.453 | 8.108 | 0.01 | 39.53 | 56.04 | 72.63 | 88.80 | 23.15 | 16.42 | 72.40 | 72.66 | -0.35 | 74.12 | -2.32 |
+| nand3_1 | C | A&B | fall | 8.453 | 8.108 | 0.01 | 39.53 | 56.04 | 72.63 | 88.81 | 23.14 | 16.42 | 72.41 | 72.66 | -0.34 | 74.12 | -2.31 |
+
+tau = 20.50 ps (rise) and 11.82 ps (fall).
+
+| cell | pin | when | sense | g rise | g fall | p rise | p fall | g mean | p mean |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | negative | 1.00 | 1.00 | 0.29 | 0.53 | 1.00 | 0.41 |
+| nand3_1 | A | B&C | negative | 1.15 | 1.75 | 0.73 | 1.13 | 1.45 | 0.93 |
+| nand3_1 | B | A&C | negative | 1.13 | 1.54 | 1.18 | 1.73 | 1.34 | 1.46 |
+| nand3_1 | C | A&B | negative | 1.13 | 1.39 | 1.50 | 1.96 | 1.26 | 1.73 |
+
+| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance | capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 2.213 to 2.213 | 2.212 to 2.212 | 2.213 | 2.212 | 2.213 |
+| nand3_1 | A | 1 | 2.213 to 2.213 | 2.212 to 2.212 | 2.213 | 2.212 | 2.213 |
+| nand3_1 | B | 1 | 2.187 to 2.187 | 2.167 to 2.167 | 2.187 | 2.167 | 2.187 |
+| nand3_1 | C | 1 | 2.183 to 2.183 | 2.161 to 2.161 | 2.183 | 2.161 | 2.183 |
 
 | cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 | Ceff fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | 1.9500 | 0.0000 | 141 | 223.77 | 27.77 | 3.19 | 5.45 | 7.73 | 10.01 |
 | nand3_1 | A | 1.9500 | 0.0000 | 385 | 365.97 | 19.96 | 3.75 | 6.02 | 8.29 | 10.57 |
 | nand3_1 | B | 1.9500 | 0.0000 | 381 | 432.72 | 20.10 | 4.46 | 6.65 | 8.86 | 11.07 |
-| nand3_1 | C | 1.9500 | 0.0000 | 380 | 469.33 | 21.23 | 5.11 | 7.30 | 9.50 | 11.71 |
+| nand3_1 | C | 1.9500 | 0.0000 | 380 | 469.34 | 21.23 | 5.11 | 7.30 | 9.50 | 11.71 |
 
 | cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 | residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | - | 3.200 | 5.463 | 7.736 | 10.011 | 0.0002 | 0.0001 | 0.0001 | 0.0000 | 375.8 | 160.0 | 0.841 | 2.220 |
-| nand3_1 | A | B&C | 3.772 | 6.036 | 8.304 | 10.578 | 0.0001 | 0.0002 | 0.0001 | 0.0003 | 157.5 | 160.0 | 1.153 | 1.805 |
-| nand3_1 | B | A&C | 4.482 | 6.677 | 8.882 | 11.093 | 0.1014 | 0.0815 | 0.0710 | 0.0644 | 157.5 | 160.0 | 1.819 | 1.685 |
-| nand3_1 | C | A&B | 5.139 | 7.331 | 9.533 | 11.741 | 0.1998 | 0.1441 | 0.1178 | 0.1016 | 157.5 | 160.0 | 2.195 | 1.615 |
+| nand3_1 | A | B&C | 3.772 | 6.036 | 8.304 | 10.578 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 157.5 | 160.0 | 1.153 | 1.805 |
+| nand3_1 | B | A&C | 4.482 | 6.677 | 8.882 | 11.093 | 0.1013 | 0.0815 | 0.0709 | 0.0644 | 157.5 | 160.0 | 1.819 | 1.685 |
+| nand3_1 | C | A&B | 5.139 | 7.331 | 9.533 | 11.741 | 0.1998 | 0.1441 | 0.1178 | 0.1017 | 157.5 | 160.0 | 2.195 | 1.615 |
 
 | cell | pin | when | I_L fo1 | I_L fo2 | I_L fo3 | I_L fo4 | leak share % fo1 | leak share % fo2 | leak share % fo3 | leak share % fo4 | Iddq share % fo1 | Iddq share % fo2 | Iddq share % fo3 | Iddq share % fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 178.8 +- 14.5 | 141.4 +- 4.2 | 140.6 +- 8.1 | 125.3 +- 0.1 | 0.00064 | 0.00051 | 0.00051 | 0.00045 | 0.00051 | 0.00051 | 0.00051 | 0.00051 |
-| nand3_1 | A | B&C | 396.2 +- 5.4 | 367.2 +- 10.7 | 387.1 +- 4.8 | 395.2 +- 15.4 | 0.002 | 0.0018 | 0.0019 | 0.002 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
-| nand3_1 | B | A&C | 22428.3 +- 5913.3 | 18246.8 +- 4825.5 | 16044.8 +- 4206.7 | 14712.4 +- 3807.8 | 0.11 | 0.089 | 0.078 | 0.072 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
-| nand3_1 | C | A&B | 45185.7 +- 12400.3 | 33515.6 +- 8980.8 | 27459.1 +- 7330.4 | 23704.0 +- 6313.2 | 0.21 | 0.16 | 0.13 | 0.11 | 0.0018 | 0.0018 | 0.0018 | 0.0018 |
+| inv_1 | A | - | 179.4 +- 15.0 | 140.6 +- 4.0 | 140.3 +- 8.5 | 133.5 +- 3.8 | 0.00065 | 0.00051 | 0.00051 | 0.00048 | 0.00051 | 0.00051 | 0.00051 | 0.00051 |
+| nand3_1 | A | B&C | 396.2 +- 5.3 | 368.6 +- 7.5 | 387.6 +- 4.2 | 411.0 +- 3.3 | 0.002 | 0.0018 | 0.0019 | 0.0021 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
+| nand3_1 | B | A&C | 22423.2 +- 5908.0 | 18246.8 +- 4825.6 | 16041.6 +- 4202.3 | 14712.2 +- 3807.7 | 0.11 | 0.089 | 0.078 | 0.072 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
+| nand3_1 | C | A&B | 45180.2 +- 12402.9 | 33515.3 +- 8979.6 | 27459.3 +- 7330.4 | 23701.7 +- 6319.5 | 0.21 | 0.16 | 0.13 | 0.11 | 0.0018 | 0.0018 | 0.0018 | 0.0018 |
 
 | cell | pin | when | window | t_pd fo1 | t_pd fo2 | t_pd fo3 | t_pd fo4 | I_R fo1 | I_R fo2 | I_R fo3 | I_R fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -393,7 +473,7 @@ Measured by `accord run --build build/first --corner ff_100C_1v95 --cells inv_1 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | - | rise | 0.628 | 0.637 | 0.649 | 0.660 | 1.260 | 1.279 | 1.302 | 1.324 |
 | inv_1 | A | - | fall | 1.036 | 1.019 | 1.004 | 0.988 | 2.019 | 1.986 | 1.956 | 1.925 |
-| nand3_1 | A | B&C | rise | 0.773 | 0.770 | 0.773 | 0.777 | 1.551 | 1.545 | 1.552 | 1.561 |
+| nand3_1 | A | B&C | rise | 0.773 | 0.770 | 0.773 | 0.777 | 1.551 | 1.545 | 1.552 | 1.560 |
 | nand3_1 | A | B&C | fall | 0.672 | 0.664 | 0.669 | 0.672 | 1.401 | 1.385 | 1.394 | 1.402 |
 | nand3_1 | B | A&C | rise | 0.799 | 0.786 | 0.787 | 0.791 | 1.604 | 1.577 | 1.581 | 1.589 |
 | nand3_1 | B | A&C | fall | 0.639 | 0.628 | 0.624 | 0.622 | 1.331 | 1.310 | 1.300 | 1.296 |
@@ -424,13 +504,29 @@ Capacitances of inv_1 in fF:
 | cell | pin | when | edge | ELR 10-90 | ELR 50-100 | step error % | fo1 | fo2 | fo3 | fo4 | T0 | T1 | T0 + 3 T1 | stage fo3 | error % | from rest | error % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A | - | rise | 7.232 | 6.480 | 0.00 | 25.28 | 44.47 | 64.44 | 85.12 | 4.96 | 20.00 | 64.96 | 64.40 | 0.87 | 64.42 | 0.83 |
-| inv_1 | A | - | fall | 3.547 | 3.656 | 0.00 | 19.89 | 33.15 | 46.19 | 58.76 | 7.09 | 12.93 | 45.89 | 46.19 | -0.64 | 46.23 | -0.73 |
-| nand3_1 | A | B&C | rise | 7.232 | 6.480 | 0.00 | 39.35 | 64.41 | 90.34 | 116.58 | 13.26 | 25.79 | 90.64 | 90.19 | 0.50 | 90.30 | 0.38 |
-| nand3_1 | A | B&C | fall | 8.871 | 8.594 | 0.01 | 38.10 | 59.83 | 82.15 | 104.69 | 15.67 | 22.23 | 82.36 | 82.13 | 0.28 | 82.20 | 0.19 |
+| inv_1 | A | - | fall | 3.547 | 3.656 | 0.00 | 19.89 | 33.16 | 46.19 | 58.76 | 7.09 | 12.93 | 45.89 | 46.19 | -0.64 | 46.23 | -0.73 |
+| nand3_1 | A | B&C | rise | 7.232 | 6.480 | 0.00 | 39.35 | 64.41 | 90.34 | 116.59 | 13.26 | 25.79 | 90.64 | 90.19 | 0.50 | 90.30 | 0.38 |
+| nand3_1 | A | B&C | fall | 8.871 | 8.594 | 0.01 | 38.10 | 59.83 | 82.15 | 104.68 | 15.67 | 22.23 | 82.36 | 82.13 | 0.27 | 82.20 | 0.19 |
 | nand3_1 | B | A&C | rise | 7.232 | 6.480 | 0.01 | 46.62 | 70.31 | 95.11 | 120.59 | 21.48 | 24.73 | 95.66 | 94.95 | 0.74 | 95.73 | -0.07 |
 | nand3_1 | B | A&C | fall | 8.871 | 8.594 | 0.01 | 42.59 | 62.52 | 82.83 | 103.14 | 22.28 | 20.20 | 82.88 | 82.83 | 0.06 | 83.80 | -1.09 |
-| nand3_1 | C | A&B | rise | 7.232 | 6.480 | 0.01 | 51.44 | 75.41 | 100.24 | 125.42 | 26.43 | 24.71 | 100.56 | 100.12 | 0.44 | 101.41 | -0.84 |
-| nand3_1 | C | A&B | fall | 8.871 | 8.594 | 0.01 | 43.52 | 61.75 | 80.10 | 98.64 | 25.08 | 18.38 | 80.23 | 80.08 | 0.18 | 81.70 | -1.81 |
+| nand3_1 | C | A&B | rise | 7.232 | 6.480 | 0.01 | 51.44 | 75.41 | 100.24 | 125.42 | 26.44 | 24.71 | 100.56 | 100.12 | 0.44 | 101.41 | -0.84 |
+| nand3_1 | C | A&B | fall | 8.871 | 8.594 | 0.01 | 43.52 | 61.75 | 80.10 | 98.64 | 25.08 | 18.38 | 80.23 | 80.08 | 0.19 | 81.70 | -1.81 |
+
+tau = 20.00 ps (rise) and 12.93 ps (fall).
+
+| cell | pin | when | sense | g rise | g fall | p rise | p fall | g mean | p mean |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A | - | negative | 1.00 | 1.00 | 0.25 | 0.55 | 1.00 | 0.40 |
+| nand3_1 | A | B&C | negative | 1.29 | 1.72 | 0.66 | 1.21 | 1.50 | 0.94 |
+| nand3_1 | B | A&C | negative | 1.24 | 1.56 | 1.07 | 1.72 | 1.40 | 1.40 |
+| nand3_1 | C | A&B | negative | 1.24 | 1.42 | 1.32 | 1.94 | 1.33 | 1.63 |
+
+| cell | pin | states | rise over states | fall over states | rise_capacitance | fall_capacitance | capacitance |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 2.414 to 2.414 | 2.413 to 2.413 | 2.414 | 2.413 | 2.414 |
+| nand3_1 | A | 1 | 2.414 to 2.414 | 2.413 to 2.413 | 2.414 | 2.413 | 2.414 |
+| nand3_1 | B | 1 | 2.387 to 2.387 | 2.364 to 2.364 | 2.387 | 2.364 | 2.387 |
+| nand3_1 | C | 1 | 2.384 to 2.384 | 2.357 to 2.357 | 2.384 | 2.357 | 2.384 |
 
 | cell | pin | V_H (V) | V_L (V) | Iddq | period fo1 | Idda fo1 | Ceff fo1 | Ceff fo2 | Ceff fo3 | Ceff fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -441,17 +537,17 @@ Capacitances of inv_1 in fF:
 
 | cell | pin | when | C_L fo1 | C_L fo2 | C_L fo3 | C_L fo4 | residual % fo1 | residual % fo2 | residual % fo3 | residual % fo4 | Idsn | Idsp | CL0 | CL1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 3.480 | 5.921 | 8.370 | 10.822 | 0.0001 | 0.0001 | 0.0002 | 0.0002 | 356.8 | 203.8 | 0.866 | 2.367 |
-| nand3_1 | A | B&C | 4.027 | 6.472 | 8.919 | 11.371 | 0.0001 | 0.0001 | 0.0003 | 0.0001 | 148.6 | 203.8 | 1.307 | 2.169 |
+| inv_1 | A | - | 3.480 | 5.921 | 8.370 | 10.822 | 0.0001 | 0.0002 | 0.0002 | 0.0003 | 356.8 | 203.8 | 0.866 | 2.367 |
+| nand3_1 | A | B&C | 4.027 | 6.472 | 8.919 | 11.371 | 0.0001 | 0.0003 | 0.0004 | 0.0001 | 148.6 | 203.8 | 1.307 | 2.169 |
 | nand3_1 | B | A&C | 4.726 | 7.103 | 9.488 | 11.878 | 0.0963 | 0.0772 | 0.0669 | 0.0615 | 148.6 | 203.8 | 1.977 | 2.030 |
-| nand3_1 | C | A&B | 5.368 | 7.744 | 10.127 | 12.514 | 0.1925 | 0.1377 | 0.1125 | 0.0959 | 148.6 | 203.8 | 2.327 | 1.947 |
+| nand3_1 | C | A&B | 5.368 | 7.744 | 10.127 | 12.514 | 0.1924 | 0.1376 | 0.1125 | 0.0958 | 148.6 | 203.8 | 2.327 | 1.947 |
 
 | cell | pin | when | I_L fo1 | I_L fo2 | I_L fo3 | I_L fo4 | leak share % fo1 | leak share % fo2 | leak share % fo3 | leak share % fo4 | Iddq share % fo1 | Iddq share % fo2 | Iddq share % fo3 | Iddq share % fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A | - | 7.2 +- 8.9 | -44.6 +- 10.8 | 18.2 +- 19.4 | 32.5 +- 18.8 | 0.000024 | -0.00015 | 0.000062 | 0.00011 | 0.000084 | 0.000084 | 0.000085 | 0.000085 |
-| nand3_1 | A | B&C | -19.2 +- 5.8 | 49.2 +- 4.8 | 43.0 +- 19.8 | 65.3 +- 6.3 | -0.000096 | 0.00024 | 0.00021 | 0.00033 | 0.00028 | 0.00028 | 0.00028 | 0.00028 |
-| nand3_1 | B | A&C | 21617.6 +- 5741.0 | 17328.9 +- 4640.0 | 15192.0 +- 4002.9 | 13797.8 +- 3665.9 | 0.11 | 0.083 | 0.073 | 0.067 | 0.00026 | 0.00026 | 0.00026 | 0.00026 |
-| nand3_1 | C | A&B | 44690.8 +- 12325.1 | 32738.5 +- 8774.0 | 26385.8 +- 7116.1 | 22744.2 +- 6024.5 | 0.2 | 0.15 | 0.12 | 0.1 | 0.00025 | 0.00025 | 0.00025 | 0.00025 |
+| inv_1 | A | - | 7.6 +- 5.8 | -37.8 +- 19.3 | 14.2 +- 15.8 | 28.6 +- 21.8 | 0.000025 | -0.00013 | 0.000048 | 0.000098 | 0.000084 | 0.000084 | 0.000085 | 0.000085 |
+| nand3_1 | A | B&C | -19.7 +- 6.1 | 18.7 +- 15.9 | 43.9 +- 22.8 | 67.1 +- 6.0 | -0.000098 | 0.000092 | 0.00022 | 0.00034 | 0.00028 | 0.00028 | 0.00028 | 0.00028 |
+| nand3_1 | B | A&C | 21617.7 +- 5740.9 | 17331.5 +- 4637.7 | 15193.1 +- 4004.4 | 13798.3 +- 3667.0 | 0.11 | 0.083 | 0.073 | 0.067 | 0.00026 | 0.00026 | 0.00026 | 0.00026 |
+| nand3_1 | C | A&B | 44689.3 +- 12322.9 | 32735.7 +- 8771.2 | 26387.2 +- 7118.2 | 22745.2 +- 6020.6 | 0.2 | 0.15 | 0.12 | 0.1 | 0.00025 | 0.00025 | 0.00025 | 0.00025 |
 
 | cell | pin | when | window | t_pd fo1 | t_pd fo2 | t_pd fo3 | t_pd fo4 | I_R fo1 | I_R fo2 | I_R fo3 | I_R fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -462,7 +558,7 @@ Capacitances of inv_1 in fF:
 | nand3_1 | B | A&C | 10-90 | -14.7 | -13.9 | -14.1 | -14.5 | 18.1 | 16.7 | 16.9 | 17.3 |
 | nand3_1 | B | A&C | 50-100 | -20.1 | -19.4 | -19.6 | -20.0 | 26.1 | 24.7 | 24.9 | 25.3 |
 | nand3_1 | C | A&B | 10-90 | -9.0 | -9.1 | -9.6 | -10.1 | 10.8 | 10.7 | 11.1 | 11.6 |
-| nand3_1 | C | A&B | 50-100 | -14.8 | -14.9 | -15.3 | -15.8 | 18.4 | 18.2 | 18.7 | 19.2 |
+| nand3_1 | C | A&B | 50-100 | -14.8 | -14.9 | -15.4 | -15.8 | 18.4 | 18.2 | 18.7 | 19.2 |
 
 | cell | pin | when | edge | 10-90 fo1 | 10-90 fo2 | 10-90 fo3 | 10-90 fo4 | 50-100 fo1 | 50-100 fo2 | 50-100 fo3 | 50-100 fo4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -491,14 +587,14 @@ Capacitances of inv_1 in fF:
 | fo1 | 3.456 | 3.480 | 3.233 | 7.2 |
 | fo2 | 5.903 | 5.921 | 5.600 | 5.4 |
 | fo3 | 8.356 | 8.370 | 7.967 | 4.8 |
-| fo4 | 10.811 | 10.822 | 10.334 | 4.5 |
+| fo4 | 10.811 | 10.822 | 10.335 | 4.5 |
 | per fanout | 2.452 | 2.448 | 2.367 | 3.5 |
 
 ### Bench costs
 
-| cell | load | elr | array | step | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 14.2 | 0.4 | 0.0 | 0.3 | 3.6 | 8.3 | 1.8 | 28.8 | - | - | - | 168 |
-| sky130_fd_sc_hd__nand3_1 | 13.4 | 1.7 | 0.4 | 1.3 | - | 78.9 | 15.5 | 142.6 | 9.6 | 9.2 | 12.7 | 173 |
-| sky130_fd_sc_hdll__inv_1 | 13.7 | 0.5 | 0.1 | 0.5 | 3.9 | 8.8 | 1.7 | 29.1 | - | - | - | 172 |
-| sky130_fd_sc_hdll__nand3_1 | 13.9 | 1.4 | 0.8 | 1.6 | - | 79.0 | 15.9 | 150.4 | 11.5 | 13.1 | 13.2 | 177 |
+| cell | load | elr | array | step | pincap | ring A:- | array frequency | stage | total | ring A:B&C | ring B:A&C | ring C:A&B | memory (MB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 11.8 | 0.5 | 0.1 | 0.6 | 0.6 | 3.6 | 4.9 | 1.1 | 23.2 | - | - | - | 161 |
+| sky130_fd_sc_hd__nand3_1 | 12.2 | 1.0 | 0.6 | 1.3 | 1.4 | - | 63.5 | 12.5 | 117.7 | 6.8 | 9.5 | 8.8 | 167 |
+| sky130_fd_sc_hdll__inv_1 | 10.2 | 0.4 | 0.0 | 0.3 | 0.6 | 2.2 | 4.8 | 1.3 | 19.8 | - | - | - | 165 |
+| sky130_fd_sc_hdll__nand3_1 | 10.9 | 0.9 | 0.7 | 0.8 | 1.2 | - | 55.6 | 16.5 | 114.8 | 8.3 | 8.7 | 11.3 | 170 |
