@@ -604,7 +604,7 @@ The pincap bench runs after the step bench with one arc and input edge per insta
      - 1.04
      - 90.2
 
-The bench costs 0.3 to 0.5 s on inv_1 and 1.0 to 1.7 s on nand3_1, under 2 % of either cell. ``runs/pin_loads.py`` at the same commit took 0.27 to 1.47 s per cell and point at tt_025C_1v80, at 100 ps into 10 fF and at 500 ps into 2 fF alike.
+The bench costs 0.3 to 0.5 s on inv_1 and 1.0 to 1.7 s on nand3_1, under 2 % of either cell. In the run of the reference data with nor2_1 and buf_2 (``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 nor2_1 buf_2 --jobs 5`` on a clean clone of commit 3535955) the bench took 57.9 s of the 22 workers' 3,613 s, at most 12.7 s for a cell (hd o21ai_4, whose five arcs take ten instances in one pass). The whole corner took 14 min 40 s, with the first cells' runs at the three corners (two workers) and ``make signoff-cells`` of the same code sharing the 8 cores. hd o21ai_4 took 877 s, and the two spare cells 42 s to 67 s each. The first cells took 175 s at tt_025C_1v80 on two workers of the same clone. ``runs/pin_loads.py`` at the same commit took 0.27 to 1.47 s per cell and point at tt_025C_1v80, at 100 ps into 10 fF and at 500 ps into 2 fF alike.
 
 The 20-instance deck
 --------------------

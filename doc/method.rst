@@ -169,12 +169,21 @@ Extraction
      - (Idda - Iddq) * P / VDD per stage, at each fanout
    * - T0, T1
      - least-squares line t_pd = T0 + n * T1 through fanouts 1, 2 and 4
+   * - tau
+     - T1 of the library's inv_1 for the same output edge
+   * - g, p
+     - logical effort T1 / tau and parasitic delay T0 / tau per arc and edge, with the mean of the two edges
 
 An integration that meets a zero current inside its window fails. A window may end up to half a sweep step beyond the first or last point of the sweep, with the current there taken as the end point's, because V_H comes from an operating point a few nanovolts above the sweep's last point (1.4399999999999522 V at ss_n40C_1v44). One step beyond is refused. The logic levels themselves must lie within 1 uV of the rails (V_L at least -1 uV, V_H at most VDD + 1 uV), or the arc fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
 
 The step bench is the second simulation of the integral. Each pull-down and pull-up, with the side inputs at the arc's state, has its input stepped rail to rail in 1 ps and its output loaded with 50 pF, and the time from the middle of the input step to the middle of the output swing is compared with 50 pF times the integral from the held level to the middle. The measured time is C times the integral plus a fixed part, which holds the inner stage's transition of a two-stage arc, the cell's own output capacitance and half the input step. The load is chosen so that the fixed part stays below a fifth of the bound, and the check then times one pull-down or pull-up discharging a load that dwarfs the cell's own, from a gate that is already on. With 1 pF the fixed part put xor2_1 with the other input low 3.09 % to 3.46 % past the integral and hdll o21ai_4 A1 2.04 % past it in the reference data measured at d5bbe04 (tt_025C_1v80), and hd xor2_1 A with B low 6.44 % past it at ss_n40C_1v44 in the review of the positive-unate rings. In the review of the step-load check (doc/design_review.rst) the fixed part was at most 317.8 ps over the nine cells of both libraries at the three corners (hd xor2_1 A with B low, fall, at ss_n40C_1v44), which is 6.5 % of the time at 1 pF, 0.32 % at 20 pF and 0.13 % at 50 pF, and the slope of the time against the load matched the integral within 0.0025 %. At 50 pF the output moves at most 1.21 mV, 0.17 % of the window, before the cell's current comes within 1 % of its DC current. ``runs/step_loads.py`` splits the time of every arc and edge into slope and fixed part from runs at 1 pF and at the bench's load. At commit 6170c49 it gave the same worst case for xor2_1, mux2i_1 and buf_1 of both libraries at ss_n40C_1v44, 318.9 ps or 0.130 % at 50 pF, with every slope within 0.0021 % of the integral. In the run of ``runs/tt-reference.md`` (commit 50683da) every arc and edge of both libraries lies within 0.07 % of 50 pF times its integral (worst hdll xor2_1 A with B low, fall, 0.069 %), and in the run of ``runs/first-cells.md`` inv_1 and nand3_1 lie within 0.01 % at each of the three corners.
 
 The check therefore proves the integral, its window and the bench's wiring, but not the window's coefficient, which ``tests/test_measure.py`` holds, nor the inner stage's delay and the cell's own output capacitance, which are real at the loads of a ring. A swapped pull-up and pull-down reads -56 % and +129 % on inv_1, but only 2.5 % to 2.9 % on nand3_1, whose two networks are nearly equal, so it is caught there with little margin. ``accord prove`` applies the tolerance to every arc and edge and fails on a miss, and ``accord check-published`` fails a committed row whose step, recomputed from its load and its ELR, misses it.
+
+Logical effort
+--------------
+
+The delay split is restated in the units of logical effort. Because n in T0 + n * T1 counts copies of the arc's own pin, g is the delay that one more such copy adds, over the delay that one more inv_1 adds to an inv_1, and p is the unloaded part in the same unit. Each library is normalised to its own inv_1, and each output edge to its own tau, so inv_1 reads g = 1 on both edges by construction and a swapped edge shows as g away from 1. The committed-data check refits T1 of the arc and of inv_1 from their written ring delays and recomputes g, p and the edge means from them. In the run of ``runs/tt-reference.md`` tau is 22.55 ps (rise) and 15.18 ps (fall) in hd and 24.09 ps and 17.08 ps in hdll, and over the negative-unate arcs of the other cells the edge mean of g runs from 1.10 (hd o21ai_4 B1 with A1 and A2 high) to 3.34 (hdll mux2i_1 S with A0 low and A1 high). inv_8 reads g = 1 in both libraries, because its rings load it with copies of itself and its devices scale together.
 
 Pin capacitance
 ---------------

@@ -1,12 +1,12 @@
 # accord-twin
 
-accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. For each arc and input edge it reports the pin's input capacitance at a fixed slew and load.
+accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. It gives each arc's logical effort g and parasitic delay p against the T1 of its library's inv_1, and for each arc and input edge the pin's input capacitance at a fixed slew and load, with the greatest over the pin's states as Liberty's `rise_capacitance`, `fall_capacitance` and `capacitance`.
 
 One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md).
 
 ## Commands
 
-On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (every cell of the specification in both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8, nand2_1, xor2_1, mux2i_1 and buf_1):
+On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (every cell of the specification in both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8, nand2_1, xor2_1, mux2i_1 and buf_1, and the spares nor2_1 and buf_2, which stand in for nand2_1 and buf_1 when the Yosys mapping needs them):
 
     make install && .venv/bin/accord run
 
