@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 LIBRARY = "sky130_fd_sc_hd"
 COMMIT = "0123456789ab"
-PIN_COLUMNS = ("pin_rise_ff", "pin_fall_ff")
 
 # synthetic arcs: (cell, pin, when, sense) with T0 and T1 per output edge, pin capacitance per input edge and period
 ARCS = {
@@ -33,15 +32,6 @@ ARCS = {
 }
 CELLS = sorted({cell for cell, _, _, sense in ARCS if sense == "negative_unate"})
 INVERTERS = [ChainStage("inv_1", "A", "", 3)] * 4 + [ChainStage("inv_1", "A", "", 4)]
-
-
-@pytest.fixture(autouse=True)
-def pin_columns(monkeypatch):
-    """The pin-capacitance columns of the published table, where the table does not have them yet."""
-    for name in PIN_COLUMNS:
-        if name not in published.COLUMNS:
-            monkeypatch.setitem(published.COLUMNS, name, published.Column(name, published.MEASURED, True,
-                                                                           published.AGREEMENT))
 
 
 def tau(edge):
