@@ -3,12 +3,14 @@ CORNER ?= tt_025C_1v80
 OTHER_CORNERS ?= ss_n40C_1v44 ff_100C_1v95
 JOBS ?= $(shell nproc)
 SAMPLE ?= inv_1 nand3_1
+# the chain of each library that simulates fastest
+CHAIN_SAMPLE ?= tests/cases/chains/hd-4.toml tests/cases/chains/hdll-4.toml
 CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 nor2_1 buf_2
 
 .PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
-	check-fixture check-model
+	check-fixture check-model playback
 
-test: unit check-model run prove published corners signoff pending
+test: unit check-model run prove published corners playback signoff pending
 
 install:
 	python3 -m venv .venv
@@ -27,6 +29,13 @@ corners:
 	@for corner in $(OTHER_CORNERS); do \
 	  $(PYTHON) -m accord run --corner $$corner --cells inv_1 --jobs $(JOBS) || exit $$?; \
 	done
+
+# every committed chain from its committed delays, then the sample afresh against them, which runs after a miss too
+playback:
+	@status=0; \
+	$(PYTHON) -m accord playback || status=$$?; \
+	$(PYTHON) -m accord playback --simulate --jobs $(JOBS) $(CHAIN_SAMPLE) || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	exit $$status
 
 extract:
 	$(PYTHON) -m accord extract --corner $(CORNER)

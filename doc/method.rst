@@ -428,6 +428,149 @@ The gate is abs(model - gated) / gated within 10 % for every chain and both path
 
 The delays files hold the gated and first-from-DC delays of the path and of every stage, with the command and commit that wrote them, the stages and the period of the run. ``accord playback`` recomputes the model from the committed reference tables and judges the committed delays of every case in ``tests/cases/chains/``. A delays file of other stages, or a file that is missing or garbled, stops the command with exit code 2, and one made at another period than the reference data now gives fails it with exit code 1. Run over the whole folder, it also fails unless each library has at least four chains that together use every released cell with a negative-unate arc. With ``--simulate`` the named chains are run afresh, at most ``--jobs`` at a time, and every delay must repeat its committed value within 0.1 %. ``--simulate --write`` writes the delays files instead, and only from a checkout without uncommitted changes.
 
+The committed chains at tt_025C_1v80 are the same four arc sequences in both libraries, found so that together they take every negative-unate arc once or more. Their delays were written by ``accord playback --simulate --write --jobs 2 --stages`` at commit a7bf920.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chains
+     - stages, as cell pin and ``when``
+   * - hd-1, hdll-1
+     - nor2_1 B ``!A``, a21oi_2 B1 ``!A1&!A2``, o21ai_4 A2 ``!A1&B1``, xor2_1 B ``A``, inv_1 A, a21oi_2 A1 ``A2&!B1``, mux2i_1 S ``!A0&A1``, nand3_1 A ``B&C``
+   * - hd-2, hdll-2
+     - nand2_1 B ``A``, xor2_1 A ``B``, mux2i_1 A0 ``A1&!S``, nand2_1 B ``A``, a21oi_2 A2 ``A1&!B1``, nand2_1 A ``B``, o21ai_4 B1 ``A1&A2``, inv_8 A
+   * - hd-3, hdll-3
+     - o21ai_4 B1 ``A1&!A2``, mux2i_1 A1 ``A0&S``, a21oi_2 B1 ``!A1&A2``, o21ai_4 A1 ``!A2&B1``, nand2_1 B ``A``, o21ai_4 B1 ``!A1&A2``, nand3_1 B ``A&C``, a21oi_2 B1 ``A1&!A2``
+   * - hd-4, hdll-4
+     - xor2_1 B ``A``, nand3_1 C ``A&B``, mux2i_1 A0 ``!A1&!S``, mux2i_1 A1 ``!A0&S``, nor2_1 A ``!B``, inv_1 A
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - path edge
+     - model (ps)
+     - gated (ps)
+     - error
+     - first from DC (ps)
+     - error from DC
+   * - hd-1
+     - rise
+     - 647.39
+     - 609.50
+     - +6.22 %
+     - 620.20
+     - +4.38 %
+   * - hd-1
+     - fall
+     - 708.44
+     - 701.66
+     - +0.97 %
+     - 703.54
+     - +0.70 %
+   * - hd-2
+     - rise
+     - 631.71
+     - 603.10
+     - +4.74 %
+     - 609.91
+     - +3.57 %
+   * - hd-2
+     - fall
+     - 650.57
+     - 636.12
+     - +2.27 %
+     - 642.73
+     - +1.22 %
+   * - hd-3
+     - rise
+     - 707.34
+     - 716.99
+     - -1.35 %
+     - 722.88
+     - -2.15 %
+   * - hd-3
+     - fall
+     - 602.81
+     - 566.66
+     - +6.38 %
+     - 572.07
+     - +5.37 %
+   * - hd-4
+     - rise
+     - 481.99
+     - 435.61
+     - +10.65 %
+     - 437.34
+     - +10.21 %
+   * - hd-4
+     - fall
+     - 529.68
+     - 558.83
+     - -5.22 %
+     - 570.49
+     - -7.15 %
+   * - hdll-1
+     - rise
+     - 716.45
+     - 672.72
+     - +6.50 %
+     - 684.52
+     - +4.66 %
+   * - hdll-1
+     - fall
+     - 775.31
+     - 770.36
+     - +0.64 %
+     - 772.59
+     - +0.35 %
+   * - hdll-2
+     - rise
+     - 668.32
+     - 640.45
+     - +4.35 %
+     - 647.90
+     - +3.15 %
+   * - hdll-2
+     - fall
+     - 691.87
+     - 686.49
+     - +0.78 %
+     - 693.60
+     - -0.25 %
+   * - hdll-3
+     - rise
+     - 764.75
+     - 777.88
+     - -1.69 %
+     - 784.24
+     - -2.49 %
+   * - hdll-3
+     - fall
+     - 659.15
+     - 615.35
+     - +7.12 %
+     - 621.06
+     - +6.13 %
+   * - hdll-4
+     - rise
+     - 538.75
+     - 481.73
+     - +11.84 %
+     - 483.87
+     - +11.34 %
+   * - hdll-4
+     - fall
+     - 584.89
+     - 620.87
+     - -5.80 %
+     - 633.80
+     - -7.72 %
+
+Six chains of each library pass. hd-4 and hdll-4 miss on the rising path edge, by +10.65 % and +11.84 %, and their cells are listed as left out of the effort model. The first switching from DC is 0.27 % to 2.09 % slower than the gated one on every chain and edge (the most on the falling edge of hd-4), which moves the model's error by at most 1.94 points.
+
+A stage in a chain is driven by the edge of the stage before it, not by the edge of its own ring, and single stages are further off than whole paths. Over the 16 chains and edges a stage's T0 + T1 * h lies from -28.5 % (hdll-4 inv_1 fall) to +79.5 % (hdll-1 nor2_1 B fall) of its own delay, and the errors of neighbouring stages partly cancel. Stage 1 is driven by the inverter, which is loaded by one pin alone and gives it a sharper edge than any ring does. It is modelled slow in 14 of the 16 chains and edges, by up to +79.5 %, and the two exceptions are the falls of o21ai_4 B1 in hd-3 and hdll-3, whose pin (8.2 fF in hd, 9.0 fF in hdll) loads the inverter 2.5 to 4 times as heavily as the first stages of the other chains. On the missed rising edge of hd-4, stage 1 (xor2_1 B, fall) is modelled at 77.76 ps against 53.80 ps, and stage 3 (mux2i_1 A0 with ``!A1&!S``, fall) at 86.29 ps against 63.20 ps. In ``test_fresh_chain_switches_as_a_fanout4_ring``, five hd inv_1 stages each loaded by the next and three copies give stages 3 and 4 within 0.05 % of the fanout-4 ring's delays, while stage 1 is 22 % (rise) and 41 % (fall) faster and stage 2 rises 4.3 % faster.
+
 Written library
 ---------------
 

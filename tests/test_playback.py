@@ -463,6 +463,61 @@ def test_named_cases_skip_the_coverage(root):
     assert run(case_path(root, "inverters"), "--root", root) == 0
 
 
+# the committed chains
+
+COMMITTED = sorted((ROOT / playback.CASES).glob("*.toml"))
+
+
+@pytest.fixture
+def committed_copy(tmp_path):
+    for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
+        path = published.published_path(tmp_path, CORNER, library)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(published.published_path(ROOT, CORNER, library), path)
+    shutil.copytree(ROOT / playback.CASES, tmp_path / playback.CASES)
+    return tmp_path
+
+
+def test_committed_chains_cover_both_libraries():
+    cases = [playback.read_case(path) for path in COMMITTED]
+    figures = {(library, CORNER): playback.Reference(ROOT, CORNER, library)
+               for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")}
+    assert playback.coverage_problems(cases, figures) == []
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.stem)
+def test_committed_cases_hold_the_designer_copies(path):
+    case = playback.read_case(path)
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# written by `accord design-chain ") and first.endswith(playback.DESIGNED)
+    specifications = [f"{stage.cell}:{stage.pin}:{stage.when}" for stage in case.stages]
+    _, _, designed, failures = playback.design(ROOT, case.library, case.corner, specifications)
+    assert failures == []
+    assert designed == list(case.stages)
+
+
+@pytest.mark.parametrize("error, past", [(BOUND + 1e-4, True), (BOUND - 1e-4, False), (-BOUND - 1e-4, True),
+                                         (-BOUND + 1e-4, False)])
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("name", [path.stem for path in COMMITTED])
+def test_committed_delay_moved_to_the_bound(committed_copy, name, edge, error, past, capsys):
+    case = playback.read_case(committed_copy / playback.CASES / f"{name}.toml")
+    plans = playback.stage_plans(case, playback.Reference(committed_copy, CORNER, case.library))
+    moved = playback.model_delay(plans, edge) / (1 + error)
+    path = case.delays_path()
+    lines = [f"{edge},gated,path,{moved:.6g}" if line.startswith(f"{edge},gated,path,") else line
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    other = next(verdict for verdict in playback.judge(plans, playback.read_delays(case))
+                 if verdict.edge != edge)
+
+    status = run(case.path, "--root", committed_copy)
+    out = capsys.readouterr().out
+    line = next(line for line in out.splitlines() if line.startswith(f"  {edge}: model"))
+    assert ("past the bound" in line) == past
+    assert status == (0 if other.passes and not past else 1)
+
+
 # waveforms
 
 def test_source_points_alternate_from_the_start_level():
