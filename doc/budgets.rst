@@ -942,6 +942,80 @@ Step load
 
 The step bench takes the same number of time points at 50 pF as at 1 pF, because its time step scales with the expected discharge. Over the 54 cell and corner runs of the review of the step-load check the bench took 107.7 s at 50 pF against 110.3 s at 1 pF. In the run of the reference data at commit 50683da (``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 5`` on a clean clone) the step bench took 41 s of the 18 workers' 4,581 s, at most 8.1 s for a cell (hd o21ai_4). That run took 19 min 22 s, with the first cells' runs at the three corners (three workers) and two probe processes sharing the 8 cores, and hd o21ai_4 took 1,156 s there. The first cells took 192 s at tt_025C_1v80, 243 s at ss_n40C_1v44 and 185 s at ff_100C_1v95 on three workers of the same clone.
 
+Effort playback
+---------------
+
+A chain runs in a worker of its own, which loads one deck with the models and every stage and copy, and runs two transients at a largest step of P/2000. The rows below come from ``accord playback --simulate --write --jobs 2 --stages`` at commit a7bf920, two workers at a time while other runs shared the 8 cores, in seconds of wall time per chain. The eight chains took 80 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - stages
+     - deck load
+     - four edges
+     - one edge
+     - total
+     - time points
+   * - hd-1
+     - 8
+     - 12.2
+     - 5.9
+     - 2.0
+     - 20.1
+     - 5250
+   * - hd-2
+     - 8
+     - 11.7
+     - 5.3
+     - 2.0
+     - 19.0
+     - 5262
+   * - hd-3
+     - 8
+     - 14.3
+     - 18.0
+     - 6.3
+     - 38.5
+     - 6702
+   * - hd-4
+     - 6
+     - 11.2
+     - 3.4
+     - 0.8
+     - 15.3
+     - 5292
+   * - hdll-1
+     - 8
+     - 10.9
+     - 4.7
+     - 1.2
+     - 16.9
+     - 5230
+   * - hdll-2
+     - 8
+     - 9.8
+     - 2.4
+     - 0.7
+     - 12.9
+     - 5240
+   * - hdll-3
+     - 8
+     - 10.1
+     - 7.4
+     - 2.6
+     - 20.1
+     - 6614
+   * - hdll-4
+     - 6
+     - 8.8
+     - 2.4
+     - 0.6
+     - 11.8
+     - 5270
+
+Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second.
+
 Against the architecture
 ------------------------
 

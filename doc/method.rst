@@ -407,7 +407,7 @@ A chain case is a TOML file in ``tests/cases/chains/``. Its committed delays are
 
 Stage i drives the pin of stage i + 1 and ``copies`` dangling copies of stage i + 1 (the same cell, pin and side state, with the output left open, as the load bank of a ring does). The last stage drives ``copies`` copies of its own pin, at least one. Side inputs are tied to the rails by the arc's ``when``. The unit load of T1 is one copy of the stage's own pin in its own state, because that is what one added fanout of its ring adds. For an output edge e the electrical effort is therefore h = (1 + copies) * C_next(e) / C_own(e), with C the arc-wide pin capacitance of the reference table for an input edge e (``pin_rise_ff`` for a rising output), and h = copies for the last stage. A case is refused when g * h of either edge of any stage lies outside 2 to 6. ``accord design-chain`` writes a case from a list of arcs with the least copies that put both edges of each stage in that range, or names each stage for which no count does. Every committed case was written that way, and its first line says so.
 
-The chain deck is written from ``accord/decks/chain.sp`` with the models, options and kit subcircuits of the cell deck. A PWL source with 50 ps ramps drives an inv_1 of the same library, which is loaded by the pin of stage 1 alone and is not counted. Every instance has its supplies on the rail. The source is a square wave whose period P is the longest committed fanout-4 ring period among the chain's arcs, so every stage switches at least as far apart as in its own fanout-4 ring. Each run goes on after the last source edge for twice the modelled path delay, and at least half a period. The transient runs with gear at a fixed largest step of P/2000 and one ngspice thread. On a probe chain of inv_1 and nand2_1 stages a step of P/8000 moved no path delay by more than 0.004 ps.
+The chain deck is written from ``accord/decks/chain.sp`` with the models, options and kit subcircuits of the cell deck. A PWL source with 50 ps ramps drives an inv_1 of the same library, which is loaded by the pin of stage 1 alone and is not counted. Every instance has its supplies on the rail. The source is a square wave whose period P is the longest committed fanout-4 ring period among the chain's arcs, so every stage switches at least as far apart as in its own fanout-4 ring. Each run goes on after the last source edge for twice the modelled path delay, and at least half a period. The transient runs with gear at a fixed largest step of P/2000 and one ngspice thread. ``runs/chain_steps.py`` ran hd-4 and hdll-4 at P/8000 at commit 8034a27, and no path delay moved by more than 0.042 ps (0.007 %) nor any stage delay by more than 0.021 ps against the committed ones.
 
 Delays run from the crossing of stage 1's input through the library's input threshold to the crossing of the last stage's output through the output threshold, and every net must cross its threshold once per source edge. The path edges are named by the last stage's output.
 

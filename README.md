@@ -14,7 +14,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
 
 The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`.
 
