@@ -1014,7 +1014,7 @@ A chain runs in a worker of its own, which loads one deck with the models and ev
      - 11.8
      - 5270
 
-Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second. ``taskset -c 0,1 make playback JOBS=2`` at commit 19df7c0, which recomputes every chain and simulates hd-4 and hdll-4 afresh side by side, took 16.8 s on two cores, within the 2 minutes allowed for it in ``make test``. Its two chains took 14.2 s and 15.2 s, and repeated each of their 28 committed delays within 0.1 %.
+Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second. ``taskset -c 0,1 make playback JOBS=2`` at commit 19df7c0, which recomputes every chain and simulates hd-4 and hdll-4 afresh side by side, took 16.8 s on two cores. Its two chains took 14.2 s and 15.2 s, and repeated each of their 28 committed delays within 0.1 %.
 
 Against the architecture
 ------------------------
@@ -1034,6 +1034,9 @@ Against the architecture
    * - hd o21ai_4 on one core, a quarter of its 2025 s
      - 506 s
      - 876 s with the array frequency bench (commit d5bbe04, about one core per worker), past the budget and listed in ``signoff/pending``; 358 s (commit 7e72697) and 332 s (commit fdbc908) before it
+   * - ``make playback`` on 2 cores, every chain recomputed and one chain of each library simulated
+     - 2 min
+     - 16.8 s (commit 19df7c0)
    * - worker memory
      - 2 GB
      - 332 MB (hd o21ai_4 at commit 7e72697), 531 MB with the 20-instance deck (commit 6d705d9)
