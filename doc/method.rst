@@ -391,7 +391,7 @@ A problem fails the check with exit code 1: an edited value, a released arc past
 Effort playback
 ---------------
 
-The logical effort of an arc and output edge is g = T1 / tau and its parasitic delay p = T0 / tau, with tau the T1 of the same library's inv_1 for that edge. The playback checks that these figures add up along a path. Each library has inverting chains of 5 to 8 stages, and every stage is a negative-unate arc of a committed cell. The model of a chain is the sum over its stages of (g * h + p) * tau, which equals T0 + T1 * h, with each stage taken on its own output edge as the edges alternate along the chain. It is compared with the path delay that ngspice gives for the same chain on the kit netlists.
+The playback checks that the logical effort g and the parasitic delay p of the arcs add up along a path. Each library has inverting chains of 5 to 8 stages, and every stage is a negative-unate arc of a committed cell. The model of a chain is the sum over its stages of (g * h + p) * tau, which equals T0 + T1 * h, with each stage taken on its own output edge as the edges alternate along the chain. It is compared with the path delay that ngspice gives for the same chain on the kit netlists.
 
 A chain case is a TOML file in ``tests/cases/chains/``. Its committed delays are written beside it as ``NAME.delays.csv``.
 
