@@ -2,8 +2,6 @@ import time
 from dataclasses import dataclass
 from importlib import resources
 
-import numpy as np
-
 from . import catalogue, kits, measure
 from .deck import GMIN, SUPPLY_PORTS, kit_source, render
 from .errors import AccordError
