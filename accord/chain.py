@@ -66,8 +66,12 @@ def node(stage):
     return f"n{stage}"
 
 
-def chain_deck(name, corner, cells, stages, driver):
-    """Deck text of a chain: the driving inverter, the stages and the dangling copies on each stage's output."""
+def chain_deck(name, corner, cells, stages, driver, driver_copies=0):
+    """Deck text of a chain: the driving inverter, the stages and the dangling copies on each stage's output.
+
+    The driver carries driver_copies copies of stage 1 beside stage 1, so that it hands stage 1 an edge of a
+    loaded gate and not the sharp edge of an inverter that drives one pin.
+    """
     if not stages:
         raise ChainError(f"chain {name} has no stages")
     template = resources.files("accord").joinpath("decks/chain.sp").read_text()
@@ -77,8 +81,12 @@ def chain_deck(name, corner, cells, stages, driver):
     for stage in stages:
         subckts.setdefault(cells[stage.cell].full_name, cells[stage.cell].subckt.text.strip())
 
-    lines = ["* driving inverter, loaded by stage 1 alone",
+    first = cells[stages[0].cell]
+    first_sides = side_levels(first, stages[0].pin, stages[0].when)
+    lines = ["* driving inverter, loaded by stage 1 and its copies",
              instance_line("xdrive", driver, "A", {}, "source", node(0))]
+    lines += [instance_line(f"xc0_{copy}", first, stages[0].pin, first_sides, node(0), f"d0_{copy}")
+              for copy in range(1, driver_copies + 1)]
     for number, stage in enumerate(stages, 1):
         cell = cells[stage.cell]
         lines += ["", f"* stage {number}: {cell.name} {stage.pin} when {stage.when or '-'}",
@@ -164,7 +172,7 @@ def output_edge(input_edge, stages):
     return input_edge if stages % 2 == 0 else measure.opposite(input_edge)
 
 
-def simulate(name, library_name, corner_name, stages, period, expected, spice=None):
+def simulate(name, library_name, corner_name, stages, period, expected, spice=None, driver_copies=0):
     """Gated delays (the second of each edge, from a low start) and first delays from DC of a chain.
 
     Delays are keyed by the last stage's output edge, in seconds. period is the square wave's, and
@@ -180,7 +188,7 @@ def simulate(name, library_name, corner_name, stages, period, expected, spice=No
     driver = catalogue.load(library, corner.name, DRIVER)
     cells = {stage.cell: catalogue.load(library, corner.name, stage.cell) for stage in stages}
     thresholds = measure.Thresholds.from_header(kits.read_header(library, corner.name))
-    lines = chain_deck(name, corner, cells, stages, driver)
+    lines = chain_deck(name, corner, cells, stages, driver, driver_copies)
 
     spice = spice or NgSpice(label=name)
     spice.load(lines)

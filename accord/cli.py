@@ -206,14 +206,16 @@ def command_playback(arguments):
 def command_design_chain(arguments):
     from .playback import case_text, design
 
-    library, corner, stages, failures = design(arguments.root, arguments.library, arguments.corner, arguments.stages)
+    library, corner, stages, driver_copies, failures = design(arguments.root, arguments.library, arguments.corner,
+                                                              arguments.stages)
     for failure in failures:
         print(failure)
     if failures:
         return 1
     output = Path(arguments.output)
-    reference.write_atomic(output, case_text(library, corner, stages, arguments.invocation))
-    print(f"wrote {output}: copies {', '.join(str(stage.copies) for stage in stages)}")
+    reference.write_atomic(output, case_text(library, corner, stages, arguments.invocation, driver_copies))
+    print(f"wrote {output}: driver copies {driver_copies}, stage copies "
+          f"{', '.join(str(stage.copies) for stage in stages)}")
     return 0
 
 

@@ -411,3 +411,28 @@ Before the step bench was changed, one reviewer who had no part in the change re
      - doc/method.rst
 
 The review confirmed the figures of the proposal on all 54 cell and corner runs. At 50 pF the worst step error is 0.132 % at ss_n40C_1v44 (hd xor2_1 A with B low, fall), 0.069 % at tt_025C_1v80 and 0.062 % at ff_100C_1v95. The fixed part of the time (inner transition, own output capacitance and half the input step) is at most 317.8 ps, 0.129 % of the time at 50 pF and 0.324 % at 20 pF, so 20 pF would leave only 0.08 points of margin to a fifth of the bound. The measured time still falls as 1/C at 200 pF, the slope against C matches the integral within 0.0025 %, the tighter run agrees within 0.0031 % and the linear crossings within 0.0012 %. Moving the window's end by 5 % of the swing changes the result by at least 9.5 %. The load does not change the cost (107.7 s at 50 pF against 110.3 s at 1 pF over the 54 runs), at ff_100C_1v95 Iddq is at most 0.079 % of the weakest current in the window and enters the sweep and the transient alike, and an hd inv_1 ring after the 50 pF loads were switched off gave 264.331086 ps, as it did after 1 pF.
+
+Review of the release 2 plan
+----------------------------
+
+The shared review of the release 2 plan gave L1 to L5. The rows below answer the two that the effort work covers. L1, L3 and L4 belong to the grid bench and the Liberty writer and stay with rows ``accord:bench:grid``, ``accord:release:liberty`` and ``accord:fault:wrong-sense`` of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L2
+     - The whole-cell rule can leave out nand2_1 or buf_1, and ABC then fails (status 6 without nand2_1, status B without buf_1).
+     - medium
+     - nor2_1 and buf_2 of both libraries are characterised with every release-1 bench and the pin-capacitance bench and committed.
+     - the rows of nor2_1 and buf_2 in ``runs/reference/`` (run of ``runs/tt-reference.md``, commit 3535955), which ``accord check-published`` requires for every characterised cell; the Yosys mapping test comes with row ``accord:release:sta-chains``
+   * - L5
+     - g and p come from rings switching at ring rate, while a chain from DC carries the from-rest difference of stack edges (5.15 % on hd nand3_1 C fall at ss).
+     - medium
+     - The playback gates each chain's second switching at the longest fanout-4 ring period of its arcs and reports the first switching from DC beside it.
+     - PLAYBACK

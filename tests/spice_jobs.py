@@ -330,8 +330,9 @@ def pincap_at_points(library, corner_name, cell_name, points):
 
 
 def inverter_chain(library, corner_name):
-    """Five inverters, each loaded by the next and three copies (the last by four), at the inverter's fanout-4
-    period, with the fanout-4 ring delays of the committed reference data."""
+    """Five inverters, each loaded by the next and three copies (the last by four), driven by an inverter that
+    carries stage 1 and three copies, at the inverter's fanout-4 period, with the fanout-4 ring delays of the
+    committed reference data."""
     from accord import published
     from accord.chain import ChainStage, simulate
 
@@ -340,5 +341,5 @@ def inverter_chain(library, corner_name):
     ring = {edge: row.numbers["tpd_fo4_ps"] for edge, row in rows.items()}
     stages = [ChainStage("inv_1", "A", "", 3)] * 4 + [ChainStage("inv_1", "A", "", 4)]
     result = simulate("inverters", library, corner_name, stages, rows["rise"].numbers["period_fo4_ps"] * 1e-12,
-                      5 * max(ring.values()) * 1e-12)
+                      5 * max(ring.values()) * 1e-12, driver_copies=3)
     return result, ring

@@ -77,10 +77,17 @@ def case_path(root, name):
     return Path(root) / playback.CASES / f"{name}.toml"
 
 
-def write_case(root, name, stages, library=LIBRARY):
+def write_case(root, name, stages, library=LIBRARY, driver_copies=1):
     path = case_path(root, name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(playback.case_text(library, CORNER, stages, "test"))
+    path.write_text(playback.case_text(library, CORNER, stages, "test", driver_copies))
+    return path
+
+
+def write_pending(root, rows=()):
+    path = Path(root) / published.PENDING
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{key}  left out of the effort model in this test\n" for key in rows))
     return path
 
 
@@ -115,6 +122,7 @@ def run(*arguments):
 @pytest.fixture
 def root(tmp_path):
     write_table(tmp_path)
+    write_pending(tmp_path)
     write_case(tmp_path, "inverters", INVERTERS)
     write_delays(tmp_path, "inverters", INVERTERS, {"rise": 0.02, "fall": -0.03})
     return tmp_path
@@ -131,8 +139,78 @@ def test_gate_just_past_and_just_inside_ten_percent(root, edge, error, status, c
     out = capsys.readouterr().out
     assert ("past the bound" in out) == (status == 1)
     if status:
-        assert "left out of the effort model: sky130_fd_sc_hd__inv_1 (inverters" in out
+        assert "left out of the effort model: sky130_fd_sc_hd/inv_1 (inverters" in out
         assert "stage 5 inv_1 A when - " in out
+        assert "inv_1 not listed as accord:effort:sky130_fd_sc_hd/inv_1" in out
+
+
+def test_miss_whose_cells_are_listed_is_a_listed_miss(root, capsys):
+    write_delays(root, "inverters", INVERTERS, {"rise": BOUND + 1e-3, "fall": 0.0})
+    write_pending(root, ["accord:effort:sky130_fd_sc_hd/inv_1"])
+    assert run(case_path(root, "inverters"), "--root", root) == 0
+    out = capsys.readouterr().out
+    assert "past the bound" in out and "left out of the effort model: sky130_fd_sc_hd/inv_1 (inverters rise" in out
+
+
+def test_miss_with_a_cell_not_listed_fails(root, capsys):
+    path = effort_case(root, True, True)
+    stages = list(playback.read_case(path).stages)
+    write_delays(root, "efforts", stages, {"rise": 0.0, "fall": -BOUND - 1e-3})
+    write_pending(root, ["accord:effort:sky130_fd_sc_hd/inv_1"])
+    assert run(path, "--root", root) == 1
+    assert "nand2_1 not listed as accord:effort:sky130_fd_sc_hd/nand2_1" in capsys.readouterr().out
+
+
+def test_missing_pending_list_fails(root, capsys):
+    (root / published.PENDING).unlink()
+    assert run(case_path(root, "inverters"), "--root", root) == 2
+    assert "no pending list" in capsys.readouterr().err
+
+
+# the driving inverter's own effort
+
+def driver_of(h):
+    arc = playback.ArcFigures(cell="inv_1", pin="A", when="", line=1, period_ps=830.0,
+                              efforts={edge: playback.Effort(g=1.0, p=0.4, tau=tau(edge)) for edge in EDGES},
+                              capacitance={"rise": 2.0, "fall": 2.1})
+    return playback.StagePlan(ChainStage("inv_1", "A", "", 1), arc, h)
+
+
+@pytest.mark.parametrize("fall, passes", [(2 * (1 + 1e-6), True), (2 * (1 - 1e-6), False),
+                                          (6 * (1 - 1e-6), True), (6 * (1 + 1e-6), False)])
+def test_driver_effort_just_outside_the_range_is_refused(root, fall, passes):
+    case = playback.read_case(case_path(root, "inverters"))
+    plans = playback.stage_plans(case, figures(root))
+    driver = driver_of({"rise": 4.0, "fall": fall})
+    if passes:
+        playback.check_efforts(case, plans, driver)
+    else:
+        with pytest.raises(PlaybackError, match=r"the driving inv_1 \(inv_1 A\) has g \* h = .* on its fall edge"):
+            playback.check_efforts(case, plans, driver)
+
+
+def test_driver_plan_counts_stage_one_and_its_copies(root):
+    case = playback.read_case(case_path(root, "inverters"))
+    case = Case(case.path, case.name, case.library, case.corner, case.stages, driver_copies=2)
+    plans = playback.stage_plans(case, figures(root))
+    driver = playback.driver_plan(case, figures(root), plans)
+    # inv_1 drives three inv_1 pins
+    assert driver.h == pytest.approx({"rise": 3.0, "fall": 3.0})
+
+
+@pytest.mark.parametrize("copies", [0, 3])
+def test_chain_deck_hangs_the_driver_copies_on_stage_one_input(copies):
+    from accord import catalogue, kits
+    from accord.chain import chain_deck
+
+    corner = kits.corner(CORNER)
+    cells = {name: catalogue.load(LIBRARY, CORNER, name) for name in ("inv_1", "nand2_1")}
+    stages = [ChainStage("nand2_1", "B", "A", 1)] + [ChainStage("inv_1", "A", "", 1)] * 4
+    lines = chain_deck("deck", corner, cells, stages, cells["inv_1"], copies)
+    hung = [line for line in lines if line.startswith("xc0_")]
+    assert len(hung) == copies
+    # copies of stage 1, its pin B on the driver's output and its side input A high
+    assert all(line.split()[1:3] == ["high", "n0"] and line.endswith("sky130_fd_sc_hd__nand2_1") for line in hung)
 
 
 def test_rest_delay_is_reported_and_never_gated(root, capsys):
@@ -211,11 +289,12 @@ def test_stage_effort_just_outside_the_range_is_refused(root, low_side, inside, 
     path = effort_case(root, low_side, inside)
     case = playback.read_case(path)
     plans = playback.stage_plans(case, figures(root))
+    driver = playback.driver_plan(case, figures(root), plans)
     if inside:
-        playback.check_efforts(case, plans)
+        playback.check_efforts(case, plans, driver)
     else:
         with pytest.raises(PlaybackError, match=r"stage 3 \(inv_1 A\) has g \* h = .* on its fall edge"):
-            playback.check_efforts(case, plans)
+            playback.check_efforts(case, plans, driver)
         assert run(path, "--root", root) == 2
         assert "outside 2 to 6" in capsys.readouterr().err
 
@@ -266,7 +345,10 @@ def test_design_writes_a_case_that_passes_the_effort_check(root, capsys):
     case = playback.read_case(output)
     assert output.read_text().startswith("# written by `accord design-chain")
     assert playback.DESIGNED in output.read_text()
-    playback.check_efforts(case, playback.stage_plans(case, figures(root)))
+    plans = playback.stage_plans(case, figures(root))
+    playback.check_efforts(case, plans, playback.driver_plan(case, figures(root), plans))
+    # inv_1 drives its own pin, so one copy puts the driver at g * h = 2
+    assert case.driver_copies == 1
 
 
 def test_design_names_a_stage_that_no_count_fits(root, capsys):
@@ -475,7 +557,16 @@ def committed_copy(tmp_path):
         path.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(published.published_path(ROOT, CORNER, library), path)
     shutil.copytree(ROOT / playback.CASES, tmp_path / playback.CASES)
+    (tmp_path / published.PENDING).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / published.PENDING, tmp_path / published.PENDING)
     return tmp_path
+
+
+def test_listed_cell_that_no_chain_misses_fails(committed_copy, capsys):
+    with (committed_copy / published.PENDING).open("a") as handle:
+        handle.write("accord:effort:sky130_fd_sc_hd/inv_99  listed with no chain past the bound\n")
+    assert run("--root", committed_copy) == 1
+    assert "accord:effort:sky130_fd_sc_hd/inv_99 is listed, but no chain" in capsys.readouterr().out
 
 
 def test_committed_chains_cover_both_libraries():
@@ -491,9 +582,10 @@ def test_committed_cases_hold_the_designer_copies(path):
     first = path.read_text().splitlines()[0]
     assert first.startswith("# written by `accord design-chain ") and first.endswith(playback.DESIGNED)
     specifications = [f"{stage.cell}:{stage.pin}:{stage.when}" for stage in case.stages]
-    _, _, designed, failures = playback.design(ROOT, case.library, case.corner, specifications)
+    _, _, designed, driver_copies, failures = playback.design(ROOT, case.library, case.corner, specifications)
     assert failures == []
     assert designed == list(case.stages)
+    assert driver_copies == case.driver_copies
 
 
 @pytest.mark.parametrize("error, past", [(BOUND + 1e-4, True), (BOUND - 1e-4, False), (-BOUND - 1e-4, True),

@@ -1,6 +1,7 @@
-# written by `accord design-chain --library hd --output tests/cases/chains/hd-2.toml nand2_1:B:A xor2_1:A:B 'mux2i_1:A0:A1&!S' nand2_1:B:A 'a21oi_2:A2:A1&!B1' nand2_1:A:B 'o21ai_4:B1:A1&A2' inv_8:A`; the copies of each stage are the least that put g * h of both its edges between 2 and 6
+# written by `accord design-chain --library hd --output tests/cases/chains/hd-2.toml nand2_1:B:A xor2_1:A:B 'mux2i_1:A0:A1&!S' nand2_1:B:A 'a21oi_2:A2:A1&!B1' nand2_1:A:B 'o21ai_4:B1:A1&A2' inv_8:A`; the copies of each stage, and of stage 1 on the driving inverter, are the least that put g * h of both its edges between 2 and 6
 library = "sky130_fd_sc_hd"
 corner = "tt_025C_1v80"
+driver_copies = 2
 
 [[stage]]
 cell = "nand2_1"
