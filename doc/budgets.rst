@@ -1014,7 +1014,7 @@ A chain runs in a worker of its own, which loads one deck with the models and ev
      - 11.8
      - 5270
 
-Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second. ``taskset -c 0,1 make playback JOBS=2`` at commit 19df7c0, which recomputes every chain and simulates hd-4 and hdll-4 afresh side by side, took 16.8 s on two cores. Its two chains took 14.2 s and 15.2 s, and repeated each of their 28 committed delays within 0.1 %.
+The committed delays were written again at commit ad29fd3, when the driver took its copies of stage 1, by ``accord playback --simulate --write --jobs 4`` with four workers at a time. The eight chains took 50 s in all, from 14.7 s (hd-4) to 34.7 s (hd-3) each. Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second. ``taskset -c 0,1 make playback JOBS=2`` at commit 19df7c0, which recomputes every chain and simulates hd-4 and hdll-4 afresh side by side, took 16.8 s on two cores. Its two chains took 14.2 s and 15.2 s, and repeated each of their 28 committed delays within 0.1 %.
 
 Against the architecture
 ------------------------

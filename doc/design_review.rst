@@ -435,4 +435,56 @@ The shared review of the release 2 plan gave L1 to L5. The rows below answer the
      - g and p come from rings switching at ring rate, while a chain from DC carries the from-rest difference of stack edges (5.15 % on hd nand3_1 C fall at ss).
      - medium
      - The playback gates each chain's second switching at the longest fanout-4 ring period of its arcs and reports the first switching from DC beside it.
-     - PLAYBACK
+     - ``accord playback`` in ``make test`` on the eight committed chains (doc/method.rst, Effort playback), where the first switching from DC is 0.27 % to 2.14 % slower than the gated one; ``test_rest_delay_is_reported_and_never_gated``
+
+Review of the pin-capacitance bench and the effort playback
+-----------------------------------------------------------
+
+Before the pin-capacitance bench, g and p, the spare cells and the chains were built, one reviewer who had no part in the change read the issue, the architecture and the proposed change (pin capacitance over the input ramp at 100 ps and 10 fF, g and p against inv_1, chains driven by a bare inv_1 at the longest fanout-4 ring period, h from the pin capacitances) and tried to break it. It ran the pincap bench through the project's cell deck on hd inv_1, inv_8 and nand3_1 at tt_025C_1v80 and ss_n40C_1v44 and on hdll nand3_1 and xor2_1 at tt, at three slews and loads each, and three chains of its own in both libraries with five variants on decks of its own. It did not run pytest, o21ai_4, a21oi_2, mux2i_1, nor2_1 or buf_2 in the pincap bench, hdll at ss, or CI. The code was drafted while the review ran. M1, M5 and M6 were applied before the run of the committed reference data. The chains were first simulated at commit a7bf920 with M4 and M7 in place and without M3, and M2 and M3 were applied before their committed delays were written again at commit ad29fd3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The charge within the input ramp reads 15 % to 20 % below the ring's Ceff increment per load copy (hd inv_1 A fall 1.749 against 2.061 fF, hd nand3_1 A rise 1.669 against 2.063 fF, 20 % low at ss), and 14 % above it on hdll xor2_1 B, while the charge until the output settles lies within 0.3 %. Used for h, the ramp window puts hd nand3_1 A driving inv_1 13 % high.
+     - high
+     - The capacitance takes the charge from the ramp's start until the output has settled, and the charge within the ramp is reported beside it as ``pin_swing_rise_ff`` and ``pin_swing_fall_ff``.
+     - ``test_inverter_settled_pin_charge_is_the_ring_load_per_fanout`` (hd inv_1 within 1 % of the Ceff increment), doc/method.rst (Pin capacitance)
+   * - M2
+     - With the proposed driver, a chain that keeps every rule of the proposal misses the 10 % gate (inv_1, nand2_1 A, nand3_1 C, a21oi_2 B1, o21ai_4 B1, inv_8: +13.5 % in hd and +15.0 % in hdll on the falling path), because a ring's T0 and T1 carry each cell's own input slew. The proposal had no rule for which cell to leave out, and single stages are off by up to +63 % even in chains that pass.
+     - high
+     - Every cell of a chain that misses is left out of the effort model and listed as ``accord:effort:LIBRARY/CELL`` in ``signoff/pending``, and the chain stays committed as a listed miss. A miss with a cell not listed fails, and so does a listed cell that no chain past the bound uses. The eight committed chains all pass, so no cell is listed.
+     - ``test_miss_whose_cells_are_listed_is_a_listed_miss``, ``test_miss_with_a_cell_not_listed_fails``, ``test_listed_cell_that_no_chain_misses_fails``
+   * - M3
+     - An inv_1 driver loaded by stage 1 alone hands stage 1 a sharp edge. With inv_8 first the driver runs at h = 8 and the chain misses by -12.7 % (hd) and -13.8 % (hdll), and stage 1 at fanout 1 is off by +33 % (inv_1) and +63 % (mux2i_1 A0).
+     - high
+     - The driver carries ``driver_copies`` copies of stage 1, the least that put its own g * h between 2 and 6 on both edges, as every stage's copies do. The committed chains were first simulated without them (commit a7bf920), when hd-4 and hdll-4 missed by +10.65 % and +11.84 % and stage 1 was modelled slow in 14 of 16 chains and edges; with them (commit ad29fd3) every chain passes.
+     - ``test_driver_effort_just_outside_the_range_is_refused``, ``test_chain_deck_hangs_the_driver_copies_on_stage_one_input``, ``test_fresh_chain_switches_as_a_fanout4_ring``, the committed delays
+   * - M4
+     - Some stage orders reach no g * h of 2 to 6 at any count: nand2_1 or a21oi_2 into inv_8 (9.3 and 10.1, 7.1), xor2_1 or mux2i_1 into o21ai_4 (7.1 to 7.3), and inv_8 into a small gate needs 15 or 16 copies.
+     - medium
+     - ``accord design-chain`` names each stage for which no count fits, with its g and capacitance ratio, and writes no case. inv_8 ends hd-2 and hdll-2, behind o21ai_4.
+     - ``test_design_names_a_stage_that_no_count_fits``, ``test_least_copies_says_when_none_fits``
+   * - M5
+     - An ideal capacitor reads back in either window, so the second simulation could not tell them apart. 2 fF behind 10 kOhm reads 12 % low within the ramp.
+     - low
+     - The second simulation adds 2 fF behind 10 kOhm, which must read back within 1 % and more than 5 % low within the ramp.
+     - ``test_capacitor_behind_a_resistor_reads_back_until_settled``
+   * - M6
+     - A pin rising from DC reads a little high on a stack, because the inner node starts at its DC charge (hd nand3_1 C rise 2.027 against 1.997 fF from the ring, +1.5 %; hdll +1.4 %).
+     - low
+     - Kept. Liberty takes the greatest over the states, where a high reading is on the safe side, and the bias of h stays well inside the 10 % gate.
+     - doc/method.rst (Pin capacitance)
+   * - M7
+     - A path can outlast half a period (8 stages of a21oi_2 A2 at effort 6 come to about 1.2 ns against 824 ps), and the driver inverts, so stage 1's input starts high in the run from a low start.
+     - low
+     - Each run goes on after the last source edge for twice the modelled path delay, at least half a period, and the first direction of every net follows from the driver's inversion. Every net must cross its threshold once per source edge.
+     - ``test_a_net_that_does_not_switch_once_per_wave_fails``, ``test_source_points_alternate_from_the_start_level``
+
+The review confirmed that the settled charge lies within 0.3 % of the ring's Ceff increment on hd inv_1 (-0.2 %), hd inv_8 (16.45 against 16.49 fF) and hd and hdll nand3_1 A (-0.3 %), that g of inv_8 is 1 because its T0 and T1 equal inv_1's within 1e-5, that a chain of mux2i_1 A0 and S, xor2_1 A, nand3_1 A, nand2_1 B and inv_1 passes in both libraries (-2.7 % and +6.1 % in hd), that the first switching from DC differs from the second by 0.9 % to 1.4 % on the rising path and 0.8 % at ss_n40C_1v44, that a period from 1.36 to 6 ns moves a path delay by 0.2 %, and that a chain costs about 9 s of deck load and 2 to 13 s per transient.

@@ -402,12 +402,14 @@ A chain case is a TOML file in ``tests/cases/chains/``. Its committed delays are
      - holds
    * - ``library``, ``corner``
      - the library of every stage and the corner of the reference data (tt_025C_1v80)
+   * - ``driver_copies``
+     - the number of dangling copies of stage 1 on the output of the driving inv_1
    * - ``[[stage]]``, 5 to 8 of them
      - ``cell``, ``pin`` and ``when`` of a negative-unate arc as the reference table writes them, and ``copies``, the number of dangling loads on the stage's output
 
-Stage i drives the pin of stage i + 1 and ``copies`` dangling copies of stage i + 1 (the same cell, pin and side state, with the output left open, as the load bank of a ring does). The last stage drives ``copies`` copies of its own pin, at least one. Side inputs are tied to the rails by the arc's ``when``. The unit load of T1 is one copy of the stage's own pin in its own state, because that is what one added fanout of its ring adds. For an output edge e the electrical effort is therefore h = (1 + copies) * C_next(e) / C_own(e), with C the arc-wide pin capacitance of the reference table for an input edge e (``pin_rise_ff`` for a rising output), and h = copies for the last stage. A case is refused when g * h of either edge of any stage lies outside 2 to 6. ``accord design-chain`` writes a case from a list of arcs with the least copies that put both edges of each stage in that range, or names each stage for which no count does. Every committed case was written that way, and its first line says so.
+Stage i drives the pin of stage i + 1 and ``copies`` dangling copies of stage i + 1 (the same cell, pin and side state, with the output left open, as the load bank of a ring does). The last stage drives ``copies`` copies of its own pin, at least one. Side inputs are tied to the rails by the arc's ``when``. The unit load of T1 is one copy of the stage's own pin in its own state, because that is what one added fanout of its ring adds. For an output edge e the electrical effort is therefore h = (1 + copies) * C_next(e) / C_own(e), with C the arc-wide pin capacitance of the reference table for an input edge e (``pin_rise_ff`` for a rising output), and h = copies for the last stage. The driving inv_1 follows the same rule. It carries stage 1 and ``driver_copies`` copies of it, so its h is (1 + driver_copies) * C_1(e) / C_inv_1(e), and its g is 1. A case is refused when g * h of either edge of any stage, or of the driver, lies outside 2 to 6. ``accord design-chain`` writes a case from a list of arcs with the least copies that put both edges of each stage and of the driver in that range, or names each stage for which no count does. No count serves a small gate driving inv_8 (nand2_1 into inv_8 gives g * h of 9.3 and 10.1 in hd) or inv_1 driving inv_8, so inv_8 follows o21ai_4 or ends a chain. Every committed case was written that way, and its first line says so.
 
-The chain deck is written from ``accord/decks/chain.sp`` with the models, options and kit subcircuits of the cell deck. A PWL source with 50 ps ramps drives an inv_1 of the same library, which is loaded by the pin of stage 1 alone and is not counted. Every instance has its supplies on the rail. The source is a square wave whose period P is the longest committed fanout-4 ring period among the chain's arcs, so every stage switches at least as far apart as in its own fanout-4 ring. Each run goes on after the last source edge for twice the modelled path delay, and at least half a period. The transient runs with gear at a fixed largest step of P/2000 and one ngspice thread. ``runs/chain_steps.py`` ran hd-4 and hdll-4 at P/8000 at commit 8034a27, and no path delay moved by more than 0.042 ps (0.007 %) nor any stage delay by more than 0.021 ps against the committed ones.
+The chain deck is written from ``accord/decks/chain.sp`` with the models, options and kit subcircuits of the cell deck. A PWL source with 50 ps ramps drives an inv_1 of the same library, which is loaded by stage 1 and its copies and is not counted. Every instance has its supplies on the rail. The source is a square wave whose period P is the longest committed fanout-4 ring period among the chain's arcs, so every stage switches at least as far apart as in its own fanout-4 ring. Each run goes on after the last source edge for twice the modelled path delay, and at least half a period. The transient runs with gear at a fixed largest step of P/2000 and one ngspice thread. ``runs/chain_steps.py`` ran hd-4 and hdll-4 at P/8000 at commit 8034a27, and no path delay moved by more than 0.042 ps (0.007 %) nor any stage delay by more than 0.021 ps against the committed ones.
 
 Delays run from the crossing of stage 1's input through the library's input threshold to the crossing of the last stage's output through the output threshold, and every net must cross its threshold once per source edge. The path edges are named by the last stage's output.
 
@@ -424,11 +426,11 @@ Delays run from the crossing of stage 1's input through the library's input thre
      - the first input edge of the same run, and the first of a second run from a high start
      - reported beside the gated figure, never judged
 
-The gate is abs(model - gated) / gated within 10 % for every chain and both path edges. A miss fails ``accord playback`` with exit code 1 and names the chain, its stages and the error. Each stage is then shown with T0 + T1 * h against its own delay in the same wave, measured from its input's threshold crossing to its output's, and the cells of the chain are listed as left out of the effort model with the chain's error. With ``--stages`` every chain is shown that way.
+The gate is abs(model - gated) / gated within 10 % for every chain and both path edges. A miss names the chain, its stages and the error, and each stage is then shown with T0 + T1 * h against its own delay in the same wave, measured from its input's threshold crossing to its output's. With ``--stages`` every chain is shown that way. Single stages are further off than whole paths, because a stage in a chain takes the edge of the stage before it and not the edge of its own ring, so no stage can be named as the one that misses. Every cell of a chain that misses is therefore left out of the effort model and must stand in ``signoff/pending`` as ``accord:effort:LIBRARY/CELL`` with the chain's error. A miss with a cell not so listed fails ``accord playback`` with exit code 1, and so does a listed cell that no chain past the bound uses. The chain stays committed as a listed miss.
 
 The delays files hold the gated and first-from-DC delays of the path and of every stage, with the command and commit that wrote them, the stages and the period of the run. ``accord playback`` recomputes the model from the committed reference tables and judges the committed delays of every case in ``tests/cases/chains/``. A delays file of other stages, or a file that is missing or garbled, stops the command with exit code 2, and one made at another period than the reference data now gives fails it with exit code 1. Run over the whole folder, it also fails unless each library has at least four chains that together use every released cell with a negative-unate arc. With ``--simulate`` the named chains are run afresh, at most ``--jobs`` at a time, and every delay must repeat its committed value within 0.1 %. ``--simulate --write`` writes the delays files instead, and only from a checkout without uncommitted changes.
 
-The committed chains at tt_025C_1v80 are the same four arc sequences in both libraries, found so that together they take every negative-unate arc once or more. Their delays were written by ``accord playback --simulate --write --jobs 2 --stages`` at commit a7bf920.
+The committed chains at tt_025C_1v80 are the same four arc sequences in both libraries, found so that together they take every negative-unate arc once or more. Their delays were written by ``accord playback --simulate --write --jobs 4`` at commit ad29fd3.
 
 .. list-table::
    :header-rows: 1
@@ -457,31 +459,31 @@ The committed chains at tt_025C_1v80 are the same four arc sequences in both lib
    * - hd-1
      - rise
      - 647.39
-     - 609.50
-     - +6.22 %
-     - 620.20
-     - +4.38 %
+     - 628.55
+     - +3.00 %
+     - 639.22
+     - +1.28 %
    * - hd-1
      - fall
      - 708.44
-     - 701.66
-     - +0.97 %
-     - 703.54
-     - +0.70 %
+     - 709.47
+     - -0.15 %
+     - 711.36
+     - -0.41 %
    * - hd-2
      - rise
      - 631.71
-     - 603.10
-     - +4.74 %
-     - 609.91
-     - +3.57 %
+     - 618.34
+     - +2.16 %
+     - 625.75
+     - +0.95 %
    * - hd-2
      - fall
      - 650.57
-     - 636.12
-     - +2.27 %
-     - 642.73
-     - +1.22 %
+     - 646.09
+     - +0.69 %
+     - 652.72
+     - -0.33 %
    * - hd-3
      - rise
      - 707.34
@@ -499,45 +501,45 @@ The committed chains at tt_025C_1v80 are the same four arc sequences in both lib
    * - hd-4
      - rise
      - 481.99
-     - 435.61
-     - +10.65 %
-     - 437.34
-     - +10.21 %
+     - 450.27
+     - +7.04 %
+     - 451.99
+     - +6.64 %
    * - hd-4
      - fall
      - 529.68
-     - 558.83
-     - -5.22 %
-     - 570.49
-     - -7.15 %
+     - 564.56
+     - -6.18 %
+     - 576.61
+     - -8.14 %
    * - hdll-1
      - rise
      - 716.45
-     - 672.72
-     - +6.50 %
-     - 684.52
-     - +4.66 %
+     - 694.53
+     - +3.16 %
+     - 706.31
+     - +1.44 %
    * - hdll-1
      - fall
      - 775.31
-     - 770.36
-     - +0.64 %
-     - 772.59
-     - +0.35 %
+     - 780.04
+     - -0.61 %
+     - 782.28
+     - -0.89 %
    * - hdll-2
      - rise
      - 668.32
-     - 640.45
-     - +4.35 %
-     - 647.90
-     - +3.15 %
+     - 657.25
+     - +1.68 %
+     - 665.38
+     - +0.44 %
    * - hdll-2
      - fall
      - 691.87
-     - 686.49
-     - +0.78 %
-     - 693.60
-     - -0.25 %
+     - 699.09
+     - -1.03 %
+     - 706.22
+     - -2.03 %
    * - hdll-3
      - rise
      - 764.75
@@ -555,21 +557,21 @@ The committed chains at tt_025C_1v80 are the same four arc sequences in both lib
    * - hdll-4
      - rise
      - 538.75
-     - 481.73
-     - +11.84 %
-     - 483.87
-     - +11.34 %
+     - 497.77
+     - +8.23 %
+     - 499.89
+     - +7.77 %
    * - hdll-4
      - fall
      - 584.89
-     - 620.87
-     - -5.80 %
-     - 633.80
-     - -7.72 %
+     - 627.41
+     - -6.78 %
+     - 640.85
+     - -8.73 %
 
-Six chains of each library pass. hd-4 and hdll-4 miss on the rising path edge, by +10.65 % and +11.84 %, and their cells are listed as left out of the effort model. The first switching from DC is 0.27 % to 2.09 % slower than the gated one on every chain and edge (the most on the falling edge of hd-4), which moves the model's error by at most 1.94 points.
+Every chain passes on both edges, the worst being hdll-4 at +8.23 % on its rising edge. The first switching from DC is 0.27 % to 2.14 % slower than the gated one on every chain and edge (the most on the falling edge of hdll-4). Over the 16 chains and edges a stage's T0 + T1 * h lies from -28.5 % (hdll-4 inv_1 fall) to +41.6 % (hdll-4 mux2i_1 A0 with ``!A1&!S``, fall) of its own delay, and the errors of neighbouring stages partly cancel. Stage 1 lies within -12.4 % to +19.5 % of its own delay. In ``test_fresh_chain_switches_as_a_fanout4_ring``, five hd inv_1 stages each loaded by the next and three copies, behind a driver with three copies, give stages 2 to 4 within 0.1 % of the fanout-4 ring's delays and stage 1 within 5.4 %.
 
-A stage in a chain is driven by the edge of the stage before it, not by the edge of its own ring, and single stages are further off than whole paths. Over the 16 chains and edges a stage's T0 + T1 * h lies from -28.5 % (hdll-4 inv_1 fall) to +79.5 % (hdll-1 nor2_1 B fall) of its own delay, and the errors of neighbouring stages partly cancel. Stage 1 is driven by the inverter, which is loaded by one pin alone and gives it a sharper edge than any ring does. It is modelled slow in 14 of the 16 chains and edges, by up to +79.5 %, and the two exceptions are the falls of o21ai_4 B1 in hd-3 and hdll-3, whose pin (8.2 fF in hd, 9.0 fF in hdll) loads the inverter 2.5 to 4 times as heavily as the first stages of the other chains. On the missed rising edge of hd-4, stage 1 (xor2_1 B, fall) is modelled at 77.76 ps against 53.80 ps, and stage 3 (mux2i_1 A0 with ``!A1&!S``, fall) at 86.29 ps against 63.20 ps. In ``test_fresh_chain_switches_as_a_fanout4_ring``, five hd inv_1 stages each loaded by the next and three copies give stages 3 and 4 within 0.05 % of the fanout-4 ring's delays, while stage 1 is 22 % (rise) and 41 % (fall) faster and stage 2 rises 4.3 % faster.
+Before the driver carried copies, the same cases were simulated at commit a7bf920 with the driver loaded by stage 1 alone. Stage 1 then took a sharper edge than any ring gives and was modelled slow in 14 of the 16 chains and edges, by up to +79.5 %, and hd-4 and hdll-4 missed on their rising edge by +10.65 % and +11.84 %. The design review of the chains (doc/design_review.rst, M3) had found the same on its own chains before these were written.
 
 Written library
 ---------------

@@ -641,12 +641,15 @@ def chain_of_inverters():
 
 @pytest.mark.spice
 def test_fresh_chain_switches_as_a_fanout4_ring(chain_of_inverters):
-    # stages 3 and 4 of five inverters, each loaded by the next and three copies, see a fanout-4 ring's edges;
-    # stage 2 still carries some of the sharp edge of the driver, and the last stage's copies drive nothing
+    # stages 2 to 4 of five inverters, each loaded by the next and three copies, see a fanout-4 ring's edges;
+    # stage 1 takes the edge of a driver whose own input is a 50 ps ramp (hd: 5.4 % fast on its rise), and the
+    # last stage's copies drive nothing
     result, ring = chain_of_inverters
     for edge in EDGES:
         stages = result["gated"][edge]["stages"]
-        for number in (3, 4):
+        stage_edge = playback.stage_edges(5, edge)[0]
+        assert stages[0] * 1e12 == pytest.approx(ring[stage_edge], rel=0.1)
+        for number in (2, 3, 4):
             stage_edge = playback.stage_edges(5, edge)[number - 1]
             assert stages[number - 1] * 1e12 == pytest.approx(ring[stage_edge], rel=5e-3)
 
