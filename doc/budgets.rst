@@ -376,7 +376,7 @@ At ss_n40C_1v44 the 32 rings took 44 runs, because the first ring of each cell s
 Array frequency bench
 ---------------------
 
-The array frequency bench runs after the rings, one transient per arc and fanout with three warm-up and three measured periods at two, four and eight times the ring's period, so it simulates 28 ring periods against the ring's 11 or so. It costs about 2.4 times the rings of a cell. The rows below come from ``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 5`` on a clean clone of commit d5bbe04, the run of ``runs/tt-reference.md``. Three more workers ran the first cells of ``runs/first-cells.md`` on the other cores for the first 8.5 minutes, so a worker did not always have a core of its own. Seconds of wall time per bench, with the ring and array columns summed over every arc and fanout.
+The array frequency bench runs after the rings, one transient per arc and fanout with three warm-up and three measured periods at two, four and eight times the ring's period, so it simulates 28 ring periods against the ring's 11 or so. It costs about 2.4 times the rings of a cell. The rows below come from ``accord run --build build/reference --corner tt_025C_1v80 --cells inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 --jobs 5`` on a clean clone of commit d5bbe04, the run that ``runs/tt-reference.md`` reported at the time. Three more workers ran the first cells of ``runs/first-cells.md`` on the other cores for the first 8.5 minutes, so a worker did not always have a core of its own. Seconds of wall time per bench, with the ring and array columns summed over every arc and fanout.
 
 .. list-table::
    :header-rows: 1

@@ -96,11 +96,11 @@ Every period after the first agrees with the next within 6e-5, so three accepted
 
 Crossings in a ring record are found on the cubic through the four samples around each crossing. At a step of P/200 linear interpolation put the hd inv_1 delays at ss_n40C_1v44 and fanout 4 0.13 % and 0.14 % off a tight reference (gear, step P/1600, reltol 1e-5). With the cubic the four rings of ``test_ring_settings_agree_with_a_tight_reference`` agree with that reference within 0.04 % in delay, 0.02 % in period and Idda, and 0.31 % in slew (the fall's 20 % and 80 % crossings). Trapezoidal integration makes the supply current zigzag from one time point to the next, so only its average over whole periods is read. Every other bench stays on gear with the ``.options`` of the deck.
 
-The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` the guesses came out at 0.34 (buf_1, whose pin drives only its small input stage) to 0.82 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc cannot close a ring of its own. Stages 1 to 4 are then the arc's cell in its ``when`` state and stage 5 is the same cell on the same pin in the side state of the first inverting arc of that pin (xor2_1 A with B high behind four stages with B low, mux2i_1 S with A0 low and A1 high behind four with A0 high and A1 low). A cell whose pins have no inverting state (buf_1) gets the library's inv_1 as the ring instance of stage 5 in its deck, with the inv_1 netlist read from the kit (also in the ``signoff`` bench, whose netlist holds only the bench's cell), and its ELR and step benches use the other nine instances. A cell with pins of both kinds is refused, because its stage 5 can hold only one of the two. Every bank is the arc's cell in the arc's state, so stage 4 drives stage 5 and the bank of its own cell. Stage 4 is then not a stage of the arc, and stage 5 loads it differently (inv_1 has about 10 % more input capacitance than buf_1), so only stages 2 and 3 are measured. In a positive-unate stage a rising input gives a rising output, and each delay runs from the input edge of the same direction.
+The first estimate at fanout 1 is 10 * 0.69 * R * 4 fF * W / 1.65 um, with R the mean ELR of the two edges and W the gate width (with ``m``) that the arc's pin drives, 1.65 um on hd inv_1. Without the width, inv_8 and o21ai_4 were guessed 8 to 13 times short and took four or five runs at tt_025C_1v80 and failed at ss_n40C_1v44. In the run of ``runs/tt-reference.md`` (commit 3535955) the guesses came out at 0.08 (hdll buf_2, whose pin, like buf_1's, drives only its small input stage) to 0.82 of the measured period. A guess that is too short keeps its finer step until three edges give a better one. The estimate for fanout n is the period at the fanout m before it times (n + 1) / (m + 1). A positive-unate arc cannot close a ring of its own. Stages 1 to 4 are then the arc's cell in its ``when`` state and stage 5 is the same cell on the same pin in the side state of the first inverting arc of that pin (xor2_1 A with B high behind four stages with B low, mux2i_1 S with A0 low and A1 high behind four with A0 high and A1 low). A cell whose pins have no inverting state (buf_1) gets the library's inv_1 as the ring instance of stage 5 in its deck, with the inv_1 netlist read from the kit (also in the ``signoff`` bench, whose netlist holds only the bench's cell), and its ELR and step benches use the other nine instances. A cell with pins of both kinds is refused, because its stage 5 can hold only one of the two. Every bank is the arc's cell in the arc's state, so stage 4 drives stage 5 and the bank of its own cell. Stage 4 is then not a stage of the arc, and stage 5 loads it differently (inv_1 has about 10 % more input capacitance than buf_1), so only stages 2 and 3 are measured. In a positive-unate stage a rising input gives a rising output, and each delay runs from the input edge of the same direction.
 
 Ceff (ring) of a cell with an internal node (buf_1, and xor2_1 with its inner stage) counts every charge that the stage draws from its supply in a period, including the internal node's, and not only the output's. It is reported as measured, so it is larger than the load that the output switches.
 
-The side loads of a ring stage drive nothing, as in a standard FO-n ring, so their outputs swing faster than those of gates in a loaded path, and the Miller charge of their gate-drain capacitance loads the stage more. ``runs/side_loads.py`` measured this once on the stage bench at tt_025C_1v80 and commit fdbc908, on the data of ``runs/tt-reference.md``: each bank of two cells was given a capacitor of 2 * 3 * C_in, C_in being the arc pin's input capacitance taken as the mean step of Ceff (ring) per added fanout.
+The side loads of a ring stage drive nothing, as in a standard FO-n ring, so their outputs swing faster than those of gates in a loaded path, and the Miller charge of their gate-drain capacitance loads the stage more. ``runs/side_loads.py`` measured this once on the stage bench at tt_025C_1v80 and commit fdbc908, on the reference data committed then: each bank of two cells was given a capacitor of 2 * 3 * C_in, C_in being the arc pin's input capacitance taken as the mean step of Ceff (ring) per added fanout.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ Extraction
 
 An integration that meets a zero current inside its window fails. A window may end up to half a sweep step beyond the first or last point of the sweep, with the current there taken as the end point's, because V_H comes from an operating point a few nanovolts above the sweep's last point (1.4399999999999522 V at ss_n40C_1v44). One step beyond is refused. The logic levels themselves must lie within 1 uV of the rails (V_L at least -1 uV, V_H at most VDD + 1 uV), or the arc fails. The ELR tolerance is 2 %, and the step bench must take C times the 50 to 100 % integral within it.
 
-The step bench is the second simulation of the integral. Each pull-down and pull-up, with the side inputs at the arc's state, has its input stepped rail to rail in 1 ps and its output loaded with 50 pF, and the time from the middle of the input step to the middle of the output swing is compared with 50 pF times the integral from the held level to the middle. The measured time is C times the integral plus a fixed part, which holds the inner stage's transition of a two-stage arc, the cell's own output capacitance and half the input step. The load is chosen so that the fixed part stays below a fifth of the bound, and the check then times one pull-down or pull-up discharging a load that dwarfs the cell's own, from a gate that is already on. With 1 pF the fixed part put xor2_1 with the other input low 3.09 % to 3.46 % past the integral and hdll o21ai_4 A1 2.04 % past it in the reference data measured at d5bbe04 (tt_025C_1v80), and hd xor2_1 A with B low 6.44 % past it at ss_n40C_1v44 in the review of the positive-unate rings. In the review of the step-load check (doc/design_review.rst) the fixed part was at most 317.8 ps over the nine cells of both libraries at the three corners (hd xor2_1 A with B low, fall, at ss_n40C_1v44), which is 6.5 % of the time at 1 pF, 0.32 % at 20 pF and 0.13 % at 50 pF, and the slope of the time against the load matched the integral within 0.0025 %. At 50 pF the output moves at most 1.21 mV, 0.17 % of the window, before the cell's current comes within 1 % of its DC current. ``runs/step_loads.py`` splits the time of every arc and edge into slope and fixed part from runs at 1 pF and at the bench's load. At commit 6170c49 it gave the same worst case for xor2_1, mux2i_1 and buf_1 of both libraries at ss_n40C_1v44, 318.9 ps or 0.130 % at 50 pF, with every slope within 0.0021 % of the integral. In the run of ``runs/tt-reference.md`` (commit 50683da) every arc and edge of both libraries lies within 0.07 % of 50 pF times its integral (worst hdll xor2_1 A with B low, fall, 0.069 %), and in the run of ``runs/first-cells.md`` inv_1 and nand3_1 lie within 0.01 % at each of the three corners.
+The step bench is the second simulation of the integral. Each pull-down and pull-up, with the side inputs at the arc's state, has its input stepped rail to rail in 1 ps and its output loaded with 50 pF, and the time from the middle of the input step to the middle of the output swing is compared with 50 pF times the integral from the held level to the middle. The measured time is C times the integral plus a fixed part, which holds the inner stage's transition of a two-stage arc, the cell's own output capacitance and half the input step. The load is chosen so that the fixed part stays below a fifth of the bound, and the check then times one pull-down or pull-up discharging a load that dwarfs the cell's own, from a gate that is already on. With 1 pF the fixed part put xor2_1 with the other input low 3.09 % to 3.46 % past the integral and hdll o21ai_4 A1 2.04 % past it in the reference data measured at d5bbe04 (tt_025C_1v80), and hd xor2_1 A with B low 6.44 % past it at ss_n40C_1v44 in the review of the positive-unate rings. In the review of the step-load check (doc/design_review.rst) the fixed part was at most 317.8 ps over the nine cells of both libraries at the three corners (hd xor2_1 A with B low, fall, at ss_n40C_1v44), which is 6.5 % of the time at 1 pF, 0.32 % at 20 pF and 0.13 % at 50 pF, and the slope of the time against the load matched the integral within 0.0025 %. At 50 pF the output moves at most 1.21 mV, 0.17 % of the window, before the cell's current comes within 1 % of its DC current. ``runs/step_loads.py`` splits the time of every arc and edge into slope and fixed part from runs at 1 pF and at the bench's load. At commit 6170c49 it gave the same worst case for xor2_1, mux2i_1 and buf_1 of both libraries at ss_n40C_1v44, 318.9 ps or 0.130 % at 50 pF, with every slope within 0.0021 % of the integral. In the run of ``runs/tt-reference.md`` (commit 3535955) every arc and edge of both libraries lies within 0.14 % of 50 pF times its integral (worst hdll buf_2 A, fall, 0.130 %, and hdll xor2_1 A with B low, fall, 0.069 % among the cells of the specification), and in the run of ``runs/first-cells.md`` inv_1 and nand3_1 lie within 0.01 % at each of the three corners.
 
 The check therefore proves the integral, its window and the bench's wiring, but not the window's coefficient, which ``tests/test_measure.py`` holds, nor the inner stage's delay and the cell's own output capacitance, which are real at the loads of a ring. A swapped pull-up and pull-down reads -56 % and +129 % on inv_1, but only 2.5 % to 2.9 % on nand3_1, whose two networks are nearly equal, so it is caught there with little margin. ``accord prove`` applies the tolerance to every arc and edge and fails on a miss, and ``accord check-published`` fails a committed row whose step, recomputed from its load and its ELR, misses it.
 
@@ -297,11 +297,11 @@ The leak current is separated from the dynamic current with the open array of th
 
 The ring's whole current is summed over its five stages, because stage 5 of a positive-unate ring is another state or inv_1 and draws less (hd buf_1 at fanout 1: 9.47 uA against about 18 uA for the others). For a ring of identical stages the current error follows from the delay error and the ratio of C_L to Ceff (ring), so the two errors are one check there.
 
-In the run of ``runs/tt-reference.md`` C_L (array) agrees with Ceff (ring) within 2.4 % on every arc and fanout of both libraries (worst hd mux2i_1 A1 with ``!A0&S`` at fanout 1, 2.3 %), and within 0.7 % on inv_1 at the three corners of ``runs/first-cells.md`` (hdll inv_1 at ff_100C_1v95 and fanout 1). Every line fits within 0.26 % (hd a21oi_2 A2 at fanout 1). Two second simulations of ``tests/test_cell_benches.py`` hold the bench on hd inv_1 at tt_025C_1v80. A 5 fF capacitor on every measured output, with the frequencies and ramps slowed by (C_L + 5 fF) / C_L so that the windows still open on quiet stages, raises C_L by 1.5 % more than 5 fF at fanout 1 and 0.8 % more at fanout 4, from the short-circuit charge of the slower edges. A 10 MOhm resistor from every measured output to ground raises I_L by V_H / (2 * 10 MOhm) within 0.05 %.
+In the run of ``runs/tt-reference.md`` (commit 3535955) C_L (array) agrees with Ceff (ring) within 2.4 % on every arc and fanout of both libraries (worst hd mux2i_1 A1 with ``!A0&S`` at fanout 1, 2.3 %), and within 0.7 % on inv_1 at the three corners of ``runs/first-cells.md`` (hdll inv_1 at ff_100C_1v95 and fanout 1). Every line fits within 0.26 % (hd a21oi_2 A2 at fanout 1). Two second simulations of ``tests/test_cell_benches.py`` hold the bench on hd inv_1 at tt_025C_1v80. A 5 fF capacitor on every measured output, with the frequencies and ramps slowed by (C_L + 5 fF) / C_L so that the windows still open on quiet stages, raises C_L by 1.5 % more than 5 fF at fanout 1 and 0.8 % more at fanout 4, from the short-circuit charge of the slower edges. A 10 MOhm resistor from every measured output to ground raises I_L by V_H / (2 * 10 MOhm) within 0.05 %.
 
-I_L is the intercept of the line and is reported with the intercept's standard error. It is not the DC leakage. On inv_1, inv_8, buf_1, nand3_1 A, nand2_1 A, a21oi_2 B1 with A1 low and o21ai_4 B1 with A2 high it lies at the resolution of the bench, from -26 to +1155 pA per stage at fanout 1 and from -644 to +1155 pA over fanouts 1 to 4, against an Iddq of 0.2 to 7 pA, and the standard error of three points understates that scatter. On the other arcs it is 2.8 to 126 nA per stage in both libraries. Each of these arcs leaves an inner node of its pull-down or pull-up network tied to the output through a conducting device and cut from its rail by the switching one, so the node keeps charging through subthreshold current for the rest of the half period and the charge drawn per cycle grows with the period. The attribution rests on which arcs show the intercept, and no separate run isolated the node. This is the time-dependent load capacitance for which the thesis prefers the frequency sweep to a DC leak measurement. At tt_025C_1v80 5 I_L is at most 0.28 % of the ring current (hd a21oi_2 A2) and 5 Iddq at most 3e-5 %, so the leak term changes no ring-model figure by a visible amount there. ``tests/cases/leak-share/ring-model.toml`` therefore holds the leak term at 30 % of the ring current in closed form, and the leak-term fault is caught on it.
+I_L is the intercept of the line and is reported with the intercept's standard error. It is not the DC leakage. On inv_1, inv_8, buf_1, buf_2, nand3_1 A, nand2_1 A, nor2_1 B, a21oi_2 B1 with A1 low and o21ai_4 B1 with A2 high it lies at the resolution of the bench, from -26 to +1153 pA per stage at fanout 1 and from -655 to +1153 pA over fanouts 1 to 4, against an Iddq of 0.2 to 7 pA, and the standard error of three points understates that scatter. On the other arcs it is 2.8 to 126 nA per stage at fanout 1 in both libraries. Each of these arcs leaves an inner node of its pull-down or pull-up network tied to the output through a conducting device and cut from its rail by the switching one, so the node keeps charging through subthreshold current for the rest of the half period and the charge drawn per cycle grows with the period. The attribution rests on which arcs show the intercept, and no separate run isolated the node. This is the time-dependent load capacitance for which the thesis prefers the frequency sweep to a DC leak measurement. At tt_025C_1v80 5 I_L is at most 0.28 % of the ring current (hd a21oi_2 A2) and 5 Iddq at most 3e-5 %, so the leak term changes no ring-model figure by a visible amount there. ``tests/cases/leak-share/ring-model.toml`` therefore holds the leak term at 30 % of the ring current in closed form, and the leak-term fault is caught on it.
 
-The ring model predicts the ring delay short by a median of 21 % (hd) and 22 % to 23 % (hdll) in either window for single-stage arcs, and the ring current long by a median of 27 % (hd) and 29 % to 30 % (hdll). Over every single-stage arc and fanout of ``runs/tt-reference.md`` the edge-mean k_AC has a median of 0.789 (hd) and 0.807 (hdll) against 5/8 in the 10 to 90 % window, and 1.574 (hd) and 1.605 (hdll) against 5/4 in the 50 to 100 % window, 26 % to 29 % above the thesis's coefficients, with (greatest - least) / median of 38 % to 41 %. The mux2i_1 S arcs, whose select reaches the output also through the cell's own inverter, give the least values (0.543 and 1.083 in hd). Per edge, the median k_AC of the fall is 1.4 to 1.5 times that of the rise. An edge whose input is the slower edge of the stage before it starts late against its ELR, and in most cells the rise, through the weaker pull-up, is the slower edge. nand3_1, whose three-high pull-down stack is the weaker network, shows the reverse (hd A: rise 0.905, fall 0.746 in the 10 to 90 % window at fanout 1). Two-stage (positive-unate) arcs are summarised apart, with edge-mean medians of 0.753 and 1.496 (hd) and 0.771 and 1.530 (hdll).
+In the run of ``runs/tt-reference.md`` (commit 3535955) the ring model predicts the ring delay short by a median of 20 % (hd) and 22 % (hdll) in either window for single-stage arcs, and the ring current long by a median of 26 % (hd) and 29 % to 30 % (hdll). Over every single-stage arc and fanout of that run the edge-mean k_AC has a median of 0.785 (hd) and 0.806 (hdll) against 5/8 in the 10 to 90 % window, and 1.567 (hd) and 1.603 (hdll) against 5/4 in the 50 to 100 % window, 25 % to 29 % above the thesis's coefficients, with (greatest - least) / median of 38 % to 41 %. The mux2i_1 S arcs, whose select reaches the output also through the cell's own inverter, give the least values (0.543 and 1.083 in hd). Per edge, the median k_AC of the fall is 1.5 to 1.6 times that of the rise. An edge whose input is the slower edge of the stage before it starts late against its ELR, and in most cells the rise, through the weaker pull-up, is the slower edge. nand3_1, whose three-high pull-down stack is the weaker network, shows the reverse (hd A: rise 0.905, fall 0.746 in the 10 to 90 % window at fanout 1). Two-stage (positive-unate) arcs are summarised apart, with edge-mean medians of 0.769 and 1.544 (hd) and 0.789 and 1.580 (hdll). buf_2, whose input stage drives an output stage several times its size, gives the greatest (up to 1.77 and 3.58 in hd).
 
 The three capacitances of inv_1 are compared at each fanout as Ceff (ring), C_L (array) and CL0 + n CL1, and per added fanout as the slopes of the first two through fanouts 1, 2 and 4 against CL1. The spread is (greatest - least) / median. It is measured, not bounded.
 
