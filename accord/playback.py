@@ -154,13 +154,6 @@ class ArcFigures:
     line: int
 
 
-def efforts_from_split(t0, t1, tau):
-    """g = T1 / tau and p = T0 / tau, for a table that does not carry them."""
-    if not tau > 0:
-        raise PlaybackError(f"tau of {tau!r} ps is not a positive delay")
-    return Effort(g=t1 / tau, p=t0 / tau, tau=tau)
-
-
 class Reference:
     """Efforts, pin capacitances and fanout-4 periods of one library's committed reference table."""
 
@@ -180,16 +173,11 @@ class Reference:
                                                                                "needs it"))
         return row.numbers[column]
 
-    def tau(self, edge):
-        row = self.rows.get((INVERTER, "A", "", edge))
-        if row is None:
-            raise PlaybackError(f"{self.table.path}: no {INVERTER} A {edge} row to take tau from")
-        return self._number(row, "t1_ps")
-
-    def effort(self, row, edge):
-        if "g" in self.table.header:
-            return Effort(g=self._number(row, "g"), p=self._number(row, "p"), tau=self._number(row, "tau_ps"))
-        return efforts_from_split(self._number(row, "t0_ps"), self._number(row, "t1_ps"), self.tau(edge))
+    def effort(self, row):
+        tau = self._number(row, "tau_ps")
+        if not tau > 0:
+            raise PlaybackError(self.table.at(row.line, "tau_ps", f"tau of {tau!r} ps is not a positive delay"))
+        return Effort(g=self._number(row, "g"), p=self._number(row, "p"), tau=tau)
 
     def arc(self, cell, pin, when):
         key = (cell, pin, when)
@@ -210,7 +198,7 @@ class Reference:
                                                       "cannot be played back"))
             self.arcs[key] = ArcFigures(
                 cell=cell, pin=pin, when=when,
-                efforts={edge: self.effort(row, edge) for edge, row in rows.items()},
+                efforts={edge: self.effort(row) for edge, row in rows.items()},
                 capacitance={edge: self._number(first, f"pin_{edge}_ff") for edge in EDGES},
                 period_ps=max(self._number(row, "period_fo4_ps") for row in rows.values()),
                 line=first.line)

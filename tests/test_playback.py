@@ -245,20 +245,25 @@ def test_edges_alternate_back_from_the_last_stage():
     assert output_edge("fall", 5) == "rise" and output_edge("fall", 6) == "fall"
 
 
-def test_efforts_from_the_split_agree_with_the_table(root):
+def test_efforts_read_from_the_table_are_the_split_over_tau(root):
     split, _, _ = ARCS[("nand2_1", "B", "A", "negative_unate")]
     arc = figures(root).arc("nand2_1", "B", "A")
     for edge in EDGES:
-        computed = playback.efforts_from_split(*split[edge], tau(edge))
-        assert (computed.g, computed.p, computed.tau) == pytest.approx(
-            (arc.efforts[edge].g, arc.efforts[edge].p, arc.efforts[edge].tau), rel=1e-12)
+        t0, t1 = split[edge]
+        effort = arc.efforts[edge]
+        assert (effort.g, effort.p, effort.tau) == pytest.approx((t1 / tau(edge), t0 / tau(edge), tau(edge)),
+                                                                 rel=1e-12)
     assert arc.efforts["rise"].g == pytest.approx(24.5 / 22.0, rel=1e-12)
     assert arc.efforts["fall"].p == pytest.approx(16.0 / 15.0, rel=1e-12)
 
 
-def test_efforts_need_a_positive_tau():
+def test_efforts_need_a_positive_tau(root):
+    rows = synthetic_rows()
+    for row in rows:
+        row["tau_ps"] = "0"
+    write_table(root, rows)
     with pytest.raises(PlaybackError, match="not a positive delay"):
-        playback.efforts_from_split(10.0, 20.0, 0.0)
+        figures(root).arc("nand2_1", "B", "A")
 
 
 def test_period_is_the_longest_fanout4_period_of_the_chain(root):
