@@ -31,8 +31,8 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
 | `accord check-model CASE ...` | the ring model's delay, current and leak share against cases of closed-form values |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
-| `accord playback [CASE ...] [--simulate [--write]] [--stages] [--jobs N]` | effort playback: the sum of (g * h + p) * tau of every chain case in `tests/cases/chains/` against its committed ngspice delays within 10 %, and with `--simulate` the chains run afresh against those delays within 0.1 % (Effort playback in [Method](doc/method.rst)) |
-| `accord design-chain --library L --output F CELL:PIN[:WHEN] ...` | write a chain case with the least copies per stage that put g * h of both edges between 2 and 6 |
+| `accord playback [CASE ...] [--simulate [--write]] [--stages] [--jobs N]` | effort playback: the sum of (g * h + p) * tau of every chain case in `tests/cases/chains/` against its committed ngspice delays within 10 %, a miss passing only when every cell of the chain is listed in `signoff/pending` as left out of the effort model, and with `--simulate` the chains run afresh against those delays within 0.1 % (Effort playback in [Method](doc/method.rst)) |
+| `accord design-chain --library L --output F CELL:PIN[:WHEN] ...` | write a chain case with the least copies per stage, and of stage 1 on the driving inv_1, that put g * h of both edges between 2 and 6 |
 
 Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
 
