@@ -903,8 +903,12 @@ CI
      - 2
      - 17 min 44 s
      - 991 s
+   * - clean clone of 5aadc79 (pincap bench, g and p, the effort playback), ``HOME`` an empty folder, ``taskset -c 0,1``
+     - 2
+     - 18 min 24 s
+     - 1050 s
 
-In the 2-core run of 6d705d9 pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` was the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
+In the 2-core run of 5aadc79 pytest took 572 s with 2294 tests, and ``make playback`` recomputed the eight chains and simulated hd-4 and hdll-4 afresh in 15 s each, every one of their 28 delays within 0.1 %. In the 2-core run of 6d705d9 pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` was the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
 
 The 2-core run of e0d9283 added the slow and fast corners. Its ``make test`` splits as below, against the run of 6d705d9.
 
@@ -1027,7 +1031,7 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 19 min 48 s (clean clone of 687a829, ``taskset -c 0,1``), 17 min 44 s before the array frequency bench (6f4551d)
+     - 18 min 24 s (clean clone of 5aadc79, ``taskset -c 0,1``, with the pincap bench and the playback), 19 min 48 s (687a829), 17 min 44 s before the array frequency bench (6f4551d)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
      - 14 min 42 s for the 18 cells at tt_025C_1v80 on five workers (commit d5bbe04), 4 min 47 s on eight before the array frequency bench (commit 7e72697)
