@@ -6,7 +6,7 @@ import pytest
 from accord.published import PublishedError, pending_rows
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
-ACCURACY_KEYS = re.compile(r"fo3|fanout|unseen|timed|median|:arcs(:|$)|:reference(:|$)|:gate:", re.IGNORECASE)
+ACCURACY_KEYS = re.compile(r"fo3|fanout|unseen|timed|median|playback|:arcs(:|$)|:reference(:|$)|:gate:", re.IGNORECASE)
 
 
 def accuracy_rows(rows):
@@ -24,13 +24,15 @@ def test_no_accuracy_gate_stands_on_the_pending_list():
 
 
 @pytest.mark.parametrize("key", ["hd:spec:inv_1_A_rise_fo3", "hdll:arcs", "hd:reference:inv_1", "accord:gate:unseen",
-                                 "hd-library:liberty:timed_paths", "accord:budget:kit_median"])
+                                 "hd-library:liberty:timed_paths", "accord:budget:kit_median",
+                                 "accord:release:effort-playback"])
 def test_accuracy_keys_are_recognised(key):
     assert accuracy_rows([(key, "reason")]) == [key]
 
 
 def test_plain_rows_are_not_taken_for_accuracy_gates():
-    assert accuracy_rows([("accord:cell:sky130_fd_sc_hd/a21oi_2", "reason"), ("hd:rebuilt", "reason")]) == []
+    assert accuracy_rows([("accord:cell:sky130_fd_sc_hd/a21oi_2", "reason"), ("hd:rebuilt", "reason"),
+                          ("accord:effort:sky130_fd_sc_hd/xor2_1", "reason")]) == []
 
 
 @pytest.mark.parametrize("text", ["accord:cell:x", "nokey reason", "accord:cell:x    "])
