@@ -2,12 +2,11 @@ import time
 from dataclasses import dataclass
 from importlib import resources
 
-from . import catalogue, kits, measure
+from . import catalogue, kits, measure, reference
 from .deck import GMIN, SUPPLY_PORTS, kit_source, render
 from .errors import AccordError
 from .simulator import NgSpice
 
-DRIVER = "inv_1"
 RAMP = 50e-12
 STEPS_PER_PERIOD = 2000
 RELTOL = 1e-4
@@ -185,7 +184,7 @@ def simulate(name, library_name, corner_name, stages, period, expected, spice=No
     started = time.perf_counter()
     corner = kits.corner(corner_name)
     library = kits.library(library_name)
-    driver = catalogue.load(library, corner.name, DRIVER)
+    driver = catalogue.load(library, corner.name, reference.INVERTER)
     cells = {stage.cell: catalogue.load(library, corner.name, stage.cell) for stage in stages}
     thresholds = measure.Thresholds.from_header(kits.read_header(library, corner.name))
     lines = chain_deck(name, corner, cells, stages, driver, driver_copies)

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits, published, reference, workers
+from . import kits, measure, published, reference, workers
 from .chain import ChainStage
 from .errors import AccordError
 
@@ -23,7 +23,6 @@ AGREEMENT = 1e-3
 CHAINS_PER_LIBRARY = 4
 # every cell of a chain past the bound is left out of the effort model and listed under this key
 EFFORT_KEY = "accord:effort:"
-INVERTER = "inv_1"
 PS = 1e-12
 DESIGNED = ("the copies of each stage, and of stage 1 on the driving inverter, are the least that put g * h of "
             f"both its edges between {EFFORT_RANGE[0]:g} and {EFFORT_RANGE[1]:g}")
@@ -35,10 +34,6 @@ DELAYS_HEADER = "edge,figure,stage,delay_ps"
 
 class PlaybackError(AccordError):
     pass
-
-
-def opposite(edge):
-    return {"rise": "fall", "fall": "rise"}[edge]
 
 
 # chain cases
@@ -185,8 +180,8 @@ class Reference:
             rows = {edge: self.rows.get((cell, pin, when, edge)) for edge in EDGES}
             where = f"{self.library} {cell} {pin} when {when or '-'}"
             if None in rows.values():
-                raise PlaybackError(f"{self.table.path}: {where} has no {' and '.join(e for e, r in rows.items() if r is None)} "
-                                    "row")
+                missing = " and ".join(edge for edge, row in rows.items() if row is None)
+                raise PlaybackError(f"{self.table.path}: {where} has no {missing} row")
             first = rows["rise"]
             for edge, row in rows.items():
                 if row.texts["sense"] != "negative_unate":
@@ -207,7 +202,8 @@ class Reference:
     def inverting_cells(self):
         """Every released cell of the table with a negative-unate arc."""
         return sorted({key[0] for key, row in self.rows.items()
-                       if row.texts["sense"] == "negative_unate" and row.texts[published.RELEASE] == published.RELEASED})
+                       if row.texts["sense"] == "negative_unate"
+                       and row.texts[published.RELEASE] == published.RELEASED})
 
 
 # stage efforts
@@ -280,16 +276,16 @@ def stage_plans(case, figures):
 
 def driver_plan(case, figures, plans):
     """The driving inv_1, loaded by stage 1 and its copies; it is not counted in the path."""
-    arc = figures.arc(INVERTER, "A", "")
+    arc = figures.arc(reference.INVERTER, "A", "")
     ratio = ratios(arc, plans[0].arc)
-    return StagePlan(ChainStage(INVERTER, "A", "", case.driver_copies), arc,
+    return StagePlan(ChainStage(reference.INVERTER, "A", "", case.driver_copies), arc,
                      {edge: electrical_effort(case.driver_copies, ratio[edge]) for edge in EDGES})
 
 
 def check_efforts(case, plans, driver):
     """Refuse a case with a stage effort, or the driver's, outside 2 to 6 on either edge."""
     for number, plan in [("driver", driver), *enumerate(plans, 1)]:
-        name = f"the driving {INVERTER}" if number == "driver" else f"stage {number}"
+        name = f"the driving {reference.INVERTER}" if number == "driver" else f"stage {number}"
         for edge in EDGES:
             effort = plan.effort(edge)
             if not in_range(effort):
@@ -300,7 +296,7 @@ def check_efforts(case, plans, driver):
 
 def stage_edges(count, edge):
     """Output edge of every stage for an edge of the last stage's output, alternating along the chain."""
-    return [edge if (count - number) % 2 == 0 else opposite(edge) for number in range(1, count + 1)]
+    return [edge if (count - number) % 2 == 0 else measure.opposite(edge) for number in range(1, count + 1)]
 
 
 def model_delay(plans, edge):
@@ -667,9 +663,9 @@ def design(root, library, corner, specifications):
                             f"edges between {EFFORT_RANGE[0]:g} and {EFFORT_RANGE[1]:g} ({shown})")
             continue
         designed.append(ChainStage(stage.cell, stage.pin, stage.when, copies))
-    driver = figures.arc(INVERTER, "A", "")
+    driver = figures.arc(reference.INVERTER, "A", "")
     driver_copies = least_copies({edge: driver.efforts[edge].g for edge in EDGES}, ratios(driver, arcs[0]))
     if driver_copies is None:
-        failures.append(f"the driving {INVERTER}: no count of copies of stage 1 ({stages[0].cell} {stages[0].pin}) "
-                        f"puts its g * h between {EFFORT_RANGE[0]:g} and {EFFORT_RANGE[1]:g}")
+        failures.append(f"the driving {reference.INVERTER}: no count of copies of stage 1 ({stages[0].cell} "
+                        f"{stages[0].pin}) puts its g * h between {EFFORT_RANGE[0]:g} and {EFFORT_RANGE[1]:g}")
     return library, corner, designed, driver_copies, failures

@@ -29,7 +29,6 @@ PS = 1e-12
 FF = 1e-15
 # rows read from another arc: tau comes from the library's inverter
 INVERTER = "inverter"
-REFERENCE_INVERTER = "inv_1"
 # rows read from another state of the same pin, keyed (STATE, when)
 STATE = "state"
 
@@ -608,7 +607,7 @@ def _cell(library, corner, name):
 
 def inverter_rows(table, library, by_cell):
     """The edge rows of the library's inverter, which tau, g and p read, or a problem where there are none."""
-    name = kits.library(library).cell_name(REFERENCE_INVERTER)
+    name = kits.library(library).cell_name(reference.INVERTER)
     rows = by_cell.get(name, [])
     edges = [row.texts["edge"] for row in rows]
     if sorted(edges) != sorted(EDGES):

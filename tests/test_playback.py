@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from accord import cli, playback, published
+from accord import cli, measure, playback, published
 from accord.chain import ChainStage, node_crossings, output_edge, source_points
 from accord.playback import BOUND, EDGES, Case, PlaybackError
 from tests.spice_jobs import isolated, inverter_chain
@@ -134,7 +134,7 @@ def root(tmp_path):
                                            (-BOUND + 1e-4, 0)])
 @pytest.mark.parametrize("edge", EDGES)
 def test_gate_just_past_and_just_inside_ten_percent(root, edge, error, status, capsys):
-    write_delays(root, "inverters", INVERTERS, {edge: error, playback.opposite(edge): 0.0})
+    write_delays(root, "inverters", INVERTERS, {edge: error, measure.opposite(edge): 0.0})
     assert run(case_path(root, "inverters"), "--root", root) == status
     out = capsys.readouterr().out
     assert ("past the bound" in out) == (status == 1)
