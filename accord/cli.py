@@ -245,6 +245,83 @@ def command_elr(arguments):
     return 0
 
 
+def command_grid(arguments):
+    from .grid import run_grid
+
+    since = time.time()
+    corner = kits.corner(arguments.corner).name
+    libraries = kits.library_names(arguments.library)
+    cells = list(dict.fromkeys(catalogue.load(library, corner, name).name
+                               for library in libraries for name in arguments.cells))
+    workers.check_libngspice()
+    with reference.locked([reference.library_folder(arguments.build, corner, library) for library in libraries]):
+        for library in libraries:
+            for cell in cells:
+                reference.writable(reference.cell_folder(arguments.build, corner, library, cell))
+        results = run_grid(arguments.build, corner, libraries, cells, arguments.jobs, arguments.reference,
+                           arguments.invocation, since)
+    failed = [f"{library} {cell}" for library, cell, job in results if not job.ok]
+    if failed:
+        raise AccordError(f"{len(failed)} of {len(results)} cells have no grid ({', '.join(failed)}), each with its "
+                          f"traceback in {reference.ERROR} of its run folder")
+    return 0
+
+
+def command_grid_worker(arguments):
+    workers.become_worker()
+    from .grid import _worker
+
+    subject = f"grid {arguments.library} {arguments.cell} {arguments.corner}"
+    error = _worker(arguments.build, arguments.library, arguments.corner, arguments.cell, arguments.reference,
+                    arguments.invocation, arguments.commit, workers.bench_progress(arguments.since, subject))
+    return 0 if error is None else 1
+
+
+def command_publish_models(arguments):
+    from .grid import MODEL, committed_path, read_model
+
+    corner = kits.corner(arguments.corner).name
+    libraries = kits.library_names(arguments.library)
+    with reference.locked([reference.library_folder(arguments.build, corner, library) for library in libraries],
+                          shared=True):
+        written = 0
+        for library in libraries:
+            for folder in sorted(reference.library_folder(arguments.build, corner, library).iterdir()):
+                source = folder / MODEL
+                if not source.is_file():
+                    continue
+                read_model(source)
+                target = committed_path(arguments.root, corner, library, folder.name)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                reference.write_atomic(target, source.read_text())
+                print(f"wrote {target}")
+                written += 1
+    if not written:
+        raise AccordError(f"{arguments.build} holds no model files at {corner}")
+    return 0
+
+
+def command_check_models(arguments):
+    from .models import check, describe_miss
+
+    corner = kits.corner(arguments.corner).name
+    problems, summary = check(arguments.root, corner, arguments.library, arguments.build, arguments.cells)
+    for library, cell, model, checked in summary:
+        worst = max(checked.values(), key=lambda found: found["worst"]["ratio"])
+        arcs = sum(found["passes"] for found in checked.values())
+        print(f"unseen points {cell} {corner}: {arcs} of {len(checked)} arcs within 5 % or 2 ps, worst "
+              f"{worst['worst']['ratio']:.3f} of the bound")
+        for key, found in checked.items():
+            if not found["passes"]:
+                print(f"  miss {describe_miss(key, found['worst'])}")
+    for problem in problems:
+        print(f"accord: {problem}", file=sys.stderr)
+    if problems:
+        print(f"accord: {len(problems)} problems in the committed models", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_worker(arguments):
     workers.become_worker()
     from .characterise import _worker
@@ -268,7 +345,7 @@ def parser():
     # the metavar lists the public commands only, which hides the worker commands from help
     commands = top.add_subparsers(dest="command", required=True,
                                   metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,"
-                                          "check-model,playback,design-chain}")
+                                          "check-model,playback,design-chain,grid,publish-models,check-models}")
 
     def count(text):
         try:
@@ -370,7 +447,27 @@ def parser():
     design_parser.add_argument("--output", required=True)
     design_parser.set_defaults(handler=command_design_chain)
 
-    # worker commands, started by run, elr, check-fixture and playback
+    grid_parser = commands.add_parser("grid", help="NLDM grid, fitted model and unseen points of every arc")
+    scope(grid_parser)
+    grid_parser.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    grid_parser.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
+    grid_parser.add_argument("--reference", default=".", help="checkout whose runs/reference gives T0, T1 and C_in")
+    grid_parser.set_defaults(handler=command_grid)
+
+    publish_models = commands.add_parser("publish-models", help="copy the model files of a build into libs/models")
+    scope(publish_models)
+    publish_models.add_argument("--root", default=".")
+    publish_models.set_defaults(handler=command_publish_models)
+
+    check_models = commands.add_parser("check-models", help="recompute the unseen-point gate of the committed models")
+    check_models.add_argument("--corner", default=DEFAULT_CORNER)
+    check_models.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
+    check_models.add_argument("--root", default=".")
+    check_models.add_argument("--build", help="also compare the model files of this build with the committed ones")
+    check_models.add_argument("--cells", nargs="+", help="with --build, the cells that the build must hold")
+    check_models.set_defaults(handler=command_check_models)
+
+    # worker commands, started by run, grid, elr, check-fixture and playback
     worker = commands.add_parser("worker")
     worker.add_argument("--build", required=True)
     worker.add_argument("--corner", required=True)
@@ -386,6 +483,17 @@ def parser():
     elr_worker.add_argument("--cell", required=True)
     elr_worker.add_argument("--netlist")
     elr_worker.set_defaults(handler=command_elr_worker)
+
+    grid_worker = commands.add_parser("grid-worker")
+    grid_worker.add_argument("--build", required=True)
+    grid_worker.add_argument("--corner", required=True)
+    grid_worker.add_argument("--library", required=True)
+    grid_worker.add_argument("--cell", required=True)
+    grid_worker.add_argument("--reference", required=True)
+    grid_worker.add_argument("--invocation", required=True)
+    grid_worker.add_argument("--commit", required=True)
+    grid_worker.add_argument("--since", type=float, default=time.time())
+    grid_worker.set_defaults(handler=command_grid_worker)
 
     chain_worker = commands.add_parser("chain-worker")
     chain_worker.add_argument("--case", required=True)

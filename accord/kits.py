@@ -283,11 +283,8 @@ def _text_value(value) -> str:
     return str(getattr(value, "value", value)).strip('"')
 
 
-def read_cell(library: "str | Library", corner_name: str, cell: str) -> LibertyCell:
-    kit = _library(library)
+def _cell_group(kit: Library, corner_name: str, name: str):
     path = kit.liberty_path(corner_name)
-    name = kit.cell_name(cell)
-
     text = _liberty_text(path)
     start = _cell_offsets(path).get(name)
     if start is None:
@@ -302,7 +299,13 @@ def read_cell(library: "str | Library", corner_name: str, cell: str) -> LibertyC
         parsed = parse_liberty("library (x) {\n" + group_text + "\n}\n")
     except Exception as error:
         raise KitError(f"cell {name} in {path} cannot be parsed: {error}") from None
-    group = parsed.get_groups("cell")[0]
+    return parsed.get_groups("cell")[0], path
+
+
+def read_cell(library: "str | Library", corner_name: str, cell: str) -> LibertyCell:
+    kit = _library(library)
+    name = kit.cell_name(cell)
+    group, path = _cell_group(kit, corner_name, name)
 
     inputs, outputs, functions, capacitance = [], [], {}, {}
     for pin in group.get_groups("pin"):
@@ -332,3 +335,89 @@ def read_cell(library: "str | Library", corner_name: str, cell: str) -> LibertyC
         functions=functions,
         capacitance=capacitance,
     )
+
+
+# index grids of the shipped timing tables
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the shipped indices repeat one grid with rounding in the seventh digit
+INDEX_AGREEMENT = 1e-6
+_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+
+
+@dataclass(frozen=True)
+class TimingIndex:
+    """The slew and load index of one shipped timing group, in seconds and farads."""
+
+    related_pin: str
+    when: "str | None"
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+
+
+def _unit(text: str, path: Path) -> float:
+    match = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]+)\s*", text)
+    scale = _UNITS.get(match.group(2).lower()) if match else None
+    if scale is None:
+        raise KitError(f"unit {text!r} in {path} is not one of {', '.join(_UNITS)}")
+    return scale * float(match.group(1) or 1)
+
+
+def _index(table, name: str, what: str, path: Path) -> tuple[float, ...]:
+    try:
+        values = [float(value) for value in table.get_array(name).flatten()]
+    except Exception as error:
+        raise KitError(f"{what} in {path} has no readable {name} ({error})") from None
+    if len(values) < 2 or any(not later > earlier for earlier, later in zip(values, values[1:])):
+        raise KitError(f"{what} in {path} has an {name} that does not increase: {values}")
+    return tuple(values)
+
+
+def _check_template(header_text: str, template: str, what: str, path: Path):
+    """A table's template must index slew first and load second, which the grid bench assumes."""
+    match = re.search(rf'lu_table_template\s*\(\s*"?{re.escape(template)}"?\s*\)\s*\{{([^{{}}]*)\}}', header_text)
+    if not template or match is None:
+        raise KitError(f"{what} in {path} names the template {template!r}, which the header does not define")
+    variables = [_simple_attribute(match.group(1), name, path) for name in ("variable_1", "variable_2")]
+    if variables != ["input_net_transition", "total_output_net_capacitance"]:
+        raise KitError(f"{what} in {path} uses template {template} with variables {variables}, not "
+                       "input_net_transition and total_output_net_capacitance")
+
+
+def _agree(first, second) -> bool:
+    return len(first) == len(second) and all(abs(a - b) <= INDEX_AGREEMENT * abs(a) for a, b in zip(first, second))
+
+
+def read_timing_indices(library: "str | Library", corner_name: str, cell: str) -> list[TimingIndex]:
+    """Slew and load index of every timing group of the cell's output, read from its four timing tables."""
+    kit = _library(library)
+    name = kit.cell_name(cell)
+    header = read_header(kit, corner_name)
+    group, path = _cell_group(kit, corner_name, name)
+    time_scale = _unit(header.time_unit, path)
+    load_scale = header.capacitive_load_unit[0] * _unit(header.capacitive_load_unit[1], path)
+    found = []
+    for pin in group.get_groups("pin"):
+        if _text_value(pin.get("direction", "")) != "output":
+            continue
+        for timing in pin.get_groups("timing"):
+            related = _text_value(timing.get("related_pin", ""))
+            when = timing.get("when")
+            what = f"timing group of {name} from {related}" + (f" when {_text_value(when)}" if when else "")
+            indices = []
+            for table_name in TIMING_TABLES:
+                tables = timing.get_groups(table_name)
+                if len(tables) != 1:
+                    raise KitError(f"{what} in {path} has {len(tables)} {table_name} tables, not one")
+                _check_template(header.text, _text_value(tables[0].args[0]) if tables[0].args else "",
+                                f"{table_name} of the {what}", path)
+                indices.append((_index(tables[0], "index_1", f"{table_name} of the {what}", path),
+                                _index(tables[0], "index_2", f"{table_name} of the {what}", path)))
+            first = indices[0]
+            for table_name, other in zip(TIMING_TABLES[1:], indices[1:]):
+                if not (_agree(first[0], other[0]) and _agree(first[1], other[1])):
+                    raise KitError(f"{what} in {path}: {table_name} has another index than {TIMING_TABLES[0]}")
+            found.append(TimingIndex(related_pin=related, when=_text_value(when) if when else None,
+                                     slews=tuple(float(f"{time_scale * value:.12g}") for value in first[0]),
+                                     loads=tuple(float(f"{load_scale * value:.12g}") for value in first[1])))
+    return found

@@ -1,0 +1,283 @@
+import json
+import math
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, catalogue, kits, logic, measure, nldm, reference, workers
+from .errors import AccordError
+from .fitting import FitError, delay_split
+
+MODEL = "model.json"
+FOLDER = Path("libs/models")
+REFERENCE_FOLDER = Path("runs/reference")
+EDGES = ("rise", "fall")
+QUANTITIES = ("delay", "slew")
+PS = 1e-12
+FF = 1e-15
+LINE_FANOUTS = (1, 2, 4)
+
+
+class GridError(AccordError):
+    pass
+
+
+def model_path(build, corner, library, cell):
+    return reference.cell_folder(build, corner, library, cell) / MODEL
+
+
+def committed_path(root, corner, library, cell):
+    return Path(root) / FOLDER / library / corner / f"{cell}.json"
+
+
+def reference_table(root, corner, library):
+    return Path(root) / REFERENCE_FOLDER / f"{library}.{corner}.csv"
+
+
+# training grid
+
+def arc_index(indices, arc, cell_name):
+    """The shipped timing group whose index trains an arc: the group of its state, else the pin's only group."""
+    groups = [index for index in indices if index.related_pin == arc.pin]
+    if len(groups) == 1 and groups[0].when is None:
+        return groups[0]
+    matches = [index for index in groups if index.when is not None and _same_state(index.when, arc)]
+    if len(matches) != 1:
+        shipped = ", ".join(index.when or "-" for index in groups) or "none"
+        raise GridError(f"{cell_name} {arc.pin} when {arc.when_string or '-'}: {len(matches)} shipped timing "
+                        f"groups match (shipped states {shipped})")
+    return matches[0]
+
+
+def _same_state(text, arc):
+    """A shipped when string that holds exactly at the arc's side state, over the same side pins."""
+    try:
+        function = logic.parse(text)
+    except logic.LogicError:
+        return False
+    sides = [pin for pin, _ in arc.when]
+    if set(function.pins) != set(sides):
+        return False
+    state = dict(arc.when)
+    for levels in np.ndindex(*([2] * len(sides))):
+        values = dict(zip(sides, (int(level) for level in levels)))
+        if bool(function(values)) != (values == state):
+            return False
+    return True
+
+
+# effort lines from the committed reference data
+
+def reference_lines(table, cell_full_name):
+    """Delay and slew lines of every arc and output edge of a cell, keyed (pin, when, edge)."""
+    lines = {}
+    for row in table.rows:
+        if row.texts["cell"] != cell_full_name:
+            continue
+        numbers, edge = row.numbers, row.texts["edge"]
+        # the next stage's input edge equals this output edge, so its capacitance is the unit load of T1
+        c_in = numbers[f"pin_{edge}_ff"] * FF
+        try:
+            slew = delay_split({fanout: numbers[f"slew_fo{fanout}_ps"] * PS for fanout in LINE_FANOUTS},
+                               LINE_FANOUTS)
+        except FitError as error:
+            raise GridError(f"{row}: no slew line ({error})") from None
+        lines[(row.texts["pin"], row.texts["when"], edge)] = {
+            "delay": nldm.Line(numbers["t0_ps"] * PS, numbers["t1_ps"] * PS, c_in),
+            "slew": nldm.Line(slew.t0, slew.t1, c_in),
+        }
+    return lines
+
+
+def arc_lines(lines, arc, label):
+    found = {}
+    for edge in EDGES:
+        key = (arc.pin, arc.when_string, edge)
+        if key not in lines:
+            raise GridError(f"{label} {arc.pin} when {arc.when_string or '-'} {edge} has no row in the reference data")
+        found[edge] = lines[key]
+    return found
+
+
+# the grid stage of one cell
+
+def _estimate(delay, slew):
+    return abs(delay) + slew
+
+
+def _points(arc, slews, loads, estimates):
+    return [benches.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
+            for edge in EDGES for slew in slews for load in loads]
+
+
+def _by_edge(points, results):
+    values = {(edge, quantity): [] for edge in EDGES for quantity in QUANTITIES}
+    for point, result in zip(points, results):
+        for quantity in QUANTITIES:
+            values[(point.edge, quantity)].append(result[quantity])
+    return values
+
+
+def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP):
+    """Training grid, fitted surfaces, refined grid and unseen points of every arc of a cell."""
+    indices = kits.read_timing_indices(cell.library, cell.corner.name, cell.name)
+    arcs = []
+    transients = 0
+
+    # training points of every arc in one batch
+    plans, training = [], []
+    for arc in cell.arcs:
+        index = arc_index(indices, arc, cell.full_name)
+        arc_line = arc_lines(lines, arc, cell.full_name)
+
+        def estimates(edge, slew, load, arc_line=arc_line):
+            return _estimate(arc_line[edge]["delay"](load), arc_line[edge]["slew"](load))
+
+        points = _points(arc, index.slews, index.loads, estimates)
+        plans.append((arc, index, arc_line, len(training), len(points)))
+        training += points
+    results, count = benches.grid(deck, training, thresholds, step=step, label=cell.full_name)
+    transients += count
+
+    # surfaces, refinement and unseen points per arc
+    unseen_plans, unseen = [], []
+    for arc, index, arc_line, first, size in plans:
+        values = _by_edge(training[first:first + size], results[first:first + size])
+        shape = (len(index.slews), len(index.loads))
+        surfaces = {(edge, quantity): nldm.Surface.fit(arc_line[edge][quantity], index.slews, index.loads,
+                                                       np.reshape(values[(edge, quantity)], shape))
+                    for edge in EDGES for quantity in QUANTITIES}
+        ordered = [surfaces[(edge, quantity)] for edge in EDGES for quantity in QUANTITIES]
+        slews, loads = nldm.refine(ordered)
+        key = f"{cell.library.name}/{cell.name}/{benches.arc_key(arc)}"
+        chosen = nldm.unseen_points(ordered, slews, loads, index.slews, index.loads, key)
+
+        def estimates(edge, slew, load, surfaces=surfaces):
+            return _estimate(float(surfaces[(edge, "delay")](slew, load)), float(surfaces[(edge, "slew")](slew, load)))
+
+        points = [benches.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
+                  for edge in EDGES for slew, load in chosen]
+        unseen_plans.append((arc, index, surfaces, slews, loads, chosen, len(unseen), len(points)))
+        unseen += points
+    results, count = benches.grid(deck, unseen, thresholds, step=step, label=cell.full_name)
+    transients += count
+
+    for arc, index, surfaces, slews, loads, chosen, first, size in unseen_plans:
+        directs = _by_edge(unseen[first:first + size], results[first:first + size])
+        arcs.append(arc_record(arc, index, surfaces, slews, loads, chosen, directs))
+    return arcs, {"transients": transients, "point_edges": len(training) + len(unseen)}
+
+
+def tables(surfaces, slews, loads):
+    return {key: (slews, loads, nldm.table(surface, slews, loads)) for key, surface in surfaces.items()}
+
+
+def arc_record(arc, index, surfaces, slews, loads, chosen, directs):
+    results, worst = nldm.gate(chosen, directs, tables(surfaces, slews, loads))
+    return {
+        "key": benches.arc_key(arc),
+        "pin": arc.pin,
+        "when": arc.when_string,
+        "sense": arc.sense,
+        "shipped_when": index.when,
+        "surfaces": {edge: {quantity: surfaces[(edge, quantity)].record() for quantity in QUANTITIES}
+                     for edge in EDGES},
+        "refined": {"slews": list(slews), "loads": list(loads)},
+        "unseen": {"points": [list(point) for point in chosen], "bends": nldm.BEND_POINTS,
+                   "direct": {edge: {quantity: list(directs[(edge, quantity)]) for quantity in QUANTITIES}
+                              for edge in EDGES}},
+        "gate": {"worst": worst, "passes": nldm.passes(worst)},
+    }
+
+
+# files
+
+def _compact(data):
+    """JSON with one key a line and every list of numbers on one line, so that a diff stays readable."""
+    text = json.dumps(data, indent=1)
+    return re.sub(r"\[\s*([-+0-9.eE,\s]+?)\s*\]", lambda match: "[" + ", ".join(
+        part.strip() for part in match.group(1).split(",")) + "]", text) + "\n"
+
+
+def write_model(path, model):
+    reference.write_atomic(path, _compact(model))
+
+
+def read_model(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GridError(f"{path}: no model file")
+    try:
+        model = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise GridError(f"{path}: not a model file ({error})") from None
+    if not isinstance(model, dict):
+        raise GridError(f"{path}: not a model file")
+    return model
+
+
+# worker
+
+def _worker(build, library_name, corner_name, cell_name, reference_root, invocation, commit, progress=None):
+    from .characterise import cell_deck_of
+    from .deck import kit_source
+    from .simulator import NgSpice
+
+    library = kits.library(library_name)
+    folder = reference.cell_folder(build, corner_name, library.name, cell_name)
+
+    def measure_and_write():
+        from .published import read_table
+
+        corner = kits.corner(corner_name)
+        cell = catalogue.load(library, corner_name, cell_name)
+        table_path = reference_table(reference_root, corner_name, library.name)
+        lines = reference_lines(read_table(table_path), cell.full_name)
+        thresholds = measure.Thresholds.from_header(kits.read_header(library, corner_name))
+        started = time.perf_counter()
+        spice = NgSpice(label=cell.full_name)
+        source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
+        deck = cell_deck_of(spice, cell, corner, source)
+        loaded = time.perf_counter()
+        if progress is not None:
+            progress("load", loaded - started)
+        arcs, counts = characterise_grid(deck, cell, thresholds, lines)
+        seconds = time.perf_counter() - loaded
+        if progress is not None:
+            progress("grid", seconds)
+        model = {
+            "generated_by": f"`{invocation}` at commit {commit}; do not edit",
+            "library": library.name,
+            "cell": cell.full_name,
+            "corner": corner_name,
+            "reference": str(REFERENCE_FOLDER / table_path.name),
+            "step_ps": benches.GRID_STEP / PS,
+            "cost": {"load_seconds": round(loaded - started, 1), "grid_seconds": round(seconds, 1), **counts},
+            "arcs": arcs,
+        }
+        write_model(folder / MODEL, model)
+
+    error = workers.work(folder, (MODEL,), measure_and_write)
+    return error
+
+
+def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocation, since=None):
+    build = Path(build).resolve()
+    since = time.time() if since is None else since
+    commit = reference.commit()
+    pairs = [(library, cell) for library in libraries for cell in cells]
+    tasks = []
+    for library, cell in pairs:
+        command = workers.accord_command("grid-worker", "--build", str(build), "--corner", corner_name,
+                                         "--library", library, "--cell", cell, "--reference", str(reference_root),
+                                         "--invocation", invocation, "--commit", commit, "--since", repr(since))
+        tasks.append(workers.Job(name=f"grid {library} {cell} {corner_name}", command=command,
+                                 folder=reference.cell_folder(build, corner_name, library, cell), outputs=(MODEL,)))
+    workers.run(tasks, jobs, since)
+    return [(library, cell, job) for (library, cell), job in zip(pairs, tasks)]
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
