@@ -45,9 +45,11 @@ STAGE_MEASURED = 2
 ARRAY_FRACTIONS = (1 / 2, 1 / 4, 1 / 8)
 ARRAY_WARMUP_PERIODS = 1
 GRID_START = 20e-12
-GRID_STEP = 2e-12
-# the run lasts the ramp and this many times the longer of the ramp and the expected output edge
-GRID_MARGIN = 3
+# halving this step moved no delay by more than 0.1 % or 0.05 ps and no slew by more than 0.5 % or 0.1 ps
+GRID_STEP = 1e-12
+GRID_METHOD = "trap"
+# the run lasts the ramp and this many times the expected output edge
+GRID_MARGIN = 2
 GRID_RERUNS = 3
 GRID_CROSSING_ORDER = 3
 
@@ -95,8 +97,7 @@ def needs_inverter(arcs):
 
 
 def _save(deck, vectors):
-    deck.spice.command("delete all")
-    deck.spice.command("save " + " ".join(vectors))
+    _save_vectors(deck.spice, vectors)
 
 
 def passes(jobs, slots):
@@ -548,7 +549,7 @@ class GridPoint:
 
 
 def grid_stop(ramp, estimate, margin=GRID_MARGIN):
-    return GRID_START + ramp + margin * max(abs(estimate), ramp)
+    return GRID_START + ramp + margin * abs(estimate)
 
 
 def _grid_levels(point, thresholds, vdd):
@@ -625,6 +626,7 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
         again = []
         for group in passes(waiting, deck.cell_instances):
             deck.idle()
+            deck.method(GRID_METHOD)
             vectors = []
             for index, number in group:
                 point = points[number]
@@ -660,5 +662,63 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
                     continue
                 results[number] = {**found, "stop": float(stop), "runs": runs[number]}
             deck.spice.clear()
+            deck.method("gear")
         waiting = sorted(again, key=lambda number: (lengths[number], number))
     return results, transients
+
+
+def point_deck(cell, corner_name, source, point, thresholds, vdd):
+    """A deck of one cell instance for one point-edge, as a characteriser that writes a deck per point has it."""
+    from importlib import resources
+
+    from .deck import GMIN, SUPPLY_PORTS, render
+
+    _, ramp, v_start, v_end = _grid_levels(point, thresholds, vdd)
+    levels = dict(point.arc.when)
+    nodes, sides = [], []
+    for port in cell.subckt.ports:
+        if port == point.arc.pin:
+            nodes.append("source")
+        elif port in levels:
+            nodes.append(f"side_{port.lower()}")
+            sides.append(f"vside_{port.lower()} side_{port.lower()} 0 {vdd if levels[port] else 0:g}")
+        elif port == cell.output:
+            nodes.append("output")
+        elif SUPPLY_PORTS.get(port) == "supply":
+            nodes.append("supply")
+        elif SUPPLY_PORTS.get(port) == "ground":
+            nodes.append("0")
+        else:
+            raise BenchError(f"port {port} of {cell.full_name} is neither a pin of the arc nor a supply")
+    template = resources.files("accord").joinpath("decks/point.sp").read_text()
+    return render(template, {
+        "cell": cell.full_name, "pin": point.arc.pin, "edge": point.edge, "slew": f"{point.slew:.6g}",
+        "load": f"{point.load:.6g}", "corner": corner_name, "models": source.models, "method": GRID_METHOD,
+        "reltol": "0.0001", "gmin": f"{GMIN:g}", "netlist": source.netlist, "vdd": f"{vdd:g}",
+        "start_level": f"{v_start:g}", "start": f"{GRID_START:.6g}", "end": f"{GRID_START + ramp:.6g}",
+        "end_level": f"{v_end:g}", "sides": "\n".join(sides), "nodes": " ".join(nodes),
+    }).splitlines()
+
+
+def single_point(spice, cell, corner_name, source, point, thresholds, vdd, step=GRID_STEP):
+    """Delay and slew of one point-edge in its own deck, with its own model load."""
+    spice.load(point_deck(cell, corner_name, source, point, thresholds, vdd))
+    in_edge, ramp, _, _ = _grid_levels(point, thresholds, vdd)
+    length = grid_stop(ramp, point.estimate)
+    for run in range(GRID_RERUNS + 1):
+        stop = math.ceil(length / step - 1e-6) * step
+        _save_vectors(spice, ["source", "output"])
+        spice.command(f"tran {step:.4g} {stop:.12g} 0 {step:.4g}")
+        found = grid_figures(spice.vector("time"), spice.vector("source"), spice.vector("output"), vdd, thresholds,
+                             point.edge, in_edge)
+        spice.command("destroy all")
+        if found is not None:
+            return found
+        length = GRID_START + 2 * (length - GRID_START)
+    raise BenchError(f"point deck of {cell.full_name} {arc_key(point.arc)} {point.edge}: the output has not passed "
+                     f"its far slew threshold after {GRID_RERUNS + 1} runs")
+
+
+def _save_vectors(spice, vectors):
+    spice.command("delete all")
+    spice.command("save " + " ".join(vectors))

@@ -259,7 +259,7 @@ def command_grid(arguments):
             for cell in cells:
                 reference.writable(reference.cell_folder(arguments.build, corner, library, cell))
         results = run_grid(arguments.build, corner, libraries, cells, arguments.jobs, arguments.reference,
-                           arguments.invocation, since)
+                           arguments.invocation, since, arguments.repeat)
     failed = [f"{library} {cell}" for library, cell, job in results if not job.ok]
     if failed:
         raise AccordError(f"{len(failed)} of {len(results)} cells have no grid ({', '.join(failed)}), each with its "
@@ -273,7 +273,8 @@ def command_grid_worker(arguments):
 
     subject = f"grid {arguments.library} {arguments.cell} {arguments.corner}"
     error = _worker(arguments.build, arguments.library, arguments.corner, arguments.cell, arguments.reference,
-                    arguments.invocation, arguments.commit, workers.bench_progress(arguments.since, subject))
+                    arguments.invocation, arguments.commit, workers.bench_progress(arguments.since, subject),
+                    arguments.repeat)
     return 0 if error is None else 1
 
 
@@ -452,6 +453,8 @@ def parser():
     grid_parser.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     grid_parser.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
     grid_parser.add_argument("--reference", default=".", help="checkout whose runs/reference gives T0, T1 and C_in")
+    grid_parser.add_argument("--repeat", action="store_true",
+                             help="simulate the unseen points of the committed models instead of choosing them")
     grid_parser.set_defaults(handler=command_grid)
 
     publish_models = commands.add_parser("publish-models", help="copy the model files of a build into libs/models")
@@ -493,6 +496,7 @@ def parser():
     grid_worker.add_argument("--invocation", required=True)
     grid_worker.add_argument("--commit", required=True)
     grid_worker.add_argument("--since", type=float, default=time.time())
+    grid_worker.add_argument("--repeat", action="store_true")
     grid_worker.set_defaults(handler=command_grid_worker)
 
     chain_worker = commands.add_parser("chain-worker")

@@ -41,9 +41,12 @@ def reference_table(root, corner, library):
 def arc_index(indices, arc, cell_name):
     """The shipped timing group whose index trains an arc: the group of its state, else the pin's only group."""
     groups = [index for index in indices if index.related_pin == arc.pin]
-    if len(groups) == 1 and groups[0].when is None:
-        return groups[0]
-    matches = [index for index in groups if index.when is not None and _same_state(index.when, arc)]
+    # hd ships a positive and a negative unconditional group on each pin of xor2_1 and mux2i_1
+    unconditional = [index for index in groups if index.when is None and index.sense in (arc.sense, "")]
+    if len(groups) == len([index for index in groups if index.when is None]) and len(unconditional) == 1:
+        return unconditional[0]
+    matches = [index for index in groups if index.when is not None and _same_state(index.when, arc)
+               and index.sense in (arc.sense, "")]
     if len(matches) != 1:
         shipped = ", ".join(index.when or "-" for index in groups) or "none"
         raise GridError(f"{cell_name} {arc.pin} when {arc.when_string or '-'}: {len(matches)} shipped timing "
@@ -120,8 +123,12 @@ def _by_edge(points, results):
     return values
 
 
-def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP):
-    """Training grid, fitted surfaces, refined grid and unseen points of every arc of a cell."""
+def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP, repeat=None):
+    """Training grid, fitted surfaces, refined grid and unseen points of every arc of a cell.
+
+    repeat maps an arc key to the unseen points of a committed run, which are then simulated in place of
+    the chosen ones, so that a fresh run repeats the committed values point for point.
+    """
     indices = kits.read_timing_indices(cell.library, cell.corner.name, cell.name)
     arcs = []
     transients = 0
@@ -152,7 +159,12 @@ def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP):
         ordered = [surfaces[(edge, quantity)] for edge in EDGES for quantity in QUANTITIES]
         slews, loads = nldm.refine(ordered)
         key = f"{cell.library.name}/{cell.name}/{benches.arc_key(arc)}"
-        chosen = nldm.unseen_points(ordered, slews, loads, index.slews, index.loads, key)
+        if repeat is None:
+            chosen = nldm.unseen_points(ordered, slews, loads, index.slews, index.loads, key)
+        elif benches.arc_key(arc) in repeat:
+            chosen = [tuple(point) for point in repeat[benches.arc_key(arc)]]
+        else:
+            raise GridError(f"{cell.full_name} {benches.arc_key(arc)} has no committed unseen points to repeat")
 
         def estimates(edge, slew, load, surfaces=surfaces):
             return _estimate(float(surfaces[(edge, "delay")](slew, load)), float(surfaces[(edge, "slew")](slew, load)))
@@ -220,7 +232,17 @@ def read_model(path):
 
 # worker
 
-def _worker(build, library_name, corner_name, cell_name, reference_root, invocation, commit, progress=None):
+def committed_unseen(root, corner, library, cell):
+    path = committed_path(root, corner, library, cell)
+    model = read_model(path)
+    try:
+        return {record["key"]: record["unseen"]["points"] for record in model["arcs"]}
+    except (KeyError, TypeError) as error:
+        raise GridError(f"{path}: no unseen points to repeat ({error})") from None
+
+
+def _worker(build, library_name, corner_name, cell_name, reference_root, invocation, commit, progress=None,
+            repeat=False):
     from .characterise import cell_deck_of
     from .deck import kit_source
     from .simulator import NgSpice
@@ -243,7 +265,8 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
         loaded = time.perf_counter()
         if progress is not None:
             progress("load", loaded - started)
-        arcs, counts = characterise_grid(deck, cell, thresholds, lines)
+        repeated = committed_unseen(reference_root, corner_name, library.name, cell.name) if repeat else None
+        arcs, counts = characterise_grid(deck, cell, thresholds, lines, repeat=repeated)
         seconds = time.perf_counter() - loaded
         if progress is not None:
             progress("grid", seconds)
@@ -254,6 +277,7 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
             "corner": corner_name,
             "reference": str(REFERENCE_FOLDER / table_path.name),
             "step_ps": benches.GRID_STEP / PS,
+            "repeats_committed_points": repeat,
             "cost": {"load_seconds": round(loaded - started, 1), "grid_seconds": round(seconds, 1), **counts},
             "arcs": arcs,
         }
@@ -263,7 +287,7 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
     return error
 
 
-def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocation, since=None):
+def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocation, since=None, repeat=False):
     build = Path(build).resolve()
     since = time.time() if since is None else since
     commit = reference.commit()
@@ -272,7 +296,8 @@ def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocat
     for library, cell in pairs:
         command = workers.accord_command("grid-worker", "--build", str(build), "--corner", corner_name,
                                          "--library", library, "--cell", cell, "--reference", str(reference_root),
-                                         "--invocation", invocation, "--commit", commit, "--since", repr(since))
+                                         "--invocation", invocation, "--commit", commit, "--since", repr(since),
+                                         *(["--repeat"] if repeat else []))
         tasks.append(workers.Job(name=f"grid {library} {cell} {corner_name}", command=command,
                                  folder=reference.cell_folder(build, corner_name, library, cell), outputs=(MODEL,)))
     workers.run(tasks, jobs, since)

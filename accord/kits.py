@@ -351,6 +351,7 @@ class TimingIndex:
 
     related_pin: str
     when: "str | None"
+    sense: str
     slews: tuple[float, ...]
     loads: tuple[float, ...]
 
@@ -418,6 +419,7 @@ def read_timing_indices(library: "str | Library", corner_name: str, cell: str) -
                 if not (_agree(first[0], other[0]) and _agree(first[1], other[1])):
                     raise KitError(f"{what} in {path}: {table_name} has another index than {TIMING_TABLES[0]}")
             found.append(TimingIndex(related_pin=related, when=_text_value(when) if when else None,
+                                     sense=_text_value(timing.get("timing_sense", "")),
                                      slews=tuple(float(f"{time_scale * value:.12g}") for value in first[0]),
                                      loads=tuple(float(f"{load_scale * value:.12g}") for value in first[1])))
     return found
