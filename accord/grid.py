@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, catalogue, kits, logic, measure, nldm, reference, workers
+from . import benches, catalogue, grid_bench, kits, logic, measure, nldm, reference, workers
 from .errors import AccordError
 from .fitting import FitError, delay_split
 
@@ -111,7 +111,7 @@ def _estimate(delay, slew):
 
 
 def _points(arc, slews, loads, estimates):
-    return [benches.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
+    return [grid_bench.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
             for edge in EDGES for slew in slews for load in loads]
 
 
@@ -123,7 +123,7 @@ def _by_edge(points, results):
     return values
 
 
-def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP, repeat=None):
+def characterise_grid(deck, cell, thresholds, lines, step=grid_bench.GRID_STEP, repeat=None):
     """Training grid, fitted surfaces, refined grid and unseen points of every arc of a cell.
 
     repeat maps an arc key to the unseen points of a committed run, which are then simulated in place of
@@ -145,7 +145,7 @@ def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP, rep
         points = _points(arc, index.slews, index.loads, estimates)
         plans.append((arc, index, arc_line, len(training), len(points)))
         training += points
-    results, count = benches.grid(deck, training, thresholds, step=step, label=cell.full_name)
+    results, count = grid_bench.grid(deck, training, thresholds, step=step, label=cell.full_name)
     transients += count
 
     # surfaces, refinement and unseen points per arc
@@ -169,11 +169,11 @@ def characterise_grid(deck, cell, thresholds, lines, step=benches.GRID_STEP, rep
         def estimates(edge, slew, load, surfaces=surfaces):
             return _estimate(float(surfaces[(edge, "delay")](slew, load)), float(surfaces[(edge, "slew")](slew, load)))
 
-        points = [benches.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
+        points = [grid_bench.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
                   for edge in EDGES for slew, load in chosen]
         unseen_plans.append((arc, index, surfaces, slews, loads, chosen, len(unseen), len(points)))
         unseen += points
-    results, count = benches.grid(deck, unseen, thresholds, step=step, label=cell.full_name)
+    results, count = grid_bench.grid(deck, unseen, thresholds, step=step, label=cell.full_name)
     transients += count
 
     for arc, index, surfaces, slews, loads, chosen, first, size in unseen_plans:
@@ -276,7 +276,7 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
             "cell": cell.full_name,
             "corner": corner_name,
             "reference": str(REFERENCE_FOLDER / table_path.name),
-            "step_ps": benches.GRID_STEP / PS,
+            "step_ps": grid_bench.GRID_STEP / PS,
             "repeats_committed_points": repeat,
             "cost": {"load_seconds": round(loaded - started, 1), "grid_seconds": round(seconds, 1), **counts},
             "arcs": arcs,

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,9 @@ from .errors import AccordError
 from .grid import (EDGES, FOLDER, MODEL, PS, QUANTITIES, GridError, arc_index, committed_path, read_model,
                    reference_lines, reference_table, tables)
 
+# the files whose change alters a grid value, so committed models must come from their committed state
+GRID_FILES = (*published.MEASUREMENT_FILES, "accord/grid_bench.py")
+GENERATED = re.compile(r"^`(?P<command>accord grid[^`]*)` at commit (?P<commit>[0-9a-f]{7,40}); do not edit$")
 # a fresh run must repeat a committed value as closely as halving the step moves it
 REPEAT = {"delay": (0.1, 0.05), "slew": (0.5, 0.1)}
 # stored floats are written in full, so a recomputed value must match to rounding
@@ -98,8 +102,8 @@ def check_model(path, library, corner, cell_name, lines):
     for field, expected in (("library", library), ("cell", cell.full_name), ("corner", corner)):
         if model.get(field) != expected:
             raise GridError(f"{label}: {field} reads {model.get(field)!r}, not {expected}")
-    if not str(model.get("generated_by", "")).startswith("`accord grid"):
-        raise GridError(f"{label}: does not name the command that wrote it")
+    if not GENERATED.match(str(model.get("generated_by", ""))):
+        raise GridError(f"{label}: does not name the command and commit that wrote it")
     records = model.get("arcs")
     if not isinstance(records, list):
         raise GridError(f"{label}: holds no arcs")
@@ -143,9 +147,14 @@ def committed_cells(root, corner, library):
     return table, list(dict.fromkeys(row.texts["cell"] for row in table.rows))
 
 
-def check(root, corner, libraries, build=None, cells=None):
+def run_commit(model):
+    return GENERATED.match(model["generated_by"]).group("commit")
+
+
+def check(root, corner, libraries, build=None, cells=None, changed=None):
     """Problems of every committed model at a corner, their gates, the listing rule and a fresh build."""
     root = Path(root)
+    changed = changed or (lambda commit: published.stale(commit, root, GRID_FILES))
     kits.pdk_root()
     pending = published.pending_keys(root / published.PENDING)
     problems, summary = [], []
@@ -163,6 +172,11 @@ def check(root, corner, libraries, build=None, cells=None):
             except (GridError, AccordError) as error:
                 problems.append(str(error))
                 continue
+            try:
+                problems += [f"{path}: the run at {run_commit(model)} measured with an older {name}"
+                             for name in changed(run_commit(model))]
+            except AccordError as error:
+                problems.append(f"{path}: {error}")
             misses = {key: found["worst"] for key, found in checked.items() if not found["passes"]}
             listed = liberty_key(library, full_name) in pending
             if misses and not listed:

@@ -587,10 +587,10 @@ def cell_key(library, cell):
     return f"accord:cell:{library}/{cell.split('__', 1)[-1]}"
 
 
-def stale(commit, root):
+def stale(commit, root, files=MEASUREMENT_FILES):
     """Measurement files that differ from their state at commit; a comparison that cannot run fails."""
     try:
-        result = subprocess.run(["git", "diff", "--name-only", commit, "--", *MEASUREMENT_FILES], cwd=root,
+        result = subprocess.run(["git", "diff", "--name-only", commit, "--", *files], cwd=root,
                                 capture_output=True, text=True)
     except OSError as error:
         raise PublishedError(f"git could not run ({error})") from None

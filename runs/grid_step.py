@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from accord import benches, catalogue, grid, kits, measure
+from accord import benches, catalogue, grid, grid_bench, kits, measure
 from accord.characterise import cell_deck_of
 from accord.deck import kit_source
 from accord.published import read_table
@@ -52,7 +52,7 @@ def main():
     parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--reference", default=".")
-    parser.add_argument("--step", type=float, default=benches.GRID_STEP / grid.PS, help="ps")
+    parser.add_argument("--step", type=float, default=grid_bench.GRID_STEP / grid.PS, help="ps")
     arguments = parser.parse_args()
 
     library = kits.library(arguments.library)
@@ -67,7 +67,7 @@ def main():
     runs = []
     for step in (arguments.step, arguments.step / 2):
         started = time.perf_counter()
-        results, transients = benches.grid(deck, points, thresholds, step=step * grid.PS, label=cell.full_name)
+        results, transients = grid_bench.grid(deck, points, thresholds, step=step * grid.PS, label=cell.full_name)
         runs.append((results, transients, time.perf_counter() - started))
     (coarse, transients, first), (fine, _, second) = runs
     cells = [f"{library.short} {cell.name}", corner.name, str(len(points)), f"{arguments.step:g}"]

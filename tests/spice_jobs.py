@@ -347,7 +347,7 @@ def inverter_chain(library, corner_name):
 
 def stack_edge_both_ways(library, corner_name, cell_name, pin, edge, slew, load, neighbours):
     """One point-edge in the grid bench beside other point-edges of the same pin, and alone in its own deck."""
-    from accord import benches, catalogue, kits, measure
+    from accord import benches, catalogue, grid_bench, kits, measure
     from accord.characterise import cell_deck_of
     from accord.deck import kit_source
 
@@ -357,12 +357,12 @@ def stack_edge_both_ways(library, corner_name, cell_name, pin, edge, slew, load,
     thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner_name))
     index = kits.read_timing_indices(library, corner_name, cell_name)[0]
     estimate = 2e-9
-    point = benches.GridPoint(arc, edge, slew, load, estimate)
-    others = [benches.GridPoint(arc, other_edge, other_slew, index.loads[0], estimate)
+    point = grid_bench.GridPoint(arc, edge, slew, load, estimate)
+    others = [grid_bench.GridPoint(arc, other_edge, other_slew, index.loads[0], estimate)
               for other_edge in benches.EDGES for other_slew in index.slews][:neighbours]
     spice = NgSpice(label=cell.full_name)
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
     deck = cell_deck_of(spice, cell, corner, source)
-    results, transients = benches.grid(deck, [*others, point], thresholds)
-    alone = benches.single_point(spice, cell, corner_name, source, point, thresholds, corner.vdd)
+    results, transients = grid_bench.grid(deck, [*others, point], thresholds)
+    alone = grid_bench.single_point(spice, cell, corner_name, source, point, thresholds, corner.vdd)
     return results[-1], alone, transients, spice.model_loads

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from accord import benches, catalogue, grid, kits, measure, models, nldm, published
+from accord import catalogue, grid, grid_bench, kits, measure, models, nldm, published
 from accord.grid import GridError
 from accord.kits import KitError, TimingIndex
 from tests.spice_jobs import isolated, stack_edge_both_ways
@@ -95,7 +95,7 @@ def ramp(start, duration, rising):
 def test_edge_figures_against_straight_ramps():
     # input rises through 0.9 V at 70 ps; the output falls from 1.8 V to 0 from 90 to 190 ps, so it
     # crosses 0.9 V at 140 ps and 1.44 V and 0.36 V at 110 and 170 ps
-    found = benches.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(90 * PS, 100 * PS, False), VDD, THRESHOLDS,
+    found = grid_bench.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(90 * PS, 100 * PS, False), VDD, THRESHOLDS,
                                  "fall", "rise", order=1)
     assert found["delay"] == pytest.approx(70 * PS, abs=1e-6 * PS)
     assert found["slew"] == pytest.approx(60 * PS, abs=1e-6 * PS)
@@ -103,49 +103,49 @@ def test_edge_figures_against_straight_ramps():
 
 def test_slew_is_divided_by_the_derate():
     derated = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 0.75)
-    found = benches.grid_figures(TIME, ramp(20 * PS, 100 * PS, False), ramp(90 * PS, 100 * PS, True), VDD, derated,
+    found = grid_bench.grid_figures(TIME, ramp(20 * PS, 100 * PS, False), ramp(90 * PS, 100 * PS, True), VDD, derated,
                                  "rise", "fall", order=1)
     assert found["slew"] == pytest.approx(80 * PS, abs=1e-6 * PS)
 
 
 def test_a_negative_delay_is_kept():
-    found = benches.grid_figures(TIME, ramp(20 * PS, 300 * PS, True), ramp(60 * PS, 50 * PS, False), VDD, THRESHOLDS,
+    found = grid_bench.grid_figures(TIME, ramp(20 * PS, 300 * PS, True), ramp(60 * PS, 50 * PS, False), VDD, THRESHOLDS,
                                  "fall", "rise", order=1)
     assert found["delay"] == pytest.approx(-85 * PS, abs=1e-6 * PS)
 
 
 def test_an_output_short_of_its_far_threshold_asks_for_a_longer_run():
-    assert benches.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(300 * PS, 400 * PS, False), VDD,
+    assert grid_bench.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(300 * PS, 400 * PS, False), VDD,
                                 THRESHOLDS, "fall", "rise") is None
 
 
 def test_an_output_that_starts_away_from_its_rail_fails():
-    with pytest.raises(benches.BenchError, match="starts"):
-        benches.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(90 * PS, 100 * PS, False) - 0.1, VDD,
+    with pytest.raises(grid_bench.BenchError, match="starts"):
+        grid_bench.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(90 * PS, 100 * PS, False) - 0.1, VDD,
                              THRESHOLDS, "fall", "rise")
 
 
 def test_the_opposite_output_edge_fails():
-    with pytest.raises(benches.BenchError):
-        benches.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(90 * PS, 100 * PS, False), VDD, THRESHOLDS,
+    with pytest.raises(grid_bench.BenchError):
+        grid_bench.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), ramp(90 * PS, 100 * PS, False), VDD, THRESHOLDS,
                              "rise", "rise")
 
 
 def test_a_glitch_through_the_threshold_fails():
     output = ramp(90 * PS, 100 * PS, False)
     output[(TIME > 30 * PS) & (TIME < 35 * PS)] = 0.5
-    with pytest.raises(benches.BenchError, match="crosses its threshold"):
-        benches.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), output, VDD, THRESHOLDS, "fall", "rise")
+    with pytest.raises(grid_bench.BenchError, match="crosses its threshold"):
+        grid_bench.grid_figures(TIME, ramp(20 * PS, 100 * PS, True), output, VDD, THRESHOLDS, "fall", "rise")
 
 
 def test_an_input_that_never_switches_fails():
-    with pytest.raises(benches.BenchError, match="input"):
-        benches.grid_figures(TIME, np.zeros_like(TIME), ramp(90 * PS, 100 * PS, False), VDD, THRESHOLDS,
+    with pytest.raises(grid_bench.BenchError, match="input"):
+        grid_bench.grid_figures(TIME, np.zeros_like(TIME), ramp(90 * PS, 100 * PS, False), VDD, THRESHOLDS,
                              "fall", "rise")
 
 
 def test_run_length_is_the_ramp_and_twice_the_expected_edge():
-    assert benches.grid_stop(100 * PS, -30 * PS) == pytest.approx(benches.GRID_START + 160 * PS)
+    assert grid_bench.grid_stop(100 * PS, -30 * PS) == pytest.approx(grid_bench.GRID_START + 160 * PS)
 
 
 # lines from the committed reference data
@@ -181,6 +181,10 @@ def test_an_arc_without_rows_fails():
 
 
 # committed model files, made here in closed form
+
+def no_change(commit):
+    return []
+
 
 def closed_form(line, curvature):
     def value(slew, load):
@@ -240,7 +244,7 @@ def project(tmp_path, model, pending="accord:release:other   a reason\n"):
 
 
 def test_closed_form_model_passes(tmp_path, passing_model):
-    problems, summary = models.check(project(tmp_path, passing_model), CORNER, [HD])
+    problems, summary = models.check(project(tmp_path, passing_model), CORNER, [HD], changed=no_change)
     assert problems == []
     [(_, _, _, checked)] = summary
     assert checked["A:-"]["passes"]
@@ -250,14 +254,14 @@ def test_closed_form_model_passes(tmp_path, passing_model):
 def test_unseen_delay_just_inside_and_just_past_the_bound(tmp_path, miss, passing):
     model = inverter_model(miss)
     assert model["arcs"][0]["gate"]["passes"] is passing
-    problems, _ = models.check(project(tmp_path, model), CORNER, [HD])
+    problems, _ = models.check(project(tmp_path, model), CORNER, [HD], changed=no_change)
     assert (problems == []) is passing
 
 
 def test_a_listed_miss_passes_and_a_listed_pass_is_stale(tmp_path, passing_model):
     listing = f"{models.liberty_key(HD, 'inv_1')}   left out\n"
-    assert models.check(project(tmp_path / "miss", inverter_model(1.001), listing), CORNER, [HD])[0] == []
-    [problem] = models.check(project(tmp_path / "pass", passing_model, listing), CORNER, [HD])[0]
+    assert models.check(project(tmp_path / "miss", inverter_model(1.001), listing), CORNER, [HD], changed=no_change)[0] == []
+    [problem] = models.check(project(tmp_path / "pass", passing_model, listing), CORNER, [HD], changed=no_change)[0]
     assert "stands in signoff/pending" in problem
 
 
@@ -290,17 +294,17 @@ def garble(model, change):
 @pytest.mark.parametrize("change", ["coefficient", "value", "unseen point", "refined grid", "stored gate",
                                     "missing surface", "text value", "line", "other cell", "no command"])
 def test_a_garbled_model_fails(tmp_path, passing_model, change):
-    problems, _ = models.check(project(tmp_path, garble(passing_model, change)), CORNER, [HD])
+    problems, _ = models.check(project(tmp_path, garble(passing_model, change)), CORNER, [HD], changed=no_change)
     assert problems
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", "{\"arcs\": 3}"])
 def test_an_unreadable_model_file_fails(tmp_path, text):
-    assert models.check(project(tmp_path, text), CORNER, [HD])[0]
+    assert models.check(project(tmp_path, text), CORNER, [HD], changed=no_change)[0]
 
 
 def test_a_committed_cell_without_a_model_fails(tmp_path):
-    [problem] = models.check(project(tmp_path, None), CORNER, [HD])[0]
+    [problem] = models.check(project(tmp_path, None), CORNER, [HD], changed=no_change)[0]
     assert "no model file" in problem
 
 
@@ -344,3 +348,14 @@ def test_the_seeded_draw_is_the_same_in_every_process():
     # keyed by a checksum of the name, never by Python's salted hash
     first = nldm.random_points((10 * PS, 1500 * PS), (0.5 * FF, 181.284 * FF), f"{HD}/inv_1/A:-")[0]
     assert first == pytest.approx((387.7706726842234 * PS, 97.1289167417742 * FF), rel=1e-12)
+
+
+def test_a_model_made_with_an_older_bench_is_stale(tmp_path, passing_model):
+    [problem] = models.check(project(tmp_path, passing_model), CORNER, [HD],
+                             changed=lambda commit: ["accord/grid_bench.py"])[0]
+    assert "older accord/grid_bench.py" in problem
+
+
+def test_a_model_from_an_unknown_commit_fails(tmp_path, passing_model):
+    [problem] = models.check(project(tmp_path, passing_model), CORNER, [HD])[0]
+    assert "0123456789ab" in problem
