@@ -323,6 +323,20 @@ def command_check_models(arguments):
     return 0
 
 
+def command_grid_report(arguments):
+    from .models import check
+    from .reports import grid_report
+
+    corner = kits.corner(arguments.corner).name
+    problems, summary = check(arguments.root, corner, arguments.library)
+    if problems:
+        raise AccordError(f"the committed models have {len(problems)} problems, the first {problems[0]}")
+    text = grid_report(summary, corner, arguments.invocation)
+    reference.write_atomic(Path(arguments.output), text)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def command_worker(arguments):
     workers.become_worker()
     from .characterise import _worker
@@ -346,7 +360,8 @@ def parser():
     # the metavar lists the public commands only, which hides the worker commands from help
     commands = top.add_subparsers(dest="command", required=True,
                                   metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,"
-                                          "check-model,playback,design-chain,grid,publish-models,check-models}")
+                                          "check-model,playback,design-chain,grid,publish-models,check-models,"
+                                          "grid-report}")
 
     def count(text):
         try:
@@ -469,6 +484,13 @@ def parser():
     check_models.add_argument("--build", help="also compare the model files of this build with the committed ones")
     check_models.add_argument("--cells", nargs="+", help="with --build, the cells that the build must hold")
     check_models.set_defaults(handler=command_check_models)
+
+    grid_report = commands.add_parser("grid-report", help="write the unseen-point report of the committed models")
+    grid_report.add_argument("--corner", default=DEFAULT_CORNER)
+    grid_report.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
+    grid_report.add_argument("--root", default=".")
+    grid_report.add_argument("--output", default="runs/grid-tt.md")
+    grid_report.set_defaults(handler=command_grid_report)
 
     # worker commands, started by run, grid, elr, check-fixture and playback
     worker = commands.add_parser("worker")

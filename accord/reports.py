@@ -397,3 +397,64 @@ def first_cells(build, corners, libraries, title="First cells", signoff_runs=(),
     for corner in corners:
         parts += _corner_section(build, corner, names)
     return "\n".join(parts) + "\n"
+
+
+# unseen points of the committed models
+
+def unseen_errors(checked, quantity):
+    """Signed error in % of the direct value and ratio to the bound of every unseen point, edge and arc."""
+    found = []
+    for arc in checked.values():
+        for result in arc["results"]:
+            if result["quantity"] == quantity:
+                found.append((result["pct"], result["ratio"], result))
+    return found
+
+
+def _worst_and_median(errors):
+    worst = max(errors, key=lambda error: error[1])
+    percents = [abs(pct) for pct, _, _ in errors if pct is not None]
+    shown = "-" if worst[0] is None else f"{worst[0]:+.2f} %"
+    return f"{worst[1]:.3f} ({shown})", f"{np.median(percents):.2f} %"
+
+
+def grid_report(summary, corner, command):
+    """A page of unseen-point errors per library and cell, with the runs that made the models."""
+    from .models import run_commit
+
+    runs = sorted({(model["generated_by"].split("`")[1], run_commit(model)) for _, _, model, _ in summary})
+    lines = [f"# Unseen points at {corner}", "",
+             "Each committed model file of `libs/models/` was read again, its surfaces refitted, its table refined "
+             "and its 16 unseen points per arc looked up bilinearly in that table, for both output edges. The "
+             "error of each lookup is taken against the point's direct grid run, and the gate allows 5 % or 2 ps, "
+             "whichever is larger. Worst is the greatest ratio of an error to that bound, with the error in % of "
+             "the direct value, and median is the median of the absolute errors in %. Grid seconds count the "
+             "cell's worker after its deck was loaded, on one ngspice thread.", "",
+             f"This page was written by `{command}`. The models were made by:", ""]
+    lines += [f"- `{run}` at commit {commit}" for run, commit in runs]
+    for library in dict.fromkeys(name for name, _, _, _ in summary):
+        rows, every = [], {"delay": [], "slew": []}
+        for name, cell, model, checked in summary:
+            if name != library:
+                continue
+            sizes = [found["refined"] for found in checked.values()]
+            row = [_short(cell), str(len(checked)), f"{min(size[0] for size in sizes)} to {max(size[0] for size in sizes)}",
+                   f"{min(size[1] for size in sizes)} to {max(size[1] for size in sizes)}"]
+            for quantity in ("delay", "slew"):
+                errors = unseen_errors(checked, quantity)
+                every[quantity] += errors
+                row += list(_worst_and_median(errors))
+            passed = sum(found["passes"] for found in checked.values())
+            cost = model.get("cost", {})
+            row += [f"{passed} of {len(checked)}", f"{cost.get('grid_seconds', '-')}", f"{cost.get('transients', '-')}"]
+            rows.append(row)
+        total = ["all", str(sum(int(row[1]) for row in rows)), "", ""]
+        for quantity in ("delay", "slew"):
+            total += list(_worst_and_median(every[quantity]))
+        total += [f"{sum(int(row[8].split()[0]) for row in rows)} of {sum(int(row[8].split()[2]) for row in rows)}",
+                  f"{sum(float(row[9]) for row in rows):.1f}", f"{sum(int(row[10]) for row in rows)}"]
+        rows.append(total)
+        lines += ["", f"## {library}", "",
+                  _table(["cell", "arcs", "slews", "loads", "delay worst", "delay median", "slew worst",
+                          "slew median", "within gate", "grid s", "transients"], rows)]
+    return "\n".join(lines) + "\n"
