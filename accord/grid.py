@@ -288,7 +288,9 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
 
 
 def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocation, since=None, repeat=False):
+    # workers run in their own folders, so every path they get is absolute
     build = Path(build).resolve()
+    reference_root = Path(reference_root).resolve()
     since = time.time() if since is None else since
     commit = reference.commit()
     pairs = [(library, cell) for library in libraries for cell in cells]
