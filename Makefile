@@ -8,9 +8,9 @@ CHAIN_SAMPLE ?= tests/cases/chains/hd-4.toml tests/cases/chains/hdll-4.toml
 CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 nor2_1 buf_2
 
 .PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
-	check-fixture check-model playback
+	check-fixture check-model playback grid models
 
-test: unit check-model run prove published corners playback signoff pending
+test: unit check-model run prove published grid corners playback signoff pending
 
 install:
 	python3 -m venv .venv
@@ -36,6 +36,18 @@ playback:
 	$(PYTHON) -m accord playback || status=$$?; \
 	$(PYTHON) -m accord playback --simulate --jobs $(JOBS) $(CHAIN_SAMPLE) || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	exit $$status
+
+# the CI sample's grid afresh at the committed unseen points, then every committed model against it
+grid:
+	$(PYTHON) -m accord grid --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --repeat
+	$(PYTHON) -m accord grid --corner $(CORNER) --library sky130_fd_sc_hd --cells xor2_1 --jobs $(JOBS) --repeat
+	$(PYTHON) -m accord check-models --corner $(CORNER) --build build --cells $(SAMPLE)
+
+# every characterised cell's grid and model, written into libs/models and runs/grid-tt.md
+models:
+	$(PYTHON) -m accord grid --build build/reference --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS)
+	$(PYTHON) -m accord publish-models --build build/reference --corner $(CORNER)
+	$(PYTHON) -m accord grid-report --corner $(CORNER) --output runs/grid-tt.md
 
 extract:
 	$(PYTHON) -m accord extract --corner $(CORNER)
