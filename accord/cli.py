@@ -273,7 +273,7 @@ def command_grid_worker(arguments):
 
     subject = f"grid {arguments.library} {arguments.cell} {arguments.corner}"
     error = _worker(arguments.build, arguments.library, arguments.corner, arguments.cell, arguments.reference,
-                    arguments.invocation, arguments.commit, workers.bench_progress(arguments.since, subject),
+                    arguments.run_command, arguments.commit, workers.bench_progress(arguments.since, subject),
                     arguments.repeat)
     return 0 if error is None else 1
 
@@ -515,7 +515,8 @@ def parser():
     grid_worker.add_argument("--library", required=True)
     grid_worker.add_argument("--cell", required=True)
     grid_worker.add_argument("--reference", required=True)
-    grid_worker.add_argument("--invocation", required=True)
+    # the parent's command line, which main() must not overwrite with the worker's
+    grid_worker.add_argument("--run-command", required=True)
     grid_worker.add_argument("--commit", required=True)
     grid_worker.add_argument("--since", type=float, default=time.time())
     grid_worker.add_argument("--repeat", action="store_true")

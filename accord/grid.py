@@ -131,7 +131,6 @@ def characterise_grid(deck, cell, thresholds, lines, step=grid_bench.GRID_STEP, 
     """
     indices = kits.read_timing_indices(cell.library, cell.corner.name, cell.name)
     arcs = []
-    transients = 0
 
     # training points of every arc in one batch
     plans, training = [], []
@@ -145,8 +144,9 @@ def characterise_grid(deck, cell, thresholds, lines, step=grid_bench.GRID_STEP, 
         points = _points(arc, index.slews, index.loads, estimates)
         plans.append((arc, index, arc_line, len(training), len(points)))
         training += points
-    results, count = grid_bench.grid(deck, training, thresholds, step=step, label=cell.full_name)
-    transients += count
+    results, cost = grid_bench.grid(deck, training, thresholds, step=step, label=cell.full_name)
+    costs = [cost]
+    reruns = sum(result["runs"] > 1 for result in results)
 
     # surfaces, refinement and unseen points per arc
     unseen_plans, unseen = [], []
@@ -173,13 +173,15 @@ def characterise_grid(deck, cell, thresholds, lines, step=grid_bench.GRID_STEP, 
                   for edge in EDGES for slew, load in chosen]
         unseen_plans.append((arc, index, surfaces, slews, loads, chosen, len(unseen), len(points)))
         unseen += points
-    results, count = grid_bench.grid(deck, unseen, thresholds, step=step, label=cell.full_name)
-    transients += count
+    results, cost = grid_bench.grid(deck, unseen, thresholds, step=step, label=cell.full_name)
+    costs.append(cost)
+    reruns += sum(result["runs"] > 1 for result in results)
 
     for arc, index, surfaces, slews, loads, chosen, first, size in unseen_plans:
         directs = _by_edge(unseen[first:first + size], results[first:first + size])
         arcs.append(arc_record(arc, index, surfaces, slews, loads, chosen, directs))
-    return arcs, {"transients": transients, "point_edges": len(training) + len(unseen)}
+    return arcs, {"transients": sum(cost["transients"] for cost in costs), "point_edges": len(training) + len(unseen),
+                  "reruns": reruns, "simulated_ns": round(sum(cost["simulated_s"] for cost in costs) * 1e9, 3)}
 
 
 def tables(surfaces, slews, loads):
@@ -298,7 +300,7 @@ def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocat
     for library, cell in pairs:
         command = workers.accord_command("grid-worker", "--build", str(build), "--corner", corner_name,
                                          "--library", library, "--cell", cell, "--reference", str(reference_root),
-                                         "--invocation", invocation, "--commit", commit, "--since", repr(since),
+                                         "--run-command", invocation, "--commit", commit, "--since", repr(since),
                                          *(["--repeat"] if repeat else []))
         tasks.append(workers.Job(name=f"grid {library} {cell} {corner_name}", command=command,
                                  folder=reference.cell_folder(build, corner_name, library, cell), outputs=(MODEL,)))

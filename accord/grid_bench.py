@@ -100,7 +100,7 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
     Point-edges are sorted by run length and run as many at a time as the deck holds cell instances, each
     transient ending with its longest run. A point whose output has not passed its far slew threshold at
     the end runs again at twice the length, at most GRID_RERUNS times. Returns one result per point in
-    the given order, and the count of transients.
+    the given order, and the count of transients with the time that they simulated.
     """
     label = label or "the cell"
     vdd = deck.vdd
@@ -111,7 +111,7 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
         lengths[number] = grid_stop(ramp, point.estimate)
     runs = {number: 0 for number in lengths}
     waiting = sorted(lengths, key=lambda number: (lengths[number], number))
-    transients = 0
+    transients, simulated = 0, 0.0
     while waiting:
         again = []
         for group in passes(waiting, deck.cell_instances):
@@ -131,6 +131,7 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
             _save(deck.spice, vectors)
             deck.spice.command(f"tran {step:.4g} {stop:.12g} 0 {step:.4g}")
             transients += 1
+            simulated += stop
             time = deck.spice.vector("time")
             for index, number in group:
                 point = points[number]
@@ -154,7 +155,7 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
             deck.spice.clear()
             deck.method("gear")
         waiting = sorted(again, key=lambda number: (lengths[number], number))
-    return results, transients
+    return results, {"transients": transients, "simulated_s": simulated}
 
 
 def point_deck(cell, corner_name, source, point, thresholds, vdd):

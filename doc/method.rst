@@ -55,6 +55,9 @@ Benches
    * - array frequency
      - the ring at fanout n opened before stage 1, whose input is a square wave at a half, a quarter and an eighth of the fanout-n ring's frequency with the ring's own edges; ``tran`` with trapezoidal integration
      - supply current of the measured stages over one whole period at each frequency, after one warm-up period
+   * - grid
+     - one instance per point-edge, side inputs at the ``when`` state, the pin ramped once from its DC state by its own source, the output on its own load capacitor; ``tran`` with trapezoidal integration at a largest step of 1 ps, up to ten point-edges a transient
+     - delay and output slew at a table slew and load
    * - ring
      - 5 stages at fanout n = 1 to 4 (each stage's bank at n - 1 on the ring net); ``tran`` with trapezoidal integration
      - period, per-stage delay and slew per edge, per-stage supply current
@@ -338,7 +341,7 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
      - T0 + 3 * T1 against the stage bench, per arc and edge
      - 5 % or 2 ps, the larger
    * - unseen points
-     - the written Liberty against direct grid runs at 16 points per arc and edge
+     - the refined table of each arc, looked up bilinearly, against direct grid runs at 16 points per arc, each for both output edges, on delay and slew
      - 5 % or 2 ps, the larger
    * - timed paths
      - OpenSTA path delay against ngspice on chains of 5 to 8 cells
@@ -350,7 +353,7 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
      - Liberty against the kit's tables (``signoff`` reference)
      - median 25 % on plain netlists
 
-The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The other gates come with the Liberty writer and the timed paths.
+The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The unseen-point gate runs in ``accord check-models`` (NLDM grid and model). The other gates come with the Liberty writer and the timed paths.
 
 The reference data of every characterised cell at tt_025C_1v80 is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines and with every line ending in LF. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error.
 

@@ -46,7 +46,8 @@ def main():
     started = time.perf_counter()
     deck = cell_deck_of(spice, cell, corner, source)
     loaded = time.perf_counter()
-    together, transients = grid_bench.grid(deck, points, thresholds, label=cell.full_name)
+    together, cost = grid_bench.grid(deck, points, thresholds, label=cell.full_name)
+    transients = cost["transients"]
     shared = time.perf_counter()
     spice.command("remcirc")
 

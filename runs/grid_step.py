@@ -67,8 +67,8 @@ def main():
     runs = []
     for step in (arguments.step, arguments.step / 2):
         started = time.perf_counter()
-        results, transients = grid_bench.grid(deck, points, thresholds, step=step * grid.PS, label=cell.full_name)
-        runs.append((results, transients, time.perf_counter() - started))
+        results, cost = grid_bench.grid(deck, points, thresholds, step=step * grid.PS, label=cell.full_name)
+        runs.append((results, cost["transients"], time.perf_counter() - started))
     (coarse, transients, first), (fine, _, second) = runs
     cells = [f"{library.short} {cell.name}", corner.name, str(len(points)), f"{arguments.step:g}"]
     for quantity in ("delay", "slew"):

@@ -363,6 +363,6 @@ def stack_edge_both_ways(library, corner_name, cell_name, pin, edge, slew, load,
     spice = NgSpice(label=cell.full_name)
     source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
     deck = cell_deck_of(spice, cell, corner, source)
-    results, transients = grid_bench.grid(deck, [*others, point], thresholds)
+    results, cost = grid_bench.grid(deck, [*others, point], thresholds)
     alone = grid_bench.single_point(spice, cell, corner_name, source, point, thresholds, corner.vdd)
-    return results[-1], alone, transients, spice.model_loads
+    return results[-1], alone, cost["transients"], spice.model_loads

@@ -359,3 +359,89 @@ def test_a_model_made_with_an_older_bench_is_stale(tmp_path, passing_model):
 def test_a_model_from_an_unknown_commit_fails(tmp_path, passing_model):
     [problem] = models.check(project(tmp_path, passing_model), CORNER, [HD])[0]
     assert "0123456789ab" in problem
+
+
+# grouping and reruns of the bench, on a deck that answers in closed form
+
+class FakeSpice:
+    """Outputs that fall linearly over 100 ps, starting a set time after each input ramp ends."""
+
+    def __init__(self, deck, lag):
+        self.deck, self.lag, self.stops, self.time = deck, lag, [], None
+
+    def command(self, text):
+        if text.startswith("tran"):
+            stop = float(text.split()[2])
+            self.stops.append(stop)
+            self.time = np.linspace(0, stop, 20001)
+
+    def clear(self):
+        self.time = None
+
+    def vector(self, name):
+        if name == "time":
+            return self.time
+        index = int(name[1:].split("_")[0])
+        (_, start), (begin, _), (end, level) = self.deck.sources[index]
+        rising = level > start
+        if name.startswith("a"):
+            return np.interp(self.time, [0, begin, end, end + 1], [start, start, level, level])
+        late = end + self.lag
+        return np.interp(self.time, [0, late, late + 100 * PS, late + 1], [VDD, VDD, 0, 0] if rising else [0, 0, VDD, VDD])
+
+
+class FakeDeck:
+    vdd = VDD
+
+    def __init__(self, lag, instances=10):
+        self.cell_instances = list(range(instances))
+        self.sources = {}
+        self.spice = FakeSpice(self, lag)
+
+    def idle(self):
+        self.sources = {}
+
+    def method(self, name):
+        pass
+
+    def set_side(self, index, when):
+        pass
+
+    def connect(self, index, pin, to):
+        assert to == "source"
+
+    def load(self, index, capacitance):
+        pass
+
+    def drive(self, index, points):
+        self.sources[index] = points
+
+
+def fake_points(count, estimate):
+    arc = arc_of((HD, "inv_1"), "A")
+    return [grid_bench.GridPoint(arc, "fall", 10 * PS * (number + 1), FF, estimate) for number in range(count)]
+
+
+def test_points_run_ten_at_a_time_in_the_given_order():
+    deck = FakeDeck(lag=10 * PS)
+    results, cost = grid_bench.grid(deck, fake_points(23, 200 * PS), THRESHOLDS)
+    assert cost["transients"] == 3 and all(result["runs"] == 1 for result in results)
+    # each ramp ends at 20 ps plus its length, and the output crosses 0.9 V 60 ps after that
+    for number, result in enumerate(results):
+        ramp = measure.ramp_duration(10 * PS * (number + 1), THRESHOLDS, "rise")
+        assert result["delay"] == pytest.approx(ramp / 2 + 60 * PS, abs=0.1 * PS)
+
+
+def test_a_point_short_of_its_threshold_runs_again_twice_as_long():
+    deck = FakeDeck(lag=300 * PS)
+    results, cost = grid_bench.grid(deck, fake_points(1, 100 * PS), THRESHOLDS)
+    assert results[0]["runs"] == 2 and cost["transients"] == 2
+    assert deck.spice.stops[1] - grid_bench.GRID_START == pytest.approx(2 * (deck.spice.stops[0] - grid_bench.GRID_START),
+                                                                         rel=1e-3)
+
+
+def test_a_point_that_never_settles_fails_after_its_reruns():
+    deck = FakeDeck(lag=1e-6)
+    with pytest.raises(grid_bench.BenchError, match="after 4 runs"):
+        grid_bench.grid(deck, fake_points(1, 100 * PS), THRESHOLDS)
+    assert len(deck.spice.stops) == grid_bench.GRID_RERUNS + 1
