@@ -152,7 +152,10 @@ def run_commit(model):
 
 
 def check(root, corner, libraries, build=None, cells=None, changed=None):
-    """Problems of every committed model at a corner, their gates, the listing rule and a fresh build."""
+    """Problems of every committed model at a corner, their gates, the listing rule and a fresh build.
+
+    A model file that is missing, garbled or out of step with its own stored figures raises GridError.
+    """
     root = Path(root)
     changed = changed or (lambda commit: published.stale(commit, root, GRID_FILES))
     kits.pdk_root()
@@ -164,14 +167,8 @@ def check(root, corner, libraries, build=None, cells=None, changed=None):
             cell_name = full_name.split("__", 1)[-1]
             path = committed_path(root, corner, library, cell_name)
             if not path.is_file():
-                problems.append(f"{path}: no model file for the committed {full_name}")
-                continue
-            try:
-                lines = reference_lines(table, full_name)
-                model, checked = check_model(path, library, corner, cell_name, lines)
-            except (GridError, AccordError) as error:
-                problems.append(str(error))
-                continue
+                raise GridError(f"{path}: no model file for the committed {full_name}")
+            model, checked = check_model(path, library, corner, cell_name, reference_lines(table, full_name))
             try:
                 problems += [f"{path}: the run at {run_commit(model)} measured with an older {name}"
                              for name in changed(run_commit(model))]
@@ -191,7 +188,7 @@ def check(root, corner, libraries, build=None, cells=None, changed=None):
                 if fresh.is_file():
                     problems += compare_fresh(read_model(fresh), model, f"{fresh}")
                 elif cells is not None:
-                    problems.append(f"{fresh}: no fresh model for {full_name}")
+                    raise GridError(f"{fresh}: no fresh model for {full_name}")
         for extra in sorted((root / FOLDER / library / corner).glob("*.json")):
             if f"{library}__{extra.stem}" not in names:
                 problems.append(f"{extra}: {extra.stem} has no rows in {table.path}")

@@ -46,7 +46,7 @@ The project answers each finding of the design review of the architecture (R1 to
      - A refinement cap of 19 points per axis drops hd inv_1 for missing a table target.
      - high
      - 1 % or 0.5 ps is a table target only, with up to 25 points per axis.
-     - later issue, row ``accord:release:liberty``
+     - ``accord check-models`` on the committed models at tt_025C_1v80, where hd inv_1 is refined to 19 x 22 points, no axis of any cell reaches 25, and every arc passes the unseen-point gate (``runs/grid-tt.md``)
    * - R8
      - CL0 and CL1 per edge give one input two capacitances.
      - high
@@ -71,12 +71,12 @@ The project answers each finding of the design review of the architecture (R1 to
      - The plan let a class of arcs take twice the unseen-point bound, so an arc 9 % off would ship.
      - high
      - No wider bound exists. An arc past 5 % or 2 ps is left out and listed with its error (``doc/method.rst``, Accuracy gates).
-     - fixed in the rules; the unseen-point proof comes with row ``accord:release:liberty``
+     - fixed in the rules; ``accord check-models`` applies 5 % or 2 ps to every committed arc (``tests/test_grid.py``)
    * - S2
      - CI has no stage or unseen-point data for committed cells, so a wrong T0 and T1 would ship under a green CI.
      - high
      - Stage delays and unseen-point results are committed beside each model file, and CI recomputes both gates for every committed arc.
-     - the ring and stage delays of every characterised cell at tt_025C_1v80 are committed in ``runs/reference/``, and ``accord check-published`` in ``make test`` refits T0 and T1 and recomputes the fanout-3 gate for every committed arc (``tests/test_published.py``); the unseen-point part waits in row ``accord:release:committed-proof-data``
+     - the ring and stage delays of every characterised cell at tt_025C_1v80 are committed in ``runs/reference/``, and ``accord check-published`` in ``make test`` refits T0 and T1 and recomputes the fanout-3 gate for every committed arc (``tests/test_published.py``); ``accord check-models`` recomputes the unseen-point gate of every committed arc from ``libs/models/`` (tt_025C_1v80 only, row ``accord:release:committed-proof-data``)
    * - S3
      - A cell that misses at one corner drops out of the library configuration but stays in the other corners' Liberty, unjudged.
      - high
@@ -212,7 +212,7 @@ The cell deck was revised from 20 instances to 10, with load banks and trapezoid
      - Grid points grouped by slew run 16 transients for 16 unseen points, each with 9 idle instances at full price.
      - medium
      - Any 10 points run in one transient, each with its own ramp.
-     - the grid bench of the Liberty issue, row ``accord:bench:grid``
+     - ``test_points_run_ten_at_a_time_in_the_given_order``; the grid bench packs up to ten point-edges of a cell in each transient, sorted by run length
    * - D3
      - In a buf_1 ring the measured stage 4 drives inv_1, whose input is about 10 % larger than buf_1's, so T0 comes out 0.4 to 0.55 ps slow.
      - low
@@ -415,7 +415,7 @@ The review confirmed the figures of the proposal on all 54 cell and corner runs.
 Review of the release 2 plan
 ----------------------------
 
-The shared review of the release 2 plan gave L1 to L5. The rows below answer the two that the effort work covers. L1, L3 and L4 belong to the grid bench and the Liberty writer and stay with rows ``accord:bench:grid``, ``accord:release:liberty`` and ``accord:fault:wrong-sense`` of ``signoff/pending``.
+The shared review of the release 2 plan gave L1 to L5. The rows below answer the four that the effort work and the grid bench cover. L3 belongs to the Liberty writer and stays with rows ``accord:release:liberty`` and ``accord:fault:wrong-sense`` of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -426,11 +426,21 @@ The shared review of the release 2 plan gave L1 to L5. The rows below answer the
      - severity
      - fix
      - covered by
+   * - L1
+     - A grid point whose second input edge follows the first does not start from DC, while ``signoff`` starts each edge from its own operating point. With 0.53 ns between edges, hd nand3_1 C fall at 282 ps and 0.5 fF is 8.5 % fast at tt and a21oi_2 A1 rise 9.5 % fast at ss.
+     - high
+     - The grid bench gives every point-edge its own instance, ramped once from its DC state.
+     - ``test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc``: hd nand3_1 C fall at 282.311 ps and 0.5 fF reads 66.3262 ps in the bench beside nine other point-edges and in a deck of its own, apart by less than 1e-6 ps against the 0.1 ps allowed
    * - L2
      - The whole-cell rule can leave out nand2_1 or buf_1, and ABC then fails (status 6 without nand2_1, status B without buf_1).
      - medium
      - nor2_1 and buf_2 of both libraries are characterised with every release-1 bench and the pin-capacitance bench and committed.
      - the rows of nor2_1 and buf_2 in ``runs/reference/`` (run of ``runs/tt-reference.md``, commit 3535955), which ``accord check-published`` requires for every characterised cell; the Yosys mapping test comes with row ``accord:release:sta-chains``
+   * - L4
+     - The grid budget counted 16 unseen points per arc, but a gate per arc and edge with bends chosen per edge needs 73 to 81 points an arc, and L1 doubles the instances used.
+     - medium
+     - One set of 16 unseen points per arc serves both output edges, its bends taken over the four surfaces of the arc, and the grid cost is measured.
+     - ``test_unseen_points`` and the bend tests of ``tests/test_nldm.py``, ``accord check-models``, which requires every committed arc to hold 16 points with both edges; the grid cost in the project's budgets (Grid bench), 19 min 22 s for the 22 cells at tt_025C_1v80 on two cores against 25 min
    * - L5
      - g and p come from rings switching at ring rate, while a chain from DC carries the from-rest difference of stack edges (5.15 % on hd nand3_1 C fall at ss).
      - medium
@@ -488,3 +498,60 @@ Before the pin-capacitance bench, g and p, the spare cells and the chains were b
      - ``test_a_net_that_does_not_switch_once_per_wave_fails``, ``test_source_points_alternate_from_the_start_level``
 
 The review confirmed that the settled charge lies within 0.3 % of the ring's Ceff increment on hd inv_1 (-0.2 %), hd inv_8 (16.45 against 16.49 fF) and hd and hdll nand3_1 A (-0.3 %), that g of inv_8 is 1 because its T0 and T1 equal inv_1's within 1e-5, that a chain of mux2i_1 A0 and S, xor2_1 A, nand3_1 A, nand2_1 B and inv_1 passes in both libraries (-2.7 % and +6.1 % in hd), that the first switching from DC differs from the second by 0.9 % to 1.4 % on the rising path and 0.8 % at ss_n40C_1v44, that a period from 1.36 to 6 ns moves a path delay by 0.2 %, and that a chain costs about 9 s of deck load and 2 to 13 s per transient.
+
+Review of the grid bench and the fitted model
+---------------------------------------------
+
+Before the grid bench was built, one reviewer who had no part in the change read the issue, the architecture and the proposed change and tried to break it. The change ran each point-edge on its own instance from DC with gear at a fixed largest step of 2 ps, ended each run three times the longer of the ramp and the expected edge after the ramp, fitted each spline around the effort line of the committed reference data, refined the table by splitting its worst cell, and let CI's fresh run choose its own unseen points. The reviewer ran step convergence on hd inv_1 at the three corners and on hd o21ai_4 A1 at ss_n40C_1v44, a 13 x 13 grid of hd inv_1 and a 7 x 7 grid of hd o21ai_4 A1 at tt_025C_1v80, the nand3_1 case of L1 and grouping trials, and the refinement, gate and perturbations in Python. It ran no hdll simulation, no o21ai_4 at ff_100C_1v95, no cost of point decks and no CI. The bench was drafted while the review ran, and every fix below was in place before the run of the committed models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The proposed step fails the proposal's own convergence test. On hd inv_1 A at 10 ps and 0.5 fF, 2 ps to 1 ps moves the rise delay by 0.094 ps at tt, and 1 ps to 0.5 ps by 0.062 ps at ss, against 0.05 ps. At 2 ps the fall slew of 4.49 ps is 2.7 % high.
+     - high
+     - The grid runs trapezoidal integration, as the rings do, at a largest step of 1 ps. The step stays one value for every cell and corner, as the specification asks, and not one per group, as the reviewer proposed.
+     - ``runs/grid_step.py`` and its table in the method (NLDM grid and model): hd inv_1 and o21ai_4 at the three corners within the bounds
+   * - G2
+     - Runs of three times the longer of the ramp and the expected edge last 2.6 to 8.1 times what the output needs (median 4.8 on hd inv_1), and the lines that set them exist only at tt.
+     - high
+     - A run lasts the ramp and twice the expected delay and slew, unseen points take their expectation from the fitted surfaces, and a point short of its far slew threshold runs again at twice the length, at most three times. The runs at ss_n40C_1v44 and ff_100C_1v95 used reference data measured for them and not committed.
+     - ``test_run_length_is_the_ramp_and_twice_the_expected_edge``, ``test_a_point_short_of_its_threshold_runs_again_twice_as_long``, ``test_a_point_that_never_settles_fails_after_its_reruns``
+   * - G3
+     - With G1 and G2 unfixed, hd o21ai_4 alone would take about 2800 s at 0.5 ps, against 3000 core-seconds for all 22 cells.
+     - high
+     - Measured after the fixes.
+     - the project's budgets (Grid bench)
+   * - G4
+     - The effort line fits the load axis poorly (hd inv_1 at 10 ps and 181 fF, 48 % above the rise delay and 127 % above the fall) and gains nothing. Over 120 off-grid points per surface the worst errors are 0.27, 0.39, 0.49 and 0.34 of the bound with it and 0.34, 0.39, 0.43 and 0.51 without.
+     - medium
+     - Kept, because the specification makes the line the surface's base. The figures are recorded, and the lines are checked against the committed reference data, so that a rerun of the rings calls for the models to be made again.
+     - ``test_a_garbled_model_fails`` (a line moved by 0.1 %)
+   * - G5
+     - A fresh run can choose other unseen points. Values moved by half the repeat tolerance changed 2 of the 8 bend centres in 2 of 3 trials, because the 8th and 9th bend scores lie 1.5 % apart.
+     - medium
+     - CI's fresh run (``accord grid --repeat``) simulates the committed unseen points and compares values only, and choosing them again from the committed values stays a check of the committed files.
+     - ``test_fresh_run_with_other_unseen_points_fails``, ``make grid``
+   * - G6
+     - The seed key was not defined, and Python's ``hash`` of a string changes from one process to the next.
+     - medium
+     - ``SeedSequence(20261219)`` keyed by the CRC-32 of the library, cell and arc name.
+     - ``test_the_seeded_draw_is_the_same_in_every_process``
+   * - G7
+     - The bend centres cluster, four of hd inv_1's eight in one slew column.
+     - low
+     - Kept, because the specification takes the 8 cells where the model bends most, and the 8 random points cover the rest.
+     - none
+   * - G8
+     - The largest loads run from 45 fF (hdll mux2i_1) to 1035 fF (hd inv_8), not 85 to 150 fF, and hd xor2_1 and mux2i_1 ship a positive and a negative unconditional group on each pin.
+     - low
+     - The facts are corrected, and an arc's group is matched on its timing sense too.
+     - ``test_hd_xor_picks_the_group_of_its_sense``, ``test_every_characterised_arc_has_its_shipped_group``
+
+The review confirmed that a point's delay does not depend on its neighbours in the transient (hd inv_1 at 10 ps alone, beside nine fast and beside nine slow points, within 0.001 ps), that the refinement of hd inv_1 ends at 19 x 22 points with no axis at the cap, that the shipped 7 x 7 grid alone puts unseen points of hd inv_1 at 3.12 times the bound (48 % off), that the 2 ps floor carries the gate through negative delays (hd inv_1 at 988 ps and 0.82 fF, -9.13 ps direct against -10.11 ps in the table), and that every table of the 22 cells shares one pair of indices.

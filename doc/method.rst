@@ -576,14 +576,61 @@ Every chain passes on both edges, the worst being hdll-4 at +8.23 % on its risin
 
 Before the driver carried copies, the same cases were simulated at commit a7bf920 with the driver loaded by stage 1 alone. Stage 1 then took a sharper edge than any ring gives and was modelled slow in 14 of the 16 chains and edges, by up to +79.5 %, and hd-4 and hdll-4 missed on their rising edge by +10.65 % and +11.84 %. The design review of the chains (doc/design_review.rst, M3) had found the same on its own chains before these were written.
 
+NLDM grid and model
+-------------------
+
+Every arc gets a delay surface and a slew surface for each output edge, fitted through direct grid runs and written out as a table that STA interpolates bilinearly. The training points are the index of the shipped timing group of the same cell, related pin and corner: ``index_1`` (input transition) by ``index_2`` (output load) of ``cell_rise``, which must equal the indices of the other three timing tables within 1e-6 and whose template must name ``input_net_transition`` and ``total_output_net_capacitance`` in that order. hd ships one unconditional group per pin, which trains every ``when`` state of the pin, and on xor2_1 and mux2i_1 one such group per timing sense. hdll ships one group per state, matched by evaluating its ``when`` over the arc's side pins. Every grid of the 22 characterised cells is 7 x 7, slews from 10 ps to 1.5 ns and loads from 0.5 fF to between 45 fF (hdll mux2i_1) and 1035 fF (hd inv_8).
+
+The grid bench runs on the cell deck. Each point-edge takes one instance with its side inputs at the arc's state, its pin on its own source and its output on its own capacitor. The source rests at the rail from which its input edge starts, and at 20 ps it ramps once to the other rail over the full-swing ramp of the table slew, so the transient starts every instance from its own DC operating point. Up to ten point-edges of one cell share a transient (nine where the deck's fifth ring instance is the library's inv_1), sorted by run length, and the transient ends with its longest run. Delay runs from the input's threshold crossing to the output's only crossing of its threshold after the ramp starts, so a slow edge into a small load gives a negative delay, which is kept. Slew is the time between the output's slew thresholds divided by the derate. An output that starts away from its rail, crosses its threshold more than once or in the wrong direction, or gives a slew of zero or less fails the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - integration
+     - trapezoidal, largest step 1 ps for every cell and corner
+   * - crossings
+     - linear on the input's ramp, on the cubic through four samples on the output
+   * - run length
+     - 20 ps, the ramp, and twice the expected delay and slew
+   * - expected delay and slew
+     - the delay and slew lines below for a training point, the fitted surfaces for an unseen point
+   * - an output short of its far slew threshold at the end
+     - run again at twice the length, at most three times, then the cell fails
+
+The step was chosen by ``runs/grid_step.py``, which runs every training point of every arc at 1 ps and at 0.5 ps. Halving the step must move no delay by more than 0.1 % or 0.05 ps and no slew by more than 0.5 % or 0.1 ps. With gear at 1 ps hd inv_1 A rise at 10 ps and 0.5 fF moved by 0.062 ps at ss_n40C_1v44, 1.25 of the limit, and with trapezoidal integration at 1 ps every cell below stays within it. A 2 ps step moved the same point by 0.094 ps at tt_025C_1v80 even with trapezoidal integration.
+
+STEPTABLE
+
+A stack edge from DC is the measurement that ``signoff`` and the usual characterisers make, and it differs from an edge that follows another (Design review, L1). ``test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc`` times hd nand3_1 C fall at 282.311 ps and 0.5 fF once in the bench beside nine other point-edges and once in a deck of its own (``accord/decks/point.sp``, one cell instance, its own model load), and requires both delay and slew within 0.1 ps. The two agree within 1e-6 ps (66.3262 ps).
+
+Each surface is a line in the load plus a bicubic spline in (ln slew, ln load). The delay line is T0 + T1 * C / C_in, with T0 and T1 the arc's delay split for the output edge in the committed reference data and C_in the arc pin's capacitance for the input edge equal to that output edge, because in a ring each stage's output edge is the next stage's input edge. The slew line takes the least-squares line of the ring slews at fanouts 1, 2 and 4 in place of T0 and T1. The spline (scipy's ``RectBivariateSpline``, cubic on both axes, no smoothing) interpolates the direct values minus the line at every training point, so the surface reproduces the training values exactly. The line sets the surface's shape between the points only through the spline's correction, and in the design review (G4) it fitted the 181 fF end of hd inv_1 48 % to 127 % high while changing the worst unseen-point error by at most 0.08 of the bound.
+
+The written table starts from the training grid and holds the model at every index pair. One shared index pair per arc serves its four surfaces. A cell of the table is past the target when, at its geometric centre, the model and the table's bilinear lookup differ by more than 1 % or 0.5 ps on any surface. The worst such cell is split at the geometric middle of its slew interval if either midpoint of its slew-direction sides is past the target, of its load interval likewise, and of both if only the centre is past. An axis that holds 25 points takes no more, and the refinement ends when no cell past the target can be split. This is a target for the table, not a gate.
+
+Each arc then gets 16 unseen points, each simulated for both output edges. Eight are the centres of the refined cells with the largest bend, the greatest ratio over the four surfaces of the centre's lookup error to 5 % or 2 ps, and eight are log-uniform over the training ranges of slew and load, drawn from numpy's ``default_rng`` seeded with ``SeedSequence(20261219)`` and keyed by the CRC-32 of the library, cell and arc name. The gate looks each point up bilinearly in the refined table, per edge, on delay and on slew, and allows 5 % of the direct value or 2 ps, whichever is larger.
+
+``accord grid`` writes one model file per cell and corner (``build/CORNER/LIBRARY/CELL/model.json``) with the command and commit of its run, and ``accord publish-models`` copies them to ``libs/models/LIBRARY/CORNER/CELL.json``. A file holds for every arc and edge the delay and slew lines, the training grid, the direct training values, the spline's knots and coefficients, the refined grid, the 16 unseen points with their direct values, the gate's worst point, and the grid bench's cost. ``accord check-models``, which ``make test`` runs, reads every committed file again.
+
+* Each spline is refitted from the stored training values and must repeat the stored knots and coefficients within 1e-9, the lines must equal those of the committed reference data, and the training grid must be the shipped index.
+* The refinement and the choice of unseen points are repeated and must give the stored grid and points.
+* The gate is recomputed from the stored direct values and must match the stored result.
+* Every cell of the committed reference data must have a model file, every file a cell, and every file a run whose measurement files (those of the reference data and ``accord/grid_bench.py``) are those of the checkout.
+* A cell with any arc past the gate is left out of the written library and must be listed as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, with the arc and its error. A listing whose cell passes fails.
+
+``make grid`` runs the grid of the CI sample (inv_1 and nand3_1 of both libraries and hd xor2_1) afresh with ``--repeat``, which simulates the committed unseen points in place of choosing them again, because a rounding in the last digit of a training value can move a bend centre to its neighbour (Design review, G5). Every fresh training and unseen value must repeat its committed value within the step's own tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
+
+RESULTS
+
 Written library
 ---------------
 
-These rules govern the Liberty writer, which is not built yet.
+These rules govern the Liberty writer, which is not built yet. It writes from the model files of ``libs/models/`` alone.
 
 * When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is listed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning.
 * Every cell written to a library is listed in that library's ``signoff`` configuration, nand2_1 and buf_1 included, so no written table escapes ``signoff``.
-* The stage delays and unseen-point results of every committed arc are committed beside its model file, so that CI recomputes the fanout-3 and unseen-point gates for cells it does not characterise afresh.
+* The stage delays of every committed arc (``runs/reference/``) and its unseen-point results (``libs/models/``) are committed, so that CI recomputes the fanout-3 and unseen-point gates for cells it does not characterise afresh. Both exist at tt_025C_1v80 only.
 
 Faults
 ------

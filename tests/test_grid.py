@@ -294,18 +294,19 @@ def garble(model, change):
 @pytest.mark.parametrize("change", ["coefficient", "value", "unseen point", "refined grid", "stored gate",
                                     "missing surface", "text value", "line", "other cell", "no command"])
 def test_a_garbled_model_fails(tmp_path, passing_model, change):
-    problems, _ = models.check(project(tmp_path, garble(passing_model, change)), CORNER, [HD], changed=no_change)
-    assert problems
+    with pytest.raises(GridError):
+        models.check(project(tmp_path, garble(passing_model, change)), CORNER, [HD], changed=no_change)
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", "{\"arcs\": 3}"])
 def test_an_unreadable_model_file_fails(tmp_path, text):
-    assert models.check(project(tmp_path, text), CORNER, [HD], changed=no_change)[0]
+    with pytest.raises(GridError):
+        models.check(project(tmp_path, text), CORNER, [HD], changed=no_change)
 
 
 def test_a_committed_cell_without_a_model_fails(tmp_path):
-    [problem] = models.check(project(tmp_path, None), CORNER, [HD], changed=no_change)[0]
-    assert "no model file" in problem
+    with pytest.raises(GridError, match="no model file"):
+        models.check(project(tmp_path, None), CORNER, [HD], changed=no_change)
 
 
 # a fresh run against the committed one
@@ -445,3 +446,14 @@ def test_a_point_that_never_settles_fails_after_its_reruns():
     with pytest.raises(grid_bench.BenchError, match="after 4 runs"):
         grid_bench.grid(deck, fake_points(1, 100 * PS), THRESHOLDS)
     assert len(deck.spice.stops) == grid_bench.GRID_RERUNS + 1
+
+
+@pytest.mark.parametrize("model, listing, code", [("pass", "", 0), ("miss", "", 1), ("garbled", "", 2),
+                                                  ("pass", "accord:liberty:sky130_fd_sc_hd/inv_1 left out\n", 1)])
+def test_check_models_exit_codes(tmp_path, monkeypatch, passing_model, model, listing, code):
+    from accord import cli
+
+    chosen = {"pass": passing_model, "miss": inverter_model(1.5), "garbled": "{"}[model]
+    root = project(tmp_path, chosen, listing or "accord:release:other   a reason\n")
+    monkeypatch.setattr(published, "stale", lambda commit, root, files=None: [])
+    assert cli.main(["check-models", "--root", str(root), "--library", HD]) == code

@@ -1,8 +1,8 @@
 # accord-twin
 
-accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. It gives each arc's logical effort g and parasitic delay p against the T1 of its library's inv_1, and for each arc and input edge the pin's input capacitance at a fixed slew and load, with the greatest over the pin's states as Liberty's `rise_capacitance`, `fall_capacitance` and `capacitance`.
+accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. It gives each arc's logical effort g and parasitic delay p against the T1 of its library's inv_1, and for each arc and input edge the pin's input capacitance at a fixed slew and load, with the greatest over the pin's states as Liberty's `rise_capacitance`, `fall_capacitance` and `capacitance`. For each arc and output edge it fits NLDM delay and slew surfaces through direct runs on the shipped table's index grid, refines the table that a Liberty writer will write from them, and proves it on 16 unseen points per arc.
 
-One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md).
+One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md). The fitted model of every characterised cell at tt_025C_1v80 is committed in [libs/models/](libs/models), one file per cell, and its unseen-point errors are summarised in [runs/grid-tt.md](runs/grid-tt.md).
 
 ## Commands
 
@@ -14,9 +14,9 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
 
-The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`.
+The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The committed models are renewed by `make models`, which runs the grid of every characterised cell on the committed reference data, copies the model files into `libs/models/` and writes `runs/grid-tt.md`.
 
 | command | does |
 |---|---|
@@ -26,6 +26,10 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord report [--corner C ...] [--title T] [--signoff FILE ...]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
 | `accord publish [--build B] [--corner C]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, marking a cell with an arc past the gate `withheld` |
 | `accord check-published [--corner C] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate and the step check, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
+| `accord grid [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--repeat]` | grid bench, fitted surfaces, refined table and unseen points of every arc, on the committed reference data; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
+| `accord publish-models [--build B] [--corner C]` | copy the model files of a build into `libs/models/LIBRARY/CORNER/CELL.json` |
+| `accord check-models [--corner C] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
+| `accord grid-report [--corner C] [--output F]` | write `runs/grid-tt.md` from the committed models |
 | `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
