@@ -39,8 +39,7 @@ playback:
 
 # the CI sample's grid afresh at the committed unseen points, then every committed model against it
 grid:
-	$(PYTHON) -m accord grid --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --repeat
-	$(PYTHON) -m accord grid --corner $(CORNER) --library sky130_fd_sc_hd --cells xor2_1 --jobs $(JOBS) --repeat
+	$(PYTHON) -m accord grid --corner $(CORNER) --cells $(SAMPLE) sky130_fd_sc_hd/xor2_1 --jobs $(JOBS) --repeat
 	$(PYTHON) -m accord check-models --corner $(CORNER) --build build --cells $(SAMPLE)
 
 # every characterised cell's grid and model, written into libs/models and runs/grid-tt.md

@@ -251,14 +251,21 @@ def command_grid(arguments):
     since = time.time()
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
-    cells = list(dict.fromkeys(catalogue.load(library, corner, name).name
-                               for library in libraries for name in arguments.cells))
+    # a cell named LIBRARY/CELL is taken from that library alone
+    found = {}
+    for name in arguments.cells:
+        library_name, _, cell_name = name.rpartition("/")
+        for library in kits.library_names([library_name]) if library_name else libraries:
+            cell = catalogue.load(library, corner, cell_name)
+            found[(library, cell.name)] = len(cell.arcs)
+    # the cells with the most arcs start first, so that the last worker does not run alone for long
+    pairs = sorted(found, key=lambda pair: -found[pair])
     workers.check_libngspice()
-    with reference.locked([reference.library_folder(arguments.build, corner, library) for library in libraries]):
-        for library in libraries:
-            for cell in cells:
-                reference.writable(reference.cell_folder(arguments.build, corner, library, cell))
-        results = run_grid(arguments.build, corner, libraries, cells, arguments.jobs, arguments.reference,
+    with reference.locked([reference.library_folder(arguments.build, corner, library)
+                           for library in dict.fromkeys(library for library, _ in pairs)]):
+        for library, cell in pairs:
+            reference.writable(reference.cell_folder(arguments.build, corner, library, cell))
+        results = run_grid(arguments.build, corner, pairs, arguments.jobs, arguments.reference,
                            arguments.invocation, since, arguments.repeat)
     failed = [f"{library} {cell}" for library, cell, job in results if not job.ok]
     if failed:

@@ -289,13 +289,12 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
     return error
 
 
-def run_grid(build, corner_name, libraries, cells, jobs, reference_root, invocation, since=None, repeat=False):
+def run_grid(build, corner_name, pairs, jobs, reference_root, invocation, since=None, repeat=False):
     # workers run in their own folders, so every path they get is absolute
     build = Path(build).resolve()
     reference_root = Path(reference_root).resolve()
     since = time.time() if since is None else since
     commit = reference.commit()
-    pairs = [(library, cell) for library in libraries for cell in cells]
     tasks = []
     for library, cell in pairs:
         command = workers.accord_command("grid-worker", "--build", str(build), "--corner", corner_name,

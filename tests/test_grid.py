@@ -457,3 +457,11 @@ def test_check_models_exit_codes(tmp_path, monkeypatch, passing_model, model, li
     root = project(tmp_path, chosen, listing or "accord:release:other   a reason\n")
     monkeypatch.setattr(published, "stale", lambda commit, root, files=None: [])
     assert cli.main(["check-models", "--root", str(root), "--library", HD]) == code
+
+
+@pytest.mark.parametrize("name", ["nokit/inv_1", "sky130_fd_sc_hd/nocell", "nocell"])
+def test_grid_refuses_an_unknown_library_or_cell_before_any_worker(tmp_path, name):
+    from accord import cli
+
+    assert cli.main(["grid", "--build", str(tmp_path / "build"), "--cells", name]) == 2
+    assert not (tmp_path / "build").exists()

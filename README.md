@@ -26,7 +26,7 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord report [--corner C ...] [--title T] [--signoff FILE ...]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
 | `accord publish [--build B] [--corner C]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, marking a cell with an arc past the gate `withheld` |
 | `accord check-published [--corner C] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate and the step check, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
-| `accord grid [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--repeat]` | grid bench, fitted surfaces, refined table and unseen points of every arc, on the committed reference data; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
+| `accord grid [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--repeat]` | grid bench, fitted surfaces, refined table and unseen points of every arc, on the committed reference data, a cell written as LIBRARY/CELL in that library alone; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
 | `accord publish-models [--build B] [--corner C]` | copy the model files of a build into `libs/models/LIBRARY/CORNER/CELL.json` |
 | `accord check-models [--corner C] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
 | `accord grid-report [--corner C] [--output F]` | write `runs/grid-tt.md` from the committed models |
