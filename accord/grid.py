@@ -1,5 +1,4 @@
 import json
-import math
 import re
 import time
 from pathlib import Path
@@ -305,7 +304,3 @@ def run_grid(build, corner_name, pairs, jobs, reference_root, invocation, since=
                                  folder=reference.cell_folder(build, corner_name, library, cell), outputs=(MODEL,)))
     workers.run(tasks, jobs, since)
     return [(library, cell, job) for (library, cell), job in zip(pairs, tasks)]
-
-
-def finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)

@@ -1020,6 +1020,221 @@ A chain runs in a worker of its own, which loads one deck with the models and ev
 
 The committed delays were written again at commit ad29fd3, when the driver took its copies of stage 1, by ``accord playback --simulate --write --jobs 4`` with four workers at a time. The eight chains took 50 s in all, from 14.7 s (hd-4) to 34.7 s (hd-3) each. Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second. ``taskset -c 0,1 make playback JOBS=2`` at commit 19df7c0, which recomputes every chain and simulates hd-4 and hdll-4 afresh side by side, took 16.8 s on two cores. Its two chains took 14.2 s and 15.2 s, and repeated each of their 28 committed delays within 0.1 %.
 
+Grid bench
+----------
+
+The grid bench costs what its transients simulate, because every run holds the largest step at 1 ps. The committed models of every characterised cell at tt_025C_1v80 were made by ``accord grid --build build/grid --corner tt_025C_1v80 --jobs 2`` on a clean clone of commit 22be15e, pinned to two cores by ``taskset -c 4,5`` while other runs shared the other six. It took 18 min 17 s for the 22 cells, 130 point-edges an arc and 8,060 in all, with no rerun. Each model file records its cell's cost, and the table below repeats it in seconds of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - cell
+     - arcs
+     - point-edges
+     - transients
+     - simulated (ns)
+     - deck load (s)
+     - grid (s)
+   * - sky130_fd_sc_hd
+     - a21oi_2
+     - 5
+     - 650
+     - 65
+     - 113.7
+     - 10.1
+     - 231.4
+   * - sky130_fd_sc_hd
+     - buf_1
+     - 1
+     - 130
+     - 15
+     - 35.4
+     - 9.5
+     - 14.4
+   * - sky130_fd_sc_hd
+     - buf_2
+     - 1
+     - 130
+     - 15
+     - 38.3
+     - 9.9
+     - 20.9
+   * - sky130_fd_sc_hd
+     - inv_1
+     - 1
+     - 130
+     - 14
+     - 41.0
+     - 8.3
+     - 10.8
+   * - sky130_fd_sc_hd
+     - inv_8
+     - 1
+     - 130
+     - 14
+     - 30.2
+     - 11.5
+     - 66.9
+   * - sky130_fd_sc_hd
+     - mux2i_1
+     - 6
+     - 780
+     - 79
+     - 157.4
+     - 12.6
+     - 273.0
+   * - sky130_fd_sc_hd
+     - nand2_1
+     - 2
+     - 260
+     - 27
+     - 74.2
+     - 11.8
+     - 37.6
+   * - sky130_fd_sc_hd
+     - nand3_1
+     - 3
+     - 390
+     - 40
+     - 114.4
+     - 8.5
+     - 87.0
+   * - sky130_fd_sc_hd
+     - nor2_1
+     - 2
+     - 260
+     - 27
+     - 63.9
+     - 9.6
+     - 31.1
+   * - sky130_fd_sc_hd
+     - o21ai_4
+     - 5
+     - 650
+     - 65
+     - 92.0
+     - 14.6
+     - 346.7
+   * - sky130_fd_sc_hd
+     - xor2_1
+     - 4
+     - 520
+     - 53
+     - 114.6
+     - 12.8
+     - 179.1
+   * - sky130_fd_sc_hdll
+     - a21oi_2
+     - 5
+     - 650
+     - 65
+     - 90.2
+     - 8.6
+     - 71.9
+   * - sky130_fd_sc_hdll
+     - buf_1
+     - 1
+     - 130
+     - 15
+     - 28.0
+     - 10.9
+     - 12.6
+   * - sky130_fd_sc_hdll
+     - buf_2
+     - 1
+     - 130
+     - 15
+     - 30.0
+     - 11.2
+     - 14.8
+   * - sky130_fd_sc_hdll
+     - inv_1
+     - 1
+     - 130
+     - 14
+     - 30.8
+     - 9.5
+     - 8.2
+   * - sky130_fd_sc_hdll
+     - inv_8
+     - 1
+     - 130
+     - 14
+     - 22.5
+     - 9.4
+     - 7.3
+   * - sky130_fd_sc_hdll
+     - mux2i_1
+     - 6
+     - 780
+     - 79
+     - 126.4
+     - 10.0
+     - 179.2
+   * - sky130_fd_sc_hdll
+     - nand2_1
+     - 2
+     - 260
+     - 27
+     - 56.1
+     - 9.9
+     - 29.6
+   * - sky130_fd_sc_hdll
+     - nand3_1
+     - 3
+     - 390
+     - 40
+     - 81.8
+     - 8.9
+     - 58.6
+   * - sky130_fd_sc_hdll
+     - nor2_1
+     - 2
+     - 260
+     - 27
+     - 55.1
+     - 10.2
+     - 29.3
+   * - sky130_fd_sc_hdll
+     - o21ai_4
+     - 5
+     - 650
+     - 65
+     - 72.4
+     - 9.5
+     - 69.9
+   * - sky130_fd_sc_hdll
+     - xor2_1
+     - 4
+     - 520
+     - 53
+     - 91.4
+     - 11.2
+     - 124.1
+   * - sky130_fd_sc_hd
+     - all
+     - 31
+     - 4030
+     - 414
+     - 875.3
+     - 119.2
+     - 1298.9
+   * - sky130_fd_sc_hdll
+     - all
+     - 31
+     - 4030
+     - 414
+     - 684.6
+     - 109.3
+     - 605.5
+
+An earlier run of the same bench at commit 6670e61 (``taskset -c 6,7``) took 19 min 22 s and gave the same values. hd cells cost more than their hdll twins where hd draws a wide device as parallel fingers and hdll as one device with ``m`` (o21ai_4 has 24 device lines in hd against 6, inv_8 16 against 2).
+
+hd o21ai_4 at ss_n40C_1v44 took 1,276 s of grid and 18.9 s of deck load for 650 point-edges in 65 transients, against 346.7 s at tt_025C_1v80, with every arc within the unseen-point bound (worst 0.484). That run (``accord grid --build build/ss --corner ss_n40C_1v44 --library hd --cells o21ai_4 --jobs 1`` at commit 6670e61, with three other runs on four cores) read reference data of hd inv_1 and o21ai_4 at ss_n40C_1v44 measured for it by ``accord run`` at commit 8b75819, which is not committed. At 3.7 times the tt cost, all 22 cells at ss_n40C_1v44 would take about 67 min on two cores, against the 25 min budget, so the slow corner misses it (row ``accord:figure:grid-cost-ss`` of ``signoff/pending``).
+
+``runs/grid_decks.py`` timed ten training points of hd o21ai_4 A1 (the three largest slews into the three smallest loads of each edge, so that every run is long) at tt_025C_1v80 and commit 22be15e. As one transient of the cell deck they took 13.1 s of deck load and 11.8 s of simulation. As ten decks of one cell instance each, each in a fresh process that loads the device models again, as a characteriser that writes one deck per point does, they took 119.7 s, 4.8 times as long, and gave the same delays and slews within 0.0001 ps. Loading the models takes 9 to 10 s of each such deck.
+
 Against the architecture
 ------------------------
 
@@ -1041,6 +1256,9 @@ Against the architecture
    * - ``make playback`` on 2 cores, every chain recomputed and one chain of each library simulated
      - 2 min
      - 16.8 s (commit 19df7c0)
+   * - the grid bench, every written cell, both libraries, one corner, 2 cores
+     - 25 min
+     - 18 min 17 s at tt_025C_1v80 for the 22 cells (commit 22be15e, ``taskset -c 4,5``); at ss_n40C_1v44 hd o21ai_4 alone took 3.7 times its tt cost, so about 67 min is expected there, past the budget and listed in ``signoff/pending``
    * - worker memory
      - 2 GB
      - 332 MB (hd o21ai_4 at commit 7e72697), 531 MB with the 20-instance deck (commit 6d705d9)

@@ -440,7 +440,7 @@ The shared review of the release 2 plan gave L1 to L5. The rows below answer the
      - The grid budget counted 16 unseen points per arc, but a gate per arc and edge with bends chosen per edge needs 73 to 81 points an arc, and L1 doubles the instances used.
      - medium
      - One set of 16 unseen points per arc serves both output edges, its bends taken over the four surfaces of the arc, and the grid cost is measured.
-     - ``test_unseen_points`` and the bend tests of ``tests/test_nldm.py``, ``accord check-models``, which requires every committed arc to hold 16 points with both edges; the grid cost in the project's budgets (Grid bench), 19 min 22 s for the 22 cells at tt_025C_1v80 on two cores against 25 min
+     - ``test_unseen_points`` and the bend tests of ``tests/test_nldm.py``, ``accord check-models``, which requires every committed arc to hold 16 points with both edges; the grid cost in the project's budgets (Grid bench), 18 min 17 s for the 22 cells at tt_025C_1v80 on two cores against 25 min (commit 22be15e), while ss_n40C_1v44 is expected to miss it (row ``accord:figure:grid-cost-ss``)
    * - L5
      - g and p come from rings switching at ring rate, while a chain from DC carries the from-rest difference of stack edges (5.15 % on hd nand3_1 C fall at ss).
      - medium

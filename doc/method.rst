@@ -599,9 +599,7 @@ The grid bench runs on the cell deck. Each point-edge takes one instance with it
    * - an output short of its far slew threshold at the end
      - run again at twice the length, at most three times, then the cell fails
 
-The step was chosen by ``runs/grid_step.py``, which runs every training point of every arc at 1 ps and at 0.5 ps. Halving the step must move no delay by more than 0.1 % or 0.05 ps and no slew by more than 0.5 % or 0.1 ps. With gear at 1 ps hd inv_1 A rise at 10 ps and 0.5 fF moved by 0.062 ps at ss_n40C_1v44, 1.25 of the limit, and with trapezoidal integration at 1 ps every cell below stays within it. A 2 ps step moved the same point by 0.094 ps at tt_025C_1v80 even with trapezoidal integration.
-
-STEPTABLE
+The step was chosen by ``runs/grid_step.py``, which runs every training point of every arc at 1 ps and at 0.5 ps. Halving the step must move no delay by more than 0.1 % or 0.05 ps and no slew by more than 0.5 % or 0.1 ps. On hd inv_1 and hd o21ai_4 at the three corners the worst delay moved by 0.42 of that bound (inv_1 A rise at 10 ps and 0.5 fF, ss_n40C_1v44) and the worst slew by 0.24 (``runs/grid-step.md``). Gear, the deck's own method, failed at 1 ps: a probe of hd inv_1 at ss_n40C_1v44 on its nine smallest slews and loads moved the same point by 0.062 ps from 1 ps to 0.5 ps, 1.25 of the bound. Against a 0.125 ps run, that probe put the point 2.19 times the bound off at 2 ps with trapezoidal integration and 5.49 times with gear.
 
 A stack edge from DC is the measurement that ``signoff`` and the usual characterisers make, and it differs from an edge that follows another (Design review, L1). ``test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc`` times hd nand3_1 C fall at 282.311 ps and 0.5 fF once in the bench beside nine other point-edges and once in a deck of its own (``accord/decks/point.sp``, one cell instance, its own model load), and requires both delay and slew within 0.1 ps. The two agree within 1e-6 ps (66.3262 ps).
 
@@ -621,7 +619,7 @@ Each arc then gets 16 unseen points, each simulated for both output edges. Eight
 
 ``make grid`` runs the grid of the CI sample (inv_1 and nand3_1 of both libraries and hd xor2_1) afresh with ``--repeat``, which simulates the committed unseen points in place of choosing them again, because a rounding in the last digit of a training value can move a bend centre to its neighbour (Design review, G5). Every fresh training and unseen value must repeat its committed value within the step's own tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
 
-RESULTS
+In the run of the committed models (``runs/grid-tt.md``, commit 22be15e) every arc of the 22 cells passes. The refinement ended with 10 to 22 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd inv_8 fall delay at 15.6 ps and 146 fF, 4.76 % above the direct 70.37 ps (0.951 of the bound), where the seven training loads of inv_8 lie 3.6 times apart. The median absolute error is 0.35 % (hd) and 0.33 % (hdll) on delay and 0.24 % and 0.32 % on slew. Where a slow input ramp drives a light load the delay is small or negative, down to -90.2 ps (hd inv_8 fall at 1.5 ns and 0.5 fF), and there the 2 ps part of the bound governs. hd a21oi_2 B1 with ``!A1&A2`` reads 1.57 ps low against a direct fall delay of 6.56 ps, -23.9 % but 0.785 of the bound.
 
 Written library
 ---------------
