@@ -183,11 +183,12 @@ def check(root, corner, libraries, build=None, cells=None, changed=None):
                 problems.append(f"{path}: every arc of {full_name} is within the unseen-point bound, but "
                                 f"{liberty_key(library, full_name)} stands in signoff/pending")
             summary.append((library, full_name, model, checked))
-            if build is not None and (cells is None or cell_name in cells):
-                fresh = reference.cell_folder(build, corner, library, full_name.split("__", 1)[-1]) / MODEL
+            # a build's model of any committed cell is compared, and the cells named must be there
+            if build is not None:
+                fresh = reference.cell_folder(build, corner, library, cell_name) / MODEL
                 if fresh.is_file():
                     problems += compare_fresh(read_model(fresh), model, f"{fresh}")
-                elif cells is not None:
+                elif cells is not None and cell_name in cells:
                     raise GridError(f"{fresh}: no fresh model for {full_name}")
         for extra in sorted((root / FOLDER / library / corner).glob("*.json")):
             if f"{library}__{extra.stem}" not in names:
@@ -199,6 +200,8 @@ def compare_fresh(fresh, committed, label):
     """Every direct value of a fresh run against the committed one, within what halving the step allows."""
     problems = []
     old = {record["key"]: record for record in committed["arcs"]}
+    made = {record.get("key") for record in fresh.get("arcs", [])}
+    problems += [f"{label}: {key} has no fresh record" for key in old if key not in made]
     for record in fresh.get("arcs", []):
         key = record.get("key")
         if key not in old:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from accord import catalogue, grid, grid_bench, kits, measure, models, nldm, published
+from accord import catalogue, grid, grid_bench, kits, measure, models, nldm, published, reference
 from accord.grid import GridError
 from accord.kits import KitError, TimingIndex
 from tests.spice_jobs import isolated, stack_edge_both_ways
@@ -465,3 +465,24 @@ def test_grid_refuses_an_unknown_library_or_cell_before_any_worker(tmp_path, nam
 
     assert cli.main(["grid", "--build", str(tmp_path / "build"), "--cells", name]) == 2
     assert not (tmp_path / "build").exists()
+
+
+def test_fresh_run_without_an_arc_fails(passing_model):
+    fresh = copy.deepcopy(passing_model)
+    fresh["arcs"] = []
+    assert "no fresh record" in models.compare_fresh(fresh, passing_model, "fresh")[0]
+
+
+def test_a_fresh_model_of_a_cell_not_named_is_still_compared(tmp_path, passing_model):
+    root = project(tmp_path, passing_model)
+    fresh = reference.cell_folder(tmp_path / "build", CORNER, HD, "inv_1") / grid.MODEL
+    fresh.parent.mkdir(parents=True)
+    fresh.write_text(json.dumps(shifted(passing_model, "delay", lambda value: 0.01 * abs(value) + 1 * PS)))
+    [problem] = models.check(root, CORNER, [HD], build=tmp_path / "build", cells=["nand3_1"], changed=no_change)[0]
+    assert "past 0.1 %" in problem
+
+
+def test_a_named_cell_missing_from_the_build_fails(tmp_path, passing_model):
+    with pytest.raises(GridError, match="no fresh model"):
+        models.check(project(tmp_path, passing_model), CORNER, [HD], build=tmp_path / "build", cells=["inv_1"],
+                     changed=no_change)
