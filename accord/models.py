@@ -196,31 +196,50 @@ def check(root, corner, libraries, build=None, cells=None, changed=None):
     return problems, summary
 
 
+def _values(record, what):
+    """Points, training values and unseen values of one arc record, read as check_model reads them."""
+    try:
+        points = _points(record["unseen"]["points"], f"{what} unseen points")
+        values = {}
+        for edge in EDGES:
+            for quantity in QUANTITIES:
+                surface = nldm.Surface.from_record(record["surfaces"][edge][quantity])
+                values[("training", edge, quantity)] = np.ravel(surface.values)
+        for (edge, quantity), direct in _directs(record["unseen"]["direct"], len(points), what).items():
+            values[("unseen", edge, quantity)] = np.asarray(direct)
+    except (KeyError, TypeError) as error:
+        raise GridError(f"{what}: incomplete record ({error})") from None
+    except nldm.NldmError as error:
+        raise GridError(f"{what}: {error}") from None
+    return points, values
+
+
 def compare_fresh(fresh, committed, label):
-    """Every direct value of a fresh run against the committed one, within what halving the step allows."""
+    """Every direct value of a fresh run against the committed one, within what halving the step allows.
+
+    A fresh file that cannot be read as a model raises GridError.
+    """
     problems = []
     old = {record["key"]: record for record in committed["arcs"]}
-    made = {record.get("key") for record in fresh.get("arcs", [])}
+    records = fresh.get("arcs") if isinstance(fresh, dict) else None
+    if not isinstance(records, list) or not all(isinstance(record, dict) for record in records):
+        raise GridError(f"{label}: holds no arcs")
+    made = {record.get("key") for record in records}
     problems += [f"{label}: {key} has no fresh record" for key in old if key not in made]
-    for record in fresh.get("arcs", []):
+    for record in records:
         key = record.get("key")
         if key not in old:
             problems.append(f"{label}: {key} has no committed record")
             continue
-        pairs = []
-        for edge in EDGES:
-            for quantity in QUANTITIES:
-                pairs.append((f"training {edge} {quantity}", quantity,
-                              np.ravel(record["surfaces"][edge][quantity]["values"]),
-                              np.ravel(old[key]["surfaces"][edge][quantity]["values"])))
-                pairs.append((f"unseen {edge} {quantity}", quantity, record["unseen"]["direct"][edge][quantity],
-                              old[key]["unseen"]["direct"][edge][quantity]))
-        if not _close(record["unseen"]["points"], old[key]["unseen"]["points"], 1e-6):
+        points, new_values = _values(record, f"{label} {key}")
+        old_points, old_values = _values(old[key], f"committed {key}")
+        if not _close(points, old_points, 1e-6):
             problems.append(f"{label}: {key} chose other unseen points than the committed run")
             continue
-        for what, quantity, new, written in pairs:
+        for (kind, edge, quantity), new in new_values.items():
+            written = old_values[(kind, edge, quantity)]
+            what = f"{kind} {edge} {quantity}"
             pct, ps = REPEAT[quantity]
-            new, written = np.asarray(new, dtype=float), np.asarray(written, dtype=float)
             if new.shape != written.shape:
                 problems.append(f"{label}: {key} {what} has {new.size} values, the committed run {written.size}")
                 continue

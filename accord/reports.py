@@ -4,6 +4,7 @@ import numpy as np
 
 from . import kits, measure, reference
 from .benches import STEP_LOAD
+from .errors import AccordError
 from .proofs import fanout3_misses
 
 
@@ -434,9 +435,15 @@ def grid_report(summary, corner, command):
     lines += [f"- `{run}` at commit {commit}" for run, commit in runs]
     for library in dict.fromkeys(name for name, _, _, _ in summary):
         rows, every = [], {"delay": [], "slew": []}
+        arcs = passed = transients = 0
+        seconds = 0.0
         for name, cell, model, checked in summary:
             if name != library:
                 continue
+            try:
+                cost = (float(model["cost"]["grid_seconds"]), int(model["cost"]["transients"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise AccordError(f"the model of {cell} records no grid cost ({error!r})") from None
             sizes = [found["refined"] for found in checked.values()]
             row = [_short(cell), str(len(checked)), f"{min(size[0] for size in sizes)} to {max(size[0] for size in sizes)}",
                    f"{min(size[1] for size in sizes)} to {max(size[1] for size in sizes)}"]
@@ -444,15 +451,15 @@ def grid_report(summary, corner, command):
                 errors = unseen_errors(checked, quantity)
                 every[quantity] += errors
                 row += list(_worst_and_median(errors))
-            passed = sum(found["passes"] for found in checked.values())
-            cost = model.get("cost", {})
-            row += [f"{passed} of {len(checked)}", f"{cost.get('grid_seconds', '-')}", f"{cost.get('transients', '-')}"]
+            within = sum(found["passes"] for found in checked.values())
+            row += [f"{within} of {len(checked)}", f"{cost[0]}", f"{cost[1]}"]
             rows.append(row)
-        total = ["all", str(sum(int(row[1]) for row in rows)), "", ""]
+            arcs, passed, seconds, transients = (arcs + len(checked), passed + within, seconds + cost[0],
+                                                 transients + cost[1])
+        total = ["all", str(arcs), "", ""]
         for quantity in ("delay", "slew"):
             total += list(_worst_and_median(every[quantity]))
-        total += [f"{sum(int(row[8].split()[0]) for row in rows)} of {sum(int(row[8].split()[2]) for row in rows)}",
-                  f"{sum(float(row[9]) for row in rows):.1f}", f"{sum(int(row[10]) for row in rows)}"]
+        total += [f"{passed} of {arcs}", f"{seconds:.1f}", f"{transients}"]
         rows.append(total)
         lines += ["", f"## {library}", "",
                   _table(["cell", "arcs", "slews", "loads", "delay worst", "delay median", "slew worst",

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from accord import catalogue, grid, grid_bench, kits, measure, models, nldm, published, reference
+from accord.errors import AccordError
 from accord.grid import GridError
 from accord.kits import KitError, TimingIndex
 from tests.spice_jobs import isolated, stack_edge_both_ways
@@ -486,3 +487,29 @@ def test_a_named_cell_missing_from_the_build_fails(tmp_path, passing_model):
     with pytest.raises(GridError, match="no fresh model"):
         models.check(project(tmp_path, passing_model), CORNER, [HD], build=tmp_path / "build", cells=["inv_1"],
                      changed=no_change)
+
+
+@pytest.mark.parametrize("change", ["text value", "missing surface", "coefficient"])
+def test_a_garbled_fresh_model_fails(passing_model, change):
+    with pytest.raises(GridError):
+        models.compare_fresh(garble(passing_model, change), passing_model, "fresh")
+
+
+def test_fresh_training_value_past_the_repeat_tolerance_fails(passing_model):
+    fresh = copy.deepcopy(passing_model)
+    surface = fresh["arcs"][0]["surfaces"]["rise"]["slew"]
+    surface["values"][3][3] *= 1.0051
+    surface.update(nldm.Surface.fit(nldm.Line(**surface["line"]), surface["slews"], surface["loads"],
+                                    surface["values"]).record())
+    [problem] = models.compare_fresh(fresh, passing_model, "fresh")
+    assert "training rise slew" in problem
+
+
+def test_report_refuses_a_model_without_its_cost(tmp_path, passing_model):
+    from accord.reports import grid_report
+
+    _, summary = models.check(project(tmp_path, passing_model), CORNER, [HD], changed=no_change)
+    assert "| inv_1 | 1 |" in grid_report([(*entry[:2], {**entry[2], "cost": {"grid_seconds": 9.5, "transients": 14}},
+                                            entry[3]) for entry in summary], CORNER, "accord grid-report")
+    with pytest.raises(AccordError, match="no grid cost"):
+        grid_report(summary, CORNER, "accord grid-report")
