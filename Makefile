@@ -2,15 +2,16 @@ PYTHON ?= $(if $(ACCORD_PYTHON),$(ACCORD_PYTHON),$(if $(wildcard .venv/bin/pytho
 CORNER ?= tt_025C_1v80
 OTHER_CORNERS ?= ss_n40C_1v44 ff_100C_1v95
 JOBS ?= $(shell nproc)
-SAMPLE ?= inv_1 nand3_1
+# nand2_1 and buf_1 are in the sample because ABC cannot map its Liberty without them
+SAMPLE ?= inv_1 nand3_1 nand2_1 buf_1
 # the chain of each library that simulates fastest
 CHAIN_SAMPLE ?= tests/cases/chains/hd-4.toml tests/cases/chains/hdll-4.toml
 CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 nor2_1 buf_2
 
 .PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
-	check-fixture check-model playback grid models
+	check-fixture check-model playback grid models liberty libraries sample sense synth
 
-test: unit check-model run prove published grid corners playback signoff pending
+test: unit check-model run prove published grid corners liberty synth playback signoff pending
 
 install:
 	python3 -m venv .venv
@@ -24,10 +25,13 @@ unit:
 run:
 	$(PYTHON) -m accord run --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS)
 
-# inv_1 of both libraries at the slow and fast corners, so a corner that no longer runs fails
+# inv_1 of both libraries at the slow and fast corners, its reference data and grid against the committed ones
 corners:
 	@for corner in $(OTHER_CORNERS); do \
 	  $(PYTHON) -m accord run --corner $$corner --cells inv_1 --jobs $(JOBS) || exit $$?; \
+	  $(PYTHON) -m accord check-published --corner $$corner --build build || exit $$?; \
+	  $(PYTHON) -m accord grid --corner $$corner --cells inv_1 --jobs $(JOBS) --repeat || exit $$?; \
+	  $(PYTHON) -m accord check-models --corner $$corner --build build --cells inv_1 || exit $$?; \
 	done
 
 # every committed chain from its committed delays, then the sample afresh against them, which runs after a miss too
@@ -47,6 +51,39 @@ models:
 	$(PYTHON) -m accord grid --build build/reference --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS)
 	$(PYTHON) -m accord publish-models --build build/reference --corner $(CORNER)
 	$(PYTHON) -m accord grid-report --corner $(CORNER) --output runs/grid-tt.md
+
+# the sample's Liberty from its fresh models at every corner, then every committed library rewritten and compared
+liberty:
+	$(PYTHON) -m accord liberty --corner $(CORNER) --cells $(SAMPLE) sky130_fd_sc_hd/xor2_1
+	@for corner in $(OTHER_CORNERS); do \
+	  $(PYTHON) -m accord liberty --corner $$corner --cells inv_1 || exit $$?; \
+	done
+	$(PYTHON) -m accord check-liberty --corner $(CORNER)
+
+# every committed library from the committed models
+libraries:
+	$(PYTHON) -m accord publish-liberty --corner $(CORNER)
+
+# the sample's Liberty of the last `make liberty`, committed for signoff's [[rebuilt]]
+sample:
+	@for corner in $(CORNER) $(OTHER_CORNERS); do \
+	  mkdir -p libs/sample/$$corner && cp build/$$corner/sky130_fd_sc_hd.lib build/$$corner/sky130_fd_sc_hdll.lib \
+	    libs/sample/$$corner/ || exit $$?; \
+	done
+
+# the committed libraries whole and without nand2_1, then the sample just written
+synth:
+	$(PYTHON) -m accord synth libs/$(CORNER)/sky130_fd_sc_hd.lib libs/$(CORNER)/sky130_fd_sc_hdll.lib \
+	  --build build/synth/committed
+	$(PYTHON) -m accord synth libs/$(CORNER)/sky130_fd_sc_hd.lib libs/$(CORNER)/sky130_fd_sc_hdll.lib \
+	  --build build/synth/committed --without nand2_1
+	$(PYTHON) -m accord synth build/$(CORNER)/sky130_fd_sc_hd.lib build/$(CORNER)/sky130_fd_sc_hdll.lib \
+	  --build build/synth/sample
+
+# hd a21oi_2 alone from its committed model, whatever the whole-cell rule says, for the wrong-sense fault
+sense:
+	$(PYTHON) -m accord liberty --build build/sense --corner $(CORNER) --library sky130_fd_sc_hd --cells a21oi_2 \
+	  --every-cell
 
 extract:
 	$(PYTHON) -m accord extract --corner $(CORNER)
@@ -76,7 +113,8 @@ bench:
 	$(PYTHON) -m accord bench $(CELL)
 
 # the CI sample at every corner, or every characterised cell at tt
-signoff: CONFIGS = hd hdll
+signoff: CONFIGS = hd hdll hd-corners hdll-corners hd-library hdll-library hd-sense
+signoff: sense
 signoff-cells: CONFIGS = hd-cells hdll-cells
 signoff signoff-cells:
 	@mkdir -p build

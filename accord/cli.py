@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shlex
 import sys
 import time
@@ -92,7 +93,94 @@ def command_run(arguments):
 
         for path in extract(build, corner, libraries):
             print(f"wrote {path}")
-        return prove(build, corner, libraries)
+        status = prove(build, corner, libraries)
+    return max(status, liberty_stage(build, arguments.root, corner, {library: cells for library in libraries},
+                                     arguments.invocation, partial=True))
+
+
+def _cells_by_library(names, libraries, corner):
+    """Cells per library, a name written LIBRARY/CELL taken from that library alone."""
+    found = {library: [] for library in libraries}
+    for name in names:
+        library_name, _, cell_name = name.rpartition("/")
+        for library in kits.library_names([library_name]) if library_name else libraries:
+            cell = catalogue.load(library, corner, cell_name)
+            found.setdefault(library, [])
+            if cell.name not in found[library]:
+                found[library].append(cell.name)
+    return {library: cells for library, cells in found.items() if cells}
+
+
+def liberty_stage(build, root, corner, cells, command, every_cell=False, output=None, partial=False):
+    """Write each library's Liberty from its cells' models and report the whole-cell rule."""
+    from .liberty import left_out_problems, write_build
+
+    commit = reference.commit()
+    problems = []
+    folders = [reference.library_folder(build, corner, library) for library in cells
+               if reference.library_folder(build, corner, library).is_dir()]
+    with reference.locked(folders, shared=True):
+        for library, names in cells.items():
+            path, cell_models, chosen, absent = write_build(build, root, corner, library, names, command, commit,
+                                                            every_cell, output, partial)
+            for name in absent:
+                print(f"accord: no model of {library} {name} at {corner}, so it is not in {path}", file=sys.stderr)
+            if chosen:
+                print(f"wrote {path}: {len(chosen)} of {len(cell_models)} cells")
+            for cell_model in cell_models:
+                for miss in cell_model.misses:
+                    state = "written" if cell_model in chosen else "left out"
+                    print(f"accord: {state} {cell_model.cell.full_name}: {miss}", file=sys.stderr)
+            problems += left_out_problems(root, library, cell_models)
+    for problem in problems:
+        print(f"accord: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def command_liberty(arguments):
+    corner = kits.corner(arguments.corner).name
+    libraries = kits.library_names(arguments.library)
+    cells = _cells_by_library(arguments.cells, libraries, corner)
+    if arguments.output and len(cells) != 1:
+        raise AccordError(f"--output names one file, but the cells come from {len(cells)} libraries")
+    return liberty_stage(arguments.build, arguments.root, corner, cells, arguments.invocation, arguments.every_cell,
+                         arguments.output)
+
+
+def command_publish_liberty(arguments):
+    from .liberty import committed_library, committed_models, left_out_problems, write
+
+    corner = kits.corner(arguments.corner).name
+    commit = reference.commit()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise AccordError(f"the checkout is {commit}, so a committed library would name no commit")
+    problems = []
+    for library in kits.library_names(arguments.library):
+        cell_models = committed_models(arguments.root, corner, library)
+        path = committed_library(arguments.root, corner, library)
+        chosen = write(path, library, corner, cell_models, arguments.invocation, commit)
+        print(f"wrote {path}: {len(chosen)} of {len(cell_models)} cells")
+        for cell_model in cell_models:
+            for miss in cell_model.misses:
+                print(f"accord: left out {cell_model.cell.full_name}: {miss}", file=sys.stderr)
+        problems += left_out_problems(arguments.root, library, cell_models)
+    for problem in problems:
+        print(f"accord: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def command_check_liberty(arguments):
+    from .liberty import check_committed
+
+    corner = kits.corner(arguments.corner).name
+    problems = []
+    for library in kits.library_names(arguments.library):
+        found = check_committed(arguments.root, corner, library)
+        print(f"committed library {library} {corner}: {len(found)} problems")
+        problems += found
+    for problem in problems:
+        print(f"accord: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def command_extract(arguments):
@@ -344,6 +432,21 @@ def command_grid_report(arguments):
     return 0
 
 
+def command_synth(arguments):
+    from .synth import run
+
+    return run(arguments.liberty, arguments.build, arguments.without, arguments.root)
+
+
+def command_signoff_report(arguments):
+    from .reports import signoff_report
+
+    text = signoff_report(arguments.configs, arguments.build, arguments.root, arguments.invocation)
+    reference.write_atomic(Path(arguments.output), text)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def command_worker(arguments):
     workers.become_worker()
     from .characterise import _worker
@@ -368,7 +471,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True,
                                   metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,"
                                           "check-model,playback,design-chain,grid,publish-models,check-models,"
-                                          "grid-report}")
+                                          "grid-report,liberty,publish-liberty,check-liberty,synth,signoff-report}")
 
     def count(text):
         try:
@@ -388,6 +491,7 @@ def parser():
     scope(run)
     run.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     run.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
+    run.add_argument("--root", default=".", help="checkout whose libs/models gives a cell's model where the build has none")
     run.set_defaults(handler=command_run)
 
     extract_parser = commands.add_parser("extract", help="reference data from raw measurements")
@@ -498,6 +602,45 @@ def parser():
     grid_report.add_argument("--root", default=".")
     grid_report.add_argument("--output", default="runs/grid-tt.md")
     grid_report.set_defaults(handler=command_grid_report)
+
+    liberty_parser = commands.add_parser("liberty", help="write each library's Liberty from its cells' models")
+    scope(liberty_parser)
+    liberty_parser.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    liberty_parser.add_argument("--root", default=".", help="checkout whose libs/models gives a cell's model where "
+                                "the build has none")
+    liberty_parser.add_argument("--output", help="the file to write, when the cells come from one library")
+    liberty_parser.add_argument("--every-cell", action="store_true",
+                                help="write every named cell, also one that the whole-cell rule leaves out")
+    liberty_parser.set_defaults(handler=command_liberty)
+
+    publish_liberty = commands.add_parser("publish-liberty", help="write libs/CORNER/LIBRARY.lib from the committed "
+                                          "models")
+    publish_liberty.add_argument("--corner", default=DEFAULT_CORNER)
+    publish_liberty.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
+    publish_liberty.add_argument("--root", default=".")
+    publish_liberty.set_defaults(handler=command_publish_liberty)
+
+    check_liberty = commands.add_parser("check-liberty", help="rewrite every committed library and compare")
+    check_liberty.add_argument("--corner", default=DEFAULT_CORNER)
+    check_liberty.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
+    check_liberty.add_argument("--root", default=".")
+    check_liberty.set_defaults(handler=command_check_liberty)
+
+    synth_parser = commands.add_parser("synth", help="map synth/datapath.v onto each Liberty and prove it equivalent")
+    synth_parser.add_argument("liberty", nargs="+")
+    synth_parser.add_argument("--without", nargs="+", action="extend", default=[], metavar="CELL",
+                              help="map a copy of each library with these cells left out")
+    synth_parser.add_argument("--build", default="build/synth")
+    synth_parser.add_argument("--root", default=".")
+    synth_parser.set_defaults(handler=command_synth)
+
+    signoff_report = commands.add_parser("signoff-report", help="write the verdicts and kit medians of saved "
+                                         "signoff runs")
+    signoff_report.add_argument("--configs", nargs="+", required=True)
+    signoff_report.add_argument("--build", default="build")
+    signoff_report.add_argument("--root", default=".")
+    signoff_report.add_argument("--output", default="runs/liberty.md")
+    signoff_report.set_defaults(handler=command_signoff_report)
 
     # worker commands, started by run, grid, elr, check-fixture and playback
     worker = commands.add_parser("worker")

@@ -5,7 +5,7 @@ from importlib import resources
 import numpy as np
 
 from . import measure
-from .benches import EDGES, PINCAP_SETTLED, BenchError, arc_key, passes
+from .benches import PINCAP_SETTLED, BenchError, arc_key, passes
 from .deck import GMIN, SUPPLY_PORTS, render
 
 GRID_START = 20e-12
@@ -36,6 +36,15 @@ class GridPoint:
     slew: float
     load: float
     estimate: float
+
+
+def ramp_start(ramp, step=GRID_STEP):
+    """The ramp's start, moved by less than a step so that its end falls on a whole step.
+
+    A ramp that ended between steps has made ngspice stop on a time step too small at the end of the run
+    (hd inv_1 at 3762.301 ps, ss_n40C_1v44).
+    """
+    return math.ceil((GRID_START + ramp) / step - 1e-6) * step - ramp
 
 
 def grid_stop(ramp, estimate, margin=GRID_MARGIN):
@@ -124,7 +133,8 @@ def grid(deck, points, thresholds, step=GRID_STEP, label=None):
                 deck.set_side(index, point.arc.when)
                 deck.connect(index, point.arc.pin, "source")
                 deck.load(index, point.load)
-                deck.drive(index, [(0, v_start), (GRID_START, v_start), (GRID_START + ramp, v_end)])
+                start = ramp_start(ramp, step)
+                deck.drive(index, [(0, v_start), (start, v_start), (start + ramp, v_end)])
                 vectors += [f"a{index}_{point.arc.pin.lower()}", f"y{index}"]
             # a stop time a hair past a whole step has made ngspice end on a step too small at ff
             stop = math.ceil(max(lengths[number] for _, number in group) / step - 1e-6) * step
@@ -182,7 +192,7 @@ def point_deck(cell, corner_name, source, point, thresholds, vdd):
         "cell": cell.full_name, "pin": point.arc.pin, "edge": point.edge, "slew": f"{point.slew:.6g}",
         "load": f"{point.load:.6g}", "corner": corner_name, "models": source.models, "method": GRID_METHOD,
         "reltol": "0.0001", "gmin": f"{GMIN:g}", "netlist": source.netlist, "vdd": f"{vdd:g}",
-        "start_level": f"{v_start:g}", "start": f"{GRID_START:.6g}", "end": f"{GRID_START + ramp:.6g}",
+        "start_level": f"{v_start:g}", "start": f"{ramp_start(ramp):.12g}", "end": f"{ramp_start(ramp) + ramp:.12g}",
         "end_level": f"{v_end:g}", "sides": "\n".join(sides), "nodes": " ".join(nodes),
     }).splitlines()
 

@@ -82,6 +82,14 @@ def _grid(slews, loads, table, minimum=2):
     return slews, loads, table
 
 
+# the spline's axes: a cubic in the cube root of the load holds a term linear in the load exactly
+AXES = ("ln slew", "cbrt load")
+
+
+def _axes(slew, load):
+    return np.log(slew), np.cbrt(load)
+
+
 class Surface:
     def __init__(self, line, slews, loads, values):
         if not isinstance(line, Line):
@@ -89,7 +97,7 @@ class Surface:
         self.line = line
         self.slews, self.loads, self.values = _grid(slews, loads, values, MIN_INDEX)
         correction = self.values - line(self.loads)[np.newaxis, :]
-        self.spline = RectBivariateSpline(np.log(self.slews), np.log(self.loads), correction, kx=3, ky=3, s=0)
+        self.spline = RectBivariateSpline(*_axes(self.slews, self.loads), correction, kx=3, ky=3, s=0)
         self.knots = tuple(knots.tolist() for knots in self.spline.get_knots())
         self.coefficients = self.spline.get_coeffs().tolist()
 
@@ -103,11 +111,12 @@ class Surface:
         _inside(load, self.loads, "load")
         slew = np.clip(slew, self.slews[0], self.slews[-1])
         load = np.clip(load, self.loads[0], self.loads[-1])
-        value = self.line(load) + self.spline.ev(np.log(slew), np.log(load))
+        value = self.line(load) + self.spline.ev(*_axes(slew, load))
         return float(value) if value.ndim == 0 else value
 
     def record(self):
         return {
+            "axes": list(AXES),
             "line": {"intercept": self.line.intercept, "slope": self.line.slope, "c_in": self.line.c_in},
             "slews": self.slews.tolist(),
             "loads": self.loads.tolist(),
@@ -120,9 +129,11 @@ class Surface:
     def from_record(cls, record):
         if not isinstance(record, dict):
             raise NldmError(f"surface record is a {type(record).__name__}, not a mapping")
-        for key in ("line", "slews", "loads", "values", "knots", "coefficients"):
+        for key in ("axes", "line", "slews", "loads", "values", "knots", "coefficients"):
             if key not in record:
                 raise NldmError(f"surface record has no {key!r}")
+        if record["axes"] != list(AXES):
+            raise NldmError(f"surface record is a spline in {record['axes']!r}, not in {list(AXES)!r}")
         line = record["line"]
         if not isinstance(line, dict):
             raise NldmError("surface record 'line' is not a mapping")

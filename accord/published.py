@@ -18,6 +18,8 @@ RELEASE = "release"
 RELEASED = "yes"
 WITHHELD = "withheld"
 PENDING = Path("signoff/pending")
+# the corner of the main job, at which every cell of the specification must be committed or listed alone
+MAIN_CORNER = "tt_025C_1v80"
 # the files whose change alters a measured figure, so committed data must come from their committed state
 MEASUREMENT_FILES = ("accord/benches.py", "accord/deck.py", "accord/decks/cell.sp", "accord/measure.py",
                      "accord/characterise.py", "accord/netlists.py", "accord/simulator.py")
@@ -703,12 +705,30 @@ def check_library(root, corner, library, pending, changed=None):
     return problems, table
 
 
-def check_specification(table, library, pending):
-    """Every cell of the specification is committed or listed as not built."""
+def corner_key(library, corner):
+    return f"accord:corner:{library}/{corner}"
+
+
+def check_specification(table, library, pending, corner=MAIN_CORNER, reasons=None):
+    """Every cell of the specification is committed or listed as not built.
+
+    Away from the main job's corner, one row for the library and corner may list the cells not built there, and
+    its reason must name each of them.
+    """
     present = {row.texts["cell"].split("__", 1)[-1] for row in table.rows if row.texts["library"] == library}
-    return [table.at(table.header_line, "cell", f"{library} {cell} is neither committed nor listed as "
-                                                f"{cell_key(library, cell)} in signoff/pending")
-            for cell in kits.CHARACTERISED_CELLS if cell not in present and cell_key(library, cell) not in pending]
+    absent = [cell for cell in kits.CHARACTERISED_CELLS if cell not in present and cell_key(library, cell) not in pending]
+    key = corner_key(library, corner)
+    if corner == MAIN_CORNER or key not in pending:
+        return [table.at(table.header_line, "cell", f"{library} {cell} is neither committed nor listed as "
+                                                    f"{cell_key(library, cell)} in signoff/pending")
+                for cell in absent]
+    reason = (reasons or {}).get(key, "")
+    if not absent:
+        return [table.at(table.header_line, "cell", f"every cell of the specification is committed at {corner}, "
+                                                    f"but {key} stands in signoff/pending")]
+    return [table.at(table.header_line, "cell", f"{library} {cell} is not committed at {corner}, and the reason of "
+                                                f"{key} in signoff/pending does not name it")
+            for cell in absent if not re.search(rf"(?<![\w]){re.escape(cell)}(?![\w])", reason)]
 
 
 # the committed table against a fresh build
@@ -765,10 +785,14 @@ def pending_rows(text, name="signoff/pending"):
 
 
 def pending_keys(path):
+    return set(pending_reasons(path))
+
+
+def pending_reasons(path):
     path = Path(path)
     if not path.is_file():
         raise PublishedError(f"{path}: no pending list")
-    return {key for key, _ in pending_rows(reference.read_text(path), str(path))}
+    return dict(pending_rows(reference.read_text(path), str(path)))
 
 
 def check(root, corner, libraries, build=None):
@@ -777,12 +801,13 @@ def check(root, corner, libraries, build=None):
     Every table is read and checked before the build is, so a garbled table fails the same way with or without it.
     """
     kits.pdk_root()
-    pending = pending_keys(Path(root) / PENDING)
+    reasons = pending_reasons(Path(root) / PENDING)
+    pending = set(reasons)
     tables, problems = {}, []
     for library in kits.library_names(libraries):
         found, table = check_library(root, corner, library, pending)
         tables[library] = table
-        problems += found + check_specification(table, library, pending)
+        problems += found + check_specification(table, library, pending, corner, reasons)
     if build is not None:
         for library, table in tables.items():
             problems += check_fresh(table, reference.checked_rows(build, corner, library), build)

@@ -1,3 +1,6 @@
+import json
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -465,3 +468,82 @@ def grid_report(summary, corner, command):
                   _table(["cell", "arcs", "slews", "loads", "delay worst", "delay median", "slew worst",
                           "slew median", "within gate", "grid s", "transients"], rows)]
     return "\n".join(lines) + "\n"
+
+
+# signoff of the written libraries
+
+MEDIAN_ITEM = re.compile(r"^(?P<median>[-+0-9.eE]+) % \(at most (?P<bound>[0-9.]+)\), the median of (?P<entries>\d+) "
+                         r"entries; (?P<cell>\S+) is furthest, at (?P<furthest>[-+0-9.eE]+)%$")
+
+
+def _saved_run(path):
+    lines = [line for line in reference.read_text(path).splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("# signoff run "):
+        raise reference.ReferenceError(f"{path}: the saved signoff run does not begin with its command and commit")
+    if not lines[-1].startswith("SIGNOFF "):
+        raise reference.ReferenceError(f"{path}:{len(lines)}: the saved signoff run ends without a verdict")
+    return lines[0].removeprefix("# "), lines[-1].strip()
+
+
+def _report_json(path):
+    try:
+        report = json.loads(reference.read_text(path))
+        return report["verdict"], report["checks"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise reference.ReferenceError(f"{path}: not a signoff report ({error})") from None
+
+
+def _configuration(path):
+    try:
+        configuration = tomllib.loads(reference.read_text(path))
+        corners = [corner["name"] for corner in configuration["corner"] if corner.get("lib")]
+        cells = [cell.split("__", 1)[-1] for cell in configuration["library"]["cells"]]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise reference.ReferenceError(f"{path}: not a signoff configuration with corners and cells ({error})") from None
+    return corners, cells
+
+
+def signoff_report(names, build, root, command):
+    """Verdict of every saved signoff run and the kit median of each corner that its configuration judges."""
+    rows, medians = [], []
+    for name in names:
+        run, verdict = _saved_run(Path(build) / f"signoff-{name}.txt")
+        status, checks = _report_json(Path(build) / "signoff" / name / "report.json")
+        if not verdict.startswith(f"SIGNOFF {status} "):
+            raise reference.ReferenceError(f"{build}/signoff/{name}/report.json gives {status}, the saved run "
+                                           f"{verdict.split(':')[0]}")
+        corners, cells = _configuration(Path(root) / "signoff" / f"{name}.toml")
+        counts = ", ".join(f"{check} {sum(item['status'] == 'pass' for item in body['items'])} of "
+                           f"{len(body['items'])}" for check, body in checks.items()
+                           if check in ("liberty", "logic", "arcs", "reference", "spec", "rebuilt", "faults")
+                           and body.get("items"))
+        rows.append([f"`{name}`", ", ".join(cells), ", ".join(corners), counts, verdict.split(":")[0]])
+        found = {item["name"].split("/", 1)[0]: item for item in checks.get("reference", {}).get("items", [])}
+        for corner in corners:
+            item = found.get(corner)
+            match = MEDIAN_ITEM.match(item["text"]) if item else None
+            if match is None:
+                raise reference.ReferenceError(f"{build}/signoff/{name}/report.json: no kit median at {corner}")
+            medians.append([f"`{name}`", corner, f"{float(match['median']):.2f} %", match["entries"],
+                            f"{match['cell'].split('__', 1)[-1]} ({float(match['furthest']):.1f} %)",
+                            f"{match['bound']} %", item["status"]])
+    parts = [
+        "# Liberty sign-off",
+        "",
+        "Each written library was judged by `signoff run` on its configuration in `signoff/`, whole: OpenSTA and "
+        "Yosys read it, its logic and senses agree with the transistors, and its delays, slews and pin "
+        "capacitances agree with fresh ngspice runs (arcs). The reference check takes the median of the errors of "
+        "its delay and slew tables against the kit's own tables of the same corner, which must be at most 25 % on "
+        "plain netlists.",
+        "",
+        f"This page was written by `{command}` from the saved runs in `{build}/`. Each run was:",
+        "",
+        *sorted({f"- `{_saved_run(Path(build) / f'signoff-{name}.txt')[0]}`" for name in names}),
+        "",
+        _table(["configuration", "cells", "corners", "items passed", "verdict"], rows),
+        "",
+        "## Kit median",
+        "",
+        _table(["configuration", "corner", "median error", "entries", "furthest cell", "bound", "status"], medians),
+    ]
+    return "\n".join(parts) + "\n"

@@ -48,9 +48,9 @@ def configuration(library_name, cell_names, corner_names, command):
     cells = [catalogue.load(library, corner_names[0], name) for name in cell_names]
     listed = ", ".join(f'"{cell.full_name}"' for cell in cells)
     lines += ["", "[library]", f"cells = [{listed}]", "", "[models]",
-              'no_liberty = "the Liberty writer is not built yet, so the [[spec]] rows judge the delay model '
-              "T0 + n * T1 of every arc and edge through the fanout-3 proof, which each cell's bench runs afresh "
-              'on this netlist"']
+              f'no_liberty = "the written library of these cells is judged by signoff/{library.short}-library.toml, so the '
+              "[[spec]] rows here judge the delay model T0 + n * T1 of every arc and edge through the fanout-3 proof, "
+              'which each cell\'s bench runs afresh on this netlist"']
     for cell in cells:
         lines += ["", "[[bench]]", f'name = "{cell.name}"', f'cell = "{cell.full_name}"',
                   f'command = "make -s bench CELL={cell.full_name}"', f"minutes = {BENCH_MINUTES}",

@@ -25,7 +25,7 @@ def polynomial(x, y):
 
 
 def cubic(slew, load):
-    return LINE(load) + polynomial(np.log(slew / 100e-12), np.log(load / (10 * FF)))
+    return LINE(load) + polynomial(np.log(slew / 100e-12), np.cbrt(load / (10 * FF)))
 
 
 def fitted(function, slews=SLEWS, loads=LOADS, line=LINE):
