@@ -491,7 +491,8 @@ def parser():
     scope(run)
     run.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     run.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
-    run.add_argument("--root", default=".", help="checkout whose libs/models gives a cell's model where the build has none")
+    run.add_argument("--root", default=".",
+                     help="checkout whose libs/models gives a cell's model where the build has none")
     run.set_defaults(handler=command_run)
 
     extract_parser = commands.add_parser("extract", help="reference data from raw measurements")

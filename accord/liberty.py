@@ -295,10 +295,11 @@ def cell_lines(cell_model, structure, time_scale, load_scale):
             if pin not in capacitances:
                 raise LibertyError(f"{cell_model.path}: input {pin} of {cell.full_name} has no arc")
             rise, fall = capacitances[pin]
+            slowest = min(tables[arc_key(arc)][0][-1] for arc in cell.arcs if arc.pin == pin)
             body += [f"capacitance : {number(max(rise, fall) / load_scale)};",
                      f"rise_capacitance : {number(rise / load_scale)};",
                      f"fall_capacitance : {number(fall / load_scale)};",
-                     f"max_transition : {number(min(tables[arc_key(arc)][0][-1] for arc in cell.arcs if arc.pin == pin) / time_scale)};"]
+                     f"max_transition : {number(slowest / time_scale)};"]
         elif attributes["direction"] == "output":
             if pin != cell.output:
                 raise LibertyError(f"{cell.full_name} has output {pin}, its model has {cell.output}")

@@ -716,7 +716,8 @@ def check_specification(table, library, pending, corner=MAIN_CORNER, reasons=Non
     its reason must name each of them.
     """
     present = {row.texts["cell"].split("__", 1)[-1] for row in table.rows if row.texts["library"] == library}
-    absent = [cell for cell in kits.CHARACTERISED_CELLS if cell not in present and cell_key(library, cell) not in pending]
+    absent = [cell for cell in kits.CHARACTERISED_CELLS
+              if cell not in present and cell_key(library, cell) not in pending]
     key = corner_key(library, corner)
     if corner == MAIN_CORNER or key not in pending:
         return [table.at(table.header_line, "cell", f"{library} {cell} is neither committed nor listed as "

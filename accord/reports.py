@@ -499,7 +499,8 @@ def _configuration(path):
         corners = [corner["name"] for corner in configuration["corner"] if corner.get("lib")]
         cells = [cell.split("__", 1)[-1] for cell in configuration["library"]["cells"]]
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise reference.ReferenceError(f"{path}: not a signoff configuration with corners and cells ({error})") from None
+        raise reference.ReferenceError(f"{path}: not a signoff configuration with corners and cells "
+                                       f"({error})") from None
     return corners, cells
 
 

@@ -555,3 +555,97 @@ Before the grid bench was built, one reviewer who had no part in the change read
      - ``test_hd_xor_picks_the_group_of_its_sense``, ``test_every_characterised_arc_has_its_shipped_group``
 
 The review confirmed that a point's delay does not depend on its neighbours in the transient (hd inv_1 at 10 ps alone, beside nine fast and beside nine slow points, within 0.001 ps), that the refinement of hd inv_1 ends at 19 x 22 points with no axis at the cap, that the shipped 7 x 7 grid alone puts unseen points of hd inv_1 at 3.12 times the bound (48 % off), that the 2 ps floor carries the gate through negative delays (hd inv_1 at 988 ps and 0.82 fF, -9.13 ps direct against -10.11 ps in the table), and that every table of the 22 cells shares one pair of indices.
+
+Review of the Liberty writer and the cube-root load axis
+--------------------------------------------------------
+
+Before the writer was built, one reviewer who had no part in the plan read the issue, the architecture and the planned change and tried to break it. The plan wrote every arc as a conditional timing group from the model files and the shipped cell structure, took pin capacitance from the effort lines, applied the whole-cell rule over every committed corner, committed inv_1 at ss_n40C_1v44 and ff_100C_1v95, and judged the sample at tt with ``lib`` only there. The reviewer wrote a Liberty by the plan and ran it through ``signoff`` (liberty, logic, arcs and reference checks), OpenSTA and Yosys, built hd inv_1 at ss_n40C_1v44 and ff_100C_1v95 from a clean clone, and refitted models with noise on their training values. It ran no whole ``signoff`` run, no fault rebuild and no nand3_1 at ss_n40C_1v44. Its first finding (K1) changed the fitted model, and a second reviewer then tried to break the new load axis. That reviewer simulated fresh points with the grid bench on every committed arc and on inv_1 at ss_n40C_1v44 and ff_100C_1v95 (random points with the seeds 7, 11 and 13, which are scores and not gates, and the points where two surface forms disagree most), and computed refinements and the effort-line identity. Every fix below was in place before the committed models and libraries were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - hd inv_1 at ss_n40C_1v44 misses the unseen-point gate with the spline in ln load: fall delay at 327 ps and 129 fF, table 766.6 ps against 809.3 ps direct (-5.2 %, 1.042 of the bound), inside the surface between loads 77 and 212 fF. By the whole-cell rule hd inv_1 would leave every hd Liberty.
+     - high
+     - The spline's load axis is the cube root of the load (J1 to J3). The same point reads 803.6 ps in a square-root surface, and the committed ss model of hd inv_1 passes at 0.345 of the bound. ``make corners`` runs ``check-models`` at ss_n40C_1v44 and ff_100C_1v95 too.
+     - the committed models of inv_1 at ss_n40C_1v44 and ff_100C_1v95, ``make corners``
+   * - K2
+     - A ``[[corner]]`` without ``lib`` fails ``CORNER/present`` in ``signoff``'s liberty check, so a configuration at tt, ss and ff with ``lib`` only at tt never passes.
+     - high
+     - ``signoff/hd.toml`` and ``signoff/hdll.toml`` judge the sample at tt_025C_1v80 alone. ``signoff/hd-corners.toml`` and ``signoff/hdll-corners.toml`` judge inv_1 at ss_n40C_1v44 and ff_100C_1v95 and carry the fanout-3 benches of the sample there, because a bench may name a cell outside ``[library]``. A corner whose kit median misses leaves its configuration whole and is listed under an ``accord:`` row with its median.
+     - ``test_every_committed_lib_of_a_configuration_holds_exactly_its_cells``, ``make signoff``
+   * - K3
+     - ``when : ""`` on an arc without side pins makes ``signoff`` fail with "cannot read the expression ''".
+     - medium
+     - ``when`` and ``sdf_cond`` are written only for arcs with side pins.
+     - ``test_an_arc_without_side_pins_has_no_condition``
+   * - K4
+     - ``make test`` ran ``run`` before ``grid``, and ``make corners`` ran no grid, so every sample Liberty would have come from the committed models and ``[[rebuilt]]`` would have compared them with themselves.
+     - medium
+     - ``make corners`` runs the grid of inv_1 at the slow and fast corners, and ``make liberty`` writes the sample after every grid.
+     - the order of ``make test``
+   * - K5
+     - ``[[rebuilt]]`` fails on any change of a table's shape. Noise of 1e-4 on the training values changed the refined grid of hd nand3_1 B in 6 of 10 refits, and 1e-5 in none. A fresh ``--repeat`` run on this machine was identical to the bit.
+     - medium
+     - Kept. A fresh value that moves a refined grid fails CI loudly, and a fresh model is never written on another model's grid.
+     - ``[[rebuilt]]`` of every sample file
+   * - K6
+     - ``[[rebuilt]]`` needs the same file set on both sides, and a glob over ``build/*/*.lib`` picks up the other library.
+     - medium
+     - Every ``[[rebuilt]]`` names one file of one library and corner.
+     - ``test_every_rebuilt_view_is_committed``
+   * - K7
+     - An exact comparison of a committed library with its rewrite fails on the commit in its first line.
+     - low
+     - The rewrite takes the command and commit of the committed file's first line, and numbers agree to 1e-6.
+     - ``test_a_committed_library_agrees_with_its_rewrite``, ``test_an_edited_committed_value_fails``
+   * - K8
+     - A cell listed in ``[library]`` but left out of the file fails ``CELL/CORNER/present``.
+     - low
+     - A test ties every configuration to the cells of its committed file.
+     - ``test_the_library_configurations_list_every_written_cell``, ``test_the_sample_configurations_hold_the_make_sample``
+   * - K9
+     - The ``-cells`` configurations still said that the writer was not built, and the cost of the split rested on hd o21ai_4's 3.7 times at ss, where inv_1 measured 1.8 times.
+     - low
+     - Their ``no_liberty`` reason names the library configuration. The sample's other cells were measured at ss_n40C_1v44: reference runs of 80.7 s (hd nand3_1), 84.7 s (hdll nand3_1) and 144.4 s (hd xor2_1), and grids of 105.6 s, 79.5 s and 195.4 s, 1.1 to 1.4 times their tt grids (Budgets, CI).
+     - ``accord signoff-config``
+   * - J1
+     - The effort line does nothing in a cube-root or square-root surface, because a cubic in either root holds a term linear in the load exactly. Line plus spline of the rest equals the spline of the values to 1.3e-15.
+     - medium
+     - The method describes the surface as the interpolating spline of the direct values, with the line kept in the file for the run lengths and the tie to the reference data.
+     - the method (NLDM grid and model)
+   * - J2
+     - A square-root axis is worse than ln load on large-load slews of inv_8 (hdll inv_8 rise slew at 651 ps and 438 fF, 0.63 to 0.82 of the bound).
+     - low
+     - The cube root is taken instead (J3).
+     - the committed models
+   * - J3
+     - The cube root fits better than the square root: at the 40 points where the two disagree most, 0.458 against 0.793 of the bound at worst, hd inv_8 0.56 against 0.73, and hd inv_1 at ss_n40C_1v44 0.29 against 0.49.
+     - low
+     - Adopted.
+     - the committed models
+   * - J4
+     - The grid bench stops with "Timestep too small" at the end of the run for hd inv_1 at ss_n40C_1v44 and 3762.301 ps, at every load and stop time tried, while 3762.677 ps passes.
+     - medium
+     - Each ramp starts up to one step late, so that it ends on a whole step. The case then runs, and its fall delay (682.636 ps) lies 0.041 ps from that at 3762.677 ps. The move of the start changed the neighbour's delays by at most 0.0005 ps.
+     - ``test_a_slow_ramp_that_once_stopped_ngspice_runs_to_its_end``, ``test_the_ramp_ends_on_a_whole_step_within_a_step_of_its_start``
+   * - J5
+     - Nothing in a model file said which axes its knots belong to.
+     - low
+     - Every surface record names its axes, and a record in other axes fails by name. Every model was made again in one run.
+     - ``test_garbled_record`` (other axes, no axes)
+   * - J6
+     - The line is 48 % to 127 % high at 181 fF only at fast input slews (-3 % at a 1.5 ns rise).
+     - low
+     - Worded so in the method.
+     - none
+
+The reviewers confirmed that the effort lines carry the committed pin capacitance of every pin (all 248 lines within 1e-9, and the greatest over states equal to the committed ``rise_capacitance_ff`` and ``fall_capacitance_ff`` on all 44 pins), that a Liberty written by the plan passed ``signoff``'s liberty, logic, arcs and reference checks for all 11 cells of each library at tt (kit median 9.59 % on hd and 12.07 % on hdll), that OpenSTA takes the slowest conditional state when no case is set (hd a21oi_2 C to Y 96.2 ps, against 77.3 ps with A1 = 0 and A2 = 1), that a21oi_2 written ``positive_unate`` fails ``signoff``'s sense item, and that ``[[rebuilt]]`` pairs files by their path under the glob and ignores a comment. With the square-root axis no fresh point of the seeds 7, 11 and 13 missed the bound (1056 random points, worst 0.816), where ln load missed at one (1.080), and no refined axis reached 25 points under either form.
+
+While the mapping test was built, ABC failed with status 6 on the CI sample of inv_1, nand3_1 and hd xor2_1, as L2 foresaw for a library without nand2_1 or nor2_1. The sample now holds nand2_1 and buf_1 of both libraries, so that its own Liberty maps.

@@ -603,7 +603,9 @@ The step was chosen by ``runs/grid_step.py``, which runs every training point of
 
 A stack edge from DC is the measurement that ``signoff`` and the usual characterisers make, and it differs from an edge that follows another (Design review, L1). ``test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc`` times hd nand3_1 C fall at 282.311 ps and 0.5 fF once in the bench beside nine other point-edges and once in a deck of its own (``accord/decks/point.sp``, one cell instance, its own model load), and requires both delay and slew within 0.1 ps. The two agree within 1e-6 ps (66.3262 ps).
 
-Each surface is a line in the load plus a bicubic spline in (ln slew, ln load). The delay line is T0 + T1 * C / C_in, with T0 and T1 the arc's delay split for the output edge in the committed reference data and C_in the arc pin's capacitance for the input edge equal to that output edge, because in a ring each stage's output edge is the next stage's input edge. The slew line takes the least-squares line of the ring slews at fanouts 1, 2 and 4 in place of T0 and T1. The spline (scipy's ``RectBivariateSpline``, cubic on both axes, no smoothing) interpolates the direct values minus the line at every training point, so the surface reproduces the training values exactly. The line sets the surface's shape between the points only through the spline's correction, and in the design review (G4) it fitted the 181 fF end of hd inv_1 48 % to 127 % high while changing the worst unseen-point error by at most 0.08 of the bound.
+Each surface is an interpolating bicubic spline (scipy's ``RectBivariateSpline``, cubic on both axes, no smoothing) in the natural logarithm of the slew and the cube root of the load, through the direct values at every training point, so the surface reproduces the training values exactly. The file keeps the specification's form of a line plus a correction. The delay line is T0 + T1 * C / C_in, with T0 and T1 the arc's delay split for the output edge in the committed reference data and C_in the arc pin's capacitance for the input edge equal to that output edge, because in a ring each stage's output edge is the next stage's input edge. The slew line takes the least-squares line of the ring slews at fanouts 1, 2 and 4 in place of T0 and T1. The spline interpolates the direct values minus the line. A cubic in the cube root of the load holds a term linear in the load exactly, so the line drops out of the surface (to 1.3e-15 of the largest value in the design review, J1). It still sets the length of every training run and ties each model to the reference data. At fast input slews it lies 48 % to 127 % above the 181 fF end of hd inv_1, and -3 % at a 1.5 ns rise.
+
+The load axis was ln load until hd inv_1 at ss_n40C_1v44 missed the unseen-point gate by 4.2 % of the bound in that form (Design review, K1). Delay and slew grow nearly linearly with a large load, which a cubic in ln load follows only as an exponential across the shipped index's steps of 2.7 to 3.6. The cube root was chosen over the square root on fresh points of every committed arc (J2, J3).
 
 The written table starts from the training grid and holds the model at every index pair. One shared index pair per arc serves its four surfaces. A cell of the table is past the target when, at its geometric centre, the model and the table's bilinear lookup differ by more than 1 % or 0.5 ps on any surface. The worst such cell is split at the geometric middle of its slew interval if either midpoint of its slew-direction sides is past the target, of its load interval likewise, and of both if only the centre is past. An axis that holds 25 points takes no more, and the refinement ends when no cell past the target can be split. This is a target for the table, not a gate.
 

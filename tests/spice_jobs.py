@@ -366,3 +366,23 @@ def stack_edge_both_ways(library, corner_name, cell_name, pin, edge, slew, load,
     results, cost = grid_bench.grid(deck, [*others, point], thresholds)
     alone = grid_bench.single_point(spice, cell, corner_name, source, point, thresholds, corner.vdd)
     return results[-1], alone, cost["transients"], spice.model_loads
+
+
+def grid_points(library, corner_name, cell_name, edge, points, estimate):
+    """Delay and slew of each (slew, load) of a cell's first arc in the grid bench, one transient a point."""
+    from accord import catalogue, grid_bench, kits, measure
+    from accord.characterise import cell_deck_of
+    from accord.deck import kit_source
+
+    corner = kits.corner(corner_name)
+    cell = catalogue.load(library, corner_name, cell_name)
+    thresholds = measure.Thresholds.from_header(kits.read_header(cell.library, corner_name))
+    spice = NgSpice(label=cell.full_name)
+    deck = cell_deck_of(spice, cell, corner, kit_source(kits.models_path(), corner.section, corner.temp,
+                                                        cell.subckt.text))
+    found = []
+    for slew, load in points:
+        results, _ = grid_bench.grid(deck, [grid_bench.GridPoint(cell.arcs[0], edge, slew, load, estimate)],
+                                     thresholds)
+        found.append(results[0])
+    return found

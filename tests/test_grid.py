@@ -9,7 +9,7 @@ from accord import catalogue, grid, grid_bench, kits, measure, models, nldm, pub
 from accord.errors import AccordError
 from accord.grid import GridError
 from accord.kits import KitError, TimingIndex
-from tests.spice_jobs import isolated, stack_edge_both_ways
+from tests.spice_jobs import grid_points, isolated, stack_edge_both_ways
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
@@ -344,6 +344,24 @@ def test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc():
     assert transients == 1 and loads == 2
     assert in_bench["delay"] == pytest.approx(alone["delay"], abs=0.1 * PS)
     assert in_bench["slew"] == pytest.approx(alone["slew"], abs=0.1 * PS)
+
+
+@pytest.mark.spice
+def test_a_slow_ramp_that_once_stopped_ngspice_runs_to_its_end():
+    # before the ramp's end was put on a whole step, this slew stopped on a time step too small at the run's end
+    slow, near = 3.7623006465994215e-09, 3.762677e-09
+    first, second = isolated(grid_points, HD, "ss_n40C_1v44", "inv_1", "fall", [(slow, 2.204446 * FF),
+                                                                                 (near, 2.204446 * FF)], 1.0944e-9)
+    assert first["delay"] == pytest.approx(second["delay"], abs=0.1 * PS)
+    assert first["slew"] == pytest.approx(second["slew"], abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("ramp", [6270.501077665702 * PS, 5000 * PS, 0.5 * PS, 1 * PS])
+def test_the_ramp_ends_on_a_whole_step_within_a_step_of_its_start(ramp):
+    start = grid_bench.ramp_start(ramp)
+    assert grid_bench.GRID_START - 1e-18 <= start < grid_bench.GRID_START + grid_bench.GRID_STEP
+    assert (start + ramp) / grid_bench.GRID_STEP == pytest.approx(round((start + ramp) / grid_bench.GRID_STEP),
+                                                                  abs=1e-6)
 
 
 def test_the_seeded_draw_is_the_same_in_every_process():

@@ -150,6 +150,13 @@ def test_header_keeps_the_shipped_units_thresholds_and_conditions(tmp_path, libr
         assert dropped not in text
 
 
+def test_an_arc_without_side_pins_has_no_condition(tmp_path):
+    # signoff cannot read an empty when
+    path, _ = written(tmp_path, HD, ["inv_1"])
+    [timing] = pin_group(cell_group(parsed(path), f"{HD}__inv_1"), "Y").get_groups("timing")
+    assert timing.get("when") is None and timing.get("sdf_cond") is None
+
+
 def test_hdll_keeps_its_own_derate(tmp_path):
     path, _ = written(tmp_path, HDLL, ["inv_1"])
     assert float(parsed(path).get("slew_derate_from_library")) == 0.75

@@ -146,9 +146,11 @@ def garble(record, change):
         lambda record: record["line"].__setitem__("slope", "5e-12"),
         lambda record: record["slews"].__setitem__(1, None),
         lambda record: record["values"][1].pop(),
+        lambda record: record.__setitem__("axes", ["ln slew", "ln load"]),
+        lambda record: record.pop("axes"),
     ],
     ids=["coefficient", "knot", "stale value", "short", "no knots", "no c_in", "string value", "string slope",
-         "null slew", "ragged"],
+         "null slew", "ragged", "other axes", "no axes"],
 )
 def test_garbled_record(change):
     record = garble(fitted(cubic).record(), change)

@@ -425,6 +425,48 @@ def test_specification_cells_must_be_committed_or_pending(tmp_path):
         f"accord:cell:{LIBRARY}/buf_1 in signoff/pending"]
 
 
+OTHER_CORNER = "ss_n40C_1v44"
+NOT_BUILT = tuple(cell for cell in kits.CHARACTERISED_CELLS if cell != "inv_1")
+
+
+def corner_check(tmp_path, reason, corner=OTHER_CORNER, cells=("inv_1",)):
+    path = write(tmp_path, sample(cells), cells=kits.CHARACTERISED_CELLS)
+    table = published.read_table(path)
+    key = published.corner_key(LIBRARY, OTHER_CORNER)
+    reasons = {key: reason} if reason is not None else {}
+    return path, published.check_specification(table, LIBRARY, set(reasons), corner, reasons)
+
+
+def test_a_corner_row_naming_every_absent_cell_passes(tmp_path):
+    _, found = corner_check(tmp_path, "only inv_1 here; " + ", ".join(NOT_BUILT) + " are not built")
+    assert found == []
+
+
+@pytest.mark.parametrize("missing", ["nand3_1", "buf_2"])
+def test_a_corner_row_that_misses_a_cell_fails(tmp_path, missing):
+    # nand3_1 and nand2_1 differ in one letter, so a name must match whole
+    named = [cell for cell in NOT_BUILT if cell != missing]
+    path, found = corner_check(tmp_path, " ".join(named) + (" nand3_10" if missing == "nand3_1" else ""))
+    assert found == [f"{path}:{HEADER_LINE}: cell: {LIBRARY} {missing} is not committed at {OTHER_CORNER}, and the "
+                     f"reason of {published.corner_key(LIBRARY, OTHER_CORNER)} in signoff/pending does not name it"]
+
+
+def test_a_corner_row_is_no_excuse_at_the_main_corner(tmp_path):
+    path, found = corner_check(tmp_path, " ".join(NOT_BUILT), corner=CORNER)
+    assert len(found) == len(NOT_BUILT) and "neither committed nor listed" in found[0]
+
+
+def test_a_corner_without_a_row_needs_every_cell(tmp_path):
+    _, found = corner_check(tmp_path, None)
+    assert len(found) == len(NOT_BUILT)
+
+
+def test_a_corner_row_with_nothing_absent_is_stale(tmp_path):
+    path, found = corner_check(tmp_path, "nothing", cells=kits.CHARACTERISED_CELLS)
+    assert found == [f"{path}:{HEADER_LINE}: cell: every cell of the specification is committed at {OTHER_CORNER}, "
+                     f"but {published.corner_key(LIBRARY, OTHER_CORNER)} stands in signoff/pending"]
+
+
 # the fanout-3 gate and the release marks
 
 def gate_rows(t0, t1, stages, release="yes"):
