@@ -125,16 +125,21 @@ def liberty_stage(build, root, corner, cells, command, every_cell=False, output=
                                                             every_cell, output, partial)
             for name in absent:
                 print(f"accord: no model of {library} {name} at {corner}, so it is not in {path}", file=sys.stderr)
-            if chosen:
-                print(f"wrote {path}: {len(chosen)} of {len(cell_models)} cells")
-            for cell_model in cell_models:
-                for miss in cell_model.misses:
-                    state = "written" if cell_model in chosen else "left out"
-                    print(f"accord: {state} {cell_model.cell.full_name}: {miss}", file=sys.stderr)
+            _written(path, cell_models, chosen)
             problems += left_out_problems(root, library, cell_models)
     for problem in problems:
         print(f"accord: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def _written(path, cell_models, chosen):
+    """Say what a Liberty file holds and every miss of the whole-cell rule."""
+    if chosen:
+        print(f"wrote {path}: {len(chosen)} of {len(cell_models)} cells")
+    for cell_model in cell_models:
+        for miss in cell_model.misses:
+            state = "written" if cell_model in chosen else "left out"
+            print(f"accord: {state} {cell_model.cell.full_name}: {miss}", file=sys.stderr)
 
 
 def command_liberty(arguments):
@@ -159,10 +164,7 @@ def command_publish_liberty(arguments):
         cell_models = committed_models(arguments.root, corner, library)
         path = committed_library(arguments.root, corner, library)
         chosen = write(path, library, corner, cell_models, arguments.invocation, commit)
-        print(f"wrote {path}: {len(chosen)} of {len(cell_models)} cells")
-        for cell_model in cell_models:
-            for miss in cell_model.misses:
-                print(f"accord: left out {cell_model.cell.full_name}: {miss}", file=sys.stderr)
+        _written(path, cell_models, chosen)
         problems += left_out_problems(arguments.root, library, cell_models)
     for problem in problems:
         print(f"accord: {problem}", file=sys.stderr)
@@ -487,6 +489,11 @@ def parser():
         sub.add_argument("--corner", default=DEFAULT_CORNER)
         sub.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
 
+    def committed_scope(sub):
+        sub.add_argument("--corner", default=DEFAULT_CORNER)
+        sub.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
+        sub.add_argument("--root", default=".")
+
     run = commands.add_parser("run", help="characterise cells, extract reference data and prove fanout-3")
     scope(run)
     run.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
@@ -590,17 +597,13 @@ def parser():
     publish_models.set_defaults(handler=command_publish_models)
 
     check_models = commands.add_parser("check-models", help="recompute the unseen-point gate of the committed models")
-    check_models.add_argument("--corner", default=DEFAULT_CORNER)
-    check_models.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
-    check_models.add_argument("--root", default=".")
+    committed_scope(check_models)
     check_models.add_argument("--build", help="also compare the model files of this build with the committed ones")
     check_models.add_argument("--cells", nargs="+", help="with --build, the cells that the build must hold")
     check_models.set_defaults(handler=command_check_models)
 
     grid_report = commands.add_parser("grid-report", help="write the unseen-point report of the committed models")
-    grid_report.add_argument("--corner", default=DEFAULT_CORNER)
-    grid_report.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
-    grid_report.add_argument("--root", default=".")
+    committed_scope(grid_report)
     grid_report.add_argument("--output", default="runs/grid-tt.md")
     grid_report.set_defaults(handler=command_grid_report)
 
@@ -616,15 +619,11 @@ def parser():
 
     publish_liberty = commands.add_parser("publish-liberty", help="write libs/CORNER/LIBRARY.lib from the committed "
                                           "models")
-    publish_liberty.add_argument("--corner", default=DEFAULT_CORNER)
-    publish_liberty.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
-    publish_liberty.add_argument("--root", default=".")
+    committed_scope(publish_liberty)
     publish_liberty.set_defaults(handler=command_publish_liberty)
 
     check_liberty = commands.add_parser("check-liberty", help="rewrite every committed library and compare")
-    check_liberty.add_argument("--corner", default=DEFAULT_CORNER)
-    check_liberty.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
-    check_liberty.add_argument("--root", default=".")
+    committed_scope(check_liberty)
     check_liberty.set_defaults(handler=command_check_liberty)
 
     synth_parser = commands.add_parser("synth", help="map synth/datapath.v onto each Liberty and prove it equivalent")

@@ -11,7 +11,6 @@ from .models import check_model, committed_cells, describe_miss, liberty_key
 
 SUFFIX = "_accord"
 FOLDER = Path("libs")
-SAMPLE = FOLDER / "sample"
 DIGITS = 7
 TABLES = (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
           ("rise_transition", "rise", "slew"), ("fall_transition", "fall", "slew"))
@@ -38,10 +37,6 @@ def build_path(build, corner, library):
 
 def committed_library(root, corner, library):
     return Path(root) / FOLDER / corner / f"{kits.library(library).name}.lib"
-
-
-def sample_library(root, corner, library):
-    return Path(root) / SAMPLE / corner / f"{kits.library(library).name}.lib"
 
 
 # shipped header
@@ -229,14 +224,19 @@ def load(root, corner, library, cell_name, path):
 
     # the committed verdicts of every other corner count too
     for other in kits.CORNERS:
-        if other == corner or not reference_table(root, other, library).is_file():
+        if other == corner:
             continue
-        other_table, other_lines = published.read_table(reference_table(root, other, library)), None
-        misses += _fanout3_misses(other_table, cell.full_name, other)
+        other_path = reference_table(root, other, library)
         other_model = committed_path(root, other, library, cell.name)
+        if not other_path.is_file():
+            if other_model.is_file():
+                raise LibertyError(f"{other_model}: no committed reference data at {other} ({other_path})")
+            continue
+        other_table = published.read_table(other_path)
+        misses += _fanout3_misses(other_table, cell.full_name, other)
         if other_model.is_file():
-            other_lines = reference_lines(other_table, cell.full_name)
-            _, other_checked = check_model(other_model, library, other, cell.name, other_lines)
+            _, other_checked = check_model(other_model, library, other, cell.name,
+                                           reference_lines(other_table, cell.full_name))
             misses += _unseen_misses(other_checked, other)
     return CellModel(cell=cell, path=Path(path), model=model, checked=checked, misses=misses)
 

@@ -224,7 +224,7 @@ def read_statistics(path, present):
 
 def map_design(liberty, folder, root="."):
     """Maps the design onto one library and returns the netlist and the cells used."""
-    root, folder = Path(root), Path(folder)
+    root, folder = Path(root).resolve(), Path(folder).resolve()
     _, spans = read_library(liberty)
     folder.mkdir(parents=True, exist_ok=True)
     netlist, statistics, log = folder / "mapped.v", folder / "statistics.json", folder / "map.log"
@@ -257,7 +257,7 @@ def _ports(text):
 
 def prove(netlist, liberty, folder, root="."):
     """Proves a mapped netlist equivalent to the design with the cell models of one library."""
-    root, folder = Path(root), Path(folder)
+    root, folder = Path(root).resolve(), Path(folder).resolve()
     read_library(liberty)
     if not Path(netlist).is_file():
         raise SynthError(f"{netlist}: no such netlist")

@@ -1233,6 +1233,8 @@ An earlier run of the same bench at commit 6670e61 (``taskset -c 6,7``) took 19 
 
 hd o21ai_4 at ss_n40C_1v44 took 1,276 s of grid and 18.9 s of deck load for 650 point-edges in 65 transients, against 346.7 s at tt_025C_1v80, with every arc within the unseen-point bound (worst 0.484). That run (``accord grid --build build/ss --corner ss_n40C_1v44 --library hd --cells o21ai_4 --jobs 1`` at commit 6670e61, with three other runs on four cores) read reference data of hd inv_1 and o21ai_4 at ss_n40C_1v44 measured for it by ``accord run`` at commit 8b75819, which is not committed. At 3.7 times the tt cost, all 22 cells at ss_n40C_1v44 would take about 67 min on two cores, against the 25 min budget, so the slow corner misses it (row ``accord:figure:grid-cost-ss`` of ``signoff/pending``).
 
+The committed models were made again at commit 4872afc, with the spline in the cube root of the load and each ramp moved to end on a whole step, by ``accord grid --build build/grid --corner tt_025C_1v80 --jobs 6`` on a clean clone, with other runs sharing the 8 cores. It took 5 min 32 s, with the same 414 transients a library as the run above and 2.4 % (hd) and 1.4 % (hdll) more simulated time, because the new unseen points differ. The grid seconds that its model files and ``runs/grid-tt.md`` record were measured under that load (hd inv_1 47.5 s against 10.8 s above), so the table above stays the bench's cost on two cores. inv_1 took 31.9 s (hd) and 23.3 s (hdll) of grid at ss_n40C_1v44 and 7.6 s and 6.9 s at ff_100C_1v95 in runs of two workers at the same commit. At ss_n40C_1v44 and commit 8540d06, with three workers, hd nand3_1 took 105.6 s, hdll nand3_1 79.5 s and hd xor2_1 195.4 s of grid, 1.1 to 1.4 times their tt cost above, against 3.7 times for hd o21ai_4.
+
 ``runs/grid_decks.py`` timed ten training points of hd o21ai_4 A1 (the three largest slews into the three smallest loads of each edge, so that every run is long) at tt_025C_1v80 and commit 22be15e. As one transient of the cell deck they took 13.1 s of deck load and 11.8 s of simulation. As ten decks of one cell instance each, each in a fresh process that loads the device models again, as a characteriser that writes one deck per point does, they took 119.7 s, 4.8 times as long, and gave the same delays and slews within 0.0001 ps. Loading the models takes 9 to 10 s of each such deck.
 
 Against the architecture

@@ -30,8 +30,8 @@ The project answers each finding of the design review of the architecture (R1 to
    * - R4
      - A release without Liberty stops ``signoff`` on a missing library.
      - high
-     - ``models.no_liberty`` with ``[[bench]]`` and ``[[spec]]`` rows for the fanout-3 proof.
-     - ``signoff run`` on ``signoff/hd.toml`` and ``signoff/hdll.toml`` in CI
+     - ``models.no_liberty`` with ``[[bench]]`` and ``[[spec]]`` rows for the fanout-3 proof, until the writer came. The rows stayed, and every configuration now judges a written Liberty.
+     - ``signoff run`` on every configuration in CI
    * - R5
      - One configuration per library judges the CI sample at corners it was never built for.
      - high
@@ -40,13 +40,13 @@ The project answers each finding of the design review of the architecture (R1 to
    * - R6
      - The budgets were estimates that the o21ai_4 rings alone exceed.
      - high
-     - Budgets are measured and named by run; CI characterises inv_1 and nand3_1 only.
+     - Budgets are measured and named by run; CI characterises a small sample only (inv_1 and nand3_1, with nand2_1 and buf_1 since the Liberty writer, whose sample Yosys must map).
      - ``doc/budgets.rst``
    * - R7
      - A refinement cap of 19 points per axis drops hd inv_1 for missing a table target.
      - high
      - 1 % or 0.5 ps is a table target only, with up to 25 points per axis.
-     - ``accord check-models`` on the committed models at tt_025C_1v80, where hd inv_1 is refined to 19 x 22 points, no axis of any cell reaches 25, and every arc passes the unseen-point gate (``runs/grid-tt.md``)
+     - ``accord check-models`` on the committed models at tt_025C_1v80, where hd inv_1 is refined to 19 x 23 points, no axis of any cell reaches 25, and every arc passes the unseen-point gate (``runs/grid-tt.md``)
    * - R8
      - CL0 and CL1 per edge give one input two capacitances.
      - high
@@ -76,17 +76,17 @@ The project answers each finding of the design review of the architecture (R1 to
      - CI has no stage or unseen-point data for committed cells, so a wrong T0 and T1 would ship under a green CI.
      - high
      - Stage delays and unseen-point results are committed beside each model file, and CI recomputes both gates for every committed arc.
-     - the ring and stage delays of every characterised cell at tt_025C_1v80 are committed in ``runs/reference/``, and ``accord check-published`` in ``make test`` refits T0 and T1 and recomputes the fanout-3 gate for every committed arc (``tests/test_published.py``); ``accord check-models`` recomputes the unseen-point gate of every committed arc from ``libs/models/`` (tt_025C_1v80 only, row ``accord:release:committed-proof-data``)
+     - the ring and stage delays of every characterised cell at tt_025C_1v80 are committed in ``runs/reference/``, and ``accord check-published`` in ``make test`` refits T0 and T1 and recomputes the fanout-3 gate for every committed arc (``tests/test_published.py``); ``accord check-models`` recomputes the unseen-point gate of every committed arc from ``libs/models/`` (every cell at tt_025C_1v80 and inv_1 at ss_n40C_1v44 and ff_100C_1v95, rows ``accord:corner:*`` for the other cells)
    * - S3
      - A cell that misses at one corner drops out of the library configuration but stays in the other corners' Liberty, unjudged.
      - high
      - Every written cell is listed in its configuration, and a cell that misses at any corner is left out at all corners.
-     - not built yet, rows ``accord:release:library-configurations`` and ``accord:release:whole-cell-rule``
+     - ``signoff/hd-library.toml`` and ``signoff/hdll-library.toml``, ``test_the_library_configurations_list_every_written_cell``, ``test_an_unseen_miss_at_another_corner_leaves_the_cell_out``, ``test_a_fanout3_miss_at_another_corner_leaves_the_cell_out``
    * - S4
      - Dropping only the slow conditional arcs of a21oi_2 leaves OpenSTA timing B1 with the fast state.
      - high
      - Any arc that misses a gate leaves its whole cell out, and the arc is listed with its error.
-     - not built yet, row ``accord:release:whole-cell-rule``; ``accord elr a21oi_2`` shows the spread (below)
+     - ``test_a_cell_past_the_unseen_gate_is_left_out``, ``test_a_left_out_cell_must_be_listed_and_a_listed_cell_left_out``; ``accord elr a21oi_2`` shows the spread (below)
 
 S4 was checked with ``accord elr a21oi_2 --library hd`` and ``--library sky130_fd_sc_hdll`` at tt_025C_1v80 and commit f6af954. The B1 pull-up ELR (50 to 100 %) is 6.908 kOhm in hd and 6.725 kOhm in hdll with ``!A1&!A2``, against 9.452 kOhm and 9.216 kOhm with either ``!A1&A2`` or ``A1&!A2``. The fast state is 27 % below the slow ones in both libraries, so a path timed with it alone would be optimistic by about that much.
 
@@ -415,7 +415,7 @@ The review confirmed the figures of the proposal on all 54 cell and corner runs.
 Review of the release 2 plan
 ----------------------------
 
-The shared review of the release 2 plan gave L1 to L5. The rows below answer the four that the effort work and the grid bench cover. L3 belongs to the Liberty writer and stays with rows ``accord:release:liberty`` and ``accord:fault:wrong-sense`` of ``signoff/pending``.
+The shared review of the release 2 plan gave L1 to L5. The rows below answer the four that the effort work and the grid bench cover. L3 is answered with the Liberty writer, by ``signoff/hd-sense.toml``, whose ``[[fault]]`` writes hd a21oi_2 ``positive_unate`` from its committed model whatever the whole-cell rule says.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,7 @@ The shared review of the release 2 plan gave L1 to L5. The rows below answer the
      - The whole-cell rule can leave out nand2_1 or buf_1, and ABC then fails (status 6 without nand2_1, status B without buf_1).
      - medium
      - nor2_1 and buf_2 of both libraries are characterised with every release-1 bench and the pin-capacitance bench and committed.
-     - the rows of nor2_1 and buf_2 in ``runs/reference/`` (run of ``runs/tt-reference.md``, commit 3535955), which ``accord check-published`` requires for every characterised cell; the Yosys mapping test comes with row ``accord:release:sta-chains``
+     - the rows of nor2_1 and buf_2 in ``runs/reference/`` (run of ``runs/tt-reference.md``, commit 3535955), which ``accord check-published`` requires for every characterised cell; ``make synth`` maps each committed library without nand2_1 through nor2_1
    * - L4
      - The grid budget counted 16 unseen points per arc, but a gate per arc and edge with bends chosen per edge needs 73 to 81 points an arc, and L1 doubles the instances used.
      - medium

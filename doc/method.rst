@@ -619,18 +619,72 @@ Each arc then gets 16 unseen points, each simulated for both output edges. Eight
 * Every cell of the committed reference data must have a model file, every file a cell, and every file a run whose measurement files (those of the reference data and ``accord/grid_bench.py``) are those of the checkout.
 * A cell with any arc past the gate is left out of the written library and must be listed as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, with the arc and its error. A listing whose cell passes fails.
 
-``make grid`` runs the grid of the CI sample (inv_1 and nand3_1 of both libraries and hd xor2_1) afresh with ``--repeat``, which simulates the committed unseen points in place of choosing them again, because a rounding in the last digit of a training value can move a bend centre to its neighbour (Design review, G5). Every fresh training and unseen value must repeat its committed value within the step's own tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
+``make grid`` runs the grid of the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries and hd xor2_1) afresh with ``--repeat``, and ``make corners`` that of inv_1 at ss_n40C_1v44 and ff_100C_1v95, which simulates the committed unseen points in place of choosing them again, because a rounding in the last digit of a training value can move a bend centre to its neighbour (Design review, G5). Every fresh training and unseen value must repeat its committed value within the step's own tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
 
-In the run of the committed models (``runs/grid-tt.md``, commit 22be15e) every arc of the 22 cells passes. The refinement ended with 10 to 22 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd inv_8 fall delay at 15.6 ps and 146 fF, 4.76 % above the direct 70.37 ps (0.951 of the bound), where the seven training loads of inv_8 lie 3.6 times apart. The median absolute error is 0.35 % (hd) and 0.33 % (hdll) on delay and 0.24 % and 0.32 % on slew. Where a slow input ramp drives a light load the delay is small or negative, down to -90.2 ps (hd inv_8 fall at 1.5 ns and 0.5 fF), and there the 2 ps part of the bound governs. hd a21oi_2 B1 with ``!A1&A2`` reads 1.57 ps low against a direct fall delay of 6.56 ps, -23.9 % but 0.785 of the bound.
+In the run of the committed models (``runs/grid-tt.md``, commit 4872afc) every arc of the 22 cells passes at tt_025C_1v80. The refinement ended with 10 to 21 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd nor2_1 A with ``!B``, fall delay at 1097 ps and 0.77 fF, 4.14 % below the direct 36.29 ps (0.750 of the bound). The median absolute error is 0.27 % on delay in both libraries and 0.25 % (hd) and 0.32 % (hdll) on slew. With the spline in ln load the same bench had put hd inv_8 at 0.951 of the bound (commit 22be15e). Where a slow input ramp drives a light load the delay is small or negative, and there the 2 ps part of the bound governs. inv_1 of both libraries is committed at ss_n40C_1v44 and ff_100C_1v95 too (``runs/grid-ss.md`` and ``runs/grid-ff.md``), with its worst point at 0.400 of the bound (hdll rise slew at 151.6 ps and 0.64 fF, ss_n40C_1v44) and 0.479 (hd fall delay at 890 ps and 1.82 fF, -14.43 ps direct against -15.39 ps in the table, ff_100C_1v95).
 
 Written library
 ---------------
 
-These rules govern the Liberty writer, which is not built yet. It writes from the model files of ``libs/models/`` alone.
+``accord liberty`` writes one NLDM Liberty file per library and corner, ``build/CORNER/LIBRARY.lib``, and ``accord run`` ends by writing it for the cells of its run. Each cell comes from its model file, the build's own where ``accord grid`` made one and the committed one in ``libs/models/`` otherwise, and a cell with neither is named and left out. The shipped Liberty of the same library and corner gives the header and each cell's structure, and nothing else of the shipped file is carried over.
 
-* When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is listed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning.
-* Every cell written to a library is listed in that library's ``signoff`` configuration, nand2_1 and buf_1 included, so no written table escapes ``signoff``.
-* The stage delays of every committed arc (``runs/reference/``) and its unseen-point results (``libs/models/``) are committed, so that CI recomputes the fanout-3 and unseen-point gates for cells it does not characterise afresh. Both exist at tt_025C_1v80 only.
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - written from
+   * - library name
+     - the shipped name with ``_accord`` appended, so that both can be read together
+   * - ``technology``, ``delay_model : "table_lookup"``
+     - fixed
+   * - units, thresholds, ``slew_derate_from_library``, ``operating_conditions``, ``default_operating_conditions``, ``nom_process``, ``nom_temperature``, ``nom_voltage``, every ``voltage_map``
+     - the shipped header, as written there
+   * - ``lu_table_template``
+     - one per table size used, ``del_1_N_M`` with the shipped variables ``input_net_transition`` and ``total_output_net_capacitance``
+   * - cell ``area``, ``pg_pin`` groups, pin ``direction``, ``function``, ``related_power_pin``, ``related_ground_pin``
+     - the shipped cell group
+   * - ``rise_capacitance``, ``fall_capacitance``, ``capacitance``
+     - per input pin, the greatest C_in of the pin's effort lines over its arcs for a rising and a falling input, and the greater of the two
+   * - ``max_transition`` (inputs), ``max_capacitance`` (output)
+     - the last slew and load index of the pin's written tables
+   * - one ``timing`` group per arc, with ``related_pin``, ``timing_sense``, ``timing_type : "combinational"``, ``when``, ``sdf_cond``
+     - the arc and its state, ``when`` as a product term (``A2&!B1``) and ``sdf_cond`` as ``A2==1'b1&&B1==1'b0``, both left out for an arc without side pins
+   * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+     - the fitted surfaces on the arc's refined grid, in the shipped units (ns and pF) to 7 significant digits
+
+Conditional arcs are written as hdll ships them, one group per sensitising state and no unconditional group, on hd too. OpenSTA takes the slowest state when no case is set. The pin capacitances of the effort lines are the committed pin figures of each state and input edge, so the written values equal the committed ``rise_capacitance_ff`` and ``fall_capacitance_ff`` (``test_capacitance_equals_the_committed_greatest_over_states``). hdll's ``driver_model : "snps_predriver"`` and its ``define`` are left out, because the grid's input edges are straight ramps. Power, leakage, wire loads and the hd ``normalized_driver_waveform`` are not written.
+
+When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is printed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning. The writer recomputes the unseen-point gate of the model that it writes and of the committed model of every other corner, and reads the fanout-3 gate from the committed reference data of every corner. A cell that is left out must stand as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, and a listed cell must be left out, or the command exits with 1. ``--every-cell`` writes every named cell whatever the rule says, which only the wrong-sense fault's configuration uses.
+
+The committed libraries ``libs/tt_025C_1v80/LIBRARY.lib`` hold every committed cell that passes and are written by ``accord publish-liberty`` from the committed models alone, with the command and commit in their first line. ``accord check-liberty``, which ``make test`` runs, writes each again with that command and commit and requires every word to agree and every number within 1e-6. The sample's Liberty of the last ``make liberty`` is committed in ``libs/sample/CORNER/`` by ``make sample``, and ``signoff``'s ``[[rebuilt]]`` compares it with the one that CI writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - cells
+     - corners
+     - Liberty judged
+   * - ``signoff/hd.toml``, ``signoff/hdll.toml``
+     - the CI sample: inv_1, nand3_1, nand2_1, buf_1, and hd xor2_1, with the fanout-3 benches of inv_1, nand3_1 and hd xor2_1
+     - tt_025C_1v80
+     - written afresh by CI from the sample's fresh models
+   * - ``signoff/hd-corners.toml``, ``signoff/hdll-corners.toml``
+     - inv_1, with the fanout-3 benches of inv_1, nand3_1 and hd xor2_1
+     - ss_n40C_1v44, ff_100C_1v95
+     - written afresh by CI from inv_1's fresh models
+   * - ``signoff/hd-library.toml``, ``signoff/hdll-library.toml``
+     - every written cell
+     - tt_025C_1v80
+     - ``libs/tt_025C_1v80/LIBRARY.lib``
+   * - ``signoff/hd-sense.toml``
+     - hd a21oi_2
+     - tt_025C_1v80
+     - written by ``make sense`` from the committed model, for the wrong-sense fault
+
+nand2_1 and buf_1 belong to the sample because ABC cannot map a library without a two-input NAND or NOR and a buffer (status 6 and B), and the sample's own Liberty is mapped. The sample is built at ss_n40C_1v44 and ff_100C_1v95 for inv_1 alone (row ``accord:release:sample-corners``). A corner whose kit median misses would leave its configuration and be listed with its median.
+
+Yosys maps ``synth/datapath.v``, a 4-bit adder with a comparator and an inverted select, with ``abc -liberty`` on each written library, and ``accord synth`` proves the mapped netlist equivalent to the design with ``miter`` and ``sat`` over the cell models that ``read_liberty`` builds from the written ``function`` strings. The mapping depends on nand2_1 or nor2_1 and on buf_1 or buf_2, which the command names, and ``make synth`` also maps a copy of each committed library without nand2_1, which maps through nor2_1.
 
 Faults
 ------
@@ -652,5 +706,8 @@ Each fault of the specification is a ``[[fault]]`` entry that ``signoff`` plants
    * - leak term dropped
      - ``tests/faults/leak_term_dropped.patch`` removes I_L * N from the ring-current model
      - ``make check-model``: the case of ``tests/cases/leak-share/ring-model.toml``, whose leak term is 30 % of the ring current, reads 140 uA against the case's 200 uA (``signoff/hdll.toml``)
+   * - wrong sense
+     - ``tests/faults/wrong_sense.patch`` makes the writer give every arc of a21oi_2 ``positive_unate``, and ``make sense`` writes hd a21oi_2 again
+     - ``signoff``'s liberty check: the senses go against the function (``signoff/hd-sense.toml``)
 
-The fixture ``tests/fixtures/sky130_fd_sc_hdll__nand3_1.cdl`` is written by ``tests/fixtures/make_fixtures.sh`` from the kit's CDL. The wrong-sense fault waits for the Liberty writer.
+The fixture ``tests/fixtures/sky130_fd_sc_hdll__nand3_1.cdl`` is written by ``tests/fixtures/make_fixtures.sh`` from the kit's CDL.

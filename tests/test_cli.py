@@ -9,6 +9,8 @@ from pathlib import Path
 import pytest
 
 from accord import characterise, cli, kits, reference, signoff_bench, workers
+
+ROOT = Path(__file__).resolve().parent.parent
 from accord.fixture_check import read_fixture
 from tests.test_reference import hand_build
 
@@ -173,6 +175,20 @@ def test_run_exits_with_the_gate(status, tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "extract", lambda build, corner, libraries: [])
     monkeypatch.setattr(cli, "prove", lambda build, corner, libraries: status)
     assert cli.main(["run", "--build", str(tmp_path), "--library", "hd", "--cells", "inv_1"]) == status
+
+
+def test_run_ends_with_the_liberty_of_its_cells(tmp_path, monkeypatch, capsys):
+    def ok(build, corner, libraries, cells, jobs, since=None):
+        return [{"library": library, "cell": cell, "status": "ok"} for library in libraries for cell in cells]
+
+    monkeypatch.setattr(characterise, "characterise", ok)
+    monkeypatch.setattr(cli, "extract", lambda build, corner, libraries: [])
+    monkeypatch.setattr(cli, "prove", lambda build, corner, libraries: 0)
+    arguments = ["run", "--build", str(tmp_path), "--library", "hd", "--root", str(ROOT)]
+    assert cli.main([*arguments, "--cells", "inv_1", "inv_2"]) == 0
+    text = (tmp_path / "tt_025C_1v80" / "sky130_fd_sc_hd.lib").read_text()
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in text and 'cell ("sky130_fd_sc_hd__inv_2")' not in text
+    assert "no model of sky130_fd_sc_hd inv_2" in capsys.readouterr().err
 
 
 def test_a_failed_cell_exits_2_and_names_it(tmp_path, stub_run, capsys):

@@ -332,6 +332,51 @@ def test_a_fanout3_miss_at_another_corner_leaves_the_cell_out(tmp_path, ratio, l
     assert all(miss.startswith(f"{OTHER} fanout-3 B:A&C fall") for miss in nand3.misses)
 
 
+def plant_other_corner_miss(root, miss):
+    """The committed inv_1 model at the slow corner with its ninth unseen fall delay moved to miss times the bound."""
+    for path in (published.published_path(ROOT, OTHER, HD), grid.committed_path(ROOT, OTHER, HD, "inv_1")):
+        target = root / path.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, target)
+    path = grid.committed_path(root, OTHER, HD, "inv_1")
+    model = json.loads(path.read_text())
+    record = model["arcs"][0]
+    surfaces = {(edge, quantity): nldm.Surface.from_record(record["surfaces"][edge][quantity])
+                for edge in grid.EDGES for quantity in grid.QUANTITIES}
+    tables = grid.tables(surfaces, record["refined"]["slews"], record["refined"]["loads"])
+    points = [tuple(point) for point in record["unseen"]["points"]]
+    lookup = nldm.bilinear(*tables[("fall", "delay")], *points[8])
+    direct = lookup / (1 + miss * nldm.GATE_PCT / 100)
+    if nldm.GATE_PCT / 100 * abs(direct) < nldm.GATE_PS * 1e-12:
+        direct = lookup - miss * nldm.GATE_PS * 1e-12
+    record["unseen"]["direct"]["fall"]["delay"][8] = direct
+    directs = {(edge, quantity): record["unseen"]["direct"][edge][quantity] for edge, quantity in surfaces}
+    _, worst = nldm.gate(points, directs, tables)
+    record["gate"] = {"worst": worst, "passes": nldm.passes(worst)}
+    path.write_text(json.dumps(model))
+
+
+@pytest.mark.parametrize("miss, left_out", [(0.999, False), (1.001, True)])
+def test_an_unseen_miss_at_another_corner_leaves_the_cell_out(tmp_path, miss, left_out):
+    root = checkout(tmp_path, cells=["inv_1", "nand3_1"])
+    plant_other_corner_miss(root, miss)
+    cell_models, _ = liberty.collect(root, CORNER, HD, ["inv_1", "nand3_1"])
+    inverter, nand3 = cell_models
+    assert bool(inverter.misses) is left_out and not nand3.misses
+    assert all(miss.startswith(f"{OTHER} unseen points A:- fall delay") for miss in inverter.misses)
+    path = tmp_path / "out.lib"
+    liberty.write(path, HD, CORNER, cell_models, "accord liberty", "x")
+    assert ('cell ("sky130_fd_sc_hd__inv_1")' in path.read_text()) is not left_out
+
+
+def test_a_model_at_a_corner_without_reference_data_fails(tmp_path):
+    root = checkout(tmp_path, cells=["inv_1"])
+    plant_other_corner_miss(root, 0.5)
+    published.published_path(root, OTHER, HD).unlink()
+    with pytest.raises(liberty.LibertyError, match="no committed reference data"):
+        liberty.collect(root, CORNER, HD, ["inv_1"])
+
+
 # committed libraries
 
 @pytest.mark.parametrize("first, second, same", [

@@ -8,7 +8,7 @@ from accord import synth
 from accord.synth import SynthError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY_FOLDER = Path("/work/dev-libs")
+LIBRARY_FOLDER = ROOT / "libs" / "tt_025C_1v80"
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 LIBRARY = "sky130_fd_sc_hd"
 GARBLED = b"\xff\xfe\x00\x81" * 16
@@ -51,6 +51,13 @@ def test_run_names_dependencies(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "depends on nand2_1 or nor2_1 and on buf_1 or buf_2" in output
     assert "equivalent to synth/datapath.v" in output
+
+
+def test_a_relative_build_folder_works(tmp_path, monkeypatch):
+    # yosys runs in the script's own folder, so every path it is handed must be absolute
+    monkeypatch.chdir(tmp_path)
+    assert synth.run([liberty()], "build/synth", root=ROOT) == 0
+    assert (tmp_path / "build" / "synth" / LIBRARY / "mapped.v").is_file()
 
 
 def test_two_libraries_sharing_a_folder_fail(tmp_path):

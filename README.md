@@ -1,8 +1,8 @@
 # accord-twin
 
-accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. It gives each arc's logical effort g and parasitic delay p against the T1 of its library's inv_1, and for each arc and input edge the pin's input capacitance at a fixed slew and load, with the greatest over the pin's states as Liberty's `rise_capacitance`, `fall_capacitance` and `capacitance`. For each arc and output edge it fits NLDM delay and slew surfaces through direct runs on the shipped table's index grid, refines the table that a Liberty writer will write from them, and proves it on 16 unseen points per arc.
+accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. It gives each arc's logical effort g and parasitic delay p against the T1 of its library's inv_1, and for each arc and input edge the pin's input capacitance at a fixed slew and load, with the greatest over the pin's states as Liberty's `rise_capacitance`, `fall_capacitance` and `capacitance`. For each arc and output edge it fits NLDM delay and slew surfaces through direct runs on the shipped table's index grid, refines the table, proves it on 16 unseen points per arc, and writes an NLDM Liberty per library and corner from these models, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's own tables.
 
-One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md). The fitted model of every characterised cell at tt_025C_1v80 is committed in [libs/models/](libs/models), one file per cell, and its unseen-point errors are summarised in [runs/grid-tt.md](runs/grid-tt.md).
+One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md). The fitted model of every characterised cell at tt_025C_1v80, and of inv_1 at ss_n40C_1v44 and ff_100C_1v95, is committed in [libs/models/](libs/models), one file per cell, and its unseen-point errors are summarised in [runs/grid-tt.md](runs/grid-tt.md), [runs/grid-ss.md](runs/grid-ss.md) and [runs/grid-ff.md](runs/grid-ff.md). The written library of every characterised cell at tt_025C_1v80 is committed in [libs/tt_025C_1v80/](libs/tt_025C_1v80), the CI sample's in [libs/sample/](libs/sample), and their `signoff` verdicts and kit medians are in [runs/liberty.md](runs/liberty.md).
 
 ## Commands
 
@@ -10,17 +10,21 @@ On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT`
 
     make install && .venv/bin/accord run
 
+The run ends by writing `build/tt_025C_1v80/sky130_fd_sc_hd.lib` and `build/tt_025C_1v80/sky130_fd_sc_hdll.lib` from each cell's model, the build's own where `accord grid` has made one and the committed one otherwise. OpenSTA reads a written library as any other:
+
+    printf 'read_liberty build/tt_025C_1v80/sky130_fd_sc_hdll.lib\nreport_lib_cell sky130_fd_sc_hdll__tt_025C_1v80_accord/sky130_fd_sc_hdll__nand3_1\n' | sta -no_init -no_splash
+
 The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises inv_1 and nand3_1 of both libraries at tt_025C_1v80 and inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on `signoff/hd.toml` (inv_1, nand3_1 and the positive-unate xor2_1) and `signoff/hdll.toml` (inv_1 and nand3_1) at the three corners, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), and prints `signoff/pending`.
 
-The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The committed models are renewed by `make models`, which runs the grid of every characterised cell on the committed reference data, copies the model files into `libs/models/` and writes `runs/grid-tt.md`.
+The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The committed models are renewed by `make models`, which runs the grid of every characterised cell on the committed reference data, copies the model files into `libs/models/` and writes `runs/grid-tt.md`. From a clean checkout of the committed models, `make libraries` writes `libs/tt_025C_1v80/`, and after `make run grid corners liberty` the sample's Liberty files are copied into `libs/sample/` by `make sample`.
 
 | command | does |
 |---|---|
-| `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N]` | characterise, extract and prove; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
+| `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--root R]` | characterise, extract and prove, then write each library's Liberty as `accord liberty` does; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
 | `accord extract [--corner C]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
 | `accord prove [--corner C]` | fanout-3 gate, refitted from the raw data of every cell of the runs, and the step discharge of every arc against the ELR integral within 2 % |
 | `accord report [--corner C ...] [--title T] [--signoff FILE ...]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
@@ -30,6 +34,11 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord publish-models [--build B] [--corner C]` | copy the model files of a build into `libs/models/LIBRARY/CORNER/CELL.json` |
 | `accord check-models [--corner C] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
 | `accord grid-report [--corner C] [--output F]` | write `runs/grid-tt.md` from the committed models |
+| `accord liberty [--build B] [--corner C] [--library L ...] [--cells C ...] [--root R] [--output F] [--every-cell]` | write `build/CORNER/LIBRARY.lib` from each named cell's model, a cell written as LIBRARY/CELL in that library alone, leaving out every cell past a gate at any committed corner, which must be listed as `accord:liberty:LIBRARY/CELL` in `signoff/pending`; `--every-cell` writes them too (Written library in [Method](doc/method.rst)) |
+| `accord publish-liberty [--corner C] [--library L ...] [--root R]` | write `libs/CORNER/LIBRARY.lib` from the committed models, from a checkout without uncommitted changes |
+| `accord check-liberty [--corner C] [--library L ...] [--root R]` | write every committed library again with the command and commit of its first line, and compare |
+| `accord synth LIBERTY ... [--without CELL ...] [--build B]` | map `synth/datapath.v` with Yosys's `abc -liberty` on each library, or on a copy without the cells named, and prove the netlist equivalent with the library's `function` strings |
+| `accord signoff-report --configs NAME ... [--build B] [--output F]` | write `runs/liberty.md` from the saved `signoff` runs of `make signoff`: each configuration's verdict and the kit median of each corner |
 | `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
 | `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
 | `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
@@ -44,6 +53,6 @@ Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. It judges what the project builds and is never edited or wrapped here. Only a last line of `SIGNOFF PASS` is signed off. Until the Liberty writer exists, both configurations set `models.no_liberty`, and their `[[spec]]` rows hold the fanout-3 error of every arc and edge to at most its bound, with the rings and chain run afresh on `signoff`'s own header and netlist. The locked limit files in `signoff/` are copies made with the command that `signoff help project` gives, and `signoff run` compares them itself.
+The project needs `signoff`, the sign-off tool installed on the machine. It judges what the project builds and is never edited or wrapped here. Only a last line of `SIGNOFF PASS` is signed off. Its configurations in `signoff/` judge the written libraries with its liberty, logic, arcs and reference checks: the CI sample at tt_025C_1v80 (`hd.toml`, `hdll.toml`), inv_1 at ss_n40C_1v44 and ff_100C_1v95 (`hd-corners.toml`, `hdll-corners.toml`), every committed cell (`hd-library.toml`, `hdll-library.toml`), and hd a21oi_2 alone for the wrong-sense fault (`hd-sense.toml`). Their `[[spec]]` rows hold the fanout-3 error of every arc and edge of the sample to at most its bound, with the rings and chain run afresh on `signoff`'s own header and netlist. The locked limit files in `signoff/` are copies made with the command that `signoff help project` gives, and `signoff run` compares them itself.
 
 Every figure not yet met and every cell, corner, bench, release and fault of the specification not yet built is listed with its reason in `signoff/pending`. An accuracy gate (fanout-3, unseen points, timed paths, kit median) is never placed there, and a test fails if one is.
