@@ -907,8 +907,16 @@ CI
      - 2
      - 18 min 24 s
      - 1050 s
+   * - clean clone of 09efc09 (Liberty writer, the sample with nand2_1 and buf_1, seven ``signoff`` configurations), ``HOME`` an empty folder, ``taskset -c 0,1``
+     - 2
+     - 16 min 28 s
+     - 952 s
+   * - clean clone of e6065ef under ``/work``, so that ``signoff``'s lock check ran, ``HOME`` an empty folder, ``taskset -c 0,1``
+     - 2
+     - 20 min 34 s
+     - 1190 s
 
-In the 2-core run of 5aadc79 pytest took 572 s with 2294 tests, and ``make playback`` recomputed the eight chains and simulated hd-4 and hdll-4 afresh in 15 s each, every one of their 28 delays within 0.1 %. In the 2-core run of 6d705d9 pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` was the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
+In the 2-core run of 09efc09 pytest took 427 s with 2576 tests. The sample's reference runs at tt_025C_1v80 took 12 s (inv_1) to 50 s (hd nand3_1) a cell and its grid 10 s to 64 s, inv_1's run and grid at the slow and fast corners 10 s to 17 s each, and ``signoff`` spent 78 s on ``signoff/hd.toml`` (36 s of it in the fanout-3 benches), 51 s on ``signoff/hdll.toml``, 76 s and 49 s on the two corner configurations, whose benches run at ss_n40C_1v44 and ff_100C_1v95, 14 s and 13 s on the two library configurations and 9 s on ``signoff/hd-sense.toml``, the four ``[[fault]]`` rebuilds included. Writing every Liberty, checking the committed libraries and the Yosys mappings took under a minute together. In the 2-core run of 5aadc79 pytest took 572 s with 2294 tests, and ``make playback`` recomputed the eight chains and simulated hd-4 and hdll-4 afresh in 15 s each, every one of their 28 delays within 0.1 %. In the 2-core run of 6d705d9 pytest took 30 s, and ``signoff`` spent 120 s on the hd benches, 138 s on the hdll benches and 42 s on the two faults. The rest of ``make test`` was the characterisation of the four cells, and the remaining minute of ``.ci/run`` installs the virtual environment.
 
 The 2-core run of e0d9283 added the slow and fast corners. Its ``make test`` splits as below, against the run of 6d705d9.
 
@@ -1248,7 +1256,7 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 24 min 33 s (clean clone of 96b9a68, ``taskset -c 0,1``, with the grid of the CI sample in 184 s and pytest in 672 s), 18 min 24 s before the grid (5aadc79, with the pincap bench and the playback), 19 min 48 s (687a829), 17 min 44 s before the array frequency bench (6f4551d)
+     - 16 min 28 s (clean clone of 09efc09, ``taskset -c 0,1``, with the Liberty of the sample and seven ``signoff`` configurations), 24 min 33 s (clean clone of 96b9a68, with the grid of the CI sample in 184 s and pytest in 672 s), 18 min 24 s before the grid (5aadc79, with the pincap bench and the playback), 19 min 48 s (687a829), 17 min 44 s before the array frequency bench (6f4551d)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
      - 14 min 42 s for the 18 cells at tt_025C_1v80 on five workers (commit d5bbe04), 4 min 47 s on eight before the array frequency bench (commit 7e72697)
@@ -1260,7 +1268,7 @@ Against the architecture
      - 16.8 s (commit 19df7c0)
    * - the grid bench, every written cell, both libraries, one corner, 2 cores
      - 25 min
-     - 18 min 17 s at tt_025C_1v80 for the 22 cells (commit 22be15e, ``taskset -c 4,5``); at ss_n40C_1v44 hd o21ai_4 alone took 3.7 times its tt cost, so about 67 min is expected there, past the budget and listed in ``signoff/pending``
+     - 18 min 17 s at tt_025C_1v80 for the 22 cells (commit 22be15e, ``taskset -c 4,5``); at ss_n40C_1v44 hd o21ai_4 alone took 3.7 times its tt cost and nand3_1 and hd xor2_1 1.1 to 1.4 times, so 22 to 67 min is expected there, listed in ``signoff/pending``
    * - worker memory
      - 2 GB
      - 332 MB (hd o21ai_4 at commit 7e72697), 531 MB with the 20-instance deck (commit 6d705d9)
