@@ -54,9 +54,9 @@ models:
 
 # the sample's Liberty from its fresh models at every corner, then every committed library rewritten and compared
 liberty:
-	$(PYTHON) -m accord liberty --corner $(CORNER) --cells $(SAMPLE) sky130_fd_sc_hd/xor2_1
+	$(PYTHON) -m accord liberty --corner $(CORNER) --cells $(SAMPLE) sky130_fd_sc_hd/xor2_1 --fresh
 	@for corner in $(OTHER_CORNERS); do \
-	  $(PYTHON) -m accord liberty --corner $$corner --cells inv_1 || exit $$?; \
+	  $(PYTHON) -m accord liberty --corner $$corner --cells inv_1 --fresh || exit $$?; \
 	done
 	$(PYTHON) -m accord check-liberty --corner $(CORNER)
 

@@ -111,7 +111,7 @@ def _cells_by_library(names, libraries, corner):
     return {library: cells for library, cells in found.items() if cells}
 
 
-def liberty_stage(build, root, corner, cells, command, every_cell=False, output=None, partial=False):
+def liberty_stage(build, root, corner, cells, command, every_cell=False, output=None, partial=False, fresh_only=False):
     """Write each library's Liberty from its cells' models and report the whole-cell rule."""
     from .liberty import left_out_problems, write_build
 
@@ -122,7 +122,7 @@ def liberty_stage(build, root, corner, cells, command, every_cell=False, output=
     with reference.locked(folders, shared=True):
         for library, names in cells.items():
             path, cell_models, chosen, absent = write_build(build, root, corner, library, names, command, commit,
-                                                            every_cell, output, partial)
+                                                            every_cell, output, partial, fresh_only)
             for name in absent:
                 print(f"accord: no model of {library} {name} at {corner}, so it is not in {path}", file=sys.stderr)
             _written(path, cell_models, chosen)
@@ -149,7 +149,7 @@ def command_liberty(arguments):
     if arguments.output and len(cells) != 1:
         raise AccordError(f"--output names one file, but the cells come from {len(cells)} libraries")
     return liberty_stage(arguments.build, arguments.root, corner, cells, arguments.invocation, arguments.every_cell,
-                         arguments.output)
+                         arguments.output, fresh_only=arguments.fresh)
 
 
 def command_publish_liberty(arguments):
@@ -615,6 +615,8 @@ def parser():
     liberty_parser.add_argument("--output", help="the file to write, when the cells come from one library")
     liberty_parser.add_argument("--every-cell", action="store_true",
                                 help="write every named cell, also one that the whole-cell rule leaves out")
+    liberty_parser.add_argument("--fresh", action="store_true",
+                                help="take every model from the build, and fail where the build has none")
     liberty_parser.set_defaults(handler=command_liberty)
 
     publish_liberty = commands.add_parser("publish-liberty", help="write libs/CORNER/LIBRARY.lib from the committed "

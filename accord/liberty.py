@@ -204,14 +204,14 @@ def _fanout3_misses(table, full_name, corner):
             for row in table.rows if row.texts["cell"] == full_name and row.numbers["fo3_ratio"] > 1]
 
 
-def model_source(build, root, corner, library, cell_name):
-    """The build's model of a cell where it holds one, else the committed one, else None."""
+def model_source(build, root, corner, library, cell_name, fresh_only=False):
+    """The build's model of a cell where it holds one, else the committed one unless fresh_only, else None."""
     if build is not None:
         fresh = reference.cell_folder(build, corner, library, cell_name) / MODEL
         if fresh.is_file():
             return fresh
     committed = committed_path(root, corner, library, cell_name)
-    return committed if committed.is_file() else None
+    return committed if committed.is_file() and not fresh_only else None
 
 
 def load(root, corner, library, cell_name, path):
@@ -359,12 +359,12 @@ def library_text(library, corner, cell_models, command, commit):
 
 # the whole-cell rule over a library
 
-def collect(root, corner, library, cell_names, build=None):
-    """Every named cell's model, or the reason it has none."""
+def collect(root, corner, library, cell_names, build=None, fresh_only=False):
+    """Every named cell's model, and the cells that have none."""
     found, absent = [], []
     for name in cell_names:
         cell_name = kits.library(library).cell_name(name).split("__", 1)[-1]
-        path = model_source(build, root, corner, kits.library(library).name, cell_name)
+        path = model_source(build, root, corner, kits.library(library).name, cell_name, fresh_only)
         if path is None:
             absent.append(cell_name)
             continue
@@ -449,12 +449,13 @@ def check_committed(root, corner, library):
     return problems
 
 
-def write_build(build, root, corner, library, names, command, commit, every_cell=False, output=None, partial=False):
+def write_build(build, root, corner, library, names, command, commit, every_cell=False, output=None, partial=False,
+                fresh_only=False):
     """The Liberty of a build's cells at one corner; with partial, a cell without any model is skipped."""
-    cell_models, absent = collect(root, corner, library, names, build)
+    cell_models, absent = collect(root, corner, library, names, build, fresh_only)
     if absent and not partial:
-        raise LibertyError(f"no model of {', '.join(absent)} in {kits.library(library).name} at {corner}, neither in "
-                           f"{build} nor in {Path(root) / MODEL_FOLDER}")
+        where = f"in {build}" if fresh_only else f"neither in {build} nor in {Path(root) / MODEL_FOLDER}"
+        raise LibertyError(f"no model of {', '.join(absent)} in {kits.library(library).name} at {corner} {where}")
     path = Path(output) if output else build_path(build, corner, library)
     chosen = write(path, library, corner, cell_models, command, commit, every_cell) if cell_models else []
     return path, cell_models, chosen, absent

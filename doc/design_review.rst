@@ -588,8 +588,8 @@ Before the writer was built, one reviewer who had no part in the plan read the i
    * - K4
      - ``make test`` ran ``run`` before ``grid``, and ``make corners`` ran no grid, so every sample Liberty would have come from the committed models and ``[[rebuilt]]`` would have compared them with themselves.
      - medium
-     - ``make corners`` runs the grid of inv_1 at the slow and fast corners, and ``make liberty`` writes the sample after every grid.
-     - the order of ``make test``
+     - ``make corners`` runs the grid of inv_1 at the slow and fast corners, and ``make liberty`` writes the sample after every grid with ``--fresh``, which fails where the build lacks a model.
+     - the order of ``make test``, ``test_a_build_model_is_taken_before_the_committed_one``
    * - K5
      - ``[[rebuilt]]`` fails on any change of a table's shape. Noise of 1e-4 on the training values changed the refined grid of hd nand3_1 B in 6 of 10 refits, and 1e-5 in none. A fresh ``--repeat`` run on this machine was identical to the bit.
      - medium

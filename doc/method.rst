@@ -656,7 +656,7 @@ Conditional arcs are written as hdll ships them, one group per sensitising state
 
 When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is printed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning. The writer recomputes the unseen-point gate of the model that it writes and of the committed model of every other corner, and reads the fanout-3 gate from the committed reference data of every corner. A cell that is left out must stand as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, and a listed cell must be left out, or the command exits with 1. ``--every-cell`` writes every named cell whatever the rule says, which only the wrong-sense fault's configuration uses.
 
-The committed libraries ``libs/tt_025C_1v80/LIBRARY.lib`` hold every committed cell that passes and are written by ``accord publish-liberty`` from the committed models alone, with the command and commit in their first line. ``accord check-liberty``, which ``make test`` runs, writes each again with that command and commit and requires every word to agree and every number within 1e-6. The sample's Liberty of the last ``make liberty`` is committed in ``libs/sample/CORNER/`` by ``make sample``, and ``signoff``'s ``[[rebuilt]]`` compares it with the one that CI writes.
+The committed libraries ``libs/tt_025C_1v80/LIBRARY.lib`` hold every committed cell that passes and are written by ``accord publish-liberty`` from the committed models alone, with the command and commit in their first line. ``accord check-liberty``, which ``make test`` runs, writes each again with that command and commit and requires every word to agree and every number within 1e-6. ``make liberty`` writes the sample's Liberty with ``--fresh``, which takes every model from the build and fails where the build has none, so that CI never writes the sample from the committed models. The sample's Liberty of the last ``make liberty`` is committed in ``libs/sample/CORNER/`` by ``make sample``, and ``signoff``'s ``[[rebuilt]]`` compares it with the one that CI writes.
 
 .. list-table::
    :header-rows: 1

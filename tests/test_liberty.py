@@ -261,6 +261,9 @@ def test_a_build_model_is_taken_before_the_committed_one(tmp_path):
     assert liberty.model_source(tmp_path / "none", root, CORNER, HD, "inv_1") == grid.committed_path(
         root, CORNER, HD, "inv_1")
     assert liberty.model_source(None, root, CORNER, HD, "nand3_1") is None
+    assert liberty.model_source(tmp_path / "none", root, CORNER, HD, "inv_1", fresh_only=True) is None
+    with pytest.raises(liberty.LibertyError, match="no model of inv_1 in sky130_fd_sc_hd at tt_025C_1v80 in"):
+        liberty.write_build(tmp_path / "none", root, CORNER, HD, ["inv_1"], "accord liberty", "x", fresh_only=True)
 
 
 # the whole-cell rule

@@ -34,7 +34,7 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord publish-models [--build B] [--corner C]` | copy the model files of a build into `libs/models/LIBRARY/CORNER/CELL.json` |
 | `accord check-models [--corner C] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
 | `accord grid-report [--corner C] [--output F]` | write `runs/grid-tt.md` from the committed models |
-| `accord liberty [--build B] [--corner C] [--library L ...] [--cells C ...] [--root R] [--output F] [--every-cell]` | write `build/CORNER/LIBRARY.lib` from each named cell's model, a cell written as LIBRARY/CELL in that library alone, leaving out every cell past a gate at any committed corner, which must be listed as `accord:liberty:LIBRARY/CELL` in `signoff/pending`; `--every-cell` writes them too (Written library in [Method](doc/method.rst)) |
+| `accord liberty [--build B] [--corner C] [--library L ...] [--cells C ...] [--root R] [--output F] [--fresh] [--every-cell]` | write `build/CORNER/LIBRARY.lib` from each named cell's model, the build's own and else the committed one (with `--fresh` the build's alone), a cell written as LIBRARY/CELL in that library alone, leaving out every cell past a gate at any committed corner, which must be listed as `accord:liberty:LIBRARY/CELL` in `signoff/pending`; `--every-cell` writes them too (Written library in [Method](doc/method.rst)) |
 | `accord publish-liberty [--corner C] [--library L ...] [--root R]` | write `libs/CORNER/LIBRARY.lib` from the committed models, from a checkout without uncommitted changes |
 | `accord check-liberty [--corner C] [--library L ...] [--root R]` | write every committed library again with the command and commit of its first line, and compare |
 | `accord synth LIBERTY ... [--without CELL ...] [--build B]` | map `synth/datapath.v` with Yosys's `abc -liberty` on each library, or on a copy without the cells named, and prove the netlist equivalent with the library's `function` strings |
