@@ -98,17 +98,15 @@ def command_run(arguments):
                                      arguments.invocation, partial=True))
 
 
-def _cells_by_library(names, libraries, corner):
-    """Cells per library, a name written LIBRARY/CELL taken from that library alone."""
-    found = {library: [] for library in libraries}
+def _named_cells(names, libraries, corner):
+    """Every named cell once, a name written LIBRARY/CELL taken from that library alone."""
+    found = {}
     for name in names:
         library_name, _, cell_name = name.rpartition("/")
         for library in kits.library_names([library_name]) if library_name else libraries:
             cell = catalogue.load(library, corner, cell_name)
-            found.setdefault(library, [])
-            if cell.name not in found[library]:
-                found[library].append(cell.name)
-    return {library: cells for library, cells in found.items() if cells}
+            found.setdefault((library, cell.name), cell)
+    return list(found.values())
 
 
 def liberty_stage(build, root, corner, cells, command, every_cell=False, output=None, partial=False, fresh_only=False):
@@ -145,7 +143,9 @@ def _written(path, cell_models, chosen):
 def command_liberty(arguments):
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
-    cells = _cells_by_library(arguments.cells, libraries, corner)
+    cells = {}
+    for cell in _named_cells(arguments.cells, libraries, corner):
+        cells.setdefault(cell.library.name, []).append(cell.name)
     if arguments.output and len(cells) != 1:
         raise AccordError(f"--output names one file, but the cells come from {len(cells)} libraries")
     return liberty_stage(arguments.build, arguments.root, corner, cells, arguments.invocation, arguments.every_cell,
@@ -341,13 +341,8 @@ def command_grid(arguments):
     since = time.time()
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
-    # a cell named LIBRARY/CELL is taken from that library alone
-    found = {}
-    for name in arguments.cells:
-        library_name, _, cell_name = name.rpartition("/")
-        for library in kits.library_names([library_name]) if library_name else libraries:
-            cell = catalogue.load(library, corner, cell_name)
-            found[(library, cell.name)] = len(cell.arcs)
+    found = {(cell.library.name, cell.name): len(cell.arcs)
+             for cell in _named_cells(arguments.cells, libraries, corner)}
     # the cells with the most arcs start first, so that the last worker does not run alone for long
     pairs = sorted(found, key=lambda pair: -found[pair])
     workers.check_libngspice()

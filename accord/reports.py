@@ -337,19 +337,21 @@ def _corner_section(build, corner, names):
 
 
 def _verdicts(paths):
-    """The last line of each saved signoff run, which is its verdict."""
-    rows = []
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise reference.ReferenceError(f"{path}: no saved signoff run")
-        lines = [line for line in reference.read_text(path).splitlines() if line.strip()]
-        if not lines or not lines[0].startswith("# signoff run "):
-            raise reference.ReferenceError(f"{path}: the saved signoff run does not begin with its command and commit")
-        if not lines[-1].startswith("SIGNOFF "):
-            raise reference.ReferenceError(f"{path}: the saved signoff run ends without a verdict")
-        rows.append([f"`{lines[0].removeprefix('# ')}`", lines[-1].strip()])
-    return rows
+    """The command and verdict of each saved signoff run."""
+    return [[f"`{run}`", verdict] for run, verdict in map(_saved_run, paths)]
+
+
+def _saved_run(path):
+    """The command line and the last line, which is the verdict, of a saved signoff run."""
+    path = Path(path)
+    if not path.is_file():
+        raise reference.ReferenceError(f"{path}: no saved signoff run")
+    lines = [line for line in reference.read_text(path).splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("# signoff run "):
+        raise reference.ReferenceError(f"{path}: the saved signoff run does not begin with its command and commit")
+    if not lines[-1].startswith("SIGNOFF "):
+        raise reference.ReferenceError(f"{path}:{len(lines)}: the saved signoff run ends without a verdict")
+    return lines[0].removeprefix("# "), lines[-1].strip()
 
 
 def first_cells(build, corners, libraries, title="First cells", signoff_runs=(), command=None):
@@ -476,15 +478,6 @@ MEDIAN_ITEM = re.compile(r"^(?P<median>[-+0-9.eE]+) % \(at most (?P<bound>[0-9.]
                          r"entries; (?P<cell>\S+) is furthest, at (?P<furthest>[-+0-9.eE]+)%$")
 
 
-def _saved_run(path):
-    lines = [line for line in reference.read_text(path).splitlines() if line.strip()]
-    if not lines or not lines[0].startswith("# signoff run "):
-        raise reference.ReferenceError(f"{path}: the saved signoff run does not begin with its command and commit")
-    if not lines[-1].startswith("SIGNOFF "):
-        raise reference.ReferenceError(f"{path}:{len(lines)}: the saved signoff run ends without a verdict")
-    return lines[0].removeprefix("# "), lines[-1].strip()
-
-
 def _report_json(path):
     try:
         report = json.loads(reference.read_text(path))
@@ -506,9 +499,10 @@ def _configuration(path):
 
 def signoff_report(names, build, root, command):
     """Verdict of every saved signoff run and the kit median of each corner that its configuration judges."""
-    rows, medians = [], []
+    rows, medians, runs = [], [], set()
     for name in names:
         run, verdict = _saved_run(Path(build) / f"signoff-{name}.txt")
+        runs.add(f"- `{run}`")
         status, checks = _report_json(Path(build) / "signoff" / name / "report.json")
         if not verdict.startswith(f"SIGNOFF {status} "):
             raise reference.ReferenceError(f"{build}/signoff/{name}/report.json gives {status}, the saved run "
@@ -539,7 +533,7 @@ def signoff_report(names, build, root, command):
         "",
         f"This page was written by `{command}` from the saved runs in `{build}/`. Each run was:",
         "",
-        *sorted({f"- `{_saved_run(Path(build) / f'signoff-{name}.txt')[0]}`" for name in names}),
+        *sorted(runs),
         "",
         _table(["configuration", "cells", "corners", "items passed", "verdict"], rows),
         "",
