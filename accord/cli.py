@@ -135,9 +135,11 @@ def _written(path, cell_models, chosen):
     if chosen:
         print(f"wrote {path}: {len(chosen)} of {len(cell_models)} cells")
     for cell_model in cell_models:
+        state = "written" if cell_model in chosen else "left out"
         for miss in cell_model.misses:
-            state = "written" if cell_model in chosen else "left out"
             print(f"accord: {state} {cell_model.cell.full_name}: {miss}", file=sys.stderr)
+        if cell_model.timed:
+            print(f"accord: {state} {cell_model.cell.full_name}: timed path: {cell_model.timed}", file=sys.stderr)
 
 
 def command_liberty(arguments):
@@ -309,6 +311,30 @@ def command_design_chain(arguments):
     return 0
 
 
+def command_timed(arguments):
+    from .timed import timed
+
+    return timed(arguments.root, arguments.chains, arguments.liberty, arguments.sample, simulate=arguments.simulate,
+                 write=arguments.write, write_scripts=arguments.write_scripts, build=arguments.build,
+                 jobs=arguments.jobs, stages=arguments.stages, report=arguments.report, command=arguments.invocation)
+
+
+def command_timed_worker(arguments):
+    workers.become_worker()
+    from .timed import timed_worker
+
+    return 0 if timed_worker(arguments.chain, arguments.folder) is None else 1
+
+
+def command_histograms(arguments):
+    from .histograms import draw, signoff_table
+
+    corner = kits.corner(arguments.corner).name
+    paths = [signoff_table(arguments.build, name, corner) for name in arguments.configs]
+    draw(arguments.root, corner, paths, arguments.output, arguments.invocation, reference.commit())
+    return 0
+
+
 def command_chain_worker(arguments):
     workers.become_worker()
     from .playback import chain_worker
@@ -468,7 +494,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True,
                                   metavar="{run,extract,prove,report,publish,check-published,signoff-config,bench,elr,check-fixture,"
                                           "check-model,playback,design-chain,grid,publish-models,check-models,"
-                                          "grid-report,liberty,publish-liberty,check-liberty,synth,signoff-report}")
+                                          "grid-report,liberty,publish-liberty,check-liberty,synth,signoff-report,timed,histograms}")
 
     def count(text):
         try:
@@ -569,6 +595,34 @@ def parser():
     playback_parser.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
     playback_parser.set_defaults(handler=command_playback)
 
+    timed_parser = commands.add_parser("timed", help="time the chains in sta/ with OpenSTA against ngspice")
+    timed_parser.add_argument("chains", nargs="*", help="chains, by default every chain in sta/")
+    timed_parser.add_argument("--liberty", nargs="+", default=[],
+                              help="written libraries that must time every chain of their library and corner")
+    timed_parser.add_argument("--sample", nargs="+", default=[],
+                              help="written libraries that time the chains whose cells they hold")
+    timed_parser.add_argument("--root", default=".")
+    timed_parser.add_argument("--simulate", action="store_true",
+                              help="run each chain afresh in ngspice and compare it with its committed delays")
+    timed_parser.add_argument("--write", action="store_true",
+                              help="with --simulate, write the fresh delays beside each chain")
+    timed_parser.add_argument("--write-scripts", action="store_true",
+                              help="write each chain's Verilog netlist and OpenSTA script")
+    timed_parser.add_argument("--stages", action="store_true", help="show every stage of every chain")
+    timed_parser.add_argument("--report", help="write the table of every timed chain to this file")
+    timed_parser.add_argument("--build", default="build")
+    timed_parser.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
+    timed_parser.set_defaults(handler=command_timed)
+
+    histograms = commands.add_parser("histograms", help="draw the unseen-point and kit-table errors of each library")
+    histograms.add_argument("--corner", default=DEFAULT_CORNER)
+    histograms.add_argument("--configs", nargs="+", default=["hd-library", "hdll-library"],
+                            help="saved signoff runs whose models/reference.CORNER.csv holds the kit-table errors")
+    histograms.add_argument("--build", default="build")
+    histograms.add_argument("--root", default=".")
+    histograms.add_argument("--output", default="runs/histograms")
+    histograms.set_defaults(handler=command_histograms)
+
     design_parser = commands.add_parser("design-chain", help="write a chain case with the least copies per stage")
     design_parser.add_argument("stages", nargs="+", metavar="CELL:PIN[:WHEN]")
     design_parser.add_argument("--library", required=True)
@@ -668,6 +722,11 @@ def parser():
     grid_worker.add_argument("--since", type=float, default=time.time())
     grid_worker.add_argument("--repeat", action="store_true")
     grid_worker.set_defaults(handler=command_grid_worker)
+
+    timed_worker = commands.add_parser("timed-worker")
+    timed_worker.add_argument("--chain", required=True)
+    timed_worker.add_argument("--folder", required=True)
+    timed_worker.set_defaults(handler=command_timed_worker)
 
     chain_worker = commands.add_parser("chain-worker")
     chain_worker.add_argument("--case", required=True)

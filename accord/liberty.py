@@ -7,7 +7,7 @@ from . import catalogue, kits, published, reference
 from .benches import arc_key
 from .errors import AccordError
 from .grid import FOLDER as MODEL_FOLDER, MODEL, committed_path, reference_lines, reference_table, tables
-from .models import check_model, committed_cells, describe_miss, liberty_key
+from .models import check_model, committed_cells, describe_miss, liberty_key, timed_key
 
 SUFFIX = "_accord"
 FOLDER = Path("libs")
@@ -169,10 +169,12 @@ class CellModel:
     model: dict
     checked: dict
     misses: list = field(default_factory=list)
+    # the reason of the cell's accord:timed row, which leaves it out as a miss does
+    timed: str = ""
 
     @property
     def written(self):
-        return not self.misses
+        return not self.misses and not self.timed
 
     def tables(self, arc):
         """Refined index and the four tables of one arc, in seconds and farads."""
@@ -238,7 +240,8 @@ def load(root, corner, library, cell_name, path):
             _, other_checked = check_model(other_model, library, other, cell.name,
                                            reference_lines(other_table, cell.full_name))
             misses += _unseen_misses(other_checked, other)
-    return CellModel(cell=cell, path=Path(path), model=model, checked=checked, misses=misses)
+    timed = published.pending_reasons(Path(root) / published.PENDING).get(timed_key(library, cell.name), "")
+    return CellModel(cell=cell, path=Path(path), model=model, checked=checked, misses=misses, timed=timed)
 
 
 # writing

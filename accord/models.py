@@ -23,6 +23,11 @@ def liberty_key(library, cell):
     return f"accord:liberty:{library}/{cell.split('__', 1)[-1]}"
 
 
+def timed_key(library, cell):
+    """The pending row of a cell whose timed path missed, which leaves it out of the written library."""
+    return f"accord:timed:{library}/{cell.split('__', 1)[-1]}"
+
+
 def _close(first, second, tolerance=EXACT):
     first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
     return first.shape == second.shape and bool(np.all(np.abs(first - second) <= tolerance * np.abs(second)))
