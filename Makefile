@@ -6,12 +6,16 @@ JOBS ?= $(shell nproc)
 SAMPLE ?= inv_1 nand3_1 nand2_1 buf_1
 # the chain of each library that simulates fastest
 CHAIN_SAMPLE ?= tests/cases/chains/hd-4.toml tests/cases/chains/hdll-4.toml
+# the timed chains built of the CI sample's cells
+TIMED_SAMPLE ?= sta/hd-1.toml sta/hdll-1.toml
+LIBRARIES ?= sky130_fd_sc_hd sky130_fd_sc_hdll
+HISTOGRAMS ?= build/histograms
 CELLS ?= inv_1 nand3_1 a21oi_2 o21ai_4 inv_8 nand2_1 xor2_1 mux2i_1 buf_1 nor2_1 buf_2
 
 .PHONY: test install unit run corners extract prove published report reference bench signoff signoff-cells pending \
-	check-fixture check-model playback grid models liberty libraries sample sense synth
+	check-fixture check-model playback grid models liberty libraries sample sense synth timed timed-report histograms
 
-test: unit check-model run prove published grid corners liberty synth playback signoff pending
+test: unit check-model run prove published grid corners liberty timed synth playback signoff histograms pending
 
 install:
 	python3 -m venv .venv
@@ -59,6 +63,25 @@ liberty:
 	  $(PYTHON) -m accord liberty --corner $$corner --cells inv_1 --fresh || exit $$?; \
 	done
 	$(PYTHON) -m accord check-liberty --corner $(CORNER)
+
+# every chain on the committed libraries and on the sample's just written, then the sample's chains afresh
+timed:
+	@status=0; \
+	$(PYTHON) -m accord timed --liberty $(foreach library,$(LIBRARIES),libs/$(CORNER)/$(library).lib) \
+	  --sample $(foreach corner,$(CORNER) $(OTHER_CORNERS),$(foreach library,$(LIBRARIES),build/$(corner)/$(library).lib)) \
+	  || status=$$?; \
+	$(PYTHON) -m accord timed --simulate --jobs $(JOBS) $(TIMED_SAMPLE) || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	exit $$status
+
+# runs/timed.md from the committed libraries and samples
+timed-report:
+	$(PYTHON) -m accord timed --liberty $(foreach library,$(LIBRARIES),libs/$(CORNER)/$(library).lib) \
+	  --sample $(foreach corner,$(CORNER) $(OTHER_CORNERS),$(foreach library,$(LIBRARIES),libs/sample/$(corner)/$(library).lib)) \
+	  --report runs/timed.md
+
+# unseen-point and kit-table errors of each library, from the saved signoff runs of the committed libraries
+histograms:
+	$(PYTHON) -m accord histograms --corner $(CORNER) --configs hd-library hdll-library --output $(HISTOGRAMS)
 
 # every committed library from the committed models
 libraries:

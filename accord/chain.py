@@ -1,5 +1,7 @@
 import time
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 from importlib import resources
 
 from . import catalogue, kits, measure, reference
@@ -28,6 +30,64 @@ class ChainStage:
     pin: str
     when: str
     copies: int
+
+
+STAGE_COUNT = (5, 8)
+
+
+def chain_files(root, folder, names, error, what="chains"):
+    """The named chain files, or every TOML file of the folder, of which there must be one."""
+    if names:
+        return [Path(name) for name in names]
+    found = sorted((Path(root) / folder).glob("*.toml"))
+    if not found:
+        raise error(f"{Path(root) / folder}: no {what}")
+    return found
+
+
+def read_chain_file(path, keys, error, missing):
+    """A chain file's TOML with its library and corner; keys are the top-level keys it may hold."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: {missing}")
+    try:
+        found = tomllib.loads(reference.read_text(path))
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not TOML ({problem})") from None
+    unknown = sorted(set(found) - set(keys))
+    if unknown:
+        raise error(f"{path}: unknown keys {', '.join(unknown)}")
+    try:
+        library = kits.library(reference.name_field(found.get("library"), path, "library", error)).name
+        corner = kits.corner(reference.name_field(found.get("corner"), path, "corner", error)).name
+    except kits.KitError as problem:
+        raise error(f"{path}: {problem}") from None
+    return found, library, corner
+
+
+def read_stages(found, path, error, last_least=0, default_copies=None):
+    """The 5 to 8 [[stage]] tables of a chain file; the last stage must have at least last_least copies."""
+    entries = found.get("stage")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise error(f"{path}: no [[stage]] tables")
+    low, high = STAGE_COUNT
+    if not low <= len(entries) <= high:
+        raise error(f"{path}: {len(entries)} stages, a chain has {low} to {high}")
+    stages = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: stage {number}"
+        unknown = sorted(set(entry) - {"cell", "pin", "when", "copies"})
+        if unknown:
+            raise error(f"{where}: unknown keys {', '.join(unknown)}")
+        copies = entry.get("copies", default_copies)
+        least = last_least if number == len(entries) else 0
+        if isinstance(copies, bool) or not isinstance(copies, int) or copies < least:
+            raise error(f"{where}: copies is {copies!r}, not a whole number of at least {least}")
+        stages.append(ChainStage(cell=reference.name_field(entry.get("cell"), where, "cell", error),
+                                 pin=reference.name_field(entry.get("pin"), where, "pin", error),
+                                 when=reference.name_field(entry.get("when"), where, "when", error, blank=True),
+                                 copies=copies))
+    return tuple(stages)
 
 
 def side_levels(cell, pin, when):

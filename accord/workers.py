@@ -1,4 +1,5 @@
 import ctypes
+import json
 import os
 import signal
 import subprocess
@@ -225,3 +226,20 @@ def work(folder, outputs, body):
         (folder / reference.ERROR).write_text(traceback.format_exc())
         return str(error) or type(error).__name__
     return None
+
+
+def json_results(job_list, limit, since, result, error):
+    """Run the jobs and read each one's JSON result, in order; a failed job or a garbled result raises error."""
+    with reference.locked([job.folder for job in job_list]):
+        run(job_list, limit, since)
+        failed = [job for job in job_list if not job.ok]
+        if failed:
+            raise error("; ".join(f"{job.name}: {job.message}" for job in failed))
+        found = []
+        for job in job_list:
+            path = job.folder / result
+            try:
+                found.append(json.loads(reference.read_text(path)))
+            except json.JSONDecodeError as problem:
+                raise error(f"{path}:{problem.lineno}: not valid JSON ({problem.msg})") from None
+    return found

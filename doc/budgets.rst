@@ -1028,6 +1028,83 @@ A chain runs in a worker of its own, which loads one deck with the models and ev
 
 The committed delays were written again at commit ad29fd3, when the driver took its copies of stage 1, by ``accord playback --simulate --write --jobs 4`` with four workers at a time. The eight chains took 50 s in all, from 14.7 s (hd-4) to 34.7 s (hd-3) each. Loading the deck takes 9 to 14 s of each chain, and the transients 3 to 24 s. hd-3 is the dearest. It holds three o21ai_4 stages, whose hd netlist has 24 devices against 6 with multipliers in hdll, and 20 copies. Recomputing the gate of every committed chain from the committed files takes under a second. ``taskset -c 0,1 make playback JOBS=2`` at commit 19df7c0, which recomputes every chain and simulates hd-4 and hdll-4 afresh side by side, took 16.8 s on two cores. Its two chains took 14.2 s and 15.2 s, and repeated each of their 28 committed delays within 0.1 %.
 
+Timed paths
+-----------
+
+Each chain runs in a worker of its own, which loads one deck with the models, every stage and copy, and runs one transient per output edge at a fixed 1 ps step. The rows come from ``accord timed --simulate --write --jobs 4`` on a clean clone of commit bccc1c8, four workers at a time on the 8 cores, in seconds of wall time. The ten chains took 27.6 s in all, and every run ended at its first length (the ramp and 2 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - stages
+     - deck load
+     - rise
+     - fall
+     - total
+   * - hd-1
+     - 7
+     - 5.7
+     - 0.5
+     - 0.5
+     - 6.7
+   * - hd-2
+     - 8
+     - 7.1
+     - 2.0
+     - 2.1
+     - 11.2
+   * - hd-3
+     - 7
+     - 6.1
+     - 2.0
+     - 2.0
+     - 10.1
+   * - hd-ss
+     - 5
+     - 5.8
+     - 0.4
+     - 0.4
+     - 6.5
+   * - hd-ff
+     - 5
+     - 6.1
+     - 0.3
+     - 0.2
+     - 6.6
+   * - hdll-1
+     - 6
+     - 6.2
+     - 0.4
+     - 0.4
+     - 7.1
+   * - hdll-2
+     - 8
+     - 6.6
+     - 1.3
+     - 1.2
+     - 9.1
+   * - hdll-3
+     - 7
+     - 6.4
+     - 0.8
+     - 0.8
+     - 8.0
+   * - hdll-ss
+     - 5
+     - 6.1
+     - 0.4
+     - 0.3
+     - 6.8
+   * - hdll-ff
+     - 5
+     - 6.3
+     - 0.3
+     - 0.3
+     - 6.9
+
+``make timed``, which times the 24 chain edges in OpenSTA and simulates hd-1 and hdll-1 afresh, took 14.2 s of wall time at commit bccc1c8 with the working tree's changes, on 8 cores while nothing else ran. One OpenSTA run of a chain on a committed library takes under a second.
+
 Grid bench
 ----------
 

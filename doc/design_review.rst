@@ -649,3 +649,80 @@ Before the writer was built, one reviewer who had no part in the plan read the i
 The reviewers confirmed that the effort lines carry the committed pin capacitance of every pin (all 248 lines within 1e-9, and the greatest over states equal to the committed ``rise_capacitance_ff`` and ``fall_capacitance_ff`` on all 44 pins), that a Liberty written by the plan passed ``signoff``'s liberty, logic, arcs and reference checks for all 11 cells of each library at tt (kit median 9.59 % on hd and 12.07 % on hdll), that OpenSTA takes the slowest conditional state when no case is set (hd a21oi_2 C to Y 96.2 ps, against 77.3 ps with A1 = 0 and A2 = 1), that a21oi_2 written ``positive_unate`` fails ``signoff``'s sense item, and that ``[[rebuilt]]`` pairs files by their path under the glob and ignores a comment. With the square-root axis no fresh point of the seeds 7, 11 and 13 missed the bound (1056 random points, worst 0.816), where ln load missed at one (1.080), and no refined axis reached 25 points under either form.
 
 While the mapping test was built, ABC failed with status 6 on the CI sample of inv_1, nand3_1 and hd xor2_1, as L2 foresaw for a library without nand2_1 or nor2_1. The sample now holds nand2_1 and buf_1 of both libraries, so that its own Liberty maps.
+
+Review of the timed paths
+-------------------------
+
+Before the timed paths were built, one reviewer who had no part in the plan read the issue, the architecture and the planned change and tried to break it. The plan held chains of 5 to 8 cells in ``sta/``, a Verilog netlist and an OpenSTA script generated from each, an ngspice expansion from the DC state with an ideal input ramp, committed ngspice delays, a strict reader of OpenSTA's full path report, the 10 % gate per chain and edge, and ``accord:timed:`` rows that leave the cells of a missed chain out of the written library. The reviewer ran OpenSTA 3.1.0 on the committed libraries with netlists of its own, looked the tables up with a bilinear lookup of its own, and simulated chains in batch ngspice as the plan described them (trap at 1 ps against 0.25 ps, gear, tt and ss). It ran no CI and no whole ``accord timed``, because neither existed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A row could list a missed chain's cells with no evidence. The writer would then leave them out, the chain could no longer be timed, and nothing would recompute the miss, so a stale or made-up row would switch the gate off.
+     - high
+     - A chain whose cell is absent from a committed library is timed on a library written with every committed model (``--every-cell``), so every chain is judged whatever the rows say. Each row of a missed chain's cells must give the measured miss (``hd-1 rise +12.00 %``), and a row whose cell is in no missed chain fails.
+     - ``test_a_listed_miss_with_its_error_passes_and_a_wrong_one_fails``, ``test_a_listed_cell_without_a_miss_must_go``, ``test_a_committed_library_without_a_chain_cell_times_it_on_every_committed_model``
+   * - T2
+     - Leaving out every cell of a missed chain cascades. A miss of the hd sample chain takes inv_1 out at every corner, which empties the ss_n40C_1v44 and ff_100C_1v95 libraries and the tau of the effort model, and without nand2_1 and buf_1 ABC cannot map.
+     - medium
+     - Kept as the architecture gives it, one chain's cells together. A written library without any cell fails its write, so such a miss fails CI outright. A stage-by-stage attribution was not taken, because stages of passing paths lie 17 % from ngspice (hd-3, stage 7 rise) while the path is within 3.6 %.
+     - none
+   * - T3
+     - The plan took a slew derate of 1.0 for both kits, but hdll declares ``slew_derate_from_library : 0.75``. At 800 ps and 60 fF an hdll chain's rise came out -4.3 % against -0.4 % with the derate.
+     - high
+     - The ramp is taken from the header's slew thresholds and derate, as the grid bench does (``measure.ramp_duration``). The deck line of each delays file says so.
+     - the committed hdll chains, ``test_the_ngspice_path_delays_repeat_in_a_batch_deck_written_here`` (hd)
+   * - T4
+     - OpenSTA merges the output slew over every arc from the same input pin, whatever the ``when`` state and the case constants. hd a21oi_2 B1 with A1 = A2 = 0 at 200 ps and 20 fF takes the delay of its own state (216.665 ps) but the slew of the slowest B1 state (0.244 ns against 0.173 ns), so a path through a multi-state cell comes out slower than its states' own tables give (835.98 ps against 814.76 ps from the states' own tables, +2.6 %, for the stages of hd-1 at 200 ps and 20 fF).
+     - medium
+     - Kept. The gate compares what OpenSTA reports, as a user runs it with ``set_case_analysis``. The bias is stated in the method, and ``runs/timed.md`` gives the output slews of both tools.
+     - ``runs/timed.md``
+   * - T5
+     - A load or slew past the table is extrapolated in the path report without a word (hdll xor2_1 B at 800 ps into 60 fF, past its 49 fF).
+     - medium
+     - Each script runs ``report_check_types -max_slew -max_capacitance -violators``, whose output fails the reader, and the chain loads lie within every cell's ``max_capacitance``.
+     - ``test_a_violation_of_the_tables_fails``
+   * - T6
+     - The sample's library lacks most chain cells, so the rule for absent cells either failed the sample or skipped silently.
+     - medium
+     - A committed library (``--liberty``) must time every chain of its library and corner. A sample (``--sample``) times the chains whose cells it holds and prints the others.
+     - ``test_a_chain_of_a_corner_without_its_library_fails``, the output of ``make timed``
+   * - T7
+     - One positive-unate stage per library let xor2_1 and mux2i_1 pass through negative arcs only.
+     - medium
+     - Every cell that has a positive-unate arc must be timed through one.
+     - ``test_a_cell_timed_only_through_a_negative_arc_fails``
+   * - T8
+     - A stage of a slow input into a light load has a negative delay (hd inv_8 at 800 ps, -19.7 ps), which a reader of positive delays refuses, and a 0.1 % repeat is too tight for stages of a few ps.
+     - medium
+     - Stage delays may be negative, path delays and slews may not. A fresh run must repeat within the committed-model tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
+     - ``test_a_negative_stage_delay_is_read``, ``test_a_fresh_run_must_repeat_the_committed_values``
+   * - T9
+     - OpenSTA's report begins with an ``input external delay`` row, a warning goes to stdout with exit code 0, and a Tcl error gives exit code 1.
+     - medium
+     - The reader takes the external-delay row, matches the header lines exactly, requires exit code 0 and an empty stderr, and fails on any warning or ``No paths found.``.
+     - ``test_a_bad_report_fails``, ``test_a_missing_cell_fails``
+   * - T10
+     - A ramp that ends between steps has stopped the grid bench with a time step too small.
+     - low
+     - The chain's ramp starts as the grid bench's does, ending on a whole step, and the stop time is a whole number of steps.
+     - the committed runs
+   * - T11
+     - The path gate hides stage errors of -11 % and +10 % on a path within 1.8 %.
+     - low
+     - ``runs/timed.md`` gives the range of stage errors of each path. They are not gated.
+     - ``runs/timed.md``
+   * - T12
+     - The delays file named the stages, transition and load, but not the deck, so a change of step or ramp would leave the committed delays stale without notice.
+     - low
+     - A deck line (method, reltol, step, gmin and the ramp's rule) is written and compared on every read.
+     - ``test_a_garbled_delays_file_fails``
+
+The reviewer confirmed that ``set_case_analysis`` selects each ``when`` state's delay (hd a21oi_2 B1 rise 216.665, 257.097 and 275.844 ps for its three states, each equal to its own table) and that OpenSTA takes the slowest state with no case set, that the edge marks follow mux2i_1 S as its sense flips, that its own bilinear lookup equals OpenSTA on an inv_1 chain, that trap at 1 ps agrees with 0.25 ps within 0.01 % on an hdll chain at 800 ps and 60 fF, that every net of its chains crossed 50 % exactly once from the DC state, that the run length needed no doubling at tt or ss, and that each STA run took under a second.

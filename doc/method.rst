@@ -353,7 +353,7 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
      - Liberty against the kit's tables (``signoff`` reference)
      - median 25 % on plain netlists
 
-The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The unseen-point gate runs in ``accord check-models`` (NLDM grid and model). The other gates come with the Liberty writer and the timed paths.
+The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The unseen-point gate runs in ``accord check-models`` (NLDM grid and model), the timed-path gate in ``accord timed`` (Timed paths) and the kit-table median in ``signoff`` (Written library).
 
 The reference data of every characterised cell at tt_025C_1v80, and of inv_1 at ss_n40C_1v44 and ff_100C_1v95, is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines and with every line ending in LF. At tt_025C_1v80 a cell of the specification that is not committed must stand as ``accord:cell:LIBRARY/CELL`` in ``signoff/pending``. At another corner one row ``accord:corner:LIBRARY/CORNER`` may stand for them instead, and its reason must name each absent cell. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error.
 
@@ -654,7 +654,7 @@ Written library
 
 Conditional arcs are written as hdll ships them, one group per sensitising state and no unconditional group, on hd too. OpenSTA takes the slowest state when no case is set. The pin capacitances of the effort lines are the committed pin figures of each state and input edge, so the written values equal the committed ``rise_capacitance_ff`` and ``fall_capacitance_ff`` (``test_capacitance_equals_the_committed_greatest_over_states``). hdll's ``driver_model : "snps_predriver"`` and its ``define`` are left out, because the grid's input edges are straight ramps. Power, leakage, wire loads and the hd ``normalized_driver_waveform`` are not written.
 
-When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is printed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning. The writer recomputes the unseen-point gate of the model that it writes and of the committed model of every other corner, and reads the fanout-3 gate from the committed reference data of every corner. A cell that is left out must stand as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, and a listed cell must be left out, or the command exits with 1. ``--every-cell`` writes every named cell whatever the rule says, which only the wrong-sense fault's configuration uses.
+When any arc of a cell misses a gate at any corner, the whole cell is left out of the Liberty of every corner, and the failing arc is printed with its measured error. A cell without its slowest conditional arc would let OpenSTA time every path through the fast state with no warning. The writer recomputes the unseen-point gate of the model that it writes and of the committed model of every other corner, and reads the fanout-3 gate from the committed reference data of every corner. A cell that is left out must stand as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, and a listed cell must be left out, or the command exits with 1. A cell listed as ``accord:timed:LIBRARY/CELL`` after a missed timed path is left out too (Timed paths). ``--every-cell`` writes every named cell whatever the rule says, which only the wrong-sense fault's configuration uses.
 
 The committed libraries ``libs/tt_025C_1v80/LIBRARY.lib`` hold every committed cell that passes and are written by ``accord publish-liberty`` from the committed models alone, with the command and commit in their first line. ``accord check-liberty``, which ``make test`` runs, writes each again with that command and commit and requires every word to agree and every number within 1e-6. ``make liberty`` writes the sample's Liberty with ``--fresh``, which takes every model from the build and fails where the build has none, so that CI never writes the sample from the committed models. The sample's Liberty of the last ``make liberty`` is committed in ``libs/sample/CORNER/`` by ``make sample``, and ``signoff``'s ``[[rebuilt]]`` compares it with the one that CI writes.
 
@@ -687,6 +687,58 @@ nand2_1 and buf_1 belong to the sample because ABC cannot map a library without 
 In the run of ``runs/liberty.md`` (commit e6065ef) every configuration ends in SIGNOFF PASS, with every arcs item of ``signoff``'s own points within 5 % or 2 ps. The median error against the kit's tables is 9.71 % (hd) and 12.23 % (hdll) for the committed libraries at tt_025C_1v80, and 20.07 % and 13.29 % (hd) and 13.07 % and 9.67 % (hdll) for inv_1 at ss_n40C_1v44 and ff_100C_1v95, against the 25 % of plain netlists.
 
 Yosys maps ``synth/datapath.v``, a 4-bit adder with a comparator and an inverted select, with ``abc -liberty`` on each written library, and ``accord synth`` proves the mapped netlist equivalent to the design with ``miter`` and ``sat`` over the cell models that ``read_liberty`` builds from the written ``function`` strings. The mapping depends on nand2_1 or nor2_1 and on buf_1 or buf_2, which the command names, and ``make synth`` also maps a copy of each committed library without nand2_1, which maps through nor2_1.
+
+Timed paths
+-----------
+
+OpenSTA times explicit chains of 5 to 8 cells on every written library, and ngspice simulates the same chains on the kit netlists. Each chain is a TOML file in ``sta/`` that gives its library, corner, input transition (``transition_ps``, in the library's own slew measure), output load (``load_ff``) and stages. A stage is an arc of a cell, named by its pin and side state as the catalogue names it, with a count of dangling copies of the next stage's pin on its output (of its own pin on the last stage). ``accord timed --write-scripts`` writes from it a structural Verilog netlist and an OpenSTA script beside it. The netlist gives every side pin of every stage its own input port, and the script reads the Liberty named by ``LIBERTY``, sets the input transition and the output load, fixes each side port with ``set_case_analysis`` to the stage's state, reports the paths to both output edges with ``report_checks -unconstrained -format full``, and runs ``report_check_types -max_slew -max_capacitance -violators``. Both files say that they are generated, and ``accord timed`` fails when either differs from what the chain gives.
+
+The ngspice expansion holds the kit subcircuit of every cell, an ideal input ramp as OpenSTA's input port has it, every side pin tied to its rail, each stage's output wired to the next stage's pin and to its copies, and a capacitor of the output load on the last net. Each stage is therefore loaded by the transistors of what follows it and not by the written pin capacitance, so the path also proves the written capacitances. Each output edge is its own transient from the DC state, trap with a fixed 1 ps step and reltol 1e-4, as the grid bench runs. The ramp's full swing is the transition times the header's derate over the span of its slew thresholds (0.75 on hdll), and it ends on a whole step. The run lasts the ramp and 2 ns, and is doubled, at most three times, while the output has not passed its far slew threshold. Every net must cross its threshold exactly once. The path delay runs from the input's threshold to the output's, and the stage delays and the output slew are kept beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - corner
+     - transition, load
+     - stages
+   * - hd-1
+     - tt_025C_1v80
+     - 50 ps, 5 fF
+     - nand3_1 C, xor2_1 A when !B, inv_1 (two copies), buf_1, nand2_1 B, xor2_1 B when A, inv_1
+   * - hdll-1
+     - tt_025C_1v80
+     - 50 ps, 5 fF
+     - nand3_1 C, inv_1 (two copies), buf_1, nand2_1 B, nand3_1 A (one copy), inv_1
+   * - hd-2, hdll-2
+     - tt_025C_1v80
+     - 200 ps, 20 fF
+     - a21oi_2 B1 when !A1&!A2, o21ai_4 A1 (one copy), inv_8 (four copies), mux2i_1 S when A0&!A1, nor2_1 A, xor2_1 B when A, buf_2, mux2i_1 A0 when !A1&!S
+   * - hd-3, hdll-3
+     - tt_025C_1v80
+     - 800 ps, 60 fF
+     - inv_1 (three copies), nor2_1 B, a21oi_2 A1 when A2&!B1, buf_2 (one copy), o21ai_4 B1 when A1&A2, xor2_1 A when !B, inv_8
+   * - hd-ss, hdll-ss
+     - ss_n40C_1v44
+     - 300 ps, 10 fF
+     - five inv_1 with 1, 2, 3, 1 and 0 copies
+   * - hd-ff, hdll-ff
+     - ff_100C_1v95
+     - 30 ps, 3 fF
+     - five inv_1 with 0, 2, 1, 3 and 0 copies
+
+Chains 1 hold only the CI sample's cells, so that they are also timed on the sample's library that CI writes. Across the chains every written cell appears, and buf_1, buf_2, xor2_1 and mux2i_1 through a positive-unate arc. The ngspice delays are committed beside each chain as ``NAME.delays.csv`` by ``accord timed --simulate --write``, with the command, commit, chain and deck in their first lines. ``make timed`` times every chain from the committed delays on the committed libraries (``--liberty``) and on the sample's libraries just written at the three corners (``--sample``), and then simulates hd-1 and hdll-1 afresh, which must repeat their committed values within the committed-model tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
+
+OpenSTA's output is read line by line against the full path report: the four header lines, the column line, one row for the external delay, the input port, every stage's input and output pin in the chain's order and the output port, each with its edge as the stage senses give it and a time equal to the time before plus its delay, then the arrival line and ``(Path is unconstrained)``, for each edge, and a closing line that the script prints. A warning, an error, ``No paths found.``, a violation report, any other line, a non-zero exit code or a word on stderr fails the check with exit code 2.
+
+The gate is OpenSTA's path delay within 10 % of ngspice's for every chain and edge. A committed library must time every chain of its library and corner, and a chain whose cell the library lacks is timed on a library written from every committed model of that corner instead (``build/timed/CORNER/LIBRARY.lib``), so every chain is judged whatever the whole-cell rule left out. Every cell of each given library must be in a timed chain, through a positive-unate arc where it has one. When a chain misses, every cell of it must stand as ``accord:timed:LIBRARY/CELL`` in ``signoff/pending`` with a reason that gives the miss as ``CHAIN EDGE +12.00 %``, and the writer leaves such a cell out of every written library. A row whose cell is in no missed chain fails.
+
+OpenSTA merges the output slew of a pin over every arc from the same input, whatever its ``when`` state and the case constants, so a path through a cell with several states of one pin takes the slew of the slowest state and comes out slower than that state's own tables give. The gate compares what OpenSTA reports, and ``runs/timed.md`` gives the output slews of both tools and the range of each path's stage errors, which are not gated.
+
+Error histograms
+----------------
+
+``accord histograms`` draws one figure per library and corner into ``runs/histograms/LIBRARY.CORNER.png``. Its first two panels count the unseen-point errors of delay and slew, per output edge, over every arc of the committed models, recomputed as ``accord check-models`` gates them and given as the signed error over the gate's bound (5 % or 2 ps). The third panel counts the written library's errors against the kit's tables, (own - kit) / kit in percent for the delay and transition tables, from ``signoff``'s ``models/reference.CORNER.csv`` of the library configurations. The bins are fixed (0.1 of the bound, 5 %), and values past the outer edges are counted apart and printed. A kit delay at or below zero has no relative error and is counted and printed as left out. ``make histograms``, which ``make test`` runs after ``make signoff``, draws them into ``build/histograms/``. The PNG files say in their metadata what wrote them.
 
 Faults
 ------

@@ -18,7 +18,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, times every chain of `sta/` with OpenSTA on the committed libraries and on the sample's against its committed ngspice delays and simulates one chain of each library afresh, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), draws the error histograms of each library into `build/histograms/`, and prints `signoff/pending`.
 
 The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The committed models are renewed by `make models`, which runs the grid of every characterised cell on the committed reference data, copies the model files into `libs/models/` and writes `runs/grid-tt.md`. From a clean checkout of the committed models, `make libraries` writes `libs/tt_025C_1v80/`, and after `make run grid corners liberty` the sample's Liberty files are copied into `libs/sample/` by `make sample`.
 
@@ -45,11 +45,26 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 | `accord check-model CASE ...` | the ring model's delay, current and leak share against cases of closed-form values |
 | `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
 | `accord playback [CASE ...] [--simulate [--write]] [--stages] [--jobs N]` | effort playback: the sum of (g * h + p) * tau of every chain case in `tests/cases/chains/` against its committed ngspice delays within 10 %, a miss passing only when every cell of the chain is listed in `signoff/pending` as left out of the effort model, and with `--simulate` the chains run afresh against those delays within 0.1 % (Effort playback in [Method](doc/method.rst)) |
+| `accord timed [CHAIN ...] [--liberty LIB ...] [--sample LIB ...] [--simulate [--write]] [--write-scripts] [--stages] [--report F] [--jobs N]` | time every chain of `sta/` with OpenSTA on each written library and compare its path delays with the committed ngspice delays within 10 %, a committed library (`--liberty`) timing every chain of its library and corner and a sample (`--sample`) the chains whose cells it holds, a miss passing only when every cell of the chain is listed as `accord:timed:LIBRARY/CELL` with its error; with `--simulate` the chains run afresh against their committed delays (Timed paths in [Method](doc/method.rst)) |
+| `accord histograms [--corner C] [--configs NAME ...] [--build B] [--root R] [--output D]` | draw each library's unseen-point errors and its errors against the kit's tables from the saved `signoff` runs (Error histograms in [Method](doc/method.rst)) |
 | `accord design-chain --library L --output F CELL:PIN[:WHEN] ...` | write a chain case with the least copies per stage, and of stage 1 on the driving inv_1, that put g * h of both edges between 2 and 6 |
 
 Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
 
 `accord run` checks every name before it starts a worker. It records the cells of the run, with its command line and commit, in `build/CORNER/LIBRARY/cells.json`, and `extract`, `prove` and `report` expect complete raw data for each of them, so a cell that failed must be run again before the folder can be proved. The run and `extract` hold an exclusive lock on each library folder they write, while `prove`, `report`, `publish` and `elr` hold a shared one, so no folder is written while another command reads or writes it, and the second command is refused at once. `run`, `elr` and `check-fixture` load libngspice before they touch any folder. A worker writes its `raw.json` only when every bench has ended, through a temporary file and a rename. A line on stderr marks the end of each bench of each cell with the elapsed time. One SIGINT, SIGTERM or SIGHUP stops the run within a second or so. The workers are killed, a cell that did not finish leaves no `raw.json`, and a cell whose worker had not started keeps the files of its earlier run.
+
+## Release 2 figures
+
+Every figure below is at tt_025C_1v80 and comes from the project's own ngspice runs.
+
+| figure | hd | hdll | run |
+|---|---|---|---|
+| worst unseen-point error, over the bound of 5 % or 2 ps | 0.750 (nor2_1 A:!B fall delay, -4.14 %) | 0.515 (a21oi_2 B1 rise slew, +2.87 %) | [runs/grid-tt.md](runs/grid-tt.md), models of `accord grid` at commit 4872afc |
+| median error against the kit's tables, every written cell | 9.71 % | 12.23 % | [runs/liberty.md](runs/liberty.md), `signoff` at commit e6065ef |
+| worst timed-path error, OpenSTA against ngspice | +5.50 % (hd-3 fall) | +4.61 % (hdll-3 rise) | [runs/timed.md](runs/timed.md), delays of `accord timed --simulate --write` at commit bccc1c8 |
+| worst effort-playback error, g and p against ngspice | +7.04 % (hd-4 rise) | +8.23 % (hdll-4 rise) | `accord playback --simulate --write` at commit ad29fd3, [Method](doc/method.rst) (Effort playback) |
+
+The error histograms of each library are in [runs/histograms/](runs/histograms).
 
 ## Sign-off
 
