@@ -541,3 +541,17 @@ def test_the_command_exits_with_two_on_a_missing_liberty(tmp_path, capsys):
 def test_write_needs_simulate(capsys):
     assert cli.main(["timed", "--root", str(ROOT), "--write"]) == 2
     assert "needs --simulate" in capsys.readouterr().err
+
+
+def test_the_report_names_the_delays_run_and_the_worst_path():
+    chain = timed.read_chain(ROOT / "sta" / "hd-1.toml")
+    delays = timed.read_delays(chain)
+    verdicts = [Verdict("hd-1", Path("a.lib"), "rise", 103.0, 100.0), Verdict("hd-1", Path("a.lib"), "fall", 94.0, 100.0)]
+    details = {("hd-1", verdict.edge, "a.lib"): {"stages": [(10.0, 8.0), (20.0, 25.0)], "slew": (30.0, 31.0)}
+               for verdict in verdicts}
+    for order in (verdicts, verdicts[::-1]):
+        text = timed.report_text(timed.Timing(order, details, []), {"hd-1": chain}, {"hd-1": delays}, "accord timed",
+                                 "0123456789ab")
+        assert f"`{delays.command}` at commit {delays.commit}" in text
+        assert "| hd-1 | `a.lib` | fall | 94.00 | 100.00 | -6.00 % | -20.0 to +25.0 % | 30.0 against 31.0 |" in text
+        assert text.rstrip().endswith("The worst path is hd-1 fall on `a.lib` at -6.00 %.")
