@@ -733,7 +733,7 @@ OpenSTA's output is read line by line against the full path report: the four hea
 
 The gate is OpenSTA's path delay within 10 % of ngspice's for every chain and edge. A committed library must time every chain of its library and corner, and a chain whose cell the library lacks is timed on a library written from every committed model of that corner instead (``build/timed/CORNER/LIBRARY.lib``), so every chain is judged whatever the whole-cell rule left out. Every cell of each given library must be in a timed chain, through a positive-unate arc where it has one. When a chain misses, every cell of it must stand as ``accord:timed:LIBRARY/CELL`` in ``signoff/pending`` with a reason that gives the miss as ``CHAIN EDGE +12.00 %``, and the writer leaves such a cell out of every written library. A row whose cell is in no missed chain fails.
 
-In the run of ``runs/timed.md`` (delays of commit bccc1c8) every one of the 24 chain edges lies within 5.50 % (hd-3 fall, +5.50 %), and the hdll chains within 4.61 % (hdll-3 rise). OpenSTA is slower than ngspice on every path at tt_025C_1v80 through the larger cells and faster on the inv_1 chains of ss_n40C_1v44 and ff_100C_1v95 (-0.92 % to -3.70 %). Single stages lie from -16.2 % to +21.4 % of ngspice inside paths that pass, because a stage's error moves the input edge of the next stage the other way, and OpenSTA's output slew at a light load is up to 16 % below ngspice's (hd-ss fall, 70.5 against 83.9 ps), where the input edge from a real gate has a slower tail than the ramp of the tables.
+In the run of ``runs/timed.md`` (delays of commit bccc1c8) every one of the 24 chain edges lies within 5.50 % (hd-3 fall, +5.50 %), and the hdll chains within 4.61 % (hdll-3 rise). OpenSTA is slower than ngspice on every path at tt_025C_1v80 through the larger cells and faster on the inv_1 chains of ss_n40C_1v44 and ff_100C_1v95 (-0.92 % to -3.70 %). Single stages lie from -16.2 % to +21.4 % of ngspice inside paths that pass, and the errors of neighbouring stages largely cancel (hd-2 fall: stages from -3.8 % to +21.4 %, path +2.80 %). OpenSTA's output slew at a light load is up to 16 % below ngspice's (hd-ss fall, 70.5 against 83.9 ps), for a reason that no run here has isolated.
 
 OpenSTA merges the output slew of a pin over every arc from the same input, whatever its ``when`` state and the case constants, so a path through a cell with several states of one pin takes the slew of the slowest state and comes out slower than that state's own tables give. The gate compares what OpenSTA reports, and ``runs/timed.md`` gives the output slews of both tools and the range of each path's stage errors, which are not gated.
 
