@@ -79,9 +79,13 @@ timed-report:
 	  --sample $(foreach corner,$(CORNER) $(OTHER_CORNERS),$(foreach library,$(LIBRARIES),libs/sample/$(corner)/$(library).lib)) \
 	  --report runs/timed.md
 
-# unseen-point and kit-table errors of each library, from the saved signoff runs of the committed libraries
+# unseen-point and kit-table errors of each library and corner, from the saved signoff runs that judge its library
 histograms:
 	$(PYTHON) -m accord histograms --corner $(CORNER) --configs hd-library hdll-library --output $(HISTOGRAMS)
+	@for corner in $(OTHER_CORNERS); do \
+	  $(PYTHON) -m accord histograms --corner $$corner --configs hd-corners hdll-corners --output $(HISTOGRAMS) \
+	    || exit $$?; \
+	done
 
 # every committed library from the committed models
 libraries:

@@ -740,7 +740,7 @@ OpenSTA merges the output slew of a pin over every arc from the same input, what
 Error histograms
 ----------------
 
-``accord histograms`` draws one figure per library and corner into ``runs/histograms/LIBRARY.CORNER.png``. Its first two panels count the unseen-point errors of delay and slew, per output edge, over every arc of the committed models, recomputed as ``accord check-models`` gates them and given as the signed error over the gate's bound (5 % or 2 ps). The third panel counts the written library's errors against the kit's tables, (own - kit) / kit in percent for the delay and transition tables, from ``signoff``'s ``models/reference.CORNER.csv`` of the library configurations. The bins are fixed (0.1 of the bound, 5 %), and values past the outer edges are counted apart and printed. A kit delay at or below zero has no relative error and is counted and printed as left out. ``make histograms``, which ``make test`` runs after ``make signoff``, draws them into ``build/histograms/``. The PNG files say in their metadata what wrote them.
+``accord histograms`` draws one figure per library and corner into ``runs/histograms/LIBRARY.CORNER.png``. Its first two panels count the unseen-point errors of delay and slew, per output edge, over every arc of the committed models, recomputed as ``accord check-models`` gates them and given as the signed error over the gate's bound (5 % or 2 ps). The third panel counts the written library's errors against the kit's tables, (own - kit) / kit in percent for the delay and transition tables, from ``signoff``'s ``models/reference.CORNER.csv`` of the configuration that judges the library at that corner (``hd-library`` and ``hdll-library`` at tt_025C_1v80, ``hd-corners`` and ``hdll-corners``, inv_1 alone, at ss_n40C_1v44 and ff_100C_1v95). The bins are fixed (0.1 of the bound, 5 %), and values past the outer edges are counted apart and printed. A kit delay at or below zero has no relative error and is counted and printed as left out. ``make histograms``, which ``make test`` runs after ``make signoff``, draws them into ``build/histograms/``. The PNG files say in their metadata what wrote them.
 
 Faults
 ------

@@ -18,7 +18,7 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, times every chain of `sta/` with OpenSTA on the committed libraries and on the sample's against its committed ngspice delays and simulates one chain of each library afresh, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), draws the error histograms of each library into `build/histograms/`, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, times every chain of `sta/` with OpenSTA on the committed libraries and on the sample's against its committed ngspice delays and simulates one chain of each library afresh, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), draws the error histograms of each library at the three corners into `build/histograms/`, and prints `signoff/pending`.
 
 The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The committed models are renewed by `make models`, which runs the grid of every characterised cell on the committed reference data, copies the model files into `libs/models/` and writes `runs/grid-tt.md`. From a clean checkout of the committed models, `make libraries` writes `libs/tt_025C_1v80/`, and after `make run grid corners liberty` the sample's Liberty files are copied into `libs/sample/` by `make sample`.
 
@@ -64,7 +64,7 @@ Every figure below is at tt_025C_1v80 and comes from the project's own ngspice r
 | worst timed-path error, OpenSTA against ngspice | +5.50 % (hd-3 fall) | +4.61 % (hdll-3 rise) | [runs/timed.md](runs/timed.md), delays of `accord timed --simulate --write` at commit bccc1c8 |
 | worst effort-playback error, g and p against ngspice | +7.04 % (hd-4 rise) | +8.23 % (hdll-4 rise) | `accord playback --simulate --write` at commit ad29fd3, [Method](doc/method.rst) (Effort playback) |
 
-The error histograms of each library are in [runs/histograms/](runs/histograms).
+The error histograms of each library and corner are in [runs/histograms/](runs/histograms), written by `make histograms HISTOGRAMS=runs/histograms` after `make signoff`.
 
 ## Sign-off
 
