@@ -33,9 +33,9 @@ def prove(build, corner, libraries):
         print(f"fanout-3 {name} {corner}: {len(rows) - len(misses)} of {len(rows)} arcs and edges within bound")
         for miss in misses:
             failed = True
-            print(f"  miss {miss['cell']} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
+            print(f"accord: fanout-3 miss {miss['cell']} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
                   f"T0 + 3 * T1 = {miss['predicted_ps']:.2f} ps, stage {miss['stage_ps']:.2f} ps "
-                  f"({miss['error_pct']:+.2f} %, {miss['ratio']:.2f} of the bound)")
+                  f"({miss['error_pct']:+.2f} %, {miss['ratio']:.2f} of the bound) at {corner}", file=sys.stderr)
 
         # the first transition from rest is reported, never gated
         for past in fanout3_misses(rows, "fo3_rest_ps"):
@@ -48,9 +48,9 @@ def prove(build, corner, libraries):
               f"{100 * ELR_TOLERANCE:g} % of C times the 50 to 100 % integral")
         for miss in misses:
             failed = True
-            print(f"  miss {miss['cell']} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
+            print(f"accord: step miss {miss['cell']} {miss['pin']} when {miss['when'] or '-'} {miss['edge']}: "
                   f"step {miss['measured_ps']:.2f} ps, C times the integral {miss['expected_ps']:.2f} ps "
-                  f"({miss['error_pct']:+.2f} %)")
+                  f"({miss['error_pct']:+.2f} %) at {corner}", file=sys.stderr)
     return 1 if failed else 0
 
 
@@ -82,10 +82,16 @@ def command_run(arguments):
                 reference.writable(reference.cell_folder(build, corner, library, cell))
 
         commit = reference.commit()
+        earlier = {library: reference.recorded_runs(build, corner, library) for library in libraries}
         for library in libraries:
             reference.add_to_manifest(build, corner, library, cells, arguments.invocation, commit)
 
-        results = characterise(build, corner, libraries, cells, arguments.jobs, since)
+        # an interrupt leaves the cells not yet started with the raw data of an earlier run
+        try:
+            results = characterise(build, corner, libraries, cells, arguments.jobs, since)
+        finally:
+            for library in libraries:
+                reference.settle_manifest(build, corner, library, cells, earlier[library])
         failed = [f"{result['library']} {result['cell']}" for result in results if result["status"] != "ok"]
         if failed:
             raise AccordError(f"{len(failed)} of {len(results)} cells could not be characterised "
@@ -221,18 +227,22 @@ def command_report(arguments):
 
 
 def command_publish(arguments):
-    from .published import publish, published_path
+    from .published import prepare
 
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
+    # every table is made before any is written, so a library that fails leaves the others as they were
     with reference.locked(read_folders(arguments.build, [corner], libraries), shared=True):
-        for library in libraries:
-            reference.make_folder(published_path(arguments.root, corner, library).parent)
-            path, withheld = publish(arguments.build, corner, library, arguments.root, arguments.invocation)
-            print(f"wrote {path}")
+        tables = [prepare(arguments.build, corner, library, arguments.root, arguments.invocation)
+                  for library in libraries]
+        for path, text, withheld, kept in tables:
+            reference.make_folder(path.parent)
+            reference.write_atomic(path, text)
+            print(f"wrote {path}" + (f", keeping {len(kept)} committed cells that the build does not hold with "
+                                     "their own runs" if kept else ""))
             for cell in withheld:
-                print(f"  withheld {cell}: an arc misses the fanout-3 bound, so the cell must be listed in "
-                      "signoff/pending")
+                print(f"accord: withheld {cell}: an arc misses the fanout-3 bound, so the cell must be listed in "
+                      "signoff/pending", file=sys.stderr)
     return 0
 
 
@@ -246,7 +256,7 @@ def command_check_published(arguments):
     with reference.locked(folders, shared=True):
         problems = check(arguments.root, corner, libraries, arguments.build)
     for problem in problems:
-        print(f"  {problem}")
+        print(f"accord: {problem}", file=sys.stderr)
     print(f"committed reference data at {corner}: {len(problems)} problems")
     return 1 if problems else 0
 
@@ -265,8 +275,16 @@ def command_signoff_config(arguments):
 def command_bench(arguments):
     from .signoff_bench import fanout3_bench
 
+    cell = arguments.cell
+    if arguments.library:
+        library = kits.library(arguments.library)
+        if "__" in cell and not cell.startswith(library.name + "__"):
+            raise AccordError(f"cell {cell} is not in {library.name}")
+        cell = library.cell_name(cell)
+    elif "__" not in cell:
+        raise AccordError(f"cell {cell} is a short name, so --library must name its library")
     workers.check_libngspice()
-    return fanout3_bench(arguments.cell, os.environ)
+    return fanout3_bench(cell, os.environ)
 
 
 def command_check_fixture(arguments):
@@ -280,7 +298,7 @@ def command_check_model(arguments):
 
     problems = [problem for path in arguments.cases for problem in check_case(path)]
     for problem in problems:
-        print(problem)
+        print(f"accord: {problem}", file=sys.stderr)
     if problems:
         return 1
     print(f"ring model: {len(arguments.cases)} of {len(arguments.cases)} cases agree with their closed-form values")
@@ -296,18 +314,29 @@ def command_playback(arguments):
 
 
 def command_design_chain(arguments):
-    from .playback import case_text, design
+    from .playback import case_text, delays_path, design, replaced_chain
+
+    output = Path(arguments.output)
+    if output.exists() and not arguments.replace:
+        raise AccordError(f"{output}: already exists; --replace writes over it, and the chain's delays must then be "
+                          "simulated afresh")
+    before = replaced_chain(output) if output.exists() else None
 
     library, corner, stages, driver_copies, failures = design(arguments.root, arguments.library, arguments.corner,
                                                               arguments.stages)
     for failure in failures:
-        print(failure)
+        print(f"accord: {failure}", file=sys.stderr)
     if failures:
         return 1
-    output = Path(arguments.output)
     reference.write_atomic(output, case_text(library, corner, stages, arguments.invocation, driver_copies))
     print(f"wrote {output}: driver copies {driver_copies}, stage copies "
           f"{', '.join(str(stage.copies) for stage in stages)}")
+
+    delays = delays_path(output)
+    if delays.exists() and before != (library, corner, driver_copies, tuple(stages)):
+        print(f"accord: {delays}: simulated for the chain that {output} held before, so it is stale; "
+              f"`accord playback {shlex.quote(str(output))} --simulate --write` simulates the new chain",
+              file=sys.stderr)
     return 0
 
 
@@ -362,7 +391,7 @@ def command_elr(arguments):
 
 
 def command_grid(arguments):
-    from .grid import run_grid
+    from .grid import check_inputs, model_path, run_grid, verdict
 
     since = time.time()
     corner = kits.corner(arguments.corner).name
@@ -371,6 +400,7 @@ def command_grid(arguments):
              for cell in _named_cells(arguments.cells, libraries, corner)}
     # the cells with the most arcs start first, so that the last worker does not run alone for long
     pairs = sorted(found, key=lambda pair: -found[pair])
+    check_inputs(arguments.reference, corner, pairs, arguments.repeat)
     workers.check_libngspice()
     with reference.locked([reference.library_folder(arguments.build, corner, library)
                            for library in dict.fromkeys(library for library, _ in pairs)]):
@@ -382,7 +412,21 @@ def command_grid(arguments):
     if failed:
         raise AccordError(f"{len(failed)} of {len(results)} cells have no grid ({', '.join(failed)}), each with its "
                           f"traceback in {reference.ERROR} of its run folder")
-    return 0
+
+    # a miss of a cell that stands in the pending list as left out is reported and does not fail
+    from .models import liberty_key
+    from .published import PENDING, pending_keys
+
+    listed = pending_keys(Path(arguments.reference) / PENDING)
+    status = 0
+    for library, cell, _ in results:
+        line, misses = verdict(model_path(arguments.build, corner, library, cell), corner)
+        print(line)
+        for miss in misses:
+            known = liberty_key(library, cell) in listed
+            status = status if known else 1
+            print(f"accord: miss {miss}{', listed in ' + str(PENDING) if known else ''}", file=sys.stderr)
+    return status
 
 
 def command_grid_worker(arguments):
@@ -397,34 +441,46 @@ def command_grid_worker(arguments):
 
 
 def command_publish_models(arguments):
-    from .grid import MODEL, committed_path, read_model
+    from .grid import committed_path
+    from .models import check_build
 
     corner = kits.corner(arguments.corner).name
     libraries = kits.library_names(arguments.library)
     with reference.locked([reference.library_folder(arguments.build, corner, library) for library in libraries],
                           shared=True):
-        written = 0
-        for library in libraries:
-            for folder in sorted(reference.library_folder(arguments.build, corner, library).iterdir()):
-                source = folder / MODEL
-                if not source.is_file():
-                    continue
-                read_model(source)
-                target = committed_path(arguments.root, corner, library, folder.name)
-                target.parent.mkdir(parents=True, exist_ok=True)
-                reference.write_atomic(target, source.read_text())
-                print(f"wrote {target}")
-                written += 1
-    if not written:
-        raise AccordError(f"{arguments.build} holds no model files at {corner}")
+        # every file is read and checked before the first is written
+        found, problems = check_build(arguments.build, arguments.root, corner, libraries)
+        if not found and not problems:
+            raise AccordError(f"{arguments.build} holds no model files at {corner}")
+        for problem in problems:
+            print(f"accord: {problem}", file=sys.stderr)
+        if problems:
+            print(f"accord: {len(problems)} problems in the model files of {arguments.build}, so none is published",
+                  file=sys.stderr)
+            return 1
+        texts = [(committed_path(arguments.root, corner, library, cell), reference.read_text(path))
+                 for library, cell, path in found]
+        for target, text in texts:
+            reference.make_folder(target.parent)
+            reference.write_atomic(target, text)
+            print(f"wrote {target}")
     return 0
 
 
 def command_check_models(arguments):
-    from .models import check, describe_miss
+    from .models import ModelEdited, check, describe_miss
 
     corner = kits.corner(arguments.corner).name
-    problems, summary = check(arguments.root, corner, arguments.library, arguments.build, arguments.cells)
+    libraries = kits.library_names(arguments.library)
+    if arguments.cells is not None and arguments.build is None:
+        raise AccordError("--cells names the cells that the build must hold, so it needs --build")
+    folders = [] if arguments.build is None else [reference.library_folder(arguments.build, corner, library)
+                                                  for library in libraries]
+    with reference.locked(folders, shared=True):
+        try:
+            problems, summary = check(arguments.root, corner, libraries, arguments.build, arguments.cells)
+        except ModelEdited as error:
+            problems, summary = error.problems, error.summary
     for library, cell, model, checked in summary:
         worst = max(checked.values(), key=lambda found: found["worst"]["ratio"])
         arcs = sum(found["passes"] for found in checked.values())
@@ -432,7 +488,7 @@ def command_check_models(arguments):
               f"{worst['worst']['ratio']:.3f} of the bound")
         for key, found in checked.items():
             if not found["passes"]:
-                print(f"  miss {describe_miss(key, found['worst'])}")
+                print(f"accord: miss {describe_miss(key, found['worst'])}", file=sys.stderr)
     for problem in problems:
         print(f"accord: {problem}", file=sys.stderr)
     if problems:
@@ -442,13 +498,20 @@ def command_check_models(arguments):
 
 
 def command_grid_report(arguments):
-    from .models import check
+    from .models import ModelEdited, check
     from .reports import grid_report
 
     corner = kits.corner(arguments.corner).name
-    problems, summary = check(arguments.root, corner, arguments.library)
+    try:
+        problems, summary = check(arguments.root, corner, arguments.library)
+    except ModelEdited as error:
+        problems = error.problems
+    for problem in problems:
+        print(f"accord: {problem}", file=sys.stderr)
     if problems:
-        raise AccordError(f"the committed models have {len(problems)} problems, the first {problems[0]}")
+        print(f"accord: {len(problems)} problems in the committed models, so {arguments.output} is not written",
+              file=sys.stderr)
+        return 1
     text = grid_report(summary, corner, arguments.invocation)
     reference.write_atomic(Path(arguments.output), text)
     print(f"wrote {arguments.output}")
@@ -561,7 +624,8 @@ def parser():
     config.set_defaults(handler=command_signoff_config)
 
     bench = commands.add_parser("bench", help="fanout-3 proof for signoff, from its header and netlist")
-    bench.add_argument("cell")
+    bench.add_argument("cell", help="the full name, or the short name with --library")
+    bench.add_argument("--library")
     bench.set_defaults(handler=command_bench)
 
     elr = commands.add_parser("elr", help="ELR of every arc and edge of one cell, without rings")
@@ -629,6 +693,8 @@ def parser():
     design_parser.add_argument("--corner", default=DEFAULT_CORNER)
     design_parser.add_argument("--root", default=".")
     design_parser.add_argument("--output", required=True)
+    design_parser.add_argument("--replace", action="store_true",
+                               help="write over an existing case, whose delays must then be simulated afresh")
     design_parser.set_defaults(handler=command_design_chain)
 
     grid_parser = commands.add_parser("grid", help="NLDM grid, fitted model and unseen points of every arc")

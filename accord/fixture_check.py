@@ -1,4 +1,5 @@
 import json
+import sys
 import time
 from pathlib import Path
 
@@ -105,7 +106,8 @@ def check_fixture(fixture, library, cell_name, corner_name, build):
         print(f"{name}: kit {kit[name] / 1e3:.4f} kOhm, fixture {theirs[name] / 1e3:.4f} kOhm, "
               f"{100 * differences[name]:+.3f} %")
     if misses:
-        print(f"fixture ELR differs from the kit netlist by more than {ELR_TOLERANCE:.0%} on: {', '.join(misses)}")
+        print(f"accord: fixture ELR differs from the kit netlist by more than {ELR_TOLERANCE:.0%} on: "
+              f"{', '.join(misses)}", file=sys.stderr)
         return 1
     print(f"fixture ELR agrees with the kit netlist within {ELR_TOLERANCE:.0%} on every arc, edge and window")
     return 0

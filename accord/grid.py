@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import time
 from pathlib import Path
@@ -224,7 +225,9 @@ def read_model(path):
         raise GridError(f"{path}: no model file")
     try:
         model = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+    except json.JSONDecodeError as error:
+        raise GridError(f"{path}:{error.lineno}: not valid JSON ({error.msg} at column {error.colno})") from None
+    except (OSError, UnicodeDecodeError) as error:
         raise GridError(f"{path}: not a model file ({error})") from None
     if not isinstance(model, dict):
         raise GridError(f"{path}: not a model file")
@@ -237,9 +240,59 @@ def committed_unseen(root, corner, library, cell):
     path = committed_path(root, corner, library, cell)
     model = read_model(path)
     try:
-        return {record["key"]: record["unseen"]["points"] for record in model["arcs"]}
+        found = {record["key"]: record["unseen"]["points"] for record in model["arcs"]}
     except (KeyError, TypeError) as error:
         raise GridError(f"{path}: no unseen points to repeat ({error})") from None
+    for key, points in found.items():
+        try:
+            pairs = [(float(slew), float(load)) for slew, load in points]
+        except (TypeError, ValueError):
+            raise GridError(f"{path}: the unseen points of {key} are not a list of (slew, load) pairs") from None
+        if not pairs or not all(math.isfinite(value) and value > 0 for pair in pairs for value in pair):
+            raise GridError(f"{path}: the unseen points of {key} are none, or one is not positive and finite")
+    return found
+
+
+def check_inputs(reference_root, corner_name, pairs, repeat=False):
+    """Read every committed input of a grid run, so that a missing or garbled one stops it before any worker starts."""
+    from .published import read_table
+
+    tables = {}
+    for library, cell_name in pairs:
+        if library not in tables:
+            tables[library] = read_table(reference_table(reference_root, corner_name, library))
+        table = tables[library]
+        cell = catalogue.load(library, corner_name, cell_name)
+        lines = reference_lines(table, cell.full_name)
+        if not lines:
+            raise GridError(f"{table.path}: no rows of {cell.full_name}, so its grid would have no delay and slew "
+                            "lines")
+        indices = kits.read_timing_indices(cell.library, corner_name, cell.name)
+        for arc in cell.arcs:
+            arc_lines(lines, arc, f"{table.path}: {cell.full_name}")
+            arc_index(indices, arc, cell.full_name)
+        if repeat:
+            path = committed_path(reference_root, corner_name, library, cell.name)
+            points = committed_unseen(reference_root, corner_name, library, cell.name)
+            missing = [benches.arc_key(arc) for arc in cell.arcs if benches.arc_key(arc) not in points]
+            if missing:
+                raise GridError(f"{path}: no unseen points of {', '.join(missing)} to repeat")
+
+
+def verdict(path, corner_name):
+    """The unseen-point line of a written model file, and the worst point of every arc past the gate."""
+    from .models import describe_miss
+
+    model = read_model(path)
+    try:
+        gates = {record["key"]: record["gate"] for record in model["arcs"]}
+        worst = max(float(gate["worst"]["ratio"]) for gate in gates.values())
+        misses = [describe_miss(key, gate["worst"]) for key, gate in gates.items() if gate["passes"] is not True]
+    except (KeyError, TypeError, ValueError) as error:
+        raise GridError(f"{path}: no gate for every arc ({error!r})") from None
+    line = (f"unseen points {model.get('cell')} {corner_name}: {len(gates) - len(misses)} of {len(gates)} arcs "
+            f"within {nldm.GATE_PCT:g} % or {nldm.GATE_PS:g} ps, worst {worst:.3f} of the bound")
+    return line, misses
 
 
 def _worker(build, library_name, corner_name, cell_name, reference_root, invocation, commit, progress=None,

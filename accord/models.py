@@ -3,11 +3,12 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import bisplev
 
 from . import catalogue, kits, nldm, published, reference
 from .benches import arc_key
 from .errors import AccordError
-from .grid import (EDGES, FOLDER, MODEL, PS, QUANTITIES, GridError, arc_index, committed_path, read_model,
+from .grid import (EDGES, FF, FOLDER, MODEL, PS, QUANTITIES, GridError, arc_index, committed_path, read_model,
                    reference_lines, reference_table, tables)
 
 # the files whose change alters a grid value, so committed models must come from their committed state
@@ -58,49 +59,180 @@ def _directs(record, count, what):
     return directs
 
 
-def recompute_arc(record, lines, index, label):
-    """Every stored figure of one arc recomputed from its stored direct values; a mismatch fails."""
-    what = f"{label} {record.get('key')}"
-    surfaces = {}
+class ModelEdited(GridError):
+    """Stored figures that a model file does not give again from its own values, each named by its place."""
+
+    def __init__(self, problems, summary=()):
+        self.problems = list(problems)
+        self.summary = list(summary)
+        more = len(self.problems) - 1
+        super().__init__(self.problems[0] + (f", and {more} more problems" if more else ""))
+
+
+def _place(slew, load):
+    return f"{slew / PS:.4g} ps and {load / FF:.4g} fF"
+
+
+def _surface(record, what):
+    """A stored surface refitted from its training values, and every training point that its stored spline misses.
+
+    A record that cannot be refitted, or whose spline has another shape than the refit's, raises GridError.
+    """
+    try:
+        return nldm.Surface.from_record(record), []
+    except nldm.NldmError as error:
+        failure = f"{what}: {error}"
+    except (TypeError, ValueError) as error:
+        raise GridError(f"{what}: {error}") from None
+
+    # a record that passes once its spline is replaced by the refit's holds an edited value
+    try:
+        line = record["line"]
+        refit = nldm.Surface(nldm.Line(float(line["intercept"]), float(line["slope"]), float(line["c_in"])),
+                             record["slews"], record["loads"], record["values"])
+        nldm.Surface.from_record({**record, "knots": [list(knots) for knots in refit.knots],
+                                  "coefficients": list(refit.coefficients)})
+        knots = [np.asarray(stored, dtype=float) for stored in record["knots"]]
+        coefficients = np.asarray(record["coefficients"], dtype=float)
+    except (KeyError, TypeError, ValueError, nldm.NldmError):
+        raise GridError(failure) from None
+    shapes = [np.shape(knots) for knots in refit.knots]
+    if [stored.shape for stored in knots] != shapes or coefficients.shape != np.shape(refit.coefficients):
+        raise GridError(failure)
+
+    stored = bisplev(*nldm._axes(refit.slews, refit.loads), (*knots, coefficients, 3, 3))
+    stored = np.reshape(stored, refit.values.shape) + refit.line(refit.loads)[np.newaxis, :]
+    scale = np.max(np.abs(refit.values))
+    places = [f"{what} at {_place(refit.slews[i], refit.loads[j])}: stored {refit.values[i, j] / PS:.4f} ps, its "
+              f"stored spline gives {stored[i, j] / PS:.4f} ps"
+              for i, j in np.argwhere(~(np.abs(stored - refit.values) <= EXACT * scale))]
+    return refit, places or [f"{what}: the stored knots and coefficients are not the spline through the stored "
+                             "values"]
+
+
+def _axis(name, stored, expected, scale, unit, what, source):
+    """A problem where a stored axis differs from the one that its source gives, or None."""
+    if len(stored) != len(expected):
+        return f"{what}: {len(stored)} {name}s, {source} gives {len(expected)}"
+    for number, (value, wanted) in enumerate(zip(stored, expected), 1):
+        if not _close([value], [wanted]):
+            return f"{what}: {name} {number} is {value / scale:.6g} {unit}, {source} gives {wanted / scale:.6g} {unit}"
+    return None
+
+
+def _numbers(values, what):
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise GridError(f"{what} is not a list of numbers") from None
+    if not all(math.isfinite(value) for value in numbers):
+        raise GridError(f"{what} holds a value that is not finite")
+    return numbers
+
+
+def _gate_edits(stored, results, worst, what):
+    """Places where the unseen values differ from the stored gate; a gate that cannot be read raises GridError."""
+    try:
+        stored_worst = stored["worst"]
+        place = (stored_worst["edge"], stored_worst["quantity"])
+        at = [float(stored_worst["slew"]), float(stored_worst["load"])]
+        figures = {name: float(stored_worst[name]) for name in ("direct", "table", "ratio")}
+        passes = stored["passes"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise GridError(f"{what}: the stored gate is incomplete ({error!r})") from None
+    if not isinstance(passes, bool):
+        raise GridError(f"{what}: the stored gate's passes is {passes!r}, not true or false")
+
+    # the stored worst bounds every other point, so a point past it or a worst that moved was edited
+    problems = []
+    per_point = len(EDGES) * len(QUANTITIES)
+    for number, result in enumerate(results):
+        where = (f"{what} {result['edge']} {result['quantity']} at unseen point {number // per_point + 1} "
+                 f"({_place(result['slew'], result['load'])})")
+        if (result["edge"], result["quantity"]) == place and _close([result["slew"], result["load"]], at):
+            problems += [f"{where}: {name} {result[name] / PS:.4f} ps, the stored gate holds {figures[name] / PS:.4f} "
+                         "ps" for name in ("direct", "table") if not _close([result[name]], [figures[name]])]
+        elif result["ratio"] > figures["ratio"] and not _close([result["ratio"]], [figures["ratio"]]):
+            problems.append(f"{where}: direct {result['direct'] / PS:.4f} ps against {result['table'] / PS:.4f} ps "
+                            f"in the table is {result['ratio']:.3f} of the bound, past the stored worst "
+                            f"{figures['ratio']:.3f}")
+    if not problems and (passes is not nldm.passes(worst) or not _close([worst["ratio"]], [figures["ratio"]])):
+        problems.append(f"{what}: the stored gate gives {figures['ratio']:.4f} of the bound and passes {passes}, its "
+                        f"unseen points {worst['ratio']:.4f} and passes {nldm.passes(worst)}")
+    return problems
+
+
+def recompute_arc(record, lines, index, cell_name, label):
+    """Every stored figure of one arc recomputed from its stored values.
+
+    A record that cannot be read raises GridError, and stored figures that the recomputation does not repeat raise
+    ModelEdited, which names each place.
+    """
+    what = f"{label}: {record.get('key')}"
+    surfaces, edited = {}, []
     for edge in EDGES:
         for quantity in QUANTITIES:
             try:
-                surface = nldm.Surface.from_record(record["surfaces"][edge][quantity])
+                stored = record["surfaces"][edge][quantity]
             except (KeyError, TypeError) as error:
                 raise GridError(f"{what}: no {edge} {quantity} surface ({error})") from None
-            except nldm.NldmError as error:
-                raise GridError(f"{what}: {edge} {quantity} surface: {error}") from None
+            surface, places = _surface(stored, f"{what} training {edge} {quantity}")
+            edited += places
             line = lines[edge][quantity]
             if not (_close([surface.line.intercept, surface.line.slope, surface.line.c_in],
                            [line.intercept, line.slope, line.c_in])):
-                raise GridError(f"{what}: the {edge} {quantity} line differs from the committed reference data")
-            if not (_close(surface.slews, index.slews) and _close(surface.loads, index.loads)):
-                raise GridError(f"{what}: the {edge} {quantity} training grid is not the shipped index")
+                edited.append(f"{what} {edge} {quantity} line: {surface.line.intercept / PS:.6g} ps + "
+                              f"{surface.line.slope / PS:.6g} ps per {surface.line.c_in / FF:.6g} fF, the committed "
+                              f"reference data gives {line.intercept / PS:.6g} ps + {line.slope / PS:.6g} ps per "
+                              f"{line.c_in / FF:.6g} fF")
+            training, shipped = f"{what} training {edge} {quantity}", "the shipped index"
+            axes = (_axis("slew", surface.slews, index.slews, PS, "ps", training, shipped),
+                    _axis("load", surface.loads, index.loads, FF, "fF", training, shipped))
+            edited += [problem for problem in axes if problem is not None]
             surfaces[(edge, quantity)] = surface
+    if edited:
+        raise ModelEdited(edited)
     ordered = [surfaces[(edge, quantity)] for edge in EDGES for quantity in QUANTITIES]
 
     try:
         slews, loads = nldm.refine(ordered)
         stored = record["refined"]
-        if not (_close(slews, stored["slews"]) and _close(loads, stored["loads"])):
-            raise GridError(f"{what}: the refined grid differs from the one that the model gives")
+        for name, axis, scale, unit in (("slew", slews, PS, "ps"), ("load", loads, FF, "fF")):
+            problem = _axis(name, _numbers(stored[f"{name}s"], f"{what} refined {name}s"), axis, scale, unit,
+                            f"{what} refined grid", "the model")
+            if problem is not None:
+                edited.append(problem)
         points = _points(record["unseen"]["points"], f"{what} unseen points")
+        library, _, short = cell_name.partition("__")
         chosen = nldm.unseen_points(ordered, slews, loads, index.slews, index.loads,
-                                    f"{label.split('__', 1)[0]}/{label.split('__', 1)[-1]}/{record['key']}")
-        if not _close(points, chosen):
-            raise GridError(f"{what}: the unseen points differ from the ones that the model and the seed give")
+                                    f"{library}/{short}/{record['key']}")
+        if len(points) != len(chosen):
+            edited.append(f"{what}: {len(points)} unseen points, the model and the seed give {len(chosen)}")
+        else:
+            edited += [f"{what} unseen point {number} is at {_place(*point)}, the model and the seed give "
+                       f"{_place(*wanted)}" for number, (point, wanted) in enumerate(zip(points, chosen), 1)
+                       if not _close(point, wanted)]
+        if edited:
+            raise ModelEdited(edited)
         directs = _directs(record["unseen"]["direct"], len(points), f"{what} unseen points")
         results, worst = nldm.gate(points, directs, tables(surfaces, slews, loads))
     except (KeyError, TypeError) as error:
         raise GridError(f"{what}: incomplete record ({error})") from None
     except nldm.NldmError as error:
         raise GridError(f"{what}: {error}") from None
+    edited = _gate_edits(record.get("gate"), results, worst, what)
+    if edited:
+        raise ModelEdited(edited)
     return {"results": results, "worst": worst, "passes": nldm.passes(worst), "refined": (len(slews), len(loads)),
             "surfaces": surfaces}
 
 
 def check_model(path, library, corner, cell_name, lines):
-    """Problems of one committed model file and its recomputed gate per arc."""
+    """One model file read and recomputed, with the recomputed gate of every arc.
+
+    A file that cannot be read, or that is of another library, cell or corner, raises GridError, and edited values
+    raise ModelEdited with the place of each.
+    """
     model = read_model(path)
     cell = catalogue.load(library, corner, cell_name)
     label = f"{path}"
@@ -110,7 +242,7 @@ def check_model(path, library, corner, cell_name, lines):
     if not GENERATED.match(str(model.get("generated_by", ""))):
         raise GridError(f"{label}: does not name the command and commit that wrote it")
     records = model.get("arcs")
-    if not isinstance(records, list):
+    if not isinstance(records, list) or not records:
         raise GridError(f"{label}: holds no arcs")
     by_key = {}
     for record in records:
@@ -124,18 +256,19 @@ def check_model(path, library, corner, cell_name, lines):
         raise GridError(f"{label}: arcs {sorted(by_key)}, the cell has {sorted(expected)}")
 
     indices = kits.read_timing_indices(library, corner, cell_name)
-    checked = {}
+    checked, edited = {}, []
     for arc in cell.arcs:
         record = by_key[arc_key(arc)]
         arc_lines = {edge: lines.get((arc.pin, arc.when_string, edge)) for edge in EDGES}
         if any(value is None for value in arc_lines.values()):
             raise GridError(f"{label}: {arc_key(arc)} has no rows in the committed reference data")
-        found = recompute_arc(record, arc_lines, arc_index(indices, arc, cell.full_name), cell.full_name)
-        stored = record.get("gate", {})
-        if stored.get("passes") is not found["passes"] or not _close(
-                [stored.get("worst", {}).get("ratio", math.nan)], [found["worst"]["ratio"]]):
-            raise GridError(f"{label}: {arc_key(arc)} stores a gate that its own unseen points do not give")
-        checked[arc_key(arc)] = found
+        try:
+            checked[arc_key(arc)] = recompute_arc(record, arc_lines, arc_index(indices, arc, cell.full_name),
+                                                  cell.full_name, label)
+        except ModelEdited as error:
+            edited += error.problems
+    if edited:
+        raise ModelEdited(edited)
     return model, checked
 
 
@@ -156,29 +289,51 @@ def run_commit(model):
     return GENERATED.match(model["generated_by"]).group("commit")
 
 
+def _read_checked(path, library, corner, cell_name, lines, changed):
+    """A model file recomputed, with the measurement files changed since its run; an edited file gives no model and
+    the places of its edits."""
+    try:
+        model, checked = check_model(path, library, corner, cell_name, lines)
+    except ModelEdited as error:
+        return None, None, error.problems
+    try:
+        older = changed(run_commit(model))
+    except AccordError as error:
+        raise GridError(f"{path}: {error}") from None
+    return model, checked, [f"{path}: the run at {run_commit(model)} measured with an older {name}" for name in older]
+
+
 def check(root, corner, libraries, build=None, cells=None, changed=None):
     """Problems of every committed model at a corner, their gates, the listing rule and a fresh build.
 
-    A model file that is missing, garbled or out of step with its own stored figures raises GridError.
+    A model file that is missing, garbled or of another cell, a cell named that no committed table holds, and a run
+    commit that git cannot compare raise GridError. Edited values raise ModelEdited, which carries every problem and
+    the summary of the other files.
     """
     root = Path(root)
     changed = changed or (lambda commit: published.stale(commit, root, GRID_FILES))
     kits.pdk_root()
     pending = published.pending_keys(root / published.PENDING)
-    problems, summary = [], []
-    for library in kits.library_names(libraries):
-        table, names = committed_cells(root, corner, library)
+    tables = {library: committed_cells(root, corner, library) for library in kits.library_names(libraries)}
+    if cells is not None:
+        known = {name.split("__", 1)[-1] for _, names in tables.values() for name in names}
+        for cell in cells:
+            if cell not in known:
+                raise GridError(f"unknown cell {cell}: no committed model can be compared with the build, because "
+                                f"{' and '.join(str(table.path) for table, _ in tables.values())} hold no row of it")
+    problems, summary, edited = [], [], []
+    for library, (table, names) in tables.items():
         for full_name in names:
             cell_name = full_name.split("__", 1)[-1]
             path = committed_path(root, corner, library, cell_name)
             if not path.is_file():
                 raise GridError(f"{path}: no model file for the committed {full_name}")
-            model, checked = check_model(path, library, corner, cell_name, reference_lines(table, full_name))
-            try:
-                problems += [f"{path}: the run at {run_commit(model)} measured with an older {name}"
-                             for name in changed(run_commit(model))]
-            except AccordError as error:
-                problems.append(f"{path}: {error}")
+            model, checked, found = _read_checked(path, library, corner, cell_name, reference_lines(table, full_name),
+                                                  changed)
+            if model is None:
+                edited += found
+                continue
+            problems += found
             misses = {key: found["worst"] for key, found in checked.items() if not found["passes"]}
             listed = liberty_key(library, full_name) in pending
             if misses and not listed:
@@ -198,7 +353,33 @@ def check(root, corner, libraries, build=None, cells=None, changed=None):
         for extra in sorted((root / FOLDER / library / corner).glob("*.json")):
             if f"{library}__{extra.stem}" not in names:
                 problems.append(f"{extra}: {extra.stem} has no rows in {table.path}")
+    if edited:
+        raise ModelEdited(edited + problems, summary)
     return problems, summary
+
+
+def check_build(build, root, corner, libraries, changed=None):
+    """Every model file of a build read and recomputed as a committed one is, before any of them is published.
+
+    Returns the files found, each as (library, cell, path), and the problems of the files, edited values among them.
+    A file that cannot be read, or that is not of its folder's library, cell and corner, raises GridError.
+    """
+    root = Path(root)
+    changed = changed or (lambda commit: published.stale(commit, root, GRID_FILES))
+    found, problems = [], []
+    for library in kits.library_names(libraries):
+        paths = sorted(reference.library_folder(build, corner, library).glob(f"*/{MODEL}"))
+        if not paths:
+            continue
+        table = published.read_table(reference_table(root, corner, library))
+        for path in paths:
+            cell = catalogue.load(library, corner, path.parent.name)
+            model, _, stale = _read_checked(path, library, corner, cell.name, reference_lines(table, cell.full_name),
+                                            changed)
+            problems += stale
+            if model is not None:
+                found.append((library, cell.name, path))
+    return found, problems
 
 
 def _values(record, what):

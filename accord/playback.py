@@ -1,8 +1,10 @@
 import json
 import math
 import re
+import sys
 import time
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 from . import kits, measure, published, reference, workers
@@ -50,12 +52,27 @@ class Case:
                          for stage in self.stages)
 
     def delays_path(self):
-        return self.path.with_name(self.name + DELAYS_SUFFIX)
+        return delays_path(self.path)
 
     def signature(self):
         """The driver's copies and the stages as CELL:PIN:WHEN:COPIES, which a delays file repeats."""
         return " ".join([f"driver:{self.driver_copies}"]
                         + [f"{stage.cell}:{stage.pin}:{stage.when}:{stage.copies}" for stage in self.stages])
+
+
+def delays_path(path):
+    """The committed delays beside a chain case."""
+    path = Path(path)
+    return path.with_name(path.name.removesuffix(".toml") + DELAYS_SUFFIX)
+
+
+def replaced_chain(path):
+    """Library, corner, driver copies and stages of the case that a new one replaces, or None where it is no case."""
+    try:
+        case = read_case(path)
+    except AccordError:
+        return None
+    return case.library, case.corner, case.driver_copies, case.stages
 
 
 def read_case(path):
@@ -300,6 +317,8 @@ class Delays:
     # (edge, figure, stage) to ps, stage "path" or a number from 1
     values: dict
     lines: dict
+    # path delays that are not the sum of their stage delays
+    problems: tuple = ()
 
 
 def _positive(text, where):
@@ -308,10 +327,38 @@ def _positive(text, where):
     return float(text)
 
 
-def read_delays(case):
-    """The committed delays of a chain case; a missing, garbled or incomplete file, or one of another chain, fails."""
+def half_digit(text):
+    """Half a unit in the last written digit of a number."""
+    return 0.5 * 10.0 ** Decimal(text).as_tuple().exponent
+
+
+def sum_problems(path, texts, values, numbers, count):
+    """Every path delay further from the sum of its stage delays than the rounding of their written digits."""
+    problems = []
+    for edge in EDGES:
+        for figure in FIGURES:
+            path_key = (edge, figure, "path")
+            keys = [(edge, figure, str(number)) for number in range(1, count + 1)]
+            total = sum(values[key] for key in keys)
+            allowance = half_digit(texts[path_key]) + sum(half_digit(texts[key]) for key in keys)
+            if abs(values[path_key] - total) > allowance:
+                lines = sorted(numbers[key] for key in keys)
+                problems.append(f"{path}:{numbers[path_key]}: {edge} {figure} path reads {texts[path_key]} ps, and "
+                                f"its stages on lines {lines[0]} to {lines[-1]} add up to {total:.7g} ps "
+                                f"({100 * (values[path_key] - total) / total:+.3f} %, past the {allowance:.2g} ps "
+                                "that their written digits allow)")
+    return tuple(problems)
+
+
+def read_delays(case, root):
+    """The committed delays of a chain case; a missing, garbled or incomplete file, one of another chain, or one
+    whose commit the checkout at root does not hold, fails."""
     path = case.delays_path()
     lines, generated = reference.generated_lines(path, 4, PlaybackError, "no committed delays")
+    try:
+        published.check_commit(generated.group("commit"), root)
+    except AccordError as error:
+        raise PlaybackError(f"{path}:1: the delays name a commit that cannot be found ({error})") from None
     signature = STAGES_LINE.match(lines[1])
     if not signature:
         raise PlaybackError(f"{path}:2: does not name the stages of the chain")
@@ -327,7 +374,7 @@ def read_delays(case):
         raise PlaybackError(f"{path}:4: the header is {lines[3]!r}, not {DELAYS_HEADER!r}")
     count = len(case.stages)
     stages = ["path"] + [str(number) for number in range(1, count + 1)]
-    values, numbers = {}, {}
+    values, numbers, texts = {}, {}, {}
     for number, line in enumerate(lines[4:], 5):
         fields = line.split(",")
         where = f"{path}:{number}"
@@ -342,12 +389,14 @@ def read_delays(case):
             raise PlaybackError(f"{where}: {edge} {figure} {stage} again, first on line {numbers[key]}")
         values[key] = _positive(delay, where)
         numbers[key] = number
+        texts[key] = delay
     missing = [" ".join(key) for key in ((edge, figure, stage) for edge in EDGES for figure in FIGURES
                                          for stage in stages) if key not in values]
     if missing:
         raise PlaybackError(f"{path}:{len(lines)}: no delay for {', '.join(missing)}")
     return Delays(path=path, command=generated.group("command"), commit=generated.group("commit"),
-                  period=period.group("period"), values=values, lines=numbers)
+                  period=period.group("period"), values=values, lines=numbers,
+                  problems=sum_problems(path, texts, values, numbers, count))
 
 
 def period_problems(delays, plans):
@@ -499,7 +548,7 @@ def playback(root, names, simulate=False, write=False, build="build", jobs=1, st
     problems = []
     committed = {}
     if not write:
-        committed = {case.name: read_delays(case) for case in cases}
+        committed = {case.name: read_delays(case, root) for case in cases}
     if simulate:
         commit = reference.commit() if write else None
         workers.check_libngspice()
@@ -513,7 +562,7 @@ def playback(root, names, simulate=False, write=False, build="build", jobs=1, st
                 path = case.delays_path()
                 reference.write_atomic(path, delays_text(case, result, command, commit))
                 print(f"wrote {path}")
-                committed[case.name] = read_delays(case)
+                committed[case.name] = read_delays(case, root)
             else:
                 found = fresh_problems(committed[case.name], result)
                 problems += found
@@ -524,6 +573,7 @@ def playback(root, names, simulate=False, write=False, build="build", jobs=1, st
     left_out = {}
     passed = 0
     for case in cases:
+        problems += committed[case.name].problems
         problems += period_problems(committed[case.name], plans[case.name])
         verdicts = judge(plans[case.name], committed[case.name])
         missed = [verdict for verdict in verdicts if not verdict.passes]
@@ -559,7 +609,7 @@ def playback(root, names, simulate=False, write=False, build="build", jobs=1, st
     for key, errors in sorted(left_out.items()):
         print(f"left out of the effort model: {key.removeprefix(EFFORT_KEY)} ({'; '.join(dict.fromkeys(errors))})")
     for problem in problems:
-        print(f"  {problem}")
+        print(f"accord: {problem}", file=sys.stderr)
     print(f"effort playback: {passed} of {len(cases)} chains within {100 * BOUND:g} % on both edges, "
           f"{len(problems)} problems")
     return 1 if problems else 0

@@ -137,7 +137,19 @@ def writable(folder):
 
 
 def write_raw(path, raw):
-    write_atomic(path, json.dumps(raw))
+    """Write a cell's raw data with the run under which cells.json beside its folder records the cell.
+
+    The run goes into the file because a cell whose worker never started keeps the raw data of an earlier run,
+    and cells.json must then name that run again (settle_manifest).
+    """
+    path = Path(path)
+    manifest = path.parent.parent / MANIFEST
+    try:
+        run = read_cells(manifest).get(path.parent.name) if manifest.is_file() else None
+    except ReferenceError:
+        # the measurements are kept, and the parent names the garbled cells.json when it settles it
+        run = None
+    write_atomic(path, json.dumps({**raw, "run": run} if run else raw))
 
 
 def read_raw(path):
@@ -204,7 +216,12 @@ def manifest_path(build, corner, library):
 
 def read_manifest(build, corner, library):
     """Cells of the runs on a build folder, each with the command and commit of its latest run."""
-    path = manifest_path(build, corner, library)
+    return read_cells(manifest_path(build, corner, library))
+
+
+def read_cells(path):
+    """The cells of a cells.json, each with its command and commit; a missing or garbled file fails."""
+    path = Path(path)
     if not path.is_file():
         raise ReferenceError(f"{path}: no run has written this build folder")
     try:
@@ -222,10 +239,48 @@ def read_manifest(build, corner, library):
 def add_to_manifest(build, corner, library, cells, command, commit):
     """Record the cells a run was asked for; later commands expect raw data for each."""
     path = manifest_path(build, corner, library)
-    known = read_manifest(build, corner, library) if path.is_file() else {}
+    known = recorded_runs(build, corner, library)
     known.update({cell: {"command": command, "commit": commit} for cell in cells})
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, json.dumps({"cells": dict(sorted(known.items()))}, indent=1) + "\n")
+    return known
+
+
+def recorded_runs(build, corner, library):
+    """The cells that cells.json records, each with its command and commit, and none before the first run."""
+    if not manifest_path(build, corner, library).is_file():
+        return {}
+    return read_manifest(build, corner, library)
+
+
+def raw_run(path):
+    """The command and commit that a raw.json records, or None for raw data that records none or cannot be read."""
+    try:
+        raw = read_raw(path)
+    except ReferenceError:
+        return None
+    run = raw.get("run") if isinstance(raw, dict) else None
+    if not isinstance(run, dict) or not all(isinstance(run.get(key), str) for key in ("command", "commit")):
+        return None
+    return {"command": run["command"], "commit": run["commit"]}
+
+
+def settle_manifest(build, corner, library, cells, earlier):
+    """Record each cell of a run under the run of its own raw data, once the run's workers have ended.
+
+    A cell whose worker never started keeps the raw.json of an earlier run, so its entry must stay that run's.
+    Raw data that records no run keeps the entry of earlier, and a cell left without raw data keeps the entry of
+    the run that has just asked for it.
+    """
+    known = read_manifest(build, corner, library)
+    for cell in cells:
+        path = raw_path(build, corner, library, cell)
+        if path.is_file():
+            run = raw_run(path) or earlier.get(cell)
+            if run:
+                known[cell] = run
+    write_atomic(manifest_path(build, corner, library), json.dumps({"cells": dict(sorted(known.items()))}, indent=1)
+                 + "\n")
     return known
 
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -334,5 +335,6 @@ def run(liberties, build="build/synth", without=(), root="."):
         failed = True
         inputs = " ".join(f"{name}={value}" for name, value in proof.inputs.items())
         outputs = ", ".join(f"{name} {gold} against {gate}" for name, (gold, gate) in proof.differing.items())
-        print(f"  miss: the netlist differs from {DESIGN} at {inputs} ({outputs}, design against netlist)")
+        print(f"accord: {mapping.liberty}: the netlist differs from {DESIGN} at {inputs} ({outputs}, design against "
+              "netlist)", file=sys.stderr)
     return 1 if failed else 0

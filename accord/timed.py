@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from importlib import resources
@@ -14,6 +15,7 @@ from .deck import GMIN, kit_source, render
 from .errors import AccordError
 from .grid_bench import GRID_STEP, ramp_start
 from .models import REPEAT, timed_key
+from .playback import half_digit
 
 CHAINS = Path("sta")
 DELAYS_SUFFIX = ".delays.csv"
@@ -505,6 +507,8 @@ class Delays:
     # (edge, quantity, stage) to ps
     values: dict
     lines: dict
+    # path delays that are not the sum of their stage delays
+    problems: tuple = ()
 
     def path_delay(self, edge):
         return self.values[(edge, "delay", "path")]
@@ -519,10 +523,16 @@ def expected_keys(chain):
     return keys
 
 
-def read_delays(chain):
-    """The committed ngspice delays of a chain; a missing, garbled or incomplete file, or one of another chain, fails."""
+def read_delays(chain, root=None):
+    """The committed ngspice delays of a chain; a missing, garbled or incomplete file, one of another chain, or with
+    root one whose commit the checkout does not hold, fails."""
     path = chain.sibling(DELAYS_SUFFIX)
     lines, generated = reference.generated_lines(path, 4, TimedError, "no committed delays")
+    if root is not None:
+        try:
+            published.check_commit(generated.group("commit"), root)
+        except AccordError as error:
+            raise TimedError(f"{path}:1: the delays name a commit that cannot be found ({error})") from None
     signature = SIGNATURE_LINE.match(lines[1])
     if not signature:
         raise TimedError(f"{path}:2: does not name the chain")
@@ -536,7 +546,7 @@ def read_delays(chain):
     if lines[3] != DELAYS_HEADER:
         raise TimedError(f"{path}:4: the header is {lines[3]!r}, not {DELAYS_HEADER!r}")
     keys = set(expected_keys(chain))
-    values, numbers = {}, {}
+    values, numbers, texts = {}, {}, {}
     for number, line in enumerate(lines[4:], 5):
         where = f"{path}:{number}"
         fields = line.split(",")
@@ -555,11 +565,29 @@ def read_delays(chain):
             raise TimedError(f"{where}: {text_value!r} is not a positive time")
         values[key] = float(text_value)
         numbers[key] = number
+        texts[key] = text_value
     missing = [" ".join(key) for key in expected_keys(chain) if key not in values]
     if missing:
         raise TimedError(f"{path}:{len(lines)}: no value for {', '.join(missing)}")
     return Delays(path=path, command=generated.group("command"), commit=generated.group("commit"), values=values,
-                  lines=numbers)
+                  lines=numbers, problems=sum_problems(path, chain, texts, values, numbers))
+
+
+def sum_problems(path, chain, texts, values, numbers):
+    """Every path delay further from the sum of its stage delays than the rounding of their written digits.
+
+    The stages share their thresholds at every net, so the path is exactly the sum of the stages.
+    """
+    problems = []
+    for edge in EDGES:
+        keys = [(edge, "delay", str(number)) for number in range(1, len(chain.stages) + 1)]
+        path_key = (edge, "delay", "path")
+        total = sum(values[key] for key in keys)
+        allowance = half_digit(texts[path_key]) + sum(half_digit(texts[key]) for key in keys)
+        if abs(values[path_key] - total) > allowance:
+            problems.append(f"{path}:{numbers[path_key]}: {edge} path reads {texts[path_key]} ps, and its stages add "
+                            f"up to {total:.7g} ps, past the {allowance:.2g} ps that their written digits allow")
+    return tuple(problems)
 
 
 def fresh_problems(delays, result):
@@ -795,12 +823,13 @@ def timed(root, names=(), liberties=(), samples=(), simulate=False, write=False,
                 reference.write_atomic(path, delays_text(chain, result, command, commit))
                 print(f"wrote {path}")
             else:
-                delays = read_delays(chain)
+                delays = read_delays(chain, root)
                 found = fresh_problems(delays, result)
                 problems += found
                 print(f"{chain.name}: {len(delays.values) - len(found)} of {len(delays.values)} committed values "
                       "repeated within the committed-model tolerance")
-    committed = {chain.name: read_delays(chain) for chain in chains}
+    committed = {chain.name: read_delays(chain, root) for chain in chains}
+    problems += [problem for delays in committed.values() for problem in delays.problems]
 
     timing = time_chains(root, chains, linked, committed, full, partial, build, stages)
     problems += timing.problems
@@ -820,7 +849,7 @@ def timed(root, names=(), liberties=(), samples=(), simulate=False, write=False,
                                                          command, reference.commit()))
         print(f"wrote {report}")
     for problem in problems:
-        print(f"  {problem}")
+        print(f"accord: {problem}", file=sys.stderr)
     missed = [verdict for verdict in timing.verdicts if not verdict.passes]
     if full or partial:
         print(f"timed paths: {len(timing.verdicts) - len(missed)} of {len(timing.verdicts)} chain edges within "

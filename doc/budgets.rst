@@ -1333,7 +1333,7 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 16 min 28 s (clean clone of 09efc09, ``taskset -c 0,1``, with the Liberty of the sample and seven ``signoff`` configurations), 24 min 33 s (clean clone of 96b9a68, with the grid of the CI sample in 184 s and pytest in 672 s), 18 min 24 s before the grid (5aadc79, with the pincap bench and the playback), 19 min 48 s (687a829), 17 min 44 s before the array frequency bench (6f4551d)
+     - 16 min 46 s (clean clone of 7768e39, ``taskset -c 0,1``, empty HOME, with the timed paths and the histograms, ``make test`` 962 s), 17 min 47 s (85e5a85), 16 min 28 s (clean clone of 09efc09, with the Liberty of the sample and seven ``signoff`` configurations), 24 min 33 s (clean clone of 96b9a68, with the grid of the CI sample in 184 s and pytest in 672 s), 18 min 24 s before the grid (5aadc79, with the pincap bench and the playback), 19 min 48 s (687a829), 17 min 44 s before the array frequency bench (6f4551d)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
      - 14 min 42 s for the 18 cells at tt_025C_1v80 on five workers (commit d5bbe04), 4 min 47 s on eight before the array frequency bench (commit 7e72697)

@@ -355,7 +355,7 @@ A gate fails CI when it is missed and is never placed on the pending list. A cel
 
 The fanout-3 gate runs in ``accord prove`` on every characterised arc and, through each cell's ``[[bench]]``, inside ``signoff run`` at every corner. ``accord prove`` judges the raw measurements. It recomputes every reference row from the ``raw.json`` of each cell of the runs, refitting T0 and T1 from the ring delays, and refuses a ``reference.csv`` whose figures differ from the recomputation in their written six digits, a cell of the runs without complete raw data, and any value that is not a number. The unseen-point gate runs in ``accord check-models`` (NLDM grid and model), the timed-path gate in ``accord timed`` (Timed paths) and the kit-table median in ``signoff`` (Written library).
 
-The reference data of every characterised cell at tt_025C_1v80, and of inv_1 at ss_n40C_1v44 and ff_100C_1v95, is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines and with every line ending in LF. At tt_025C_1v80 a cell of the specification that is not committed must stand as ``accord:cell:LIBRARY/CELL`` in ``signoff/pending``. At another corner one row ``accord:corner:LIBRARY/CORNER`` may stand for them instead, and its reason must name each absent cell. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error.
+The reference data of every characterised cell at tt_025C_1v80, and of inv_1 at ss_n40C_1v44 and ff_100C_1v95, is committed as ``runs/reference/LIBRARY.CORNER.csv``, written by ``accord publish`` with the command and commit of its runs in its first lines and with every line ending in LF. A table of more than one run ends each run line with the cells that the run made (``for CELL ...``). Publishing a build replaces the rows of the cells that it holds and keeps every other committed cell with its own run line, and the tau, g and p of the kept cells are recomputed from their written T0 and T1 against the inv_1 of the table. At tt_025C_1v80 a cell of the specification that is not committed must stand as ``accord:cell:LIBRARY/CELL`` in ``signoff/pending``. At another corner one row ``accord:corner:LIBRARY/CORNER`` may stand for them instead, and its reason must name each absent cell. A cell with any arc past the fanout-3 bound is marked ``withheld`` there, stays out of the release data and must be listed in ``signoff/pending`` with its measured error.
 
 ``accord check-published``, which ``make test`` runs, covers every column of the committed tables. A table of the published columns in ``accord/published.py`` names each column once, as an identity column, a measured column with its tolerance against a fresh build, or a derived column with the function that recomputes it, and ``accord publish`` refuses a column that is not in it. The identity columns of each row must give the library and corner of the file and the sense that the cell's ``function`` gives, and each committed cell must have one row for every arc and edge. Every derived column (Ceff, T0, T1, the fanout-3 prediction, error and ratio and their counterparts from rest, the step expected from the ELR and its error, CL0, CL1, the leak and Iddq shares, the ring model's delay and current errors, and k_AC) is recomputed from the measured columns of its row or arc with the functions of the extraction. It must agree within the rounding of six written digits, which is the sum of how far each input moves the result when moved either way by half its last digit, plus half the last digit of the column itself. CL0, CL1 and the step error are recomputed from the ring delays and the ELR rather than from the written T0, T1 and expected step, so an edit within one column's tolerance moves no other. A column that describes the arc rather than the edge (levels, Iddq, periods, Idda, Ceff, C_L, I_L and its error, the residual, the ring current, the shares, Idsn, Idsp, CL0, CL1, the ring model's errors, and the pincap settings and pin capacitances, whose rise and fall are the input's edges) must read the same in both edge rows. The fanout-3 gate is judged on the recomputed ratio.
 
@@ -620,6 +620,8 @@ Each arc then gets 16 unseen points, each simulated for both output edges. Eight
 * A cell with any arc past the gate is left out of the written library and must be listed as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, with the arc and its error. A listing whose cell passes fails.
 
 ``make grid`` runs the grid of the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries and hd xor2_1) afresh with ``--repeat``, and ``make corners`` that of inv_1 at ss_n40C_1v44 and ff_100C_1v95, which simulates the committed unseen points in place of choosing them again, because a rounding in the last digit of a training value can move a bend centre to its neighbour (Design review, G5). Every fresh training and unseen value must repeat its committed value within the step's own tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
+
+Without ``--build`` the committed values are checked only against each other. Every training value is held twice, as itself and through the spline's knots and coefficients, and the refined grid, the unseen points and the stored gate are recomputed from them. Of the unseen direct values only the arc's worst is held twice, in the stored gate, so an edit is found only where it changes that point, its ratio or the verdict, or puts another point past it. A value raised by 1 % at a point that is not the arc's worst therefore passes. Unseen values are compared with a fresh run only for the CI sample, through ``--build`` in ``make grid`` and ``make corners``, and those of every other committed cell only when that cell is run again with ``accord grid --repeat``. An edited value fails with exit code 1 and names the file, arc, edge, quantity and point. ``accord publish-models`` applies the same checks to every model file of the build and writes none unless all of them pass.
 
 In the run of the committed models (``runs/grid-tt.md``, commit 4872afc) every arc of the 22 cells passes at tt_025C_1v80. The refinement ended with 10 to 21 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd nor2_1 A with ``!B``, fall delay at 1097 ps and 0.77 fF, 4.14 % below the direct 36.29 ps (0.750 of the bound). The median absolute error is 0.27 % on delay in both libraries and 0.25 % (hd) and 0.32 % (hdll) on slew. With the spline in ln load the same bench had put hd inv_8 at 0.951 of the bound (commit 22be15e). Where a slow input ramp drives a light load the delay is small or negative, and there the 2 ps part of the bound governs. inv_1 of both libraries is committed at ss_n40C_1v44 and ff_100C_1v95 too (``runs/grid-ss.md`` and ``runs/grid-ff.md``), with its worst point at 0.400 of the bound (hdll rise slew at 151.6 ps and 0.64 fF, ss_n40C_1v44) and 0.479 (hd fall delay at 890 ps and 1.82 fF, -14.43 ps direct against -15.39 ps in the table, ff_100C_1v95).
 

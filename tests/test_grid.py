@@ -377,8 +377,8 @@ def test_a_model_made_with_an_older_bench_is_stale(tmp_path, passing_model):
 
 
 def test_a_model_from_an_unknown_commit_fails(tmp_path, passing_model):
-    [problem] = models.check(project(tmp_path, passing_model), CORNER, [HD])[0]
-    assert "0123456789ab" in problem
+    with pytest.raises(GridError, match="0123456789ab"):
+        models.check(project(tmp_path, passing_model), CORNER, [HD])
 
 
 # grouping and reruns of the bench, on a deck that answers in closed form
@@ -497,7 +497,7 @@ def test_a_fresh_model_of_a_cell_not_named_is_still_compared(tmp_path, passing_m
     fresh = reference.cell_folder(tmp_path / "build", CORNER, HD, "inv_1") / grid.MODEL
     fresh.parent.mkdir(parents=True)
     fresh.write_text(json.dumps(shifted(passing_model, "delay", lambda value: 0.01 * abs(value) + 1 * PS)))
-    [problem] = models.check(root, CORNER, [HD], build=tmp_path / "build", cells=["nand3_1"], changed=no_change)[0]
+    [problem] = models.check(root, CORNER, [HD], build=tmp_path / "build", cells=[], changed=no_change)[0]
     assert "past 0.1 %" in problem
 
 

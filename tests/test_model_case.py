@@ -38,7 +38,8 @@ def test_wrong_hand_value_fails(tmp_path, capsys, old, new, says):
     case = tmp_path / "case.toml"
     case.write_text(CASE.read_text().replace(old, new))
     assert main(["check-model", str(case)]) == 1
-    assert says in capsys.readouterr().out
+    output = capsys.readouterr()
+    assert says in output.err and says not in output.out
 
 
 @pytest.mark.parametrize("text, says", [
@@ -81,4 +82,4 @@ def test_leak_fault_is_caught(tmp_path):
     run = subprocess.run([sys.executable, "-m", "accord", "check-model", str(CASE.relative_to(ROOT))], cwd=copy,
                          capture_output=True, text=True)
     assert run.returncode == 1
-    assert "the ring model gives ring_current_ua = 140" in run.stdout
+    assert "the ring model gives ring_current_ua = 140" in run.stderr

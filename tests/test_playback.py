@@ -8,6 +8,7 @@ import pytest
 from accord import cli, measure, playback, published
 from accord.chain import ChainStage, node_crossings, output_edge, source_points
 from accord.playback import BOUND, EDGES, Case, PlaybackError
+from tests.checkouts import committed_chains, git
 from tests.spice_jobs import isolated, inverter_chain
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +74,11 @@ def write_table(root, rows=None, header=None):
     return path
 
 
+def head(root):
+    """The commit of the checkout at root, which a delays file must name."""
+    return git(root, "rev-parse", "--short=12", "HEAD")
+
+
 def case_path(root, name):
     return Path(root) / playback.CASES / f"{name}.toml"
 
@@ -111,7 +117,7 @@ def write_delays(root, name, stages, errors):
             result[figure][edge] = {"path": path, "stages": [path / len(stages)] * len(stages)}
     case = playback.read_case(case_path(root, name))
     path = case.delays_path()
-    path.write_text(playback.delays_text(case, result, "test", COMMIT))
+    path.write_text(playback.delays_text(case, result, "test", head(root)))
     return path
 
 
@@ -121,6 +127,8 @@ def run(*arguments):
 
 @pytest.fixture
 def root(tmp_path):
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "commit", "-q", "--allow-empty", "-m", "empty")
     write_table(tmp_path)
     write_pending(tmp_path)
     write_case(tmp_path, "inverters", INVERTERS)
@@ -136,12 +144,12 @@ def root(tmp_path):
 def test_gate_just_past_and_just_inside_ten_percent(root, edge, error, status, capsys):
     write_delays(root, "inverters", INVERTERS, {edge: error, measure.opposite(edge): 0.0})
     assert run(case_path(root, "inverters"), "--root", root) == status
-    out = capsys.readouterr().out
+    out, err = capsys.readouterr()
     assert ("past the bound" in out) == (status == 1)
     if status:
         assert "left out of the effort model: sky130_fd_sc_hd/inv_1 (inverters" in out
         assert "stage 5 inv_1 A when - " in out
-        assert "inv_1 not listed as accord:effort:sky130_fd_sc_hd/inv_1" in out
+        assert "accord: " in err and "inv_1 not listed as accord:effort:sky130_fd_sc_hd/inv_1" in err
 
 
 def test_miss_whose_cells_are_listed_is_a_listed_miss(root, capsys):
@@ -158,7 +166,7 @@ def test_miss_with_a_cell_not_listed_fails(root, capsys):
     write_delays(root, "efforts", stages, {"rise": 0.0, "fall": -BOUND - 1e-3})
     write_pending(root, ["accord:effort:sky130_fd_sc_hd/inv_1"])
     assert run(path, "--root", root) == 1
-    assert "nand2_1 not listed as accord:effort:sky130_fd_sc_hd/nand2_1" in capsys.readouterr().out
+    assert "nand2_1 not listed as accord:effort:sky130_fd_sc_hd/nand2_1" in capsys.readouterr().err
 
 
 def test_missing_pending_list_fails(root, capsys):
@@ -215,8 +223,9 @@ def test_chain_deck_hangs_the_driver_copies_on_stage_one_input(copies):
 
 def test_rest_delay_is_reported_and_never_gated(root, capsys):
     case = playback.read_case(case_path(root, "inverters"))
-    text = case.delays_path().read_text().replace("rise,rest,path,", "rise,rest,path,1")
-    case.delays_path().write_text(text)
+    lines = [f"{line.rsplit(',', 1)[0]},{1500 if line.startswith('rise,rest,path,') else 300}"
+             if line.startswith("rise,rest,") else line for line in case.delays_path().read_text().splitlines()]
+    case.delays_path().write_text("\n".join(lines) + "\n")
     assert run(case.path, "--root", root) == 0
     assert "reported" in capsys.readouterr().out
 
@@ -367,7 +376,7 @@ def test_design_names_a_stage_that_no_count_fits(root, capsys):
     status = cli.main(["design-chain", "--library", "hd", "--root", str(root), "--output", str(output),
                        "inv_1:A", "inv_1:A", "inv_1:A", "xor2_1:A:B", "inv_1:A"])
     assert status == 1
-    assert "stage 3 (inv_1 A): no count of copies" in capsys.readouterr().out
+    assert "stage 3 (inv_1 A): no count of copies" in capsys.readouterr().err
     assert not output.exists()
 
 
@@ -469,7 +478,7 @@ def test_garbled_delays_exit_2(root, old, new, message, capsys):
 def test_delays_at_another_period_fail(root, capsys):
     path = edited_delays(root, "# period 830 ps", "# period 831 ps")
     assert run(case_path(root, "inverters"), "--root", root) == 1
-    assert f"{path}:3: the chain was simulated at a period of 831 ps" in capsys.readouterr().out
+    assert f"{path}:3: the chain was simulated at a period of 831 ps" in capsys.readouterr().err
 
 
 def test_delays_of_a_case_with_other_copies_exit_2(root, capsys):
@@ -526,7 +535,7 @@ def test_delays_of_uncommitted_code_are_not_written(root):
 @pytest.mark.parametrize("factor, count", [(1 + 0.9e-3, 0), (1 + 1.1e-3, 1), (1 - 1.1e-3, 1)])
 def test_fresh_run_against_the_committed_delays(root, factor, count):
     case = playback.read_case(case_path(root, "inverters"))
-    delays = playback.read_delays(case)
+    delays = playback.read_delays(case, root)
     result = {figure: {edge: {"path": delays.values[(edge, figure, "path")] * 1e-12,
                               "stages": [delays.values[(edge, figure, str(number))] * 1e-12 for number in range(1, 6)]}
                        for edge in EDGES} for figure in playback.FIGURES}
@@ -544,7 +553,7 @@ def test_every_inverting_cell_and_four_chains_per_library(root, capsys):
     shutil.copy(published.published_path(root, CORNER, LIBRARY),
                 published.published_path(root, CORNER, "sky130_fd_sc_hdll"))
     assert run("--root", root) == 1
-    out = capsys.readouterr().out
+    out = capsys.readouterr().err
     assert "sky130_fd_sc_hd at tt_025C_1v80: 1 chains, fewer than 4" in out
     assert "sky130_fd_sc_hd at tt_025C_1v80: no chain uses nand2_1, nor2_1, xor2_1" in out
 
@@ -560,21 +569,14 @@ COMMITTED = sorted((ROOT / playback.CASES).glob("*.toml"))
 
 @pytest.fixture
 def committed_copy(tmp_path):
-    for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll"):
-        path = published.published_path(tmp_path, CORNER, library)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(published.published_path(ROOT, CORNER, library), path)
-    shutil.copytree(ROOT / playback.CASES, tmp_path / playback.CASES)
-    (tmp_path / published.PENDING).parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / published.PENDING, tmp_path / published.PENDING)
-    return tmp_path
+    return committed_chains(tmp_path, CORNER)
 
 
 def test_listed_cell_that_no_chain_misses_fails(committed_copy, capsys):
     with (committed_copy / published.PENDING).open("a") as handle:
         handle.write("accord:effort:sky130_fd_sc_hd/inv_99  listed with no chain past the bound\n")
     assert run("--root", committed_copy) == 1
-    assert "accord:effort:sky130_fd_sc_hd/inv_99 is listed, but no chain" in capsys.readouterr().out
+    assert "accord:effort:sky130_fd_sc_hd/inv_99 is listed, but no chain" in capsys.readouterr().err
 
 
 def test_committed_chains_cover_both_libraries():
@@ -605,10 +607,17 @@ def test_committed_delay_moved_to_the_bound(committed_copy, name, edge, error, p
     plans = playback.stage_plans(case, playback.Reference(committed_copy, CORNER, case.library))
     moved = playback.model_delay(plans, edge) / (1 + error)
     path = case.delays_path()
-    lines = [f"{edge},gated,path,{moved:.6g}" if line.startswith(f"{edge},gated,path,") else line
-             for line in path.read_text().splitlines()]
+    lines = path.read_text().splitlines()
+
+    # the stages move with the path and the last takes up the rounding, so the path stays their sum
+    numbers = [number for number, line in enumerate(lines) if line.startswith(f"{edge},gated,")]
+    delays = [float(lines[number].split(",")[-1]) for number in numbers]
+    stages = [f"{delay * moved / delays[0]:.6g}" for delay in delays[1:-1]]
+    stages.append(f"{moved - sum(float(stage) for stage in stages):.6g}")
+    for number, delay in zip(numbers, [f"{moved:.6g}", *stages]):
+        lines[number] = f"{lines[number].rsplit(',', 1)[0]},{delay}"
     path.write_text("\n".join(lines) + "\n")
-    other = next(verdict for verdict in playback.judge(plans, playback.read_delays(case))
+    other = next(verdict for verdict in playback.judge(plans, playback.read_delays(case, committed_copy))
                  if verdict.edge != edge)
 
     status = run(case.path, "--root", committed_copy)

@@ -162,9 +162,9 @@ def test_prove_miss_lists_arc_and_edge(tmp_path, capsys):
     status, out, err = run(capsys, "prove", build=build)
     assert status == 1
     assert f"{LIBRARY} {CORNER}: 1 of 2 arcs and edges within bound" in out
-    assert ("  miss sky130_fd_sc_hd__hand_1 A when - rise: T0 + 3 * T1 = 70.00 ps, stage 80.00 ps "
-            "(-12.50 %, 2.50 of the bound)") in out
-    assert "miss sky130_fd_sc_hd__hand_1 A when - fall" not in out
+    assert ("accord: fanout-3 miss sky130_fd_sc_hd__hand_1 A when - rise: T0 + 3 * T1 = 70.00 ps, "
+            f"stage 80.00 ps (-12.50 %, 2.50 of the bound) at {CORNER}") in err
+    assert "miss sky130_fd_sc_hd__hand_1 A when - fall" not in err and "miss" not in out
 
 
 # rise T0 + 3 * T1 is 70 ps and is held to 5 % of the stage; fall is 30 ps and is held to the 2 ps floor
@@ -179,9 +179,9 @@ def test_prove_miss_lists_arc_and_edge(tmp_path, capsys):
     ("fall", 32.05, False),
 ])
 def test_prove_bound_from_raw_data(tmp_path, capsys, edge, stage_ps, passes):
-    status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_stage(edge, stage_ps)))
+    status, _, err = run(capsys, "prove", build=hand_build(tmp_path, edit=with_stage(edge, stage_ps)))
     assert status == (0 if passes else 1)
-    assert (f"miss sky130_fd_sc_hd__hand_1 A when - {edge}" in out) is not passes
+    assert (f"sky130_fd_sc_hd__hand_1 A when - {edge}" in err) is not passes
 
 
 def with_step(edge, step_ns):
@@ -203,17 +203,17 @@ def with_step(edge, step_ns):
     ("fall", 2.5479, False),
 ])
 def test_prove_step_bound_from_raw_data(tmp_path, capsys, edge, step_ns, passes):
-    status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_step(edge, step_ns)))
+    status, _, err = run(capsys, "prove", build=hand_build(tmp_path, edit=with_step(edge, step_ns)))
     assert status == (0 if passes else 1)
-    assert (f"miss sky130_fd_sc_hd__hand_1 A when - {edge}: step" in out) is not passes
+    assert (f"sky130_fd_sc_hd__hand_1 A when - {edge}: step" in err) is not passes
 
 
 def test_prove_step_miss_names_its_figures(tmp_path, capsys):
-    status, out, _ = run(capsys, "prove", build=hand_build(tmp_path, edit=with_step("fall", 2.0)))
+    status, out, err = run(capsys, "prove", build=hand_build(tmp_path, edit=with_step("fall", 2.0)))
     assert status == 1
     assert f"step {LIBRARY} {CORNER}: 1 of 2 arcs and edges within 2 %" in out
-    assert ("  miss sky130_fd_sc_hd__hand_1 A when - fall: step 2000.00 ps, C times the integral 2600.00 ps "
-            "(-23.08 %)") in out
+    assert ("accord: step miss sky130_fd_sc_hd__hand_1 A when - fall: step 2000.00 ps, C times the "
+            f"integral 2600.00 ps (-23.08 %) at {CORNER}") in err
 
 
 def test_prove_changed_prediction(tmp_path, capsys):
@@ -238,9 +238,9 @@ def test_prove_judges_raw_data_not_stored_prediction(tmp_path, capsys):
 
     # refit through 30, 50 and 130 ps: T1 = 34.286 ps and T0 = -10 ps, so T0 + 3 * T1 = 92.86 ps
     assert run(capsys, "extract", build=build)[0] == 0
-    status, out, _ = run(capsys, "prove", build=build)
+    status, _, err = run(capsys, "prove", build=build)
     assert status == 1
-    assert "rise: T0 + 3 * T1 = 92.86 ps, stage 72.00 ps" in out
+    assert "rise: T0 + 3 * T1 = 92.86 ps, stage 72.00 ps" in err
 
 
 @pytest.mark.parametrize("column", ["elr_50_100_kohm", "t0_ps", "fo3_ratio"])

@@ -756,8 +756,8 @@ def test_issue_edited_value(repository, capsys, case, build):
     path = write_checkout(repository, rows)
     code, out, err = check_published(repository, capsys, build)
     assert code == expected, (out, err)
-    lines = (out if code == 1 else err).splitlines()
-    assert any(f"{path}:{line}: " in text and column in text for text in lines), (out, err)
+    assert not any(f"{path}:{line}: " in text for text in out.splitlines()), (out, err)
+    assert any(f"{path}:{line}: " in text and column in text for text in err.splitlines()), (out, err)
 
 
 def line_edit(change):
@@ -854,7 +854,7 @@ def test_measured_column_that_feeds_no_other_is_compared_with_the_build(reposito
     path = write_checkout(repository, rows)
     code, out, err = check_published(repository, capsys, build)
     assert code == (1 if build else 0), (out, err)
-    assert not build or f"{path}:{line}: {case}: " in out
+    assert not build or f"{path}:{line}: {case}: " in err
 
 
 @pytest.mark.parametrize("text, line", [(b"accord:cell:x  reason\n\xff\xfe bad\n", 2),

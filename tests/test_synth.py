@@ -116,7 +116,8 @@ def test_wrong_function_fails_the_proof(mapped, tmp_path, capsys, monkeypatch):
     original = synth.prove
     monkeypatch.setattr(synth, "prove", lambda netlist, library, folder, root: original(netlist, edited, folder, root))
     assert synth.run([liberty()], tmp_path / "run", root=ROOT) == 1
-    assert "miss: the netlist differs" in capsys.readouterr().out
+    output = capsys.readouterr()
+    assert "the netlist differs" in output.err and "the netlist differs" not in output.out
 
 
 def test_function_with_unknown_pin_fails(tmp_path):

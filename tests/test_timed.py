@@ -10,6 +10,7 @@ from liberty.parser import parse_liberty
 from accord import catalogue, cli, kits, liberty, published, timed
 from accord.chain import STAGE_COUNT
 from accord.timed import BOUND, TimedError, Verdict
+from tests.checkouts import knows_the_project
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
@@ -64,13 +65,15 @@ def chain_file(tmp_path, text=BASE, name="probe"):
 
 
 def copy_chain(tmp_path, name, pending="accord:release:other   a reason\n"):
-    """A checkout with one committed chain and its files, and a pending list."""
+    """A checkout with one committed chain and its files, and a pending list, that reaches the project's commits."""
     for suffix in (".toml", ".v", ".tcl", timed.DELAYS_SUFFIX):
         target = tmp_path / "sta" / f"{name}{suffix}"
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "sta" / f"{name}{suffix}", target)
     (tmp_path / "signoff").mkdir(exist_ok=True)
     (tmp_path / "signoff" / "pending").write_text(pending)
+    if not (tmp_path / ".git").exists():
+        knows_the_project(tmp_path)
     return tmp_path
 
 
@@ -308,6 +311,42 @@ def test_a_garbled_delays_file_fails(tmp_path, change, message):
         timed.read_delays(timed.read_chain(root / "sta" / "hd-1.toml"))
 
 
+def test_a_path_delay_that_its_stages_do_not_add_up_to_fails(tmp_path, capsys):
+    root = copy_chain(tmp_path, "hdll-1")
+    path = root / "sta" / "hdll-1.delays.csv"
+    lines = path.read_text().split("\n")
+    moved = [f"rise,delay,path,{float(line.split(',')[3]) * 1.099:.6g}" if line.startswith("rise,delay,path,")
+             else line for line in lines]
+    path.write_text("\n".join(moved))
+    # the committed OpenSTA delay lies within 10 % of the moved path, so only the sum can catch it
+    assert timed.timed(root, samples=[SAMPLE_HDLL]) == 1
+    assert "rise path reads" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("digits, count", [(0.0004, 0), (0.0009, 1)])
+def test_a_path_just_inside_and_just_past_its_written_digits(tmp_path, digits, count):
+    root = copy_chain(tmp_path, "hd-1")
+    path = root / "sta" / "hd-1.delays.csv"
+    chain = timed.read_chain(root / "sta" / "hd-1.toml")
+    delays = timed.read_delays(chain)
+    total = sum(delays.values[("fall", "delay", str(number))] for number in range(1, 8))
+    # each of the eight written values carries half a unit of its last digit, 0.0005 ps at three decimals
+    lines = [f"fall,delay,path,{total + 8 * digits:.3f}" if line.startswith("fall,delay,path,") else line
+             for line in path.read_text().split("\n")]
+    lines = [line if not line.startswith("fall,delay,") or line.startswith("fall,delay,path,")
+             else f"{line.rsplit(',', 1)[0]},{float(line.rsplit(',', 1)[1]):.3f}" for line in lines]
+    path.write_text("\n".join(lines))
+    assert len(timed.read_delays(chain).problems) == count
+
+
+def test_delays_of_a_commit_that_git_does_not_know_fail(tmp_path, capsys):
+    root = copy_chain(tmp_path, "hdll-1")
+    path = root / "sta" / "hdll-1.delays.csv"
+    path.write_text(path.read_text().replace("at commit ", "at commit 0000000", 1))
+    assert cli.main(["timed", "--root", str(root), "--sample", str(SAMPLE_HDLL)]) == 2
+    assert "hdll-1.delays.csv:1: the delays name a commit that cannot be found" in capsys.readouterr().err
+
+
 def test_a_negative_stage_delay_is_read(tmp_path):
     root = copy_chain(tmp_path, "hd-1")
     path = root / "sta" / "hd-1.delays.csv"
@@ -352,8 +391,11 @@ def shifted_checkout(tmp_path, error):
     sta = timed.time_chain(linked, SAMPLE_HDLL)["rise"].arrival
     path = root / "sta" / "hdll-1.delays.csv"
     lines = path.read_text().split("\n")
-    lines = [f"rise,delay,path,{sta / (1 + error):.9g}" if line.startswith("rise,delay,path,") else line
-             for line in lines]
+    committed = timed.read_delays(linked.chain).path_delay("rise")
+    # every stage moves with the path, so that the stages still add up to it
+    scale = sta / (1 + error) / committed
+    lines = [f"{line.rsplit(',', 1)[0]},{float(line.rsplit(',', 1)[1]) * scale:.6g}"
+             if line.startswith("rise,delay,") else line for line in lines]
     path.write_text("\n".join(lines))
     return root
 
@@ -363,8 +405,9 @@ def shifted_checkout(tmp_path, error):
 def test_a_path_just_past_the_bound_fails_and_one_just_inside_passes(tmp_path, error, status, capsys):
     root = shifted_checkout(tmp_path, error)
     assert timed.timed(root, samples=[SAMPLE_HDLL]) == status
-    output = capsys.readouterr().out
-    assert ("past the bound" in output) == bool(status)
+    output = capsys.readouterr()
+    assert ("past the bound" in output.out) == bool(status)
+    assert ("past 10 %" in output.err) == bool(status)
 
 
 def test_a_listed_miss_with_its_error_passes_and_a_wrong_one_fails(tmp_path, capsys):
@@ -375,7 +418,7 @@ def test_a_listed_miss_with_its_error_passes_and_a_wrong_one_fails(tmp_path, cap
     assert timed.timed(root, samples=[SAMPLE_HDLL]) == 0
     (root / "signoff" / "pending").write_text(rows.replace("+12.00", "+11.00"))
     assert timed.timed(root, samples=[SAMPLE_HDLL]) == 1
-    assert "must give the measured miss 'hdll-1 rise +12.00 %'" in capsys.readouterr().out
+    assert "must give the measured miss 'hdll-1 rise +12.00 %'" in capsys.readouterr().err
 
 
 def test_a_listed_cell_without_a_miss_must_go():
@@ -529,7 +572,7 @@ def test_the_command_passes_on_the_committed_chains_and_libraries(capsys):
 
 def test_a_chain_of_a_corner_without_its_library_fails(capsys):
     assert cli.main(["timed", "--root", str(ROOT), "--liberty", *map(str, COMMITTED.values())]) == 1
-    output = capsys.readouterr().out
+    output = capsys.readouterr().err
     assert output.count("so the chain is not timed") == 4 and "hd-ss.toml: no given Liberty" in output
 
 

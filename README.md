@@ -24,34 +24,36 @@ The committed reference data is renewed from a clean checkout by `make signoff-c
 
 | command | does |
 |---|---|
-| `accord run [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--root R]` | characterise, extract and prove, then write each library's Liberty as `accord liberty` does; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
-| `accord extract [--corner C]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
-| `accord prove [--corner C]` | fanout-3 gate, refitted from the raw data of every cell of the runs, and the step discharge of every arc against the ELR integral within 2 % |
-| `accord report [--corner C ...] [--title T] [--signoff FILE ...]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
-| `accord publish [--build B] [--corner C]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, marking a cell with an arc past the gate `withheld` |
-| `accord check-published [--corner C] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate and the step check, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
-| `accord grid [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--repeat]` | grid bench, fitted surfaces, refined table and unseen points of every arc, on the committed reference data, a cell written as LIBRARY/CELL in that library alone; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
-| `accord publish-models [--build B] [--corner C]` | copy the model files of a build into `libs/models/LIBRARY/CORNER/CELL.json` |
-| `accord check-models [--corner C] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
-| `accord grid-report [--corner C] [--output F]` | write `runs/grid-tt.md` from the committed models |
+| `accord run [--build B] [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--root R]` | characterise, extract and prove, then write each library's Liberty as `accord liberty` does; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
+| `accord extract [--build B] [--corner C] [--library L ...]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
+| `accord prove [--build B] [--corner C] [--library L ...]` | fanout-3 gate, refitted from the raw data of every cell of the runs, and the step discharge of every arc against the ELR integral within 2 % |
+| `accord report [--build B] [--corner C ...] [--library L ...] [--title T] [--signoff FILE ...] [--output F]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
+| `accord publish [--build B] [--corner C] [--library L ...] [--root R]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, replacing the rows of the build's cells and keeping every other committed cell with the command and commit of its own run, and marking a cell with an arc past the gate `withheld` |
+| `accord check-published [--corner C] [--library L ...] [--root R] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate and the step check, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
+| `accord grid [--build B] [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--reference R] [--repeat]` | grid bench, fitted surfaces, refined table and unseen points of every arc, on the committed reference data, a cell written as LIBRARY/CELL in that library alone; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
+| `accord publish-models [--build B] [--corner C] [--library L ...] [--root R]` | check every model file of a build as `check-models` checks a committed one, and only when all pass copy them into `libs/models/LIBRARY/CORNER/CELL.json` (exit 1 for an edited value, 2 for a wrong or garbled file, nothing written in either case) |
+| `accord check-models [--corner C] [--library L ...] [--root R] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
+| `accord grid-report [--corner C] [--library L ...] [--root R] [--output F]` | write `runs/grid-tt.md` from the committed models |
 | `accord liberty [--build B] [--corner C] [--library L ...] [--cells C ...] [--root R] [--output F] [--fresh] [--every-cell]` | write `build/CORNER/LIBRARY.lib` from each named cell's model, the build's own and else the committed one (with `--fresh` the build's alone), a cell written as LIBRARY/CELL in that library alone, leaving out every cell past a gate at any committed corner, which must be listed as `accord:liberty:LIBRARY/CELL` in `signoff/pending`; `--every-cell` writes them too (Written library in [Method](doc/method.rst)) |
 | `accord publish-liberty [--corner C] [--library L ...] [--root R]` | write `libs/CORNER/LIBRARY.lib` from the committed models, from a checkout without uncommitted changes |
 | `accord check-liberty [--corner C] [--library L ...] [--root R]` | write every committed library again with the command and commit of its first line, and compare |
-| `accord synth LIBERTY ... [--without CELL ...] [--build B]` | map `synth/datapath.v` with Yosys's `abc -liberty` on each library, or on a copy without the cells named, and prove the netlist equivalent with the library's `function` strings |
-| `accord signoff-report --configs NAME ... [--build B] [--output F]` | write `runs/liberty.md` from the saved `signoff` runs of `make signoff`: each configuration's verdict and the kit median of each corner |
-| `accord signoff-config --library L --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
-| `accord elr CELL [--library L]` | ELR of every arc and edge of one cell, without rings |
-| `accord check-fixture FILE` | ELR of a fixture netlist against the kit netlist, within 2 % |
+| `accord synth LIBERTY ... [--without CELL ...] [--build B] [--root R]` | map `synth/datapath.v` with Yosys's `abc -liberty` on each library, or on a copy without the cells named, and prove the netlist equivalent with the library's `function` strings |
+| `accord signoff-report --configs NAME ... [--build B] [--root R] [--output F]` | write `runs/liberty.md` from the saved `signoff` runs of `make signoff`: each configuration's verdict and the kit median of each corner |
+| `accord signoff-config --library L [--corner C ...] --cells C ... --output F` | write a `signoff` configuration with the fanout-3 bench and rows of every cell |
+| `accord elr CELL [--library L] [--corner C] [--build B]` | ELR of every arc and edge of one cell, without rings |
+| `accord check-fixture FILE [--library L] [--cell C] [--corner C] [--build B]` | ELR of a fixture netlist against the kit netlist, within 2 % |
 | `accord check-model CASE ...` | the ring model's delay, current and leak share against cases of closed-form values |
-| `accord bench CELL` | the fanout-3 proof that `signoff` runs as a `[[bench]]` |
-| `accord playback [CASE ...] [--simulate [--write]] [--stages] [--jobs N]` | effort playback: the sum of (g * h + p) * tau of every chain case in `tests/cases/chains/` against its committed ngspice delays within 10 %, a miss passing only when every cell of the chain is listed in `signoff/pending` as left out of the effort model, and with `--simulate` the chains run afresh against those delays within 0.1 % (Effort playback in [Method](doc/method.rst)) |
-| `accord timed [CHAIN ...] [--liberty LIB ...] [--sample LIB ...] [--simulate [--write]] [--write-scripts] [--stages] [--report F] [--jobs N]` | time every chain of `sta/` with OpenSTA on each written library and compare its path delays with the committed ngspice delays within 10 %, a committed library (`--liberty`) timing every chain of its library and corner and a sample (`--sample`) the chains whose cells it holds, a miss passing only when every cell of the chain is listed as `accord:timed:LIBRARY/CELL` with its error; with `--simulate` the chains run afresh against their committed delays (Timed paths in [Method](doc/method.rst)) |
+| `accord bench CELL [--library L]` | the fanout-3 proof that `signoff` runs as a `[[bench]]`, the cell given by its full name or by its short name and `--library` |
+| `accord playback [CASE ...] [--root R] [--simulate [--write]] [--stages] [--build B] [--jobs N]` | effort playback: the sum of (g * h + p) * tau of every chain case in `tests/cases/chains/` against its committed ngspice delays within 10 %, a miss passing only when every cell of the chain is listed in `signoff/pending` as left out of the effort model, and with `--simulate` the chains run afresh against those delays within 0.1 % (Effort playback in [Method](doc/method.rst)) |
+| `accord timed [CHAIN ...] [--liberty LIB ...] [--sample LIB ...] [--root R] [--simulate [--write]] [--write-scripts] [--stages] [--report F] [--build B] [--jobs N]` | time every chain of `sta/` with OpenSTA on each written library and compare its path delays with the committed ngspice delays within 10 %, a committed library (`--liberty`) timing every chain of its library and corner and a sample (`--sample`) the chains whose cells it holds, a miss passing only when every cell of the chain is listed as `accord:timed:LIBRARY/CELL` with its error; with `--simulate` the chains run afresh against their committed delays (Timed paths in [Method](doc/method.rst)) |
 | `accord histograms [--corner C] [--configs NAME ...] [--build B] [--root R] [--output D]` | draw each library's unseen-point errors and its errors against the kit's tables from the saved `signoff` runs (Error histograms in [Method](doc/method.rst)) |
-| `accord design-chain --library L --output F CELL:PIN[:WHEN] ...` | write a chain case with the least copies per stage, and of stage 1 on the driving inv_1, that put g * h of both edges between 2 and 6 |
+| `accord design-chain --library L [--corner C] [--root R] --output F [--replace] CELL:PIN[:WHEN] ...` | write a chain case with the least copies per stage, and of stage 1 on the driving inv_1, that put g * h of both edges between 2 and 6; an existing case is replaced only with `--replace`, which names its delays file as stale |
 
-Every command exits with 0 when its gates pass, 1 when a gate misses, and 2 when something could not run (an unknown corner, library or cell, a missing or garbled file, an ngspice failure, a crash or an interrupt). The reason is printed on stderr with the file and, where there is one, the line.
+Every command exits with 0 when its gates pass, 1 when a gate misses or a committed value was edited, and 2 when something could not run (an unknown corner, library or cell, a missing, garbled or misplaced file, a commit that git does not know, a folder that another command holds, an ngspice failure, a crash or an interrupt). The reasons are printed on stderr with the file and, where there is one, the line or record, and the figures of a passing run on stdout. A command checks every input it reads before it deletes or writes a file, so a refused run leaves good data as it was.
 
-`accord run` checks every name before it starts a worker. It records the cells of the run, with its command line and commit, in `build/CORNER/LIBRARY/cells.json`, and `extract`, `prove` and `report` expect complete raw data for each of them, so a cell that failed must be run again before the folder can be proved. The run and `extract` hold an exclusive lock on each library folder they write, while `prove`, `report`, `publish` and `elr` hold a shared one, so no folder is written while another command reads or writes it, and the second command is refused at once. `run`, `elr` and `check-fixture` load libngspice before they touch any folder. A worker writes its `raw.json` only when every bench has ended, through a temporary file and a rename. A line on stderr marks the end of each bench of each cell with the elapsed time. One SIGINT, SIGTERM or SIGHUP stops the run within a second or so. The workers are killed, a cell that did not finish leaves no `raw.json`, and a cell whose worker had not started keeps the files of its earlier run.
+ngspice runs in-process through its shared library, which is taken from `ACCORD_LIBNGSPICE` when that is set, and otherwise is the `libngspice` that `ctypes.util.find_library` finds, then `/usr/local/lib/libngspice.so`, then `/usr/lib/x86_64-linux-gnu/libngspice.so.0`. `--jobs` is the count of worker processes, one ngspice run on one thread each, and defaults to the machine's core count (`os.cpu_count()`).
+
+`accord run` checks every name before it starts a worker. It records the cells of the run in `build/CORNER/LIBRARY/cells.json`, each with the command line and commit of the run that wrote its `raw.json`, so a cell whose worker an interrupt kept from starting keeps the run of its earlier raw data, and `extract`, `prove` and `report` expect complete raw data for each of them, so a cell that failed must be run again before the folder can be proved. The run and `extract` hold an exclusive lock on each library folder they write, while `prove`, `report`, `publish`, `elr`, `check-published --build` and `check-models --build` hold a shared one, so no folder is written while another command reads or writes it, and the second command is refused at once. `run`, `elr` and `check-fixture` load libngspice before they touch any folder. A worker writes its `raw.json` only when every bench has ended, through a temporary file and a rename. A line on stderr marks the end of each bench of each cell with the elapsed time. One SIGINT, SIGTERM or SIGHUP stops the run within a second or so. The workers are killed, a cell that did not finish leaves no `raw.json`, and a cell whose worker had not started keeps the files of its earlier run.
 
 ## Release 2 figures
 
