@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 from accord import cli
@@ -48,3 +46,14 @@ def test_the_readme_gives_every_option_of_every_command():
                 if option.startswith("--") and option != "--help" and option not in rows[name]:
                     missing.append(f"{name} {option}")
     assert missing == []
+
+
+def test_every_folder_of_the_package_is_a_listed_package():
+    import tomllib
+
+    settings = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]
+    folders = sorted(".".join(path.relative_to(ROOT).parts) for path in (ROOT / "accord").rglob("*")
+                     if path.is_dir() and path.name != "__pycache__")
+    assert sorted(settings["packages"]) == sorted(["accord", *folders])
+    # a flat layout named so lets an editable install use a plain path entry, without setuptools' warning
+    assert settings["package-dir"] == {"": "."}
