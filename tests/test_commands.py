@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 from accord import cli
@@ -49,8 +50,6 @@ def test_the_readme_gives_every_option_of_every_command():
 
 
 def test_every_folder_of_the_package_is_a_listed_package():
-    import tomllib
-
     settings = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]
     folders = sorted(".".join(path.relative_to(ROOT).parts) for path in (ROOT / "accord").rglob("*")
                      if path.is_dir() and path.name != "__pycache__")
