@@ -25,16 +25,15 @@ install:
 unit:
 	$(PYTHON) -m pytest -q
 
-# the CI sample; `make reference` runs every characterised cell
+# the CI sample from its netlists to its models and Liberty; `make reference` runs every characterised cell
 run:
 	$(PYTHON) -m accord run --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS)
 
-# inv_1 of both libraries at the slow and fast corners, its reference data and grid against the committed ones
+# inv_1 of both libraries at the slow and fast corners, its reference data and model against the committed ones
 corners:
 	@for corner in $(OTHER_CORNERS); do \
 	  $(PYTHON) -m accord run --corner $$corner --cells inv_1 --jobs $(JOBS) || exit $$?; \
 	  $(PYTHON) -m accord check-published --corner $$corner --build build || exit $$?; \
-	  $(PYTHON) -m accord grid --corner $$corner --cells inv_1 --jobs $(JOBS) --repeat || exit $$?; \
 	  $(PYTHON) -m accord check-models --corner $$corner --build build --cells inv_1 || exit $$?; \
 	done
 
@@ -45,14 +44,14 @@ playback:
 	$(PYTHON) -m accord playback --simulate --jobs $(JOBS) $(CHAIN_SAMPLE) || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	exit $$status
 
-# the CI sample's grid afresh at the committed unseen points, then every committed model against it
+# hd xor2_1, which `make run` leaves out, on its committed rows at its committed unseen points, then every committed
+# model against the fresh ones of the build
 grid:
-	$(PYTHON) -m accord grid --corner $(CORNER) --cells $(SAMPLE) sky130_fd_sc_hd/xor2_1 --jobs $(JOBS) --repeat
+	$(PYTHON) -m accord grid --corner $(CORNER) --cells sky130_fd_sc_hd/xor2_1 --reference . --repeat --jobs $(JOBS)
 	$(PYTHON) -m accord check-models --corner $(CORNER) --build build --cells $(SAMPLE)
 
-# every characterised cell's grid and model, written into libs/models and runs/grid-tt.md
+# the models of the last `make reference`, written into libs/models and runs/grid-tt.md
 models:
-	$(PYTHON) -m accord grid --build build/reference --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS)
 	$(PYTHON) -m accord publish-models --build build/reference --corner $(CORNER)
 	$(PYTHON) -m accord grid-report --corner $(CORNER) --output runs/grid-tt.md
 

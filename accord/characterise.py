@@ -4,7 +4,7 @@ import resource
 import time
 from pathlib import Path
 
-from . import benches, catalogue, fitting, kits, measure, netlists, reference, workers
+from . import benches, catalogue, fitting, grid, kits, measure, netlists, reference, workers
 from .deck import CellDeck, kit_source
 from .simulator import NgSpice
 
@@ -105,14 +105,15 @@ def cell_deck_of(spice, cell, corner, source):
 
 
 def measure_cell(spice, cell, corner, source, fanouts=benches.RING_FANOUTS, step=True, frequency=True,
-                 progress=None):
-    """Every bench of one cell on one loaded deck."""
+                 progress=None, deck=None):
+    """Every bench of one cell on one loaded deck, which is loaded here unless the caller holds it."""
     header = kits.read_header(cell.library, corner.name)
     thresholds = measure.Thresholds.from_header(header)
     costs = {}
     clock = time.perf_counter()
-    deck = cell_deck_of(spice, cell, corner, source)
-    clock = _clock(costs, "load", clock, progress)
+    if deck is None:
+        deck = cell_deck_of(spice, cell, corner, source)
+        clock = _clock(costs, "load", clock, progress)
     raw = {
         "library": cell.library.name,
         "cell": cell.full_name,
@@ -228,10 +229,15 @@ def elr_figures(library, corner_name, cell_name, netlist_path, folder):
     return figures
 
 
-def _worker(build, library_name, corner_name, cell_name, progress=None):
-    """Characterise one cell in its own run folder; raw.json appears only when every bench has ended."""
+def _worker(build, library_name, corner_name, cell_name, progress=None, stamp=None):
+    """Characterise one cell in its own run folder; raw.json appears only when every bench has ended.
+
+    With stamp (a grid.Stamp) the worker then extracts its own rows from raw.json and runs the grid on the deck that
+    it already holds, so the models are loaded once, and model.json appears when the grid has ended.
+    """
     library = kits.library(library_name)
     folder = reference.cell_folder(build, corner_name, library.name, cell_name)
+    outputs = (reference.RAW,) if stamp is None else (reference.RAW, grid.MODEL)
 
     def measure_and_write():
         corner = kits.corner(corner_name)
@@ -239,32 +245,51 @@ def _worker(build, library_name, corner_name, cell_name, progress=None):
         spice = NgSpice(label=cell.full_name)
         source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
         started = time.perf_counter()
-        raw = measure_cell(spice, cell, corner, source, progress=progress)
-        raw["costs"]["total"] = round(time.perf_counter() - started, 3)
+        deck = cell_deck_of(spice, cell, corner, source)
+        loaded = time.perf_counter() - started
+        if progress is not None:
+            progress("load", loaded)
+        raw = measure_cell(spice, cell, corner, source, progress=progress, deck=deck)
+        raw["costs"] = {"load": round(loaded, 3), **raw["costs"], "total": round(time.perf_counter() - started, 3)}
         reference.write_raw(folder / reference.RAW, raw)
+        if stamp is None:
+            return
 
-    error = workers.work(folder, (reference.RAW,), measure_and_write)
+        # the rows that extract writes, at its digits
+        rows = reference.cell_rows(folder / reference.RAW)
+        lines = grid.reference_lines(grid.written_rows(reference.reference_path(build, corner.name, library.name),
+                                                       rows), cell.full_name)
+        thresholds = measure.Thresholds.from_header(kits.read_header(library, corner.name))
+        # the grid bench sets its own reltol and method for each transient and restores the deck's after it
+        model = grid.cell_model(deck, cell, thresholds, lines, stamp, grid.own_reference(corner.name, library.name),
+                                loaded, progress)
+        grid.write_model(folder / grid.MODEL, model)
+
+    error = workers.work(folder, outputs, measure_and_write)
     result = {"cell": cell_name, "library": library.name, "folder": str(folder)}
     if error is None:
         return {**result, "status": "ok"}
     return {**result, "status": "failed", "error": error}
 
 
-def characterise(build, corner_name, libraries, cells, jobs, since=None):
-    """One worker process per cell, at most jobs at once, each with its own libngspice and run folder.
+def characterise(build, corner_name, pairs, jobs, since=None, stamp=None):
+    """One worker process per (library, cell) pair, at most jobs at once, each with its own libngspice and run folder.
 
-    Names must have been checked by the caller, and cells are the names of their run folders.
+    Names must have been checked by the caller, and cells are the names of their run folders. With stamp every
+    worker also makes its cell's model.
     """
     build = Path(build).resolve()
     since = time.time() if since is None else since
-    pairs = [(library, cell) for library in libraries for cell in cells]
     tasks = []
     for library, cell in pairs:
         command = workers.accord_command("worker", "--build", str(build), "--corner", corner_name,
                                          "--library", library, "--cell", cell, "--since", repr(since))
+        outputs = (reference.RAW,)
+        if stamp is not None:
+            command += ["--run-command", stamp.invocation, "--commit", stamp.commit]
+            outputs += (grid.MODEL,)
         tasks.append(workers.Job(name=f"{library} {cell} {corner_name}", command=command,
-                                 folder=reference.cell_folder(build, corner_name, library, cell),
-                                 outputs=(reference.RAW,)))
+                                 folder=reference.cell_folder(build, corner_name, library, cell), outputs=outputs))
     workers.run(tasks, jobs, since)
 
     results = []

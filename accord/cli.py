@@ -15,17 +15,20 @@ DEFAULT_LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
-def extract(build, corner, libraries):
+def extract(build, corner, libraries, cells=None):
+    """Write each library's reference.csv from the raw data of its cells, every cell of its runs by default."""
     # every library is computed before any table is written, so a broken raw.json leaves all tables as they were
-    tables = {name: reference.recompute(build, corner, name) for name in kits.library_names(libraries)}
+    tables = {name: reference.recompute(build, corner, name, None if cells is None else cells[name])
+              for name in kits.library_names(libraries)}
     return [reference.write_reference(build, corner, name, rows) for name, rows in tables.items()]
 
 
-def prove(build, corner, libraries):
+def prove(build, corner, libraries, cells=None):
     from .measure import ELR_TOLERANCE
     from .proofs import fanout3_misses, step_misses
 
-    checked = {name: reference.checked_rows(build, corner, name) for name in kits.library_names(libraries)}
+    checked = {name: reference.checked_rows(build, corner, name, None if cells is None else cells[name])
+               for name in kits.library_names(libraries)}
 
     failed = False
     for name, rows in checked.items():
@@ -66,42 +69,89 @@ def read_folders(build, corners, libraries):
 
 def command_run(arguments):
     from .characterise import characterise
+    from .grid import Stamp
 
     # names and libngspice are checked before any folder is made or worker started
     since = time.time()
     corner = kits.corner(arguments.corner).name
-    libraries = kits.library_names(arguments.library)
-    cells = list(dict.fromkeys(catalogue.load(library, corner, name).name
-                               for library in libraries for name in arguments.cells))
+    cells = {}
+    for cell in _named_cells(arguments.cells, kits.library_names(arguments.library), corner):
+        cells.setdefault(cell.library.name, []).append(cell.name)
+    for library, names in cells.items():
+        if reference.INVERTER not in names:
+            names.append(reference.INVERTER)
+            print(f"accord: {library} {reference.INVERTER} joins the run, because its T1 is the tau of g and p",
+                  file=sys.stderr)
+    pairs = [(library, name) for library, names in cells.items() for name in names]
     workers.check_libngspice()
 
     build = arguments.build
+    libraries = list(cells)
     with reference.locked([reference.library_folder(build, corner, library) for library in libraries]):
-        for library in libraries:
-            for cell in cells:
-                reference.writable(reference.cell_folder(build, corner, library, cell))
+        for library, cell in pairs:
+            reference.writable(reference.cell_folder(build, corner, library, cell))
 
         commit = reference.commit()
         earlier = {library: reference.recorded_runs(build, corner, library) for library in libraries}
         for library in libraries:
-            reference.add_to_manifest(build, corner, library, cells, arguments.invocation, commit)
+            reference.add_to_manifest(build, corner, library, cells[library], arguments.invocation, commit)
 
         # an interrupt leaves the cells not yet started with the raw data of an earlier run
         try:
-            results = characterise(build, corner, libraries, cells, arguments.jobs, since)
+            results = characterise(build, corner, pairs, arguments.jobs, since,
+                                   Stamp(arguments.invocation, commit))
         finally:
             for library in libraries:
-                reference.settle_manifest(build, corner, library, cells, earlier[library])
-        failed = [f"{result['library']} {result['cell']}" for result in results if result["status"] != "ok"]
-        if failed:
-            raise AccordError(f"{len(failed)} of {len(results)} cells could not be characterised "
-                              f"({', '.join(failed)}), each with its traceback in {reference.ERROR} of its run folder")
+                reference.settle_manifest(build, corner, library, cells[library], earlier[library])
 
-        for path in extract(build, corner, libraries):
-            print(f"wrote {path}")
-        status = prove(build, corner, libraries)
-    return max(status, liberty_stage(build, arguments.root, corner, {library: cells for library in libraries},
-                                     arguments.invocation, partial=True))
+        # a cell without raw data is left out, and every other cell goes on to its model and Liberty
+        failed = {(result["library"], result["cell"]): result["error"] for result in results
+                  if result["status"] != "ok"}
+        extracted = {}
+        for library in libraries:
+            for cell in reference.read_manifest(build, corner, library):
+                if reference.raw_path(build, corner, library, cell).is_file():
+                    extracted.setdefault(library, []).append(cell)
+                elif (library, cell) not in failed:
+                    failed[(library, cell)] = f"no {reference.RAW} from its earlier run, so it must be run again"
+        status = 0
+        if extracted:
+            for path in extract(build, corner, list(extracted), extracted):
+                print(f"wrote {path}")
+            status = prove(build, corner, list(extracted), extracted)
+        modelled = [(library, cell) for library, cell in pairs if (library, cell) not in failed]
+        status = max(status, _verdicts(build, corner, modelled, arguments.root))
+
+    if modelled:
+        written = {}
+        for library, cell in modelled:
+            written.setdefault(library, []).append(cell)
+        status = max(status, liberty_stage(build, arguments.root, corner, written, arguments.invocation,
+                                           partial=True, fresh_only=True))
+    for (library, cell), reason in failed.items():
+        print(f"accord: failed {library} {cell}: {reason}", file=sys.stderr)
+    if failed:
+        raise AccordError(f"{len(failed)} of {len(pairs)} cells could not be characterised and are left out, each "
+                          f"with its traceback in {reference.ERROR} of its run folder")
+    return status
+
+
+def _verdicts(build, corner, pairs, root):
+    """Print the unseen-point verdict of each cell's model; a miss fails unless signoff/pending lists the cell."""
+    from .grid import model_path, verdict
+    from .models import liberty_key
+    from .published import PENDING, pending_keys
+
+    listed = pending_keys(Path(root) / PENDING)
+    status = 0
+    for library, cell in pairs:
+        line, misses = verdict(model_path(build, corner, library, cell), corner)
+        print(line)
+        for miss in misses:
+            known = liberty_key(library, cell) in listed
+            status = status if known else 1
+            print(f"accord: miss {miss}{', listed in ' + str(PENDING) if known else ''}", file=sys.stderr)
+    return status
 
 
 def _named_cells(names, libraries, corner):
@@ -391,7 +441,7 @@ def command_elr(arguments):
 
 
 def command_grid(arguments):
-    from .grid import check_inputs, model_path, run_grid, verdict
+    from .grid import check_inputs, run_grid
 
     since = time.time()
     corner = kits.corner(arguments.corner).name
@@ -400,43 +450,30 @@ def command_grid(arguments):
              for cell in _named_cells(arguments.cells, libraries, corner)}
     # the cells with the most arcs start first, so that the last worker does not run alone for long
     pairs = sorted(found, key=lambda pair: -found[pair])
-    check_inputs(arguments.reference, corner, pairs, arguments.repeat)
+    repeat = arguments.root if arguments.repeat else None
+    check_inputs(arguments.build, arguments.reference, corner, pairs, repeat)
     workers.check_libngspice()
     with reference.locked([reference.library_folder(arguments.build, corner, library)
                            for library in dict.fromkeys(library for library, _ in pairs)]):
         for library, cell in pairs:
             reference.writable(reference.cell_folder(arguments.build, corner, library, cell))
         results = run_grid(arguments.build, corner, pairs, arguments.jobs, arguments.reference,
-                           arguments.invocation, since, arguments.repeat)
+                           arguments.invocation, since, repeat)
     failed = [f"{library} {cell}" for library, cell, job in results if not job.ok]
     if failed:
         raise AccordError(f"{len(failed)} of {len(results)} cells have no grid ({', '.join(failed)}), each with its "
                           f"traceback in {reference.ERROR} of its run folder")
-
-    # a miss of a cell that stands in the pending list as left out is reported and does not fail
-    from .models import liberty_key
-    from .published import PENDING, pending_keys
-
-    listed = pending_keys(Path(arguments.reference) / PENDING)
-    status = 0
-    for library, cell, _ in results:
-        line, misses = verdict(model_path(arguments.build, corner, library, cell), corner)
-        print(line)
-        for miss in misses:
-            known = liberty_key(library, cell) in listed
-            status = status if known else 1
-            print(f"accord: miss {miss}{', listed in ' + str(PENDING) if known else ''}", file=sys.stderr)
-    return status
+    return _verdicts(arguments.build, corner, [(library, cell) for library, cell, _ in results], arguments.root)
 
 
 def command_grid_worker(arguments):
     workers.become_worker()
-    from .grid import _worker
+    from .grid import Stamp, _worker
 
     subject = f"grid {arguments.library} {arguments.cell} {arguments.corner}"
     error = _worker(arguments.build, arguments.library, arguments.corner, arguments.cell, arguments.reference,
-                    arguments.run_command, arguments.commit, workers.bench_progress(arguments.since, subject),
-                    arguments.repeat)
+                    Stamp(arguments.run_command, arguments.commit, arguments.repeat),
+                    workers.bench_progress(arguments.since, subject))
     return 0 if error is None else 1
 
 
@@ -536,10 +573,12 @@ def command_signoff_report(arguments):
 def command_worker(arguments):
     workers.become_worker()
     from .characterise import _worker
+    from .grid import Stamp
 
     subject = f"{arguments.library} {arguments.cell} {arguments.corner}"
+    stamp = None if arguments.run_command is None else Stamp(arguments.run_command, arguments.commit)
     result = _worker(arguments.build, arguments.library, arguments.corner, arguments.cell,
-                     workers.bench_progress(arguments.since, subject))
+                     workers.bench_progress(arguments.since, subject), stamp)
     return 0 if result["status"] == "ok" else 1
 
 
@@ -578,12 +617,13 @@ def parser():
         sub.add_argument("--library", nargs="+", default=list(DEFAULT_LIBRARIES))
         sub.add_argument("--root", default=".")
 
-    run = commands.add_parser("run", help="characterise cells, extract reference data and prove fanout-3")
+    run = commands.add_parser("run", help="characterise cells, extract and prove their reference data, make their "
+                              "models and write their Liberty")
     scope(run)
     run.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     run.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
     run.add_argument("--root", default=".",
-                     help="checkout whose libs/models gives a cell's model where the build has none")
+                     help="checkout whose signoff/pending and committed models at other corners the gates read")
     run.set_defaults(handler=command_run)
 
     extract_parser = commands.add_parser("extract", help="reference data from raw measurements")
@@ -701,7 +741,11 @@ def parser():
     scope(grid_parser)
     grid_parser.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     grid_parser.add_argument("--jobs", type=count, default=os.cpu_count() or 1)
-    grid_parser.add_argument("--reference", default=".", help="checkout whose runs/reference gives T0, T1 and C_in")
+    grid_parser.add_argument("--reference", metavar="ROOT",
+                             help="checkout whose runs/reference gives T0, T1 and C_in, in place of the build's own "
+                             "reference.csv")
+    grid_parser.add_argument("--root", default=".", help="checkout whose signoff/pending and, with --repeat, "
+                             "committed models are read")
     grid_parser.add_argument("--repeat", action="store_true",
                              help="simulate the unseen points of the committed models instead of choosing them")
     grid_parser.set_defaults(handler=command_grid)
@@ -766,6 +810,9 @@ def parser():
     worker.add_argument("--library", required=True)
     worker.add_argument("--cell", required=True)
     worker.add_argument("--since", type=float, default=time.time())
+    # the parent's command line and commit, which the model file names; without them no grid is run
+    worker.add_argument("--run-command")
+    worker.add_argument("--commit")
     worker.set_defaults(handler=command_worker)
 
     elr_worker = commands.add_parser("elr-worker")
@@ -781,12 +828,12 @@ def parser():
     grid_worker.add_argument("--corner", required=True)
     grid_worker.add_argument("--library", required=True)
     grid_worker.add_argument("--cell", required=True)
-    grid_worker.add_argument("--reference", required=True)
+    grid_worker.add_argument("--reference")
     # the parent's command line, which main() must not overwrite with the worker's
     grid_worker.add_argument("--run-command", required=True)
     grid_worker.add_argument("--commit", required=True)
     grid_worker.add_argument("--since", type=float, default=time.time())
-    grid_worker.add_argument("--repeat", action="store_true")
+    grid_worker.add_argument("--repeat")
     grid_worker.set_defaults(handler=command_grid_worker)
 
     timed_worker = commands.add_parser("timed-worker")

@@ -2,6 +2,7 @@ import json
 import math
 import re
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -104,15 +105,89 @@ def arc_lines(lines, arc, label):
     return found
 
 
+# effort lines from a build's own reference data
+
+TEXT_COLUMNS = ("library", "cell", "corner", "pin", "when", "sense", "edge")
+
+
+@dataclass(frozen=True)
+class Rows:
+    """Reference rows read as a committed table holds them, each with its texts and numbers."""
+
+    path: Path
+    rows: list
+
+
+def written_rows(path, rows):
+    """Rows of reference_rows at the digits that reference.csv holds, so that lines from either agree exactly."""
+    from .published import Row
+
+    found = []
+    for number, row in enumerate(rows, 2):
+        texts = {column: str(reference.format_value(value)) for column, value in row.items()}
+        numbers = {column: float(texts[column]) for column, value in row.items() if reference.is_number(value)}
+        found.append(Row(number, texts, numbers))
+    return Rows(Path(path), found)
+
+
+def build_rows(path):
+    """The rows of a build's reference.csv; a field that should be a number and is not fails with its line."""
+    from .published import Row
+
+    _, stored = reference.read_reference(path)
+    found = []
+    for line, texts in stored:
+        numbers = {}
+        for column, text in texts.items():
+            if column in TEXT_COLUMNS:
+                continue
+            if not reference.NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+                raise GridError(f"{path}:{line}: {column} of {reference.describe(texts)} is {text!r}, not a number")
+            numbers[column] = float(text)
+        found.append(Row(line, texts, numbers))
+    return Rows(Path(path), found)
+
+
+def own_reference(corner, library):
+    """The reference data of a model made on its build's own rows, as its model file names it."""
+    return f"{corner}/{library}/{reference.REFERENCE}"
+
+
+def lines_table(build, reference_root, corner, library):
+    """The rows that give a grid its lines: the build's own, or a checkout's committed table."""
+    from .published import read_table
+
+    if reference_root is None:
+        return build_rows(reference.reference_path(build, corner, library))
+    return read_table(reference_table(reference_root, corner, library))
+
+
 # the grid stage of one cell
 
 def _estimate(delay, slew):
     return abs(delay) + slew
 
 
-def _points(arc, slews, loads, estimates):
-    return [grid_bench.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
+def _points(arc, slews, loads, estimates, timing):
+    return [grid_bench.GridPoint(arc, edge, slew, load, estimates(edge, slew, load), timing.estimate(edge, slew, load))
             for edge in EDGES for slew in slews for load in loads]
+
+
+def training_points(cell, lines, indices, shipped):
+    """Every training point-edge of every arc of a cell, and per arc its index, lines, shipped timing and place."""
+    plans, training = [], []
+    for arc in cell.arcs:
+        index = arc_index(indices, arc, cell.full_name)
+        arc_line = arc_lines(lines, arc, cell.full_name)
+        timing = shipped[(index.related_pin, index.when, index.sense)]
+
+        def estimates(edge, slew, load, arc_line=arc_line):
+            return _estimate(arc_line[edge]["delay"](load), arc_line[edge]["slew"](load))
+
+        points = _points(arc, index.slews, index.loads, estimates, timing)
+        plans.append((arc, index, arc_line, timing, len(training), len(points)))
+        training += points
+    return plans, training
 
 
 def _by_edge(points, results):
@@ -123,34 +198,26 @@ def _by_edge(points, results):
     return values
 
 
-def characterise_grid(deck, cell, thresholds, lines, step=grid_bench.GRID_STEP, repeat=None):
+def characterise_grid(deck, cell, thresholds, lines, step=None, repeat=None):
     """Training grid, fitted surfaces, refined grid and unseen points of every arc of a cell.
 
+    Each point runs at the largest step that its shipped timing gives, or at step where one is given.
     repeat maps an arc key to the unseen points of a committed run, which are then simulated in place of
     the chosen ones, so that a fresh run repeats the committed values point for point.
     """
     indices = kits.read_timing_indices(cell.library, cell.corner.name, cell.name)
+    shipped = grid_bench.shipped_timing(cell.library, cell.corner.name, cell.name)
     arcs = []
 
     # training points of every arc in one batch
-    plans, training = [], []
-    for arc in cell.arcs:
-        index = arc_index(indices, arc, cell.full_name)
-        arc_line = arc_lines(lines, arc, cell.full_name)
-
-        def estimates(edge, slew, load, arc_line=arc_line):
-            return _estimate(arc_line[edge]["delay"](load), arc_line[edge]["slew"](load))
-
-        points = _points(arc, index.slews, index.loads, estimates)
-        plans.append((arc, index, arc_line, len(training), len(points)))
-        training += points
+    plans, training = training_points(cell, lines, indices, shipped)
     results, cost = grid_bench.grid(deck, training, thresholds, step=step, label=cell.full_name)
     costs = [cost]
     reruns = sum(result["runs"] > 1 for result in results)
 
     # surfaces, refinement and unseen points per arc
     unseen_plans, unseen = [], []
-    for arc, index, arc_line, first, size in plans:
+    for arc, index, arc_line, timing, first, size in plans:
         values = _by_edge(training[first:first + size], results[first:first + size])
         shape = (len(index.slews), len(index.loads))
         surfaces = {(edge, quantity): nldm.Surface.fit(arc_line[edge][quantity], index.slews, index.loads,
@@ -169,7 +236,8 @@ def characterise_grid(deck, cell, thresholds, lines, step=grid_bench.GRID_STEP, 
         def estimates(edge, slew, load, surfaces=surfaces):
             return _estimate(float(surfaces[(edge, "delay")](slew, load)), float(surfaces[(edge, "slew")](slew, load)))
 
-        points = [grid_bench.GridPoint(arc, edge, slew, load, estimates(edge, slew, load))
+        points = [grid_bench.GridPoint(arc, edge, slew, load, estimates(edge, slew, load),
+                                       timing.estimate(edge, slew, load))
                   for edge in EDGES for slew, load in chosen]
         unseen_plans.append((arc, index, surfaces, slews, loads, chosen, len(unseen), len(points)))
         unseen += points
@@ -253,14 +321,25 @@ def committed_unseen(root, corner, library, cell):
     return found
 
 
-def check_inputs(reference_root, corner_name, pairs, repeat=False):
-    """Read every committed input of a grid run, so that a missing or garbled one stops it before any worker starts."""
-    from .published import read_table
+def repeated_points(root, corner_name, library, cell):
+    """The committed unseen points of every arc of a cell, which a repeating run simulates."""
+    path = committed_path(root, corner_name, library, cell.name)
+    points = committed_unseen(root, corner_name, library, cell.name)
+    missing = [benches.arc_key(arc) for arc in cell.arcs if benches.arc_key(arc) not in points]
+    if missing:
+        raise GridError(f"{path}: no unseen points of {', '.join(missing)} to repeat")
+    return points
 
+
+def check_inputs(build, reference_root, corner_name, pairs, repeat=None):
+    """Read every input of a grid run, so that a missing or garbled one stops it before any worker starts.
+
+    The lines come from the build's own reference data, or with reference_root from that checkout's committed table.
+    """
     tables = {}
     for library, cell_name in pairs:
         if library not in tables:
-            tables[library] = read_table(reference_table(reference_root, corner_name, library))
+            tables[library] = lines_table(build, reference_root, corner_name, library)
         table = tables[library]
         cell = catalogue.load(library, corner_name, cell_name)
         lines = reference_lines(table, cell.full_name)
@@ -271,12 +350,8 @@ def check_inputs(reference_root, corner_name, pairs, repeat=False):
         for arc in cell.arcs:
             arc_lines(lines, arc, f"{table.path}: {cell.full_name}")
             arc_index(indices, arc, cell.full_name)
-        if repeat:
-            path = committed_path(reference_root, corner_name, library, cell.name)
-            points = committed_unseen(reference_root, corner_name, library, cell.name)
-            missing = [benches.arc_key(arc) for arc in cell.arcs if benches.arc_key(arc) not in points]
-            if missing:
-                raise GridError(f"{path}: no unseen points of {', '.join(missing)} to repeat")
+        if repeat is not None:
+            repeated_points(repeat, corner_name, library, cell)
 
 
 def verdict(path, corner_name):
@@ -295,8 +370,41 @@ def verdict(path, corner_name):
     return line, misses
 
 
-def _worker(build, library_name, corner_name, cell_name, reference_root, invocation, commit, progress=None,
-            repeat=False):
+@dataclass(frozen=True)
+class Stamp:
+    """The run that a model file names, and the checkout whose committed unseen points it repeats, if any."""
+
+    invocation: str
+    commit: str
+    repeat: "Path | None" = None
+
+
+def cell_model(deck, cell, thresholds, lines, stamp, reference_name, load_seconds, progress=None):
+    """Grid, fitted model and unseen points of one cell on a loaded deck, as its model file holds them."""
+    repeated = None
+    if stamp.repeat is not None:
+        repeated = repeated_points(stamp.repeat, cell.corner.name, cell.library.name, cell)
+    started = time.perf_counter()
+    arcs, counts = characterise_grid(deck, cell, thresholds, lines, repeat=repeated)
+    seconds = time.perf_counter() - started
+    if progress is not None:
+        progress("grid", seconds)
+    return {
+        "generated_by": f"`{stamp.invocation}` at commit {stamp.commit}; do not edit",
+        "library": cell.library.name,
+        "cell": cell.full_name,
+        "corner": cell.corner.name,
+        "reference": reference_name,
+        "step": {"method": grid_bench.GRID_METHOD, "reltol": grid_bench.GRID_RELTOL,
+                 "ladder_base_ps": grid_bench.LADDER_BASE / PS, "steps_per_run": grid_bench.RUN_STEPS},
+        "repeats_committed_points": repeated is not None,
+        "cost": {"load_seconds": round(load_seconds, 1), "grid_seconds": round(seconds, 1),
+                 "model_loads": deck.spice.model_loads, **counts},
+        "arcs": arcs,
+    }
+
+
+def _worker(build, library_name, corner_name, cell_name, reference_root, stamp, progress=None):
     from .characterise import cell_deck_of
     from .deck import kit_source
     from .simulator import NgSpice
@@ -305,54 +413,43 @@ def _worker(build, library_name, corner_name, cell_name, reference_root, invocat
     folder = reference.cell_folder(build, corner_name, library.name, cell_name)
 
     def measure_and_write():
-        from .published import read_table
-
         corner = kits.corner(corner_name)
         cell = catalogue.load(library, corner_name, cell_name)
-        table_path = reference_table(reference_root, corner_name, library.name)
-        lines = reference_lines(read_table(table_path), cell.full_name)
+        table = lines_table(build, reference_root, corner_name, library.name)
+        lines = reference_lines(table, cell.full_name)
         thresholds = measure.Thresholds.from_header(kits.read_header(library, corner_name))
         started = time.perf_counter()
         spice = NgSpice(label=cell.full_name)
         source = kit_source(kits.models_path(), corner.section, corner.temp, cell.subckt.text)
         deck = cell_deck_of(spice, cell, corner, source)
-        loaded = time.perf_counter()
+        loaded = time.perf_counter() - started
         if progress is not None:
-            progress("load", loaded - started)
-        repeated = committed_unseen(reference_root, corner_name, library.name, cell.name) if repeat else None
-        arcs, counts = characterise_grid(deck, cell, thresholds, lines, repeat=repeated)
-        seconds = time.perf_counter() - loaded
-        if progress is not None:
-            progress("grid", seconds)
-        model = {
-            "generated_by": f"`{invocation}` at commit {commit}; do not edit",
-            "library": library.name,
-            "cell": cell.full_name,
-            "corner": corner_name,
-            "reference": str(REFERENCE_FOLDER / table_path.name),
-            "step_ps": grid_bench.GRID_STEP / PS,
-            "repeats_committed_points": repeat,
-            "cost": {"load_seconds": round(loaded - started, 1), "grid_seconds": round(seconds, 1), **counts},
-            "arcs": arcs,
-        }
-        write_model(folder / MODEL, model)
+            progress("load", loaded)
+        if reference_root is None:
+            name = own_reference(corner_name, library.name)
+        else:
+            name = str(REFERENCE_FOLDER / table.path.name)
+        write_model(folder / MODEL, cell_model(deck, cell, thresholds, lines, stamp, name, loaded, progress))
 
-    error = workers.work(folder, (MODEL,), measure_and_write)
-    return error
+    return workers.work(folder, (MODEL,), measure_and_write)
 
 
-def run_grid(build, corner_name, pairs, jobs, reference_root, invocation, since=None, repeat=False):
+def run_grid(build, corner_name, pairs, jobs, reference_root, invocation, since=None, repeat=None):
+    """One grid worker per cell; lines from the build's own reference data unless reference_root names a checkout,
+    and with repeat the unseen points of that checkout's committed models."""
     # workers run in their own folders, so every path they get is absolute
     build = Path(build).resolve()
-    reference_root = Path(reference_root).resolve()
     since = time.time() if since is None else since
     commit = reference.commit()
     tasks = []
     for library, cell in pairs:
         command = workers.accord_command("grid-worker", "--build", str(build), "--corner", corner_name,
-                                         "--library", library, "--cell", cell, "--reference", str(reference_root),
-                                         "--run-command", invocation, "--commit", commit, "--since", repr(since),
-                                         *(["--repeat"] if repeat else []))
+                                         "--library", library, "--cell", cell, "--run-command", invocation,
+                                         "--commit", commit, "--since", repr(since))
+        if reference_root is not None:
+            command += ["--reference", str(Path(reference_root).resolve())]
+        if repeat is not None:
+            command += ["--repeat", str(Path(repeat).resolve())]
         tasks.append(workers.Job(name=f"grid {library} {cell} {corner_name}", command=command,
                                  folder=reference.cell_folder(build, corner_name, library, cell), outputs=(MODEL,)))
     workers.run(tasks, jobs, since)

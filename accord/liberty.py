@@ -6,7 +6,8 @@ from pathlib import Path
 from . import catalogue, kits, published, reference
 from .benches import arc_key
 from .errors import AccordError
-from .grid import FOLDER as MODEL_FOLDER, MODEL, committed_path, reference_lines, reference_table, tables
+from .grid import (FOLDER as MODEL_FOLDER, MODEL, build_rows, committed_path, own_reference, read_model,
+                   reference_lines, reference_table, tables)
 from .models import check_model, committed_cells, describe_miss, liberty_key, timed_key
 
 SUFFIX = "_accord"
@@ -186,9 +187,13 @@ class CellModel:
         return slews, loads, {name: values[(edge, quantity)][2] for name, edge, quantity in TABLES}
 
 
-def _lines(root, corner, library, full_name):
-    path = reference_table(root, corner, library)
-    table = published.read_table(path)
+def _lines(root, corner, library, full_name, build=None):
+    if build is None:
+        path = reference_table(root, corner, library)
+        table = published.read_table(path)
+    else:
+        path = reference.reference_path(build, corner, library)
+        table = build_rows(path)
     lines = reference_lines(table, full_name)
     if not lines:
         raise LibertyError(f"{path} has no rows of {full_name}")
@@ -216,12 +221,17 @@ def model_source(build, root, corner, library, cell_name, fresh_only=False):
     return committed if committed.is_file() and not fresh_only else None
 
 
-def load(root, corner, library, cell_name, path):
-    """A cell's model at a corner, recomputed, with every miss of the whole-cell rule at every corner."""
+def load(root, corner, library, cell_name, path, build=None):
+    """A cell's model at a corner, recomputed, with every miss of the whole-cell rule at every corner.
+
+    build is given for a model of that build, which may come from a checkout with uncommitted changes. Where the
+    build made it on its own reference data, those rows give its lines and its fanout-3 verdict at this corner.
+    """
     library = kits.library(library).name
     cell = catalogue.load(library, corner, cell_name)
-    table, lines = _lines(root, corner, library, cell.full_name)
-    model, checked = check_model(path, library, corner, cell.name, lines)
+    own = build is not None and read_model(path).get("reference") == own_reference(corner, library)
+    table, lines = _lines(root, corner, library, cell.full_name, build if own else None)
+    model, checked = check_model(path, library, corner, cell.name, lines, fresh=build is not None)
     misses = _unseen_misses(checked, corner) + _fanout3_misses(table, cell.full_name, corner)
 
     # the committed verdicts of every other corner count too
@@ -371,7 +381,8 @@ def collect(root, corner, library, cell_names, build=None, fresh_only=False):
         if path is None:
             absent.append(cell_name)
             continue
-        found.append(load(root, corner, library, cell_name, path))
+        fresh = path != committed_path(root, corner, kits.library(library).name, cell_name)
+        found.append(load(root, corner, library, cell_name, path, build if fresh else None))
     return found, absent
 
 

@@ -13,7 +13,8 @@ from .grid import (EDGES, FF, FOLDER, MODEL, PS, QUANTITIES, GridError, arc_inde
 
 # the files whose change alters a grid value, so committed models must come from their committed state
 GRID_FILES = (*published.MEASUREMENT_FILES, "accord/grid_bench.py")
-GENERATED = re.compile(r"^`(?P<command>accord grid[^`]*)` at commit (?P<commit>[0-9a-f]{7,40}); do not edit$")
+GENERATED = re.compile(r"^`(?P<command>accord (?:grid|run)\b[^`]*)` at commit (?P<commit>[0-9a-f]{7,40})"
+                       r"(?P<uncommitted> with uncommitted changes)?; do not edit$")
 # a fresh run must repeat a committed value as closely as halving the step moves it
 REPEAT = {"delay": (0.1, 0.05), "slew": (0.5, 0.1)}
 # stored floats are written in full, so a recomputed value must match to rounding
@@ -227,11 +228,12 @@ def recompute_arc(record, lines, index, cell_name, label):
             "surfaces": surfaces}
 
 
-def check_model(path, library, corner, cell_name, lines):
+def check_model(path, library, corner, cell_name, lines, fresh=False):
     """One model file read and recomputed, with the recomputed gate of every arc.
 
     A file that cannot be read, or that is of another library, cell or corner, raises GridError, and edited values
-    raise ModelEdited with the place of each.
+    raise ModelEdited with the place of each. Only a fresh model of a build may come from a checkout with
+    uncommitted changes.
     """
     model = read_model(path)
     cell = catalogue.load(library, corner, cell_name)
@@ -239,8 +241,12 @@ def check_model(path, library, corner, cell_name, lines):
     for field, expected in (("library", library), ("cell", cell.full_name), ("corner", corner)):
         if model.get(field) != expected:
             raise GridError(f"{label}: {field} reads {model.get(field)!r}, not {expected}")
-    if not GENERATED.match(str(model.get("generated_by", ""))):
+    generated = GENERATED.match(str(model.get("generated_by", "")))
+    if not generated:
         raise GridError(f"{label}: does not name the command and commit that wrote it")
+    if generated.group("uncommitted") and not fresh:
+        raise GridError(f"{label}: made from a checkout with uncommitted changes at {generated.group('commit')}, so "
+                        "no commit holds the code that made it")
     records = model.get("arcs")
     if not isinstance(records, list) or not records:
         raise GridError(f"{label}: holds no arcs")

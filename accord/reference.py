@@ -528,10 +528,10 @@ def effort_figures(rows):
     return figured
 
 
-def recompute(build, corner, library):
-    """Reference rows of every cell in the manifest, from the raw data alone."""
+def recompute(build, corner, library, cells=None):
+    """Reference rows of every cell in the manifest, or of the cells named, from the raw data alone."""
     rows = []
-    for cell in read_manifest(build, corner, library):
+    for cell in read_manifest(build, corner, library) if cells is None else cells:
         path = raw_path(build, corner, library, cell)
         found = cell_rows(path)
         expected = (kits.library(library).cell_name(cell), library, corner)
@@ -641,9 +641,9 @@ def differences(path, header, stored, rows):
     return found
 
 
-def checked_rows(build, corner, library):
+def checked_rows(build, corner, library, cells=None):
     """Rows computed from the raw data, once the reference.csv beside them agrees to its written digits."""
-    rows = recompute(build, corner, library)
+    rows = recompute(build, corner, library, cells)
     path = reference_path(build, corner, library)
     header, stored = read_reference(path)
     found = differences(path, header, stored, rows)

@@ -581,7 +581,7 @@ NLDM grid and model
 
 Every arc gets a delay surface and a slew surface for each output edge, fitted through direct grid runs and written out as a table that STA interpolates bilinearly. The training points are the index of the shipped timing group of the same cell, related pin and corner: ``index_1`` (input transition) by ``index_2`` (output load) of ``cell_rise``, which must equal the indices of the other three timing tables within 1e-6 and whose template must name ``input_net_transition`` and ``total_output_net_capacitance`` in that order. hd ships one unconditional group per pin, which trains every ``when`` state of the pin, and on xor2_1 and mux2i_1 one such group per timing sense. hdll ships one group per state, matched by evaluating its ``when`` over the arc's side pins. Every grid of the 22 characterised cells is 7 x 7, slews from 10 ps to 1.5 ns and loads from 0.5 fF to between 45 fF (hdll mux2i_1) and 1035 fF (hd inv_8).
 
-The grid bench runs on the cell deck. Each point-edge takes one instance with its side inputs at the arc's state, its pin on its own source and its output on its own capacitor. The source rests at the rail from which its input edge starts, and at 20 ps it ramps once to the other rail over the full-swing ramp of the table slew, so the transient starts every instance from its own DC operating point. Up to ten point-edges of one cell share a transient (nine where the deck's fifth ring instance is the library's inv_1), sorted by run length, and the transient ends with its longest run. Delay runs from the input's threshold crossing to the output's only crossing of its threshold after the ramp starts, so a slow edge into a small load gives a negative delay, which is kept. Slew is the time between the output's slew thresholds divided by the derate. An output that starts away from its rail, crosses its threshold more than once or in the wrong direction, or gives a slew of zero or less fails the cell.
+The grid bench runs on the cell deck. Each point-edge takes one instance with its side inputs at the arc's state, its pin on its own source and its output on its own capacitor. The source rests at the rail from which its input edge starts, and at 20 ps it ramps once to the other rail over the full-swing ramp of the table slew, so the transient starts every instance from its own DC operating point. Up to ten point-edges of one cell and one largest step share a transient (nine where the deck's fifth ring instance is the library's inv_1), in the order of their shipped runs below, and the transient ends with its longest run. Delay runs from the input's threshold crossing to the output's only crossing of its threshold after the ramp starts, so a slow edge into a small load gives a negative delay, which is kept. Slew is the time between the output's slew thresholds divided by the derate. An output that starts away from its rail, crosses its threshold more than once or in the wrong direction, or gives a slew of zero or less fails the cell.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,13 @@ The grid bench runs on the cell deck. Each point-edge takes one instance with it
    * - rule
      - value
    * - integration
-     - trapezoidal, largest step 1 ps for every cell and corner
+     - trapezoidal, reltol 1e-6
+   * - largest step
+     - 0.25 ps times the largest power of two that fits 200 times into the shipped run
+   * - shipped run
+     - 20 ps, the ramp, and twice the delay plus transition of the kit's own Liberty at the point, bilinear in its index
+   * - stop time
+     - a whole number of largest steps, at least 200
    * - crossings
      - linear on the input's ramp, on the cubic through four samples on the output
    * - run length
@@ -599,9 +605,11 @@ The grid bench runs on the cell deck. Each point-edge takes one instance with it
    * - an output short of its far slew threshold at the end
      - run again at twice the length, at most three times, then the cell fails
 
-The step was chosen by ``runs/grid_step.py``, which runs every training point of every arc at 1 ps and at 0.5 ps. Halving the step must move no delay by more than 0.1 % or 0.05 ps and no slew by more than 0.5 % or 0.1 ps. On hd inv_1 and hd o21ai_4 at the three corners the worst delay moved by 0.42 of that bound (inv_1 A rise at 10 ps and 0.5 fF, ss_n40C_1v44) and the worst slew by 0.24 (``runs/grid-step.md``). Gear, the deck's own method, failed at 1 ps: a probe of hd inv_1 at ss_n40C_1v44 on its nine smallest slews and loads moved the same point by 0.062 ps from 1 ps to 0.5 ps, 1.25 of the bound. Against a 0.125 ps run, that probe put the point 2.19 times the bound off at 2 ps with trapezoidal integration and 5.49 times with gear.
+The largest step follows the run because half or more of a run is the quiet margin after the edge, where a fixed step costs as much as in the edge. It is taken from the kit's tables rather than from the build's lines, which may move by 1e-5 from host to host. A step from the lines could put a point on either side of a rung boundary on two hosts, and with it the point's neighbours in a transient, whereas the kit reads the same everywhere, so the lines set only the stop time (``test_a_change_of_1e_4_in_the_expected_runs_moves_no_point_and_no_batch``). Each ramp ends on a whole step of its rung, because a ramp that ended between steps has made ngspice stop on a time step too small at the end of the run (hd inv_1 at 3762.301 ps, ss_n40C_1v44). The stop time is never less than 200 steps, because ngspice takes its first step from the stop time of a shorter run. A point-edge without a shipped run, such as a probe's, runs at a fixed 1 ps.
 
-A stack edge from DC is the measurement that ``signoff`` and the usual characterisers make, and it differs from an edge that follows another (Design review, L1). ``test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc`` times hd nand3_1 C fall at 282.311 ps and 0.5 fF once in the bench beside nine other point-edges and once in a deck of its own (``accord/decks/point.sp``, one cell instance, its own model load), and requires both delay and slew within 0.1 ps. The two agree within 1e-6 ps (66.3262 ps).
+The rule was chosen by ``runs/grid_step.py`` on every training point of hd inv_1, hd o21ai_4 and hd buf_1 (a two-stage arc) at the three corners. Every delay and slew must lie within a tenth of the unseen-point bound (0.5 % or 0.2 ps) of a run at a fixed 0.25 ps, and a second run of every point in other batches (the points shuffled with a fixed seed and run in three parts) must repeat the first within the committed-model tolerance below (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew). The worst point reached 0.760 of the tenth (buf_1 A rise slew at 1775 ps and 0.5 fF, ss_n40C_1v44, 0.18 ps above the 0.25 ps run), 0.842 in the second run, and the worst repeat 0.371 of the tolerance (o21ai_4 A2 fall delay at 1.5 ns and 0.5 fF, tt_025C_1v80). The grid ran 1.4 to 2.0 times faster than the committed fixed 1 ps step at tt_025C_1v80 and ff_100C_1v95, and 3.8 to 4.0 times at ss_n40C_1v44. 400 steps to the run gained little (0.612), and reltol 1e-7 moved o21ai_4 delays by up to 0.73 ps with the batch, 5.9 times the repeat tolerance. The study ran as ``python runs/grid_step.py study`` on an uncommitted tree at commit 2d867d5, with reference data of inv_1, o21ai_4 and buf_1 made for it at ss_n40C_1v44 and ff_100C_1v95 (``runs/grid-step.md``). Gear, the deck's own method, failed an earlier probe at a fixed 1 ps (hd inv_1 at ss_n40C_1v44 moved by 1.25 times the step bound from 1 ps to 0.5 ps), so the grid integrates with the trapezoidal rule.
+
+A stack edge from DC is the measurement that ``signoff`` and the usual characterisers make, and it differs from an edge that follows another (Design review, L1). ``test_a_stack_edge_in_the_bench_matches_its_own_deck_from_dc`` times hd nand3_1 C fall at 282.311 ps and 0.5 fF once in the bench beside nine other point-edges and once in a deck of its own (``accord/decks/point.sp``, one cell instance, its own model load), and requires both delay and slew within 0.1 ps. The two agree within 1e-4 ps (66.3263 ps).
 
 Each surface is an interpolating bicubic spline (scipy's ``RectBivariateSpline``, cubic on both axes, no smoothing) in the natural logarithm of the slew and the cube root of the load, through the direct values at every training point, so the surface reproduces the training values exactly. The file keeps the specification's form of a line plus a correction. The delay line is T0 + T1 * C / C_in, with T0 and T1 the arc's delay split for the output edge in the committed reference data and C_in the arc pin's capacitance for the input edge equal to that output edge, because in a ring each stage's output edge is the next stage's input edge. The slew line takes the least-squares line of the ring slews at fanouts 1, 2 and 4 in place of T0 and T1. The spline interpolates the direct values minus the line. A cubic in the cube root of the load holds a term linear in the load exactly, so the line drops out of the surface (to 1.3e-15 of the largest value in the design review, J1). It still sets the length of every training run and ties each model to the reference data. At fast input slews it lies 48 % to 127 % above the 181 fF end of hd inv_1, and -3 % at a 1.5 ns rise.
 

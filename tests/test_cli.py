@@ -43,10 +43,9 @@ def stub_run(monkeypatch):
     """Replace the workers of a run with a record of what they were asked to do."""
     calls = []
 
-    def fake(build, corner, libraries, cells, jobs, since=None):
-        calls.append({"build": build, "corner": corner, "libraries": libraries, "cells": cells, "jobs": jobs})
-        return [{"library": library, "cell": cell, "status": "failed", "error": "stub"}
-                for library in libraries for cell in cells]
+    def fake(build, corner, pairs, jobs, since=None, stamp=None):
+        calls.append({"build": build, "corner": corner, "pairs": pairs, "jobs": jobs})
+        return [{"library": library, "cell": cell, "status": "failed", "error": "stub"} for library, cell in pairs]
 
     monkeypatch.setattr(characterise, "characterise", fake)
     return calls
@@ -166,34 +165,60 @@ def test_an_interrupt_outside_the_workers_exits_2(monkeypatch, capsys):
     assert "SIGINT" in one_message(capsys.readouterr())
 
 
+def modelled(passing=("inv_1",)):
+    """Workers that leave raw data and the committed model of each passing cell, and fail every other cell."""
+    def fake(build, corner, pairs, jobs, since=None, stamp=None):
+        results = []
+        for library, cell in pairs:
+            if cell not in passing:
+                results.append({"library": library, "cell": cell, "status": "failed", "error": "stub"})
+                continue
+            folder = reference.cell_folder(build, corner, library, cell)
+            (folder / reference.RAW).write_text(json.dumps({"cell": f"{library}__{cell}"}))
+            shutil.copy(ROOT / "libs" / "models" / library / corner / f"{cell}.json", folder / "model.json")
+            results.append({"library": library, "cell": cell, "status": "ok"})
+        return results
+    return fake
+
+
 @pytest.mark.parametrize("status", [0, 1])
 def test_run_exits_with_the_gate(status, tmp_path, monkeypatch):
-    def ok(build, corner, libraries, cells, jobs, since=None):
-        return [{"library": library, "cell": cell, "status": "ok"} for library in libraries for cell in cells]
-
-    monkeypatch.setattr(characterise, "characterise", ok)
-    monkeypatch.setattr(cli, "extract", lambda build, corner, libraries: [])
-    monkeypatch.setattr(cli, "prove", lambda build, corner, libraries: status)
+    monkeypatch.setattr(characterise, "characterise", modelled())
+    monkeypatch.setattr(cli, "extract", lambda build, corner, libraries, cells=None: [])
+    monkeypatch.setattr(cli, "prove", lambda build, corner, libraries, cells=None: status)
     assert cli.main(["run", "--build", str(tmp_path), "--library", "hd", "--cells", "inv_1"]) == status
 
 
-def test_run_ends_with_the_liberty_of_its_cells(tmp_path, monkeypatch, capsys):
-    def ok(build, corner, libraries, cells, jobs, since=None):
-        return [{"library": library, "cell": cell, "status": "ok"} for library in libraries for cell in cells]
-
-    monkeypatch.setattr(characterise, "characterise", ok)
-    monkeypatch.setattr(cli, "extract", lambda build, corner, libraries: [])
-    monkeypatch.setattr(cli, "prove", lambda build, corner, libraries: 0)
+def test_a_failed_cell_is_named_and_the_others_get_their_liberty(tmp_path, monkeypatch, capsys):
+    extracted = []
+    monkeypatch.setattr(characterise, "characterise", modelled())
+    monkeypatch.setattr(cli, "extract", lambda build, corner, libraries, cells=None: extracted.append(cells) or [])
+    monkeypatch.setattr(cli, "prove", lambda build, corner, libraries, cells=None: 0)
     arguments = ["run", "--build", str(tmp_path), "--library", "hd", "--root", str(ROOT)]
-    assert cli.main([*arguments, "--cells", "inv_1", "inv_2"]) == 0
+    assert cli.main([*arguments, "--cells", "inv_2", "inv_1"]) == 2
     text = (tmp_path / "tt_025C_1v80" / "sky130_fd_sc_hd.lib").read_text()
     assert 'cell ("sky130_fd_sc_hd__inv_1")' in text and 'cell ("sky130_fd_sc_hd__inv_2")' not in text
-    assert "no model of sky130_fd_sc_hd inv_2" in capsys.readouterr().err
+    assert extracted == [{"sky130_fd_sc_hd": ["inv_1"]}]
+    out, err = capsys.readouterr()
+    assert "unseen points sky130_fd_sc_hd__inv_1 tt_025C_1v80: 1 of 1 arcs" in out
+    assert "accord: failed sky130_fd_sc_hd inv_2: stub\n" in err
+    assert err.strip().splitlines()[-1].startswith("accord: 1 of 2 cells could not be characterised")
+
+
+def test_the_library_inverter_joins_a_run_without_it(tmp_path, stub_run, capsys):
+    assert cli.main(["run", "--build", str(tmp_path), "--cells", "sky130_fd_sc_hd/nand2_1", "--jobs", "1"]) == 2
+    assert stub_run[0]["pairs"] == [("sky130_fd_sc_hd", "nand2_1"), ("sky130_fd_sc_hd", "inv_1")]
+    err = capsys.readouterr().err
+    assert err.startswith("accord: sky130_fd_sc_hd inv_1 joins the run")
+    assert "sky130_fd_sc_hdll" not in err
 
 
 def test_a_failed_cell_exits_2_and_names_it(tmp_path, stub_run, capsys):
     assert cli.main(["run", "--build", str(tmp_path), "--library", "hd", "--cells", "inv_1"]) == 2
-    assert "sky130_fd_sc_hd inv_1" in one_message(capsys.readouterr())
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines == ["accord: failed sky130_fd_sc_hd inv_1: stub",
+                     "accord: 1 of 1 cells could not be characterised and are left out, each with its traceback in "
+                     "error.txt of its run folder"]
 
 
 @pytest.mark.parametrize("command", ["prove", "report", "extract"])
@@ -237,19 +262,16 @@ def test_unknown_names_start_no_worker_and_make_no_folder(arguments, name, tmp_p
 def test_run_records_its_cells_and_command_before_the_workers(tmp_path, monkeypatch):
     seen = {}
 
-    def fake(build, corner, libraries, cells, jobs, since=None):
-        seen["cells"] = cells
-        seen["libraries"] = libraries
+    def fake(build, corner, pairs, jobs, since=None, stamp=None):
+        seen["pairs"] = pairs
         seen["manifest"] = reference.read_manifest(build, corner, "sky130_fd_sc_hd")
-        return [{"library": library, "cell": cell, "status": "failed", "error": "stub"}
-                for library in libraries for cell in cells]
+        return [{"library": library, "cell": cell, "status": "failed", "error": "stub"} for library, cell in pairs]
 
     monkeypatch.setattr(characterise, "characterise", fake)
     arguments = ["run", "--build", str(tmp_path), "--library", "hd", "--cells", "sky130_fd_sc_hd__inv_1", "inv_1",
                  "nand3_1", "--jobs", "1"]
     assert cli.main(arguments) == 2
-    assert seen["libraries"] == ["sky130_fd_sc_hd"]
-    assert seen["cells"] == ["inv_1", "nand3_1"]
+    assert seen["pairs"] == [("sky130_fd_sc_hd", "inv_1"), ("sky130_fd_sc_hd", "nand3_1")]
     assert set(seen["manifest"]) == {"inv_1", "nand3_1"}
     assert seen["manifest"]["inv_1"]["command"] == "accord " + " ".join(arguments)
 

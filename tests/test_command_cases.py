@@ -191,6 +191,7 @@ def test_the_worker_records_its_run_in_raw_json(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(characterise, "NgSpice", lambda label: None)
     monkeypatch.setattr(characterise, "kit_source", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "cell_deck_of", lambda *arguments: None)
     monkeypatch.setattr(characterise, "measure_cell", lambda *arguments, **options: {"costs": {}})
     assert characterise._worker(build, "hd", CORNER, "inv_1")["status"] == "ok"
     raw = reference.read_raw(reference.raw_path(build, CORNER, LIBRARY, "inv_1"))

@@ -220,7 +220,7 @@ def inverter_model(miss=1.0):
     record = grid.arc_record(arc, shipped, surfaces, slews, loads, chosen, directs)
     return {"generated_by": "`accord grid --cells inv_1` at commit 0123456789ab; do not edit", "library": HD,
             "cell": f"{HD}__inv_1", "corner": CORNER, "reference": f"runs/reference/{HD}.{CORNER}.csv",
-            "step_ps": 1.0, "cost": {}, "arcs": [record]}
+            "step": {}, "cost": {}, "arcs": [record]}
 
 
 @pytest.fixture(scope="module")

@@ -78,7 +78,7 @@ def test_grid_repeat_refuses_a_missing_or_truncated_committed_model_before_any_w
     before = earlier.read_bytes()
 
     assert cli.main(["grid", "--build", str(tmp_path / "build"), "--library", HD, "--cells", "inv_1", "--repeat",
-                     "--reference", str(root), "--jobs", "1"]) == 2
+                     "--reference", str(root), "--root", str(root), "--jobs", "1"]) == 2
     error = capsys.readouterr().err
     assert started == []
     assert earlier.read_bytes() == before
@@ -156,7 +156,7 @@ def test_grid_reports_a_miss_of_a_listed_cell_and_passes(tmp_path, capsys, monke
     root = checkout(tmp_path / "root", {HD: ["inv_1"]}, pending=f"accord:liberty:{HD}/inv_1   left out\n")
     finished_grid(monkeypatch, {(HD, "inv_1"): missed(committed_model(HD, "inv_1"))})
     assert cli.main(["grid", "--build", str(tmp_path / "build"), "--library", HD, "--cells", "inv_1",
-                     "--reference", str(root), "--jobs", "1"]) == 0
+                     "--reference", str(root), "--root", str(root), "--jobs", "1"]) == 0
     assert "miss A:- fall delay" in capsys.readouterr().err
 
 

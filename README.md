@@ -10,7 +10,7 @@ On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT`
 
     make install && .venv/bin/accord run
 
-The run ends by writing `build/tt_025C_1v80/sky130_fd_sc_hd.lib` and `build/tt_025C_1v80/sky130_fd_sc_hdll.lib` from each cell's model, the build's own where `accord grid` has made one and the committed one otherwise. OpenSTA reads a written library as any other:
+The run ends by writing `build/tt_025C_1v80/sky130_fd_sc_hd.lib` and `build/tt_025C_1v80/sky130_fd_sc_hdll.lib` from the model that each cell's worker made on the build's own reference data, leaving out a cell that failed, which is named with its reason. No publish, copy or commit is needed between the stages, and a run from a checkout with uncommitted changes records that it was. OpenSTA reads a written library as any other:
 
     printf 'read_liberty build/tt_025C_1v80/sky130_fd_sc_hdll.lib\nreport_lib_cell sky130_fd_sc_hdll__tt_025C_1v80_accord/sky130_fd_sc_hdll__nand3_1\n' | sta -no_init -no_splash
 
@@ -18,19 +18,19 @@ The tests, which CI runs through `.ci/run`, are started with:
 
     make test
 
-`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of the sample (with hd xor2_1) afresh at the committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, times every chain of `sta/` with OpenSTA on the committed libraries and on the sample's against its committed ngspice delays and simulates one chain of each library afresh, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), draws the error histograms of each library at the three corners into `build/histograms/`, and prints `signoff/pending`.
+`make test` runs pytest, checks the ring model against the closed-form case in `tests/cases/leak-share/`, characterises the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) at tt_025C_1v80 with its grid and model, applies the fanout-3 gate to the reference data of each, recomputes the gate for every committed arc and compares the sample with its committed rows, runs the grid of hd xor2_1 afresh at its committed unseen points, recomputes every committed model and its unseen-point gate and compares the sample with its committed values, does the same for inv_1 of both libraries at ss_n40C_1v44 and ff_100C_1v95, writes the sample's Liberty at the three corners, rewrites every committed library from the committed models and compares it, times every chain of `sta/` with OpenSTA on the committed libraries and on the sample's against its committed ngspice delays and simulates one chain of each library afresh, maps `synth/datapath.v` with Yosys on the committed libraries (also without nand2_1) and on the sample and proves each netlist equivalent, judges the effort playback of every chain case in `tests/cases/chains/` from its committed delays and simulates one chain of each library afresh against them, runs `signoff` on every configuration of the table in [Method](doc/method.rst) (Written library), draws the error histograms of each library at the three corners into `build/histograms/`, and prints `signoff/pending`.
 
-The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The committed models are renewed by `make models`, which runs the grid of every characterised cell on the committed reference data, copies the model files into `libs/models/` and writes `runs/grid-tt.md`. From a clean checkout of the committed models, `make libraries` writes `libs/tt_025C_1v80/`, and after `make run grid corners liberty` the sample's Liberty files are copied into `libs/sample/` by `make sample`.
+The committed reference data is renewed from a clean checkout by `make signoff-cells reference`, which runs `signoff` on `signoff/hd-cells.toml` and `signoff/hdll-cells.toml`, characterises every cell at tt_025C_1v80, writes `runs/reference/LIBRARY.CORNER.csv` and writes `runs/tt-reference.md` with the two verdicts. A table whose runs were made with older benches fails `accord check-published`. The same run makes every cell's model, and `make models` then checks and copies the model files into `libs/models/` and writes `runs/grid-tt.md`. From a clean checkout of the committed models, `make libraries` writes `libs/tt_025C_1v80/`, and after `make run grid corners liberty` the sample's Liberty files are copied into `libs/sample/` by `make sample`.
 
 | command | does |
 |---|---|
-| `accord run [--build B] [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--root R]` | characterise, extract and prove, then write each library's Liberty as `accord liberty` does; raw data in `build/CORNER/LIBRARY/CELL/raw.json` |
+| `accord run [--build B] [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--root R]` | the main job: characterise each cell, a cell written as LIBRARY/CELL in that library alone and each library's inv_1 added where it is not named, run its grid on the same deck, extract and prove the reference data, and write each library's Liberty from the models of the cells that did not fail, whose whole-cell rule reads the committed verdicts of `--root` at every other corner; raw data in `build/CORNER/LIBRARY/CELL/raw.json`, the model beside it in `model.json`, and a failed cell named with its reason (exit 2) |
 | `accord extract [--build B] [--corner C] [--library L ...]` | rewrite `build/CORNER/LIBRARY/reference.csv` from the raw data alone |
 | `accord prove [--build B] [--corner C] [--library L ...]` | fanout-3 gate, refitted from the raw data of every cell of the runs, and the step discharge of every arc against the ELR integral within 2 % |
 | `accord report [--build B] [--corner C ...] [--library L ...] [--title T] [--signoff FILE ...] [--output F]` | write `runs/first-cells.md` with one section per corner, and the verdicts of saved `signoff` runs |
 | `accord publish [--build B] [--corner C] [--library L ...] [--root R]` | write the committed reference data `runs/reference/LIBRARY.CORNER.csv`, replacing the rows of the build's cells and keeping every other committed cell with the command and commit of its own run, and marking a cell with an arc past the gate `withheld` |
 | `accord check-published [--corner C] [--library L ...] [--root R] [--build B]` | check every column of the committed reference data: rows and senses against the kit, every derived column recomputed from the measured ones within its written digits, the fanout-3 gate and the step check, and with `--build` every measured column of a fresh build within its tolerance (Accuracy gates in [Method](doc/method.rst)) |
-| `accord grid [--build B] [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--reference R] [--repeat]` | grid bench, fitted surfaces, refined table and unseen points of every arc, on the committed reference data, a cell written as LIBRARY/CELL in that library alone; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
+| `accord grid [--build B] [--corner C] [--library L ...] [--cells C ...] [--jobs N] [--reference R] [--root R] [--repeat]` | the grid stage of `accord run` alone: grid bench, fitted surfaces, refined table and unseen points of every arc, on the build's own `reference.csv` or with `--reference` on that checkout's committed reference data, a cell written as LIBRARY/CELL in that library alone; `build/CORNER/LIBRARY/CELL/model.json`, and with `--repeat` the committed unseen points of `--root` are simulated instead of chosen (NLDM grid and model in [Method](doc/method.rst)) |
 | `accord publish-models [--build B] [--corner C] [--library L ...] [--root R]` | check every model file of a build as `check-models` checks a committed one, and only when all pass copy them into `libs/models/LIBRARY/CORNER/CELL.json` (exit 1 for an edited value, 2 for a wrong or garbled file, nothing written in either case) |
 | `accord check-models [--corner C] [--library L ...] [--root R] [--build B [--cells C ...]]` | refit, refine and choose again from every committed model file, recompute the unseen-point gate of every arc, require a model for every committed cell and the listing of every cell that misses, and with `--build` compare the fresh values of a build with the committed ones |
 | `accord grid-report [--corner C] [--library L ...] [--root R] [--output F]` | write `runs/grid-tt.md` from the committed models |
