@@ -726,3 +726,38 @@ Before the timed paths were built, one reviewer who had no part in the plan read
      - ``test_a_garbled_delays_file_fails``
 
 The reviewer confirmed that ``set_case_analysis`` selects each ``when`` state's delay (hd a21oi_2 B1 rise 216.665, 257.097 and 275.844 ps for its three states, each equal to its own table) and that OpenSTA takes the slowest state with no case set, that the edge marks follow mux2i_1 S as its sense flips, that its own bilinear lookup equals OpenSTA on an inv_1 chain, that trap at 1 ps agrees with 0.25 ps within 0.01 % on an hdll chain at 800 ps and 60 fF, that every net of its chains crossed 50 % exactly once from the DC state, that the run length needed no doubling at tt or ss, and that each STA run took under a second.
+
+Review of the main job and the grid step
+----------------------------------------
+
+The review of the release 2 plan named four findings on the main job and the grid step (N1 to N4). The table gives what was built for each and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - One cell that fails at ss_n40C_1v44 (a ring that does not settle, a grid point that raises) stopped extraction for both libraries, so no cell of the corner got a model or a Liberty, and every row was refused where the cell was inv_1.
+     - high
+     - Each worker extracts its own rows and makes its model. A failed cell is named with its reason and the others go on to their models and Liberty, and the run exits with 2. Only g and p wait for inv_1, which joins every run that lacks it.
+     - ``test_a_failed_cell_is_listed_and_the_other_gets_its_model_and_liberty`` (a patch fails inv_1 in a clone, hdll inv_2 gets its model and Liberty)
+   * - N2
+     - With the grid reading the build's reference table after every bench, each cell's models were loaded twice (228.5 s over 22 cells at tt).
+     - medium
+     - The bench worker runs the grid on the deck it holds, after extracting its own rows, and records ``model_loads``.
+     - ``test_a_main_job_loads_the_models_once_per_cell``, and ``model_loads`` of every model of the main-job run at tt_025C_1v80 (Budgets)
+   * - N3
+     - hd a21oi_2 passes at tt and misses at ss, so a tt-only build would write it.
+     - high
+     - The Liberty stage reads every other corner's verdict from the committed models (since the Liberty writer), and the main job's Liberty stage does the same.
+     - ``test_a_miss_at_another_committed_corner_leaves_a_fresh_cell_out``
+   * - N4
+     - A step that follows the run makes values depend on batch composition and on run lengths from the build's own lines.
+     - medium
+     - Largest steps come from a fixed ladder, chosen per point from the kit's own tables, which read the same on every host, and only points of one rung share a transient. The convergence run recomposes the batches, which must repeat within the committed-model tolerance.
+     - ``runs/grid-step.md``, ``test_a_change_of_1e_4_in_the_expected_runs_moves_no_point_and_no_batch``, ``test_a_point_whose_build_run_sits_on_a_rung_boundary_keeps_its_rung``

@@ -605,7 +605,7 @@ The grid bench runs on the cell deck. Each point-edge takes one instance with it
    * - an output short of its far slew threshold at the end
      - run again at twice the length, at most three times, then the cell fails
 
-The largest step follows the run because half or more of a run is the quiet margin after the edge, where a fixed step costs as much as in the edge. It is taken from the kit's tables rather than from the build's lines, which may move by 1e-5 from host to host. A step from the lines could put a point on either side of a rung boundary on two hosts, and with it the point's neighbours in a transient, whereas the kit reads the same everywhere, so the lines set only the stop time (``test_a_change_of_1e_4_in_the_expected_runs_moves_no_point_and_no_batch``). Each ramp ends on a whole step of its rung, because a ramp that ended between steps has made ngspice stop on a time step too small at the end of the run (hd inv_1 at 3762.301 ps, ss_n40C_1v44). The stop time is never less than 200 steps, because ngspice takes its first step from the stop time of a shorter run. A point-edge without a shipped run, such as a probe's, runs at a fixed 1 ps.
+The largest step follows the run because half or more of a run is the quiet margin after the edge, where a fixed step costs as much as in the edge. It is taken from the kit's tables rather than from the build's lines, which may move by 1e-5 from host to host. The kit's values choose only the step, and none of them enters a model. A step from the lines could put a point on either side of a rung boundary on two hosts, and with it the point's neighbours in a transient, whereas the kit reads the same everywhere, so the lines set only the stop time (``test_a_change_of_1e_4_in_the_expected_runs_moves_no_point_and_no_batch``). Each ramp ends on a whole step of its rung, because a ramp that ended between steps has made ngspice stop on a time step too small at the end of the run (hd inv_1 at 3762.301 ps, ss_n40C_1v44). The stop time is never less than 200 steps, because ngspice takes its first step from the stop time of a shorter run. A point-edge without a shipped run, such as a probe's, runs at a fixed 1 ps.
 
 The rule was chosen by ``runs/grid_step.py`` on every training point of hd inv_1, hd o21ai_4 and hd buf_1 (a two-stage arc) at the three corners. Every delay and slew must lie within a tenth of the unseen-point bound (0.5 % or 0.2 ps) of a run at a fixed 0.25 ps, and a second run of every point in other batches (the points shuffled with a fixed seed and run in three parts) must repeat the first within the committed-model tolerance below (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew). The worst point reached 0.760 of the tenth (buf_1 A rise slew at 1775 ps and 0.5 fF, ss_n40C_1v44, 0.18 ps above the 0.25 ps run), 0.842 in the second run, and the worst repeat 0.371 of the tolerance (o21ai_4 A2 fall delay at 1.5 ns and 0.5 fF, tt_025C_1v80). The grid ran 1.4 to 2.0 times faster than the committed fixed 1 ps step at tt_025C_1v80 and ff_100C_1v95, and 3.8 to 4.0 times at ss_n40C_1v44. 400 steps to the run gained little (0.612), and reltol 1e-7 moved o21ai_4 delays by up to 0.73 ps with the batch, 5.9 times the repeat tolerance. The study ran as ``python runs/grid_step.py study`` on an uncommitted tree at commit 2d867d5, with reference data of inv_1, o21ai_4 and buf_1 made for it at ss_n40C_1v44 and ff_100C_1v95 (``runs/grid-step.md``). Gear, the deck's own method, failed an earlier probe at a fixed 1 ps (hd inv_1 at ss_n40C_1v44 moved by 1.25 times the step bound from 1 ps to 0.5 ps), so the grid integrates with the trapezoidal rule.
 
@@ -619,7 +619,7 @@ The written table starts from the training grid and holds the model at every ind
 
 Each arc then gets 16 unseen points, each simulated for both output edges. Eight are the centres of the refined cells with the largest bend, the greatest ratio over the four surfaces of the centre's lookup error to 5 % or 2 ps, and eight are log-uniform over the training ranges of slew and load, drawn from numpy's ``default_rng`` seeded with ``SeedSequence(20261219)`` and keyed by the CRC-32 of the library, cell and arc name. The gate looks each point up bilinearly in the refined table, per edge, on delay and on slew, and allows 5 % of the direct value or 2 ps, whichever is larger.
 
-``accord grid`` writes one model file per cell and corner (``build/CORNER/LIBRARY/CELL/model.json``) with the command and commit of its run, and ``accord publish-models`` copies them to ``libs/models/LIBRARY/CORNER/CELL.json``. A file holds for every arc and edge the delay and slew lines, the training grid, the direct training values, the spline's knots and coefficients, the refined grid, the 16 unseen points with their direct values, the gate's worst point, and the grid bench's cost. ``accord check-models``, which ``make test`` runs, reads every committed file again.
+Each worker of ``accord run`` writes one model file per cell and corner (``build/CORNER/LIBRARY/CELL/model.json``) beside its raw data, after it has extracted its own rows and run the grid on the deck that it already holds, so the device models are loaded once per cell. ``accord grid`` is the same grid stage alone, on a build's reference data or with ``--reference`` on a checkout's committed table. The file names the command and commit of its run, with ``with uncommitted changes`` where the checkout had them, and ``accord publish-models`` copies files to ``libs/models/LIBRARY/CORNER/CELL.json`` only from a run at a commit. A file holds for every arc and edge the delay and slew lines, the training grid, the direct training values, the spline's knots and coefficients, the refined grid, the 16 unseen points with their direct values, the gate's worst point, and the grid bench's cost. ``accord check-models``, which ``make test`` runs, reads every committed file again.
 
 * Each spline is refitted from the stored training values and must repeat the stored knots and coefficients within 1e-9, the lines must equal those of the committed reference data, and the training grid must be the shipped index.
 * The refinement and the choice of unseen points are repeated and must give the stored grid and points.
@@ -627,16 +627,16 @@ Each arc then gets 16 unseen points, each simulated for both output edges. Eight
 * Every cell of the committed reference data must have a model file, every file a cell, and every file a run whose measurement files (those of the reference data and ``accord/grid_bench.py``) are those of the checkout.
 * A cell with any arc past the gate is left out of the written library and must be listed as ``accord:liberty:LIBRARY/CELL`` in ``signoff/pending``, with the arc and its error. A listing whose cell passes fails.
 
-``make grid`` runs the grid of the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries and hd xor2_1) afresh with ``--repeat``, and ``make corners`` that of inv_1 at ss_n40C_1v44 and ff_100C_1v95, which simulates the committed unseen points in place of choosing them again, because a rounding in the last digit of a training value can move a bend centre to its neighbour (Design review, G5). Every fresh training and unseen value must repeat its committed value within the step's own tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
+``make run`` makes the models of the CI sample (inv_1, nand3_1, nand2_1 and buf_1 of both libraries) in the main job, and ``make corners`` those of inv_1 at ss_n40C_1v44 and ff_100C_1v95. These choose their unseen points afresh, which for an unchanged cell gives the committed points on this machine, bit for bit. A rounding in the last digit of a training value on another host could move a bend centre to its neighbour (Design review, G5), and the comparison would then fail loudly. ``make grid`` runs hd xor2_1, which the sample's run leaves out, on its committed rows with ``--repeat``, which simulates the committed unseen points in place of choosing them. Every fresh training and unseen value must repeat its committed value within the committed-model tolerance (0.1 % or 0.05 ps on delay, 0.5 % or 0.1 ps on slew).
 
-Without ``--build`` the committed values are checked only against each other. Every training value is held twice, as itself and through the spline's knots and coefficients, and the refined grid, the unseen points and the stored gate are recomputed from them. Of the unseen direct values only the arc's worst is held twice, in the stored gate, so an edit is found only where it changes that point, its ratio or the verdict, or puts another point past it. A value raised by 1 % at a point that is not the arc's worst therefore passes. Unseen values are compared with a fresh run only for the CI sample, through ``--build`` in ``make grid`` and ``make corners``, and those of every other committed cell only when that cell is run again with ``accord grid --repeat``. An edited value fails with exit code 1 and names the file, arc, edge, quantity and point. ``accord publish-models`` applies the same checks to every model file of the build and writes none unless all of them pass.
+Without ``--build`` the committed values are checked only against each other. Every training value is held twice, as itself and through the spline's knots and coefficients, and the refined grid, the unseen points and the stored gate are recomputed from them. Of the unseen direct values only the arc's worst is held twice, in the stored gate, so an edit is found only where it changes that point, its ratio or the verdict, or puts another point past it. A value raised by 1 % at a point that is not the arc's worst therefore passes. Unseen values are compared with a fresh run only for the CI sample and hd xor2_1, through ``--build`` in ``make grid`` and ``make corners``, and those of every other committed cell only when that cell is run again. An edited value fails with exit code 1 and names the file, arc, edge, quantity and point. ``accord publish-models`` applies the same checks to every model file of the build and writes none unless all of them pass.
 
 In the run of the committed models (``runs/grid-tt.md``, commit 4872afc) every arc of the 22 cells passes at tt_025C_1v80. The refinement ended with 10 to 21 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd nor2_1 A with ``!B``, fall delay at 1097 ps and 0.77 fF, 4.14 % below the direct 36.29 ps (0.750 of the bound). The median absolute error is 0.27 % on delay in both libraries and 0.25 % (hd) and 0.32 % (hdll) on slew. With the spline in ln load the same bench had put hd inv_8 at 0.951 of the bound (commit 22be15e). Where a slow input ramp drives a light load the delay is small or negative, and there the 2 ps part of the bound governs. inv_1 of both libraries is committed at ss_n40C_1v44 and ff_100C_1v95 too (``runs/grid-ss.md`` and ``runs/grid-ff.md``), with its worst point at 0.400 of the bound (hdll rise slew at 151.6 ps and 0.64 fF, ss_n40C_1v44) and 0.479 (hd fall delay at 890 ps and 1.82 fF, -14.43 ps direct against -15.39 ps in the table, ff_100C_1v95).
 
 Written library
 ---------------
 
-``accord liberty`` writes one NLDM Liberty file per library and corner, ``build/CORNER/LIBRARY.lib``, and ``accord run`` ends by writing it for the cells of its run. Each cell comes from its model file, the build's own where ``accord grid`` made one and the committed one in ``libs/models/`` otherwise, and a cell with neither is named and left out. The shipped Liberty of the same library and corner gives the header and each cell's structure, and nothing else of the shipped file is carried over.
+``accord liberty`` writes one NLDM Liberty file per library and corner, ``build/CORNER/LIBRARY.lib``, and ``accord run`` ends by writing it from the models that its workers made, leaving out a cell that failed. ``accord liberty`` alone takes each cell from its model file, the build's own where there is one and the committed one in ``libs/models/`` otherwise, and a cell with neither is named and left out. The shipped Liberty of the same library and corner gives the header and each cell's structure, and nothing else of the shipped file is carried over.
 
 .. list-table::
    :header-rows: 1

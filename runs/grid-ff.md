@@ -4,18 +4,18 @@ Each committed model file of `libs/models/` was read again, its surfaces refitte
 
 This page was written by `accord grid-report --corner ff_100C_1v95 --output runs/grid-ff.md`. The models were made by:
 
-- `accord grid --build build/grid --corner ff_100C_1v95 --cells inv_1 --jobs 2` at commit 4872afce27c0
+- `accord run --corner ff_100C_1v95 --cells inv_1 --jobs 2` at commit 41fa2b2ce012
 
 ## sky130_fd_sc_hd
 
 | cell | arcs | slews | loads | delay worst | delay median | slew worst | slew median | within gate | grid s | transients |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 1 | 18 to 18 | 23 to 23 | 0.479 (+6.63 %) | 0.48 % | 0.284 (+1.42 %) | 0.39 % | 1 of 1 | 7.6 | 14 |
-| all | 1 |  |  | 0.479 (+6.63 %) | 0.48 % | 0.284 (+1.42 %) | 0.39 % | 1 of 1 | 7.6 | 14 |
+| inv_1 | 1 | 18 to 18 | 23 to 23 | 0.481 (+6.67 %) | 0.48 % | 0.284 (+1.42 %) | 0.39 % | 1 of 1 | 2.5 | 22 |
+| all | 1 |  |  | 0.481 (+6.67 %) | 0.48 % | 0.284 (+1.42 %) | 0.39 % | 1 of 1 | 2.5 | 22 |
 
 ## sky130_fd_sc_hdll
 
 | cell | arcs | slews | loads | delay worst | delay median | slew worst | slew median | within gate | grid s | transients |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 1 | 19 to 19 | 22 to 22 | 0.220 (-1.10 %) | 0.55 % | 0.412 (-2.07 %) | 0.39 % | 1 of 1 | 6.9 | 14 |
-| all | 1 |  |  | 0.220 (-1.10 %) | 0.55 % | 0.412 (-2.07 %) | 0.39 % | 1 of 1 | 6.9 | 14 |
+| inv_1 | 1 | 19 to 19 | 22 to 22 | 0.220 (-1.10 %) | 0.55 % | 0.411 (-2.07 %) | 0.39 % | 1 of 1 | 2.5 | 22 |
+| all | 1 |  |  | 0.220 (-1.10 %) | 0.55 % | 0.411 (-2.07 %) | 0.39 % | 1 of 1 | 2.5 | 22 |
