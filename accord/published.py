@@ -454,8 +454,9 @@ def prepare(build, corner, library, root, command):
     grouped = {}
     for cell, run in sorted(runs.items()):
         grouped.setdefault(run, []).append(cell)
-    text = publish_text(rows, [(*run, tuple(cells)) for run, cells in sorted(grouped.items())], command, kept,
-                        table.header if kept else None)
+    # a table of one run names no cells, so that it reads as every earlier table of one run does
+    named = [(*run, tuple(cells) if len(grouped) > 1 else ()) for run, cells in sorted(grouped.items())]
+    text = publish_text(rows, named, command, kept, table.header if kept else None)
     withheld = [cell for cell in _cells(rows) if not _passes([row for row in rows if row["cell"] == cell])]
     return path, text, withheld, _cells(kept)
 

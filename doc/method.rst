@@ -631,7 +631,7 @@ Each worker of ``accord run`` writes one model file per cell and corner (``build
 
 Without ``--build`` the committed values are checked only against each other. Every training value is held twice, as itself and through the spline's knots and coefficients, and the refined grid, the unseen points and the stored gate are recomputed from them. Of the unseen direct values only the arc's worst is held twice, in the stored gate, so an edit is found only where it changes that point, its ratio or the verdict, or puts another point past it. A value raised by 1 % at a point that is not the arc's worst therefore passes. Unseen values are compared with a fresh run only for the CI sample and hd xor2_1, through ``--build`` in ``make grid`` and ``make corners``, and those of every other committed cell only when that cell is run again. An edited value fails with exit code 1 and names the file, arc, edge, quantity and point. ``accord publish-models`` applies the same checks to every model file of the build and writes none unless all of them pass.
 
-In the run of the committed models (``runs/grid-tt.md``, commit 4872afc) every arc of the 22 cells passes at tt_025C_1v80. The refinement ended with 10 to 21 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd nor2_1 A with ``!B``, fall delay at 1097 ps and 0.77 fF, 4.14 % below the direct 36.29 ps (0.750 of the bound). The median absolute error is 0.27 % on delay in both libraries and 0.25 % (hd) and 0.32 % (hdll) on slew. With the spline in ln load the same bench had put hd inv_8 at 0.951 of the bound (commit 22be15e). Where a slow input ramp drives a light load the delay is small or negative, and there the 2 ps part of the bound governs. inv_1 of both libraries is committed at ss_n40C_1v44 and ff_100C_1v95 too (``runs/grid-ss.md`` and ``runs/grid-ff.md``), with its worst point at 0.400 of the bound (hdll rise slew at 151.6 ps and 0.64 fF, ss_n40C_1v44) and 0.479 (hd fall delay at 890 ps and 1.82 fF, -14.43 ps direct against -15.39 ps in the table, ff_100C_1v95).
+In the run of the committed models (``runs/grid-tt.md``, the main job at commit 41fa2b2) every arc of the 22 cells passes at tt_025C_1v80. The refinement ended with 10 to 21 slews and 7 to 24 loads, and no axis reached 25. The worst unseen point is hd nor2_1 A delay, 4.12 % below its direct run (0.748 of the bound), and on hdll a21oi_2 B1 slew, 2.90 % above (0.520). The median absolute error is 0.21 % to 0.54 % on delay and 0.11 % to 0.50 % on slew per cell. Against the committed models of the fixed 1 ps step, no training value moved by more than 0.163 ps and no shared unseen value by more than 0.094 ps (``runs/grid-renewal.md``), within the tenth of the gate that the step rule must hold. Where a slow input ramp drives a light load the delay is small or negative, and there the 2 ps part of the bound governs. inv_1 of both libraries is committed at ss_n40C_1v44 and ff_100C_1v95 too (``runs/grid-ss.md`` and ``runs/grid-ff.md``), with its worst point at 0.400 of the bound at ss_n40C_1v44 (hdll rise slew) and 0.481 at ff_100C_1v95 (hd delay). The main job of all 22 cells at ss_n40C_1v44 (commit 41fa2b2, not committed) passed every gate, with its worst point at 0.784 (hd xor2_1).
 
 Written library
 ---------------

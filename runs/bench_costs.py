@@ -1,4 +1,4 @@
-"""Bench and grid costs of every cell of a main-job build, as the list-table of doc/budgets.rst.
+"""Bench and grid costs of every cell of a main-job build, as the table of doc/budgets.rst.
 
 Run from the checkout as
     python runs/bench_costs.py BUILD CORNER
@@ -39,9 +39,9 @@ def main():
         rows += [cell_row(cell) for cell in sorted(path for path in folder.iterdir() if (path / "raw.json").is_file())]
     if not rows:
         sys.exit(f"{arguments.build}: no cell with raw data at {arguments.corner}")
-    print(".. list-table::\n   :header-rows: 1\n")
-    for row in [list(COLUMNS), *rows]:
-        print("\n".join(f"   {'*' if number == 0 else ' '} - {value}" for number, value in enumerate(row)))
+    print(".. csv-table::\n   :header: " + ", ".join(f'"{name}"' for name in COLUMNS) + "\n")
+    for row in rows:
+        print("   " + ", ".join(row))
 
 
 if __name__ == "__main__":

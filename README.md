@@ -2,11 +2,11 @@
 
 accord-twin characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins with the equivalent-linear-resistance method of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Chapters 3 and 4). Every figure comes from the project's own ngspice runs on the kits' transistor netlists. For each arc and output edge it reports the equivalent linear resistance (ELR) in two windows, the ring-oscillator delay at fanouts 1 to 4, the effective capacitance three ways (Ceff from the ring's current, C_L from an open array driven at three frequencies, and CL0 and CL1 from the saturation currents), the leak current I_L, the ring model's delay and current against the ring, the AC-versus-DC coefficient k_AC, and the delay split T0 and T1, proved against a separate fanout-3 chain. It gives each arc's logical effort g and parasitic delay p against the T1 of its library's inv_1, and for each arc and input edge the pin's input capacitance at a fixed slew and load, with the greatest over the pin's states as Liberty's `rise_capacitance`, `fall_capacitance` and `capacitance`. For each arc and output edge it fits NLDM delay and slew surfaces through direct runs on the shipped table's index grid, refines the table, proves it on 16 unseen points per arc, and writes an NLDM Liberty per library and corner from these models, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's own tables.
 
-One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md). The fitted model of every characterised cell at tt_025C_1v80, and of inv_1 at ss_n40C_1v44 and ff_100C_1v95, is committed in [libs/models/](libs/models), one file per cell, and its unseen-point errors are summarised in [runs/grid-tt.md](runs/grid-tt.md), [runs/grid-ss.md](runs/grid-ss.md) and [runs/grid-ff.md](runs/grid-ff.md). The written library of every characterised cell at tt_025C_1v80 is committed in [libs/tt_025C_1v80/](libs/tt_025C_1v80), the CI sample's in [libs/sample/](libs/sample), and their `signoff` verdicts and kit medians are in [runs/liberty.md](runs/liberty.md).
+One worker process handles one cell in its own run folder. It loads a single cell deck with 10 instances of the cell (five ring stages and a load bank for each), the device models and every bench, and rewires it between analyses with `alter`, and after the benches it extracts its own cell's rows and runs the grid and model on the same deck, so the models are parsed once per cell. The benches are described in [doc/method.rst](doc/method.rst), their measured costs in [doc/budgets.rst](doc/budgets.rst), and the project's answers to the design review in [doc/design_review.rst](doc/design_review.rst). The reference data of every characterised cell at tt_025C_1v80 is committed in [runs/reference/](runs/reference) and summarised in [runs/tt-reference.md](runs/tt-reference.md), and the figures of inv_1 and nand3_1 at the three corners are in [runs/first-cells.md](runs/first-cells.md). The fitted model of every characterised cell at tt_025C_1v80, and of inv_1 at ss_n40C_1v44 and ff_100C_1v95, is committed in [libs/models/](libs/models), one file per cell, and its unseen-point errors are summarised in [runs/grid-tt.md](runs/grid-tt.md), [runs/grid-ss.md](runs/grid-ss.md) and [runs/grid-ff.md](runs/grid-ff.md). The written library of every characterised cell at tt_025C_1v80 is committed in [libs/tt_025C_1v80/](libs/tt_025C_1v80), the CI sample's in [libs/sample/](libs/sample), and their `signoff` verdicts and kit medians are in [runs/liberty.md](runs/liberty.md).
 
 ## Commands
 
-On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job (every cell of the specification in both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8, nand2_1, xor2_1, mux2i_1 and buf_1, and the spares nor2_1 and buf_2, which stand in for nand2_1 and buf_1 when the Yosys mapping needs them):
+On a fresh machine with the sky130A and sky130_fd_sc_hdll kits under `$PDK_ROOT` and ngspice's shared library installed, this installs into a virtual environment and runs the main job, from each cell's netlist through its benches, proofs, grid, model and unseen-point gate to the Liberty (every cell of the specification in both libraries at tt_025C_1v80: inv_1, nand3_1, a21oi_2, o21ai_4, inv_8, nand2_1, xor2_1, mux2i_1 and buf_1, and the spares nor2_1 and buf_2, which stand in for nand2_1 and buf_1 when the Yosys mapping needs them):
 
     make install && .venv/bin/accord run
 
@@ -61,7 +61,7 @@ Every figure below is at tt_025C_1v80 and comes from the project's own ngspice r
 
 | figure | hd | hdll | run |
 |---|---|---|---|
-| worst unseen-point error, over the bound of 5 % or 2 ps | 0.750 (nor2_1 A:!B fall delay, -4.14 %) | 0.515 (a21oi_2 B1 rise slew, +2.87 %) | [runs/grid-tt.md](runs/grid-tt.md), models of `accord grid` at commit 4872afc |
+| worst unseen-point error, over the bound of 5 % or 2 ps | 0.748 (nor2_1 A delay, -4.12 %) | 0.520 (a21oi_2 B1 slew, +2.90 %) | [runs/grid-tt.md](runs/grid-tt.md), models of the main job `accord run` at commit 41fa2b2 |
 | median error against the kit's tables, every written cell | 9.71 % | 12.23 % | [runs/liberty.md](runs/liberty.md), `signoff` at commit e6065ef |
 | worst timed-path error, OpenSTA against ngspice | +5.50 % (hd-3 fall) | +4.61 % (hdll-3 rise) | [runs/timed.md](runs/timed.md), delays of `accord timed --simulate --write` at commit bccc1c8 |
 | worst effort-playback error, g and p against ngspice | +7.04 % (hd-4 rise) | +8.23 % (hdll-4 rise) | `accord playback --simulate --write` at commit ad29fd3, [Method](doc/method.rst) (Effort playback) |
