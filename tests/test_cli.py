@@ -166,7 +166,11 @@ def test_an_interrupt_outside_the_workers_exits_2(monkeypatch, capsys):
 
 
 def modelled(passing=("inv_1",)):
-    """Workers that leave raw data and the committed model of each passing cell, and fail every other cell."""
+    """Workers that leave raw data and the committed model of each passing cell, and fail every other cell.
+
+    The model names the committed reference data as its own, as a grid on the checkout's rows does, because the stub
+    writes no reference.csv into the build.
+    """
     def fake(build, corner, pairs, jobs, since=None, stamp=None):
         results = []
         for library, cell in pairs:
@@ -175,7 +179,9 @@ def modelled(passing=("inv_1",)):
                 continue
             folder = reference.cell_folder(build, corner, library, cell)
             (folder / reference.RAW).write_text(json.dumps({"cell": f"{library}__{cell}"}))
-            shutil.copy(ROOT / "libs" / "models" / library / corner / f"{cell}.json", folder / "model.json")
+            model = json.loads((ROOT / "libs" / "models" / library / corner / f"{cell}.json").read_text())
+            model["reference"] = f"runs/reference/{library}.{corner}.csv"
+            (folder / "model.json").write_text(json.dumps(model))
             results.append({"library": library, "cell": cell, "status": "ok"})
         return results
     return fake

@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -289,7 +290,8 @@ def test_check_models_stops_on_a_run_commit_that_git_does_not_know(tmp_path, cap
     root = checkout(tmp_path, {HD: ["inv_1"]})
     subprocess.run(["git", "init", "--quiet", str(root)], check=True)
     model = committed_model(HD, "inv_1")
-    model["generated_by"] = model["generated_by"].replace("4872afce27c0", "0123456789ab")
+    model["generated_by"] = re.sub(r"at commit [0-9a-f]+", "at commit 0123456789ab", model["generated_by"])
+    assert "0123456789ab" in model["generated_by"]
     path = grid.committed_path(root, CORNER, HD, "inv_1")
     path.write_text(json.dumps(model))
 
