@@ -694,7 +694,7 @@ The committed libraries ``libs/tt_025C_1v80/LIBRARY.lib`` hold every committed c
 
 nand2_1 and buf_1 belong to the sample because ABC cannot map a library without a two-input NAND or NOR and a buffer (status 6 and B), and the sample's own Liberty is mapped. The sample is built at ss_n40C_1v44 and ff_100C_1v95 for inv_1 alone (row ``accord:release:sample-corners``). A corner whose kit median misses would leave its configuration and be listed with its median.
 
-In the run of ``runs/liberty.md`` (commit e6065ef) every configuration ends in SIGNOFF PASS, with every arcs item of ``signoff``'s own points within 5 % or 2 ps. The median error against the kit's tables is 9.71 % (hd) and 12.23 % (hdll) for the committed libraries at tt_025C_1v80, and 20.07 % and 13.29 % (hd) and 13.07 % and 9.67 % (hdll) for inv_1 at ss_n40C_1v44 and ff_100C_1v95, against the 25 % of plain netlists.
+In the run of ``runs/liberty.md`` (commit ebb952e, the models of the main job) every configuration ends in SIGNOFF PASS, with every arcs item of ``signoff``'s own points within 5 % or 2 ps. The median error against the kit's tables is 9.70 % (hd) and 12.21 % (hdll) for the committed libraries at tt_025C_1v80, and 20.07 % and 13.29 % (hd) and 13.06 % and 9.67 % (hdll) for inv_1 at ss_n40C_1v44 and ff_100C_1v95, against the 25 % of plain netlists.
 
 Yosys maps ``synth/datapath.v``, a 4-bit adder with a comparator and an inverted select, with ``abc -liberty`` on each written library, and ``accord synth`` proves the mapped netlist equivalent to the design with ``miter`` and ``sat`` over the cell models that ``read_liberty`` builds from the written ``function`` strings. The mapping depends on nand2_1 or nor2_1 and on buf_1 or buf_2, which the command names, and ``make synth`` also maps a copy of each committed library without nand2_1, which maps through nor2_1.
 

@@ -62,8 +62,8 @@ Every figure below is at tt_025C_1v80 and comes from the project's own ngspice r
 | figure | hd | hdll | run |
 |---|---|---|---|
 | worst unseen-point error, over the bound of 5 % or 2 ps | 0.748 (nor2_1 A delay, -4.12 %) | 0.520 (a21oi_2 B1 slew, +2.90 %) | [runs/grid-tt.md](runs/grid-tt.md), models of the main job `accord run` at commit 41fa2b2 |
-| median error against the kit's tables, every written cell | 9.71 % | 12.23 % | [runs/liberty.md](runs/liberty.md), `signoff` at commit e6065ef |
-| worst timed-path error, OpenSTA against ngspice | +5.50 % (hd-3 fall) | +4.61 % (hdll-3 rise) | [runs/timed.md](runs/timed.md), delays of `accord timed --simulate --write` at commit bccc1c8 |
+| median error against the kit's tables, every written cell | 9.70 % | 12.21 % | [runs/liberty.md](runs/liberty.md), `signoff` at commit ebb952e |
+| worst timed-path error, OpenSTA against ngspice | +5.50 % (hd-3 fall) | +4.61 % (hdll-3 rise) | [runs/timed.md](runs/timed.md), OpenSTA at commit ebb952e on the ngspice delays of `accord timed --simulate --write` at commit bccc1c8 |
 | worst effort-playback error, g and p against ngspice | +7.04 % (hd-4 rise) | +8.23 % (hdll-4 rise) | `accord playback --simulate --write` at commit ad29fd3, [Method](doc/method.rst) (Effort playback) |
 
 The error histograms of each library and corner are in [runs/histograms/](runs/histograms), written by `make histograms HISTOGRAMS=runs/histograms` after `make signoff`.

@@ -2,15 +2,15 @@
 
 Each written library was judged by `signoff run` on its configuration in `signoff/`, whole: OpenSTA and Yosys read it, its logic and senses agree with the transistors, and its delays, slews and pin capacitances agree with fresh ngspice runs (arcs). The reference check takes the median of the errors of its delay and slew tables against the kit's own tables of the same corner, which must be at most 25 % on plain netlists.
 
-This page was written by `accord signoff-report --configs hd hdll hd-corners hdll-corners hd-library hdll-library hd-sense --output runs/liberty.md` from the saved runs in `build/`. Each run was:
+This page was written by `accord signoff-report --configs hd hdll hd-corners hdll-corners hd-library hdll-library hd-sense` from the saved runs in `build/`. Each run was:
 
-- `signoff run signoff/hd-corners.toml at commit e6065ef3b12f`
-- `signoff run signoff/hd-library.toml at commit e6065ef3b12f`
-- `signoff run signoff/hd-sense.toml at commit e6065ef3b12f`
-- `signoff run signoff/hd.toml at commit e6065ef3b12f`
-- `signoff run signoff/hdll-corners.toml at commit e6065ef3b12f`
-- `signoff run signoff/hdll-library.toml at commit e6065ef3b12f`
-- `signoff run signoff/hdll.toml at commit e6065ef3b12f`
+- `signoff run signoff/hd-corners.toml at commit ebb952e68a63`
+- `signoff run signoff/hd-library.toml at commit ebb952e68a63`
+- `signoff run signoff/hd-sense.toml at commit ebb952e68a63`
+- `signoff run signoff/hd.toml at commit ebb952e68a63`
+- `signoff run signoff/hdll-corners.toml at commit ebb952e68a63`
+- `signoff run signoff/hdll-library.toml at commit ebb952e68a63`
+- `signoff run signoff/hdll.toml at commit ebb952e68a63`
 
 | configuration | cells | corners | items passed | verdict |
 |---|---|---|---|---|
@@ -26,12 +26,12 @@ This page was written by `accord signoff-report --configs hd hdll hd-corners hdl
 
 | configuration | corner | median error | entries | furthest cell | bound | status |
 |---|---|---|---|---|---|---|
-| `hd` | tt_025C_1v80 | 7.98 % | 12180 | buf_1 (14.3 %) | 25 % | pass |
-| `hdll` | tt_025C_1v80 | 9.03 % | 7784 | nand3_1 (12.5 %) | 25 % | pass |
+| `hd` | tt_025C_1v80 | 7.97 % | 12180 | buf_1 (14.3 %) | 25 % | pass |
+| `hdll` | tt_025C_1v80 | 9.02 % | 7784 | nand3_1 (12.5 %) | 25 % | pass |
 | `hd-corners` | ss_n40C_1v44 | 20.07 % | 1512 | inv_1 (20.1 %) | 25 % | pass |
 | `hd-corners` | ff_100C_1v95 | 13.29 % | 1656 | inv_1 (13.3 %) | 25 % | pass |
-| `hdll-corners` | ss_n40C_1v44 | 13.07 % | 1760 | inv_1 (13.1 %) | 25 % | pass |
+| `hdll-corners` | ss_n40C_1v44 | 13.06 % | 1760 | inv_1 (13.1 %) | 25 % | pass |
 | `hdll-corners` | ff_100C_1v95 | 9.67 % | 1672 | inv_1 (9.7 %) | 25 % | pass |
-| `hd-library` | tt_025C_1v80 | 9.71 % | 36456 | o21ai_4 (17.2 %) | 25 % | pass |
-| `hdll-library` | tt_025C_1v80 | 12.23 % | 30116 | o21ai_4 (18.6 %) | 25 % | pass |
+| `hd-library` | tt_025C_1v80 | 9.70 % | 36408 | o21ai_4 (17.2 %) | 25 % | pass |
+| `hdll-library` | tt_025C_1v80 | 12.21 % | 30160 | o21ai_4 (18.6 %) | 25 % | pass |
 | `hd-sense` | tt_025C_1v80 | 8.62 % | 6924 | a21oi_2 (8.6 %) | 25 % | pass |
