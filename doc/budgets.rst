@@ -63,7 +63,7 @@ Against the architecture
      - measured
    * - ``.ci/run`` on 2 cores, with ``signoff`` and fault rebuilds
      - 45 min
-     - 15 min 0 s (clean clone of 2d867d5, ``taskset -c 0,1``, empty HOME, ``make test`` 862 s)
+     - 12 min 48 s (clean clone of 5cb6b74, ``taskset -c 0,1``, empty HOME, ``make test`` 732 s, pytest 376 s with 2795 tests), 15 min 0 s before the ladder step rule (2d867d5)
    * - every cell of the specification, both libraries, one corner, 8 cores
      - 40 min
      - 14 min 2 s for the 22 cells at tt_025C_1v80 on two cores, grid and Liberty included (commit 41fa2b2)
