@@ -58,18 +58,7 @@ def elr_job(folder, library, corner_name, cell_name, netlist=None):
 
 def run_elr(jobs, limit, since):
     """ELR figures of each job, read from the elr.json its worker wrote."""
-    workers.run(jobs, limit, since)
-    failed = [job for job in jobs if not job.ok]
-    if failed:
-        raise FixtureError("; ".join(f"{job.name}: {job.message}" for job in failed))
-    figures = []
-    for job in jobs:
-        path = job.folder / FIGURES
-        try:
-            figures.append(json.loads(reference.read_text(path)))
-        except json.JSONDecodeError as error:
-            raise FixtureError(f"{path}:{error.lineno}: not valid JSON ({error.msg})") from None
-    return figures
+    return workers.json_results(jobs, limit, since, FIGURES, FixtureError, lock=False)
 
 
 def elr_worker(folder, library, corner_name, cell_name, netlist):

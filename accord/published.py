@@ -23,7 +23,7 @@ MAIN_CORNER = "tt_025C_1v80"
 # the files whose change alters a measured figure, so committed data must come from their committed state
 MEASUREMENT_FILES = ("accord/benches.py", "accord/deck.py", "accord/decks/cell.sp", "accord/measure.py",
                      "accord/characterise.py", "accord/netlists.py", "accord/simulator.py")
-# a run line names the cells that the run made, except in a table of one run written before it did
+# a run line of a table of several runs names the cells that the run made
 RUN_LINE = re.compile(r"^# run: `(?P<command>[^`]+)` at commit (?P<commit>[0-9a-f]{7,40})"
                       r"(?: for (?P<cells>\w+(?: \w+)*))?$")
 EDGES = ("rise", "fall")

@@ -228,9 +228,12 @@ def work(folder, outputs, body):
     return None
 
 
-def json_results(job_list, limit, since, result, error):
-    """Run the jobs and read each one's JSON result, in order; a failed job or a garbled result raises error."""
-    with reference.locked([job.folder for job in job_list]):
+def json_results(job_list, limit, since, result, error, lock=True):
+    """Run the jobs and read each one's JSON result, in order; a failed job or a garbled result raises error.
+
+    Without lock the caller must already hold the folders, as a check that locks their common root does.
+    """
+    with reference.locked([job.folder for job in job_list] if lock else []):
         run(job_list, limit, since)
         failed = [job for job in job_list if not job.ok]
         if failed:
