@@ -1,7 +1,7 @@
 Method
 ======
 
-accord-twin measures each arc of a cell on the kit's own transistor netlist with ngspice and reduces the measurements to the quantities of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Sections 3.2.1, 4.2.1 to 4.2.3) and of the gate-array paper "Comparison of 1/4-Micron-Gate Fully-Depleted CMOS/SIMOX and Bulk Gate Arrays for Low-Voltage, Low-Power Applications" (Section 4). The sky130_fd_sc_hd cells are read from the kit's SPICE netlist. The sky130_fd_sc_hdll kit ships only a CDL netlist, which is converted by prefixing device instances with ``X`` and models with ``sky130_fd_pr__``, dropping ``topography``, ``area`` and ``perim`` and keeping ``m``, ``mult``, ``sa``, ``sb`` and ``sd``. Device models come from ``libs.tech/combined/sky130.lib.spice`` with the corner's section.
+accord-twin measures each arc of a cell on the kit's own transistor netlist with ngspice and reduces the measurements to the quantities of the thesis "Optimum Design of Subquarter-micrometer-gate CMOS/SOI Circuits for High-speed and Low-power Operation" (Sections 3.2.1, 4.2.1 to 4.2.3) and of the gate-array paper "Comparison of 1/4-Micron-Gate Fully-Depleted CMOS/SIMOX and Bulk Gate Arrays for Low-Voltage, Low-Power Applications" (Section 4). The sky130_fd_sc_hd cells are read from the kit's SPICE netlist. The sky130_fd_sc_hdll kit ships only a CDL netlist, which is converted by prefixing device instances with ``X`` and models with ``sky130_fd_pr__``, dropping ``topography``, ``area`` and ``perim`` and keeping ``m``, ``mult``, ``sa``, ``sb`` and ``sd``. Device models come from ``libs.tech/combined/sky130.lib.spice`` with the corner's section. ngspice runs with no compatibility mode selected, and the figures hold in that mode. The kit's own ngspice initialisation sets ``ngbehavior=hsa``, which evaluates pfet_01v8_hvt differently at ss_n40C_1v44 and ff_100C_1v95 and puts the hdll PMOS, whose L of 0.18 um lies on the edge of two model bins, in the other bin. Under ``hsa`` the hdll inv_1 sample at ss_n40C_1v44 fails the unseen-point bound on its rising edge.
 
 Arcs
 ----
