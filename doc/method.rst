@@ -56,7 +56,7 @@ Benches
      - the ring at fanout n opened before stage 1, whose input is a square wave at a half, a quarter and an eighth of the fanout-n ring's frequency with the ring's own edges; ``tran`` with trapezoidal integration
      - supply current of the measured stages over one whole period at each frequency, after one warm-up period
    * - grid
-     - one instance per point-edge, side inputs at the ``when`` state, the pin ramped once from its DC state by its own source, the output on its own load capacitor; ``tran`` with trapezoidal integration at a largest step of 1 ps, up to ten point-edges a transient
+     - one instance per point-edge, side inputs at the ``when`` state, the pin ramped once from its DC state by its own source, the output on its own load capacitor; ``tran`` with trapezoidal integration at the largest step of the point's rung (NLDM grid and model), up to ten point-edges of one rung a transient
      - delay and output slew at a table slew and load
    * - ring
      - 5 stages at fanout n = 1 to 4 (each stage's bank at n - 1 on the ring net); ``tran`` with trapezoidal integration
@@ -703,7 +703,7 @@ Timed paths
 
 OpenSTA times explicit chains of 5 to 8 cells on every written library, and ngspice simulates the same chains on the kit netlists. Each chain is a TOML file in ``sta/`` that gives its library, corner, input transition (``transition_ps``, in the library's own slew measure), output load (``load_ff``) and stages. A stage is an arc of a cell, named by its pin and side state as the catalogue names it, with a count of dangling copies of the next stage's pin on its output (of its own pin on the last stage). ``accord timed --write-scripts`` writes from it a structural Verilog netlist and an OpenSTA script beside it. The netlist gives every side pin of every stage its own input port, and the script reads the Liberty named by ``LIBERTY``, sets the input transition and the output load, fixes each side port with ``set_case_analysis`` to the stage's state, reports the paths to both output edges with ``report_checks -unconstrained -format full``, and runs ``report_check_types -max_slew -max_capacitance -violators``. Both files say that they are generated, and ``accord timed`` fails when either differs from what the chain gives.
 
-The ngspice expansion holds the kit subcircuit of every cell, an ideal input ramp as OpenSTA's input port has it, every side pin tied to its rail, each stage's output wired to the next stage's pin and to its copies, and a capacitor of the output load on the last net. Each stage is therefore loaded by the transistors of what follows it and not by the written pin capacitance, so the path also proves the written capacitances. Each output edge is its own transient from the DC state, trap with a fixed 1 ps step and reltol 1e-4, as the grid bench runs. The ramp's full swing is the transition times the header's derate over the span of its slew thresholds (0.75 on hdll), and it ends on a whole step. The run lasts the ramp and 2 ns, and is doubled, at most three times, while the output has not passed its far slew threshold. Every net must cross its threshold exactly once. The path delay runs from the input's threshold to the output's, and the stage delays and the output slew are kept beside it.
+The ngspice expansion holds the kit subcircuit of every cell, an ideal input ramp as OpenSTA's input port has it, every side pin tied to its rail, each stage's output wired to the next stage's pin and to its copies, and a capacitor of the output load on the last net. Each stage is therefore loaded by the transistors of what follows it and not by the written pin capacitance, so the path also proves the written capacitances. Each output edge is its own transient from the DC state, trap with a fixed 1 ps step and reltol 1e-4. The ramp's full swing is the transition times the header's derate over the span of its slew thresholds (0.75 on hdll), and it ends on a whole step. The run lasts the ramp and 2 ns, and is doubled, at most three times, while the output has not passed its far slew threshold. Every net must cross its threshold exactly once. The path delay runs from the input's threshold to the output's, and the stage delays and the output slew are kept beside it.
 
 .. list-table::
    :header-rows: 1
